@@ -1,0 +1,242 @@
+vco testbench
+* ==============================================================================
+* vco.sp                        Oscillator bands, gain, fine step and swing
+* ==============================================================================
+.include circuits/vco.spice
+.include benches/coil.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+Vdd        vdd        0       {vdd}
+Vdd_vco    vdd_vco    0       {vdd}
+Vpd        pd         0       0
+Xbias      vdd 0 pd nb pb bias_cgm
+
+* ------------------------------------------------------------------------------
+* Oscillator, coil and tank loads
+* ------------------------------------------------------------------------------
+Xvco       tp tn vtune c0 c1 c2 c3 c4 c5
++ f0  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa
++ fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  f31
++ fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb
++ fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  f62
++ vdd_vco 0 nb vco
+Xcoil      tp tn 0 coil
+
+* The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
+Vsclk      sclk       0       0
+Xsspd      tp tn sclk vsp vsn vdd 0 sspd
+Xdiv4      tp tn div_p div_n vdd 0 nb cml_div4
+* estimated d2s input
+Cest_div_p div_p      0       10f
+Cest_div_n div_n      0       10f
+Xbuffer    tp tn out_p out_n vdd 0 nb cml_buffer
+* output pads, 150 fF a side
+Cout_p     out_p      0       150f
+Cout_n     out_n      0       150f
+
+* ------------------------------------------------------------------------------
+* Tuning voltage and codes
+* ------------------------------------------------------------------------------
+Vtune      vtune      0       0.9
+Vc0        c0         0       0
+Vc1        c1         0       0
+Vc2        c2         0       0
+Vc3        c3         0       0
+Vc4        c4         0       0
+Vc5        c5         0       0
+
+* fine bank units: F0, F1 to F30, F31, F32 to F61, F62
+Vf0        f0         0       {vdd}
+Vfa        fa         0       {vdd}
+Vf31       f31        0       0
+Vfb        fb         0       0
+Vf62       f62        0       0
+
+* ------------------------------------------------------------------------------
+* Start and solver
+* ------------------------------------------------------------------------------
+* Each run starts from the operating point with TP and TN held 0.1 V apart,
+* not with uic, because the bias rail filter and the bank plate resistors would
+* take tens of nanoseconds to charge from zero. The frequency settles in 0.25 ns.
+.ic v(tp)=0.95 v(tn)=0.85
+
+* Wide bank switches with the gate at VDD stall the first Newton pass of the
+* operating point at ff and -40 C, and gmin stepping fails on them as well.
+* Going straight to source stepping finds the same point in a tenth of the time.
+.options method=trap klu gminsteps=0
+
+.control
+set num_threads=1
+let vhigh    = @vdd[dc]
+let tsettle  = 0.25n
+let cycles   = 20
+let ncross   = 2*cycles + 1
+let fslow    = 4.0e9
+let ffast    = 6.0e9
+let edge     = 0
+let found    = 0
+let fbest    = 0
+let fbest_hi = 0
+let code_mid = -1
+let code_hi  = -1
+echo "* code vtune_v freq_hz" > vco_bands.txt
+
+* ------------------------------------------------------------------------------
+* Bands at both window edges
+* ------------------------------------------------------------------------------
+* Each run takes 50 steps a cycle and the cycles it needs, from the previous
+* band's frequencies, to keep the 128 runs inside the bench time.
+let code = 0
+while code < 64
+  let rest = code
+  let bit = 0
+  while bit < 6
+    let level = vhigh*(rest - 2*floor(rest/2))
+    alter vc$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  let tstep  = 1/(50*ffast)
+  let tstop  = tsettle + (cycles + 0.6)/(0.985*fslow)
+  let centre = 0
+  let found  = 0
+  foreach vt 0.65 1.15
+    alter vtune dc = $vt
+    tran $&tstep $&tstop
+    let vd = v(tp) - v(tn)
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when vd=0 cross=1 td=$&tsettle
+    meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
+    if t2 > t1 and t1 > 0
+      let freq = cycles/(t2 - t1)
+      echo "band $&code $vt $&freq" >> vco_bands.txt
+      let centre = centre + freq/2
+      let edge   = freq
+      let found  = found + 1
+    else
+      echo "band $&code $vt failed" >> vco_bands.txt
+    end
+    destroy
+  end
+  if found = 2
+    let fslow = 2*centre - edge
+    let ffast = edge
+    if abs(centre - 5.0e9) < abs(fbest - 5.0e9)
+      let fbest = centre
+      let code_mid = code
+    end
+    if abs(centre - 5.1e9) < abs(fbest_hi - 5.1e9)
+      let fbest_hi = centre
+      let code_hi = code
+    end
+  end
+  let code = code + 1
+end
+
+* ------------------------------------------------------------------------------
+* Gain, swing and current in the band nearest 5.0 GHz
+* ------------------------------------------------------------------------------
+let rest = code_mid
+let bit = 0
+while bit < 6
+  let level = vhigh*(rest - 2*floor(rest/2))
+  alter vc$&bit dc = $&level
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
+let tstep = 1/(50*1.05*fbest)
+let tstop = tsettle + (cycles + 0.6)/(0.98*fbest)
+let point = vector(5)
+let index = 0
+foreach vt 0.60 0.70 1.10 1.20 0.90
+  alter vtune dc = $vt
+  tran $&tstep $&tstop
+  let vd = v(tp) - v(tn)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when vd=0 cross=1 td=$&tsettle
+  meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
+  let point[index] = 0
+  if t2 > t1 and t1 > 0
+    let point[index] = cycles/(t2 - t1)
+  end
+  let index = index + 1
+end
+let tlate  = (tsettle + tstop)/2
+let vd_max = -1
+let vd_min = 1
+let ivco   = 0
+meas tran vd_max max vd from=$&tlate to=$&tstop
+meas tran vd_min min vd from=$&tlate to=$&tstop
+meas tran ivco avg i(vdd_vco) from=$&tlate to=$&tstop
+if point[0] > 0 and point[1] > 0 and point[2] > 0 and point[3] > 0 and point[4] > 0
+  let kv_low  = (point[1] - point[0])/0.1/1e6
+  let kv_high = (point[3] - point[2])/0.1/1e6
+  echo "kv_low_mhz_per_v $&kv_low" >> vco_bands.txt
+  echo "kv_high_mhz_per_v $&kv_high" >> vco_bands.txt
+  let fmid_ghz = point[4]/1e9
+  echo "f_mid_ghz $&fmid_ghz" >> vco_bands.txt
+  echo "code_mid $&code_mid" >> vco_bands.txt
+end
+if vd_max > 0 and vd_min < 0
+  let amplitude = (vd_max - vd_min)/2
+  echo "amplitude_vpk $&amplitude" >> vco_bands.txt
+end
+if ivco < 0
+  let current_ma = -ivco*1e3
+  echo "vco_current_ma = $&current_ma"
+end
+destroy all
+
+* ------------------------------------------------------------------------------
+* Fine steps in the band nearest 5.1 GHz
+* ------------------------------------------------------------------------------
+let rest = code_hi
+let bit = 0
+while bit < 6
+  let level = vhigh*(rest - 2*floor(rest/2))
+  alter vc$&bit dc = $&level
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
+alter vtune dc = 0.9
+let tstep = 1/(50*1.05*fbest_hi)
+let tstop = tsettle + (cycles + 0.6)/(0.975*fbest_hi)
+let fine = vector(6)
+let index = 0
+foreach units 0 1 31 32 62 63
+  let level_f0  = vhigh*($units >= 1)
+  let level_fa  = vhigh*($units >= 31)
+  let level_f31 = vhigh*($units >= 32)
+  let level_fb  = vhigh*($units >= 62)
+  let level_f62 = vhigh*($units >= 63)
+  alter vf0 dc = $&level_f0
+  alter vfa dc = $&level_fa
+  alter vf31 dc = $&level_f31
+  alter vfb dc = $&level_fb
+  alter vf62 dc = $&level_f62
+  tran $&tstep $&tstop
+  let vd = v(tp) - v(tn)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when vd=0 cross=1 td=$&tsettle
+  meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
+  let fine[index] = 0
+  if t2 > t1 and t1 > 0
+    let fine[index] = cycles/(t2 - t1)
+  end
+  let index = index + 1
+  destroy
+end
+if fine[0] > 0 and fine[1] > 0 and fine[2] > 0 and fine[3] > 0 and fine[4] > 0 and fine[5] > 0
+  let step_first  = (fine[0] - fine[1])/1e6
+  let step_middle = (fine[2] - fine[3])/1e6
+  let step_last   = (fine[4] - fine[5])/1e6
+  echo "fine_step_mhz $&step_first $&step_middle $&step_last" >> vco_bands.txt
+  echo "code_hi $&code_hi" >> vco_bands.txt
+end
+.endc
+.end

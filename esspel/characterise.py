@@ -1,0 +1,98 @@
+# ==============================================================================
+# characterise.py               Block figures for the loop model at a corner
+# ==============================================================================
+import json
+import re
+from pathlib import Path
+
+from esspel import loop
+
+WINDOW              = (0.65, 1.15)
+CENTRE_VTUNE        = 0.9
+KV_SPAN             = 0.05
+# The detector bench drives its sampler with this tank amplitude.
+DETECTOR_AMPLITUDE  = 1.35
+FIGURE              = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures(text):
+    """Every `name = number` line of a log; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def bench(deck, header, netlist, folder, needed):
+    """Runs a block bench deck with the corner's models and cells, and returns
+    the figures it printed; every name in `needed` must be there."""
+    lines = Path(deck).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    netlist_text = Path(netlist).read_text()
+    kit = "".join(loop.kit_cell(name, netlist_text)
+                  for name in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", body))))
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", kit, body]) + "\n"
+    name = Path(deck).stem
+    log = loop.run(text, Path(folder) / name, name)
+    found = figures(log)
+    missing = [key for key in needed if key not in found]
+    if missing:
+        raise loop.SimulationError(f"bench {name} printed no {', '.join(missing)}")
+    return found
+
+
+def tuning(header, netlist, root, folder, codes, vtune):
+    """Oscillator frequency, gain in Hz/V and amplitude at one tuning voltage,
+    from two runs with VTUNE held on the filter."""
+    names = [f"held_{vtune - KV_SPAN:.2f}", f"held_{vtune + KV_SPAN:.2f}"]
+    low = loop.vco_frequency(header, netlist, root, folder, codes, names[0], "held", vtune - KV_SPAN)
+    high = loop.vco_frequency(header, netlist, root, folder, codes, names[1], "held", vtune + KV_SPAN)
+    amplitude = loop.vco_amplitude(folder, names[1])
+    return (high + low) / 2, (high - low) / (2 * KV_SPAN), amplitude
+
+
+def model_parameters(header, netlist, root, folder, codes):
+    """The loop model's parameter set, every value from a transistor run of
+    this corner."""
+    folder = Path(folder)
+    centre, _, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
+    _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
+    _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
+
+    benches = Path(root) / "benches"
+    detector = bench(benches / "detector.sp", header, netlist, folder, ["k_loop_ua_per_rad"])
+    pulser = bench(benches / "pulser.sp", header, netlist, folder, ["tp_ps"])
+    network = bench(benches / "loop_filter.sp", header, netlist, folder,
+                    ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"])
+    pump = bench(benches / "fll_cp.sp", header, netlist, folder, ["i_up_fb_090_ua", "i_up_sm_090_ua"])
+    detector_pfd = bench(benches / "pfd.sp", header, netlist, folder, ["reset_pulse_lead_ps"])
+    zone = bench(benches / "dead_zone.sp", header, netlist, folder, ["narrow_width_ps", "wide_width_ps"])
+    divider = bench(benches / "cml_div4.sp", header, netlist, folder, ["d2s_delay_ps"])
+    counter = bench(benches / "divider.sp", header, netlist, folder, ["first_rise", "first_clock"])
+
+    tp = pulser["tp_ps"] * 1e-12
+    gm = detector["k_loop_ua_per_rad"] * 1e-6 * loop.T_REF / (DETECTOR_AMPLITUDE * tp)
+    return {
+        "f_centre_ghz":        centre / 1e9,
+        "window_v":            list(WINDOW),
+        "kv_mhz_per_v":        [kv_low / 1e6, kv_high / 1e6],
+        "amplitude_v":         amplitude,
+        "gm_ua_per_v":         gm * 1e6,
+        "tp_ns":               tp * 1e9,
+        "r1_kohm":             network["r1_sampling_kohm"],
+        "r1_fallback_kohm":    network["r1_fallback_kohm"],
+        "c1_pf":               network["c1_pf"],
+        "c2_pf":               network["c2_pf"],
+        "divider_delay_ns":    (divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9),
+        "pfd_reset_ns":        detector_pfd["reset_pulse_lead_ps"] * 1e-3,
+        "dead_zone_narrow_ps": zone["narrow_width_ps"],
+        "dead_zone_wide_ps":   zone["wide_width_ps"],
+        "icp_fallback_ua":     pump["i_up_fb_090_ua"],
+        "icp_sampling_ua":     pump["i_up_sm_090_ua"],
+    }
+
+
+def write(parameters, path):
+    Path(path).write_text(json.dumps(parameters, indent=2) + "\n")

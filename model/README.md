@@ -1,0 +1,86 @@
+# Esspel loop model
+
+## 1. Design
+
+The loop model is a behavioural copy of the sub-sampling loop in ngspice, with no carrier, so it runs microseconds of lock in seconds. The oscillator (vco_phase.va, compiled by OpenVAF) integrates its excess phase theta in VCO radians from a fitted tuning curve. The gain is linear in VTUNE through the two window edges, so the curve is a parabola through the frequency at 0.9 V, and it is held flat outside the pump compliance of 0.35 to 1.45 V. A capacitance input shifts the tank by a bank offset in fF.
+
+At each reference edge the detector tracks A·sin(theta) on a hold capacitor while SCLK is high and holds it from the SCLK falling edge, which is the sampling instant. During a pulse PUL of width Tp from that instant the pump drives -gm·V(hold) into VTUNE. The sampling delay is therefore present in the run as it is in the circuit. The phase error is theta at 5 GHz in ps (1 rad is 31.83 ps).
+
+The helper divides the total phase by 32 and delays the divided edge by the divider delay. A delayed-reset PFD of XSPICE flip-flops compares it with the reference, the dead zone passes only the part of the difference pulses UP·/DN and DN·/UP that is longer than its width, and a pulse-gated pump drives VTUNE. XSPICE gate delays are set to 1 ps apart from the PFD reset and the dead-zone delay. The filter is R1 in series with C1, shunted by C2.
+
+## 2. Parameter set
+
+A run takes one parameter set, a JSON object whose keys are listed below. A missing or unknown key is an error, and no value is ever filled in. The design centre at tt is model/design_centre.json. Its values come from the architecture, except the divider delay and the PFD reset, which are estimates until the divider and PFD benches supply them.
+
+| Key | Unit | Centre | Meaning |
+|---|---|---|---|
+| f_centre_ghz        | GHz   | 5.0        | oscillator frequency at VTUNE = 0.9 V with the stored codes |
+| window_v            | V     | 0.65, 1.15 | window edges, in either order |
+| kv_mhz_per_v        | MHz/V | 60, 60     | oscillator gain at each window edge, in the order of window_v |
+| amplitude_v         | V     | 1.35       | differential peak tank amplitude |
+| gm_ua_per_v         | µA/V  | 150        | SSCP transconductance |
+| tp_ns               | ns    | 0.3        | pump pulse width |
+| r1_kohm             | kΩ    | 10         | R1 in sampling mode |
+| r1_fallback_kohm    | kΩ    | 30         | R1 in fallback |
+| c1_pf               | pF    | 12.6       | C1 |
+| c2_pf               | pF    | 0.65       | C2 with the VTUNE parasitics |
+| divider_delay_ns    | ns    | 0.1        | lag of the divided edge behind the sampling instant at the PFD |
+| pfd_reset_ns        | ns    | 0.7        | PFD reset delay |
+| dead_zone_narrow_ps | ps    | 50         | narrow dead-zone width |
+| dead_zone_wide_ps   | ps    | 600        | wide dead-zone width |
+| icp_fallback_ua     | µA    | 200        | helper pump current in fallback |
+| icp_sampling_ua     | µA    | 50         | helper pump current in sampling mode |
+
+The centre gives K_loop = A·gm·Tp/Tref = 9.49 µA/rad.
+
+A run also takes the settings below, which stand for the control bits that the logic drives.
+
+| Setting | Values | Meaning |
+|---|---|---|
+| mode          | sampling, fallback | selects R1 and the helper pump current |
+| sscp          | on, off            | SSCP enable |
+| dead_zone     | off, narrow, wide  | DZEN and DZWIDE |
+| phase_step_ps | -100 to 100        | VCO phase error at the start, VTUNE preset to 5 GHz |
+| stop_us       | up to 100          | simulated time |
+
+## 3. Loop analysis
+
+The open-loop gain is L(s) = K_loop·Z(s)·2π·Kv/s·exp(-s·τ) with τ = Tref/2 + Tp, where Z(s) is the filter impedance. The bandwidth is the unity-gain frequency of L. It is given with Kv at 0.9 V (interpolated between the edges) and at each window edge. The figures of the design centre, and of the same centre with 50 and 70 MHz/V at the window edges (the gain spread of the architecture), are listed below. They come from `analyse` on the model.
+
+| Figure | Centre | 50 to 70 MHz/V |
+|---|---|---|
+| bandwidth_mhz         | 5.44 | 5.44 |
+| phase_margin_deg      | 58.1 | 58.1 |
+| bandwidth_low_mhz     | 5.44 | 4.61 |
+| phase_margin_low_deg  | 58.1 | 58.7 |
+| bandwidth_high_mhz    | 5.44 | 6.26 |
+| phase_margin_high_deg | 58.1 | 57.0 |
+
+The unity-gain frequency sits 4% below the 5.66 MHz budget, which is the asymptote K_loop·R1·Kv and leaves out the share of C2. The pump acts within Tp of the sampling instant, so the step response of the behavioural loop follows a continuous loop whose delay is about Tp/2. The margin computed with Tref/2 + Tp is therefore about 6.5° low.
+
+## 4. Lock from a warm start
+
+The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects the wide dead zone and starts the VCO 20 ps ahead. The results of the design centre at tt are listed below (model).
+
+| Figure | Value |
+|---|---|
+| settled_error_ps  | 0.000 |
+| settling_time_ns  | 233 (to within 1 ps) |
+| overshoot_pct     | 15.7 |
+| vtune_settled_v   | 0.900 |
+| fll_charge_fc     | 0 |
+
+The helper stays silent because the divided edge lags the reference by the divider delay, well inside the wide dead zone.
+
+## 5. Use
+
+The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and a step comparison. A comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
+
+```
+python3 -m esspel.loop_model analyse model/design_centre.json
+python3 -m esspel.loop_model run model/design_centre.json build/model/warm \
+    --mode sampling --sscp on --dead-zone wide --phase-step-ps 20 --stop-us 2
+python3 -m esspel.loop_model compare MODEL.txt TRANSISTOR.txt --step-ps 20
+```
+
+A waveform file holds two columns, time in s and phase error in ps, as ngspice wrdata writes them.
