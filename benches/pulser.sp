@@ -44,6 +44,7 @@ if t_pul_fall > t_pul_rise & t_sclk_fall > t_ref_rise
   echo "tp_ps = $&tp_ps"
   echo "sclk_delay_ps = $&sclk_delay_ps"
   echo "pul_start_ps = $&pul_start_ps"
+  set tp_corner = "$&tp_ps"
 end
 
 * temperature ends
@@ -54,6 +55,8 @@ meas tran c_fall when v(pul)=0.5*vdd fall=1 from=7n
 if c_fall > c_rise
   let tp_cold_ps = (c_fall - c_rise)*1e12
   echo "tp_cold_ps = $&tp_cold_ps"
+  let tp_cold_shift_pct = 100*abs(tp_cold_ps/$tp_corner - 1)
+  echo "tp_cold_shift_pct = $&tp_cold_shift_pct"
 end
 
 option temp=125
@@ -63,6 +66,8 @@ meas tran h_fall when v(pul)=0.5*vdd fall=1 from=7n
 if h_fall > h_rise
   let tp_hot_ps = (h_fall - h_rise)*1e12
   echo "tp_hot_ps = $&tp_hot_ps"
+  let tp_hot_shift_pct = 100*abs(tp_hot_ps/$tp_corner - 1)
+  echo "tp_hot_shift_pct = $&tp_hot_shift_pct"
 end
 .endc
 .end

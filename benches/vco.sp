@@ -71,7 +71,7 @@ Vf62       f62        0       0
 set num_threads=1
 let vhigh    = @vdd[dc]
 let tsettle  = 0.25n
-let cycles   = 20
+let cycles   = 10
 let ncross   = 2*cycles + 1
 let fslow    = 4.0e9
 let ffast    = 6.0e9

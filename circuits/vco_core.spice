@@ -16,8 +16,15 @@ XMP_n  TN    TP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=16
 + ad=27.84 as=31.32 pd=196.6 ps=221.2
 
 * tail, 240 NB units, 3.0 mA mean while oscillating
-XMtail TAIL  NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=480 l=1    nf=32
+XMtail TAIL  NBF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=480 l=1    nf=32
 + ad=69.6  as=73.95 pd=491.6 ps=522.3
+
+* Local filter on the tail gate. The shared NB rail carries the switching
+* kicks of the pumps and pulser, and the tank moves by about 2 MHz for each
+* percent of tail current, so the kicks must not reach this gate.
+* 20 kOhm and 2 pF with the tail gate, corner near 1.5 MHz
+XRnb   NB    NBF   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+XCnb   NBF   VSS        sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire estimate
 Cw_TP  TP    VSS   5f

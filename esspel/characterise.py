@@ -45,12 +45,11 @@ def bench(deck, header, netlist, folder, needed):
 
 def tuning(header, netlist, root, folder, codes, vtune):
     """Oscillator frequency, gain in Hz/V and amplitude at one tuning voltage,
-    from two runs with VTUNE held on the filter."""
-    names = [f"held_{vtune - KV_SPAN:.2f}", f"held_{vtune + KV_SPAN:.2f}"]
-    low = loop.vco_frequency(header, netlist, root, folder, codes, names[0], "held", vtune - KV_SPAN)
-    high = loop.vco_frequency(header, netlist, root, folder, codes, names[1], "held", vtune + KV_SPAN)
-    amplitude = loop.vco_amplitude(folder, names[1])
-    return (high + low) / 2, (high - low) / (2 * KV_SPAN), amplitude
+    from two short runs with VTUNE held on the filter, side by side."""
+    low, high = loop.side_by_side(*[(loop.probe, header, netlist, root, folder, codes, f"held_{volts:.2f}", volts)
+                                    for volts in (vtune - KV_SPAN, vtune + KV_SPAN)])
+    gain = (high["frequency"] - low["frequency"]) / (2 * KV_SPAN)
+    return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
 
 
 def model_parameters(header, netlist, root, folder, codes):
@@ -73,6 +72,7 @@ def model_parameters(header, netlist, root, folder, codes):
     counter = bench(benches / "divider.sp", header, netlist, folder, ["first_rise", "first_clock"])
 
     tp = pulser["tp_ps"] * 1e-12
+    # The detector bench's K_loop holds for its own tank amplitude; gm is what carries over.
     gm = detector["k_loop_ua_per_rad"] * 1e-6 * loop.T_REF / (DETECTOR_AMPLITUDE * tp)
     return {
         "f_centre_ghz":        centre / 1e9,
@@ -85,7 +85,7 @@ def model_parameters(header, netlist, root, folder, codes):
         "r1_fallback_kohm":    network["r1_fallback_kohm"],
         "c1_pf":               network["c1_pf"],
         "c2_pf":               network["c2_pf"],
-        "divider_delay_ns":    (divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9),
+        "divider_delay_ns":    divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9,
         "pfd_reset_ns":        detector_pfd["reset_pulse_lead_ps"] * 1e-3,
         "dead_zone_narrow_ps": zone["narrow_width_ps"],
         "dead_zone_wide_ps":   zone["wide_width_ps"],

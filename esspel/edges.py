@@ -67,7 +67,9 @@ def lock_error(edges, reference_edges, multiple, cycles):
     window = reference_edges[-cycles - 1:]
     times, errors = grid_errors(edges, window, multiple)
     expected = cycles * multiple
-    if abs(len(errors) - expected) > 1:
+    # A loop out of lock gains or loses a few edges and reads as a large error;
+    # far more or fewer edges mean the wrong signal or multiple.
+    if abs(len(errors) - expected) > expected // 20:
         raise WaveformError(f"{len(errors)} edges in {cycles} reference periods, {expected} expected")
     errors = errors - errors.mean()
     return float(np.max(np.abs(errors))), errors

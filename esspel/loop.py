@@ -19,19 +19,21 @@ N_DIV          = 32
 F_TARGET       = N_DIV * F_REF
 T_VCO          = T_REF / N_DIV
 REF_EDGE       = 100e-12
-REF_START      = 2e-9
-DIVIDER_START  = 6e-9
-PRESET_END     = 5e-9
-CLEAR_END      = 60e-9
+START          = 10e-9
+SHORT_RUN      = 10e-9
+CLEAR_LENGTH   = 60e-9
 STEP_PS        = 20.0
 LOCK_CYCLES    = 20
-PRERUN_END     = 16e-9
-RUN_END        = 1.2e-6
-STEP_AT        = 0.6e-6
+RUN_END        = 0.51e-6
 MAX_STEP       = 4e-12
 FINE_MID       = 31
+COARSE_PROBES  = (16, 48)
+HELD_VTUNE     = (0.8, 1.0)
+PRESET_WINDOW  = (0.6, 1.2)
+# The divided edge lands within one 1.25 GHz period after the release;
+# releasing half a period early centres it on the reference.
+RELEASE_MARGIN = 0.4e-9
 KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-CONTROLS       = ["PD", "EN", "DZEN", "DZWIDE", "DZCLR", "FB", "PRESET", "DRST"]
 
 
 class SimulationError(RuntimeError):
@@ -84,10 +86,12 @@ def level_source(name, high_from=None, high_until=None, high=False):
             f"xdrive_{node} drive_{node} 0 0 vddlogic vddlogic {node} sky130_fd_sc_hd__inv_1"]
 
 
-def deck(header, netlist, root, codes, mode, stop, ref_shift=0.0, step_at=None, vtune=0.9):
-    """The whole IP with its coil and loads. Mode sampling closes the loop;
-    mode free holds VTUNE at VMID through the preset switch with the reference
-    off; mode held leaves VTUNE floating on the filter at its initial value."""
+def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
+         close=None, step_at=None):
+    """The whole IP with its coil and loads. VTUNE starts at `vtune` and is held
+    at VMID through the preset switch until `preset`. The reference starts at
+    `ref_start`, the divider leaves reset at `release` and the SSCP is enabled
+    at `close`; None leaves each off for the whole run."""
     coarse, fine = codes
     netlist_text = Path(netlist).read_text()
     lines = ["Esspel closed loop on transistors",
@@ -98,8 +102,7 @@ def deck(header, netlist, root, codes, mode, stop, ref_shift=0.0, step_at=None, 
 
     lines += ["* supplies", "vdd vdd 0 {vdd}", "vlogic vddlogic 0 {vdd}"]
 
-    sampling = mode == "sampling"
-    rising = reference_edges(REF_START, stop, ref_shift, step_at, STEP_PS * 1e-12) if sampling else np.array([])
+    rising = np.array([]) if ref_start is None else reference_edges(ref_start, stop, 0.0, step_at, STEP_PS * 1e-12)
     lines += ["* reference generator, 50 Ohm", f"vgen gen 0 pwl({reference_pwl(rising, stop)})",
               "rgen gen ref_in 50", "cpad ref_in 0 0.3p"]
 
@@ -107,13 +110,13 @@ def deck(header, netlist, root, codes, mode, stop, ref_shift=0.0, step_at=None, 
 
     lines.append("* logic levels through kit inverters")
     lines += level_source("PD")
-    lines += level_source("EN", high=sampling)
+    lines += level_source("EN", high_from=close) if close is not None else level_source("EN")
     lines += level_source("DZEN", high=True)
     lines += level_source("DZWIDE", high=True)
-    lines += level_source("DZCLR", high_until=CLEAR_END)
+    lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH)
     lines += level_source("FB")
-    lines += level_source("PRESET", high_until={"sampling": PRESET_END, "free": stop, "held": None}[mode])
-    lines += level_source("DRST", high_until=DIVIDER_START if sampling else stop)
+    lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
+    lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
     for bit in range(6):
         lines += level_source(f"C{bit}", high=bool(coarse >> bit & 1))
     # The fine units share one driver for each level: the code is static here.
@@ -133,12 +136,12 @@ def deck(header, netlist, root, codes, mode, stop, ref_shift=0.0, step_at=None, 
               "* the matched CML latches would rest at their balanced point",
               ".ic v(xtop.xdiv4.master1_p)={vdd} v(xtop.xdiv4.master1_n)={vdd-0.4}",
               ".ic v(xtop.xdiv4.master2_p)={vdd} v(xtop.xdiv4.master2_n)={vdd-0.4}"]
-    saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(ref) v(div) v(dzflag) v(hi) v(lo) i(vdd)"
+    saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(ref) v(div) v(dzflag) v(hi) v(lo) v(xtop.sclk) v(xtop.nb) v(xtop.pb) v(xtop.xvco.xcore.nbf) i(vdd)"
     lines += [f".save {saved}",
               ".options method=trap",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata waves.txt {saved}", "rusage totaltime", ".endc", ".end"]
+              f"wrdata waves.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n", rising
 
 
@@ -158,44 +161,83 @@ def run(text, folder, name):
 # ------------------------------------------------------------------------------
 # Warm-start codes
 # ------------------------------------------------------------------------------
-def vco_frequency(header, netlist, root, folder, codes, name, mode="free", vtune=0.9):
-    """Free-running frequency of the whole IP's oscillator, from 6 to 14 ns."""
-    text, _ = deck(header, netlist, root, codes, mode, 14e-9, vtune=vtune)
+def side_by_side(*calls):
+    """Runs independent simulations on two cores at once."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [job.result() for job in jobs]
+
+
+def probe(header, netlist, root, folder, codes, name, vtune=None, stop=SHORT_RUN):
+    """A short free run: frequency and amplitude over its last 4 ns. VTUNE is
+    held at VMID through the preset switch, or on the filter at `vtune`."""
+    if vtune is None:
+        text, _ = deck(header, netlist, root, codes, stop, preset=stop)
+    else:
+        text, _ = deck(header, netlist, root, codes, stop, vtune=vtune)
     run(text, folder / name, name)
     time, tp, tn = edges.read_table(folder / name / "waves.txt", ["time", "v(coil_p)", "v(coil_n)"])
-    rising = edges.crossings(time, tp - tn)
-    rising = rising[rising > 6e-9]
-    if len(rising) < 20:
-        raise SimulationError(f"{name}: the VCO made {len(rising)} edges after 6 ns")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    swing = tp - tn
+    late = time > stop - 4e-9
+    rising = edges.crossings(time, swing)
+    rising = rising[rising > stop - 4e-9]
+    if len(rising) < 15:
+        raise SimulationError(f"{name}: the VCO made {len(rising)} edges in the last 4 ns")
+    return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
+            "amplitude": float((swing[late].max() - swing[late].min()) / 2)}
 
 
-def vco_amplitude(folder, name):
-    """Differential peak amplitude of the tank over the last 4 ns of a run."""
-    time, tp, tn = edges.read_table(folder / name / "waves.txt", ["time", "v(coil_p)", "v(coil_n)"])
-    late = time > time[-1] - 4e-9
-    swing = tp[late] - tn[late]
-    return float((swing.max() - swing.min()) / 2)
+def warm_start(header, netlist, root, folder):
+    """The codes that calibration would have stored and the VTUNE that tunes
+    them to 32 x the reference. The coarse code follows from two probes by the
+    LC law (1/f^2 linear in the code), at mid fine code; VTUNE from two runs
+    held on the filter."""
+    first, second = side_by_side(*[(probe, header, netlist, root, folder, (code, FINE_MID), f"coarse_{code}")
+                                   for code in COARSE_PROBES])
+    slope = (second["frequency"] ** -2 - first["frequency"] ** -2) / (COARSE_PROBES[1] - COARSE_PROBES[0])
+    coarse = int(np.clip(round(COARSE_PROBES[0] + (F_TARGET ** -2 - first["frequency"] ** -2) / slope), 0, 63))
+    for attempt in range(3):
+        low, high = side_by_side(*[(probe, header, netlist, root, folder, (coarse, FINE_MID), f"held_{coarse}_{volts:.2f}", volts)
+                                   for volts in HELD_VTUNE])
+        gain = (high["frequency"] - low["frequency"]) / (HELD_VTUNE[1] - HELD_VTUNE[0])
+        if gain <= 0:
+            raise SimulationError(f"the oscillator gain reads {gain / 1e6:.1f} MHz/V")
+        vtune = HELD_VTUNE[0] + (F_TARGET - low["frequency"]) / gain
+        if PRESET_WINDOW[0] <= vtune <= PRESET_WINDOW[1]:
+            return (coarse, FINE_MID), vtune, gain, high["amplitude"]
+        coarse += 1 if vtune < PRESET_WINDOW[0] else -1
+    raise SimulationError(f"no coarse code near {coarse} tunes to 32 x the reference inside {PRESET_WINDOW} V")
 
 
-def warm_start_codes(header, netlist, root, folder):
-    """The codes that calibration would have stored: the coarse code by
-    successive approximation at mid fine code, then the fine code, with VTUNE
-    held at VMID by the preset switch."""
-    coarse = 0
-    for bit in reversed(range(6)):
-        trial = coarse | 1 << bit
-        frequency = vco_frequency(header, netlist, root, folder, (trial, FINE_MID), f"code_c{trial}")
-        if frequency > F_TARGET:
-            coarse = trial
-    above = vco_frequency(header, netlist, root, folder, (coarse, FINE_MID), f"code_c{coarse}")
-    if above < F_TARGET and coarse > 0:
-        coarse -= 1
-        above = vco_frequency(header, netlist, root, folder, (coarse, FINE_MID), f"code_c{coarse}")
-    more = vco_frequency(header, netlist, root, folder, (coarse, FINE_MID + 16), f"code_f{FINE_MID + 16}")
-    unit = (above - more) / 16
-    fine = int(np.clip(FINE_MID + round((above - F_TARGET) / unit), 0, 63))
-    return coarse, fine, above, unit
+def phase_run(header, netlist, root, folder, codes, vtune, volts):
+    """The main deck up to the reference's start, then one reference edge with
+    the loop open: the oscillator's last rising crossings before the start,
+    its frequency, and the delays from the generator edge to the buffered
+    reference and to the sampling edge."""
+    name = "phase"
+    text, rising = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, ref_start=START)
+    run(text, folder / name, name)
+    time, tp, tn, ref, sclk = edges.read_table(folder / name / "waves.txt",
+                                               ["time", "v(coil_p)", "v(coil_n)", "v(ref)", "v(xtop.sclk)"])
+    crossings = edges.crossings(time, tp - tn)
+    crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
+    ref_edges = edges.crossings(time, ref, volts / 2)
+    sample_edges = edges.crossings(time, sclk, volts / 2, rising=False)
+    ref_edges, sample_edges = ref_edges[ref_edges > START], sample_edges[sample_edges > START]
+    if len(crossings) < 15 or not len(ref_edges) or not len(sample_edges):
+        raise SimulationError(f"phase run: {len(crossings)} tank edges, {len(ref_edges)} reference and {len(sample_edges)} sampling edges")
+    fit = np.polyfit(np.arange(len(crossings)), crossings, 1)
+    return fit, ref_edges[0] - rising[0], sample_edges[0] - rising[0]
+
+
+def block_delays(header, netlist, folder):
+    """The detector's null against its sampling edge, and the TSPC divider's
+    latency, from their block benches at this corner."""
+    from esspel import characterise
+    detector = characterise.bench(Path("benches/detector.sp"), header, netlist, folder, ["null_offset_ps"])
+    divider = characterise.bench(Path("benches/divider.sp"), header, netlist, folder, ["first_rise", "first_clock"])
+    return detector["null_offset_ps"] * 1e-12, divider["first_rise"] - divider["first_clock"]
 
 
 # ------------------------------------------------------------------------------
@@ -208,36 +250,22 @@ def measure(folder, rising, volts):
     reference = rising[rising <= time[-1] - T_REF / 2]
     error, _ = edges.lock_error(vco, reference, N_DIV, LOCK_CYCLES)
     window = (reference[-LOCK_CYCLES - 1], reference[-1])
+    edge_count = int(np.count_nonzero((vco >= window[0]) & (vco < window[1])))
     power = edges.mean_power(time, current, volts, *window)
-    late = (time >= window[0])
+    late = time >= window[0]
     ref_edges = edges.crossings(time, ref, volts / 2)
     div_edges = edges.crossings(time, div, volts / 2)
     div_offset = edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF)
     cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
+    flags = float(np.any(flag[time > START + CLEAR_LENGTH + 5e-9] > volts / 2))
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3,
             "vtune_v": float(np.mean(vtune[late])), "div_offset_ps": div_offset * 1e12,
-            "flag_end": float(flag[-1] > volts / 2), "vco_edges": len(vco)}, (cycle_times, phase)
-
-
-def centring_shift(header, netlist, root, folder, codes, volts):
-    """How far to delay the reference so that its buffered edge meets the
-    first divided edge at the PFD. The divider leaves reset in a phase of its
-    own, and a divided edge far from the reference would set the helper
-    pumping against the sampling loop."""
-    text, _ = deck(header, netlist, root, codes, "sampling", PRERUN_END)
-    run(text, folder / "prerun", "prerun")
-    time, ref, div = edges.read_table(folder / "prerun" / "waves.txt", ["time", "v(ref)", "v(div)"])
-    ref_edges = edges.crossings(time, ref, volts / 2)
-    div_edges = edges.crossings(time, div, volts / 2)
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise SimulationError(f"prerun: {len(ref_edges)} reference and {len(div_edges)} divided edges")
-    return float(div_edges[0] - ref_edges[0])
+            "dead_zone_flag": flags, "edges_last_cycles": edge_count}, (cycle_times, phase)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m esspel.loop")
     parser.add_argument("--stop", type=float, default=RUN_END)
-    parser.add_argument("--step-at", type=float, default=STEP_AT)
     arguments = parser.parse_args(argv)
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -245,29 +273,42 @@ def main(argv=None):
     volts = float(os.environ["SIGNOFF_VDD"])
     root = Path.cwd().resolve()
 
-    coarse, fine, frequency, unit = warm_start_codes(header, netlist, root, folder)
-    print(f"warm_coarse = {coarse}\nwarm_fine = {fine}\nwarm_start_error_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
+    codes, vtune, gain, amplitude = warm_start(header, netlist, root, folder)
+    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_preset_v = {vtune:.4f}")
+    print(f"kv_preset_mhz_per_v = {gain / 1e6:.2f}\ntank_amplitude_v = {amplitude:.3f}")
 
-    shift = centring_shift(header, netlist, root, folder, (coarse, fine), volts)
-    print(f"reference_shift_ps = {shift * 1e12:.1f}")
+    null, latency = block_delays(header, netlist, folder / "blocks")
+    fit, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
 
-    text, rising = deck(header, netlist, root, (coarse, fine), "sampling", arguments.stop, shift, arguments.step_at)
-    log = run(text, folder / "main", "main")
+    # Place the reference so that the first sample finds the oscillator 20 ps
+    # ahead of its lock point, which lies `null` from the sampling edge.
+    period = fit[0]
+    count = np.ceil((START + sample_delay - fit[1]) / period)
+    crossing = fit[1] + count * period
+    ref_start = crossing + STEP_PS * 1e-12 - null - sample_delay
+    release = ref_start + ref_delay - latency - RELEASE_MARGIN
+    print(f"sample_delay_ps = {sample_delay * 1e12:.1f}\ndetector_null_ps = {null * 1e12:.1f}")
+
+    text, rising = deck(header, netlist, root, codes, arguments.stop, vtune=vtune, ref_start=ref_start,
+                        release=release, close=ref_start)
+    run(text, folder / "main", "main")
     figures, (cycle_times, phase) = measure(folder / "main", rising, volts)
     np.savetxt(folder / "main" / "phase_error.txt", np.column_stack([cycle_times, phase]), header="time phase_error_s")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    initial = phase[np.isfinite(phase)][0] * 1e12
+    print(f"initial_phase_error_ps = {initial:.2f}")
 
-    # The same 20 ps step in the loop model fitted to this corner's blocks.
+    # The same 20 ps start in the loop model fitted to this corner's blocks.
     from esspel import characterise, loop_model
-    parameters = characterise.model_parameters(header, netlist, root, folder / "model", (coarse, fine))
+    parameters = characterise.model_parameters(header, netlist, root, folder / "model", codes)
     characterise.write(parameters, folder / "model" / "parameters.json")
-    run_settings = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": STEP_PS,
-                    "stop_us": (arguments.stop - arguments.step_at) * 1e6}
-    model_time, model_error = loop_model.run_loop(parameters, run_settings, folder / "model" / "run")
-    after = (cycle_times >= arguments.step_at - 2 * T_REF) & np.isfinite(phase)
+    settings = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": STEP_PS,
+                "stop_us": (arguments.stop - ref_start) * 1e6}
+    model_time, model_error = loop_model.run_loop(parameters, settings, folder / "model" / "run")
+    valid = np.isfinite(phase)
     # The model counts a leading oscillator as positive phase; the grid error is negative then.
-    step_error = loop_model.step_error_pct(model_time, model_error, cycle_times[after], -phase[after] * 1e12, STEP_PS)
+    step_error = loop_model.step_error_pct(model_time, model_error, cycle_times[valid], -phase[valid] * 1e12, STEP_PS)
     print(f"step_error_pct = {step_error:.4g}")
     return 0
 

@@ -14,8 +14,8 @@ STOP_US  = 2.0
 def fitted(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd().resolve()
-    coarse, fine, _, _ = loop.warm_start_codes(header, netlist, root, folder)
-    parameters = characterise.model_parameters(header, netlist, root, folder, (coarse, fine))
+    codes, _, _, _ = loop.warm_start(header, netlist, root, folder)
+    parameters = characterise.model_parameters(header, netlist, root, folder, codes)
     characterise.write(parameters, folder / "parameters.json")
     return parameters
 

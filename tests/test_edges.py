@@ -97,3 +97,10 @@ def test_read_table_reads_named_columns(tmp_path):
     time, current = edges.read_table(path, ["time", "i(vdd)"])
     assert list(current) == [-2, -4]
     assert list(time) == [0, 1e-9]
+
+
+def test_lock_error_of_a_slipping_loop_is_large_not_refused():
+    reference = np.arange(25) * T_REF
+    fast = np.arange(0, 24 * T_REF, T_REF / 32 * (1 - 2 / 640))
+    error, _ = edges.lock_error(fast, reference, 32, 20)
+    assert error > 50e-12

@@ -1,0 +1,178 @@
+.. ==============================================================================
+.. failures.rst                  Design failures met and their fixes
+.. ==============================================================================
+
+Design failures
+===============
+
+Each note below gives a failure met while the blocks were designed and the
+loop was closed, its cause and the fix. All of them were seen in ngspice on
+the schematic at tt unless a corner is named.
+
+1. Oscillator
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First oscillation at 7.6 GHz.
+     - The banks had too little off-state capacitance.
+     - Wider bank switches (40 µm for each LSB, about 2:1 on to off) and a
+       fixed MIM capacitor.
+   * - Tail in triode, 1 to 2 mA.
+     - The PMOS pair was too weak and held the common mode low.
+     - PMOS pair 192 µm, NMOS pair 48 µm.
+   * - Swing of 1.49 to 1.58 V at 3.7 mA.
+     - Tail too wide.
+     - Tail cut from 600 to 480 µm, about 3.2 mA and 1.38 V.
+   * - Varactor gain 35 MHz/V, then a 79 MHz/V peak with a short reach.
+     - One pair has a narrow inversion step.
+     - Two pairs with gate biases 0.7 V apart.
+   * - Band overlap of 9.4 % at codes 31 to 32.
+     - Every bit carries the same resistor and inverter load, so the lower
+       bits came out weak.
+     - Each bit's MIM area trimmed from a least-squares fit of the 64 bands.
+   * - Fine step of 3.57 MHz at ss_hot.
+     - The 1 µm MIM grows 31 % at the high-capacitance corner.
+     - Unit switch widened to 3.6 µm, unit about 0.6 fF.
+   * - In the closed loop the tank ran 30 MHz fast after a few hundred
+       nanoseconds at a fixed VTUNE, and the helper pumped VTUNE to the rail.
+     - The fine-bank plates floated. The tank swing forward-biased the switch
+       junctions and pumped the plates for microseconds.
+     - Every fine-bank plate is held at mid-supply through a kit resistor.
+       The free-running drift at a held VTUNE fell from about 0.15 to
+       0.01 MHz/ns.
+   * - The ff_cold bench took 7 minutes.
+     - A kit nfet wider than about 16 µm with its gate at VDD fails Newton
+       and gmin stepping at ff and -40 °C.
+     - ``gminsteps=0`` in the bench, which goes straight to source stepping.
+
+2. Sampling detector and pump
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One comparator added about 310 ps to Tp, moving with the bias.
+     - Comparator delay.
+     - Two identical comparators on two taps of one ladder, so their delays
+       cancel.
+   * - The ladder moved by 40 mV during the pulse.
+     - Comparator kickback.
+     - MIM decoupling on both taps.
+   * - PUL stayed high through reset at ss_hot.
+     - The ramp's reset level was too close to the low tap.
+     - Wider reset switch and a higher low tap.
+   * - Held difference of about -450 mV at the sampling edge.
+     - The NMOS sampler cannot follow a falling input above about 1.1 V, and
+       SCLK fell slowly.
+     - Stronger SCLK driver. The remaining fixed offset is reported as the
+       detector's null offset.
+   * - Pump gm fell to about 50 µS.
+     - Charge injection pulled the held common mode down and the pump tail
+       into triode.
+     - Full-size hold-side dummies on the inverted clock.
+
+3. Helper, dividers and dead zone
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Narrow dead zone of 121 to 152 ps against 50 ps.
+     - Heavily loaded difference node and a weak output gate.
+     - Resized gates, an inverter for the late edge, DZEN gated at the slow
+       node.
+   * - Wide width stuck near 0.9 to 1.3 ns whatever the current.
+     - The width source in series with a switch pulled the slow node to
+       -0.48 V with its channel charge.
+     - The source stays on, and the reset device sinks it between pulses.
+   * - A 0.88 V runt on DNO at ss_hot that set no flag.
+     - Only UP was bisected, and the DN width was 34 ps.
+     - Both directions bisected, buffered outputs, narrow width retuned.
+   * - The CML divider gave no output.
+     - The matched latches rest at their balanced point in the operating
+       point.
+     - The benches and the loop deck start the master latches set.
+   * - The CML divider double-clocked near 2 GHz.
+     - The tail leaves saturation at the input crossing.
+     - Left as it is, since 2 GHz lies far below the 4.55 GHz band edge.
+   * - d2s duty cycle of 42 to 45 %.
+     - The pull-down path through two mirrors is the slower edge.
+     - Wider output PFET and larger stage-2 loads.
+   * - Output buffer drew 2.6 mA.
+     - Tail in triode at the 0.9 V input common mode.
+     - Input pair widened to 20 µm.
+
+4. Bias, filter and pumps
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - bias_cgm stuck at -40 °C.
+     - The kick from PB to NB held a second stable state.
+     - The kick pulls PB to VSS, sensed by a full NB unit.
+   * - bias_cgm took about 1 µs to start.
+     - Slow rail filter and a weak kick.
+     - 10 kΩ rail filter and a stronger pull-up, 410 ns.
+   * - The R1 bypass switch barely conducted at slow and cold.
+     - A transmission gate at the VTUNE level.
+     - R1 placed below C1, so the bypass is an NFET to ground.
+   * - Preset took over 1 µs.
+     - C1 charged through R1.
+     - A small NFET grounds the bottom of C1 during preset.
+   * - FLL pump gave 156 µA in fallback.
+     - The FB switch at the source degenerated the extra sources.
+     - Switched at the gate, 198 µA.
+   * - 13 to 15 fC net per locked cycle in the FLL pump.
+     - The UP PFET switch pair broke before making.
+     - The VTUNE switches are driven one inverter ahead of the clamp
+       switches, 0.66 fC.
+
+5. Closed loop at tt
+--------------------
+
+The row lock_typical is not met yet. The attempts so far are recorded below,
+each from the ``loop`` bench at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - What was run and seen
+     - Cause and next step
+   * - 1
+     - Warm start with floating fine-bank plates. The tank ran from 4.999 to
+       5.032 GHz in 320 ns at a VTUNE near 0.9 V, the sampling loop slipped,
+       and the helper pumped VTUNE to 0.1 V.
+     - Fine-bank plates pumped by their switch junctions. Fixed by biasing
+       the plates (section 1).
+   * - 2
+     - Plates biased, the oscillator's tail gate behind its own RC filter.
+       The tank still ran from 4.998 to 5.019 GHz in 500 ns at a VTUNE of
+       0.85 to 0.90 V, and the loop slipped (lock error 100 ps, 642 edges in
+       the last 20 reference periods).
+     - NB fell by 16 mV over the run while PB held, and the tank moves by
+       about 1.3 MHz for each millivolt of NB. NB starts about 16 mV above
+       its operating point after the tails' charge step at the tank's start,
+       and returns through the 9 kΩ rail filter with a time constant of a
+       few hundred nanoseconds. The next attempt starts the deck from the
+       settled rail and holds the oscillator's current against the rail.
