@@ -130,5 +130,7 @@ part stands in ``signoff/pending``.
      - A warm start skips only band search, and must still acquire with the
        FLL and pass the narrow dead-zone check before the SSCP is enabled.
        The transistor deck presets a centred divider phase.
-     - ``loop`` bench centres the divided edge before the main run. The
-       logic's warm-start sequence is not built yet (``logic_rtl``).
+     - ``loop`` bench releases the divider so that its first edge lands
+       within half a 1.25 GHz period of the reference edge, inside the wide
+       dead zone (318 ps at tt). The logic's warm-start sequence is not built
+       yet (``logic_rtl``).
