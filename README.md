@@ -39,10 +39,10 @@ The figures below were printed by `signoff sim signoff/esspel.toml BENCH --corne
 | Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.532 | 4.303 | 4.775 | vco bench, schematic |
 | Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.486 | 5.293 | 5.692 | vco bench, schematic |
 | Band overlap (min 10 %) | vco.overlap_min_pct | 111.6 | 82.3 | 92.9 | vco bench, schematic |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.27 | 6.13 | 4.61 | model bench, model fitted to schematic block benches |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.30 | 6.13 | 4.61 | model bench, model fitted to schematic block benches |
 | Phase margin (min 50°) | model.phase_margin_deg | 60.4 | 58.9 | 58.1 | model bench, model fitted to schematic block benches |
-| Lock at typical (max 2 ps) | loop.lock_error_ps | 100 (not met) | not locked | not locked | loop bench, schematic |
-| Power (max 40 mW) | loop.power_mw | 20.7 | | | loop bench, schematic |
+| Lock at typical (max 2 ps) | loop.lock_error_ps | 100 (not met) | 165 (not met) | not locked | loop bench, schematic |
+| Power (max 40 mW) | loop.power_mw | 20.7 | 18.7 | | loop bench, schematic |
 
 Further block figures, all on the schematic at tt unless named:
 
