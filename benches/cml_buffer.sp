@@ -26,7 +26,7 @@ Rtank_n    tank_n_src tank_n     25
 * ------------------------------------------------------------------------------
 * Buffer with the specification's 150 fF a side
 * ------------------------------------------------------------------------------
-Xbuffer    tank_p tank_n out_p out_n vdd_buf 0 nb cml_buffer
+Xbuffer    tank_p tank_n out_p out_n vdd_buf 0 pb cml_buffer
 Cload_p    out_p      0          150f
 Cload_n    out_n      0          150f
 

@@ -28,7 +28,7 @@ Rtank_n    tank_n_src tank_n     25
 * ------------------------------------------------------------------------------
 * Divider, converter and the real TSPC load
 * ------------------------------------------------------------------------------
-Xdivider   tank_p tank_n div_p div_n vdd_div 0 nb cml_div4
+Xdivider   tank_p tank_n div_p div_n vdd_div 0 pb cml_div4
 Xconvert   div_p div_n div4 vdd_d2s 0 nb d2s
 Vreset     rst        0          0
 Xload      div4 rst div32 vdd_load 0 tspc_div8

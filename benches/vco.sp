@@ -21,17 +21,17 @@ Xvco       tp tn vtune c0 c1 c2 c3 c4 c5
 + fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  f31
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  f62
-+ vdd_vco 0 nb vco
++ vdd_vco 0 pb vco
 Xcoil      tp tn 0 coil
 
 * The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
 Vsclk      sclk       0       0
 Xsspd      tp tn sclk vsp vsn vdd 0 sspd
-Xdiv4      tp tn div_p div_n vdd 0 nb cml_div4
+Xdiv4      tp tn div_p div_n vdd 0 pb cml_div4
 * estimated d2s input
 Cest_div_p div_p      0       10f
 Cest_div_n div_n      0       10f
-Xbuffer    tp tn out_p out_n vdd 0 nb cml_buffer
+Xbuffer    tp tn out_p out_n vdd 0 pb cml_buffer
 * output pads, 150 fF a side
 Cout_p     out_p      0       150f
 Cout_n     out_n      0       150f

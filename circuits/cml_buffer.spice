@@ -1,10 +1,18 @@
 * ==============================================================================
 * cml_buffer.spice              CML output stage from the tank
 * ==============================================================================
-.subckt cml_buffer TP TN OUTP OUTN VDD VSS NB
+.subckt cml_buffer TP TN OUTP OUTN VDD VSS PB
+
+* Tail bias of its own. The pair loads the tank and its capacitance follows
+* the tail current; a local diode lets the kick of the tail's switching on
+* its gate decay in about 5 ns, where the shared NB rail would take hundreds.
+* sixteen PB units, 160 uA
+XMPB   NBD    PB     VDD    VDD sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6  as=12.4  pd=84.6  ps=90.4
+* sixteen NB units as the diode, ratio 25 to the 4 mA tail
+XMdio  NBD    NBD    VSS    VSS sky130_fd_pr__nfet_01v8 w=32   l=1    nf=8  ad=4.64  as=5.22  pd=36.64 ps=41.22
 
 * pair and tail
-Xtail    tail   NB     VSS    VSS sky130_fd_pr__nfet_01v8 w=800  l=1    nf=40 ad=116   as=121.8 pd=811.6 ps=852.2  $ 4 mA from NB
+Xtail    tail   NBD    VSS    VSS sky130_fd_pr__nfet_01v8 w=800  l=1    nf=40 ad=116   as=121.8 pd=811.6 ps=852.2  $ 4 mA
 Xinp     OUTN   TP     tail   VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15       ad=5.8   as=5.8   pd=40.58 ps=40.58  $ keeps the tail near saturation at 0.9 V input
 Xinn     OUTP   TN     tail   VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15       ad=5.8   as=5.8   pd=40.58 ps=40.58
 

@@ -9,14 +9,16 @@
 * The pair's sources sit only about 0.12 V above VSS at a 0.9 V input, so the
 * tails run at a quarter of the NB density to stay saturated there.
 XMBP  tailgate    PB          VDD         VDD         sky130_fd_pr__pfet_01v8     w=5    l=1         ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMBD  tailgate    tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=8    l=1    nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
+XMBD  tailgate    tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=8    l=1    nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
 XMTP  tail        tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=24   l=1    nf=4 ad=3.48   as=5.22   pd=25.16 ps=37.74
-XMTC  clamptail   tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=16   l=1    nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74
+XMTC  clamptail   tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=16   l=1    nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74
 
-* enable
+* Enable cuts only the transconductor's tail. The clamp amplifier runs
+* while the pump is off, so the pump node rests at VTUNE through the dummy
+* path and the first pulse after enable shares no charge with C2.
+* 4 um drops about 3 mV at the 30 uA tail, 3 % of its current
 XMEN  tailsource  EN          VSS         VSS         sky130_fd_pr__nfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMOP  mirror      EN          VDD         VDD         sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMOC  clampmirror EN          VDD         VDD         sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Transconductor

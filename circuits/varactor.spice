@@ -7,11 +7,13 @@
 * so the gain stays flat from 0.65 to 1.15 V and the reach spans the pump
 * compliance of 0.35 to 1.45 V.
 
-* gate bias ladder
-XR1    VDD  VBH  VSS  sky130_fd_pr__res_xhigh_po_0p35 l=0.53
-XR2    VBH  VB   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=9.24
-XR3    VB   VBL  VSS  sky130_fd_pr__res_xhigh_po_0p35 l=9.24
-XR4    VBL  VSS  VSS  sky130_fd_pr__res_xhigh_po_0p35 l=28.5
+* gate bias ladder, 1.41 um wide so it takes 26 uA: the oscillator's start
+* kicks VBH and VBL through the gate resistors, and at this width they settle
+* in about 15 ns; the 0.35 um ladder took 80 ns and moved the tank meanwhile
+XR1    VDD  VBH  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=0.53
+XR2    VBH  VB   VSS  sky130_fd_pr__res_xhigh_po_1p41 l=9.24
+XR3    VB   VBL  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=9.24
+XR4    VBL  VSS  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=28.5
 XCvbh  VBH  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCvbl  VBL  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

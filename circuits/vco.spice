@@ -6,9 +6,9 @@
 + F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31
 + F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47
 + F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62
-+ VDD VSS NB
++ VDD VSS PB
 
-xcore     TP TN VDD VSS NB                          vco_core
+xcore     TP TN VDD VSS PB                          vco_core
 xvaractor TP TN VTUNE VB VDD VSS                    varactor
 xcoarse   TP TN C0 C1 C2 C3 C4 C5 VDD VSS           bank_coarse
 xfine     TP TN

@@ -176,3 +176,48 @@ each from the ``loop`` bench at tt on the schematic.
        and returns through the 9 kΩ rail filter with a time constant of a
        few hundred nanoseconds. The next attempt starts the deck from the
        settled rail and holds the oscillator's current against the rail.
+   * - 3
+     - Three runs of 0.25 µs side by side: the oscillator's tail on a bias
+       leg of its own with the pump's clamp amplifier left running while the
+       pump is off, then the same with the rails started below their
+       operating points by the measured kick, then the same with a 10 ns
+       lead-in. None held lock: the tank still moved by 5 to 10 MHz within
+       200 ns, and the preset rails made it worse (lock error 7, 114 and
+       38 ps).
+     - The enable kick was gone (VTUNE had stepped 30 mV at the first pulse,
+       because the pump node floated while the pump was off). The NB rail
+       still rose 20 mV at the tank's start and fell back over hundreds of
+       nanoseconds, and the tank followed it at about 1 MHz/mV. The cause
+       was not the oscillator's tail but the CML divider and output buffer:
+       their clock pairs load the tank, their capacitance follows their tail
+       current, and their 7 pF of tail gates hung on the slow NB rail. Both
+       now take their tail bias from a diode of their own fed from PB.
+   * - 4
+     - The dividers and buffer on their own legs: NB and PB held within
+       0.5 mV for the whole run, yet the tank fell 6 MHz in 200 ns while the
+       loop raised VTUNE, and the loop slipped (lock error 46 ps).
+     - A free run of 200 ns at a held VTUNE, saving every bias node of the
+       tank, showed the cause. The oscillator's start lifts the tank's common
+       mode from 0.9 to 1.1 V. That kicks every AC-coupled node: the fine
+       bank's shared plate, the coarse bits' plates and the varactor's gate
+       ladder. Their bias resistors of 50 to 200 kΩ let them return over 50
+       to 100 ns, and the tank moved by 5 to 10 MHz meanwhile. The sampling
+       pump can move the tank by at most about 10 MHz/µs (30 µA for 0.36 ns
+       in every 6.4 ns into 13 pF), so the loop could not follow. Fix: plate
+       resistors of 29 kΩ in both banks and the varactor ladder on 1.41 µm
+       poly, which settle in 10 to 20 ns; the same free run then held the
+       tank within 0.4 MHz from 30 to 140 ns. The same slow settling would
+       have biased every compare of the band search.
+   * - 5
+     - The faster bias networks, in a run of 0.3 µs: the loop acquired. The
+       tank came within 0.2 MHz of 5 GHz by 200 ns and the per-cycle phase
+       moved by less than 0.1 ps a cycle at the end, yet the bench printed a
+       lock error of 164 ps.
+     - The loop had locked with its edges 99 to 102 ps after the grid,
+       half a grid period. The wrapped errors fell on both sides of ±100 ps,
+       and removing their plain mean did not bring them together. The lock
+       error and the per-cycle phase now take the errors about their
+       circular mean, with pytest cases at ±99 and 100 ps. The same run then
+       reads 3.0 ps, of which 1.25 ps peak to peak is the edge pattern
+       inside each reference cycle and the rest is the settling still under
+       way in its last 20 cycles; the bench runs to 0.51 µs.

@@ -5,7 +5,7 @@ import json
 import re
 from pathlib import Path
 
-from esspel import loop
+from esspel import deck
 
 WINDOW              = (0.65, 1.15)
 CENTRE_VTUNE        = 0.9
@@ -25,55 +25,72 @@ def figures(text):
     return found
 
 
-def bench(deck, header, netlist, folder, needed):
+def bench(path, header, netlist, folder, needed):
     """Runs a block bench deck with the corner's models and cells, and returns
     the figures it printed; every name in `needed` must be there."""
-    lines = Path(deck).read_text().splitlines()
+    lines = Path(path).read_text().splitlines()
     body = "\n".join(lines[1:])
     netlist_text = Path(netlist).read_text()
-    kit = "".join(loop.kit_cell(name, netlist_text)
+    kit = "".join(deck.kit_cell(name, netlist_text)
                   for name in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", body))))
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", kit, body]) + "\n"
-    name = Path(deck).stem
-    log = loop.run(text, Path(folder) / name, name)
+    name = Path(path).stem
+    log = deck.run(text, Path(folder) / name, name)
     found = figures(log)
     missing = [key for key in needed if key not in found]
     if missing:
-        raise loop.SimulationError(f"bench {name} printed no {', '.join(missing)}")
+        raise deck.SimulationError(f"bench {name} printed no {', '.join(missing)}")
     return found
 
 
 def tuning(header, netlist, root, folder, codes, vtune):
     """Oscillator frequency, gain in Hz/V and amplitude at one tuning voltage,
     from two short runs with VTUNE held on the filter, side by side."""
-    low, high = loop.side_by_side(*[(loop.probe, header, netlist, root, folder, codes, f"held_{volts:.2f}", volts)
+    low, high = deck.side_by_side(*[(deck.probe, header, netlist, root, folder, codes, f"held_{volts:.2f}", volts)
                                     for volts in (vtune - KV_SPAN, vtune + KV_SPAN)])
     gain = (high["frequency"] - low["frequency"]) / (2 * KV_SPAN)
     return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
 
 
-def model_parameters(header, netlist, root, folder, codes):
+# Block benches that the model draws on, with the figures each must print
+BLOCK_BENCHES = {
+    "detector":    ["k_loop_ua_per_rad", "null_offset_ps"],
+    "pulser":      ["tp_ps"],
+    "loop_filter": ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"],
+    "fll_cp":      ["i_up_fb_090_ua", "i_up_sm_090_ua"],
+    "pfd":         ["reset_pulse_lead_ps"],
+    "dead_zone":   ["narrow_width_ps", "wide_width_ps"],
+    "cml_div4":    ["d2s_delay_ps"],
+    "divider":     ["first_rise", "first_clock"],
+}
+
+
+def block_benches(header, netlist, root, folder, names=None, done=None):
+    """Figures of the named block benches (all by default) at this corner; a
+    bench already in `done` is not run again."""
+    found = dict(done or {})
+    for name in names or BLOCK_BENCHES:
+        if name not in found:
+            found[name] = bench(Path(root) / "benches" / f"{name}.sp", header, netlist, folder, BLOCK_BENCHES[name])
+    return found
+
+
+def model_parameters(header, netlist, root, folder, codes, blocks=None):
     """The loop model's parameter set, every value from a transistor run of
-    this corner."""
+    this corner. `blocks` holds block bench figures already measured."""
     folder = Path(folder)
     centre, _, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
     _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
     _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
 
-    benches = Path(root) / "benches"
-    detector = bench(benches / "detector.sp", header, netlist, folder, ["k_loop_ua_per_rad"])
-    pulser = bench(benches / "pulser.sp", header, netlist, folder, ["tp_ps"])
-    network = bench(benches / "loop_filter.sp", header, netlist, folder,
-                    ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"])
-    pump = bench(benches / "fll_cp.sp", header, netlist, folder, ["i_up_fb_090_ua", "i_up_sm_090_ua"])
-    detector_pfd = bench(benches / "pfd.sp", header, netlist, folder, ["reset_pulse_lead_ps"])
-    zone = bench(benches / "dead_zone.sp", header, netlist, folder, ["narrow_width_ps", "wide_width_ps"])
-    divider = bench(benches / "cml_div4.sp", header, netlist, folder, ["d2s_delay_ps"])
-    counter = bench(benches / "divider.sp", header, netlist, folder, ["first_rise", "first_clock"])
+    blocks = block_benches(header, netlist, root, folder, done=blocks)
+    detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
+    pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
+    divider, counter = blocks["cml_div4"], blocks["divider"]
 
     tp = pulser["tp_ps"] * 1e-12
     # The detector bench's K_loop holds for its own tank amplitude; gm is what carries over.
-    gm = detector["k_loop_ua_per_rad"] * 1e-6 * loop.T_REF / (DETECTOR_AMPLITUDE * tp)
+    gm = detector["k_loop_ua_per_rad"] * 1e-6 * deck.T_REF / (DETECTOR_AMPLITUDE * tp)
     return {
         "f_centre_ghz":        centre / 1e9,
         "window_v":            list(WINDOW),

@@ -71,18 +71,43 @@ def lock_error(edges, reference_edges, multiple, cycles):
     # far more or fewer edges mean the wrong signal or multiple.
     if abs(len(errors) - expected) > expected // 20:
         raise WaveformError(f"{len(errors)} edges in {cycles} reference periods, {expected} expected")
+    # The lock point may sit anywhere on the grid, near half a grid period
+    # too, where the wrapped errors split into two groups a period apart;
+    # they are taken about their circular mean before the mean is removed.
+    period = (window[-1] - window[0]) / expected
+    errors = wrap(errors - circular_mean(errors, period), period)
     errors = errors - errors.mean()
     return float(np.max(np.abs(errors))), errors
 
 
+def circular_mean(errors, period):
+    """Mean of offsets that repeat every `period`, in (-period/2, period/2]."""
+    if len(errors) == 0:
+        raise WaveformError("no edges to average")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(errors) / period))) * period / (2 * np.pi))
+
+
+def wrap(errors, period):
+    return (np.asarray(errors) + period / 2) % period - period / 2
+
+
 def cycle_errors(edges, reference_edges, multiple):
-    """Mean grid error of the edges in each reference period: the phase error, in time."""
+    """Mean grid error of the edges in each reference period: the phase error,
+    in time. Each period's mean is circular, and the trace is unwrapped from
+    one period to the next, so a lock point near half a grid period reads as
+    one level and a slip as a step of a whole grid period."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
     times, errors = grid_errors(edges, reference_edges, multiple)
     slot = np.searchsorted(reference_edges, times, side="right") - 1
     means = np.full(len(reference_edges) - 1, math.nan)
     for index in np.unique(slot):
-        means[index] = errors[slot == index].mean()
-    return np.asarray(reference_edges[:-1]), means
+        period = (reference_edges[index + 1] - reference_edges[index]) / multiple
+        means[index] = circular_mean(errors[slot == index], period)
+    valid = np.isfinite(means)
+    if np.any(valid):
+        period = np.median(np.diff(reference_edges)) / multiple
+        means[valid] = np.unwrap(means[valid] * 2 * np.pi / period) * period / (2 * np.pi)
+    return reference_edges[:-1], means
 
 
 def offset(late_edges, early_edges, period):

@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 BAND_COUNT = 64
 WINDOW_GHZ = (4.90, 5.10)
 PASSED = ("kv_low_mhz_per_v", "kv_high_mhz_per_v", "amplitude_vpk")
@@ -100,9 +102,32 @@ def overlaps(bands, window_hz):
             upper, lower = (low_b, high_b), (low_a, high_a)
         step = abs(centre_a - centre_b)
         result.append(100 * (lower[1] - upper[0]) / step)
-    if not result:
-        raise BandError("no adjacent bands reach into the window")
     return result
+
+
+def window_overlaps(bands, window_hz):
+    """Overlaps of the adjacent pairs in the window, and every stretch of the
+    window that no band reaches, as a negative overlap."""
+    step = float(np.median(band_steps(bands)))
+    result = overlaps(bands, window_hz) + [-100 * width / step for width in uncovered(bands, window_hz)]
+    if not result:
+        raise BandError("no band reaches into the window")
+    return result
+
+
+def uncovered(bands, window_hz):
+    """Widths of the stretches of the window that no band reaches. Such a
+    stretch is a gap between the bands on either side of it, so it counts as a
+    negative overlap of its width against the median band step."""
+    widths = []
+    reach = window_hz[0]
+    for _, low, high in sorted(bands, key=lambda band: band[1]):
+        if low > reach and reach < window_hz[1]:
+            widths.append(min(low, window_hz[1]) - reach)
+        reach = max(reach, high)
+    if reach < window_hz[1]:
+        widths.append(window_hz[1] - reach)
+    return widths
 
 
 def band_steps(bands):
@@ -116,7 +141,7 @@ def figures_from_file(path):
     figures = {
         "f_low_ghz":         min(low for _, low, _ in bands) / 1e9,
         "f_high_ghz":        max(high for _, _, high in bands) / 1e9,
-        "overlap_min_pct":   min(overlaps(bands, window_hz)),
+        "overlap_min_pct":   min(window_overlaps(bands, window_hz)),
         "band_step_max_mhz": max(band_steps(bands)) / 1e6,
     }
     for name in PASSED:

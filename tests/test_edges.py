@@ -48,6 +48,29 @@ def test_lock_error_sign_does_not_matter_but_offset_does():
     assert edges.lock_error(late, reference, 32, 20)[0] == pytest.approx(4e-12, rel=0.01)
 
 
+def test_lock_error_at_half_a_grid_period():
+    # Locked 99 ps after the grid (a 200 ps grid): the wrapped errors fall on
+    # both sides of +-100 ps, yet the edges only wobble by 1 ps.
+    reference = np.arange(25) * T_REF
+    grid = np.arange(0, 24 * T_REF, T_REF / 32)
+    wobble = 1e-12 * np.sin(2 * np.pi * grid / (3 * T_REF))
+    for shift in (99e-12, -99e-12, 100e-12):
+        error, _ = edges.lock_error(grid + shift + wobble, reference, 32, 20)
+        assert error == pytest.approx(1e-12, rel=0.02)
+
+
+def test_cycle_errors_continue_across_half_a_grid_period():
+    # A phase that walks from 90 to 110 ps after the grid reads as one ramp,
+    # not as a jump from +100 to -100 ps.
+    reference = np.arange(12) * T_REF
+    grid = np.arange(0, 11 * T_REF, T_REF / 32)
+    walked = grid + 90e-12 + 20e-12 * grid / (11 * T_REF)
+    _, phase = edges.cycle_errors(walked, reference, 32)
+    assert np.all(np.diff(phase) > 0)
+    assert phase[0] == pytest.approx(90.9e-12, abs=0.1e-12)
+    assert phase[-1] == pytest.approx(109.1e-12, abs=0.1e-12)
+
+
 def test_lock_error_refuses_missing_edges():
     reference = np.arange(25) * T_REF
     grid = np.arange(0, 24 * T_REF, T_REF / 16)

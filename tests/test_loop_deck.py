@@ -4,28 +4,28 @@
 import numpy as np
 import pytest
 
-from esspel import characterise, loop
+from esspel import characterise, deck
 
 
 def test_reference_edges_step_late_by_the_step():
-    edges = loop.reference_edges(10e-9, 60e-9, 0.0, step_at=30e-9, step=20e-12)
+    edges = deck.reference_edges(10e-9, 60e-9, 0.0, step_at=30e-9, step=20e-12)
     before = edges[edges < 30e-9]
     after = edges[edges >= 30e-9]
-    assert np.diff(before) == pytest.approx(loop.T_REF)
-    assert after[0] - before[-1] == pytest.approx(loop.T_REF + 20e-12)
-    assert np.diff(after) == pytest.approx(loop.T_REF)
+    assert np.diff(before) == pytest.approx(deck.T_REF)
+    assert after[0] - before[-1] == pytest.approx(deck.T_REF + 20e-12)
+    assert np.diff(after) == pytest.approx(deck.T_REF)
 
 
 def test_reference_pwl_keeps_the_edges_in_order():
-    edges = loop.reference_edges(2e-9, 20e-9, 0.0)
-    text = loop.reference_pwl(edges, 20e-9)
+    edges = deck.reference_edges(2e-9, 20e-9, 0.0)
+    text = deck.reference_pwl(edges, 20e-9)
     times = [float(word) for word in text.split()[0::2]]
     assert times == sorted(times)
     assert times[1] == pytest.approx(2e-9)
 
 
 def test_level_source_inverts_through_the_kit_cell():
-    lines = loop.level_source("EN", high=True)
+    lines = deck.level_source("EN", high=True)
     assert "dc {vdd*0}" in lines[0]
     assert lines[1].endswith("en sky130_fd_sc_hd__inv_1")
 

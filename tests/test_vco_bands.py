@@ -43,6 +43,24 @@ def test_gap_is_negative():
     assert vco_bands.overlaps(bands, (4.9e9, 5.1e9)) == [pytest.approx(-50.0)]
 
 
+def test_window_in_a_gap_is_negative():
+    # 4.5 to 4.8 GHz in 100 MHz steps with 20 MHz overlaps, then nothing:
+    # no band reaches 4.90 to 5.10 GHz, a 200 MHz stretch against 100 MHz steps
+    bands = [(code, 4.5e9 + 1e8 * code - 1e7, 4.6e9 + 1e8 * code + 1e7) for code in range(3)]
+    assert vco_bands.window_overlaps(bands, (4.9e9, 5.1e9)) == [pytest.approx(-200.0)]
+    assert vco_bands.window_overlaps(bands[::-1], (4.9e9, 5.1e9)) == [pytest.approx(-200.0)]
+
+
+def test_window_partly_uncovered():
+    # one band reaches 4.95 GHz from below, the next starts at 5.05 GHz,
+    # 200 MHz apart: the pair overlaps by -50 %, the uncovered 100 MHz is -50 %
+    bands = [(0, 4.85e9, 4.95e9), (1, 5.05e9, 5.15e9)]
+    assert vco_bands.window_overlaps(bands, (4.9e9, 5.1e9)) == [pytest.approx(-50.0), pytest.approx(-50.0)]
+    # the pair overlaps well, but 5.08 to 5.10 GHz is left out: -20 of a 90 MHz step
+    bands = [(0, 4.80e9, 5.08e9), (1, 5.00e9, 5.06e9)]
+    assert vco_bands.window_overlaps(bands, (4.9e9, 5.1e9)) == [pytest.approx(800 / 9), pytest.approx(-200 / 9)]
+
+
 @pytest.mark.parametrize("name", ["vco_bands_garbled.txt", "vco_bands_short.txt", "vco_bands_none.txt"])
 def test_bad_input_fails(name, tmp_path, capsys):
     if (CASES / name).exists():

@@ -1,0 +1,177 @@
+# ==============================================================================
+# deck.py                       The whole IP on transistors as an ngspice deck
+# ==============================================================================
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from esspel import edges
+
+F_REF          = 156.25e6
+T_REF          = 1 / F_REF
+N_DIV          = 32
+F_TARGET       = N_DIV * F_REF
+REF_EDGE       = 100e-12
+SHORT_RUN      = 20e-9
+CLEAR_LENGTH   = 60e-9
+STEP_PS        = 20.0
+MAX_STEP       = 4e-12
+# Bias rails saved beside the tank, VTUNE and the logic levels
+RAILS          = {"nb": "xtop.nb", "pb": "xtop.pb", "nbv": "xtop.xvco.xcore.nbv"}
+KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def kit_cell(name, netlist_text):
+    if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist_text):
+        return ""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", KIT_CELLS.read_text())
+    if not match:
+        raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+    return match[0] + "\n"
+
+
+def reference_edges(start, stop, shift, step_at=None, step=0.0):
+    """Rising edges of the reference generator: a phase step of `step` seconds
+    from the first edge at or after `step_at`."""
+    times = start + shift + T_REF * np.arange(int((stop - start) / T_REF) + 2)
+    if step_at is not None:
+        times = np.where(times >= step_at, times + step, times)
+    return times[times < stop]
+
+
+def reference_pwl(rising, stop):
+    points = [(0.0, 0.0)]
+    if len(rising) == 0:
+        return "0 0 1 0"
+    for time in rising:
+        fall = time + T_REF / 2
+        points += [(time, 0.0), (time + REF_EDGE, 1.0), (fall, 1.0), (fall + REF_EDGE, 0.0)]
+    points.append((stop, points[-1][1]))
+    return " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points)
+
+
+def level_source(name, high_from=None, high_until=None, high=False):
+    """A logic level as the logic would drive it: a kit inverter, fed at the
+    opposite level."""
+    node = name.lower()
+    if high_until is None and high_from is None:
+        source = f"dc {{vdd*{0 if high else 1}}}"
+    elif high_until is not None:
+        source = f"pwl(0 0 {high_until:.4e} 0 {high_until + REF_EDGE:.4e} {{vdd}})"
+    else:
+        source = f"pwl(0 {{vdd}} {high_from:.4e} {{vdd}} {high_from + REF_EDGE:.4e} 0)"
+    return [f"vdrive_{node} drive_{node} 0 {source}",
+            f"xdrive_{node} drive_{node} 0 0 vddlogic vddlogic {node} sky130_fd_sc_hd__inv_1"]
+
+
+def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
+         close=None, step_at=None):
+    """The whole IP with its coil and loads. VTUNE starts at `vtune` and is held
+    at VMID through the preset switch until `preset`. The reference starts at
+    `ref_start`, the divider leaves reset at `release` and the SSCP is enabled
+    at `close`; None leaves each off for the whole run."""
+    coarse, fine = codes
+    netlist_text = Path(netlist).read_text()
+    lines = ["Esspel closed loop on transistors",
+             f".include {header}", f".include {netlist}",
+             f".include {root}/circuits/vco.spice", f".include {root}/circuits/esspel_top.spice",
+             f".include {root}/benches/coil.spice",
+             kit_cell("sky130_fd_sc_hd__inv_1", netlist_text)]
+
+    lines += ["* supplies", "vdd vdd 0 {vdd}", "vlogic vddlogic 0 {vdd}"]
+
+    rising = np.array([]) if ref_start is None else reference_edges(ref_start, stop, 0.0, step_at, STEP_PS * 1e-12)
+    lines += ["* reference generator, 50 Ohm", f"vgen gen 0 pwl({reference_pwl(rising, stop)})",
+              "rgen gen ref_in 50", "cpad ref_in 0 0.3p"]
+
+    lines += ["* coil and output load", "xcoil coil_p coil_n 0 coil", "cload_p out_p 0 150f", "cload_n out_n 0 150f"]
+
+    lines.append("* logic levels through kit inverters")
+    lines += level_source("PD")
+    lines += level_source("EN", high_from=close) if close is not None else level_source("EN")
+    lines += level_source("DZEN", high=True)
+    lines += level_source("DZWIDE", high=True)
+    lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH)
+    lines += level_source("FB")
+    lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
+    lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
+    for bit in range(6):
+        lines += level_source(f"C{bit}", high=bool(coarse >> bit & 1))
+    # The fine units share one driver for each level: the code is static here.
+    lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
+    fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
+
+    ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
+             "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst",
+             *(f"c{bit}" for bit in range(6)), *fine_nodes, "hi", "lo", "dzflag", "ref", "div"]
+    lines.append("xtop " + " ".join(ports[:15]))
+    for index in range(15, len(ports), 16):
+        lines.append("+ " + " ".join(ports[index:index + 16]))
+    lines.append("+ esspel_top")
+
+    lines += ["* warm start: preset tuning voltage, a small tank imbalance",
+              f".ic v(xtop.vtune)={vtune:.4f} v(coil_p)=0.95 v(coil_n)=0.85",
+              "* the matched CML latches would rest at their balanced point",
+              ".ic v(xtop.xdiv4.master1_p)={vdd} v(xtop.xdiv4.master1_n)={vdd-0.4}",
+              ".ic v(xtop.xdiv4.master2_p)={vdd} v(xtop.xdiv4.master2_n)={vdd-0.4}"]
+    saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(ref) v(div) v(dzflag) v(hi) v(lo) v(xtop.sclk) " \
+            + " ".join(f"v({node})" for node in RAILS.values()) + " i(vdd)"
+    lines += [f".save {saved}",
+              ".options method=trap",
+              f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata waves.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", rising
+
+
+def run(text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|too (few|many) parameters", line, re.I)]
+    if done.returncode or bad:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Short free runs
+# ------------------------------------------------------------------------------
+def side_by_side(*calls):
+    """Runs independent simulations on two cores at once."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [job.result() for job in jobs]
+
+
+def probe(header, netlist, root, folder, codes, name, vtune=None, stop=SHORT_RUN):
+    """A short free run: frequency and amplitude over its last 4 ns. VTUNE is
+    held at VMID through the preset switch, or on the filter at `vtune`."""
+    if vtune is None:
+        text, _ = deck(header, netlist, root, codes, stop, preset=stop)
+    else:
+        text, _ = deck(header, netlist, root, codes, stop, vtune=vtune)
+    run(text, folder / name, name)
+    time, tp, tn = edges.read_table(folder / name / "waves.txt", ["time", "v(coil_p)", "v(coil_n)"])
+    swing = tp - tn
+    late = time > stop - 4e-9
+    rising = edges.crossings(time, swing)
+    rising = rising[rising > stop - 4e-9]
+    if len(rising) < 15:
+        raise SimulationError(f"{name}: the VCO made {len(rising)} edges in the last 4 ns")
+    return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
+            "amplitude": float((swing[late].max() - swing[late].min()) / 2)}
