@@ -48,8 +48,13 @@ pending:
 # ------------------------------------------------------------------------------
 # Plots for the datasheet (generated PNGs are committed)
 # ------------------------------------------------------------------------------
+# BANDS and LOOP name the run folders, LABEL the bench, corner and view
+BANDS ?= build/signoff/esspel/spec/vco/tt/vco_bands.txt
+LOOP  ?= build/signoff/esspel/spec/loop/tt/main
+LABEL ?= signoff run, tt, schematic
+
 plots:
-	$(PYTHON) -m esspel.plots build/signoff doc/figures
+	$(PYTHON) -m esspel.plots --bands $(BANDS) --loop $(LOOP) --label "$(LABEL)" --out doc/figures
 
 clean:
 	rm -rf build

@@ -10,13 +10,15 @@
 * tails run at a quarter of the NB density to stay saturated there.
 XMBP  tailgate    PB          VDD         VDD         sky130_fd_pr__pfet_01v8     w=5    l=1         ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMBD  tailgate    tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=8    l=1    nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
-XMTP  tail        tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=24   l=1    nf=4 ad=3.48   as=5.22   pd=25.16 ps=37.74
+* 35 uA tail, 28/8 of the 10 uA leg: keeps the loop above 4 MHz at ff_cold,
+* where the pulse and R1 are both short
+XMTP  tail        tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=28   l=1    nf=4 ad=4.06   as=6.09   pd=29.16 ps=43.74
 XMTC  clamptail   tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=16   l=1    nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74
 
 * Enable cuts only the transconductor's tail. The clamp amplifier runs
 * while the pump is off, so the pump node rests at VTUNE through the dummy
 * path and the first pulse after enable shares no charge with C2.
-* 4 um drops about 3 mV at the 30 uA tail, 3 % of its current
+* 4 um drops about 4 mV at the 35 uA tail, 3 % of its current
 XMEN  tailsource  EN          VSS         VSS         sky130_fd_pr__nfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMOP  mirror      EN          VDD         VDD         sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -24,11 +26,11 @@ XMOP  mirror      EN          VDD         VDD         sky130_fd_pr__pfet_01v8   
 * Transconductor
 * ------------------------------------------------------------------------------
 * NB density at L=1, so gm follows the bias core
-XMIP  pump        VSP         tail        VSS         sky130_fd_pr__nfet_01v8     w=3    l=1         ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMIN  mirror      VSN         tail        VSS         sky130_fd_pr__nfet_01v8     w=3    l=1         ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMIP  pump        VSP         tail        VSS         sky130_fd_pr__nfet_01v8     w=3.5  l=1         ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMIN  mirror      VSN         tail        VSS         sky130_fd_pr__nfet_01v8     w=3.5  l=1         ad=1.015  as=1.015  pd=7.58  ps=7.58
 * short mirror to settle within the hold
-XMPD  mirror      mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=3.75 l=0.5       ad=1.0875 as=1.0875 pd=8.08  ps=8.08
-XMPO  pump        mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=3.75 l=0.5       ad=1.0875 as=1.0875 pd=8.08  ps=8.08
+XMPD  mirror      mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=4.4  l=0.5       ad=1.276  as=1.276  pd=9.38  ps=9.38
+XMPO  pump        mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=4.4  l=0.5       ad=1.276  as=1.276  pd=9.38  ps=9.38
 
 * ------------------------------------------------------------------------------
 * Steering

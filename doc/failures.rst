@@ -80,6 +80,17 @@ the schematic at tt unless a corner is named.
      - Charge injection pulled the held common mode down and the pump tail
        into triode.
      - Full-size hold-side dummies on the inverted clock.
+   * - Loop bandwidth of 3.94 MHz at ff_cold, below the 4 MHz row (model
+       bench at ff_cold, fitted to the schematic block benches).
+     - Tp is RC-timed (278 ps at ff_cold, 356 ps at tt), gm follows 1/R
+       through the constant-gm bias and R1 follows R, so the loop gain goes
+       as R·C and is lowest where both are low. The tank's amplitude at the
+       warm-start code is also below the detector bench's 1.35 V (1.24 V at
+       ff_cold, 1.16 V at tt).
+     - Pump tail from 30 to 35 µA with the pair and its mirror widened in
+       proportion: K_loop from 8.96 to 10.23 µA/rad at tt and from 8.64 to
+       10.08 µA/rad at ff_cold (detector bench), bandwidth at ff_cold
+       4.48 MHz (model bench).
 
 3. Helper, dividers and dead zone
 ---------------------------------
@@ -149,8 +160,8 @@ the schematic at tt unless a corner is named.
 5. Closed loop at tt
 --------------------
 
-The row lock_typical is not met yet. The attempts so far are recorded below,
-each from the ``loop`` bench at tt on the schematic.
+The row lock_typical was met at the sixth attempt. The attempts are recorded
+below, each from the ``loop`` bench at tt on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +232,14 @@ each from the ``loop`` bench at tt on the schematic.
        reads 3.0 ps, of which 1.25 ps peak to peak is the edge pattern
        inside each reference cycle and the rest is the settling still under
        way in its last 20 cycles; the bench runs to 0.51 µs.
+   * - 6
+     - The whole signoff run of attempt 5 read 2.119 ps at tt, over the 2 ps
+       row. A run of the same deck to 0.8 µs read 0.69 ps; ending its record
+       at 0.51 µs gave the same 2.119 ps.
+     - The per-cycle phase overshot its final value by about 6 ps at 260 ns
+       and then fell with a time constant of about 110 ns, close to
+       R1·C1 = 126 ns, so it still moved by 2.3 ps over the last 20 cycles
+       of 0.51 µs. With the larger pump of section 2 the overshoot is about
+       5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
+       0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
+       0.55 µs.

@@ -15,7 +15,7 @@ from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH,
 
 START          = 30e-9
 LOCK_CYCLES    = 20
-RUN_END        = 0.51e-6
+RUN_END        = 0.55e-6
 FINE_MID       = 31
 COARSE_PROBES  = (16, 48)
 HELD_VTUNE     = (0.8, 1.0)
