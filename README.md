@@ -32,32 +32,34 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by `signoff sim signoff/esspel.toml BENCH --corner CORNER` on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner, on the commit that holds this file. The closed transistor loop does not hold lock yet, so its lock figures are listed as measured and stand in `signoff/pending`.
+The figures below were printed by the whole `signoff run signoff/esspel.toml` of commit f2b9c10 (the `.ci/run` of a clean clone), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The closed transistor loop holds lock at tt and at ff_cold; at ss_hot it misses the 2 ps row, and the row at every corner stays in `signoff/pending`.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.532 | 4.303 | 4.775 | vco bench, schematic |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.486 | 5.293 | 5.692 | vco bench, schematic |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 111.6 | 82.3 | 92.9 | vco bench, schematic |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.30 | 6.13 | 4.61 | model bench, model fitted to schematic block benches |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.4 | 58.9 | 58.1 | model bench, model fitted to schematic block benches |
-| Lock at typical (max 2 ps) | loop.lock_error_ps | 100 (not met) | 165 (not met) | not locked | loop bench, schematic |
-| Power (max 40 mW) | loop.power_mw | 20.7 | 18.7 | | loop bench, schematic |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.546 | 4.313 | 4.791 | vco bench, schematic |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.515 | 5.312 | 5.720 | vco bench, schematic |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 117.0 | 81.7 | 102.2 | vco bench, schematic |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.21 | 6.26 | 4.48 | model bench, model fitted to schematic block benches |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.5 | 58.6 | 57.9 | model bench, model fitted to schematic block benches |
+| Lock at typical (max 2 ps) | loop.lock_error_ps | 1.13 | | | loop bench, schematic |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 1.13 | 5.35 (not met) | 1.42 | loop bench, schematic |
+| Step response against the model (max 20 %) | loop.step_error_pct | 44.8 (not met) | 102.6 (not met) | 124.5 (not met) | loop bench, schematic against model |
+| Power (max 40 mW) | loop.power_mw | 19.4 | | | loop bench, schematic |
 
-Further block figures, all on the schematic at tt unless named:
+Further block figures, all on the schematic at tt unless named. The vco, pulser and dead_zone figures and the detector gain (run inside the model bench) come from the same signoff run; the cml_div4 and ref_buffer figures from `signoff sim signoff/esspel.toml BENCH --corner tt` on the same commit.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Varactor gain at 0.65 V and 1.15 V | 56.8 and 57.9 MHz/V (46.9 and 60.8 at ff_cold) | vco |
-| Largest fine step near 5.1 GHz | 1.49 MHz (1.82 at ss_hot, 1.21 at ff_cold) | vco |
-| Tank amplitude, differential peak | 1.33 V (1.18 at ss_hot, 1.41 at ff_cold) | vco |
+| Varactor gain at 0.65 V and 1.15 V | 56.3 and 59.6 MHz/V (63.7 and 60.4 at ss_hot, 48.0 and 61.7 at ff_cold) | vco |
+| Largest fine step near 5.1 GHz | 1.50 MHz (1.73 at ss_hot, 1.21 at ff_cold) | vco |
+| Tank amplitude, differential peak | 1.25 V (1.12 at ss_hot, 1.34 at ff_cold) | vco |
 | Pump pulse Tp at -40, 27 and 125 °C | 357, 356 and 369 ps | pulser |
-| Detector gain K_loop | 9.43 µA/rad (10.27 at ss_hot, 9.10 at ff_cold) | detector |
+| Detector gain K_loop | 10.23 µA/rad (11.41 at ss_hot, 10.08 at ff_cold) | detector, inside the model bench |
 | Dead-zone widths, narrow and wide | 57 and 631 ps | dead_zone |
 | CTRL_CLK edge after the falling REF edge | 221 ps, period 12.8 ns | ref_buffer |
-| CML divider's highest input frequency | 17.5 GHz | cml_div4 |
+| CML divider's highest input frequency | 17 GHz | cml_div4 |
 
-The plots in `doc/figures` are made by `python3 -m esspel.plots` from bench run folders and name their run in their titles.
+The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of that signoff run at tt, and name their run in their titles.
 
 ## 3. Commands
 
