@@ -1,0 +1,186 @@
+Esspel behavioural loop closed by the control logic
+* ==============================================================================
+* cosim.sp                      Behavioural loop closed by the logic
+* ==============================================================================
+.include cosim_parameters.sp
+.include cosim_events.sp
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+.param t_ref     = 6.4n
+.param f_ref     = {1/t_ref}
+.param f_nominal = {32*f_ref}
+.param t_first   = 1n
+.param t_track   = 0.2n
+.param t_edge    = 20p
+
+* Sampling instants fall at t_first + k*t_ref, where SCLK falls and PUL rises
+Vsclk  sclk  0  PULSE(0 1 {t_first-t_track-t_edge/2} {t_edge} {t_edge} {t_track-t_edge} {t_ref})
+Vpul   pul   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {tp-t_edge} {t_ref})
+Vref   ref   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {t_ref/2-t_edge} {t_ref})
+
+* ------------------------------------------------------------------------------
+* Oscillator and banks
+* ------------------------------------------------------------------------------
+* Bank offset in fF from the codes the logic drives, plus the case's own
+* offset and drift. The host counts the units of the fine thermometer.
+Bcoarse code_coarse 0  V = 32*V(a_c5) + 16*V(a_c4) + 8*V(a_c3) + 4*V(a_c2) + 2*V(a_c1) + V(a_c0)
+Bfine   code_fine   0  V = 32*V(a_f5) + 16*V(a_f4) + 8*V(a_f3) + 4*V(a_f2) + 2*V(a_f1) + V(a_f0)
+Bcap    capacitance 0  V = {coarse_step}*(V(code_coarse)-{coarse_centre})
++                        + {fine_step}*(V(code_fine)-{fine_centre}) + {offset} + V(drift)
+
+Nvco   vtune capacitance theta  vco_fit
+.model vco_fit vco_phase f_centre={f_centre} v_centre={v_centre}
++      v_low={v_low} v_high={v_high} kv_low={kv_low} kv_high={kv_high}
++      v_min={v_min} v_max={v_max} f_nominal={f_nominal}
+
+Bphase phase_ps 0  V = V(theta)/(2*pi*f_nominal)*1e12
+
+* ------------------------------------------------------------------------------
+* Sampling detector and pump
+* ------------------------------------------------------------------------------
+Bsense sense 0  V = {amplitude}*sin(V(theta))
+Strack sense hold sclk 0  track_switch
+Chold  hold  0  1p
+.model track_switch sw vt=0.5 vh=0 ron=10 roff=1e12
+
+Bsscp  vtune 0  I = {gm}*V(a_en)*V(hold)*V(pul)
+
+* ------------------------------------------------------------------------------
+* Divider with reset
+* ------------------------------------------------------------------------------
+* The phase and the time (in us) are held while DRST is high, and the divided
+* phase counts from the release. The output starts low and rises half a
+* divided period later, as a reset divide-by-2 chain does.
+Bnow   now         0  V = time*1e6
+Stime  now  now_held   a_drst 0  track_switch
+Sphase theta theta_held a_drst 0  track_switch
+Cnow   now_held    0  1p
+Cphase theta_held  0  1p
+
+Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divider_delay})
++                          + (V(theta)-V(theta_held))/32
+Bdiv   divide 0  V = u(0.5-V(a_drst))*u(V(divided_phase))*(0.5-0.5*sin(V(divided_phase)))
+
+* ------------------------------------------------------------------------------
+* Window comparators with hysteresis
+* ------------------------------------------------------------------------------
+* The comparators watch an RC-isolated copy of VTUNE, as in the block
+Rcopy  vtune  vtune_copy  {copy_r}
+Ccopy  vtune_copy  0      {copy_c}
+Aabove_high   [vtune_copy]  [above_high]          high_threshold
+Akeep_high    [vtune_copy]  [above_high_release]  high_release
+Aabove_low    [vtune_copy]  [above_low]           low_threshold
+Akeep_low     [vtune_copy]  [above_low_release]   low_release
+Ahigh  zero zero above_high ~above_high_release  hi  hi_b  latch
+Alow   zero zero ~above_low above_low_release    lo  lo_b  latch
+Azero  zero  logic_low
+
+.model high_threshold adc_bridge(in_low={v_high} in_high={v_high} rise_delay=1p fall_delay=1p)
+.model high_release   adc_bridge(in_low={v_high-hysteresis} in_high={v_high-hysteresis} rise_delay=1p fall_delay=1p)
+.model low_threshold  adc_bridge(in_low={v_low} in_high={v_low} rise_delay=1p fall_delay=1p)
+.model low_release    adc_bridge(in_low={v_low+hysteresis} in_high={v_low+hysteresis} rise_delay=1p fall_delay=1p)
+.model latch          d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model logic_low      d_pulldown(load=1f)
+
+* ------------------------------------------------------------------------------
+* Control logic
+* ------------------------------------------------------------------------------
+Asense [rst_n ref divide] [d_rst_n d_ref d_div]  to_digital
+Alogic [d_rst_n d_ref d_div hi lo flag]
++ [d_en d_fb d_preset d_drst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++  d_dzen d_dzwide d_dzclr]
++ control_logic
+Adrive
++ [d_en d_fb d_preset d_drst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
++ [a_en a_fb a_preset a_drst a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_f5 a_f4 a_f3 a_f2 a_f1 a_f0]
++ to_analog
+
+.model control_logic d_cosim simulation="ivlng" sim_args=["cosim.vvp"] delay=1e-12
+.model to_digital    adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model to_analog     dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+
+* ------------------------------------------------------------------------------
+* PFD
+* ------------------------------------------------------------------------------
+Aone   one  logic_high
+Aup    one d_ref null reset up   up_b    flip_flop
+Adown  one d_div null reset down down_b  flip_flop
+Areset [up down] reset  reset_gate
+
+.model logic_high d_pullup(load=1f)
+.model flip_flop  d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model reset_gate d_and(rise_delay={pfd_reset} fall_delay=1p)
+
+* ------------------------------------------------------------------------------
+* Dead zone on the difference pulses, with a latched flag
+* ------------------------------------------------------------------------------
+* Both edges are delayed by the width, so the AND keeps only the part of a
+* pulse beyond it
+Aup_only      [up ~down]                     up_only       fast_and
+Adown_only    [down ~up]                     down_only     fast_and
+Aup_narrow    up_only                        up_narrow     narrow_delay
+Adown_narrow  down_only                      down_narrow   narrow_delay
+Aup_wide      up_only                        up_wide       wide_delay
+Adown_wide    down_only                      down_wide     wide_delay
+Aup_take_n    [up_narrow ~d_dzwide]          up_take_n     fast_and
+Adown_take_n  [down_narrow ~d_dzwide]        down_take_n   fast_and
+Aup_take_w    [up_wide d_dzwide]             up_take_w     fast_and
+Adown_take_w  [down_wide d_dzwide]           down_take_w   fast_and
+Aup_late      [up_take_n up_take_w]          up_late       fast_or
+Adown_late    [down_take_n down_take_w]      down_late     fast_or
+Aup_pass      [up_only up_late d_dzen]       up_pass       fast_and
+Adown_pass    [down_only down_late d_dzen]   down_pass     fast_and
+Aup_bypass    [up ~d_dzen]                   up_bypass     fast_and
+Adown_bypass  [down ~d_dzen]                 down_bypass   fast_and
+Aupo          [up_pass up_bypass]            upo           fast_or
+Adno          [down_pass down_bypass]        dno           fast_or
+Apassed       [up_pass down_pass]            passed        fast_or
+* DZCLR dominates, as in the block
+Aflag_set     [passed ~d_dzclr]              flag_set      fast_and
+Aflag  zero zero flag_set d_dzclr  flag flag_b  latch
+
+.model fast_and     d_and(rise_delay=1p fall_delay=1p)
+.model fast_or      d_or(rise_delay=1p fall_delay=1p)
+.model narrow_delay d_buffer(rise_delay={dz_narrow} fall_delay={dz_narrow})
+.model wide_delay   d_buffer(rise_delay={dz_wide} fall_delay={dz_wide})
+
+* ------------------------------------------------------------------------------
+* Helper pump, two current settings
+* ------------------------------------------------------------------------------
+Apump  [upo dno] [upo_a dno_a]  to_analog
+* Each branch fades out over the last 0.1 V before its rail, as the pump's
+* compliance does
+Bfll   0 vtune  I = ({icp_sampling}+({icp_fallback}-{icp_sampling})*V(a_fb))
++                 * (V(upo_a)*min(max((1.8-V(vtune))/0.1, 0), 1) - V(dno_a)*min(max(V(vtune)/0.1, 0), 1))
+
+* ------------------------------------------------------------------------------
+* Filter, R1 raised in fallback, VTUNE preset
+* ------------------------------------------------------------------------------
+R1     vtune   raised  {r1}
+R1b    raised  filter  {r1_fallback-r1}
+* Opened by FB, so the control is taken inverted
+Sr1    raised  filter  0 a_fb  sampling_switch
+C1     filter  0       {c1}
+C2     vtune   0       {c2}
+Vmid   vmid    0       {v_centre}
+Spre   vtune   vmid    a_preset 0  preset_switch
+
+.model sampling_switch sw vt=-0.5 vh=0 ron=1 roff=1e12
+.model preset_switch   sw vt=0.5 vh=0 ron=100 roff=1e12
+
+.ic V(theta)=0 V(vtune)={v_centre} V(vtune_copy)={v_centre} V(filter)={v_centre} V(raised)={v_centre} V(hold)=0
+.tran {record_step} {stop_time} 0 100p uic
+
+.control
+pre_osdi vco_phase.osdi
+set num_threads=1
+option method=trap klu
+run
+linearize v(vtune) v(phase_ps) v(capacitance)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_records.txt v(vtune) v(phase_ps) v(capacitance)
+.endc
+.end

@@ -1,0 +1,69 @@
+// ==============================================================================
+// drift_tracker.sv              Fine-bank stepping from the window
+// ==============================================================================
+`timescale 1ns / 1ps
+
+module drift_tracker (
+    input  logic       clock,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       load,
+    input  logic [5:0] load_code,
+    input  logic       high,
+    input  logic       low,
+    output logic [5:0] code,
+    output logic       at_end,
+    output logic       exhausted
+);
+
+    localparam int PERSIST = 16;
+    localparam int PACING  = 79;     // 1.011 us of 12.8 ns cycles
+
+    logic [4:0] persist;
+    logic [6:0] pacing;
+    logic       outside;
+    logic       was_high;
+    logic       due;
+
+    assign outside = high ^ low;
+    assign due     = enable && persist == PERSIST && pacing == PACING;
+    assign at_end  = code == 6'd0 || code == 6'd63;
+
+    // Persistence
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            persist  <= '0;
+            was_high <= 1'b0;
+        end else if (!enable || !outside || high != was_high || due) begin
+            persist  <= outside ? 5'd1 : 5'd0;
+            was_high <= high;
+        end else if (persist != PERSIST) begin
+            persist  <= persist + 5'd1;
+        end
+
+    // Pacing
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)                      pacing <= '0;
+        else if (!enable || (due && !at_end)) pacing <= '0;
+        else if (pacing != PACING)         pacing <= pacing + 7'd1;
+
+    // HI means VTUNE sits above the window, so the oscillator runs slow at
+    // mid VTUNE. A fine unit is a capacitor, so HI removes one and LO adds one.
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            code      <= 6'd32;
+            exhausted <= 1'b0;
+        end else if (load) begin
+            code      <= load_code;
+            exhausted <= 1'b0;
+        end else if (due) begin
+            if (high) begin
+                if (code != 6'd0)  code <= code - 6'd1;
+                else               exhausted <= 1'b1;
+            end else begin
+                if (code != 6'd63) code <= code + 6'd1;
+                else               exhausted <= 1'b1;
+            end
+        end
+
+endmodule
