@@ -243,3 +243,42 @@ below, each from the ``loop`` bench at tt on the schematic.
        5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
+
+6. Control logic in the loop model
+----------------------------------
+
+The notes below come from the logic run through d_cosim around the loop
+model (``model/cosim.sp``, Icarus), at the design centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice hung at the first time step once the host drove its 100
+       outputs through one port.
+     - The Icarus shim of d_cosim mishandles a port wider than 32 bits. A
+       33-bit port hung and a 64-bit port drove wrong values in a
+       one-flop test, while 32 bits and several ports of 25 bits worked.
+     - The host leaves through ports of 32 bits or fewer. It counts the
+       fine thermometer's units itself, so 19 bits cross to the deck.
+   * - Three microseconds of loop took 35 s.
+     - A dac_bridge on every output and a 63-term sum cost 200 µs a time
+       step, against 17 µs in the plain model deck.
+     - Only the 16 outputs that the plant needs cross as voltages. The host
+       writes every logic output and register read to an event file, and
+       the deck steps at most 100 ps with KLU. A 20 µs cold start takes
+       about 20 s.
+   * - VTUNE reached 2.7 V at the start of acquisition.
+     - The helper pump was an ideal current. At its first pulses the divider
+       is half a period out, and 200 µA for several nanoseconds into C2
+       lifts VTUNE past the supply.
+     - Each pump branch fades out over the last 0.1 V before its rail, as
+       the pump's compliance does.
+   * - The dead-zone flag went unknown for a picosecond when DZCLR rose
+       during a passed pulse, and the event reader stopped the run.
+     - The latch saw its set and reset at once.
+     - The set is gated off before the clear reaches the latch and returns
+       only after the clear has fallen, so DZCLR dominates as in the block.

@@ -45,7 +45,7 @@ SCENARIO = {
 
 LOOP_COLUMNS  = ["time", "v(vtune)", "v(phase_ps)", "v(capacitance)"]
 EVENT_COLUMNS = ["time_ns", "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "coarse",
-                 "fine", "lock", "lol", "status", "state", "coarse_read", "fine_read", "hi", "lo", "flag"]
+                 "fine", "lock", "lol", "status", "state", "coarse_read", "fine_read", "hi", "lo", "flag", "sequence"]
 SWITCHES      = ["pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "lock", "lol", "hi", "lo", "flag"]
 
 # Bits of the STATUS register
@@ -301,7 +301,8 @@ def run(parameters, scenario, folder, osdi=OSDI):
     phase error in ps, the bank offset in fF, every logic output (LOCK, LOL,
     the codes driven and the analog controls), HI, LO and the dead-zone flag
     as the logic sees them, and the STATUS, STATE, COARSE and FINE registers
-    as the host last read them. records["events"] keeps the exact instants.
+    as the host last read them, and the sequencer's state (sequence) taken
+    from inside the logic. records["events"] keeps the exact instants.
     """
     parameters_text = deck_parameters(parameters, scenario)
     events_text = deck_events(scenario)

@@ -137,12 +137,16 @@ Adown_bypass  [down ~d_dzen]                 down_bypass   fast_and
 Aupo          [up_pass up_bypass]            upo           fast_or
 Adno          [down_pass down_bypass]        dno           fast_or
 Apassed       [up_pass down_pass]            passed        fast_or
-* DZCLR dominates, as in the block
-Aflag_set     [passed ~d_dzclr]              flag_set      fast_and
-Aflag  zero zero flag_set d_dzclr  flag flag_b  latch
+* DZCLR dominates, as in the block. The set is gated off before the clear
+* rises and is let through only after it falls, so the latch never sees both.
+Aflag_set     [passed ~d_dzclr]              flag_set      slow_set
+Aflag_clear   d_dzclr                        flag_clear    late_clear
+Aflag  zero zero flag_set flag_clear  flag flag_b  latch
 
 .model fast_and     d_and(rise_delay=1p fall_delay=1p)
 .model fast_or      d_or(rise_delay=1p fall_delay=1p)
+.model slow_set     d_and(rise_delay=3p fall_delay=1p)
+.model late_clear   d_buffer(rise_delay=2p fall_delay=1p)
 .model narrow_delay d_buffer(rise_delay={dz_narrow} fall_delay={dz_narrow})
 .model wide_delay   d_buffer(rise_delay={dz_wide} fall_delay={dz_wide})
 

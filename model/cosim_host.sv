@@ -128,18 +128,19 @@ module cosim_host #(
     // ------------------------------------------------------------------------------
     // Event record, one line at every change
     // ------------------------------------------------------------------------------
-    integer record;
+    integer     record;
+    wire  [2:0] sequencer_state = logic_under_test.control.state;
 
     initial begin
         record = $fopen("logic_events.txt", "w");
-        $fdisplay(record, "time_ns pd en dzen dzwide dzclr fb preset drst coarse fine lock lol status state coarse_read fine_read hi lo flag");
+        $fdisplay(record, "time_ns pd en dzen dzwide dzclr fb preset drst coarse fine lock lol status state coarse_read fine_read hi lo flag sequence");
     end
 
     always @(pd, en, dzen, dzwide, dzclr, fb, preset, drst, coarse, fine, lock, lol,
-             status, state_read, coarse_read, fine_read, high, low, flag) begin
-        $fdisplay(record, "%0.3f %b %b %b %b %b %b %b %b %0d %0d %b %b %0d %0d %0d %0d %b %b %b",
+             status, state_read, coarse_read, fine_read, high, low, flag, sequencer_state) begin
+        $fdisplay(record, "%0.3f %b %b %b %b %b %b %b %b %0d %0d %b %b %0d %0d %0d %0d %b %b %b %0d",
                   $realtime, pd, en, dzen, dzwide, dzclr, fb, preset, drst, coarse, fine, lock, lol,
-                  status, state_read, coarse_read, fine_read, high, low, flag);
+                  status, state_read, coarse_read, fine_read, high, low, flag, sequencer_state);
         $fflush(record);
     end
 

@@ -1,0 +1,441 @@
+.. ==============================================================================
+.. logic.rst                     Control logic datasheet
+.. ==============================================================================
+
+Control logic
+=============
+
+1. Design
+---------
+
+The control logic starts the loop, chooses the coarse band, hands the loop
+from the frequency-locked helper to the sub-sampling loop, declares and
+watches lock, and keeps VTUNE inside its window by stepping the fine bank. It
+is synthesisable SystemVerilog under ``rtl/``, one module a file, with
+``esspel_logic`` at the top.
+
+Almost every register runs on CTRL_CLK, which is REF/2 toggled on the falling
+REF edge (78.125 MHz, 12.8 ns). Two registers run elsewhere. The divider
+reset DRST is retimed to the rising REF edge, and the divided-clock counter
+runs on DIV and is read through a Gray code and a two-flop synchroniser. HI,
+LO and DZFLAG are synchronised the same way. RST_N is asserted
+asynchronously and released on CTRL_CLK.
+
+The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Function
+   * - ``esspel_logic``
+     - Top level and IP-facing ports
+   * - ``ctrl_clock``
+     - CTRL_CLK from the falling REF edge
+   * - ``reset_sync``
+     - Reset release on CTRL_CLK
+   * - ``synchroniser``
+     - Two-flop synchroniser
+   * - ``divider_release``
+     - DRST retimed to the rising REF edge
+   * - ``divided_counter``
+     - Eight-bit Gray counter on DIV with a synchronised binary read-out
+   * - ``sequencer``
+     - Start-up, band search, acquisition, handover, lock and loss of lock
+   * - ``drift_tracker``
+     - Fine code, drift steps and their pacing
+   * - ``thermometer``
+     - Fine code to the 63 units F0 to F62
+   * - ``registers``
+     - Register port and sticky LOL
+
+2. Ports
+--------
+
+The ports of ``esspel_logic`` are listed below. Outputs to the analog blocks
+reach them through kit inverters in the transistor decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - RST_N
+     - in
+     - Asynchronous reset, active low
+   * - REF
+     - in
+     - Reference from the reference buffer
+   * - DIV
+     - in
+     - Divided clock from the TSPC divider
+   * - HI, LO
+     - in
+     - Window comparators, VTUNE above or below the window
+   * - DZFLAG
+     - in
+     - Latched dead-zone flag
+   * - REG_ADDR[3:0], REG_WDATA[7:0], REG_WE
+     - in
+     - Register port on CTRL_CLK
+   * - REG_RDATA[7:0]
+     - out
+     - Read data, registered, one cycle after the address
+   * - CTRL_CLK
+     - out
+     - Logic clock for the register port
+   * - PD
+     - out
+     - Bias power-down
+   * - EN
+     - out
+     - SSCP enable
+   * - DZEN, DZWIDE
+     - out
+     - Dead zone on, wide width selected
+   * - DZCLR
+     - out
+     - Clears the dead-zone flag, one cycle
+   * - FB
+     - out
+     - Fallback setting (R1 raised, helper at its high current)
+   * - PRESET
+     - out
+     - Holds VTUNE at VMID
+   * - DRST
+     - out
+     - TSPC divider reset
+   * - C[5:0]
+     - out
+     - Coarse code (a set bit adds capacitance)
+   * - F[62:0]
+     - out
+     - Fine thermometer, F[i] set for i below the fine code
+   * - LOCK
+     - out
+     - Lock, never asserted with CAL_FAIL
+   * - LOL
+     - out
+     - Sticky loss of lock, cleared by a read of STATUS
+
+3. Registers
+------------
+
+The registers are listed below. A read of STATUS is a cycle with REG_ADDR at
+3 and REG_WE low. It returns LOL on REG_RDATA at the next edge and clears it
+in the same edge, unless a new loss of lock sets it again. Unused addresses
+read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 44 20
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - CONTROL
+     - RW
+     - 0 FALLBACK, 1 WARM, 2 POWER_DOWN
+     - 0
+   * - 1
+     - WARM_COARSE
+     - RW
+     - 5:0 stored coarse code
+     - 0
+   * - 2
+     - WARM_FINE
+     - RW
+     - 5:0 stored fine code
+     - 32
+   * - 3
+     - STATUS
+     - R
+     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 DRIFT_LIMIT, 4 HI, 5 LO
+     - 0
+   * - 4
+     - COARSE
+     - R
+     - 5:0 coarse code in use
+     - 0
+   * - 5
+     - FINE
+     - R
+     - 5:0 fine code in use
+     - 32
+   * - 6
+     - STATE
+     - R
+     - 2:0 sequencer state (section 4)
+     - 0
+
+4. Sequence
+-----------
+
+4.1 Normal operation
+~~~~~~~~~~~~~~~~~~~~
+
+After reset, and whenever POWER_DOWN is cleared, the sequencer releases PD
+and waits 79 cycles (1.011 µs) with PRESET on. WARM is read at the end of
+this wait, so the stored codes and WARM may be written during it.
+
+Band search holds PRESET, sets the fine code to 32 and finds the coarse code
+by successive approximation from the top bit. Each trial holds DRST for 4
+cycles while the bank settles, releases it, and reads the count of divided
+rising edges 64 cycles (128 reference cycles) after the release. DRST is
+released on the rising REF edge, half a reference period after the count
+window opens, and a reset divider gives its first rising edge half a divided
+period after release. A count of 128 therefore means the oscillator runs at
+or above 32 times the reference, and the trial bit is kept. The search takes
+6 trials of 70 cycles (5.4 µs) and ends on the highest code, which is the
+lowest band still at or above 5.0 GHz.
+
+Acquisition releases PRESET and DRST and leaves the helper alone in the
+fallback setting with the dead zone off. Every 32 cycles (64 reference
+cycles) the logic reads the count and the synchronised flag. A read whose
+count is exactly 64 moves the logic to the narrow dead zone, where it waits
+for a read with a count of 64 and the flag clear since the previous read.
+The flag is cleared with DZCLR on entry and after every read that found it
+set. The handover then enables the SSCP, selects the wide dead zone and the
+sampling R1 in one edge, with VTUNE left where the helper put it.
+
+LOCK is asserted after 4 reads in a row (256 reference cycles) with a count
+of 64 and no wide dead-zone flag. HI or LO may be asserted at handover and at
+lock. Drift tracking runs from the handover on.
+
+The sequencer states are listed below with their analog settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 8 8 8 8 8 8 22
+
+   * - State
+     - Name
+     - PD
+     - PRESET
+     - FB
+     - EN
+     - DZEN
+     - DZWIDE
+     - DRST
+     - Leaves on
+   * - 0
+     - OFF
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - POWER_DOWN clear
+   * - 1
+     - BIAS
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 79 cycles
+   * - 2
+     - SEARCH
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - trial
+     - 6 trials
+   * - 3
+     - ACQUIRE
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - count of 64, or 8 µs
+   * - 4
+     - QUALIFY
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - quiet read, or 8 µs
+   * - 5
+     - TRACK
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 4 bad reads, mode change, fine range spent
+   * - 6
+     - FAIL
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - POWER_DOWN or reset
+
+4.2 Drift tracking
+~~~~~~~~~~~~~~~~~~
+
+Drift tracking steps the fine code by one unit when HI or LO has been
+asserted for 16 cycles, with at least 80 cycles (1.024 µs) between steps.
+The pacing count starts at the handover.
+
+HI means VTUNE sits above the window. The varactor raises the frequency with
+VTUNE, so at mid VTUNE the oscillator runs slow. A fine unit is a switched
+capacitor, so a unit taken out raises the frequency and lets the loop bring
+VTUNE down. HI therefore lowers the fine code by one and LO raises it by one.
+
+4.3 Special cases
+~~~~~~~~~~~~~~~~~
+
+The sequencer leaves its path as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Action
+   * - 4 bad reads in a row in TRACK (count not 64, or the wide flag set)
+     - LOCK is cleared, LOL is set if LOCK was asserted, and acquisition
+       restarts from ACQUIRE with the codes in use.
+   * - ACQUIRE and QUALIFY together last 625 cycles (8 µs)
+     - Band search runs once more. If the rerun has already been used since
+       the last lock, CAL_FAIL is set and the logic goes to FAIL.
+   * - HI or LO is due for a step with the fine code at its end
+     - CAL_FAIL is set, LOCK is cleared and the logic goes to FAIL.
+   * - Fine code at 0 or 63
+     - DRIFT_LIMIT reads 1. It follows the code and is not sticky.
+   * - WARM set at the end of the bias wait
+     - The stored codes are loaded and band search is skipped. The helper
+       still acquires and the narrow dead zone must stay quiet before the
+       SSCP is enabled.
+   * - FALLBACK set at handover
+     - The helper keeps the loop alone as a charge-pump PLL with the dead
+       zone off and FB on. Lock reads ignore the flag. Drift tracking still
+       runs.
+   * - FALLBACK changed in TRACK
+     - LOCK is cleared without LOL and acquisition restarts.
+   * - POWER_DOWN set
+     - The logic goes to OFF and clears LOCK and CAL_FAIL. The codes in use
+       are kept and can be read back.
+
+In FAIL the helper keeps the fallback setting with the dead zone off, so the
+output stays near its band, and LOCK stays low.
+
+5. Verification
+---------------
+
+5.1 Logic bench
+~~~~~~~~~~~~~~~
+
+The ``logic`` bench (``python3 -m esspel.logic_bench``) closes the logic
+around the behavioural loop model in ngspice. The logic runs in Icarus
+through d_cosim inside a host (``model/cosim_host.sv``), which writes the
+registers of each case after reset, reads STATUS, COARSE, FINE and STATE
+every 64 cycles, and records every output change. The plant is the model's
+excess-phase oscillator, whose capacitance node carries the bank offset of
+the codes, with a reset divider, a PFD of XSPICE flip-flops, the dead zone
+with its latched flag, the two pumps, the filter with R1 switched by FB and
+the preset switch, and window comparators with 10 mV of hysteresis on a
+20 ns RC copy of VTUNE. The model runs at its design centre, and the bank
+law is the bench's own plant (5.1 fF a coarse step, 0.85 fF a fine unit,
+5.0 GHz at codes 31 and 32 with VTUNE at 0.9 V) until the parameter set
+carries one.
+
+The cases are listed below. Each prints one line with its verdict and the
+names of its failed checks, and the bench ends with ``reset_unknowns`` and
+``failures``. A case that cannot run counts as a failure, and the bench then
+exits non-zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Case
+     - Plant and settings
+     - Checks
+   * - cold_start
+     - Design centre
+     - Lock within 20 µs, narrow zone before the SSCP, sampling settings at
+       lock, lock held, phase within 5 ps, VTUNE in the window, codes read
+       back, no CAL_FAIL
+   * - half_step
+     - Bands offset by half a coarse step (R1)
+     - Lock within 20 µs, phase within 5 ps, VTUNE within 0.35 to 1.45 V,
+       no CAL_FAIL
+   * - residual
+     - 7 fF coarse steps, search ends 18 MHz fast (R11)
+     - VTUNE outside the window at handover, lock within 20 µs, steps up at
+       their pacing, VTUNE back in the window, no CAL_FAIL
+   * - warm_start
+     - Stored codes 31 and 32 (R13)
+     - No band search, QUALIFY passed before the SSCP, lock within 10 µs
+   * - cal_fail
+     - Tank 250 fF heavy
+     - Two band searches, CAL_FAIL set, LOCK never asserted
+   * - relock
+     - Warm start, then the tank 20 fF heavier at 9 µs
+     - LOL set and held until read, band search rerun after the helper
+       fails, relock, no CAL_FAIL
+   * - drift_both
+     - Warm start, +6 fF at 9 to 10 µs, -12 fF at 13 to 15 µs
+     - Steps down on HI and up on LO, 16 cycles of persistence, at least
+       1 µs apart, lock held, VTUNE back in the window
+   * - drift_limit
+     - Warm start at fine code 1, tank 5.5 fF heavy
+     - One step to code 0, DRIFT_LIMIT set, lock held, no CAL_FAIL
+   * - fine_exhausted
+     - As drift_limit with 9 fF (R11)
+     - Fine code 0, CAL_FAIL set, LOCK released
+   * - fallback
+     - Warm start with FALLBACK, +6 fF at 9 to 10 µs
+     - Lock with EN and DZEN low and FB high throughout, a step down, lock
+       held
+
+5.2 Reset test
+~~~~~~~~~~~~~~
+
+The reset test (``tests/logic/reset_test.sv``, Icarus) drives every input
+unknown, asserts RST_N, gives the inputs values, releases RST_N and samples
+every output bit on each REF edge for 3000 logic cycles. It runs once cold
+and once through the warm start. DIV runs at exactly the reference rate, so
+both runs reach lock. The count of output bits ever unknown after release is
+printed as ``reset_unknowns``.
+
+5.3 Planted fault
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/drift_direction.patch`` reverses the drift direction in
+``drift_tracker``. It must fail the logic_bench row.
+
+5.4 Use from the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``esspel.cosim.run(parameters, scenario, folder)`` runs one case and returns
+its records as arrays on a uniform time grid. The scenario sets the stop
+time, the warm-start codes, the fallback bit, a mode change, a bank offset,
+a drift of the bank offset in fF against time, and a current kick into
+VTUNE.

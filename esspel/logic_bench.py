@@ -1,0 +1,439 @@
+# ==============================================================================
+# logic_bench.py                Self-checking logic bench around the model
+# ==============================================================================
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from esspel import cosim
+
+PROJECT    = pathlib.Path(__file__).resolve().parents[1]
+CENTRE     = PROJECT / "model" / "design_centre.json"
+VERILOG_A  = PROJECT / "model" / "vco_phase.va"
+RESET_TEST = PROJECT / "tests" / "logic" / "reset_test.sv"
+
+LOCK_LIMIT_US   = 20.0
+VCO_PERIOD_PS   = 200.0
+LOCKED_PHASE_PS = 5.0
+PERSIST_S       = 16 * cosim.LOGIC_CYCLE
+PACING_S        = 1e-6
+COMPLIANCE      = (0.35, 1.45)
+SEARCH_START    = 32
+
+# Sequencer states
+SEARCH, QUALIFY, TRACK = 2, 4, 5
+
+
+# ------------------------------------------------------------------------------
+# Record helpers
+# ------------------------------------------------------------------------------
+def changes(events, name):
+    """Instants and values at which an event field changes, after its first value."""
+    values = events[name]
+    index = np.nonzero(np.diff(values) != 0)[0] + 1
+    return events["time"][index], values[index], values[index - 1]
+
+
+def first_time(events, name, value=1):
+    hits = np.nonzero(events[name] == value)[0]
+    return float(events["time"][hits[0]]) if len(hits) else None
+
+
+def lock_time(events):
+    rise = first_time(events, "lock")
+    return None if rise is None else rise - cosim.RESET_RELEASE
+
+
+def value_at(events, name, time):
+    index = np.searchsorted(events["time"], time, side="right") - 1
+    return int(events[name][max(index, 0)])
+
+
+def wrapped_phase(phase_ps):
+    return (np.asarray(phase_ps) + VCO_PERIOD_PS / 2) % VCO_PERIOD_PS - VCO_PERIOD_PS / 2
+
+
+def final_window(records, span=0.5e-6):
+    return records["time"] >= records["time"][-1] - span
+
+
+def fine_steps(events):
+    """Fine-code changes made by drift tracking, as (time, step) pairs."""
+    times, new, old = changes(events, "fine")
+    steps = []
+    for time, after, before in zip(times, new, old):
+        index = np.searchsorted(events["time"], time, side="left") - 1
+        if events["sequence"][index] == TRACK and abs(int(after) - int(before)) == 1:
+            steps.append((float(time), int(after) - int(before)))
+    return steps
+
+
+def asserted_for(events, name, time):
+    """How long a window output had been asserted without a break just before time."""
+    index = np.searchsorted(events["time"], time, side="left") - 1
+    if index < 0 or events[name][index] != 1:
+        return 0.0
+    start = index
+    while start > 0 and events[name][start - 1] == 1:
+        start -= 1
+    return time - float(events["time"][start])
+
+
+def search_starts(events):
+    times, new, _ = changes(events, "coarse")
+    return int(np.sum(new == SEARCH_START))
+
+
+# ------------------------------------------------------------------------------
+# Checks shared by the cases
+# ------------------------------------------------------------------------------
+def check_lock(records, checks, limit_us=LOCK_LIMIT_US):
+    events = records["events"]
+    lock = lock_time(events)
+    checks["locks"] = lock is not None and lock * 1e6 < limit_us
+    return lock
+
+
+def check_never_cal_fail(records, checks):
+    checks["no_cal_fail"] = not records["status_cal_fail"].any()
+
+
+def check_lock_held(records, checks, since):
+    events = records["events"]
+    after = events["time"] >= since
+    checks["lock_held"] = bool(np.all(events["lock"][after] == 1)) and not records["lol"].any()
+
+
+def check_phase_locked(records, checks):
+    window = final_window(records)
+    checks["phase_locked"] = bool(np.all(np.abs(wrapped_phase(records["phase_ps"][window])) < LOCKED_PHASE_PS))
+
+
+def check_vtune_inside(records, checks, low, high):
+    checks["vtune_settled"] = low <= records["vtune"][-1] <= high
+
+
+def check_narrow_before_sscp(records, checks):
+    events = records["events"]
+    enable = first_time(events, "en")
+    narrow = np.nonzero((events["dzen"] == 1) & (events["dzwide"] == 0))[0]
+    checks["narrow_before_sscp"] = enable is not None and len(narrow) > 0 and events["time"][narrow[0]] < enable
+
+
+def check_sampling_at_lock(records, checks):
+    events = records["events"]
+    rise = first_time(events, "lock")
+    checks["sampling_at_lock"] = rise is not None and all(
+        value_at(events, name, rise) == value for name, value in
+        (("en", 1), ("fb", 0), ("dzen", 1), ("dzwide", 1)))
+
+
+def check_never_lock_with_cal_fail(records, checks):
+    events = records["events"]
+    reads = np.nonzero((events["status"] >> cosim.STATUS_BITS["cal_fail"]) & 1)[0]
+    if len(reads):
+        failed = events["time"][reads[0]]
+        checks["no_lock_with_cal_fail"] = not np.any((events["time"] >= failed) & (events["lock"] == 1)) \
+            and not np.any((events["status"] & 1) & ((events["status"] >> 2) & 1))
+    else:
+        checks["no_lock_with_cal_fail"] = True
+
+
+def check_read_back(records, checks):
+    checks["codes_read_back"] = (records["coarse_read"][-1] == records["coarse"][-1]
+                                 and records["fine_read"][-1] == records["fine"][-1])
+
+
+def check_steps(records, checks, low, high):
+    """Every drift step goes the right way, at its pacing and after persistence."""
+    events = records["events"]
+    steps = fine_steps(events)
+    right, paced, persisted = True, True, True
+    for index, (time, step) in enumerate(steps):
+        high_before = value_at(events, "hi", time - 1e-12)
+        low_before = value_at(events, "lo", time - 1e-12)
+        # HI means VTUNE above the window, so a fine unit comes out
+        if (high_before and step != -1) or (low_before and step != 1) or not (high_before or low_before):
+            right = False
+        side = "hi" if high_before else "lo"
+        if asserted_for(events, side, time) < PERSIST_S:
+            persisted = False
+        if index and time - steps[index - 1][0] < PACING_S:
+            paced = False
+    checks["step_direction"] = right
+    checks["step_pacing"] = paced
+    checks["step_persistence"] = persisted
+    if low:
+        checks["steps_down"] = sum(1 for _, step in steps if step < 0) >= low
+    if high:
+        checks["steps_up"] = sum(1 for _, step in steps if step > 0) >= high
+    return steps
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+def cold_start(parameters, records, checks):
+    lock = check_lock(records, checks)
+    check_never_cal_fail(records, checks)
+    check_narrow_before_sscp(records, checks)
+    check_sampling_at_lock(records, checks)
+    if lock is not None:
+        check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
+    check_phase_locked(records, checks)
+    check_vtune_inside(records, checks, *parameters["window_v"])
+    check_read_back(records, checks)
+    return {"lock_us": lock * 1e6 if lock else None, "coarse": records["coarse"][-1],
+            "vtune_v": records["vtune"][-1]}
+
+
+def half_step(parameters, records, checks):
+    lock = check_lock(records, checks)
+    check_never_cal_fail(records, checks)
+    check_phase_locked(records, checks)
+    check_vtune_inside(records, checks, *COMPLIANCE)
+    return {"lock_us": lock * 1e6 if lock else None, "coarse": records["coarse"][-1],
+            "vtune_v": records["vtune"][-1]}
+
+
+def residual(parameters, records, checks):
+    events = records["events"]
+    lock = check_lock(records, checks)
+    check_never_cal_fail(records, checks)
+    handover = first_time(events, "en")
+    outside = handover is not None and (value_at(events, "lo", handover) or value_at(events, "hi", handover))
+    checks["outside_at_handover"] = bool(outside)
+    steps = check_steps(records, checks, 0, 1)
+    check_phase_locked(records, checks)
+    check_vtune_inside(records, checks, *parameters["window_v"])
+    return {"lock_us": lock * 1e6 if lock else None, "steps": len(steps), "vtune_v": records["vtune"][-1]}
+
+
+def warm_start(parameters, records, checks):
+    events = records["events"]
+    lock = check_lock(records, checks, limit_us=10.0)
+    check_never_cal_fail(records, checks)
+    check_narrow_before_sscp(records, checks)
+    loaded = events["time"] > 1.2e-6
+    checks["no_band_search"] = bool(np.all(events["coarse"][loaded] == 31)) and not np.any(events["sequence"] == SEARCH)
+    checks["qualified"] = bool(np.any(events["sequence"] == QUALIFY))
+    check_phase_locked(records, checks)
+    return {"lock_us": lock * 1e6 if lock else None}
+
+
+def cal_fail(parameters, records, checks):
+    events = records["events"]
+    checks["cal_fail_set"] = bool(records["status_cal_fail"][-1])
+    checks["never_locked"] = not np.any(events["lock"] == 1)
+    checks["searched_twice"] = search_starts(events) == 2
+    check_never_lock_with_cal_fail(records, checks)
+    failed = np.nonzero(records["status_cal_fail"])[0]
+    return {"cal_fail_us": records["time"][failed[0]] * 1e6 if len(failed) else None,
+            "searches": search_starts(events)}
+
+
+def relock(parameters, records, checks):
+    events = records["events"]
+    lock = check_lock(records, checks)
+    step = STEP_US * 1e-6
+    checks["locked_before_step"] = lock is not None and value_at(events, "lock", step) == 1
+    lol_rise = first_time(events, "lol")
+    checks["lol_set"] = lol_rise is not None and lol_rise > step
+    read = np.nonzero((events["status"] >> cosim.STATUS_BITS["lol"]) & 1)[0]
+    checks["lol_read"] = len(read) > 0
+    if lol_rise is not None and len(read):
+        # Sticky until the host's read of STATUS, then clear
+        read_time = events["time"][read[0]]
+        held = (events["time"] >= lol_rise) & (events["time"] < read_time - 2 * cosim.LOGIC_CYCLE)
+        checks["lol_sticky_until_read"] = bool(np.all(events["lol"][held] == 1)) and records["lol"][-1] == 0
+    else:
+        checks["lol_sticky_until_read"] = False
+    after = events["time"] > step
+    checks["searched_again"] = search_starts({"time": events["time"][after], "coarse": events["coarse"][after]}) >= 1
+    checks["relocked"] = bool(events["lock"][-1] == 1)
+    check_never_cal_fail(records, checks)
+    check_phase_locked(records, checks)
+    relocked = np.nonzero(after & (events["lock"] == 1))[0]
+    return {"lol_us": lol_rise * 1e6 if lol_rise else None,
+            "relock_us": events["time"][relocked[0]] * 1e6 if len(relocked) else None,
+            "coarse": records["coarse"][-1]}
+
+
+def drift_both(parameters, records, checks):
+    lock = check_lock(records, checks, limit_us=10.0)
+    steps = check_steps(records, checks, 1, 1)
+    if lock is not None:
+        check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
+    check_never_cal_fail(records, checks)
+    check_vtune_inside(records, checks, *parameters["window_v"])
+    gaps = np.diff([time for time, _ in steps]) * 1e6
+    return {"steps_down": sum(1 for _, s in steps if s < 0), "steps_up": sum(1 for _, s in steps if s > 0),
+            "min_gap_us": float(gaps.min()) if len(gaps) else None}
+
+
+def drift_limit(parameters, records, checks):
+    check_lock(records, checks, limit_us=10.0)
+    check_steps(records, checks, 1, 0)
+    checks["fine_at_end"] = records["fine"][-1] == 0
+    checks["drift_limit_set"] = bool(records["status_drift_limit"][-1])
+    checks["still_locked"] = bool(records["lock"][-1])
+    check_never_cal_fail(records, checks)
+    return {"fine": records["fine"][-1], "vtune_v": records["vtune"][-1]}
+
+
+def fine_exhausted(parameters, records, checks):
+    events = records["events"]
+    checks["fine_at_end"] = records["fine"][-1] == 0
+    checks["cal_fail_set"] = bool(records["status_cal_fail"][-1])
+    checks["lock_released"] = records["lock"][-1] == 0
+    check_never_lock_with_cal_fail(records, checks)
+    failed = np.nonzero(records["status_cal_fail"])[0]
+    return {"cal_fail_us": records["time"][failed[0]] * 1e6 if len(failed) else None,
+            "vtune_v": records["vtune"][-1], "lock_ever": int(np.any(events["lock"] == 1))}
+
+
+def fallback(parameters, records, checks):
+    events = records["events"]
+    lock = check_lock(records, checks, limit_us=10.0)
+    if lock is not None:
+        locked = events["time"] >= lock + cosim.RESET_RELEASE
+        checks["helper_alone"] = bool(np.all(events["en"][locked] == 0) and np.all(events["fb"][locked] == 1)
+                                      and np.all(events["dzen"][locked] == 0))
+        check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
+    else:
+        checks["helper_alone"] = False
+    check_steps(records, checks, 1, 0)
+    check_never_cal_fail(records, checks)
+    return {"lock_us": lock * 1e6 if lock else None, "fine": records["fine"][-1]}
+
+
+STEP_US = 9.0
+FINE_UNITS_BELOW_CENTRE = 31
+
+# name: (check, bank-law changes, scenario)
+CASES = {
+    "cold_start":     (cold_start, {}, {"stop_us": 16.0}),
+    "half_step":      (half_step, {}, {"stop_us": 16.0, "offset_ff": cosim.PLANT["coarse_step_ff"] / 2}),
+    # A coarse step of 20.7 MHz ends the search 18 MHz fast, so VTUNE settles near 0.6 V
+    "residual":       (residual, {"coarse_step_ff": 7.0}, {"stop_us": 20.0, "offset_ff": 0.91}),
+    "warm_start":     (warm_start, {}, {"stop_us": 10.0, "warm": [31, 32]}),
+    "cal_fail":       (cal_fail, {}, {"stop_us": 31.0, "offset_ff": 250.0}),
+    "relock":         (relock, {}, {"stop_us": 34.0, "warm": [31, 32],
+                                    "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
+    "drift_both":     (drift_both, {}, {"stop_us": 21.0, "warm": [31, 32],
+                                        "drift": [[9.0, 0.0], [10.0, 6.0], [13.0, 6.0], [15.0, -6.0]]}),
+    # Fine code 1 with the tank 5.5 fF heavy: one step down recentres VTUNE at the end of the range
+    "drift_limit":    (drift_limit, {}, {"stop_us": 12.0, "warm": [31, 1],
+                                         "offset_ff": 0.85 * FINE_UNITS_BELOW_CENTRE + 5.5}),
+    # As above with 9 fF: HI stays after the last unit, which is a failed calibration
+    "fine_exhausted": (fine_exhausted, {}, {"stop_us": 12.0, "warm": [31, 1],
+                                            "offset_ff": 0.85 * FINE_UNITS_BELOW_CENTRE + 9.0}),
+    "fallback":       (fallback, {}, {"stop_us": 14.0, "warm": [31, 32], "fallback": True,
+                                      "drift": [[9.0, 0.0], [10.0, 6.0]]}),
+}
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+def _format(value):
+    if value is None:
+        return "none"
+    if isinstance(value, (float, np.floating)):
+        return f"{value:.3g}"
+    return str(int(value)) if isinstance(value, (bool, np.bool_, np.integer)) else str(value)
+
+
+def run_case(name, parameters, osdi, folder):
+    """Run one case and print its line. Return the number of failed checks."""
+    check, law, scenario = CASES[name]
+    case_parameters = dict(parameters, **law)
+    try:
+        records = cosim.run(case_parameters, scenario, folder / name, osdi=osdi)
+        checks = {}
+        figures = check(case_parameters, records, checks)
+    except (OSError, RuntimeError, ValueError, IndexError) as error:
+        print(f"case {name}: fail could not run ({error})")
+        return 1, False
+    failed = [check_name for check_name, passed in checks.items() if not passed]
+    words = " ".join(f"{key}={_format(value)}" for key, value in figures.items())
+    verdict = "pass" if not failed else "fail " + ",".join(failed)
+    print(f"case {name}: {verdict} {words}", flush=True)
+    return len(failed), True
+
+
+def build_model(folder):
+    openvaf = shutil.which("openvaf")
+    if openvaf is None:
+        raise FileNotFoundError("openvaf is not on PATH")
+    osdi = folder / "vco_phase.osdi"
+    result = subprocess.run([openvaf, str(VERILOG_A), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise RuntimeError(f"openvaf failed: {result.stdout}{result.stderr}")
+    return osdi
+
+
+def reset_unknowns(folder):
+    """Compile and run the Icarus reset test and return its count of unknown output bits."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        raise FileNotFoundError("iverilog or vvp is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "reset_test.vvp"
+    sources = [str(path) for path in sorted((PROJECT / "rtl").glob("*.sv"))] + [str(RESET_TEST)]
+    compiled = subprocess.run([iverilog, "-g2012", "-s", "reset_test", "-o", str(program)] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
+    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset_test.log").write_text(result.stdout + result.stderr)
+    return parse_reset_log(result.stdout, result.returncode)
+
+
+def parse_reset_log(text, returncode=0):
+    if returncode != 0:
+        raise RuntimeError(f"the reset test exited with {returncode}")
+    found = re.findall(r"^reset_unknowns = (\d+)$", text, flags=re.MULTILINE)
+    runs = re.findall(r"^(cold|warm): unknown_bits = (\d+)", text, flags=re.MULTILINE)
+    if len(found) != 1 or sorted(name for name, _ in runs) != ["cold", "warm"]:
+        raise ValueError("the reset test printed no count for each run")
+    total = int(found[0])
+    if total != sum(int(count) for _, count in runs):
+        raise ValueError("the reset test's total does not match its runs")
+    return total
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    names = arguments or list(CASES)
+    unknown = [name for name in names if name not in CASES]
+    if unknown:
+        print(f"unknown cases: {' '.join(unknown)}", file=sys.stderr)
+        return 2
+
+    with open(CENTRE) as handle:
+        parameters = json.load(handle)
+    osdi = build_model(folder)
+
+    failures, every_case_ran = 0, True
+    for name in names:
+        failed, ran = run_case(name, parameters, osdi, folder)
+        failures += failed
+        every_case_ran &= ran
+
+    count = reset_unknowns(folder / "reset")
+    print(f"reset_unknowns = {count}")
+    print(f"failures = {failures}")
+    return 0 if every_case_ran else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
