@@ -259,7 +259,7 @@ def relock(parameters, records, checks):
     checks["relocked"] = bool(events["lock"][-1] == 1)
     check_never_cal_fail(records, checks)
     check_phase_locked(records, checks)
-    relocked = np.nonzero(after & (events["lock"] == 1))[0]
+    relocked = np.nonzero((events["time"] > (lol_rise or np.inf)) & (events["lock"] == 1))[0]
     return {"lol_us": lol_rise * 1e6 if lol_rise else None,
             "relock_us": events["time"][relocked[0]] * 1e6 if len(relocked) else None,
             "coarse": records["coarse"][-1]}
