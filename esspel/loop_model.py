@@ -22,6 +22,10 @@ CENTRE_VTUNE     = 0.9
 COMPLIANCE       = (0.35, 1.45)
 SETTLED_CYCLES   = 20
 SETTLING_BAND    = 0.05
+VCO_PERIOD_PS    = 1e12 / NOMINAL
+FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
+# The model's own sampling instants, as in model/loop.sp
+FIRST_SAMPLE     = 1e-9
 
 # ------------------------------------------------------------------------------
 # Parameter sets
@@ -42,8 +46,21 @@ SCALARS = {
     "dead_zone_wide_ps":   (0.0,  6400.0,   False),
     "icp_fallback_ua":     (0.0,  math.inf, False),
     "icp_sampling_ua":     (0.0,  math.inf, False),
+    "temperature_c":       (-60.0, 160.0,   True),
+    "coarse_step_ff":      (0.0,  math.inf, False),
+    "fine_step_ff":        (0.0,  math.inf, False),
 }
+CODES = {"coarse_centre": 63, "fine_centre": 63}
 PAIRS = ("window_v", "kv_mhz_per_v")
+# name: (low limit, high limit, low limit allowed), one value at each fit temperature
+BY_TEMPERATURE = {
+    "f_centre_by_temperature_ghz":        (0.0, math.inf, False),
+    "kv_by_temperature_mhz_per_v":        (0.0, math.inf, False),
+    "tp_by_temperature_ns":               (0.0, 6.4,      False),
+    "divider_delay_by_temperature_ns":    (0.0, 6.4,      True),
+}
+CHARACTERISTIC = ("characteristic_offset_ps", "characteristic_charge_fc")
+MINIMUM_POINTS = 16
 
 RUN_CHOICES = {
     "mode":      ("sampling", "fallback"),
@@ -76,6 +93,35 @@ def _check_keys(given, expected, what):
         raise ValueError(f"{what} has unknown keys {', '.join(unknown)}")
 
 
+def _code(name, value, highest):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= highest:
+        raise ValueError(f"{name} must be a whole code from 0 to {highest}, got {value!r}")
+    return value
+
+
+def _list(name, values, length=None):
+    if not isinstance(values, list) or (length is not None and len(values) != length):
+        raise ValueError(f"{name} must be a list" + (f" of {length} values" if length else ""))
+    return values
+
+
+def check_characteristic(offsets, charges):
+    """Return the table as arrays after checking that it covers one VCO period
+    once, in increasing offset, and crosses zero with a restoring slope."""
+    offsets = [_number("characteristic_offset_ps", value, -math.inf, math.inf, True) for value in offsets]
+    charges = [_number("characteristic_charge_fc", value, -math.inf, math.inf, True) for value in charges]
+    offsets, charges = np.array(offsets), np.array(charges)
+    if len(offsets) != len(charges) or len(offsets) < MINIMUM_POINTS:
+        raise ValueError(f"the detector characteristic needs two columns of {MINIMUM_POINTS} points or more")
+    if np.any(np.diff(offsets) <= 0.0):
+        raise ValueError("the detector characteristic's offsets must increase")
+    span = offsets[-1] - offsets[0]
+    if not 0.8 * VCO_PERIOD_PS <= span <= VCO_PERIOD_PS:
+        raise ValueError(f"the detector characteristic spans {span:.1f} ps, not one VCO period of {VCO_PERIOD_PS:.0f} ps")
+    characteristic_zero_ps(offsets, charges)
+    return offsets, charges
+
+
 def check_parameters(parameters):
     """Return a validated copy of a block parameter set, in the units of its keys.
 
@@ -84,14 +130,14 @@ def check_parameters(parameters):
     """
     if not isinstance(parameters, dict):
         raise ValueError("a parameter set must be a JSON object")
-    _check_keys(parameters, list(SCALARS) + list(PAIRS), "parameter set")
+    expected = [*SCALARS, *CODES, *PAIRS, *BY_TEMPERATURE, "fit_temperatures_c", *CHARACTERISTIC]
+    _check_keys(parameters, expected, "parameter set")
 
     checked = {name: _number(name, parameters[name], *limits) for name, limits in SCALARS.items()}
+    checked.update({name: _code(name, parameters[name], highest) for name, highest in CODES.items()})
 
-    window = parameters["window_v"]
-    gains = parameters["kv_mhz_per_v"]
-    if not (isinstance(window, list) and isinstance(gains, list) and len(window) == 2 == len(gains)):
-        raise ValueError("window_v and kv_mhz_per_v must be lists of two values")
+    window = _list("window_v", parameters["window_v"], 2)
+    gains = _list("kv_mhz_per_v", parameters["kv_mhz_per_v"], 2)
     edges = sorted(
         (_number("window_v", v, 0.0, 1.8, False), _number("kv_mhz_per_v", k, 0.0, math.inf, False))
         for v, k in zip(window, gains)
@@ -100,6 +146,18 @@ def check_parameters(parameters):
         raise ValueError("the window edges must differ")
     checked["window_v"] = [edges[0][0], edges[1][0]]
     checked["kv_mhz_per_v"] = [edges[0][1], edges[1][1]]
+
+    temperatures = [_number("fit_temperatures_c", value, -60.0, 160.0, True)
+                    for value in _list("fit_temperatures_c", parameters["fit_temperatures_c"], 3)]
+    if not temperatures[0] < temperatures[1] < temperatures[2]:
+        raise ValueError("fit_temperatures_c must be three increasing temperatures")
+    checked["fit_temperatures_c"] = temperatures
+    for name, limits in BY_TEMPERATURE.items():
+        checked[name] = [_number(name, value, *limits) for value in _list(name, parameters[name], 3)]
+
+    offsets, charges = check_characteristic(_list(CHARACTERISTIC[0], parameters[CHARACTERISTIC[0]]),
+                                            _list(CHARACTERISTIC[1], parameters[CHARACTERISTIC[1]]))
+    checked[CHARACTERISTIC[0]], checked[CHARACTERISTIC[1]] = offsets.tolist(), charges.tolist()
     return checked
 
 
@@ -180,6 +238,42 @@ def analyse(parameters):
 
 
 # ------------------------------------------------------------------------------
+# Temperature and detector fits
+# ------------------------------------------------------------------------------
+def parabola(temperatures, values, about):
+    """Coefficients (c0, c1, c2) of the parabola through three points, in powers of (T - about)."""
+    temperatures, values = np.asarray(temperatures, dtype=float), np.asarray(values, dtype=float)
+    if temperatures.shape != (3,) or values.shape != (3,) or len(set(temperatures)) != 3:
+        raise ValueError("a parabola needs three points at distinct temperatures")
+    c2, c1, c0 = np.linalg.solve(np.vander(temperatures - about, 3), values)
+    return float(c0), float(c1), float(c2)
+
+
+def characteristic_zero_ps(offsets, charges):
+    """Offset of the detector's lock point: the zero crossing where the charge
+    rises with offset (a late oscillator raises VTUNE). Where noise gives more
+    than one, the steepest is taken."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    ends = np.append(offsets, offsets[0] + VCO_PERIOD_PS)
+    values = np.append(charges, charges[0])
+    found = []
+    for k in range(len(ends) - 1):
+        if values[k] < 0.0 <= values[k + 1]:
+            slope = (values[k + 1] - values[k]) / (ends[k + 1] - ends[k])
+            found.append((slope, ends[k] - values[k] / slope))
+    if not found:
+        raise ValueError("the detector characteristic has no restoring zero crossing")
+    return max(found)[1]
+
+
+def characteristic_slope(offsets, charges, span_ps=2.0):
+    """Charge per ps of delay (fC/ps) around the lock point, from +-span_ps."""
+    zero = characteristic_zero_ps(offsets, charges)
+    late, early = np.interp([zero + span_ps, zero - span_ps], offsets, charges, period=VCO_PERIOD_PS)
+    return (late - early) / (2 * span_ps)
+
+
+# ------------------------------------------------------------------------------
 # Behavioural model runner
 # ------------------------------------------------------------------------------
 def tuning_fit(parameters):
@@ -208,6 +302,26 @@ def locked_vtune(parameters):
     return min(roots, key=lambda v: abs(v - CENTRE_VTUNE))
 
 
+def temperature_fit(parameters):
+    """Coefficients in powers of (T - temperature_c): the oscillator's centre
+    frequency (Hz/C, Hz/C^2), its gain and the pulse width as shares of the
+    corner's (1/C, 1/C^2), and the divider delay (s/C, s/C^2)."""
+    p = parameters
+    about, temperatures = p["temperature_c"], p["fit_temperatures_c"]
+    _, f_t1, f_t2 = parabola(temperatures, np.array(p["f_centre_by_temperature_ghz"]) * 1e9, about)
+    kv_0, kv_t1, kv_t2 = parabola(temperatures, p["kv_by_temperature_mhz_per_v"], about)
+    tp_0, tp_t1, tp_t2 = parabola(temperatures, p["tp_by_temperature_ns"], about)
+    _, d_t1, d_t2 = parabola(temperatures, np.array(p["divider_delay_by_temperature_ns"]) * 1e-9, about)
+    return {"f_t1": f_t1, "f_t2": f_t2, "kv_t1": kv_t1 / kv_0, "kv_t2": kv_t2 / kv_0,
+            "tp_t1": tp_t1 / tp_0, "tp_t2": tp_t2 / tp_0, "d_t1": d_t1, "d_t2": d_t2}
+
+
+def bank_offset_ff(parameters, coarse, fine):
+    """Tank capacitance added by the codes against the centre codes, in fF."""
+    p = parameters
+    return (coarse - p["coarse_centre"]) * p["coarse_step_ff"] + (fine - p["fine_centre"]) * p["fine_step_ff"]
+
+
 def deck_parameters(parameters, run):
     p, r = check_parameters(parameters), check_run(run)
     sampling = r["mode"] == "sampling"
@@ -221,8 +335,10 @@ def deck_parameters(parameters, run):
         "kv_high":       p["kv_mhz_per_v"][1] * 1e6,
         "v_min":         COMPLIANCE[0],
         "v_max":         COMPLIANCE[1],
-        "amplitude":     p["amplitude_v"],
-        "gm":            p["gm_ua_per_v"] * 1e-6,
+        "t_fit":         p["temperature_c"],
+        **temperature_fit(p),
+        "temperature":   p["temperature_c"],
+        "bank_offset":   0.0,
         "tp":            p["tp_ns"] * 1e-9,
         "sscp_enable":   1 if r["sscp"] == "on" else 0,
         "divider_delay": p["divider_delay_ns"] * 1e-9,
@@ -238,6 +354,28 @@ def deck_parameters(parameters, run):
         "stop_time":     r["stop_us"] * 1e-6,
     }
     return "".join(f".param {name:<14} = {value:.9g}\n" for name, value in values.items())
+
+
+def detector_source(parameters, theta="theta", temperature="temperature", output="sense"):
+    """A B-source line that gives the detector's charge per reference cycle in
+    fC (as volts) against the oscillator phase, from the measured table.
+
+    Phase zero is the table's lock point, and a leading oscillator reaches the
+    sampling edge early, so it reads the table at a smaller offset. The charge
+    follows the pulse width's temperature fit.
+    """
+    p = check_parameters(parameters)
+    offsets, charges = np.array(p[CHARACTERISTIC[0]]), np.array(p[CHARACTERISTIC[1]])
+    zero, start = characteristic_zero_ps(offsets, charges), offsets[0]
+    points = np.column_stack([np.append(offsets - start, VCO_PERIOD_PS), np.append(charges, charges[0])])
+    fit = temperature_fit(p)
+    lead = f"V({theta})*{1e12 / (2 * math.pi * NOMINAL):.9g}"
+    delay = f"({zero - start:.6f}-{lead})"
+    wrapped = f"{delay}-{VCO_PERIOD_PS:.6f}*floor({delay}/{VCO_PERIOD_PS:.6f})"
+    scale = (f"(1+({fit['tp_t1']:.6e})*(V({temperature})-{p['temperature_c']:g})"
+             f"+({fit['tp_t2']:.6e})*(V({temperature})-{p['temperature_c']:g})^2)")
+    table = ",\n+ ".join(", ".join(f"{x:.4f},{y:.5f}" for x, y in points[k:k + 6]) for k in range(0, len(points), 6))
+    return f"Bdetector {output} 0 V = {scale}*pwl({wrapped},\n+ {table})\n"
 
 
 def read_waveform(path, columns=2):
@@ -281,6 +419,7 @@ def run_loop(parameters, run, folder, osdi=OSDI):
     shutil.copyfile(DECK, folder / "loop.sp")
     shutil.copyfile(osdi, folder / "vco_phase.osdi")
     (folder / "loop_parameters.sp").write_text(text)
+    (folder / "loop_detector.sp").write_text(detector_source(parameters))
 
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run([ngspice, "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -391,7 +530,7 @@ def main(arguments=None):
             }
             time, error = run_loop(read_parameters(options.parameters), run, options.folder)
             settled, settled_at, overshoot = settling(time, error, options.phase_step_ps)
-            _, vtune, charge = read_waveform(pathlib.Path(options.folder) / "loop_state.txt", columns=3)
+            _, vtune, charge, _ = read_waveform(pathlib.Path(options.folder) / "loop_state.txt", columns=4)
             _print({
                 "settled_error_ps":  settled,
                 "settling_time_ns":  settled_at * 1e9,

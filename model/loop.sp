@@ -3,6 +3,7 @@ Esspel behavioural loop model
 * loop.sp                       Behavioural sub-sampling loop
 * ==============================================================================
 .include loop_parameters.sp
+.include loop_detector.sp
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -22,29 +23,39 @@ Vref   ref   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {t_ref/2-t_edge} 
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
-Vcap   capacitance 0  0
-Nvco   vtune capacitance theta  vco_fit
+* The temperature node holds degrees C as volts, the capacitance node the bank offset in fF
+Vtemp  temperature 0  {temperature}
+Vcap   capacitance 0  {bank_offset}
+Nvco   vtune capacitance temperature theta  vco_fit
 .model vco_fit vco_phase f_centre={f_centre} v_centre={v_centre}
 +      v_low={v_low} v_high={v_high} kv_low={kv_low} kv_high={kv_high}
 +      v_min={v_min} v_max={v_max} f_nominal={f_nominal}
++      t_fit={t_fit} f_t1={f_t1} f_t2={f_t2} kv_t1={kv_t1} kv_t2={kv_t2}
 
 Bphase phase_ps 0  V = V(theta)/(2*pi*f_nominal)*1e12
 
 * ------------------------------------------------------------------------------
 * Sampling detector and pump
 * ------------------------------------------------------------------------------
-Bsense sense 0  V = {amplitude}*sin(V(theta))
+* Bdetector (loop_detector.sp) gives the measured charge per cycle in fC
+* against the phase. It is held from the sampling instant and delivered
+* evenly over the pulse, whose area is exactly tp.
 Strack sense hold sclk 0  track_switch
 Chold  hold  0  1p
 .model track_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
-Bsscp  vtune 0  I = {gm*sscp_enable}*V(hold)*V(pul)
+Bsscp  0 vtune  I = {1e-15*sscp_enable/tp}*V(hold)*V(pul)
+
+* Charge count of the sampling pump in fC
+Bsscp_count 0 sscp_charge  I = {sscp_enable/tp}*V(hold)*V(pul)
+Csscp_count sscp_charge 0  1
 
 * ------------------------------------------------------------------------------
 * Divided edges and PFD
 * ------------------------------------------------------------------------------
 * The divided clock is taken from the total phase, so its edges carry theta/32
-Bdiv   divide 0  V = 0.5+0.5*sin(2*pi*f_ref*(time-t_first-divider_delay)+V(theta)/32)
+Bdiv   divide 0  V = 0.5+0.5*sin(2*pi*f_ref*(time-t_first-divider_delay
++      -d_t1*(V(temperature)-t_fit)-d_t2*(V(temperature)-t_fit)^2)+V(theta)/32)
 Vdzen  dzen   0  {dz_enable}
 
 Ain    [ref divide dzen] [ref_d divide_d dzen_d]  to_digital
@@ -98,6 +109,7 @@ C1     filter 0       {c1}
 C2     vtune  0       {c2}
 
 .ic V(theta)={theta_start} V(vtune)={vtune_start} V(filter)={vtune_start} V(hold)=0 V(fll_charge)=0
++   V(sscp_charge)=0
 .tran 0.1n {stop_time} 0 20p uic
 
 .control
@@ -105,9 +117,9 @@ pre_osdi vco_phase.osdi
 set num_threads=1
 option method=trap
 run
-linearize v(phase_ps) v(vtune) v(fll_charge)
+linearize v(phase_ps) v(vtune) v(fll_charge) v(sscp_charge)
 set wr_singlescale
 wrdata phase_error.txt v(phase_ps)
-wrdata loop_state.txt v(vtune) v(fll_charge)
+wrdata loop_state.txt v(vtune) v(fll_charge) v(sscp_charge)
 .endc
 .end

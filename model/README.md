@@ -2,15 +2,17 @@
 
 ## 1. Design
 
-The loop model is a behavioural copy of the sub-sampling loop in ngspice, with no carrier, so it runs microseconds of lock in seconds. The oscillator (vco_phase.va, compiled by OpenVAF) integrates its excess phase theta in VCO radians from a fitted tuning curve. The gain is linear in VTUNE through the two window edges, so the curve is a parabola through the frequency at 0.9 V, and it is held flat outside the pump compliance of 0.35 to 1.45 V. A capacitance input shifts the tank by a bank offset in fF.
+The loop model is a behavioural copy of the sub-sampling loop in ngspice, with no carrier, so it runs microseconds of lock in seconds. The oscillator (vco_phase.va, compiled by OpenVAF) integrates its excess phase theta in VCO radians from a fitted tuning curve. The gain is linear in VTUNE through the two window edges, so the curve is a parabola through the frequency at 0.9 V, and it is held flat outside the pump compliance of 0.35 to 1.45 V.
 
-At each reference edge the detector tracks A·sin(theta) on a hold capacitor while SCLK is high and holds it from the SCLK falling edge, which is the sampling instant. During a pulse PUL of width Tp from that instant the pump drives -gm·V(hold) into VTUNE. The sampling delay is therefore present in the run as it is in the circuit. The phase error is theta at 5 GHz in ps (1 rad is 31.83 ps).
+The oscillator has two more inputs. The `capacitance` node carries the bank offset in fF against the stored codes, (coarse - coarse_centre)·coarse_step_ff + (fine - fine_centre)·fine_step_ff, and the tank follows the LC law f = f_tune/sqrt(1 + C/844 fF). The `temperature` node carries the die temperature in °C as a voltage, so a ramp source can drive it. The centre frequency and the gain follow parabolas in temperature through the fits at -40, 27 and 125 °C, and so do the pulse width and the divider delay.
+
+At each reference edge the detector tracks the measured charge per reference cycle on a hold capacitor while SCLK is high and holds it from the SCLK falling edge, which is the sampling instant. The charge comes from the detector bench's characteristic, a table of charge against the delay of the tank's zero crossing over one whole VCO period, interpolated at the loop's tank amplitude. It therefore carries the saturation and the asymmetry of the real pump. During a pulse PUL of width Tp from the sampling instant the pump delivers that charge into VTUNE at an even rate. The sampling delay is present in the run as it is in the circuit. The phase error is theta at 5 GHz in ps (1 rad is 31.83 ps), and zero is the table's restoring zero crossing.
 
 The helper divides the total phase by 32 and delays the divided edge by the divider delay. A delayed-reset PFD of XSPICE flip-flops compares it with the reference, the dead zone passes only the part of the difference pulses UP·/DN and DN·/UP that is longer than its width, and a pulse-gated pump drives VTUNE. XSPICE gate delays are set to 1 ps apart from the PFD reset and the dead-zone delay. The filter is R1 in series with C1, shunted by C2.
 
 ## 2. Parameter set
 
-A run takes one parameter set, a JSON object whose keys are listed below. A missing or unknown key is an error, and no value is ever filled in. The design centre at tt is model/design_centre.json. Its values come from the architecture, except the divider delay and the PFD reset, which are estimates until the divider and PFD benches supply them.
+A run takes one parameter set, a JSON object whose keys are listed below. A missing or unknown key is an error, and no value is ever filled in. The design centre at tt is model/design_centre.json. Its values come from the architecture, except the divider delay and the PFD reset, which are estimates. It has no temperature data, so its values are the same at the three fit temperatures, and its characteristic is the sine A·gm·Tp·sin(2π·5 GHz·offset).
 
 | Key | Unit | Centre | Meaning |
 |---|---|---|---|
@@ -30,6 +32,18 @@ A run takes one parameter set, a JSON object whose keys are listed below. A miss
 | dead_zone_wide_ps   | ps    | 600        | wide dead-zone width |
 | icp_fallback_ua     | µA    | 200        | helper pump current in fallback |
 | icp_sampling_ua     | µA    | 50         | helper pump current in sampling mode |
+| temperature_c       | °C    | 27         | temperature of the scalar values above |
+| coarse_step_ff      | fF    | 5.4        | tank capacitance of one coarse code |
+| fine_step_ff        | fF    | 0.85       | tank capacitance of one fine unit |
+| coarse_centre       |       | 32         | coarse code of the tuning fit |
+| fine_centre         |       | 31         | fine code of the tuning fit |
+| fit_temperatures_c  | °C    | -40, 27, 125 | temperatures of the lists below, increasing |
+| f_centre_by_temperature_ghz     | GHz   | 5.0 each  | f_centre at each fit temperature |
+| kv_by_temperature_mhz_per_v     | MHz/V | 60 each   | gain at 0.9 V at each fit temperature |
+| tp_by_temperature_ns            | ns    | 0.3 each  | pump pulse width at each fit temperature |
+| divider_delay_by_temperature_ns | ns    | 0.1 each  | divider delay at each fit temperature |
+| characteristic_offset_ps | ps | -100 to 95 | delay of the tank's rising zero crossing after the sampling edge, increasing, one VCO period |
+| characteristic_charge_fc | fC | sine, 60.75 peak | SSCP charge into VTUNE in one reference cycle, positive raising VTUNE |
 
 The centre gives K_loop = A·gm·Tp/Tref = 9.49 µA/rad.
 
