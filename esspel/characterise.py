@@ -2,16 +2,25 @@
 # characterise.py               Block figures for the loop model at a corner
 # ==============================================================================
 import json
+import math
+import os
 import re
 from pathlib import Path
 
-from esspel import deck
+import numpy as np
+
+from esspel import deck, loop_model
 
 WINDOW              = (0.65, 1.15)
 CENTRE_VTUNE        = 0.9
 KV_SPAN             = 0.05
 # The detector bench drives its sampler with this tank amplitude.
 DETECTOR_AMPLITUDE  = 1.35
+COARSE_SHIFT        = 2
+FINE_SHIFT          = 16
+CHARACTERISTIC      = "characteristic.txt"
+# Amplitudes may reach this far past the detector bench's table before a fit refuses them
+AMPLITUDE_REACH     = 0.2
 FIGURE              = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -75,22 +84,154 @@ def block_benches(header, netlist, root, folder, names=None, done=None):
     return found
 
 
+# ------------------------------------------------------------------------------
+# Conversions
+# ------------------------------------------------------------------------------
+def transconductance(k_loop, amplitude, tp):
+    """SSCP gm in A/V from K_loop in A/rad, measured at `amplitude` V with a pulse of tp s."""
+    return k_loop * deck.T_REF / (amplitude * tp)
+
+
+def capacitance_step(f_centre, f_shifted, codes):
+    """Tank capacitance in fF of one code, from the frequencies before and after
+    a shift of `codes` codes, by the LC law at the model's tank capacitance."""
+    if f_centre <= 0 or f_shifted <= 0 or codes == 0:
+        raise ValueError("a capacitance step needs two positive frequencies and a code shift")
+    return loop_model.TANK_FF * ((f_centre / f_shifted) ** 2 - 1.0) / codes
+
+
+def temperature_header(header, temperature, folder):
+    """A copy of the corner's header at another temperature. The later .temp
+    card overrides the corner's own."""
+    path = Path(folder) / f"header_{temperature:+.0f}c.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* corner header at {temperature:g} C\n.include {Path(header).resolve()}\n.temp {temperature:g}\n")
+    return str(path)
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise deck.SimulationError("SIGNOFF_TEMP is not set, so the corner's temperature is unknown")
+    return float(text)
+
+
+# ------------------------------------------------------------------------------
+# Detector characteristic
+# ------------------------------------------------------------------------------
+def read_characteristic(path):
+    """{amplitude: (offsets in ps, charges in fC)} from the detector bench's
+    table, a header line and then columns amplitude_v offset_ps charge_fc."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not re.search(r"amplitude", lines[0], re.I):
+        raise ValueError(f"{path}: no header line naming amplitude_v offset_ps charge_fc")
+    curves = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            amplitude, offset, charge = (float(field) for field in fields)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected three numbers") from None
+        if not all(map(math.isfinite, (amplitude, offset, charge))):
+            raise ValueError(f"{path}:{number}: values are not finite")
+        curves.setdefault(amplitude, []).append((offset, charge))
+    if len(curves) < 2:
+        raise ValueError(f"{path}: needs curves at two amplitudes or more")
+    table = {}
+    for amplitude, points in sorted(curves.items()):
+        points.sort()
+        offsets, charges = np.array(points).T
+        try:
+            table[amplitude] = loop_model.check_characteristic(offsets, charges)
+        except ValueError as error:
+            raise ValueError(f"{path}: at {amplitude:g} V: {error}") from None
+    return table
+
+
+def characteristic_at(table, amplitude, points=200):
+    """The characteristic at one tank amplitude, interpolated linearly between
+    the two nearest amplitudes of the table on a grid of one VCO period."""
+    amplitudes = sorted(table)
+    if not amplitudes[0] - AMPLITUDE_REACH <= amplitude <= amplitudes[-1] + AMPLITUDE_REACH:
+        raise ValueError(f"the tank amplitude {amplitude:.3f} V is too far outside the table's "
+                         f"{amplitudes[0]:g} to {amplitudes[-1]:g} V")
+    start = table[amplitudes[0]][0][0]
+    grid = start + loop_model.VCO_PERIOD_PS * np.arange(points) / points
+    upper = min(max(int(np.searchsorted(amplitudes, amplitude)), 1), len(amplitudes) - 1)
+    low, high = amplitudes[upper - 1], amplitudes[upper]
+    weight = (amplitude - low) / (high - low)
+    curves = [np.interp(grid, *table[level], period=loop_model.VCO_PERIOD_PS) for level in (low, high)]
+    charges = (1 - weight) * curves[0] + weight * curves[1]
+    loop_model.check_characteristic(grid, charges)
+    return grid.tolist(), charges.tolist()
+
+
+# ------------------------------------------------------------------------------
+# Parameter set
+# ------------------------------------------------------------------------------
+def divider_delay(divider, counter):
+    """Lag of the divided edge behind the tank in ns: the d2s output and the TSPC latency."""
+    return divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9
+
+
+def code_steps(header, netlist, root, folder, codes, f_centre):
+    """Coarse and fine capacitance steps in fF, each from one tuning run at
+    shifted codes with VTUNE at its centre."""
+    coarse, fine = codes
+    coarse_shift = COARSE_SHIFT if coarse + COARSE_SHIFT <= 63 else -COARSE_SHIFT
+    fine_shift = FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT
+    f_coarse, _, _ = tuning(header, netlist, root, folder, (coarse + coarse_shift, fine), CENTRE_VTUNE)
+    f_fine, _, _ = tuning(header, netlist, root, folder, (coarse, fine + fine_shift), CENTRE_VTUNE)
+    return capacitance_step(f_centre, f_coarse, coarse_shift), capacitance_step(f_centre, f_fine, fine_shift)
+
+
 def model_parameters(header, netlist, root, folder, codes, blocks=None):
     """The loop model's parameter set, every value from a transistor run of
-    this corner. `blocks` holds block bench figures already measured."""
+    this corner's process and supply. `blocks` holds block bench figures
+    already measured at the corner's own temperature."""
+    parameters = block_parameters(header, netlist, root, folder, codes, blocks)
+    parameters.update(table_parameters(folder, parameters["amplitude_v"]))
+    return parameters
+
+
+def table_parameters(folder, amplitude):
+    """The detector characteristic at the loop's amplitude, from the detector
+    bench's table in `folder`."""
+    offsets, charges = characteristic_at(read_characteristic(Path(folder) / "detector" / CHARACTERISTIC), amplitude)
+    return {"characteristic_offset_ps": offsets, "characteristic_charge_fc": charges}
+
+
+def block_parameters(header, netlist, root, folder, codes, blocks=None):
+    """Every value of the parameter set but the detector characteristic."""
     folder = Path(folder)
-    centre, _, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
+    corner = corner_temperature()
+    centre, kv_centre, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
     _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
     _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
+    coarse_step, fine_step = code_steps(header, netlist, root, folder, codes, centre)
 
     blocks = block_benches(header, netlist, root, folder, done=blocks)
     detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
     pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
-    divider, counter = blocks["cml_div4"], blocks["divider"]
+
+    # Temperature fits: the corner's own runs, and the same runs under a header at each other temperature
+    by_temperature = {"f": [], "kv": [], "tp": [], "delay": []}
+    for temperature in loop_model.FIT_TEMPERATURES:
+        if temperature == corner:
+            frequency, gain, done = centre, kv_centre, blocks
+        else:
+            place = folder / f"at_{temperature:+.0f}c"
+            shifted = temperature_header(header, temperature, place)
+            frequency, gain, _ = tuning(shifted, netlist, root, place, codes, CENTRE_VTUNE)
+            done = block_benches(shifted, netlist, root, place, ["pulser", "cml_div4", "divider"])
+        by_temperature["f"].append(frequency / 1e9)
+        by_temperature["kv"].append(gain / 1e6)
+        by_temperature["tp"].append(done["pulser"]["tp_ps"] * 1e-3)
+        by_temperature["delay"].append(divider_delay(done["cml_div4"], done["divider"]))
 
     tp = pulser["tp_ps"] * 1e-12
     # The detector bench's K_loop holds for its own tank amplitude; gm is what carries over.
-    gm = detector["k_loop_ua_per_rad"] * 1e-6 * deck.T_REF / (DETECTOR_AMPLITUDE * tp)
+    gm = transconductance(detector["k_loop_ua_per_rad"] * 1e-6, DETECTOR_AMPLITUDE, tp)
     return {
         "f_centre_ghz":        centre / 1e9,
         "window_v":            list(WINDOW),
@@ -102,12 +243,22 @@ def model_parameters(header, netlist, root, folder, codes, blocks=None):
         "r1_fallback_kohm":    network["r1_fallback_kohm"],
         "c1_pf":               network["c1_pf"],
         "c2_pf":               network["c2_pf"],
-        "divider_delay_ns":    divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9,
+        "divider_delay_ns":    divider_delay(blocks["cml_div4"], blocks["divider"]),
         "pfd_reset_ns":        detector_pfd["reset_pulse_lead_ps"] * 1e-3,
         "dead_zone_narrow_ps": zone["narrow_width_ps"],
         "dead_zone_wide_ps":   zone["wide_width_ps"],
         "icp_fallback_ua":     pump["i_up_fb_090_ua"],
         "icp_sampling_ua":     pump["i_up_sm_090_ua"],
+        "temperature_c":       corner,
+        "coarse_step_ff":      coarse_step,
+        "fine_step_ff":        fine_step,
+        "coarse_centre":       int(codes[0]),
+        "fine_centre":         int(codes[1]),
+        "fit_temperatures_c":              list(loop_model.FIT_TEMPERATURES),
+        "f_centre_by_temperature_ghz":     by_temperature["f"],
+        "kv_by_temperature_mhz_per_v":     by_temperature["kv"],
+        "tp_by_temperature_ns":            by_temperature["tp"],
+        "divider_delay_by_temperature_ns": by_temperature["delay"],
     }
 
 

@@ -24,6 +24,8 @@ SETTLED_CYCLES   = 20
 SETTLING_BAND    = 0.05
 VCO_PERIOD_PS    = 1e12 / NOMINAL
 FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
+# Tank capacitance at 5 GHz with the 1.2 nH coil; the bank law and the oscillator share it
+TANK_FF          = 844.0
 # The model's own sampling instants, as in model/loop.sp
 FIRST_SAMPLE     = 1e-9
 
@@ -122,15 +124,19 @@ def check_characteristic(offsets, charges):
     return offsets, charges
 
 
-def check_parameters(parameters):
+def check_parameters(parameters, table=True):
     """Return a validated copy of a block parameter set, in the units of its keys.
 
     The set is the only source of block values. The design centre is kept in
-    model/design_centre.json and is never filled in for a missing key.
+    model/design_centre.json and is never filled in for a missing key. The
+    linear analysis needs no detector characteristic (table=False), and then
+    the set may go without one.
     """
     if not isinstance(parameters, dict):
         raise ValueError("a parameter set must be a JSON object")
-    expected = [*SCALARS, *CODES, *PAIRS, *BY_TEMPERATURE, "fit_temperatures_c", *CHARACTERISTIC]
+    expected = [*SCALARS, *CODES, *PAIRS, *BY_TEMPERATURE, "fit_temperatures_c"]
+    if table or any(name in parameters for name in CHARACTERISTIC):
+        expected += CHARACTERISTIC
     _check_keys(parameters, expected, "parameter set")
 
     checked = {name: _number(name, parameters[name], *limits) for name, limits in SCALARS.items()}
@@ -155,9 +161,10 @@ def check_parameters(parameters):
     for name, limits in BY_TEMPERATURE.items():
         checked[name] = [_number(name, value, *limits) for value in _list(name, parameters[name], 3)]
 
-    offsets, charges = check_characteristic(_list(CHARACTERISTIC[0], parameters[CHARACTERISTIC[0]]),
-                                            _list(CHARACTERISTIC[1], parameters[CHARACTERISTIC[1]]))
-    checked[CHARACTERISTIC[0]], checked[CHARACTERISTIC[1]] = offsets.tolist(), charges.tolist()
+    if CHARACTERISTIC[0] in expected:
+        offsets, charges = check_characteristic(_list(CHARACTERISTIC[0], parameters[CHARACTERISTIC[0]]),
+                                                _list(CHARACTERISTIC[1], parameters[CHARACTERISTIC[1]]))
+        checked[CHARACTERISTIC[0]], checked[CHARACTERISTIC[1]] = offsets.tolist(), charges.tolist()
     return checked
 
 
@@ -225,7 +232,7 @@ def kv_at(parameters, vtune):
 
 
 def analyse(parameters):
-    p = check_parameters(parameters)
+    p = check_parameters(parameters, table=False)
     delay = REFERENCE_PERIOD / 2 + p["tp_ns"] * 1e-9
     loop = (k_loop(p), p["r1_kohm"] * 1e3, p["c1_pf"] * 1e-12, p["c2_pf"] * 1e-12)
 
@@ -271,6 +278,12 @@ def characteristic_slope(offsets, charges, span_ps=2.0):
     zero = characteristic_zero_ps(offsets, charges)
     late, early = np.interp([zero + span_ps, zero - span_ps], offsets, charges, period=VCO_PERIOD_PS)
     return (late - early) / (2 * span_ps)
+
+
+def table_k_loop(parameters):
+    """K_loop in A/rad from the slope of the detector characteristic at its lock point."""
+    slope = characteristic_slope(parameters[CHARACTERISTIC[0]], parameters[CHARACTERISTIC[1]]) * 1e-3
+    return slope / (2 * math.pi * NOMINAL) / REFERENCE_PERIOD
 
 
 # ------------------------------------------------------------------------------
@@ -335,6 +348,7 @@ def deck_parameters(parameters, run):
         "kv_high":       p["kv_mhz_per_v"][1] * 1e6,
         "v_min":         COMPLIANCE[0],
         "v_max":         COMPLIANCE[1],
+        "c_tank":        TANK_FF * 1e-15,
         "t_fit":         p["temperature_c"],
         **temperature_fit(p),
         "temperature":   p["temperature_c"],
@@ -484,6 +498,93 @@ def step_error_pct(time_a, error_a, time_b, error_b, step_ps):
     grid = np.union1d(time_a[time_a <= end], time_b[time_b <= end])
     gap = np.abs(np.interp(grid, time_a, response_a) - np.interp(grid, time_b, response_b))
     return 100.0 * float(np.max(gap)) / abs(step_ps)
+
+
+# ------------------------------------------------------------------------------
+# Cycle-by-cycle agreement with the transistors
+# ------------------------------------------------------------------------------
+RECORD_KEYS = ("cycle_times", "error_ps", "lock_point_ps")
+START_ITERATIONS = 4
+
+
+def check_record(record):
+    """Return the sampling instants in s and the phase errors in ps of a loop bench record."""
+    if not isinstance(record, dict):
+        raise ValueError("a step record must be a mapping")
+    _check_keys(record, RECORD_KEYS, "step record")
+    _number("lock_point_ps", record["lock_point_ps"], -math.inf, math.inf, True)
+    columns = []
+    for name in RECORD_KEYS[:2]:
+        values = record[name]
+        if isinstance(values, np.ndarray):
+            values = values.tolist()
+        if not isinstance(values, (list, tuple)):
+            raise ValueError(f"{name} must be a list of numbers")
+        columns.append(np.array([_number(name, value, -math.inf, math.inf, True) for value in values]))
+    times, errors = columns
+    if len(times) != len(errors) or len(times) < 3:
+        raise ValueError("cycle_times and error_ps must be matching lists of three cycles or more")
+    periods = np.diff(times)
+    if np.any(np.abs(periods - REFERENCE_PERIOD) > 0.05 * REFERENCE_PERIOD):
+        raise ValueError("cycle_times must be consecutive reference periods")
+    if not 0.5 <= abs(errors[0]) <= 100.0:
+        raise ValueError(f"the measured step of {errors[0]:.3g} ps is outside 0.5 to 100 ps")
+    return times, errors
+
+
+def cycle_means(time, error, starts):
+    """Mean of a dense record over each reference period that begins at one of `starts`."""
+    time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
+    means = []
+    for start in starts:
+        if start < time[0] or start + REFERENCE_PERIOD > time[-1]:
+            raise ValueError("the model record does not cover every reference period")
+        grid = np.linspace(start, start + REFERENCE_PERIOD, 129)
+        means.append(float(np.mean(np.interp(grid, time, error))))
+    return np.array(means)
+
+
+def cycle_gap_pct(model, measured):
+    """Largest cycle-by-cycle gap as a share of the measured step (its first cycle)."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or len(model) == 0 or measured[0] == 0.0:
+        raise ValueError("the records must match in length and start from a non-zero step")
+    return 100.0 * float(np.max(np.abs(model - measured))) / abs(measured[0])
+
+
+def step_agreement(parameters, record, folder, osdi=OSDI):
+    """Largest gap between the model and the transistors over a step record, in
+    percent of the measured step.
+
+    Each error is the mean phase error over one reference period, starting at
+    its sampling instant, and the model is read over the same periods. The
+    model's start is set so that its first period reads the measured step,
+    which takes a few runs because the detector saturates.
+    """
+    times, errors = check_record(record)
+    starts = FIRST_SAMPLE + (times - times[0])
+    stop = (starts[-1] + 2 * REFERENCE_PERIOD) * 1e6
+    folder = pathlib.Path(folder)
+
+    step, tried = errors[0], []
+    for attempt in range(START_ITERATIONS):
+        run = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": step, "stop_us": stop}
+        model = cycle_means(*run_loop(parameters, run, folder / f"start_{attempt}", osdi), starts)
+        tried.append((step, model[0]))
+        if abs(model[0] - errors[0]) <= 1e-3 * abs(errors[0]):
+            break
+        if len(tried) == 1:
+            if model[0] == 0.0:
+                raise RuntimeError("the model's first period reads no step")
+            step = step * errors[0] / model[0]
+        else:
+            (step_a, read_a), (step_b, read_b) = tried[-2:]
+            if read_b == read_a:
+                break
+            step = step_b + (errors[0] - read_b) * (step_b - step_a) / (read_b - read_a)
+    np.savetxt(folder / "step_agreement.txt", np.column_stack([times, errors, model]),
+               header="cycle_time_s transistor_error_ps model_error_ps")
+    return cycle_gap_pct(model, errors)
 
 
 # ------------------------------------------------------------------------------

@@ -30,7 +30,7 @@ Nvco   vtune capacitance temperature theta  vco_fit
 .model vco_fit vco_phase f_centre={f_centre} v_centre={v_centre}
 +      v_low={v_low} v_high={v_high} kv_low={kv_low} kv_high={kv_high}
 +      v_min={v_min} v_max={v_max} f_nominal={f_nominal}
-+      t_fit={t_fit} f_t1={f_t1} f_t2={f_t2} kv_t1={kv_t1} kv_t2={kv_t2}
++      t_fit={t_fit} f_t1={f_t1} f_t2={f_t2} kv_t1={kv_t1} kv_t2={kv_t2} c_tank={c_tank}
 
 Bphase phase_ps 0  V = V(theta)/(2*pi*f_nominal)*1e12
 

@@ -11,11 +11,18 @@ import sys
 import numpy as np
 import pytest
 
-from esspel import loop_model
+from esspel import characterise, loop_model
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
 CENTRE = PROJECT / "model" / "design_centre.json"
+CHARACTERISTIC = CASES / "model_characteristic.txt"
+
+# Synthetic detector: tanh saturation at 15.9 fC late and 11.7 fC early, a slope
+# of 47.4 fC/rad per volt of amplitude and a null 7 ps late
+SYNTHETIC_PEAKS = (15.9, 11.7)
+SYNTHETIC_GAIN  = 47.4
+SYNTHETIC_NULL  = 7.0
 
 WARM_START = {
     "mode":          "sampling",
@@ -32,6 +39,35 @@ def centre():
 
 def exponential_step(time, time_constant, start=0.0, offset=0.0):
     return offset + np.where(time >= start, 20.0 * np.exp(-(time - start) / time_constant), 0.0)
+
+
+def synthetic_charge(amplitude, offset_ps):
+    drive = amplitude * SYNTHETIC_GAIN * np.sin(2 * np.pi * 5e9 * (np.asarray(offset_ps) - SYNTHETIC_NULL) * 1e-12)
+    peak = np.where(drive > 0, SYNTHETIC_PEAKS[0], SYNTHETIC_PEAKS[1])
+    return peak * np.tanh(drive / peak)
+
+
+def synthetic_characteristic():
+    lines = ["amplitude_v offset_ps charge_fc (synthetic, written by synthetic_characteristic in tests/test_loop_model.py)"]
+    for amplitude in (1.0, 1.25, 1.5):
+        for offset in np.arange(-100.0, 100.0, 2.0):
+            lines.append(f"{amplitude:.2f} {offset:.1f} {float(synthetic_charge(amplitude, offset)):.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def with_table(parameters, offsets, charges):
+    parameters = dict(parameters)
+    parameters["characteristic_offset_ps"] = list(map(float, offsets))
+    parameters["characteristic_charge_fc"] = list(map(float, charges))
+    return parameters
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    path = tmp_path_factory.mktemp("osdi") / "vco_phase.osdi"
+    subprocess.run([shutil.which("openvaf"), str(PROJECT / "model" / "vco_phase.va"), "-o", str(path)],
+                   check=True, capture_output=True)
+    return path
 
 
 # ------------------------------------------------------------------------------
@@ -189,15 +225,250 @@ def test_runner_without_oscillator_fails(tmp_path):
         loop_model.run_loop(centre(), WARM_START, tmp_path / "run", osdi=tmp_path / "absent.osdi")
 
 
-def test_warm_start_settles(tmp_path):
-    osdi = tmp_path / "vco_phase.osdi"
-    subprocess.run([shutil.which("openvaf"), str(PROJECT / "model" / "vco_phase.va"), "-o", str(osdi)],
-                   check=True, capture_output=True)
-    time, error = loop_model.run_loop(centre(), WARM_START, tmp_path / "run", osdi=osdi)
-
-    assert error[0] == pytest.approx(20.0, abs=0.01)
-    assert -5.0 < error.min() < -1.0
+# Design centre's warm start: settling about 234 ns, overshoot about 15.7 %,
+# 7.4 ps left after four reference cycles
+def centre_response_misses(time, error):
+    """The ways a warm-start record misses the design centre's response."""
     settled, settled_at, overshoot = loop_model.settling(time, error, 20.0)
-    assert abs(settled) < 0.1
-    assert 100e-9 < settled_at < 500e-9
-    assert 5.0 < overshoot < 25.0
+    fourth = float(np.interp(loop_model.FIRST_SAMPLE + 4 * loop_model.REFERENCE_PERIOD, time, error))
+    checks = {
+        "start":     abs(error[0] - 20.0) < 0.01,
+        "settled":   abs(settled) < 0.1,
+        "settling":  200e-9 < settled_at < 270e-9,
+        "overshoot": 13.0 < overshoot < 18.5,
+        "fourth":    6.5 < fourth < 8.5,
+    }
+    return sorted(name for name, good in checks.items() if not good)
+
+
+def test_warm_start_settles(tmp_path, osdi):
+    time, error = loop_model.run_loop(centre(), WARM_START, tmp_path / "run", osdi=osdi)
+    assert centre_response_misses(time, error) == []
+
+
+def scaled_sscp(parameters, factor):
+    return with_table(parameters, parameters["characteristic_offset_ps"],
+                      np.array(parameters["characteristic_charge_fc"]) * factor)
+
+
+def scaled_kv(parameters, factor):
+    parameters = dict(parameters)
+    parameters["kv_mhz_per_v"] = [value * factor for value in parameters["kv_mhz_per_v"]]
+    parameters["kv_by_temperature_mhz_per_v"] = [value * factor for value in parameters["kv_by_temperature_mhz_per_v"]]
+    return parameters
+
+
+@pytest.mark.parametrize("name, change", [("sscp_doubled", lambda p: scaled_sscp(p, 2.0)),
+                                          ("sscp_halved", lambda p: scaled_sscp(p, 0.5)),
+                                          ("kv_doubled", lambda p: scaled_kv(p, 2.0))])
+def test_warm_start_catches_a_wrong_gain(tmp_path, osdi, name, change):
+    time, error = loop_model.run_loop(change(centre()), WARM_START, tmp_path / name, osdi=osdi)
+    assert centre_response_misses(time, error) != []
+
+
+def test_one_cycle_charge(tmp_path, osdi):
+    # 2 ps ahead is 0.0628 rad, well inside the sine's linear part
+    run = dict(WARM_START, phase_step_ps=2.0, stop_us=0.004)
+    loop_model.run_loop(centre(), run, tmp_path / "run", osdi=osdi)
+    time, _, _, charge = loop_model.read_waveform(tmp_path / "run" / "loop_state.txt", columns=4)
+    after_pulse = loop_model.FIRST_SAMPLE + 0.3e-9 + 0.2e-9
+    theta = 2 * np.pi * 5e9 * 2e-12
+    expected = -loop_model.k_loop(loop_model.check_parameters(centre())) * theta * loop_model.REFERENCE_PERIOD
+    assert float(np.interp(after_pulse, time, charge)) * 1e-15 == pytest.approx(expected, rel=0.03)
+    assert float(np.interp(loop_model.FIRST_SAMPLE - 0.1e-9, time, charge)) == pytest.approx(0.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def test_capacitance_step_by_the_lc_law():
+    # 844 fF at 5 GHz; 5.0 to 4.9 GHz is (5/4.9)^2 - 1 = 4.123 % more, over 2 codes
+    assert characterise.capacitance_step(5.0e9, 4.9e9, 2) == pytest.approx(844.0 * 0.041233 / 2, rel=1e-4)
+    assert characterise.capacitance_step(5.0e9, 5.1e9, -2) == pytest.approx(844.0 * (1 - (5 / 5.1) ** 2) / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        characterise.capacitance_step(5.0e9, 4.9e9, 0)
+
+
+def test_bank_law_returns_the_measured_frequency():
+    parameters = loop_model.check_parameters(centre())
+    parameters["coarse_step_ff"] = characterise.capacitance_step(5.0e9, 4.93e9, 2)
+    offset = loop_model.bank_offset_ff(parameters, parameters["coarse_centre"] + 2, parameters["fine_centre"])
+    assert 5.0e9 / math.sqrt(1 + offset / loop_model.TANK_FF) == pytest.approx(4.93e9, rel=1e-9)
+    assert loop_model.bank_offset_ff(parameters, 32, 30) == pytest.approx(-0.85)
+
+
+def test_transconductance_from_k_loop():
+    # 9.49 uA/rad at 1.35 V and 0.3 ns is the design centre's 150 uA/V
+    assert characterise.transconductance(9.4922e-6, 1.35, 0.3e-9) == pytest.approx(150e-6, rel=1e-4)
+
+
+def test_known_parabola_is_recovered():
+    temperatures = [-40.0, 27.0, 125.0]
+    values = [5.0 + 1e-3 * (t - 60) - 2e-6 * (t - 60) ** 2 for t in temperatures]
+    c0, c1, c2 = loop_model.parabola(temperatures, values, 60.0)
+    assert (c0, c1, c2) == pytest.approx((5.0, 1e-3, -2e-6), abs=1e-12)
+    with pytest.raises(ValueError):
+        loop_model.parabola([27.0, 27.0, 125.0], values, 27.0)
+
+
+def test_temperature_fit_of_a_parameter_set():
+    parameters = loop_model.check_parameters(centre())
+    parameters["f_centre_by_temperature_ghz"] = [5.067, 5.0, 4.902]
+    parameters["tp_by_temperature_ns"] = [0.27, 0.3, 0.345]
+    fit = loop_model.temperature_fit(parameters)
+    assert fit["f_t1"] < 0
+    # at 125 C the parabola returns the hot values
+    dt = 98.0
+    assert 5.0e9 + fit["f_t1"] * dt + fit["f_t2"] * dt ** 2 == pytest.approx(4.902e9, rel=1e-9)
+    assert 1 + fit["tp_t1"] * dt + fit["tp_t2"] * dt ** 2 == pytest.approx(0.345 / 0.3, rel=1e-9)
+    assert fit["kv_t1"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_temperature_header(tmp_path):
+    text = pathlib.Path(characterise.temperature_header(tmp_path / "corner.sp", -40.0, tmp_path)).read_text()
+    lines = text.splitlines()
+    assert lines[1] == f".include {tmp_path / 'corner.sp'}"
+    assert lines[2] == ".temp -40"
+
+
+# ------------------------------------------------------------------------------
+# Detector characteristic
+# ------------------------------------------------------------------------------
+def test_synthetic_table_matches_its_generator():
+    assert CHARACTERISTIC.read_text() == synthetic_characteristic()
+
+
+def test_characteristic_at_a_table_amplitude_and_between():
+    table = characterise.read_characteristic(CHARACTERISTIC)
+    assert sorted(table) == [1.0, 1.25, 1.5]
+    offsets, charges = characterise.characteristic_at(table, 1.25)
+    assert np.array(charges) == pytest.approx(synthetic_charge(1.25, offsets), abs=0.3)
+    offsets, charges = characterise.characteristic_at(table, 1.375)
+    halfway = (synthetic_charge(1.25, offsets) + synthetic_charge(1.5, offsets)) / 2
+    assert np.array(charges) == pytest.approx(halfway, abs=0.3)
+    assert max(charges) == pytest.approx(15.9, abs=0.5)
+    assert min(charges) == pytest.approx(-11.7, abs=0.5)
+
+
+def test_lock_point_of_the_table():
+    table = characterise.read_characteristic(CHARACTERISTIC)
+    offsets, charges = characterise.characteristic_at(table, 1.35)
+    assert loop_model.characteristic_zero_ps(offsets, charges) == pytest.approx(SYNTHETIC_NULL, abs=0.05)
+    # a mirrored table has its restoring zero half a period away
+    assert loop_model.characteristic_zero_ps(offsets, -np.array(charges)) == pytest.approx(SYNTHETIC_NULL - 100, abs=0.3)
+
+
+def test_k_loop_from_the_table():
+    parameters = centre()
+    assert loop_model.table_k_loop(parameters) == pytest.approx(loop_model.k_loop(loop_model.check_parameters(parameters)),
+                                                                rel=0.01)
+    table = characterise.read_characteristic(CHARACTERISTIC)
+    parameters = with_table(parameters, *characterise.characteristic_at(table, 1.0))
+    # 47.4 fC/rad at 1 V over 6.4 ns, less the tanh's bend within 2 ps
+    assert loop_model.table_k_loop(parameters) == pytest.approx(47.4e-15 / 6.4e-9, rel=0.05)
+
+
+def test_table_beyond_its_amplitudes_fails():
+    table = characterise.read_characteristic(CHARACTERISTIC)
+    with pytest.raises(ValueError, match="amplitude"):
+        characterise.characteristic_at(table, 0.7)
+
+
+def test_absent_characteristic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        characterise.read_characteristic(tmp_path / "characteristic.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "amplitude_v offset_ps charge_fc\n",
+    "1.0 -100 0.0\n1.0 0 1.0\n",
+    "amplitude_v offset_ps charge_fc\n1.0 -100 0.0 7\n",
+    "amplitude_v offset_ps charge_fc\n1.0 -100 nan\n",
+    "amplitude_v offset_ps charge_fc\n1.0 -100 1#.0\n",
+])
+def test_garbled_characteristic_fails(tmp_path, text):
+    path = tmp_path / "characteristic.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        characterise.read_characteristic(path)
+
+
+def test_half_period_characteristic_fails(tmp_path):
+    lines = synthetic_characteristic().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[1]) < 0]
+    path = tmp_path / "characteristic.txt"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError, match="period"):
+        characterise.read_characteristic(path)
+
+
+def test_characteristic_without_a_restoring_zero_fails():
+    offsets = np.arange(-100.0, 100.0, 5.0)
+    with pytest.raises(ValueError, match="zero"):
+        loop_model.check_characteristic(offsets, np.full_like(offsets, 3.0))
+
+
+# ------------------------------------------------------------------------------
+# Cycle-by-cycle agreement
+# ------------------------------------------------------------------------------
+def own_record(tmp_path, osdi, parameters, step_ps=20.0, cycles=20):
+    run = dict(WARM_START, phase_step_ps=step_ps, stop_us=0.2)
+    time, error = loop_model.run_loop(parameters, run, tmp_path / "own", osdi=osdi)
+    starts = loop_model.FIRST_SAMPLE + loop_model.REFERENCE_PERIOD * np.arange(cycles)
+    means = loop_model.cycle_means(time, error, starts)
+    return {"cycle_times": list(starts + 40e-9), "error_ps": list(means), "lock_point_ps": -3.0}
+
+
+def test_cycle_gap_known_answer_in_both_orders():
+    first, second = [20.0, 12.0, 6.0, 2.0], [20.0, 9.0, 5.0, 3.0]
+    assert loop_model.cycle_gap_pct(first, second) == pytest.approx(15.0)
+    assert loop_model.cycle_gap_pct(second, first) == pytest.approx(15.0)
+
+
+def test_equal_records_agree(tmp_path, osdi):
+    record = own_record(tmp_path, osdi, centre())
+    assert loop_model.step_agreement(centre(), record, tmp_path / "agree", osdi=osdi) < 0.2
+
+
+def test_agreement_on_the_saturating_table(tmp_path, osdi):
+    table = characterise.read_characteristic(CHARACTERISTIC)
+    parameters = with_table(centre(), *characterise.characteristic_at(table, 1.35))
+    record = own_record(tmp_path, osdi, parameters)
+    assert loop_model.step_agreement(parameters, record, tmp_path / "agree", osdi=osdi) < 0.2
+    # the sine's linear pump corrects a 20 ps step far faster than the saturating one
+    assert loop_model.step_agreement(centre(), record, tmp_path / "linear", osdi=osdi) > 30.0
+
+
+def test_slower_record_gives_its_gap(tmp_path, osdi):
+    record = own_record(tmp_path, osdi, centre())
+    errors = np.array(record["error_ps"])
+    # each later cycle holds 3 ps more of the step than the model
+    slower = dict(record, error_ps=[errors[0]] + list(errors[1:] + 3.0))
+    assert loop_model.step_agreement(centre(), slower, tmp_path / "slower", osdi=osdi) == \
+        pytest.approx(100 * 3.0 / errors[0], abs=0.3)
+
+
+def test_step_of_the_wrong_sign(tmp_path, osdi):
+    record = own_record(tmp_path, osdi, centre())
+    errors = np.array(record["error_ps"])
+    wrong = dict(record, error_ps=[errors[0]] + list(2 * errors[0] - errors[1:]))
+    assert loop_model.step_agreement(centre(), wrong, tmp_path / "wrong", osdi=osdi) > 100.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: {key: value for key, value in r.items() if key != "lock_point_ps"},
+    lambda r: dict(r, error_ps=r["error_ps"][:-1]),
+    lambda r: dict(r, error_ps=[math.nan] + r["error_ps"][1:]),
+    lambda r: dict(r, cycle_times=r["cycle_times"][::-1]),
+    lambda r: dict(r, cycle_times=[t * 2 for t in r["cycle_times"]]),
+    lambda r: dict(r, error_ps=["20"] + r["error_ps"][1:]),
+    lambda r: dict(r, error_ps=[0.0] + r["error_ps"][1:]),
+    lambda r: dict(r, lock_point_ps=None),
+    lambda r: [r["cycle_times"], r["error_ps"]],
+])
+def test_garbled_record_fails(tmp_path, change):
+    times = 1e-9 + 6.4e-9 * np.arange(5)
+    record = {"cycle_times": list(times), "error_ps": [20.0, 15.0, 10.0, 6.0, 3.0], "lock_point_ps": 0.0}
+    with pytest.raises(ValueError):
+        loop_model.step_agreement(centre(), change(record), tmp_path / "garbled", osdi=tmp_path / "absent.osdi")
