@@ -51,14 +51,23 @@ def reference_edges(start, stop, shift, step_at=None, step=0.0):
 
 
 def reference_pwl(rising, stop):
+    """The generator's PWL points. An edge that runs past `stop` is cut at
+    `stop` at its interpolated level, because ngspice only warns on
+    non-increasing time points and then drives a wrong source."""
     points = [(0.0, 0.0)]
     if len(rising) == 0:
         return "0 0 1 0"
     for time in rising:
         fall = time + T_REF / 2
         points += [(time, 0.0), (time + REF_EDGE, 1.0), (fall, 1.0), (fall + REF_EDGE, 0.0)]
-    points.append((stop, points[-1][1]))
-    return " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points)
+    points.append((np.inf, points[-1][1]))
+    kept = [point for point in points if point[0] < stop]
+    after = points[len(kept)]
+    before = kept[-1]
+    level = before[1] if not np.isfinite(after[0]) else \
+        before[1] + (after[1] - before[1]) * (stop - before[0]) / (after[0] - before[0])
+    kept.append((stop, level))
+    return " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in kept)
 
 
 def level_source(name, high_from=None, high_until=None, high=False):
@@ -142,7 +151,8 @@ def run(text, folder, name):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|too (few|many) parameters", line, re.I)]
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open"
+                     r"|too (few|many) parameters|non-increasing pwl", line, re.I)]
     if done.returncode or bad:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
     return log

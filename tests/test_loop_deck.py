@@ -39,3 +39,32 @@ def test_figures_keep_the_last_value_and_skip_other_lines():
 def test_figures_refuse_nothing_silently():
     assert characterise.figures("") == {}
     assert characterise.figures("gm_us = nan") == {}
+
+
+def test_reference_pwl_cuts_an_edge_that_passes_the_stop():
+    stop = 20e-9
+    edges = np.array([stop - 0.5 * deck.REF_EDGE, stop - deck.T_REF])
+    text = deck.reference_pwl(np.sort(edges), stop)
+    words = text.split()
+    times = [float(word) for word in words[0::2]]
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(stop)
+    assert words[-1] == "{vdd*0.5}"
+
+
+def test_reference_pwl_ends_on_the_last_level():
+    text = deck.reference_pwl(np.array([2e-9]), 20e-9)
+    assert text.split()[-2:] == ["2.000000e-08", "{vdd*0}"]
+
+
+def test_run_fails_on_non_increasing_pwl_points(tmp_path):
+    text = "\n".join(["pwl order", "v1 a 0 pwl(0 0 1n 1 2n 0 1.5n 1 3n 0)", "r1 a 0 1k",
+                      ".tran 10p 3n", ".control", "set num_threads=1", "run", ".endc", ".end"]) + "\n"
+    with pytest.raises(deck.SimulationError, match="non-increasing"):
+        deck.run(text, tmp_path / "pwl", "pwl")
+
+
+def test_run_passes_an_ordered_pwl(tmp_path):
+    text = "\n".join(["pwl order", "v1 a 0 pwl(0 0 1n 1 2n 0 3n 0)", "r1 a 0 1k",
+                      ".tran 10p 3n", ".control", "set num_threads=1", "run", ".endc", ".end"]) + "\n"
+    deck.run(text, tmp_path / "pwl", "pwl")
