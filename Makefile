@@ -6,24 +6,32 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/esspel.toml
 CORNER  ?= tt
 
-.PHONY: all model lock vco test pytest signoff pending plots clean
+CORNERS := tt ss_hot ff_cold
+
+.PHONY: all model lock lock-corners vco test pytest signoff pending plots clean
 
 all: model
 
 # ------------------------------------------------------------------------------
 # Behavioural model
 # ------------------------------------------------------------------------------
-model: build/model/vco_phase.osdi
+model: build/model/vco_phase.osdi build/model/vco_carrier.osdi
 
-build/model/vco_phase.osdi: model/vco_phase.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Transistor runs
 # ------------------------------------------------------------------------------
+# The whole transistor deck settled from the warm start, outside CI
 lock: model
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) lock_whole --corner $(CORNER)
+
+lock-corners: model
+	status=0; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner || status=1; \
+	done; exit $$status
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
@@ -34,7 +42,12 @@ bench-%:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff
+# Sign-off runs even when pytest fails, and either failure fails the target.
+test: model
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pytest: model
 	$(PYTHON) -m pytest -q tests

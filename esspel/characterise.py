@@ -45,9 +45,12 @@ def bench(path, header, netlist, folder, needed):
 
 def tuning(header, netlist, root, folder, codes, vtune):
     """Oscillator frequency, gain in Hz/V and amplitude at one tuning voltage,
-    from two short runs with VTUNE held on the filter, side by side."""
-    low, high = deck.side_by_side(*[(deck.probe, header, netlist, root, folder, codes, f"held_{volts:.2f}", volts)
-                                    for volts in (vtune - KV_SPAN, vtune + KV_SPAN)])
+    from two probes of the oscillator alone in one session."""
+    from esspel import oscillator
+
+    coarse, fine = codes
+    low, high = oscillator.probes(header, netlist, root, folder, f"tuning_{vtune:.2f}", [coarse, coarse], fine,
+                                  [vtune - KV_SPAN, vtune + KV_SPAN])
     gain = (high["frequency"] - low["frequency"]) / (2 * KV_SPAN)
     return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
 

@@ -84,19 +84,68 @@ def level_source(name, high_from=None, high_until=None, high=False):
             f"xdrive_{node} drive_{node} 0 0 vddlogic vddlogic {node} sky130_fd_sc_hd__inv_1"]
 
 
+# Blocks that the settling run replaces with the behavioural oscillator and divider
+CARRIER_BLOCKS = ("xvco", "xdiv4", "xd2s", "xdiv8", "xout")
+CARRIER_OSDI   = Path(__file__).resolve().parents[1] / "build" / "model" / "vco_carrier.osdi"
+CARRIER_PORTS  = ["vdd", "0", "ref_in", "coil_p", "coil_n", "pd", "en", "dzen", "dzwide", "dzclr", "fb",
+                  "preset", "drst", "hi", "lo", "dzflag", "ref", "div", "theta"]
+
+
+def statements(text):
+    """SPICE lines with their continuations joined, comments and blanks left out."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def settling_top(root):
+    """esspel_top with its oscillator, dividers and output stage replaced by
+    the behavioural carrier; every other instance is copied unchanged."""
+    lines = statements(Path(root, "circuits", "esspel_top.spice").read_text())
+    if not lines or not lines[0].lower().startswith(".subckt esspel_top"):
+        raise SimulationError("circuits/esspel_top.spice does not begin with .subckt esspel_top")
+    body = [line for line in lines[1:] if not line.lower().startswith(".ends")]
+    dropped = [line.split()[0].lower() for line in body if line.split()[0].lower() in CARRIER_BLOCKS]
+    if sorted(dropped) != sorted(CARRIER_BLOCKS):
+        raise SimulationError(f"esspel_top holds {dropped} of the replaced blocks {list(CARRIER_BLOCKS)}")
+    kept = [line for line in body if line.split()[0].lower() not in CARRIER_BLOCKS]
+    ports = "VDD VSS REF_IN COIL_P COIL_N PD EN DZEN DZWIDE DZCLR FB PRESET DRST HI LO DZFLAG REF DIV THETA"
+    return "\n".join([f".subckt esspel_settling {ports}", *kept,
+                      "ncarrier VTUNE COIL_P COIL_N DIV DRST THETA VDD VSS carrier", ".ends"])
+
+
+def carrier_model(carrier):
+    return ".model carrier vco_carrier " + " ".join(f"{name}={value:.6g}" for name, value in carrier.items())
+
+
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
-         close=None, step_at=None):
+         close=None, step_at=None, carrier=None, control=None, theta=0.0):
     """The whole IP with its coil and loads. VTUNE starts at `vtune` and is held
     at VMID through the preset switch until `preset`. The reference starts at
     `ref_start`, the divider leaves reset at `release` and the SSCP is enabled
-    at `close`; None leaves each off for the whole run."""
+    at `close`; None leaves each off for the whole run. With `carrier` (the
+    parameters of vco_carrier) the oscillator and dividers are behavioural,
+    and the excess phase starts at `theta` cycles. `control` replaces the
+    plain run and write."""
     coarse, fine = codes
     netlist_text = Path(netlist).read_text()
-    lines = ["Esspel closed loop on transistors",
-             f".include {header}", f".include {netlist}",
-             f".include {root}/circuits/vco.spice", f".include {root}/circuits/esspel_top.spice",
-             f".include {root}/benches/coil.spice",
-             kit_cell("sky130_fd_sc_hd__inv_1", netlist_text)]
+    lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
+             f".include {header}", f".include {netlist}"]
+    if carrier is None:
+        lines += [f".include {root}/circuits/vco.spice", f".include {root}/circuits/esspel_top.spice",
+                  f".include {root}/benches/coil.spice"]
+    else:
+        if not CARRIER_OSDI.is_file():
+            raise SimulationError(f"{CARRIER_OSDI} is missing; build it with make model")
+        lines += [settling_top(root), carrier_model(carrier)]
+    lines.append(kit_cell("sky130_fd_sc_hd__inv_1", netlist_text))
 
     lines += ["* supplies", "vdd vdd 0 {vdd}", "vlogic vddlogic 0 {vdd}"]
 
@@ -104,7 +153,8 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += ["* reference generator, 50 Ohm", f"vgen gen 0 pwl({reference_pwl(rising, stop)})",
               "rgen gen ref_in 50", "cpad ref_in 0 0.3p"]
 
-    lines += ["* coil and output load", "xcoil coil_p coil_n 0 coil", "cload_p out_p 0 150f", "cload_n out_n 0 150f"]
+    if carrier is None:
+        lines += ["* coil and output load", "xcoil coil_p coil_n 0 coil", "cload_p out_p 0 150f", "cload_n out_n 0 150f"]
 
     lines.append("* logic levels through kit inverters")
     lines += level_source("PD")
@@ -115,47 +165,118 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += level_source("FB")
     lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
-    for bit in range(6):
-        lines += level_source(f"C{bit}", high=bool(coarse >> bit & 1))
-    # The fine units share one driver for each level: the code is static here.
-    lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
-    fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
 
-    ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
-             "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst",
-             *(f"c{bit}" for bit in range(6)), *fine_nodes, "hi", "lo", "dzflag", "ref", "div"]
+    if carrier is None:
+        for bit in range(6):
+            lines += level_source(f"C{bit}", high=bool(coarse >> bit & 1))
+        # The fine units share one driver for each level: the code is static here.
+        lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
+        fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
+        ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
+                 "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst",
+                 *(f"c{bit}" for bit in range(6)), *fine_nodes, "hi", "lo", "dzflag", "ref", "div"]
+        top = "esspel_top"
+    else:
+        ports, top = CARRIER_PORTS, "esspel_settling"
     lines.append("xtop " + " ".join(ports[:15]))
     for index in range(15, len(ports), 16):
         lines.append("+ " + " ".join(ports[index:index + 16]))
-    lines.append("+ esspel_top")
+    lines.append(f"+ {top}")
 
-    lines += ["* warm start: preset tuning voltage, a small tank imbalance",
-              f".ic v(xtop.vtune)={vtune:.4f} v(coil_p)=0.95 v(coil_n)=0.85",
-              "* the matched CML latches would rest at their balanced point",
-              ".ic v(xtop.xdiv4.master1_p)={vdd} v(xtop.xdiv4.master1_n)={vdd-0.4}",
-              ".ic v(xtop.xdiv4.master2_p)={vdd} v(xtop.xdiv4.master2_n)={vdd-0.4}"]
+    if carrier is None:
+        lines += ["* warm start: preset tuning voltage, a small tank imbalance",
+                  f".ic v(xtop.vtune)={vtune:.4f} v(coil_p)=0.95 v(coil_n)=0.85",
+                  "* the matched CML latches would rest at their balanced point",
+                  ".ic v(xtop.xdiv4.master1_p)={vdd} v(xtop.xdiv4.master1_n)={vdd-0.4}",
+                  ".ic v(xtop.xdiv4.master2_p)={vdd} v(xtop.xdiv4.master2_n)={vdd-0.4}"]
+        extra = ""
+    else:
+        # The excess phase is an integrator with no DC solution.
+        lines += ["* warm start: preset tuning voltage, excess phase",
+                  f".ic v(xtop.vtune)={vtune:.4f} v(theta)={theta:.6f}"]
+        extra = " v(theta)"
     saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(ref) v(div) v(dzflag) v(hi) v(lo) v(xtop.sclk) " \
-            + " ".join(f"v({node})" for node in RAILS.values()) + " i(vdd)"
+            + " ".join(f"v({node})" for node in RAILS.values() if carrier is None or node != RAILS["nbv"]) \
+            + extra + " i(vdd)"
+    if control is None:
+        control = ["run", f"wrdata waves.txt {saved}"]
+    else:
+        control = [line.replace("{saved}", saved) for line in control]
     lines += [f".save {saved}",
               ".options method=trap",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata waves.txt {saved}", ".endc", ".end"]
+              ".control"]
+    if carrier is not None:
+        lines.append(f"pre_osdi {CARRIER_OSDI}")
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n", rising
 
 
-def run(text, folder, name):
+def chunked_control(stops, message):
+    """Runs the transient in counted chunks, printing `message` with the
+    time reached after each, then writes the waves."""
+    lines = []
+    for index, stop in enumerate(stops):
+        lines += ["delete all", f"stop when time > {stop:.4e}", "run" if index == 0 else "resume",
+                  f"echo \"{message} {stop * 1e9:.0f} ns\""]
+    return lines + ["wrdata waves.txt {saved}"]
+
+
+def settling_control(first, chunk, chunks, cycles, limit_ps):
+    """Runs the transient until the excess phase has moved by less than
+    `limit_ps` over the last `cycles` reference cycles, checked after `first`
+    and every `chunk` seconds after it, for at most `chunks` chunks."""
+    back = cycles * T_REF
+    return ["stop when time > " + f"{first:.4e}", "run",
+            "let chunk = 0", f"let ending = {first:.6e}", "let settled = 0",
+            f"while chunk < {chunks}",
+            "  meas tran theta_end find v(theta) at=$&ending",
+            f"  let earlier = ending - {back:.6e}",
+            "  meas tran theta_back find v(theta) at=$&earlier",
+            f"  let drift = abs(theta_end - theta_back)/{F_TARGET:.6e}*1e12",
+            "  echo \"settling chunk $&chunk at $&ending s: drift $&drift ps\"",
+            f"  if drift < {limit_ps}",
+            "    let settled = 1",
+            "    break",
+            "  end",
+            "  delete all",
+            f"  let ending = ending + {chunk:.6e}",
+            "  stop when time > $&ending",
+            "  resume",
+            "  let chunk = chunk + 1",
+            "end",
+            "echo \"settling end $&ending s settled $&settled\"",
+            "wrdata waves.txt {saved}"]
+
+
+def run(text, folder, name, progress=None):
+    """Runs a deck in its own folder and fails on any ngspice error. Output
+    lines that start with `progress` are passed on as they come."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    if progress is None:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log, returncode = done.stdout + done.stderr, done.returncode
+    else:
+        log, returncode = streamed(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], folder, progress)
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open"
                      r"|too (few|many) parameters|non-increasing pwl", line, re.I)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
+    if returncode or bad:
+        raise SimulationError(f"{name}: ngspice exit {returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
     return log
+
+
+def streamed(command, folder, progress):
+    with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        lines = []
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(progress):
+                print(line.rstrip(), flush=True)
+        process.wait()
+    return "".join(lines), process.returncode
 
 
 # ------------------------------------------------------------------------------

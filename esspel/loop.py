@@ -1,62 +1,56 @@
 # ==============================================================================
-# loop.py                       Closed transistor loop from a warm start
+# loop.py                       Closed loop: settling run and transistor run
 # ==============================================================================
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from esspel import characterise, edges, loop_model
+from esspel import characterise, edges, loop_model, oscillator
 from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH,
-                         SimulationError, deck, probe, run, side_by_side)
+                         SimulationError, chunked_control, deck, run, settling_control)
 
-START          = 30e-9
-LOCK_CYCLES    = 20
-RUN_END        = 0.55e-6
-FINE_MID       = 31
-COARSE_PROBES  = (16, 48)
-HELD_VTUNE     = (0.8, 1.0)
-PRESET_WINDOW  = (0.6, 1.2)
+START           = 30e-9
+LOCK_CYCLES     = 20
 # The divided edge lands within one 1.25 GHz period after the release;
 # releasing half a period early centres it on the reference.
-RELEASE_MARGIN = 0.4e-9
+RELEASE_MARGIN  = 0.4e-9
+
+# Settling run, counted in reference cycles after the loop closes
+SETTLE_FIRST    = 60
+SETTLE_CHUNK    = 10
+SETTLE_CHUNKS   = 24
+SETTLED_PS      = 0.2
+# Per side, half the coil's parallel resistance at 5.0 GHz
+TANK_RESISTANCE = 190.0
+
+# Whole transistor settle (lock_whole)
+WHOLE_STOP      = 0.8e-6
+WHOLE_CHUNK     = 50e-9
+LOCK_LIMIT_PS   = 2.0
 
 
 # ------------------------------------------------------------------------------
-# Warm-start codes
+# Warm start
 # ------------------------------------------------------------------------------
 def warm_start(header, netlist, root, folder):
-    """The codes that calibration would have stored and the VTUNE that tunes
-    them to 32 x the reference. The coarse code follows from two probes by the
-    LC law (1/f^2 linear in the code), at mid fine code; VTUNE from two runs
-    held on the filter."""
-    first, second = side_by_side(*[(probe, header, netlist, root, folder, (code, FINE_MID), f"coarse_{code}")
-                                   for code in COARSE_PROBES])
-    slope = (second["frequency"] ** -2 - first["frequency"] ** -2) / (COARSE_PROBES[1] - COARSE_PROBES[0])
-    coarse = int(np.clip(round(COARSE_PROBES[0] + (F_TARGET ** -2 - first["frequency"] ** -2) / slope), 0, 63))
-    for attempt in range(3):
-        low, high = side_by_side(*[(probe, header, netlist, root, folder, (coarse, FINE_MID), f"held_{coarse}_{volts:.2f}", volts)
-                                   for volts in HELD_VTUNE])
-        gain = (high["frequency"] - low["frequency"]) / (HELD_VTUNE[1] - HELD_VTUNE[0])
-        if gain <= 0:
-            raise SimulationError(f"the oscillator gain reads {gain / 1e6:.1f} MHz/V")
-        vtune = HELD_VTUNE[0] + (F_TARGET - low["frequency"]) / gain
-        if PRESET_WINDOW[0] <= vtune <= PRESET_WINDOW[1]:
-            return (coarse, FINE_MID), vtune, gain, high["amplitude"]
-        coarse += 1 if vtune < PRESET_WINDOW[0] else -1
-    raise SimulationError(f"no coarse code near {coarse} tunes to 32 x the reference inside {PRESET_WINDOW} V")
+    """The codes that calibration would have stored, the VTUNE that tunes them
+    to 32 x the reference, the gain there and the tank amplitude, all from
+    the oscillator alone."""
+    fit = oscillator.preset(header, netlist, root, folder)
+    return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"]
 
 
-def phase_run(header, netlist, root, folder, codes, vtune, volts):
-    """The main deck up to the reference's start, then one reference edge with
-    the loop open: the oscillator's last rising crossings before the start,
-    its frequency, and the delays from the generator edge to the buffered
+def phase_run(header, netlist, root, folder, codes, vtune, volts, carrier=None, name="phase"):
+    """The deck up to the reference's start, then one reference edge with the
+    loop open: a line through the oscillator's last rising crossings before
+    the start, and the delays from the generator edge to the buffered
     reference and to the sampling edge."""
-    name = "phase"
-    text, rising = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, ref_start=START)
+    text, rising = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, ref_start=START, carrier=carrier)
     run(text, folder / name, name)
     time, tp, tn, ref, sclk = edges.read_table(folder / name / "waves.txt",
                                                ["time", "v(coil_p)", "v(coil_n)", "v(ref)", "v(xtop.sclk)"])
@@ -66,89 +60,221 @@ def phase_run(header, netlist, root, folder, codes, vtune, volts):
     sample_edges = edges.crossings(time, sclk, volts / 2, rising=False)
     ref_edges, sample_edges = ref_edges[ref_edges > START], sample_edges[sample_edges > START]
     if len(crossings) < 15 or not len(ref_edges) or not len(sample_edges):
-        raise SimulationError(f"phase run: {len(crossings)} tank edges, {len(ref_edges)} reference and {len(sample_edges)} sampling edges")
+        raise SimulationError(f"{name}: {len(crossings)} tank edges, {len(ref_edges)} reference and {len(sample_edges)} sampling edges")
     fit = np.polyfit(np.arange(len(crossings)), crossings, 1)
     return fit, ref_edges[0] - rising[0], sample_edges[0] - rising[0]
+
+
+def placement(fit, ref_delay, sample_delay, null, latency):
+    """Reference start that finds the oscillator 20 ps ahead of its lock point
+    at the first sample (the lock point lies `null` from the sampling edge),
+    and the divider's release."""
+    period, first = fit
+    count = np.ceil((START + sample_delay - first) / period)
+    crossing = first + count * period
+    ref_start = crossing + STEP_PS * 1e-12 - null - sample_delay
+    release = ref_start + ref_delay - latency - RELEASE_MARGIN
+    return ref_start, release
+
+
+def divider_phase(fit, target, delay, theta):
+    """The carrier's divider phase in cycles that puts its divided edge one
+    divider delay after the tank edge nearest to `target - delay`, for an
+    excess phase of `theta` cycles."""
+    period, first = fit
+    crossing = first + np.round((target - delay - first) / period) * period
+    return float((F_TARGET * crossing + theta) % N_DIV)
 
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def measure(folder, rising, volts):
-    time, tp, tn, vtune, ref, div, flag, current = edges.read_table(
-        folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(ref)", "v(div)", "v(dzflag)", "i(vdd)"])
+def settling_figures(folder, rising, volts):
+    time, tp, tn, vtune, ref, div, flag = edges.read_table(
+        folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(ref)", "v(div)", "v(dzflag)"])
     vco = edges.crossings(time, tp - tn)
     reference = rising[rising <= time[-1] - T_REF / 2]
     cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
     np.savetxt(folder / "phase_error.txt", np.column_stack([cycle_times, phase]), header="time phase_error_s")
     error, _ = edges.lock_error(vco, reference, N_DIV, LOCK_CYCLES)
     window = (reference[-LOCK_CYCLES - 1], reference[-1])
-    edge_count = int(np.count_nonzero((vco >= window[0]) & (vco < window[1])))
-    power = edges.mean_power(time, current, volts, *window)
     late = time >= window[0]
+    last = phase[-LOCK_CYCLES:]
+    if not np.all(np.isfinite(last)):
+        raise SimulationError("settling run: a reference cycle of the last 20 holds no tank edge")
     ref_edges = edges.crossings(time, ref, volts / 2)
     div_edges = edges.crossings(time, div, volts / 2)
-    div_offset = edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF)
-    flags = float(np.any(flag[time > START + CLEAR_LENGTH + 5e-9] > volts / 2))
-    return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3,
-            "vtune_v": float(np.mean(vtune[late])), "div_offset_ps": div_offset * 1e12,
-            "dead_zone_flag": flags, "edges_last_cycles": edge_count}, (cycle_times, phase)
+    return {"lock_error_ps": error * 1e12,
+            "settling_drift_ps": abs(last[-1] - last[0]) * 1e12,
+            "settling_end_us": time[-1] * 1e6,
+            "settling_vtune_v": float(np.mean(vtune[late])),
+            "settling_div_offset_ps": edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF) * 1e12,
+            "settling_dead_zone_flag": float(np.any(flag[time > rising[0] + CLEAR_LENGTH + 5e-9] > volts / 2)),
+            "lock_point_ps": -float(np.mean(last)) * 1e12}
+
+
+def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay):
+    """Power, count and the direction of the correction over the 20 reference
+    cycles after the step, and the per-cycle step record."""
+    time, tp, tn, current = edges.read_table(folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "i(vdd)"])
+    vco = edges.crossings(time, tp - tn)
+    reference = rising[:LOCK_CYCLES + 1]
+    if len(reference) < LOCK_CYCLES + 1 or reference[-1] > time[-1]:
+        raise SimulationError(f"transistor run: {len(reference)} reference edges inside the run")
+    cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
+    if not np.all(np.isfinite(phase)):
+        raise SimulationError("transistor run: a reference cycle holds no tank edge")
+
+    # Count windows start half a tank period from the run's own lock point,
+    # so an edge near a reference edge is never counted twice or not at all.
+    _, errors = edges.grid_errors(vco, reference, N_DIV)
+    shift = edges.circular_mean(errors, T_REF / N_DIV) + T_REF / N_DIV / 2
+    counts = np.histogram(vco, bins=reference + shift)[0]
+
+    error_ps = -phase * 1e12 - lock_point_ps
+    record = {"cycle_times": (cycle_times + sample_delay).tolist(), "error_ps": error_ps.tolist(),
+              "lock_point_ps": lock_point_ps}
+    figures = {"power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
+               "count_errors": int(np.count_nonzero(counts != N_DIV)),
+               "correction_sign": 1 if abs(error_ps[-1]) < abs(error_ps[0]) else -1,
+               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1]}
+    return figures, record
+
+
+def write_record(record, path):
+    lines = [f"# lock_point_ps {record['lock_point_ps']:.4f}", "# cycle_time_s error_ps"]
+    lines += [f"{time:.6e} {error:.4f}" for time, error in zip(record["cycle_times"], record["error_ps"])]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def settling_log(log):
+    """The chunk count and the settled flag that the settling run printed."""
+    match = re.search(r"settling end (\S+) s settled (\S+)", log)
+    if not match:
+        raise SimulationError("settling run: no end line in its log")
+    return float(match[1]), int(float(match[2]))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
+    null = blocks["detector"]["null_offset_ps"] * 1e-12
+    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    delay = blocks["cml_div4"]["d2s_delay_ps"] * 1e-12 + latency
+    carrier = {"f_preset": F_TARGET, "v_preset": fit["vtune"], "kv": fit["gain"], "kv_slope": fit["gain_slope"],
+               "f_nominal": F_TARGET, "amplitude": fit["amplitude"], "v_common": fit["common"],
+               "r_tank": TANK_RESISTANCE, "division": N_DIV, "div_phase": 0.0, "div_delay": delay}
+    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, fit["vtune"], volts,
+                                              carrier, "settling_phase")
+    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
+    time, theta = edges.read_table(folder / "settling_phase" / "waves.txt", ["time", "v(theta)"])
+    carrier["div_phase"] = divider_phase(line, ref_start + ref_delay, delay, float(np.interp(START, time, theta)))
+
+    first = ref_start + SETTLE_FIRST * T_REF
+    stop = first + (SETTLE_CHUNKS + 0.5) * SETTLE_CHUNK * T_REF
+    control = settling_control(first, SETTLE_CHUNK * T_REF, SETTLE_CHUNKS, LOCK_CYCLES, SETTLED_PS)
+    text, rising = deck(header, netlist, root, codes, stop, vtune=fit["vtune"], ref_start=ref_start,
+                        release=release, close=ref_start, carrier=carrier, control=control)
+    log = run(text, folder / "settling", "settling")
+    _, settled = settling_log(log)
+    figures = settling_figures(folder / "settling", rising, volts)
+    figures["settled"] = settled
+    return figures
+
+
+def transistor_run(header, netlist, root, folder, codes, vtune, blocks, volts):
+    null = blocks["detector"]["null_offset_ps"] * 1e-12
+    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
+    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
+    stop = ref_start + (LOCK_CYCLES + 0.6) * T_REF
+    text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, ref_start=ref_start,
+                        release=release, close=ref_start)
+    run(text, folder / "transistor", "transistor")
+    return rising, sample_delay, null
+
+
+def whole(header, netlist, root, folder, volts, stop):
+    """The whole transistor deck from the warm start until `stop`, with its
+    progress printed; exits 0 when the loop holds the lock row."""
+    codes, vtune, _, _ = warm_start(header, netlist, root, folder)
+    blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
+    null = blocks["detector"]["null_offset_ps"] * 1e-12
+    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
+    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
+
+    stops = list(np.arange(WHOLE_CHUNK, stop, WHOLE_CHUNK)) + [stop]
+    text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, ref_start=ref_start, release=release,
+                        close=ref_start, control=chunked_control(stops, "lock_whole: reached"))
+    run(text, folder / "main", "main", progress="lock_whole:")
+
+    time, tp, tn, current = edges.read_table(folder / "main" / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "i(vdd)"])
+    vco = edges.crossings(time, tp - tn)
+    reference = rising[rising <= time[-1] - T_REF / 2]
+    cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
+    np.savetxt(folder / "main" / "phase_error.txt", np.column_stack([cycle_times, phase]), header="time phase_error_s")
+    error, _ = edges.lock_error(vco, reference, N_DIV, LOCK_CYCLES)
+    window = (reference[-LOCK_CYCLES - 1], reference[-1])
+    print(f"whole_lock_error_ps = {error * 1e12:.4g}")
+    print(f"whole_power_mw = {edges.mean_power(time, current, volts, *window) * 1e3:.4g}")
+    print(f"whole_stop_us = {stop * 1e6:.4g}")
+    return 0 if error * 1e12 <= LOCK_LIMIT_PS else 1
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m esspel.loop")
-    parser.add_argument("--stop", type=float, default=RUN_END)
+    parser.add_argument("--whole", action="store_true", help="the whole transistor deck from the warm start")
+    parser.add_argument("--settling", action="store_true", help="the settling run alone")
+    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="end of the whole run, s")
     arguments = parser.parse_args(argv)
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     volts = float(os.environ["SIGNOFF_VDD"])
     root = Path.cwd().resolve()
+    if arguments.whole:
+        return whole(header, netlist, root, folder, volts, arguments.stop)
 
-    codes, vtune, gain, amplitude = warm_start(header, netlist, root, folder)
+    # Oscillator fit beside the blocks that place the reference and the divided edge
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitting = pool.submit(oscillator.preset, header, netlist, root, folder)
+        blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider", "cml_div4"])
+        fit = fitting.result()
+    codes, vtune = fit["codes"], fit["vtune"]
     print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_preset_v = {vtune:.4f}")
-    print(f"kv_preset_mhz_per_v = {gain / 1e6:.2f}\ntank_amplitude_v = {amplitude:.3f}")
+    print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
+    if arguments.settling:
+        for name, value in settling_run(header, netlist, root, folder, codes, fit, blocks, volts).items():
+            print(f"{name} = {value:.4g}")
+        return 0
 
-    # The detector's null against its sampling edge and the TSPC divider's
-    # latency place the reference; the same block runs feed the model, whose
-    # remaining benches and tuning runs go on beside the main deck.
-    blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
-    null = blocks["detector"]["null_offset_ps"] * 1e-12
-    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        fitting = beside.submit(characterise.model_parameters, header, netlist, root, folder / "model", codes, blocks)
-        fit, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
-
-        # Place the reference so that the first sample finds the oscillator 20 ps
-        # ahead of its lock point, which lies `null` from the sampling edge.
-        period = fit[0]
-        count = np.ceil((START + sample_delay - fit[1]) / period)
-        crossing = fit[1] + count * period
-        ref_start = crossing + STEP_PS * 1e-12 - null - sample_delay
-        release = ref_start + ref_delay - latency - RELEASE_MARGIN
-        print(f"sample_delay_ps = {sample_delay * 1e12:.1f}\ndetector_null_ps = {null * 1e12:.1f}")
-
-        text, rising = deck(header, netlist, root, codes, arguments.stop, vtune=vtune, ref_start=ref_start,
-                            release=release, close=ref_start)
-        (folder / "main").mkdir(parents=True, exist_ok=True)
-        np.savetxt(folder / "main" / "reference_edges.txt", rising, header="rising edges of the reference generator, s")
-        run(text, folder / "main", "main")
+    # Settling and transistor runs side by side; the model's fit follows on the first free core
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, header, netlist, root, folder, codes, fit, blocks, volts)
+        transistor = pool.submit(transistor_run, header, netlist, root, folder, codes, vtune, blocks, volts)
+        fitting = pool.submit(characterise.model_parameters, header, netlist, root, folder / "model", codes, blocks)
+        settled = settling.result()
+        rising, sample_delay, null = transistor.result()
         parameters = fitting.result()
     characterise.write(parameters, folder / "model" / "parameters.json")
 
-    figures, (cycle_times, phase) = measure(folder / "main", rising, volts)
+    print(f"detector_null_ps = {null * 1e12:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
+    for name, value in settled.items():
+        print(f"{name} = {value:.4g}")
+    figures, record = transistor_figures(folder / "transistor", rising, volts, settled["lock_point_ps"], sample_delay)
+    write_record(record, folder / "step_record.txt")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    initial = phase[np.isfinite(phase)][0] * 1e12
-    print(f"initial_phase_error_ps = {initial:.2f}")
 
-    # The same 20 ps start in the loop model fitted to this corner's blocks.
+    # The same step in the loop model fitted to this corner's blocks, over the same cycles
+    times = np.array(record["cycle_times"])
     settings = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": STEP_PS,
-                "stop_us": (arguments.stop - ref_start) * 1e6}
+                "stop_us": (times[-1] - times[0] + T_REF) * 1e6}
     model_time, model_error = loop_model.run_loop(parameters, settings, folder / "model" / "run")
-    valid = np.isfinite(phase)
-    # The model counts a leading oscillator as positive phase; the grid error is negative then.
-    step_error = loop_model.step_error_pct(model_time, model_error, cycle_times[valid], -phase[valid] * 1e12, STEP_PS)
+    step_error = loop_model.step_error_pct(model_time, model_error, times - times[0], np.array(record["error_ps"]),
+                                           STEP_PS)
     print(f"step_error_pct = {step_error:.4g}")
     return 0
 

@@ -1,0 +1,142 @@
+# ==============================================================================
+# oscillator.py                 Oscillator-alone tuning probes
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from esspel import edges
+from esspel.deck import F_TARGET, MAX_STEP, SHORT_RUN, SimulationError, run
+
+FINE_MID       = 31
+COARSE_PROBES  = (16, 48)
+PRESET_PROBES  = (0.8, 0.9, 1.0)
+PRESET_WINDOW  = (0.6, 1.2)
+# The bank plates and the varactor ladder settle 10 to 20 ns after the tank
+# starts, so each probe is read over its last 4 ns of 20 ns as in the loop deck.
+READ_LENGTH    = 4e-9
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SHORT_RUN):
+    """The oscillator with its bias, coil and the tank loads of the IP, run
+    once for every pair of a coarse code and a VTUNE in one session."""
+    lines = ["Esspel oscillator tuning probes",
+             f".include {header}", f".include {netlist}",
+             f".include {root}/circuits/vco.spice", f".include {root}/benches/coil.spice"]
+
+    lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vpd pd 0 0", "xbias vdd 0 pd nb pb bias_cgm"]
+
+    fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
+    lines += ["* oscillator and coil", "xvco tp tn vtune c0 c1 c2 c3 c4 c5"]
+    for index in range(0, 63, 16):
+        lines.append("+ " + " ".join(fine_nodes[index:index + 16]))
+    lines += ["+ vdd 0 pb vco", "xcoil tp tn 0 coil"]
+
+    # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
+    lines += ["* tank loads of the IP", "vsclk sclk 0 0", "xsspd tp tn sclk vsp vsn vdd 0 sspd",
+              "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
+              "xout tp tn out_p out_n vdd 0 pb cml_buffer",
+              "cout_p out_p 0 150f", "cout_n out_n 0 150f"]
+
+    lines += ["* tuning voltage and codes", f"vtune vtune 0 {vtunes[0]:.4f}",
+              "vfin fin 0 {vdd}", "vfout fout 0 0"]
+    lines += [f"vc{bit} c{bit} 0 {{vdd*{coarse_codes[0] >> bit & 1}}}" for bit in range(6)]
+
+    lines += ["* warm start as in the loop deck", ".ic v(tp)=0.95 v(tn)=0.85",
+              ".options method=trap klu gminsteps=0",
+              f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
+
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (coarse, vtune) in enumerate(zip(coarse_codes, vtunes)):
+        for bit in range(6):
+            control.append(f"alter vc{bit} dc = {(coarse >> bit & 1) * volts:.4f}")
+        control += [f"alter vtune dc = {vtune:.4f}", "run", f"wrdata probe_{index}.txt v(tp) v(tn)", "destroy all"]
+    lines += control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_probe(path, stop=SHORT_RUN):
+    """Frequency, differential peak amplitude and common mode over the last 4 ns."""
+    time, tp, tn = edges.read_table(path, ["time", "v(tp)", "v(tn)"])
+    late = time > stop - READ_LENGTH
+    rising = edges.crossings(time, tp - tn)
+    rising = rising[rising > stop - READ_LENGTH]
+    if len(rising) < 15:
+        raise SimulationError(f"{path}: the oscillator made {len(rising)} edges in the last 4 ns")
+    swing = (tp - tn)[late]
+    return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
+            "amplitude": float((swing.max() - swing.min()) / 2),
+            "common": float(np.mean((tp + tn)[late] / 2))}
+
+
+def probes(header, netlist, root, folder, name, coarse_codes, fine, vtunes):
+    """Runs one probe session and reads every probe of it."""
+    folder = Path(folder) / name
+    volts = float(os.environ["SIGNOFF_VDD"])
+    run(probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts), folder, name)
+    return [read_probe(folder / f"probe_{index}.txt") for index in range(len(vtunes))]
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def tuning_fit(vtunes, frequencies):
+    """A parabola through the probes: the VTUNE that gives F_TARGET, with the
+    gain and its slope there. None when no root lies in the window."""
+    curve = np.polyfit(vtunes, frequencies, 2)
+    roots = np.roots(curve - np.array([0.0, 0.0, F_TARGET]))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-12
+             and PRESET_WINDOW[0] <= root.real <= PRESET_WINDOW[1]]
+    if not roots:
+        return None
+    vtune = min(roots, key=lambda root: abs(root - np.mean(vtunes)))
+    gain = np.polyval(np.polyder(curve), vtune)
+    return {"vtune": float(vtune), "gain": float(gain), "gain_slope": float(2 * curve[0])}
+
+
+def coarse_code(first, second):
+    """The coarse code that tunes to F_TARGET by the LC law (1/f^2 linear in the code)."""
+    slope = (second["frequency"] ** -2 - first["frequency"] ** -2) / (COARSE_PROBES[1] - COARSE_PROBES[0])
+    return int(np.clip(round(COARSE_PROBES[0] + (F_TARGET ** -2 - first["frequency"] ** -2) / slope), 0, 63))
+
+
+def preset(header, netlist, root, folder):
+    """Stored codes, the preset VTUNE and the oscillator's fit at it, from
+    the oscillator alone."""
+    volts = float(os.environ["SIGNOFF_VDD"])
+    first, second = probes(header, netlist, root, folder, "coarse", list(COARSE_PROBES), FINE_MID, [volts / 2] * 2)
+    coarse = coarse_code(first, second)
+    for attempt in range(3):
+        found = probes(header, netlist, root, folder, f"preset_{coarse}", [coarse] * len(PRESET_PROBES),
+                       FINE_MID, list(PRESET_PROBES))
+        frequencies = [probe["frequency"] for probe in found]
+        if np.any(np.diff(frequencies) <= 0):
+            raise SimulationError(f"the oscillator does not rise with VTUNE at coarse code {coarse}: {frequencies}")
+        fit = tuning_fit(PRESET_PROBES, frequencies)
+        if fit is not None:
+            fit.update(codes=(coarse, FINE_MID), probes=found,
+                       amplitude=float(np.mean([probe["amplitude"] for probe in found])),
+                       common=float(np.mean([probe["common"] for probe in found])))
+            return fit
+        coarse += 1 if frequencies[0] > F_TARGET else -1
+    raise SimulationError(f"no coarse code near {coarse} tunes to 32 x the reference inside {PRESET_WINDOW} V")
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    fit = preset(header, netlist, Path.cwd().resolve(), folder)
+    print(f"warm_coarse = {fit['codes'][0]}\nwarm_fine = {fit['codes'][1]}")
+    print(f"vtune_preset_v = {fit['vtune']:.4f}\nkv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}")
+    print(f"kv_slope_mhz_per_v2 = {fit['gain_slope'] / 1e6:.2f}")
+    print(f"tank_amplitude_v = {fit['amplitude']:.3f}\ntank_common_v = {fit['common']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,249 @@
+# ==============================================================================
+# test_loop_runs.py             Settling and transistor run helpers
+# ==============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from esspel import deck, edges, loop, oscillator
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID = deck.T_REF / deck.N_DIV
+
+
+# ------------------------------------------------------------------------------
+# Synthetic tank records
+# ------------------------------------------------------------------------------
+def tank_file(path, lead_ps, start=10e-9, cycles=21, extra_edge_cycle=None, current=-0.01):
+    """A tank that leads the grid of its reference by lead_ps(cycle) in each
+    reference cycle, written as an ngspice wrdata table."""
+    time = np.arange(start - 2e-9, start + cycles * deck.T_REF, 2e-12)
+    # The lead changes half a grid period after each reference edge, at a
+    # falling crossing, so no step of it makes an extra rising edge.
+    cycle = np.clip(np.floor((time - start - GRID / 2) / deck.T_REF), 0, cycles - 1).astype(int)
+    lead = np.array([lead_ps(index) for index in range(cycles)])[cycle] * 1e-12
+    phase = (time + lead - start) / GRID
+    if extra_edge_cycle is not None:
+        phase = phase + np.clip((time - start) / deck.T_REF - extra_edge_cycle, 0.0, 1.0)
+    swing = 0.6 * np.sin(2 * np.pi * phase)
+    table = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2, np.full_like(time, current)])
+    np.savetxt(path, table, header="time v(coil_p) v(coil_n) i(vdd)", comments="")
+    return start + deck.T_REF * np.arange(cycles)
+
+
+def test_tank_file_leads_by_its_error(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 5.0)
+    time, tp, tn = edges.read_table(tmp_path / "waves.txt", ["time", "v(coil_p)", "v(coil_n)"])
+    _, phase = edges.cycle_errors(edges.crossings(time, tp - tn), rising, deck.N_DIV)
+    assert phase[:5] * 1e12 == pytest.approx(-5.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Transistor run figures
+# ------------------------------------------------------------------------------
+def test_correction_toward_the_lock_point_reads_plus_one(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 20.0 * 0.8 ** cycle)
+    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.3e-9)
+    assert figures["correction_sign"] == 1
+    assert figures["count_errors"] == 0
+    assert record["error_ps"][0] == pytest.approx(20.0, abs=0.2)
+    assert record["error_ps"][-1] == pytest.approx(20.0 * 0.8 ** 19, abs=0.2)
+    assert record["cycle_times"][0] == pytest.approx(rising[0] + 0.3e-9)
+    assert len(record["error_ps"]) == loop.LOCK_CYCLES
+
+
+def test_correction_away_from_the_lock_point_reads_minus_one(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 2.0 + cycle)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    assert figures["correction_sign"] == -1
+
+
+def test_lagging_tank_reads_negative_against_its_lock_point(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: -20.0 * 0.8 ** cycle + 3.0)
+    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 3.0, 0.0)
+    assert record["error_ps"][0] == pytest.approx(-20.0, abs=0.2)
+    assert record["lock_point_ps"] == 3.0
+    assert figures["correction_sign"] == 1
+
+
+def test_an_extra_tank_edge_is_a_count_error(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, extra_edge_cycle=7)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    assert figures["count_errors"] == 1
+
+
+def test_lock_point_on_a_reference_edge_counts_cleanly(tmp_path):
+    # Tank edges that fall to either side of the reference edges in turn
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.5 if cycle % 2 else -0.5)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    assert figures["count_errors"] == 0
+
+
+def test_transistor_power_from_the_supply_current(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, current=-0.0125)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    assert figures["power_mw"] == pytest.approx(22.5, rel=1e-6)
+
+
+def test_a_run_that_ends_early_fails(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, cycles=12)
+    rising = rising[0] + deck.T_REF * np.arange(21)
+    with pytest.raises(deck.SimulationError):
+        loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+
+
+def test_garbled_waves_fail(tmp_path):
+    (tmp_path / "waves.txt").write_text("time v(coil_p) v(coil_n) i(vdd)\n1e-9 0.9 oops\n")
+    with pytest.raises(edges.WaveformError):
+        loop.transistor_figures(tmp_path, np.arange(21) * deck.T_REF, 1.8, 0.0, 0.0)
+
+
+def test_step_record_file(tmp_path):
+    record = {"cycle_times": [1e-9, 7.4e-9], "error_ps": [20.0, 12.5], "lock_point_ps": -3.25}
+    loop.write_record(record, tmp_path / "step_record.txt")
+    lines = (tmp_path / "step_record.txt").read_text().splitlines()
+    assert lines[0] == "# lock_point_ps -3.2500"
+    assert np.loadtxt(tmp_path / "step_record.txt") == pytest.approx(np.array([[1e-9, 20.0], [7.4e-9, 12.5]]))
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+def test_settling_log_reads_its_end_line():
+    log = "settling chunk 3 at 6.1e-07 s: drift 0.15 ps\nsettling end 6.1e-07 s settled 1\n"
+    assert loop.settling_log(log) == (6.1e-07, 1)
+
+
+def test_settling_log_without_an_end_fails():
+    with pytest.raises(deck.SimulationError):
+        loop.settling_log("settling chunk 3 at 6.1e-07 s: drift 0.15 ps\n")
+
+
+def test_divider_phase_puts_the_edge_a_delay_after_the_nearest_tank_edge():
+    period = 1 / deck.F_TARGET
+    fit = (period, 10e-9 + 0.3 * period)
+    phase = loop.divider_phase(fit, 40e-9 + 0.05e-9, 0.5e-9, 0.125)
+    crossing = fit[1] + round((40e-9 + 0.05e-9 - 0.5e-9 - fit[1]) / period) * period
+    assert phase == pytest.approx((deck.F_TARGET * crossing + 0.125) % deck.N_DIV)
+    assert 0.0 <= phase < deck.N_DIV
+
+
+def test_placement_puts_the_step_ahead_of_the_null():
+    period = 1 / deck.F_TARGET
+    ref_start, release = loop.placement((period, 1e-9), 0.2e-9, 0.4e-9, 30e-12, 0.3e-9)
+    sample = ref_start + 0.4e-9
+    crossing = 1e-9 + np.ceil((loop.START + 0.4e-9 - 1e-9) / period) * period
+    assert sample - (crossing - 30e-12) == pytest.approx(deck.STEP_PS * 1e-12)
+    assert release == pytest.approx(ref_start + 0.2e-9 - 0.3e-9 - loop.RELEASE_MARGIN)
+
+
+def test_settling_top_replaces_exactly_the_oscillator_and_dividers():
+    text = deck.settling_top(ROOT)
+    names = [line.split()[0].lower() for line in text.splitlines()[1:-1]]
+    assert not set(names) & set(deck.CARRIER_BLOCKS)
+    for name in ("xbias", "xref", "xpulser", "xsspd", "xsscp", "xpfd", "xdz", "xfllcp", "xfilter", "xwindow"):
+        assert name in names
+    assert "ncarrier VTUNE COIL_P COIL_N DIV DRST THETA VDD VSS carrier" in text
+
+
+def test_settling_top_fails_when_a_replaced_block_is_missing(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    text = (ROOT / "circuits" / "esspel_top.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.lower().startswith("xd2s")]
+    (tmp_path / "circuits" / "esspel_top.spice").write_text("\n".join(kept) + "\n")
+    with pytest.raises(deck.SimulationError, match="replaced blocks"):
+        deck.settling_top(tmp_path)
+
+
+def test_settling_control_counts_its_chunks():
+    lines = deck.settling_control(0.4e-6, 64e-9, 24, 20, 0.2)
+    assert "while chunk < 24" in lines
+    assert "stop when time > 4.0000e-07" in lines
+    assert lines[-1] == "wrdata waves.txt {saved}"
+
+
+def test_chunked_control_reports_each_stop():
+    lines = deck.chunked_control([50e-9, 100e-9], "lock_whole: reached")
+    assert lines.count("resume") == 1
+    assert 'echo "lock_whole: reached 100 ns"' in lines
+
+
+# ------------------------------------------------------------------------------
+# Oscillator-alone probes
+# ------------------------------------------------------------------------------
+def probe_file(path, frequency, amplitude, common=1.1, stop=deck.SHORT_RUN):
+    time = np.arange(0.0, stop, 2e-12)
+    swing = amplitude * np.sin(2 * np.pi * frequency * time)
+    table = np.column_stack([time, common + swing / 2, common - swing / 2])
+    np.savetxt(path, table, header="time v(tp) v(tn)", comments="")
+
+
+def test_probe_reads_frequency_amplitude_and_common_mode(tmp_path):
+    probe_file(tmp_path / "probe_0.txt", 5.02e9, 1.2)
+    found = oscillator.read_probe(tmp_path / "probe_0.txt")
+    assert found["frequency"] == pytest.approx(5.02e9, rel=1e-5)
+    assert found["amplitude"] == pytest.approx(1.2, rel=1e-3)
+    assert found["common"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_probe_without_edges_fails(tmp_path):
+    probe_file(tmp_path / "probe_0.txt", 0.5e9, 1.2)
+    with pytest.raises(deck.SimulationError):
+        oscillator.read_probe(tmp_path / "probe_0.txt")
+
+
+def test_garbled_probe_fails(tmp_path):
+    (tmp_path / "probe_0.txt").write_text("time v(tp) v(tn)\n0 1.0\n")
+    with pytest.raises(edges.WaveformError):
+        oscillator.read_probe(tmp_path / "probe_0.txt")
+
+
+def test_tuning_fit_finds_the_preset_on_a_known_parabola():
+    def frequency(volts):
+        return 4.99e9 + 60e6 * (volts - 0.8) - 20e6 * (volts - 0.8) ** 2
+
+    fit = oscillator.tuning_fit([0.8, 0.9, 1.0], [frequency(volts) for volts in (0.8, 0.9, 1.0)])
+    assert frequency(fit["vtune"]) == pytest.approx(deck.F_TARGET, abs=1.0)
+    assert fit["gain"] == pytest.approx(60e6 - 40e6 * (fit["vtune"] - 0.8), rel=1e-6)
+    assert fit["gain_slope"] == pytest.approx(-40e6, rel=1e-6)
+
+
+def test_tuning_fit_in_either_probe_order():
+    volts, frequencies = [0.8, 0.9, 1.0], [4.994e9, 5.0e9, 5.006e9]
+    assert oscillator.tuning_fit(volts, frequencies)["vtune"] == pytest.approx(0.9, abs=1e-6)
+    assert oscillator.tuning_fit(volts[::-1], frequencies[::-1])["vtune"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_tuning_fit_without_a_root_in_the_window():
+    assert oscillator.tuning_fit([0.8, 0.9, 1.0], [5.1e9, 5.106e9, 5.112e9]) is None
+
+
+def test_coarse_code_by_the_lc_law():
+    def frequency(code):
+        return 1 / np.sqrt(3.2e-20 + code * 0.03e-20)
+
+    code = oscillator.coarse_code({"frequency": frequency(16)}, {"frequency": frequency(48)})
+    assert code == round((deck.F_TARGET ** -2 - 3.2e-20) / 0.03e-20)
+
+
+
+def test_settling_deck_holds_no_transistor_oscillator(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    osdi = tmp_path / "vco_carrier.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(deck, "CARRIER_OSDI", osdi)
+    text, rising = deck.deck("header.spice", netlist, ROOT, (31, 31), 100e-9, vtune=0.93, ref_start=30e-9,
+                             carrier={"f_preset": deck.F_TARGET, "div_phase": 3.5}, theta=0.0)
+    assert "circuits/vco.spice" not in text and "xcoil" not in text
+    assert f"pre_osdi {osdi}" in text
+    assert ".model carrier vco_carrier f_preset=5e+09 div_phase=3.5" in text
+    assert ".ic v(xtop.vtune)=0.9300 v(theta)=0.000000" in text
+    assert rising[0] == pytest.approx(30e-9)
+
+
+def test_settling_deck_needs_the_built_carrier(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "CARRIER_OSDI", tmp_path / "missing.osdi")
+    with pytest.raises(deck.SimulationError, match="make model"):
+        deck.deck("header.spice", ROOT / "circuits" / "pfd.spice", ROOT, (31, 31), 100e-9, carrier={"kv": 6e7})
