@@ -152,7 +152,7 @@ read 0.
      - WARM_FINE
      - RW
      - 5:0 stored fine code
-     - 32
+     - 31
    * - 3
      - STATUS
      - R
@@ -167,7 +167,7 @@ read 0.
      - FINE
      - R
      - 5:0 fine code in use
-     - 32
+     - 31
    * - 6
      - STATE
      - R
@@ -184,7 +184,7 @@ After reset, and whenever POWER_DOWN is cleared, the sequencer releases PD
 and waits 79 cycles (1.011 µs) with PRESET on. WARM is read at the end of
 this wait, so the stored codes and WARM may be written during it.
 
-Band search holds PRESET, sets the fine code to 32 and finds the coarse code
+Band search holds PRESET, sets the fine code to its mid-code of 31 and finds the coarse code
 by successive approximation from the top bit. Each trial holds DRST for 4
 cycles while the bank settles, releases it, and reads the count of divided
 rising edges 64 cycles (128 reference cycles) after the release. DRST is
@@ -360,10 +360,11 @@ excess-phase oscillator, whose capacitance node carries the bank offset of
 the codes, with a reset divider, a PFD of XSPICE flip-flops, the dead zone
 with its latched flag, the two pumps, the filter with R1 switched by FB and
 the preset switch, and window comparators with 10 mV of hysteresis on a
-20 ns RC copy of VTUNE. The model runs at its design centre, and the bank
-law is the bench's own plant (5.1 fF a coarse step, 0.85 fF a fine unit,
-5.0 GHz at codes 31 and 32 with VTUNE at 0.9 V) until the parameter set
-carries one.
+20 ns RC copy of VTUNE. The model runs from its design centre
+(``model/design_centre.json``), which gives the bank law (coarse step and
+fine unit in fF, and the centre codes at which the tank runs at 5.0 GHz with
+VTUNE at 0.9 V), the detector's measured charge table and the temperature
+fit.
 
 The cases are listed below. Each prints one line with its verdict and the
 names of its failed checks, and the bench ends with ``reset_unknowns`` and
@@ -387,11 +388,11 @@ exits non-zero.
      - Lock within 20 µs, phase within 5 ps, VTUNE within 0.35 to 1.45 V,
        no CAL_FAIL
    * - residual
-     - 7 fF coarse steps, search ends 18 MHz fast (R11)
+     - 7 fF coarse steps, and the search ends 18 MHz fast (R11)
      - VTUNE outside the window at handover, lock within 20 µs, steps up at
        their pacing, VTUNE back in the window, no CAL_FAIL
    * - warm_start
-     - Stored codes 31 and 32 (R13)
+     - Stored centre codes (R13)
      - No band search, QUALIFY passed before the SSCP, lock within 10 µs
    * - cal_fail
      - Tank 250 fF heavy
@@ -405,7 +406,7 @@ exits non-zero.
      - Steps down on HI and up on LO, 16 cycles of persistence, at least
        1 µs apart, lock held, VTUNE back in the window
    * - drift_limit
-     - Warm start at fine code 1, tank 5.5 fF heavy
+     - Warm start at fine code 1, tank 5.5 fF heavier than that code needs
      - One step to code 0, DRIFT_LIMIT set, lock held, no CAL_FAIL
    * - fine_exhausted
      - As drift_limit with 9 fF (R11)
@@ -437,5 +438,5 @@ printed as ``reset_unknowns``.
 ``esspel.cosim.run(parameters, scenario, folder)`` runs one case and returns
 its records as arrays on a uniform time grid. The scenario sets the stop
 time, the warm-start codes, the fallback bit, a mode change, a bank offset,
-a drift of the bank offset in fF against time, and a current kick into
-VTUNE.
+a drift of the bank offset in fF against time, a temperature ramp in degrees
+C against time, and a current kick into VTUNE.

@@ -23,15 +23,6 @@ HYSTERESIS    = 0.01
 COPY_R        = 20e3
 COPY_C        = 1e-12
 
-# Bank law of the bench's plant at the design centre, used while the parameter
-# set carries none of its own
-PLANT = {
-    "coarse_step_ff": 5.1,
-    "fine_step_ff":   0.85,
-    "coarse_centre":  31,
-    "fine_centre":    32,
-}
-
 SCENARIO = {
     "stop_us":        None,
     "fallback":       False,
@@ -39,6 +30,7 @@ SCENARIO = {
     "mode_switch_us": None,
     "offset_ff":      0.0,
     "drift":          [],
+    "temperature":    [],
     "kick":           None,
     "record_ns":      5.0,
 }
@@ -102,6 +94,16 @@ def check_scenario(scenario):
         raise ValueError("drift times must increase")
     s["drift"] = points
 
+    points = []
+    for point in s["temperature"]:
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise ValueError("a temperature point holds a time in us and degrees C")
+        points.append((_number("temperature time", point[0], 0.0, s["stop_us"]),
+                       _number("temperature", point[1], -60.0, 160.0)))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("temperature times must increase")
+    s["temperature"] = points
+
     if s["kick"] is not None:
         if not isinstance(s["kick"], (list, tuple)) or len(s["kick"]) != 3:
             raise ValueError("a kick holds a time in us, a current in uA and a width in ns")
@@ -111,25 +113,11 @@ def check_scenario(scenario):
     return s
 
 
-def bank_law(parameters):
-    """Return the bank law from the parameter set, or the plant's where it has none."""
-    law = {}
-    for name, value in PLANT.items():
-        given = parameters.get(name, value)
-        if name.endswith("_centre"):
-            law[name] = _code(name, given)
-        else:
-            law[name] = _number(name, given, 1e-3, 100.0)
-    return law
-
-
 # ------------------------------------------------------------------------------
 # Deck files
 # ------------------------------------------------------------------------------
 def deck_parameters(parameters, scenario):
-    basic = {name: value for name, value in parameters.items() if name not in PLANT}
-    p = loop_model.check_parameters(basic)
-    law = bank_law(parameters)
+    p = loop_model.check_parameters(parameters)
     s = check_scenario(scenario)
     values = {
         "f_centre":      p["f_centre_ghz"] * 1e9,
@@ -140,11 +128,12 @@ def deck_parameters(parameters, scenario):
         "kv_high":       p["kv_mhz_per_v"][1] * 1e6,
         "v_min":         loop_model.COMPLIANCE[0],
         "v_max":         loop_model.COMPLIANCE[1],
+        "c_tank":        loop_model.TANK_FF * 1e-15,
+        "t_fit":         p["temperature_c"],
+        **loop_model.temperature_fit(p),
         "hysteresis":    HYSTERESIS,
         "copy_r":        COPY_R,
         "copy_c":        COPY_C,
-        "amplitude":     p["amplitude_v"],
-        "gm":            p["gm_ua_per_v"] * 1e-6,
         "tp":            p["tp_ns"] * 1e-9,
         "divider_delay": p["divider_delay_ns"] * 1e-9,
         "pfd_reset":     p["pfd_reset_ns"] * 1e-9,
@@ -156,10 +145,10 @@ def deck_parameters(parameters, scenario):
         "r1_fallback":   p["r1_fallback_kohm"] * 1e3,
         "c1":            p["c1_pf"] * 1e-12,
         "c2":            p["c2_pf"] * 1e-12,
-        "coarse_step":   law["coarse_step_ff"],
-        "fine_step":     law["fine_step_ff"],
-        "coarse_centre": law["coarse_centre"],
-        "fine_centre":   law["fine_centre"],
+        "coarse_step":   p["coarse_step_ff"],
+        "fine_step":     p["fine_step_ff"],
+        "coarse_centre": p["coarse_centre"],
+        "fine_centre":   p["fine_centre"],
         "offset":        s["offset_ff"],
         "record_step":   s["record_ns"] * 1e-9,
         "stop_time":     s["stop_us"] * 1e-6,
@@ -169,15 +158,18 @@ def deck_parameters(parameters, scenario):
     return "".join(f".param {name:<14} = {value:.9g}\n" for name, value in values.items())
 
 
-def deck_events(scenario):
+def _pwl(points, start):
+    """PWL pairs in s from (us, value) points, starting at start until the first point."""
+    pairs = [(0.0, start if not points or points[0][0] > 0.0 else points[0][1])]
+    pairs += [(time * 1e-6, value) for time, value in points if time > 0.0]
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in pairs)
+
+
+def deck_events(parameters, scenario):
     s = check_scenario(scenario)
-    lines = [f"Vreset rst_n 0  PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 1e-9:.6g} 1)"]
-
-    points = [(0.0, 0.0)] + [(t * 1e-6, ff) for t, ff in s["drift"] if t > 0.0]
-    if s["drift"] and s["drift"][0][0] == 0.0:
-        points[0] = (0.0, s["drift"][0][1])
-    lines.append("Vdrift drift 0  PWL(" + " ".join(f"{t:.9g} {ff:.9g}" for t, ff in points) + ")")
-
+    lines = [f"Vreset rst_n 0  PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 1e-9:.6g} 1)",
+             f"Vdrift drift 0  PWL({_pwl(s['drift'], 0.0)})",
+             f"Vtemp  temperature 0  PWL({_pwl(s['temperature'], parameters['temperature_c'])})"]
     if s["kick"] is None:
         lines.append("Ikick  0 vtune  0")
     else:
@@ -197,7 +189,7 @@ def host_parameters(scenario):
         "FALLBACK":    int(s["fallback"]),
         "WARM":        int(warm is not None),
         "WARM_COARSE": warm[0] if warm else 0,
-        "WARM_FINE":   warm[1] if warm else 32,
+        "WARM_FINE":   warm[1] if warm else 31,
         "MODE_CYCLE":  mode_cycle,
     }
 
@@ -305,7 +297,8 @@ def run(parameters, scenario, folder, osdi=OSDI):
     from inside the logic. records["events"] keeps the exact instants.
     """
     parameters_text = deck_parameters(parameters, scenario)
-    events_text = deck_events(scenario)
+    events_text = deck_events(parameters, scenario)
+    detector_text = loop_model.detector_source(parameters)
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise FileNotFoundError("ngspice is not on PATH")
@@ -322,6 +315,7 @@ def run(parameters, scenario, folder, osdi=OSDI):
     shutil.copyfile(osdi, folder / "vco_phase.osdi")
     (folder / "cosim_parameters.sp").write_text(parameters_text)
     (folder / "cosim_events.sp").write_text(events_text)
+    (folder / "cosim_detector.sp").write_text(detector_text)
 
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run([ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -221,7 +221,8 @@ def warm_start(parameters, records, checks):
     check_never_cal_fail(records, checks)
     check_narrow_before_sscp(records, checks)
     loaded = events["time"] > 1.2e-6
-    checks["no_band_search"] = bool(np.all(events["coarse"][loaded] == 31)) and not np.any(events["sequence"] == SEARCH)
+    checks["no_band_search"] = (bool(np.all(events["coarse"][loaded] == parameters["coarse_centre"]))
+                                and not np.any(events["sequence"] == SEARCH))
     checks["qualified"] = bool(np.any(events["sequence"] == QUALIFY))
     check_phase_locked(records, checks)
     return {"lock_us": lock * 1e6 if lock else None}
@@ -314,28 +315,36 @@ def fallback(parameters, records, checks):
 
 
 STEP_US = 9.0
-FINE_UNITS_BELOW_CENTRE = 31
 
-# name: (check, bank-law changes, scenario)
+
+def centre(p):
+    return [p["coarse_centre"], p["fine_centre"]]
+
+
+def fine_end(p, heavy_ff):
+    """Warm start at fine code 1, with the tank heavy_ff above what that code needs."""
+    return {"stop_us": 12.0, "warm": [p["coarse_centre"], 1],
+            "offset_ff": p["fine_step_ff"] * (p["fine_centre"] - 1) + heavy_ff}
+
+
+# name: (check, bank-law changes, scenario from the parameter set)
 CASES = {
-    "cold_start":     (cold_start, {}, {"stop_us": 16.0}),
-    "half_step":      (half_step, {}, {"stop_us": 16.0, "offset_ff": cosim.PLANT["coarse_step_ff"] / 2}),
+    "cold_start":     (cold_start, {}, lambda p: {"stop_us": 16.0}),
+    "half_step":      (half_step, {}, lambda p: {"stop_us": 16.0, "offset_ff": p["coarse_step_ff"] / 2}),
     # A coarse step of 20.7 MHz ends the search 18 MHz fast, so VTUNE settles near 0.6 V
-    "residual":       (residual, {"coarse_step_ff": 7.0}, {"stop_us": 20.0, "offset_ff": 0.91}),
-    "warm_start":     (warm_start, {}, {"stop_us": 10.0, "warm": [31, 32]}),
-    "cal_fail":       (cal_fail, {}, {"stop_us": 31.0, "offset_ff": 250.0}),
-    "relock":         (relock, {}, {"stop_us": 34.0, "warm": [31, 32],
-                                    "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
-    "drift_both":     (drift_both, {}, {"stop_us": 21.0, "warm": [31, 32],
-                                        "drift": [[9.0, 0.0], [10.0, 6.0], [13.0, 6.0], [15.0, -6.0]]}),
-    # Fine code 1 with the tank 5.5 fF heavy: one step down recentres VTUNE at the end of the range
-    "drift_limit":    (drift_limit, {}, {"stop_us": 12.0, "warm": [31, 1],
-                                         "offset_ff": 0.85 * FINE_UNITS_BELOW_CENTRE + 5.5}),
-    # As above with 9 fF: HI stays after the last unit, which is a failed calibration
-    "fine_exhausted": (fine_exhausted, {}, {"stop_us": 12.0, "warm": [31, 1],
-                                            "offset_ff": 0.85 * FINE_UNITS_BELOW_CENTRE + 9.0}),
-    "fallback":       (fallback, {}, {"stop_us": 14.0, "warm": [31, 32], "fallback": True,
-                                      "drift": [[9.0, 0.0], [10.0, 6.0]]}),
+    "residual":       (residual, {"coarse_step_ff": 7.0}, lambda p: {"stop_us": 20.0, "offset_ff": 0.91}),
+    "warm_start":     (warm_start, {}, lambda p: {"stop_us": 10.0, "warm": centre(p)}),
+    "cal_fail":       (cal_fail, {}, lambda p: {"stop_us": 31.0, "offset_ff": 250.0}),
+    "relock":         (relock, {}, lambda p: {"stop_us": 34.0, "warm": centre(p),
+                                              "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
+    "drift_both":     (drift_both, {}, lambda p: {"stop_us": 21.0, "warm": centre(p),
+                                                  "drift": [[9.0, 0.0], [10.0, 6.0], [13.0, 6.0], [15.0, -6.0]]}),
+    # One step down recentres VTUNE at the end of the range
+    "drift_limit":    (drift_limit, {}, lambda p: fine_end(p, 5.5)),
+    # HI stays after the last unit, which is a failed calibration
+    "fine_exhausted": (fine_exhausted, {}, lambda p: fine_end(p, 9.0)),
+    "fallback":       (fallback, {}, lambda p: {"stop_us": 14.0, "warm": centre(p), "fallback": True,
+                                                "drift": [[9.0, 0.0], [10.0, 6.0]]}),
 }
 
 
@@ -355,7 +364,7 @@ def run_case(name, parameters, osdi, folder):
     check, law, scenario = CASES[name]
     case_parameters = dict(parameters, **law)
     try:
-        records = cosim.run(case_parameters, scenario, folder / name, osdi=osdi)
+        records = cosim.run(case_parameters, scenario(case_parameters), folder / name, osdi=osdi)
         checks = {}
         figures = check(case_parameters, records, checks)
     except (OSError, RuntimeError, ValueError, IndexError) as error:

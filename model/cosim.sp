@@ -23,29 +23,35 @@ Vref   ref   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {t_ref/2-t_edge} 
 * ------------------------------------------------------------------------------
 * Oscillator and banks
 * ------------------------------------------------------------------------------
-* Bank offset in fF from the codes the logic drives, plus the case's own
-* offset and drift. The host counts the units of the fine thermometer.
+* Bank offset in fF from the codes the logic drives against the centre codes,
+* plus the case's own offset and drift. The host counts the units of the
+* fine thermometer.
 Bcoarse code_coarse 0  V = 32*V(a_c5) + 16*V(a_c4) + 8*V(a_c3) + 4*V(a_c2) + 2*V(a_c1) + V(a_c0)
 Bfine   code_fine   0  V = 32*V(a_f5) + 16*V(a_f4) + 8*V(a_f3) + 4*V(a_f2) + 2*V(a_f1) + V(a_f0)
 Bcap    capacitance 0  V = {coarse_step}*(V(code_coarse)-{coarse_centre})
 +                        + {fine_step}*(V(code_fine)-{fine_centre}) + {offset} + V(drift)
 
-Nvco   vtune capacitance theta  vco_fit
+* The temperature node holds degrees C as volts
+Nvco   vtune capacitance temperature theta  vco_fit
 .model vco_fit vco_phase f_centre={f_centre} v_centre={v_centre}
 +      v_low={v_low} v_high={v_high} kv_low={kv_low} kv_high={kv_high}
 +      v_min={v_min} v_max={v_max} f_nominal={f_nominal}
++      t_fit={t_fit} f_t1={f_t1} f_t2={f_t2} kv_t1={kv_t1} kv_t2={kv_t2} c_tank={c_tank}
 
 Bphase phase_ps 0  V = V(theta)/(2*pi*f_nominal)*1e12
 
 * ------------------------------------------------------------------------------
 * Sampling detector and pump
 * ------------------------------------------------------------------------------
-Bsense sense 0  V = {amplitude}*sin(V(theta))
+* Bdetector (cosim_detector.sp) gives the measured charge per cycle in fC
+* against the phase. It is held from the sampling instant and delivered
+* evenly over the pulse.
+.include cosim_detector.sp
 Strack sense hold sclk 0  track_switch
 Chold  hold  0  1p
 .model track_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
-Bsscp  vtune 0  I = {gm}*V(a_en)*V(hold)*V(pul)
+Bsscp  0 vtune  I = {1e-15/tp}*V(a_en)*V(hold)*V(pul)
 
 * ------------------------------------------------------------------------------
 * Divider with reset
@@ -59,7 +65,8 @@ Sphase theta theta_held a_drst 0  track_switch
 Cnow   now_held    0  1p
 Cphase theta_held  0  1p
 
-Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divider_delay})
+Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divider_delay}
++                          - {d_t1}*(V(temperature)-{t_fit}) - {d_t2}*(V(temperature)-{t_fit})^2)
 +                          + (V(theta)-V(theta_held))/32
 Bdiv   divide 0  V = u(0.5-V(a_drst))*u(V(divided_phase))*(0.5-0.5*sin(V(divided_phase)))
 

@@ -7,7 +7,7 @@ module cosim_host #(
     parameter int FALLBACK    = 0,
     parameter int WARM        = 0,
     parameter int WARM_COARSE = 0,
-    parameter int WARM_FINE   = 32,
+    parameter int WARM_FINE   = 31,
     parameter int MODE_CYCLE  = 0        // cycle of a write that flips the mode bit, 0 for none
 ) (
     input  wire  [5:0]  sense,

@@ -51,7 +51,7 @@ module drift_tracker (
     // mid VTUNE. A fine unit is a capacitor, so HI removes one and LO adds one.
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
-            code      <= 6'd32;
+            code      <= 6'd31;
             exhausted <= 1'b0;
         end else if (load) begin
             code      <= load_code;

@@ -52,7 +52,7 @@ module registers (
         if (!reset_n) begin
             {power_down, warm, fallback} <= 3'b000;
             warm_coarse                  <= 6'd0;
-            warm_fine                    <= 6'd32;
+            warm_fine                    <= 6'd31;
         end else if (write_enable) begin
             case (address)
                 CONTROL:     {power_down, warm, fallback} <= write_data[2:0];

@@ -61,6 +61,7 @@ module sequencer (
     localparam int READS         = 4;
     localparam logic [7:0] TARGET_SEARCH = 8'd128;
     localparam logic [7:0] TARGET_READ   = 8'd64;
+    localparam logic [5:0] FINE_MID      = 6'd31;
 
     state_t     state;
     logic [9:0] timer;
@@ -133,7 +134,7 @@ module sequencer (
             divider_request <= 1'b1;
             dzclr           <= 1'b0;
             fine_load       <= 1'b0;
-            fine_load_code  <= 6'd32;
+            fine_load_code  <= FINE_MID;
             lock            <= 1'b0;
             lol_set         <= 1'b0;
             cal_fail        <= 1'b0;
@@ -172,7 +173,7 @@ module sequencer (
                             window         <= '0;
                             last_count     <= '0;
                         end else begin
-                            fine_load_code <= 6'd32;
+                            fine_load_code <= FINE_MID;
                             state          <= SEARCH;
                             coarse         <= 6'b100000;
                             bit_index      <= 3'd5;
@@ -217,7 +218,7 @@ module sequencer (
                             rerun_used      <= 1'b1;
                             state           <= SEARCH;
                             fine_load       <= 1'b1;
-                            fine_load_code  <= 6'd32;
+                            fine_load_code  <= FINE_MID;
                             coarse          <= 6'b100000;
                             bit_index       <= 3'd5;
                             settling        <= 1'b1;

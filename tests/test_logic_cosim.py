@@ -89,12 +89,11 @@ def test_host_mode_switch_cycle():
 
 
 def test_drift_points_in_seconds():
-    text = cosim.deck_events({"stop_us": 20, "drift": [[9.0, 0.0], [10.0, 6.0]]})
+    text = cosim.deck_events({"temperature_c": 27.0}, {"stop_us": 20, "drift": [[9.0, 0.0], [10.0, 6.0]]})
     assert "PWL(0 0 9e-06 0 1e-05 6)" in text
+    assert "PWL(0 27)" in text
 
 
-def test_bank_law_from_parameters_wins():
-    law = cosim.bank_law({"coarse_step_ff": 7.0})
-    assert law["coarse_step_ff"] == 7.0 and law["fine_step_ff"] == cosim.PLANT["fine_step_ff"]
-    with pytest.raises(ValueError):
-        cosim.bank_law({"fine_centre": 64})
+def test_temperature_ramp_starts_from_its_first_point():
+    text = cosim.deck_events({"temperature_c": 27.0}, {"stop_us": 20, "temperature": [[0.0, -40.0], [10.0, 125.0]]})
+    assert "PWL(0 -40 1e-05 125)" in text

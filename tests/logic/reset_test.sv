@@ -106,8 +106,8 @@ module reset_test;
 
         if (warm) begin
             repeat (4) @(posedge ctrl_clock);
-            write(4'h1, 8'd31);
-            write(4'h2, 8'd32);
+            write(4'h1, 8'd32);
+            write(4'h2, 8'd31);
             write(4'h0, 8'h02);
         end
 
