@@ -85,9 +85,12 @@ def asserted_for(events, name, time):
     return time - float(events["time"][start])
 
 
-def search_starts(events):
-    times, new, _ = changes(events, "coarse")
-    return int(np.sum(new == SEARCH_START))
+def search_starts(events, since=0.0):
+    """Entries into band search after since."""
+    times, new, _ = changes(events, "sequence")
+    entries = int(np.sum((new == SEARCH) & (times > since)))
+    first = events["sequence"][0] == SEARCH and since <= 0.0
+    return entries + int(first)
 
 
 # ------------------------------------------------------------------------------
@@ -255,8 +258,7 @@ def relock(parameters, records, checks):
         checks["lol_sticky_until_read"] = bool(np.all(events["lol"][held] == 1)) and records["lol"][-1] == 0
     else:
         checks["lol_sticky_until_read"] = False
-    after = events["time"] > step
-    checks["searched_again"] = search_starts({"time": events["time"][after], "coarse": events["coarse"][after]}) >= 1
+    checks["searched_again"] = search_starts(events, since=step) == 1
     checks["relocked"] = bool(events["lock"][-1] == 1)
     check_never_cal_fail(records, checks)
     check_phase_locked(records, checks)
@@ -314,7 +316,7 @@ def fallback(parameters, records, checks):
     return {"lock_us": lock * 1e6 if lock else None, "fine": records["fine"][-1]}
 
 
-STEP_US = 9.0
+STEP_US = 7.5
 
 
 def centre(p):
@@ -323,28 +325,28 @@ def centre(p):
 
 def fine_end(p, heavy_ff):
     """Warm start at fine code 1, with the tank heavy_ff above what that code needs."""
-    return {"stop_us": 12.0, "warm": [p["coarse_centre"], 1],
+    return {"stop_us": 11.0, "warm": [p["coarse_centre"], 1],
             "offset_ff": p["fine_step_ff"] * (p["fine_centre"] - 1) + heavy_ff}
 
 
 # name: (check, bank-law changes, scenario from the parameter set)
 CASES = {
-    "cold_start":     (cold_start, {}, lambda p: {"stop_us": 16.0}),
-    "half_step":      (half_step, {}, lambda p: {"stop_us": 16.0, "offset_ff": p["coarse_step_ff"] / 2}),
+    "cold_start":     (cold_start, {}, lambda p: {"stop_us": 13.0}),
+    "half_step":      (half_step, {}, lambda p: {"stop_us": 13.0, "offset_ff": p["coarse_step_ff"] / 2}),
     # A coarse step of 20.7 MHz ends the search 18 MHz fast, so VTUNE settles near 0.6 V
-    "residual":       (residual, {"coarse_step_ff": 7.0}, lambda p: {"stop_us": 20.0, "offset_ff": 0.91}),
-    "warm_start":     (warm_start, {}, lambda p: {"stop_us": 10.0, "warm": centre(p)}),
-    "cal_fail":       (cal_fail, {}, lambda p: {"stop_us": 31.0, "offset_ff": 250.0}),
-    "relock":         (relock, {}, lambda p: {"stop_us": 34.0, "warm": centre(p),
+    "residual":       (residual, {"coarse_step_ff": 7.0}, lambda p: {"stop_us": 14.0, "offset_ff": 0.91}),
+    "warm_start":     (warm_start, {}, lambda p: {"stop_us": 8.0, "warm": centre(p)}),
+    "cal_fail":       (cal_fail, {}, lambda p: {"stop_us": 30.0, "offset_ff": 250.0}),
+    "relock":         (relock, {}, lambda p: {"stop_us": 29.0, "warm": centre(p),
                                               "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
-    "drift_both":     (drift_both, {}, lambda p: {"stop_us": 21.0, "warm": centre(p),
-                                                  "drift": [[9.0, 0.0], [10.0, 6.0], [13.0, 6.0], [15.0, -6.0]]}),
+    "drift_both":     (drift_both, {}, lambda p: {"stop_us": 18.5, "warm": centre(p),
+                                                  "drift": [[7.5, 0.0], [8.5, 6.0], [11.0, 6.0], [13.0, -6.0]]}),
     # One step down recentres VTUNE at the end of the range
     "drift_limit":    (drift_limit, {}, lambda p: fine_end(p, 5.5)),
     # HI stays after the last unit, which is a failed calibration
     "fine_exhausted": (fine_exhausted, {}, lambda p: fine_end(p, 9.0)),
-    "fallback":       (fallback, {}, lambda p: {"stop_us": 14.0, "warm": centre(p), "fallback": True,
-                                                "drift": [[9.0, 0.0], [10.0, 6.0]]}),
+    "fallback":       (fallback, {}, lambda p: {"stop_us": 11.0, "warm": centre(p), "fallback": True,
+                                                "drift": [[7.5, 0.0], [8.5, 6.0]]}),
 }
 
 

@@ -116,3 +116,10 @@ def test_reset_log_crash_fails():
 
 def test_rtl_leaves_no_output_unknown(tmp_path):
     assert logic_bench.reset_unknowns(tmp_path) == 0
+
+
+def test_search_entries_counted_after_an_instant():
+    table = events([(0.0, {"sequence": 1}), (1e-6, {"sequence": logic_bench.SEARCH}), (6e-6, {"sequence": 3}),
+                    (14e-6, {"sequence": logic_bench.SEARCH}), (20e-6, {"sequence": 3})])
+    assert logic_bench.search_starts(table) == 2
+    assert logic_bench.search_starts(table, since=10e-6) == 1
