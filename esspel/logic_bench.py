@@ -153,8 +153,9 @@ def check_read_back(records, checks):
                                  and records["fine_read"][-1] == records["fine"][-1])
 
 
-def check_steps(records, checks, low, high):
-    """Every drift step goes the right way, at its pacing and after persistence."""
+def check_steps(records, checks, down, up):
+    """Every drift step goes the right way, at its pacing and after persistence,
+    with at least down steps down and up steps up."""
     events = records["events"]
     steps = fine_steps(events)
     right, paced, persisted = True, True, True
@@ -172,10 +173,10 @@ def check_steps(records, checks, low, high):
     checks["step_direction"] = right
     checks["step_pacing"] = paced
     checks["step_persistence"] = persisted
-    if low:
-        checks["steps_down"] = sum(1 for _, step in steps if step < 0) >= low
-    if high:
-        checks["steps_up"] = sum(1 for _, step in steps if step > 0) >= high
+    if down:
+        checks["steps_down"] = sum(1 for _, step in steps if step < 0) >= down
+    if up:
+        checks["steps_up"] = sum(1 for _, step in steps if step > 0) >= up
     return steps
 
 
