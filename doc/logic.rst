@@ -398,11 +398,11 @@ exits non-zero.
      - Tank 250 fF heavy
      - Two band searches, CAL_FAIL set, LOCK never asserted
    * - relock
-     - Warm start, then the tank 20 fF heavier at 9 µs
+     - Warm start, then the tank 20 fF heavier at 7.5 µs
      - LOL set and held until read, band search rerun after the helper
        fails, relock, no CAL_FAIL
    * - drift_both
-     - Warm start, +6 fF at 9 to 10 µs, -12 fF at 13 to 15 µs
+     - Warm start, +6 fF at 7.5 to 8.5 µs, -12 fF at 11 to 13 µs
      - Steps down on HI and up on LO, 16 cycles of persistence, at least
        1 µs apart, lock held, VTUNE back in the window
    * - drift_limit
@@ -412,9 +412,57 @@ exits non-zero.
      - As drift_limit with 9 fF (R11)
      - Fine code 0, CAL_FAIL set, LOCK released
    * - fallback
-     - Warm start with FALLBACK, +6 fF at 9 to 10 µs
+     - Warm start with FALLBACK, +6 fF at 7.5 to 8.5 µs
      - Lock with EN and DZEN low and FB high throughout, a step down, lock
        held
+
+The results are listed below. They come from ``signoff sim
+signoff/esspel.toml logic --corner tt`` on the model at its design centre
+(bench logic, tt, model), which took 3 min 38 s on one core. Times are from
+the release of RST_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Case
+     - Result
+     - Figures
+   * - cold_start
+     - pass
+     - lock at 11.3 µs, coarse code 32, VTUNE 0.900 V
+   * - half_step
+     - pass
+     - lock at 11.3 µs, coarse code 31, VTUNE 0.767 V
+   * - residual
+     - pass
+     - lock at 10.9 µs, 2 steps up, VTUNE 0.683 V
+   * - warm_start
+     - pass
+     - lock at 6.37 µs
+   * - cal_fail
+     - pass
+     - CAL_FAIL read at 28 µs after 2 band searches
+   * - relock
+     - pass
+     - LOL at 8.89 µs, relock at 27.6 µs on coarse code 28
+   * - drift_both
+     - pass
+     - 2 steps down, 4 steps up, 1.02 µs at the closest
+   * - drift_limit
+     - pass
+     - fine code 0, VTUNE 1.13 V
+   * - fine_exhausted
+     - pass
+     - CAL_FAIL read at 10 µs, VTUNE 1.30 V
+   * - fallback
+     - pass
+     - lock at 6.37 µs, fine code 29
+
+The bench printed ``failures = 0`` and ``reset_unknowns = 0``.
+
+The case of the divided edge swept across the reference edge (R6) is not in
+the bench.
 
 5.2 Reset test
 ~~~~~~~~~~~~~~
