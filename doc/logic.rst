@@ -478,7 +478,11 @@ printed as ``reset_unknowns``.
 ~~~~~~~~~~~~~~~~~
 
 ``tests/faults/drift_direction.patch`` reverses the drift direction in
-``drift_tracker``. It must fail the logic_bench row.
+``drift_tracker``. It must fail the logic_bench row. On a patched copy the
+bench (bench logic, tt, model) printed ``failures = 15``, from the cases
+residual, drift_both, drift_limit, fine_exhausted and fallback, and took
+13 min 27 s. Most of that time went to the relock case, whose run slowed
+after the reversed steps, although the case itself passed.
 
 5.4 Use from the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
