@@ -1,0 +1,240 @@
+# ==============================================================================
+# test_jitter.py                Tests of the phase-noise and jitter budget
+# ==============================================================================
+import json
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from esspel import jitter
+
+PROJECT = pathlib.Path(__file__).resolve().parents[1]
+CASES = PROJECT / "tests" / "cases"
+CARRIER = 5e9
+BAND = (10e3, 40e6)
+
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "esspel.jitter", *map(str, arguments)],
+                          cwd=PROJECT, capture_output=True, text=True)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.split("=")
+    assert name.strip() == "jitter_ps"
+    return float(value)
+
+
+# ------------------------------------------------------------------------------
+# Profiles with a closed-form integral
+# ------------------------------------------------------------------------------
+def flat_answer(level, band, carrier):
+    return math.sqrt(2 * 10 ** (level / 10) * (band[1] - band[0])) / (2 * math.pi * carrier)
+
+
+def slope_answer(level, corner, band, carrier):
+    """L(f) = level - 20 log10(f / corner)."""
+    area = 2 * 10 ** (level / 10) * corner ** 2 * (1 / band[0] - 1 / band[1])
+    return math.sqrt(area) / (2 * math.pi * carrier)
+
+
+def test_flat_profile_from_the_command():
+    expected = flat_answer(-100, BAND, CARRIER)
+    found = printed(command(CASES / "jitter_flat.txt", "--carrier", CARRIER, "--band", *BAND)) * 1e-12
+    assert found == pytest.approx(expected, rel=0.01)
+    assert 2.8e-12 < found < 2.9e-12
+
+
+def test_slope_profile_from_the_command():
+    expected = slope_answer(-60, 1e3, BAND, CARRIER)
+    found = printed(command(CASES / "jitter_slope.txt", "--carrier", CARRIER, "--band", *BAND)) * 1e-12
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_carrier_and_band_scale_as_expected():
+    frequency, level = jitter.read_profile(CASES / "jitter_flat.txt")
+    base = jitter.rms_jitter(frequency, level, CARRIER, BAND)
+    assert jitter.rms_jitter(frequency, level, 2 * CARRIER, BAND) == pytest.approx(base / 2, rel=1e-6)
+    assert jitter.rms_jitter(frequency, level + 6.0206, CARRIER, BAND) == pytest.approx(2 * base, rel=1e-4)
+
+
+def test_slope_profile_between_grid_points():
+    # Points that are not a decade apart must still follow the straight dB line.
+    offsets = np.array([1e3, 3e4, 2e6, 1e8])
+    level = -60 - 20 * np.log10(offsets / 1e3)
+    found = jitter.rms_jitter(offsets, level, CARRIER, (20e3, 7e6))
+    assert found == pytest.approx(slope_answer(-60, 1e3, (20e3, 7e6), CARRIER), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+def test_swapped_band_is_an_error():
+    with pytest.raises(jitter.BudgetError, match="swapped"):
+        jitter.rms_jitter([1e3, 1e8], [-100, -100], CARRIER, (40e6, 10e3))
+    result = command(CASES / "jitter_flat.txt", "--band", 40e6, 10e3)
+    assert result.returncode != 0
+    assert "swapped" in result.stderr
+    assert "jitter_ps" not in result.stdout
+
+
+def test_band_outside_the_profile_is_an_error():
+    with pytest.raises(jitter.BudgetError, match="short of the band"):
+        jitter.rms_jitter([1e5, 1e8], [-100, -100], CARRIER, BAND)
+
+
+@pytest.mark.parametrize("name", ["jitter_garbled.txt", "jitter_unordered.txt", "jitter_missing.txt"])
+def test_bad_profile_fails(name):
+    result = command(CASES / name)
+    assert result.returncode != 0
+    assert "jitter_ps" not in result.stdout
+
+
+def test_garbled_profile_names_its_line():
+    with pytest.raises(jitter.BudgetError, match=":2: not a number"):
+        jitter.read_profile(CASES / "jitter_garbled.txt")
+    with pytest.raises(jitter.BudgetError, match="increase"):
+        jitter.read_profile(CASES / "jitter_unordered.txt")
+
+
+# ------------------------------------------------------------------------------
+# ngspice noise tables
+# ------------------------------------------------------------------------------
+def test_noise_table_gives_each_device_squared():
+    frequency, vectors = jitter.read_noise(CASES / "jitter_noise_known.txt")
+    assert list(frequency) == [1e3, 1e6]
+    devices = jitter.device_noise(vectors)
+    assert sorted(devices) == ["onoise.m.xa.m1", "onoise_r.xb.r1"]
+    total, flicker = devices["onoise.m.xa.m1"]
+    assert total[0] == pytest.approx(9e-24)
+    assert flicker[0] == pytest.approx(4e-24)
+    assert devices["onoise_r.xb.r1"][1][0] == 0.0
+    assert [jitter.instance(name) for name in sorted(devices)] == ["xa", "xb"]
+
+
+@pytest.mark.parametrize("name", ["jitter_noise_garbled.txt", "jitter_noise_missing.txt", "jitter_flat.txt"])
+def test_bad_noise_table_fails(name):
+    with pytest.raises(jitter.BudgetError):
+        jitter.read_noise(CASES / name)
+
+
+def test_device_outside_every_share_fails():
+    _, vectors = jitter.read_noise(CASES / "jitter_noise_known.txt")
+    with pytest.raises(jitter.BudgetError, match="no share"):
+        jitter.grouped(jitter.device_noise(vectors), {"xa": "pump"})
+
+
+# ------------------------------------------------------------------------------
+# ISF
+# ------------------------------------------------------------------------------
+POINTS = np.arange(16) / 16
+
+
+def test_sinusoidal_isf_with_white_current():
+    # Hajimiri and Lee: S_phi = ISF_rms^2 * i^2/df / (2 pi f)^2 for white noise
+    peak, white = 8e11, 1e-22
+    offsets = np.array([1e4, 1e6])
+    sensitivity = peak * np.cos(2 * math.pi * POINTS)
+    found = jitter.oscillator_phase_noise(offsets, sensitivity, np.full(16, white), np.zeros((1, 16, 2)))
+    expected = peak ** 2 / 2 * white / (2 * math.pi * offsets) ** 2
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_comes_up_through_the_dc_term():
+    peak, flicker = 8e11, 1e-20
+    offsets = np.array([1e4, 1e6])
+    sensitivity = peak * (1 + 0.5 * np.cos(2 * math.pi * POINTS))
+    one = np.full((1, 16, 2), math.sqrt(flicker))
+    found = jitter.oscillator_phase_noise(offsets, sensitivity, np.zeros(16), one)
+    assert found == pytest.approx(peak ** 2 * flicker / (2 * math.pi * offsets) ** 2, rel=1e-9)
+
+    # two independent devices add in power, not in amplitude
+    two = jitter.oscillator_phase_noise(offsets, sensitivity, np.zeros(16), np.concatenate([one, one]))
+    assert two == pytest.approx(2 * found, rel=1e-9)
+
+
+def test_noise_only_at_the_isf_null_is_silent():
+    sensitivity = np.sin(2 * math.pi * POINTS)
+    white = np.where((POINTS == 0) | (POINTS == 0.5), 1e-22, 0.0)
+    found = jitter.oscillator_phase_noise(np.array([1e6]), sensitivity, white, np.zeros((1, 16, 1)))
+    assert found[0] == pytest.approx(0.0, abs=1e-40)
+
+
+@pytest.mark.parametrize("share", [0.2, 0.8])
+def test_tail_flicker_keeps_its_sign(share):
+    # A tail device's current splits between TP and TN with one sign, so its
+    # differential part changes sign where the split passes one half.
+    current = 2e-12
+    into_p, into_n = (share * current) ** 2, ((1 - share) * current) ** 2
+    differential = ((2 * share - 1) / 2 * current) ** 2
+    found = jitter.signed_flicker([differential], [into_p], [into_n])
+    assert found[0] == pytest.approx((2 * share - 1) / 2 * current, rel=1e-9)
+
+
+def test_pair_flicker_keeps_one_sign():
+    # A pair device takes from TP what it returns to TN, and its differential
+    # part keeps one sign over the cycle.
+    current, split = 2e-12, np.array([0.1, 0.5, 0.9])
+    into_p, into_n = ((1 - split) * current) ** 2, ((1 - split) * current) ** 2
+    differential = ((1 - split) * current) ** 2
+    found = jitter.signed_flicker(differential, into_p, into_n)
+    assert np.all(found > 0)
+    assert found == pytest.approx((1 - split) * current, rel=1e-9)
+
+
+def synthetic_crossings(period, kicks, shift, drift=0.0, stop=40e-9):
+    """Zero crossings of a sine whose period grows by `drift` per second, and
+    whose edges move by `shift` seconds after each kick."""
+    count = np.arange(int(2 * stop / period))
+    times = count * period / 2 + drift * (count * period / 2) ** 2
+    times = times + shift * np.array([np.sum(kicks < time) for time in times])
+    return times[0::2], times[1::2]
+
+
+@pytest.mark.parametrize("shift", [0.3e-12, -0.5e-12])
+def test_kick_shift_and_phase_recovered(shift):
+    period = 200e-12
+    kicks = 3e-9 + np.arange(8) * 5.382 * period
+    rising, falling = synthetic_crossings(period, kicks, shift, drift=1e5)
+    phases, shifts = jitter.kick_shifts(rising, falling, kicks)
+    # a later edge is a phase lag, so the shift's sign is the opposite
+    assert shifts == pytest.approx(np.full(8, -2 * math.pi * shift / period), rel=0.02)
+    last = np.searchsorted(rising, kicks + 2e-12) - 1
+    expected = (kicks + 2e-12 - rising[last]) / (rising[last + 1] - rising[last])
+    assert np.max(np.abs(phases - expected)) < 0.01
+
+
+def test_fourier_fit_recovers_a_sinusoid():
+    phases = np.random.default_rng(7).uniform(0, 1, 24)
+    fit = jitter.fourier_fit(phases, 3.0 + 2.0 * np.cos(2 * math.pi * (phases - 0.1)))
+    assert fit([0.1, 0.6]) == pytest.approx([5.0, 1.0], rel=1e-9)
+    with pytest.raises(jitter.BudgetError):
+        jitter.fourier_fit(phases[:5], phases[:5])
+
+
+# ------------------------------------------------------------------------------
+# Loop shaping
+# ------------------------------------------------------------------------------
+def centre():
+    return json.loads((PROJECT / "model" / "design_centre.json").read_text())
+
+
+def test_loop_transfers_at_their_ends():
+    loop = jitter.loop_values(centre(), 0.9)
+    low_pass, high_pass = jitter.transfers(np.array([1e3, 1e9]), loop)
+    assert low_pass[0] == pytest.approx(1.0, rel=1e-3)
+    assert high_pass[0] < 1e-6
+    assert high_pass[1] == pytest.approx(1.0, rel=1e-2)
+    assert low_pass[1] < 1e-3
+
+
+def test_missing_loop_parameter_fails():
+    parameters = centre()
+    del parameters["tp_ns"]
+    with pytest.raises(jitter.BudgetError, match="tp_ns"):
+        jitter.loop_values(parameters, 0.9)
