@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -220,16 +221,21 @@ def oscillator_phase_noise(offsets, sensitivity, white, flicker):
 
 
 def signed_flicker(differential, into_p, into_n):
-    """Signed differential flicker amplitude from three squared densities of one
-    device: the differential current (i_p - i_n)/2 and the currents into TP and
-    TN. .noise gives no sign, so each device is taken to reach each tank node
-    with one sign through the cycle, and the sign of i_n against i_p follows
-    from |i_p - i_n|^2 = |i_p|^2 + |i_n|^2 - 2 i_p i_n."""
+    """Signed differential flicker amplitude of one device at one bias point,
+    from its squared densities over frequency: the differential current
+    (i_p - i_n)/2 and the currents into TP and TN.
+
+    .noise gives no sign, so the device is taken to reach each tank node with
+    one sign through the cycle. The sign of i_n against i_p follows from
+    |i_p - i_n|^2 = |i_p|^2 + |i_n|^2 - 2 i_p i_n. Both signs are decided once
+    over the whole sweep, since the transfer is real at these offsets and a
+    decision at each frequency flips on rounding where one current is small.
+    """
     differential, into_p, into_n = (np.asarray(value, dtype=float) for value in (differential, into_p, into_n))
     if np.any(differential < 0.0) or np.any(into_p < 0.0) or np.any(into_n < 0.0):
         raise BudgetError("a noise density is negative")
-    relative = np.where(into_p + into_n - 4 * differential >= 0.0, 1.0, -1.0)
-    sign = np.where(np.sqrt(into_p) - relative * np.sqrt(into_n) >= 0.0, 1.0, -1.0)
+    relative = 1.0 if np.sum(into_p + into_n - 4 * differential) >= 0.0 else -1.0
+    sign = 1.0 if np.sum(np.sqrt(into_p) - relative * np.sqrt(into_n)) >= 0.0 else -1.0
     return sign * np.sqrt(differential)
 
 
@@ -637,7 +643,8 @@ def plot(path, offsets, shaped, total, free, source):
     axes.set_ylim(max(-200, float(np.min(_dbc(total))) - 40), float(np.max(_dbc(free))) + 10)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source, sampling mode (model estimate)")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    axes.set_title("Phase noise by source, sampling mode" + (f", {corner}" if corner else "") + " (model estimate)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()

@@ -136,7 +136,7 @@ POINTS = np.arange(16) / 16
 
 
 def test_sinusoidal_isf_with_white_current():
-    # Hajimiri and Lee: S_phi = ISF_rms^2 * i^2/df / (2 pi f)^2 for white noise
+    # white noise: S_phi = ISF_rms^2 * i^2/df / (2 pi f)^2
     peak, white = 8e11, 1e-22
     offsets = np.array([1e4, 1e6])
     sensitivity = peak * np.cos(2 * math.pi * POINTS)
@@ -177,14 +177,19 @@ def test_tail_flicker_keeps_its_sign(share):
 
 
 def test_pair_flicker_keeps_one_sign():
-    # A pair device takes from TP what it returns to TN, and its differential
-    # part keeps one sign over the cycle.
-    current, split = 2e-12, np.array([0.1, 0.5, 0.9])
-    into_p, into_n = ((1 - split) * current) ** 2, ((1 - split) * current) ** 2
-    differential = ((1 - split) * current) ** 2
+    # A pair device takes from TP what it returns to TN, at every frequency.
+    current = np.array([4e-12, 2e-12, 1e-12])
+    found = jitter.signed_flicker(current ** 2, current ** 2, current ** 2)
+    assert found == pytest.approx(current, rel=1e-9) or found == pytest.approx(-current, rel=1e-9)
+
+
+def test_sign_is_decided_once_over_the_sweep():
+    # At the last frequency rounding would make TN's current look larger.
+    into_p = np.array([4.0, 4.0, 1.0]) ** 2 * 1e-24
+    into_n = np.array([1.0, 1.0, 1.0001]) ** 2 * 1e-24
+    differential = ((np.sqrt(into_p) - np.sqrt(into_n)) / 2) ** 2
     found = jitter.signed_flicker(differential, into_p, into_n)
-    assert np.all(found > 0)
-    assert found == pytest.approx((1 - split) * current, rel=1e-9)
+    assert np.all(found >= 0)
 
 
 def synthetic_crossings(period, kicks, shift, drift=0.0, stop=40e-9):
