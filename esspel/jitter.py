@@ -12,7 +12,6 @@ import numpy as np
 
 from esspel import deck, edges, loop_model
 
-BOLTZMANN      = 1.380649e-23
 CARRIER        = 5.0e9
 BAND           = (10e3, 40e6)
 GRID_DECADE    = 50
@@ -406,18 +405,19 @@ def impulse_sensitivity(header, netlist, root, folder, codes, vtune):
     swing = tp - tn
     rising, falling = edges.crossings(time, swing), edges.crossings(time, swing, rising=False)
     phases, shifts = kick_shifts(rising, falling, starts)
-    measured = np.median(np.diff(rising[(rising > starts[0] - 2 * period) & (rising < starts[0])]))
+    early = rising[rising < starts[0]][-6:]
+    if len(early) < 6:
+        raise BudgetError("fewer than five periods before the first kick")
+    measured = float(np.mean(np.diff(early)))
 
     quiet = rising[rising + measured < starts[0]]
-    if len(quiet) < 2:
-        raise BudgetError("no undisturbed period before the first kick")
     points = quiet[-1] + measured * np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = np.column_stack([np.interp(points, time, tp), np.interp(points, time, tn)])
     # common mode at the rising crossing, where a locked sampler holds the tank
     common = float(np.interp(quiet[-1], time, (tp + tn) / 2))
     np.savetxt(folder / "isf.txt", np.column_stack([phases, shifts / KICK_CHARGE]),
                header="phase_in_cycle isf_rad_per_coulomb")
-    return {"period": float(measured), "phases": phases, "isf": shifts / KICK_CHARGE,
+    return {"period": measured, "phases": phases, "isf": shifts / KICK_CHARGE,
             "bias": bias, "common": common}
 
 
