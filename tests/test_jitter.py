@@ -243,3 +243,22 @@ def test_missing_loop_parameter_fails():
     del parameters["tp_ns"]
     with pytest.raises(jitter.BudgetError, match="tp_ns"):
         jitter.loop_values(parameters, 0.9)
+
+
+def test_in_band_sources_referred_to_phase():
+    offsets = np.array([1e4, 1e6])
+    sampler = (np.array([1e3, 1e12]), {"onoise_spectrum": np.full(2, 1e-11)})
+    pump = (np.array([1e3, 1e9]), {
+        "onoise_spectrum":          np.full(2, 1e-11),
+        "onoise.m.xsscp.m1":        np.full(2, 5e-12),
+        "onoise.m.xsscp.m1.1overf": np.full(2, 3e-12),
+        "onoise_r.xfilter.r1":      np.full(2, 2e-12),
+    })
+    loop = {"amplitude": 1.25, "duty": 0.05, "k_loop": 1e-5}
+    shares, variance = jitter.in_band_shares(offsets, sampler, pump, loop)
+
+    assert variance == pytest.approx(1e-22 * (1e12 - 1e3), rel=1e-9)
+    assert shares["detector"] == pytest.approx(2 * variance / (1.25 ** 2 * 156.25e6), rel=1e-9)
+    pulsed = 0.05 * (25e-24 - 9e-24) + 0.05 ** 2 * 9e-24
+    assert shares["pump"] == pytest.approx(np.full(2, pulsed / 1e-10), rel=1e-9)
+    assert shares["filter"] == pytest.approx(np.full(2, 4e-24 / 1e-10), rel=1e-9)
