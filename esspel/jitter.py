@@ -254,7 +254,12 @@ def read_noise(path):
         raise BudgetError(f"{path}: the columns do not match the names")
     if header[0] != "frequency" or "onoise_spectrum" not in header:
         raise BudgetError(f"{path}: not a noise table")
-    if not np.all(np.isfinite(data)):
+    # The kit gives a fully-on switch with no drain bias a negative channel
+    # noise at some corners, which ngspice writes as nan in that component
+    # alone. Components are never read, so only the vectors in use must be
+    # numbers.
+    used = [0, header.index("onoise_spectrum")]
+    if not np.all(np.isfinite(data[:, used])):
         raise BudgetError(f"{path}: a value is not a number")
     if np.any(data < 0.0):
         raise BudgetError(f"{path}: a noise density is negative")
@@ -279,7 +284,10 @@ def device_noise(vectors):
             continue
         flicker = [vectors[child] for child in (f"{name}.1overf", f"{name}_1overf") if child in vectors]
         total = vectors[name] ** 2
-        devices[name] = (total, flicker[0] ** 2 if flicker else np.zeros_like(total))
+        flicker = flicker[0] ** 2 if flicker else np.zeros_like(total)
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
+            raise BudgetError(f"{name}: a value is not a number")
+        devices[name] = (total, flicker)
     if not devices:
         raise BudgetError("the noise table holds no device contributions")
     return devices

@@ -262,3 +262,15 @@ def test_in_band_sources_referred_to_phase():
     pulsed = 0.05 * (25e-24 - 9e-24) + 0.05 ** 2 * 9e-24
     assert shares["pump"] == pytest.approx(np.full(2, pulsed / 1e-10), rel=1e-9)
     assert shares["filter"] == pytest.approx(np.full(2, 4e-24 / 1e-10), rel=1e-9)
+
+
+def test_nan_in_an_unread_component_is_accepted():
+    _, vectors = jitter.read_noise(CASES / "jitter_noise_component_nan.txt")
+    total, _ = jitter.device_noise(vectors)["onoise.m.xa.m1"]
+    assert total[0] == pytest.approx(9e-24)
+
+
+def test_nan_in_a_device_total_fails():
+    _, vectors = jitter.read_noise(CASES / "jitter_noise_device_nan.txt")
+    with pytest.raises(jitter.BudgetError, match="not a number"):
+        jitter.device_noise(vectors)
