@@ -1,0 +1,232 @@
+.. ==============================================================================
+.. jitter.rst                    Jitter budget in sampling mode
+.. ==============================================================================
+
+Jitter budget
+=============
+
+The jitter budget estimates the integrated phase noise of the locked loop in
+sampling mode from 10 kHz to 40 MHz. ngspice has no periodic noise analysis
+and its devices are silent in transient, so every figure below is a model
+estimate built from simulated sensitivities and device noise. The
+reference's own noise is left out. The budget is held to the specification's
+row of at most 1.5 ps rms.
+
+1. Method
+---------
+
+1.1 Oscillator
+~~~~~~~~~~~~~~
+
+The oscillator is simulated with its coil, bias and tank loads (sampler
+dummy, CML divider and output buffer), as in the vco bench, at the warm-start
+codes and the preset VTUNE of the corner.
+
+Its impulse sensitivity function (ISF) is measured in one transient of about
+30 ns with 24 charge kicks of 20 fC, each a 4 ps current pulse from TN into
+TP. Each kick lands 0.382 of a period later in the cycle than the one before,
+so a frequency a few percent off the nominal still spreads them over the
+cycle. The zero crossings of TP - TN before the kick and from 1.5 to 4.5 cycles
+after it are fitted with one period, its drift, an offset between rising and
+falling crossings and a step at the kick. The step gives the kick's phase
+shift, and a Fourier series of four harmonics through the 24 points gives the
+ISF over the cycle. The transient runs with trap and a fixed 1 ps step (200
+steps a cycle).
+
+The noise sources are taken from .noise at 16 bias points through one
+undisturbed period of the same transient. At each point TP and TN are held by
+voltage sources at their instantaneous values, and the device noise into the
+tank is read as the difference of the two holding currents over two. Each
+device's contribution is kept apart (ngspice's per-device noise vectors),
+with its flicker part separated.
+
+The free-running phase-noise density is then
+
+.. math::
+
+   S_\phi(f) = \frac{\overline{h^2 S_w} + \sum_d \left(\overline{h\, a_d(f)}\right)^2}{(2\pi f)^2}
+
+where h is the ISF in rad/C, S_w the white current density into the tank at
+the carrier and a_d the signed flicker current amplitude of device d, each
+averaged over the bias points. White noise folds in from every harmonic
+through the ISF's rms value, and flicker noise is upconverted through the DC
+term of the ISF times the device's own modulation. Because .noise gives no
+sign, each device is taken to reach each tank node with one sign through the
+cycle, and the sign of its differential current is recovered from two more
+.noise runs that read the current into TP and into TN alone. The sign is
+decided once for each device and bias point over the whole sweep. The same budget
+with every device's flicker taken at \|h\| is printed as
+``jitter_flicker_bound_ps``. It holds for any sign and bounds the estimate.
+
+1.2 In-band sources
+~~~~~~~~~~~~~~~~~~~
+
+The table below lists each in-band source, the .noise run that gives it and
+how it is referred to the oscillator's phase at the detector input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Source
+     - .noise run
+     - Referred to phase
+   * - Detector
+     - Sampler tracking a tank held at its lock-point common mode, hold
+       capacitors loaded by the pump inputs. The differential noise on the
+       hold capacitors is integrated from 1 kHz to 1 THz (kT/C and switch
+       noise).
+     - One independent sample a reference period, divided by the tank's
+       differential amplitude: 2σ²/(A² f_ref).
+   * - Pump
+     - SSCP switched on into a held VTUNE, inputs balanced. The noise
+       current into VTUNE, transconductor and mirror.
+     - Scaled by the duty Tp/Tref for white noise and its square for flicker,
+       then divided by K_loop squared.
+   * - Filter
+     - Loop filter in sampling mode beside the pump, same held VTUNE. The
+       short-circuit current is R1's noise in Norton form.
+     - Divided by K_loop squared, which with the filter's impedance gives
+       the open-circuit noise on VTUNE.
+   * - Bias
+     - The constant-gm core's devices in the oscillator and pump runs.
+     - As the block that it feeds.
+
+1.3 Loop shaping
+~~~~~~~~~~~~~~~~
+
+The loop's open-loop gain L(f) is that of the loop model, built from the
+model's parameter set at the corner (K_loop = A·gm·Tp/Tref, the varactor gain
+at the preset VTUNE, R1, C1, C2 and a delay of Tref/2 + Tp). The oscillator's
+noise is shaped by \|1/(1 + L)\|² and the in-band sources by
+\|L/(1 + L)\|². The sources are independent and add in power.
+
+1.4 Integration
+~~~~~~~~~~~~~~~
+
+The jitter of a profile L(f) in dBc/Hz is
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{\int 2 \cdot 10^{L(f)/10}\, df}}{2\pi f_c}
+
+taken between the band's ends, with L(f) straight between the profile's
+points on a log frequency axis and each segment integrated as a power law.
+The same routine serves the command line, which reads a two-column profile of
+offset frequency (Hz) and L(f) (dBc/Hz).
+
+.. code-block:: none
+
+   python3 -m esspel.jitter PROFILE --carrier 5e9 --band 10e3 40e6
+
+A band whose ends are swapped or equal, a band outside the profile, a missing
+or garbled file and offset frequencies that do not increase are errors, and
+the command then exits with status 1 and prints no figure.
+
+2. Figures
+----------
+
+The figures below come from the ``jitter`` command bench, run one corner at a
+time with ``signoff sim signoff/esspel.toml jitter --corner CORNER``. They are
+model estimates on the schematic (transistor level with junction areas and wire
+estimates). The bench tunes the loaded oscillator to 5.0 GHz with its own
+probes and reads K_loop, Tp and the filter from the detector, pulser and
+loop_filter benches. Inside the model bench the budget takes the fitted
+parameter set and the warm-start codes instead.
+
+The budget at each corner is listed below. Shares add in power, not in
+amplitude. The last row is the time of the budget alone, on one core, after the
+bench's tuning probes and block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (jitter bench, model estimate)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Jitter, sampling mode (``jitter_sampling_ps``, max 1.5 ps)
+     - 0.097 ps
+     - 0.085 ps
+     - 0.126 ps
+   * - Oscillator share (``jitter_vco_ps``)
+     - 0.067 ps
+     - 0.063 ps
+     - 0.080 ps
+   * - Bias share (``jitter_bias_ps``)
+     - 0.068 ps
+     - 0.053 ps
+     - 0.096 ps
+   * - Filter share (``jitter_filter_ps``)
+     - 0.014 ps
+     - 0.016 ps
+     - 0.012 ps
+   * - Pump share (``jitter_pump_ps``)
+     - 0.011 ps
+     - 0.014 ps
+     - 0.008 ps
+   * - Detector share (``jitter_detector_ps``)
+     - 0.005 ps
+     - 0.006 ps
+     - 0.004 ps
+   * - Jitter with flicker at \|ISF\| (``jitter_flicker_bound_ps``)
+     - 0.222 ps
+     - 0.170 ps
+     - 0.252 ps
+   * - Free-running L(1 MHz)
+     - -101.3 dBc/Hz
+     - -101.9 dBc/Hz
+     - -99.3 dBc/Hz
+   * - Locked L(1 MHz)
+     - -119.1 dBc/Hz
+     - -120.4 dBc/Hz
+     - -117.6 dBc/Hz
+   * - Sampled noise on the hold capacitors, rms differential
+     - 460 µV
+     - 531 µV
+     - 407 µV
+   * - ISF DC term over its rms value
+     - 0.008
+     - 0.005
+     - 0.007
+   * - Loop values read (K_loop, Kv at the preset VTUNE)
+     - 9.44 µA/rad, 58.6 MHz/V
+     - 9.54 µA/rad, 61.6 MHz/V
+     - 9.99 µA/rad, 56.8 MHz/V
+   * - Budget run time
+     - 3.8 min
+     - 4.0 min
+     - 4.5 min
+
+The row of 1.5 ps is met at every corner, with the flicker bound as well. The
+bias share comes from the constant-gm core's flicker noise, which reaches the
+oscillator's tail through its bias leg and is upconverted there. Figure 1
+shows the profile at tt by source.
+
+.. figure:: figures/phase_noise.png
+
+   Figure 1. L(f) by source in sampling mode at tt, locked, with the
+   free-running oscillator dashed and the band of the row shaded. Model
+   estimate on the schematic from the jitter bench at tt, plotted by
+   ``esspel/jitter.py``.
+
+3. Limits of the estimate
+-------------------------
+
+The estimate leaves out the following, and each can move it.
+
+* The reference's own noise, by the specification's definition of the row.
+* Amplitude-to-phase conversion of noise that is not carried by a charge kick
+  of 4 ps. The kicks do include the amplitude recovery of the tank that
+  follows each kick.
+* The common-mode ISF. Only the differential noise current is used.
+* Sampled-loop effects. The loop is taken as continuous, since its
+  bandwidth is under a twentieth of the reference.
+* The sign assumption for flicker noise (section 1.1). The bound
+  ``jitter_flicker_bound_ps`` is printed beside the estimate.
+* Part of the channel noise of the coarse bank's fully-on switches at
+  ff_cold. The kit gives these switches, with no drain bias, a negative
+  channel thermal noise there, which ngspice prints as nan in that component
+  and subtracts in the device's total. The switches' totals are under a
+  thousandth of the tank's noise current at the carrier.
