@@ -9,8 +9,8 @@ The jitter budget estimates the integrated phase noise of the locked loop in
 sampling mode from 10 kHz to 40 MHz. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every figure below is a model
 estimate built from simulated sensitivities and device noise. The
-reference's own noise is left out. The budget is held to the specification's
-row of at most 1.5 ps rms.
+reference's own noise is left out. The specification's row allows at most
+1.5 ps rms.
 
 1. Method
 ---------
@@ -131,8 +131,11 @@ time with ``signoff sim signoff/esspel.toml jitter --corner CORNER``. They are
 model estimates on the schematic (transistor level with junction areas and wire
 estimates). The bench tunes the loaded oscillator to 5.0 GHz with its own
 probes and reads K_loop, Tp and the filter from the detector, pulser and
-loop_filter benches. Inside the model bench the budget takes the fitted
-parameter set and the warm-start codes instead.
+loop_filter benches. No row reads this bench, so it does not run in CI. The
+entry for the model bench, ``esspel.jitter.sampling_budget``, takes the
+model's fitted parameter set, the warm-start codes and the preset VTUNE
+instead, and writes its table (``phase_noise.txt``) and plot
+(``phase_noise.png``) into the folder that it is given.
 
 The budget at each corner is listed below. Shares add in power, not in
 amplitude. The last row is the time of the budget alone, on one core, after the
@@ -199,7 +202,9 @@ bench's tuning probes and block benches.
      - 4.0 min
      - 4.5 min
 
-The row of 1.5 ps is met at every corner, with the flicker bound as well. The
+The whole bench took 7.4 min at tt, 7.9 min at ss_hot and 8.5 min at
+ff_cold. The row of 1.5 ps is met at every corner, with the flicker bound as
+well. The
 bias share comes from the constant-gm core's flicker noise, which reaches the
 oscillator's tail through its bias leg and is upconverted there. Figure 1
 shows the profile at tt by source.
@@ -214,7 +219,9 @@ shows the profile at tt by source.
 3. Limits of the estimate
 -------------------------
 
-The estimate leaves out the following, and each can move it.
+The budget covers sampling mode only. The fallback row (the helper alone as
+a charge-pump PLL) is not estimated yet. The estimate leaves out the
+following, and each can move it.
 
 * The reference's own noise, by the specification's definition of the row.
 * Amplitude-to-phase conversion of noise that is not carried by a charge kick
