@@ -130,7 +130,7 @@ def kick_schedule(period, start=SETTLE, count=KICKS, spacing=KICK_SPACING):
     return start + np.arange(count) * (spacing + KICK_WALK) * period
 
 
-def kick_source(starts, charge=KICK_CHARGE):
+def kick_source(starts, charge):
     current = charge / (KICK_FLAT + KICK_EDGE)
     points = [(0.0, 0.0)]
     for start in starts:
@@ -405,7 +405,7 @@ def impulse_sensitivity(header, netlist, root, folder, codes, vtune):
     starts = kick_schedule(period)
     stop = starts[-1] + (KICK_SPACING + 1) * period
     lines = oscillator(header, netlist, root, codes, vtune, "Esspel oscillator charge kicks")
-    lines += ["* charge kicks from TN into TP", f"ikick tn tp pwl({kick_source(starts)})"]
+    lines += ["* charge kicks from TN into TP", f"ikick tn tp pwl({kick_source(starts, KICK_CHARGE)})"]
     folder = Path(folder) / "isf"
     deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt"), folder, "isf")
 
