@@ -79,7 +79,7 @@ how it is referred to the oscillator's phase at the detector input.
        hold capacitors is integrated from 1 kHz to 1 THz (kT/C and switch
        noise).
      - One independent sample a reference period, divided by the tank's
-       differential amplitude: 2σ²/(A² f_ref).
+       differential amplitude (2σ²/(A² f_ref)).
    * - Pump
      - SSCP switched on into a held VTUNE, inputs balanced. The noise
        current into VTUNE, transconductor and mirror.
@@ -201,10 +201,10 @@ bench's tuning probes and block benches.
      - 9.99 µA/rad, 56.8 MHz/V
    * - Budget run time
      - 3.8 min
-     - 4.0 min
-     - 4.5 min
+     - 4.1 min
+     - 4.4 min
 
-The whole bench took 7.4 min at tt, 7.9 min at ss_hot and 8.5 min at
+The whole bench took 7.4 min at tt, 8.5 min at ss_hot and 8.8 min at
 ff_cold. The row of 1.5 ps is met at every corner, with the flicker bound as
 well. The
 bias share comes from the constant-gm core's flicker noise, which reaches the
@@ -226,9 +226,9 @@ a charge-pump PLL) is not estimated yet. The estimate leaves out the
 following, and each can move it.
 
 * The reference's own noise, by the specification's definition of the row.
-* Amplitude-to-phase conversion of noise that is not carried by a charge kick
-  of 4 ps. The kicks do include the amplitude recovery of the tank that
-  follows each kick.
+* Frequency modulation by slow changes of the tank amplitude (tail-current
+  flicker through the nonlinear capacitances), beyond the part that the
+  tank's recovery after each kick carries into the ISF.
 * The common-mode ISF. Only the differential noise current is used.
 * Sampled-loop effects. The loop is taken as continuous, since its
   bandwidth is under a twentieth of the reference.
@@ -237,5 +237,5 @@ following, and each can move it.
 * Part of the channel noise of the coarse bank's fully-on switches at
   ff_cold. The kit gives these switches, with no drain bias, a negative
   channel thermal noise there, which ngspice prints as nan in that component
-  and subtracts in the device's total. The switches' totals are under a
-  thousandth of the tank's noise current at the carrier.
+  and subtracts in the device's total. The totals of these five switches are
+  under a thousandth of the tank's noise power at the carrier.
