@@ -7,6 +7,7 @@ CONFIG  := signoff/esspel.toml
 CORNER  ?= tt
 
 CORNERS := tt ss_hot ff_cold
+STOP    ?= 0.8e-6
 
 .PHONY: all model lock lock-corners vco test pytest signoff pending plots clean
 
@@ -26,11 +27,11 @@ build/model/%.osdi: model/%.va
 # ------------------------------------------------------------------------------
 # The whole transistor deck settled from the warm start, outside CI
 lock: model
-	$(SIGNOFF) sim $(CONFIG) lock_whole --corner $(CORNER)
+	LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $(CORNER)
 
 lock-corners: model
 	status=0; for corner in $(CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner || status=1; \
+		LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner || status=1; \
 	done; exit $$status
 
 vco:

@@ -225,13 +225,16 @@ def chunked_control(stops, message):
 def settling_control(first, chunk, chunks, cycles, limit_ps):
     """Runs the transient until the excess phase has moved by less than
     `limit_ps` over the last `cycles` reference cycles, checked after `first`
-    and every `chunk` seconds after it, for at most `chunks` chunks."""
+    and every `chunk` seconds after it, for at most `chunks` chunks. The
+    phase is read two steps before each stop, because a pause can fall just
+    short of its stop time and a measure past the end fails."""
     back = cycles * T_REF
     return ["stop when time > " + f"{first:.4e}", "run",
             "let chunk = 0", f"let ending = {first:.6e}", "let settled = 0",
             f"while chunk < {chunks}",
-            "  meas tran theta_end find v(theta) at=$&ending",
-            f"  let earlier = ending - {back:.6e}",
+            f"  let present = ending - {2 * MAX_STEP:.3e}",
+            "  meas tran theta_end find v(theta) at=$&present",
+            f"  let earlier = present - {back:.6e}",
             "  meas tran theta_back find v(theta) at=$&earlier",
             f"  let drift = abs(theta_end - theta_back)/{F_TARGET:.6e}*1e12",
             "  echo \"settling chunk $&chunk at $&ending s: drift $&drift ps\"",

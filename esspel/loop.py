@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -110,6 +111,7 @@ def settling_figures(folder, rising, volts):
             "settling_vtune_v": float(np.mean(vtune[late])),
             "settling_div_offset_ps": edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF) * 1e12,
             "settling_dead_zone_flag": float(np.any(flag[time > rising[0] + CLEAR_LENGTH + 5e-9] > volts / 2)),
+            "settling_initial_error_ps": float(np.mean(last) - phase[0]) * 1e12,
             "lock_point_ps": -float(np.mean(last)) * 1e12}
 
 
@@ -158,6 +160,13 @@ def settling_log(log):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+def timed(label, function, *arguments):
+    began = clock.monotonic()
+    result = function(*arguments)
+    print(f"{label} took {clock.monotonic() - began:.0f} s", flush=True)
+    return result
+
+
 def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
@@ -227,7 +236,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m esspel.loop")
     parser.add_argument("--whole", action="store_true", help="the whole transistor deck from the warm start")
     parser.add_argument("--settling", action="store_true", help="the settling run alone")
-    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="end of the whole run, s")
+    parser.add_argument("--stop", type=float, default=float(os.environ.get("LOCK_STOP", WHOLE_STOP)),
+                        help="end of the whole run, s (default LOCK_STOP or 0.8 us)")
     arguments = parser.parse_args(argv)
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -239,12 +249,23 @@ def main(argv=None):
 
     # Oscillator fit beside the blocks that place the reference and the divided edge
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(oscillator.preset, header, netlist, root, folder)
-        blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider", "cml_div4"])
+        fitting = pool.submit(timed, "oscillator probes", oscillator.preset, header, netlist, root, folder)
+        blocks = timed("placing block benches", characterise.block_benches, header, netlist, root, folder / "model",
+                       ["detector", "divider", "cml_div4"])
         fit = fitting.result()
-    codes, vtune = fit["codes"], fit["vtune"]
-    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_preset_v = {vtune:.4f}")
+    codes = fit["codes"]
+    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {fit['vtune']:.4f}")
     print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
+
+    # The whole deck runs a few MHz away from the oscillator alone at the same
+    # VTUNE (its bias rails and tank loads differ), so the preset is moved by
+    # the offset that a short open-loop run of the whole deck reads.
+    line, _, _ = timed("offset run", phase_run, header, netlist, root, folder, codes, fit["vtune"], volts,
+                       None, "offset")
+    offset = 1 / line[0] - F_TARGET
+    fit = dict(fit, vtune=fit["vtune"] - offset / fit["gain"])
+    vtune = fit["vtune"]
+    print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}")
     if arguments.settling:
         for name, value in settling_run(header, netlist, root, folder, codes, fit, blocks, volts).items():
             print(f"{name} = {value:.4g}")
@@ -252,9 +273,12 @@ def main(argv=None):
 
     # Settling and transistor runs side by side; the model's fit follows on the first free core
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, header, netlist, root, folder, codes, fit, blocks, volts)
-        transistor = pool.submit(transistor_run, header, netlist, root, folder, codes, vtune, blocks, volts)
-        fitting = pool.submit(characterise.model_parameters, header, netlist, root, folder / "model", codes, blocks)
+        settling = pool.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
+                               blocks, volts)
+        transistor = pool.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
+                                 vtune, blocks, volts)
+        fitting = pool.submit(timed, "model fit", characterise.model_parameters, header, netlist, root,
+                              folder / "model", codes, blocks)
         settled = settling.result()
         rising, sample_delay, null = transistor.result()
         parameters = fitting.result()

@@ -27,6 +27,7 @@ module vco_carrier(vtune, tp, tn, div, rst, theta, vdd, vss);
     parameter real div_phase   = 0.0;
     parameter real div_delay   = 0.0     from [0:inf);
     parameter real div_sharp   = 50.0    from (0:inf);
+    parameter real rst_gain    = 20.0    from (0:inf);
     parameter real r_div       = 1000.0  from (0:inf);
 
     real v, f_tune, total, delayed, supply, drive, gate;
@@ -49,7 +50,7 @@ module vco_carrier(vtune, tp, tn, div, rst, theta, vdd, vss);
         // Divided edge from the phase one divider delay back, held low in reset
         delayed = total - f_tune * div_delay - div_phase;
         supply  = V(vdd, vss);
-        gate    = 0.5 * (1.0 - tanh(div_sharp * (V(rst, vss) / supply - 0.5)));
+        gate    = 0.5 * (1.0 - tanh(rst_gain * (V(rst, vss) - 0.5 * supply)));
         drive   = supply * 0.5 * (1.0 + tanh(div_sharp * sin(2.0 * `M_PI * delayed / division))) * gate;
         I(div, vss) <+ (V(div, vss) - drive) / r_div;
     end

@@ -1,0 +1,172 @@
+.. ==============================================================================
+.. loop_runs.rst                 Closed-loop runs and their figures
+.. ==============================================================================
+
+Closed-loop runs
+================
+
+1. Design
+---------
+
+A warm start with a 20 ps phase error settles with the tail of the filter
+zero, about 126 ns, so the whole transistor deck needs 0.8 µs or more at
+every corner. At 29 s of set-up and 2.8 CPU-s per simulated ns that is over
+30 minutes a corner. The ``loop`` bench therefore uses the two runs that the
+specification allows in its place, run side by side on two cores:
+
+* The settling run holds the IP with its oscillator (vco_core, varactor,
+  banks and coil) and its dividers (cml_div4, d2s, tspc_div8) replaced by the
+  behavioural carrier ``vco_carrier``. Every other block of ``esspel_top`` is
+  on transistors and is copied unchanged from the top level. It starts from
+  the warm start with the 20 ps phase error and runs until settled.
+* The transistor run is the whole transistor deck started in lock, with the
+  phase step at its start, for 20 reference cycles.
+
+Both runs take the same warm-start codes and the same preset VTUNE. The
+output buffer is left out of the settling run, because its load on the tank
+is part of the oscillator fit.
+
+2. Warm start
+-------------
+
+The codes and the preset VTUNE come from probes of the oscillator alone
+(``esspel.oscillator``): ``vco.spice`` with its bias, the coil and the tank
+loads of the IP (the sampler with its dummy, the CML divider and the output
+buffer with 150 fF pads), as in the ``vco`` bench. All probes of a session
+run in one ngspice deck, and each is read over the last 4 ns of 20 ns,
+because the bank plates and the varactor ladder settle 10 to 20 ns after the
+tank starts.
+
+The coarse code follows from two probes (codes 16 and 48 at VTUNE = VDD/2)
+by the LC law. Three probes at 0.8, 0.9 and 1.0 V then give a parabola of
+frequency against VTUNE, whose root at 32 times the reference is the preset.
+The loop model's tuning figures use the same deck with two probes 50 mV
+either side of each point.
+
+3. Settling run
+---------------
+
+3.1 Behavioural carrier
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/vco_carrier.va`` is compiled by OpenVAF (``make model``). It
+integrates the excess phase against 5.0 GHz from VTUNE, drives COIL_P and
+COIL_N through a resistance that stands for the tank, so the sampler's charge
+moves the tank voltage, and gives the divided edge from the total phase over
+32, one divider delay late, into the transistor PFD. The divider output is
+held low while DRST is asserted. Its parameters are set at each corner as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - Unit
+     - Source
+   * - f_preset, v_preset
+     - Hz, V
+     - 5.0 GHz at the preset VTUNE of the oscillator probes
+   * - kv, kv_slope
+     - Hz/V, Hz/V²
+     - gain and its slope at the preset, from the probe parabola
+   * - amplitude, v_common
+     - V
+     - differential peak and common mode of the tank, mean of the probes
+   * - r_tank
+     - Ω
+     - 190 per side, half the coil's parallel resistance at 5.0 GHz
+   * - div_delay
+     - s
+     - ``d2s_delay_ps`` of the cml_div4 bench plus the TSPC latency of the
+       divider bench
+   * - div_phase
+     - cycles
+     - places the divided edge one divider delay after the tank edge
+       nearest to the buffered reference edge
+
+3.2 Run length
+~~~~~~~~~~~~~~
+
+The run is paused and checked in counted chunks. The first check is 60
+reference cycles after the loop closes, and each further chunk is 10
+reference cycles, up to 24 chunks. At each check the excess phase is read 20
+reference cycles apart, and the run ends once it has moved by less than
+0.2 ps. ``settled`` is printed as 0 when the last chunk is reached first.
+
+4. Transistor run
+-----------------
+
+A short run of the whole deck with the loop open gives the tank's phase and
+the delays from the generator edge to the buffered reference and to the
+sampling edge. The reference is then placed so that the first sample finds
+the oscillator 20 ps ahead of its lock point, which lies at the detector null
+from the sampling edge. The run ends 20 reference cycles later.
+
+Each reference cycle's phase error is the circular mean of its tank edges
+against the grid of 32 points a reference period. The count windows are
+shifted from the reference edges by the run's own lock point plus half a
+tank period, so a tank edge near a reference edge is counted once.
+
+5. Figures
+----------
+
+The bench prints the figures below. Each figure belongs to one run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Figure
+     - Run
+     - Meaning
+   * - lock_error_ps
+     - settling
+     - largest tank edge error against the 32 × reference grid over the
+       last 20 reference cycles, about its circular mean
+   * - settled, settling_end_us
+     - settling
+     - 1 when the drift check ended the run, and the time it ended
+   * - settling_drift_ps
+     - settling
+     - per-cycle phase change over the last 20 reference cycles
+   * - settling_initial_error_ps
+     - settling
+     - phase error of the first cycle against the settled lock point
+   * - lock_point_ps
+     - settling
+     - settled phase against the grid, positive when the tank leads
+   * - power_mw
+     - transistor
+     - mean supply power over the 20 reference cycles
+   * - count_errors
+     - transistor
+     - reference cycles of the 20 that do not hold exactly 32 tank cycles
+   * - correction_sign
+     - transistor
+     - +1 when the error of the last cycle is smaller than that of the first
+   * - step_first_ps, step_last_ps
+     - transistor
+     - phase error of the first and last cycle against the lock point
+   * - step_error_pct
+     - transistor, model
+     - gap between the model's step response and the transistor record
+
+The transistor run also writes ``step_record.txt`` in its run folder, with
+the lock point in its first line and then the sampling instant and the phase
+error (positive when the tank leads) of each of the 20 cycles.
+
+6. Whole transistor settle
+--------------------------
+
+``make lock`` runs the bench ``lock_whole`` at tt, and ``make lock-corners``
+runs it at tt, ss_hot and ff_cold in turn. It takes the same warm start and
+placement as the transistor run, runs the whole transistor deck to 0.8 µs in
+chunks of 50 ns, prints the time reached after each chunk, and exits 0 when
+the lock error over the last 20 reference cycles is within 2 ps. No row reads
+it. ``STOP`` sets another end time in seconds, for example
+``make lock CORNER=ss_hot STOP=1.2e-6``.
+
+7. Results
+----------
+
