@@ -15,8 +15,11 @@ from esspel import characterise, edges, loop_model, oscillator
 from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH,
                          SimulationError, chunked_control, deck, run, settling_control)
 
-START           = 30e-9
-LOCK_CYCLES     = 20
+START             = 30e-9
+LOCK_CYCLES       = 20
+# The correction is judged over the first cycles after the step, before a
+# residual frequency offset of the preset can outweigh it.
+CORRECTION_CYCLES = 5
 # The divided edge lands within one 1.25 GHz period after the release;
 # releasing half a period early centres it on the reference.
 RELEASE_MARGIN  = 0.4e-9
@@ -138,8 +141,9 @@ def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay):
               "lock_point_ps": lock_point_ps}
     figures = {"power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
                "count_errors": int(np.count_nonzero(counts != N_DIV)),
-               "correction_sign": 1 if abs(error_ps[-1]) < abs(error_ps[0]) else -1,
-               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1]}
+               "correction_sign": 1 if error_ps[0] * (error_ps[0] - error_ps[CORRECTION_CYCLES]) > 0 else -1,
+               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1],
+               "step_end_slope_ps": (error_ps[-1] - error_ps[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES}
     return figures, record
 
 
@@ -204,10 +208,22 @@ def transistor_run(header, netlist, root, folder, codes, vtune, blocks, volts):
     return rising, sample_delay, null
 
 
+def preset_and_offset(header, netlist, root, folder, volts):
+    """The oscillator-alone fit with its preset moved by the whole deck's
+    offset. The whole deck runs a few MHz away from the oscillator alone at
+    the same VTUNE (its bias rails and tank loads differ), and a short
+    open-loop run of it reads the offset."""
+    fit = oscillator.preset(header, netlist, root, folder)
+    line, _, _ = phase_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts, None, "offset")
+    offset = 1 / line[0] - F_TARGET
+    return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset
+
+
 def whole(header, netlist, root, folder, volts, stop):
     """The whole transistor deck from the warm start until `stop`, with its
     progress printed; exits 0 when the loop holds the lock row."""
-    codes, vtune, _, _ = warm_start(header, netlist, root, folder)
+    fit, _, _ = preset_and_offset(header, netlist, root, folder, volts)
+    codes, vtune = fit["codes"], fit["vtune"]
     blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
@@ -247,27 +263,21 @@ def main(argv=None):
     if arguments.whole:
         return whole(header, netlist, root, folder, volts, arguments.stop)
 
-    # Oscillator fit beside the blocks that place the reference and the divided edge
+    # Oscillator fit and the whole deck's offset from it, beside the blocks
+    # that place the reference and the divided edge
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(timed, "oscillator probes", oscillator.preset, header, netlist, root, folder)
+        fitting = pool.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
+                              folder, volts)
         blocks = timed("placing block benches", characterise.block_benches, header, netlist, root, folder / "model",
                        ["detector", "divider", "cml_div4"])
-        fit = fitting.result()
-    codes = fit["codes"]
-    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {fit['vtune']:.4f}")
+        fit, alone, offset = fitting.result()
+    codes, vtune = fit["codes"], fit["vtune"]
+    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {alone:.4f}")
     print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
-
-    # The whole deck runs a few MHz away from the oscillator alone at the same
-    # VTUNE (its bias rails and tank loads differ), so the preset is moved by
-    # the offset that a short open-loop run of the whole deck reads.
-    line, _, _ = timed("offset run", phase_run, header, netlist, root, folder, codes, fit["vtune"], volts,
-                       None, "offset")
-    offset = 1 / line[0] - F_TARGET
-    fit = dict(fit, vtune=fit["vtune"] - offset / fit["gain"])
-    vtune = fit["vtune"]
     print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}")
     if arguments.settling:
-        for name, value in settling_run(header, netlist, root, folder, codes, fit, blocks, volts).items():
+        for name, value in timed("settling run", settling_run, header, netlist, root, folder, codes, fit, blocks,
+                                 volts).items():
             print(f"{name} = {value:.4g}")
         return 0
 

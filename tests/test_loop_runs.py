@@ -247,3 +247,10 @@ def test_settling_deck_needs_the_built_carrier(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "CARRIER_OSDI", tmp_path / "missing.osdi")
     with pytest.raises(deck.SimulationError, match="make model"):
         deck.deck("header.spice", ROOT / "circuits" / "pfd.spice", ROOT, (31, 31), 100e-9, carrier={"kv": 6e7})
+
+
+def test_correction_that_drifts_past_the_lock_point_still_reads_plus_one(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 11.0 - 2.0 * cycle)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    assert figures["correction_sign"] == 1
+    assert figures["step_end_slope_ps"] == pytest.approx(-2.0, abs=0.05)
