@@ -243,3 +243,60 @@ below, each from the ``loop`` bench at tt on the schematic.
        5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
+
+6. Closed loop at the corners
+-----------------------------
+
+The notes below come from the ``loop`` bench in its two-run form (a settling
+run with the behavioural carrier, and 20 reference cycles of the whole
+transistor deck), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Case
+     - What was run and seen
+     - Cause and fix
+   * - 1
+     - The row lock_corners read 5.35 ps at ss_hot from the whole transistor
+       deck run to 0.55 µs. The settling run at ss_hot, from the same warm
+       start, read 1.02 ps with its record ended at 0.51 µs, 0.98 ps at
+       0.55 µs and 0.94 ps at 0.61 µs, where its drift check ended it. Its
+       phase overshot the lock point by 2.8 ps at 145 ns and was within
+       0.3 ps of it by 414 ns.
+     - The 20 ps step itself settles well inside 0.55 µs at ss_hot, so the
+       other 4 ps most likely came from what the carrier leaves out, the
+       frequency error of the whole deck at its preset. That preset was
+       read from runs of the whole deck held open for 20 ns. At tt its tank
+       was still rising by about 1.5 MHz in every 10 ns at 30 ns, and
+       closing the loop pulled it down by about 1.7 MHz (case 2). The loop
+       then carries a frequency error of some MHz through C1 beside the
+       step, and its tail is still moving at 0.55 µs. The lock figure now
+       comes from the settling run, which runs until settled. The whole
+       transistor settle at ss_hot (``make lock CORNER=ss_hot``) has not
+       been run to confirm the cause.
+   * - 2
+     - The first transistor run at tt took its preset from probes of the
+       oscillator alone. Its phase error grew from 16 to 97 ps in 20
+       reference cycles, a tank about 5.5 MHz fast.
+     - The whole deck runs 7.1 MHz faster than the oscillator alone at the
+       same VTUNE at tt (3.6 MHz at ss_hot), because its bias rails and tank
+       loads differ. A short open-loop run of the whole deck now reads the
+       offset and the preset is moved by it. The error then fell from 11.4
+       to 0.1 ps in 5 cycles and went on to -18.4 ps at the 20th cycle,
+       changing by -1.0 ps a cycle at the end: closing the loop and clocking
+       the sampler leave the tank about 1.7 MHz slow. The correction sign is
+       therefore judged over the first 5 cycles, and the end slope is
+       printed beside it.
+   * - 3
+     - The first settling deck stopped at its operating point with every
+       node at NaN.
+     - The carrier divided DRST by the supply voltage, which is zero at the
+       start of source stepping. The reset gate now compares DRST with half
+       the supply instead.
+   * - 4
+     - The drift check failed at its first chunk with "out of interval".
+     - A pause can fall just short of its stop time, so a measure at the
+       stop time lies past the end of the data. The phase is now read two
+       time steps before each stop.

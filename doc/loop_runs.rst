@@ -43,6 +43,13 @@ frequency against VTUNE, whose root at 32 times the reference is the preset.
 The loop model's tuning figures use the same deck with two probes 50 mV
 either side of each point.
 
+The whole deck runs faster than the oscillator alone at the same VTUNE,
+because its bias rails and tank loads differ (7.1 MHz at tt, ``loop`` bench,
+schematic). A run of the whole deck with the loop open to 30 ns reads this
+offset over its last 4 ns, and the preset is moved by the offset over the
+probe gain. Both runs start from the moved preset, and the carrier is fitted
+to give 5.0 GHz there.
+
 3. Settling run
 ---------------
 
@@ -144,7 +151,12 @@ The bench prints the figures below. Each figure belongs to one run.
      - reference cycles of the 20 that do not hold exactly 32 tank cycles
    * - correction_sign
      - transistor
-     - +1 when the error of the last cycle is smaller than that of the first
+     - +1 when the error has moved toward the lock point 5 reference cycles
+       after the step
+   * - step_end_slope_ps
+     - transistor
+     - change of the error per cycle over the last 5 cycles, which shows a
+       residual frequency offset of the preset
    * - step_first_ps, step_last_ps
      - transistor
      - phase error of the first and last cycle against the lock point
