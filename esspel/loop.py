@@ -22,20 +22,20 @@ LOCK_CYCLES       = 20
 CORRECTION_CYCLES = 5
 # The divided edge lands within one 1.25 GHz period after the release;
 # releasing half a period early centres it on the reference.
-RELEASE_MARGIN  = 0.4e-9
+RELEASE_MARGIN    = 0.4e-9
 
 # Settling run, counted in reference cycles after the loop closes
-SETTLE_FIRST    = 60
-SETTLE_CHUNK    = 10
-SETTLE_CHUNKS   = 24
-SETTLED_PS      = 0.2
+SETTLE_FIRST      = 60
+SETTLE_CHUNK      = 10
+SETTLE_CHUNKS     = 24
+SETTLED_PS        = 0.2
 # Per side, half the coil's parallel resistance at 5.0 GHz
-TANK_RESISTANCE = 190.0
+TANK_RESISTANCE   = 190.0
 
 # Whole transistor settle (lock_whole)
-WHOLE_STOP      = 0.8e-6
-WHOLE_CHUNK     = 50e-9
-LOCK_LIMIT_PS   = 2.0
+WHOLE_STOP        = 0.8e-6
+WHOLE_CHUNK       = 50e-9
+LOCK_LIMIT_PS     = 2.0
 
 
 # ------------------------------------------------------------------------------
