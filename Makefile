@@ -62,10 +62,11 @@ pending:
 # ------------------------------------------------------------------------------
 # Plots for the datasheet (generated PNGs are committed)
 # ------------------------------------------------------------------------------
-# BANDS and LOOP name the run folders, LABEL the bench, corner and view
+# BANDS and LOOP name the run folders, LABEL the bench, corner and view. The
+# lock transient comes from the settling run, or from lock_whole's main/.
 BANDS ?= build/signoff/esspel/spec/vco/tt/vco_bands.txt
-LOOP  ?= build/signoff/esspel/spec/loop/tt/main
-LABEL ?= signoff run, tt, schematic
+LOOP  ?= build/signoff/esspel/spec/loop/tt/settling
+LABEL ?= signoff run, tt, schematic with behavioural oscillator and dividers
 
 plots:
 	$(PYTHON) -m esspel.plots --bands $(BANDS) --loop $(LOOP) --label "$(LABEL)" --out doc/figures
