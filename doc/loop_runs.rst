@@ -9,9 +9,9 @@ Closed-loop runs
 ---------
 
 A warm start with a 20 ps phase error settles with the tail of the filter
-zero, about 126 ns, so the whole transistor deck needs 0.8 µs or more at
-every corner. At 29 s of set-up and 2.8 CPU-s per simulated ns that is over
-30 minutes a corner. The ``loop`` bench therefore uses the two runs that the
+zero, about 126 ns, so the whole transistor deck needs about 0.8 µs at tt.
+At 29 s of set-up and 2.8 CPU-s per simulated ns that is over 30 minutes a
+corner. The ``loop`` bench therefore uses the two runs that the
 specification allows in its place, run side by side on two cores:
 
 * The settling run holds the IP with its oscillator (vco_core, varactor,
@@ -73,7 +73,7 @@ listed below.
      - Source
    * - f_preset, v_preset
      - Hz, V
-     - 5.0 GHz at the preset VTUNE of the oscillator probes
+     - 5.0 GHz at the moved preset VTUNE (section 2)
    * - kv, kv_slope
      - Hz/V, Hz/V²
      - gain and its slope at the preset, from the probe parabola
