@@ -1,5 +1,5 @@
 # ==============================================================================
-# deck.py                       The whole IP on transistors as an ngspice deck
+# deck.py                       The IP as ngspice decks for the loop runs
 # ==============================================================================
 import os
 import re
