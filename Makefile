@@ -7,6 +7,7 @@ CONFIG  := signoff/esspel.toml
 CORNER  ?= tt
 
 CORNERS := tt ss_hot ff_cold
+STOP    ?= 0.8e-6
 
 .PHONY: all model lock lock-corners vco test pytest signoff pending plots clean
 
@@ -26,11 +27,11 @@ build/model/%.osdi: model/%.va
 # ------------------------------------------------------------------------------
 # The whole transistor deck settled from the warm start, outside CI
 lock: model
-	$(SIGNOFF) sim $(CONFIG) lock_whole --corner $(CORNER)
+	LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $(CORNER)
 
 lock-corners: model
 	status=0; for corner in $(CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner || status=1; \
+		LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner || status=1; \
 	done; exit $$status
 
 vco:
@@ -61,10 +62,11 @@ pending:
 # ------------------------------------------------------------------------------
 # Plots for the datasheet (generated PNGs are committed)
 # ------------------------------------------------------------------------------
-# BANDS and LOOP name the run folders, LABEL the bench, corner and view
+# BANDS and LOOP name the run folders, LABEL the bench, corner and view. The
+# lock transient comes from the settling run, or from lock_whole's main/.
 BANDS ?= build/signoff/esspel/spec/vco/tt/vco_bands.txt
-LOOP  ?= build/signoff/esspel/spec/loop/tt/main
-LABEL ?= signoff run, tt, schematic
+LOOP  ?= build/signoff/esspel/spec/loop/tt/settling
+LABEL ?= signoff run, tt, schematic with behavioural oscillator and dividers
 
 plots:
 	$(PYTHON) -m esspel.plots --bands $(BANDS) --loop $(LOOP) --label "$(LABEL)" --out doc/figures

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,24 +15,27 @@ from esspel import characterise, edges, loop_model, oscillator
 from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH,
                          SimulationError, chunked_control, deck, run, settling_control)
 
-START           = 30e-9
-LOCK_CYCLES     = 20
+START             = 30e-9
+LOCK_CYCLES       = 20
+# The correction is judged over the first cycles after the step, before a
+# residual frequency offset of the preset can outweigh it.
+CORRECTION_CYCLES = 5
 # The divided edge lands within one 1.25 GHz period after the release;
 # releasing half a period early centres it on the reference.
-RELEASE_MARGIN  = 0.4e-9
+RELEASE_MARGIN    = 0.4e-9
 
 # Settling run, counted in reference cycles after the loop closes
-SETTLE_FIRST    = 60
-SETTLE_CHUNK    = 10
-SETTLE_CHUNKS   = 24
-SETTLED_PS      = 0.2
+SETTLE_FIRST      = 60
+SETTLE_CHUNK      = 10
+SETTLE_CHUNKS     = 24
+SETTLED_PS        = 0.2
 # Per side, half the coil's parallel resistance at 5.0 GHz
-TANK_RESISTANCE = 190.0
+TANK_RESISTANCE   = 190.0
 
 # Whole transistor settle (lock_whole)
-WHOLE_STOP      = 0.8e-6
-WHOLE_CHUNK     = 50e-9
-LOCK_LIMIT_PS   = 2.0
+WHOLE_STOP        = 0.8e-6
+WHOLE_CHUNK       = 50e-9
+LOCK_LIMIT_PS     = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -110,6 +114,7 @@ def settling_figures(folder, rising, volts):
             "settling_vtune_v": float(np.mean(vtune[late])),
             "settling_div_offset_ps": edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF) * 1e12,
             "settling_dead_zone_flag": float(np.any(flag[time > rising[0] + CLEAR_LENGTH + 5e-9] > volts / 2)),
+            "settling_initial_error_ps": float(np.mean(last) - phase[0]) * 1e12,
             "lock_point_ps": -float(np.mean(last)) * 1e12}
 
 
@@ -136,8 +141,9 @@ def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay):
               "lock_point_ps": lock_point_ps}
     figures = {"power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
                "count_errors": int(np.count_nonzero(counts != N_DIV)),
-               "correction_sign": 1 if abs(error_ps[-1]) < abs(error_ps[0]) else -1,
-               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1]}
+               "correction_sign": 1 if error_ps[0] * (error_ps[0] - error_ps[CORRECTION_CYCLES]) > 0 else -1,
+               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1],
+               "step_end_slope_ps": (error_ps[-1] - error_ps[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES}
     return figures, record
 
 
@@ -158,6 +164,13 @@ def settling_log(log):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+def timed(label, function, *arguments):
+    began = clock.monotonic()
+    result = function(*arguments)
+    print(f"{label} took {clock.monotonic() - began:.0f} s", flush=True)
+    return result
+
+
 def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
@@ -195,10 +208,22 @@ def transistor_run(header, netlist, root, folder, codes, vtune, blocks, volts):
     return rising, sample_delay, null
 
 
+def preset_and_offset(header, netlist, root, folder, volts):
+    """The oscillator-alone fit with its preset moved by the whole deck's
+    offset. The whole deck runs a few MHz away from the oscillator alone at
+    the same VTUNE (its bias rails and tank loads differ), and a short
+    open-loop run of it reads the offset."""
+    fit = oscillator.preset(header, netlist, root, folder)
+    line, _, _ = phase_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts, None, "offset")
+    offset = 1 / line[0] - F_TARGET
+    return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset
+
+
 def whole(header, netlist, root, folder, volts, stop):
     """The whole transistor deck from the warm start until `stop`, with its
     progress printed; exits 0 when the loop holds the lock row."""
-    codes, vtune, _, _ = warm_start(header, netlist, root, folder)
+    fit, _, _ = preset_and_offset(header, netlist, root, folder, volts)
+    codes, vtune = fit["codes"], fit["vtune"]
     blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
@@ -227,7 +252,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m esspel.loop")
     parser.add_argument("--whole", action="store_true", help="the whole transistor deck from the warm start")
     parser.add_argument("--settling", action="store_true", help="the settling run alone")
-    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="end of the whole run, s")
+    parser.add_argument("--stop", type=float, default=float(os.environ.get("LOCK_STOP", WHOLE_STOP)),
+                        help="end of the whole run, s (default LOCK_STOP or 0.8 us)")
     arguments = parser.parse_args(argv)
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -237,24 +263,32 @@ def main(argv=None):
     if arguments.whole:
         return whole(header, netlist, root, folder, volts, arguments.stop)
 
-    # Oscillator fit beside the blocks that place the reference and the divided edge
+    # Oscillator fit and the whole deck's offset from it, beside the blocks
+    # that place the reference and the divided edge
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(oscillator.preset, header, netlist, root, folder)
-        blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider", "cml_div4"])
-        fit = fitting.result()
+        fitting = pool.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
+                              folder, volts)
+        blocks = timed("placing block benches", characterise.block_benches, header, netlist, root, folder / "model",
+                       ["detector", "divider", "cml_div4"])
+        fit, alone, offset = fitting.result()
     codes, vtune = fit["codes"], fit["vtune"]
-    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_preset_v = {vtune:.4f}")
+    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {alone:.4f}")
     print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
+    print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}")
     if arguments.settling:
-        for name, value in settling_run(header, netlist, root, folder, codes, fit, blocks, volts).items():
+        for name, value in timed("settling run", settling_run, header, netlist, root, folder, codes, fit, blocks,
+                                 volts).items():
             print(f"{name} = {value:.4g}")
         return 0
 
     # Settling and transistor runs side by side; the model's fit follows on the first free core
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, header, netlist, root, folder, codes, fit, blocks, volts)
-        transistor = pool.submit(transistor_run, header, netlist, root, folder, codes, vtune, blocks, volts)
-        fitting = pool.submit(characterise.model_parameters, header, netlist, root, folder / "model", codes, blocks)
+        settling = pool.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
+                               blocks, volts)
+        transistor = pool.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
+                                 vtune, blocks, volts)
+        fitting = pool.submit(timed, "model fit", characterise.model_parameters, header, netlist, root,
+                              folder / "model", codes, blocks)
         settled = settling.result()
         rising, sample_delay, null = transistor.result()
         parameters = fitting.result()
