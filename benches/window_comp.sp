@@ -53,8 +53,15 @@ meas tran lo_rise_v find v(vtune) when v(lo)=$half fall=1
 if (hi_rise_v gt 0) and (hi_fall_v gt 0) and (lo_fall_v gt 0) and (lo_rise_v gt 0)
   let hi_hysteresis_mv = (hi_rise_v - hi_fall_v)*1e3
   let lo_hysteresis_mv = (lo_rise_v - lo_fall_v)*1e3
+  echo "hi_rise_v = $&hi_rise_v"
+  echo "hi_fall_v = $&hi_fall_v"
+  echo "lo_fall_v = $&lo_fall_v"
+  echo "lo_rise_v = $&lo_rise_v"
   echo "hi_hysteresis_mv = $&hi_hysteresis_mv"
   echo "lo_hysteresis_mv = $&lo_hysteresis_mv"
+else
+  echo "a window comparator did not switch both ways"
+  quit 1
 end
 .endc
 .end

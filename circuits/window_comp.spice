@@ -6,11 +6,13 @@
 * ------------------------------------------------------------------------------
 * Threshold ladder
 * ------------------------------------------------------------------------------
-* About 50 uA, so VMID can preset the filter within a microsecond.
-XRL1  VDD   vhigh VSS   sky130_fd_pr__res_high_po_0p35 l=12.1
-XRL2  vhigh VMID  VSS   sky130_fd_pr__res_high_po_0p35 l=4.05
-XRL3  VMID  vlow  VSS   sky130_fd_pr__res_high_po_0p35 l=4.05
-XRL4  vlow  VSS   VSS   sky130_fd_pr__res_high_po_0p35 l=12.1
+* About 50 uA, so VMID can preset the filter within a microsecond. The taps
+* sit at 0.600 and 0.385 of VDD rather than symmetric about VMID, so HI stays
+* below 1.15 V at 1.89 V and LO above 0.65 V at 1.71 V.
+XRL1  VDD   vhigh VSS   sky130_fd_pr__res_high_po_0p35 l=13.36
+XRL2  vhigh VMID  VSS   sky130_fd_pr__res_high_po_0p35 l=2.79
+XRL3  VMID  vlow  VSS   sky130_fd_pr__res_high_po_0p35 l=3.17
+XRL4  vlow  VSS   VSS   sky130_fd_pr__res_high_po_0p35 l=12.98
 
 XCTH  vhigh VSS         sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCTM  VMID  VSS         sky130_fd_pr__cap_mim_m3_1 w=32 l=32
