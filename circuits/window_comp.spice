@@ -6,9 +6,10 @@
 * ------------------------------------------------------------------------------
 * Threshold ladder
 * ------------------------------------------------------------------------------
-* About 50 uA, so VMID can preset the filter within a microsecond. The taps
-* sit at 0.600 and 0.385 of VDD rather than symmetric about VMID, so HI stays
-* below 1.15 V at 1.89 V and LO above 0.65 V at 1.71 V.
+* About 50 uA, so VMID can preset the filter within a microsecond. HI trips
+* near 0.60 and LO near 0.385 of VDD, not symmetric about VMID, so HI stays
+* below 1.15 V at 1.89 V and LO above 0.65 V at 1.71 V. The short middle
+* segments are trimmed for the end resistance of each poly piece.
 XRL1  VDD   vhigh VSS   sky130_fd_pr__res_high_po_0p35 l=13.36
 XRL2  vhigh VMID  VSS   sky130_fd_pr__res_high_po_0p35 l=2.79
 XRL3  VMID  vlow  VSS   sky130_fd_pr__res_high_po_0p35 l=3.17

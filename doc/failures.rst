@@ -243,3 +243,42 @@ below, each from the ``loop`` bench at tt on the schematic.
        5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
+
+6. Sampling pump clamp and window comparator
+--------------------------------------------
+
+The window figures come from the ``window_comp`` bench and the pump figures
+from the ``detector`` bench, both on the schematic. Where only the 0.9 V gain
+sweep of the detector bench was run, the note says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - HI tripped at 1.183 V at 1.89 V and LO at 0.640 V at 1.71 V.
+     - The ladder is ratiometric and its taps sat on the window edges at
+       1.8 V, so a 5 % supply step moved each trip point past its edge.
+     - Taps moved inward. HI now asserts at 1.029 to 1.140 V and LO at
+       0.656 to 0.726 V from 1.71 to 1.89 V at tt, ss_hot and ff_cold.
+   * - The first retune tripped 27 mV outside its target at 1.8 V.
+     - The ratio was set from the drawn lengths alone. The two short middle
+       segments carry the same end resistance as the long ones, worth about
+       1 µm of length here (fitted from two runs).
+     - Lengths recomputed with the end resistance included.
+   * - Pump node 0.6 V from VTUNE just before the pulse at full pump
+       current (``pump_offset_mv`` = 597 at tt). Not fixed.
+     - The clamp follower has a 20 µA tail against up to 35 µA of pump
+       current, and the dummy switches drop 100 to 250 mV at that current.
+     - Three clamps were tried and none was kept. A two-stage Miller clamp
+       sensing the pump node oscillated. A symmetrical OTA with 160 µA
+       output branches, 4 pF on the dummy node and dummy switches 16 times
+       wider held the node within 9 mV in a probe deck, but K_loop fell from
+       10.23 to 5.03 µA/rad and the disabled pump leaked 5.7 fC a cycle,
+       because the wider switches load the pump node, which charges through
+       the steering switch with a time constant close to Tp. The same OTA
+       with the original switches gave 8.68 µA/rad and 296 mV (0.9 V gain
+       sweep only). The fix needs the pump node's capacitance and the
+       steering switches resized together and K_loop budgeted again.
