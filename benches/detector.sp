@@ -37,7 +37,7 @@ VTUNE vtune 0     0.9
 .control
 set num_threads=1
 option method=trap
-save v(vdd) v(ref) v(sclk) v(pul) v(tp) v(tn) v(vsp) v(vsn) v(xsscp.pump) i(vtune) i(vdd)
+save v(xsscp.dummy) v(vdd) v(ref) v(sclk) v(pul) v(tp) v(tn) v(vsp) v(vsn) v(xsscp.pump) i(vtune) i(vdd)
 set suffix_k = _ua_per_rad
 set suffix_n = _ps
 
@@ -55,6 +55,7 @@ let supply = vector(10)
 let actual = vector(10)
 let null_ps = vector(1)
 let pump_worst = 0
+let clamp_worst = 0
 let nulls  = 0
 let valid  = 0
 let k      = 0
@@ -83,7 +84,8 @@ destroy all
 * TP - TN, so a larger offset means a later VCO. Charge is the net charge into
 * the VTUNE node over one reference cycle, positive when it raises VTUNE. The
 * coarse points find the detector null (VSP = VSN), and the fine points sit
-* 2 ps either side of it. The pump offset is read where PUL starts to rise.
+* 2 ps either side of it. The pump node and the clamp's dummy node are read
+* against VTUNE where PUL starts to rise.
 foreach level 090 065 115
   let volts = $level/100
   alter vtune dc = $&volts
@@ -129,6 +131,7 @@ foreach level 090 065 115
       meas tran v_minus find v(vsn) at=t_mid
       meas tran i_mid find i(vtune) at=t_mid
       meas tran v_lead find v(xsscp.pump) at=t_lead
+      meas tran d_lead find v(xsscp.dummy) at=t_lead
       let charge[k] = q_cycle
       let held[k]   = v_plus - v_minus
       let pulse[k]  = i_mid
@@ -137,6 +140,9 @@ foreach level 090 065 115
       let valid = valid + 1
       if abs(v_lead - volts) > pump_worst
         let pump_worst = abs(v_lead - volts)
+      end
+      if abs(d_lead - volts) > clamp_worst
+        let clamp_worst = abs(d_lead - volts)
       end
     else
       echo "no pump pulse or no tank crossing"
@@ -221,8 +227,12 @@ while a < 3
     meas tran t_zero when v(tp)=v(tn) rise=1 from=t_edge
     if t_lead > 0 & t_zero > t_edge
       meas tran v_lead find v(xsscp.pump) at=t_lead
+      meas tran d_lead find v(xsscp.dummy) at=t_lead
       if abs(v_lead - 0.9) > pump_worst
         let pump_worst = abs(v_lead - 0.9)
+      end
+      if abs(d_lead - 0.9) > clamp_worst
+        let clamp_worst = abs(d_lead - 0.9)
       end
       let offset_ps = (t_zero - t_sample)*1e12
       let charge_fc = q_cycle*1e15
@@ -241,7 +251,9 @@ echo "characteristic_points = $&points"
 
 * worst over every run with the pump enabled
 let pump_offset_mv = pump_worst*1e3
+let clamp_offset_mv = clamp_worst*1e3
 echo "pump_offset_mv = $&pump_offset_mv"
+echo "clamp_offset_mv = $&clamp_offset_mv"
 
 * ------------------------------------------------------------------------------
 * Pump disabled

@@ -10,15 +10,16 @@
 * tails run at a quarter of the NB density to stay saturated there.
 XMBP  tailgate    PB          VDD         VDD         sky130_fd_pr__pfet_01v8     w=5    l=1         ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMBD  tailgate    tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=8    l=1    nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
-* 35 uA tail, 28/8 of the 10 uA leg: keeps the loop above 4 MHz at ff_cold,
-* where the pulse and R1 are both short
-XMTP  tail        tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=28   l=1    nf=4 ad=4.06   as=6.09   pd=29.16 ps=43.74
-XMTC  clamptail   tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=16   l=1    nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74
+* 45 uA tail, 36/8 of the 10 uA leg. A clamp that holds the dummy node
+* takes away the gain that the pump node's offset used to add, by 0 to 10 %
+* across the corners, and this tail splits the difference.
+XMTP  tail        tailgate    tailsource  VSS         sky130_fd_pr__nfet_01v8     w=36   l=1    nf=4 ad=5.22   as=7.83   pd=37.16 ps=55.74
+XMTC  clamptail   tailgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=32   l=1    nf=8 ad=4.64   as=5.8    pd=34.32 ps=42.9
 
 * Enable cuts only the transconductor's tail. The clamp amplifier runs
 * while the pump is off, so the pump node rests at VTUNE through the dummy
 * path and the first pulse after enable shares no charge with C2.
-* 4 um drops about 4 mV at the 35 uA tail, 3 % of its current
+* 4 um drops about 5 mV at the 45 uA tail
 XMEN  tailsource  EN          VSS         VSS         sky130_fd_pr__nfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMOP  mirror      EN          VDD         VDD         sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -26,11 +27,11 @@ XMOP  mirror      EN          VDD         VDD         sky130_fd_pr__pfet_01v8   
 * Transconductor
 * ------------------------------------------------------------------------------
 * NB density at L=1, so gm follows the bias core
-XMIP  pump        VSP         tail        VSS         sky130_fd_pr__nfet_01v8     w=3.5  l=1         ad=1.015  as=1.015  pd=7.58  ps=7.58
-XMIN  mirror      VSN         tail        VSS         sky130_fd_pr__nfet_01v8     w=3.5  l=1         ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMIP  pump        VSP         tail        VSS         sky130_fd_pr__nfet_01v8     w=4.5  l=1         ad=1.305  as=1.305  pd=9.58  ps=9.58
+XMIN  mirror      VSN         tail        VSS         sky130_fd_pr__nfet_01v8     w=4.5  l=1         ad=1.305  as=1.305  pd=9.58  ps=9.58
 * short mirror to settle within the hold
-XMPD  mirror      mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=4.4  l=0.5       ad=1.276  as=1.276  pd=9.38  ps=9.38
-XMPO  pump        mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=4.4  l=0.5       ad=1.276  as=1.276  pd=9.38  ps=9.38
+XMPD  mirror      mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=5.66 l=0.5       ad=1.6414 as=1.6414 pd=11.9  ps=11.9
+XMPO  pump        mirror      VDD         VDD         sky130_fd_pr__pfet_01v8     w=5.66 l=0.5       ad=1.6414 as=1.6414 pd=11.9  ps=11.9
 
 * ------------------------------------------------------------------------------
 * Steering
@@ -47,9 +48,25 @@ XMHP  VTUNE       PUL         VTUNE       VDD         sky130_fd_pr__pfet_01v8   
 * ------------------------------------------------------------------------------
 * Clamp amplifier
 * ------------------------------------------------------------------------------
-XMAI  clampmirror VTUNE       clamptail   VSS         sky130_fd_pr__nfet_01v8     w=2    l=0.5       ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMAF  dummy       dummy       clamptail   VSS         sky130_fd_pr__nfet_01v8     w=2    l=0.5       ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMAD  clampmirror clampmirror VDD         VDD         sky130_fd_pr__pfet_01v8     w=2.5  l=0.5       ad=0.725  as=0.725  pd=5.58  ps=5.58
-XMAO  dummy       clampmirror VDD         VDD         sky130_fd_pr__pfet_01v8     w=2.5  l=0.5       ad=0.725  as=0.725  pd=5.58  ps=5.58
+* Symmetrical OTA holding the dummy node at VTUNE. The pump sinks or sources
+* up to 45 uA there between pulses, so the output branches idle at about
+* 160 uA and the pair runs in weak inversion for gm. The steering and dummy
+* switches are matched, so the pump node carries the same switch drop before
+* and during the pulse.
+XMAI  ampin       VTUNE       clamptail   VSS         sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=8 ad=5.8    as=7.25   pd=42.32 ps=52.9
+XMAF  ampfb       dummy       clamptail   VSS         sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=8 ad=5.8    as=7.25   pd=42.32 ps=52.9
+XMAD  ampin       ampin       VDD         VDD         sky130_fd_pr__pfet_01v8     w=8    l=0.5  nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
+XMAE  ampfb       ampfb       VDD         VDD         sky130_fd_pr__pfet_01v8     w=8    l=0.5  nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
+XMAG  sinkgate    ampfb       VDD         VDD         sky130_fd_pr__pfet_01v8     w=8    l=0.5  nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16
+XMNG  sinkgate    sinkgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=2    l=0.5       ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* 9:1 and 7:1 rather than equal ratios, to cancel the offset from the
+* drain voltages of the two output mirrors
+XMAO  dummy       ampin       VDD         VDD         sky130_fd_pr__pfet_01v8     w=72   l=0.5  nf=18 ad=10.44 as=11.6   pd=77.22 ps=85.8
+XMCK  dummy       sinkgate    VSS         VSS         sky130_fd_pr__nfet_01v8     w=14   l=0.5  nf=4 ad=2.03   as=3.045  pd=15.16 ps=22.74
+
+* 4 pF makes the dummy node the dominant pole and carries it through each
+* hold. 1 pF left 15 mV of offset.
+XCD   dummy       VSS                     sky130_fd_pr__cap_mim_m3_1  w=45   l=45
 
 .ends sscp

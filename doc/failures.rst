@@ -268,17 +268,30 @@ sweep of the detector bench was run, the note says so.
        segments carry the same end resistance as the long ones, worth about
        1 µm of length here (fitted from two runs).
      - Lengths recomputed with the end resistance included.
-   * - Pump node 0.6 V from VTUNE just before the pulse at full pump
-       current (``pump_offset_mv`` = 597 at tt). Not fixed.
-     - The clamp follower has a 20 µA tail against up to 35 µA of pump
-       current, and the dummy switches drop 100 to 250 mV at that current.
-     - Three clamps were tried and none was kept. A two-stage Miller clamp
-       sensing the pump node oscillated. A symmetrical OTA with 160 µA
-       output branches, 4 pF on the dummy node and dummy switches 16 times
-       wider held the node within 9 mV in a probe deck, but K_loop fell from
-       10.23 to 5.03 µA/rad and the disabled pump leaked 5.7 fC a cycle,
-       because the wider switches load the pump node, which charges through
-       the steering switch with a time constant close to Tp. The same OTA
-       with the original switches gave 8.68 µA/rad and 296 mV (0.9 V gain
-       sweep only). The fix needs the pump node's capacitance and the
-       steering switches resized together and K_loop budgeted again.
+   * - Dummy node 0.5 V and pump node 0.6 V from VTUNE just before the
+       pulse at full pump current (``pump_offset_mv`` = 597 at tt).
+     - The clamp follower had a 20 µA tail against up to 35 µA of pump
+       current.
+     - A symmetrical OTA clamp with output branches of about 160 µA and
+       4 pF on the dummy node, which now stays within 12.8 to 17.2 mV of
+       VTUNE over ff_cold, tt and ss_hot (``clamp_offset_mv``). A two-stage Miller clamp sensing the
+       pump node was tried first and oscillated.
+   * - K_loop fell from 10.08 to 8.68 µA/rad with the new clamp (0.9 V gain
+       sweep alone).
+     - The old clamp's offset followed the pump current, so the charge it
+       shared at each pulse had added to the gain.
+     - Pump tail from 35 to 45 µA with the pair and mirror widened in
+       proportion. The old clamp's share differed by corner, so K_loop now
+       reads 10.62, 11.26 and 9.51 µA/rad at tt, ss_hot and ff_cold, which
+       is +3.8, -1.3 and -5.6 % from the old clamp's figures.
+   * - The pump node itself still sits 299 to 368 mV from VTUNE at full
+       current. Not fixed (``pump_node_offset``).
+     - The steering and dummy switches drop a few hundred millivolts at
+       that current. Being matched, they drop the same before and during
+       the pulse.
+     - Dummy switches 16 times wider held the pump node within 9 mV in a
+       probe deck but loaded it, and the node charges through the steering
+       switch with a time constant close to Tp: K_loop fell to 5.03 µA/rad
+       and the disabled pump leaked 5.7 fC a cycle. Not kept. Holding the
+       pump node needs the steering switches widened with it and K_loop
+       budgeted again.
