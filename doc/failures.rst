@@ -250,6 +250,13 @@ below, each from the ``loop`` bench at tt on the schematic.
 The notes below come from the logic run through d_cosim around the loop
 model (``model/cosim.sp``, Icarus), at the design centre.
 
+6. Sampling pump clamp and window comparator
+--------------------------------------------
+
+The window figures come from the ``window_comp`` bench and the pump figures
+from the ``detector`` bench, both on the schematic. Where only the 0.9 V gain
+sweep of the detector bench was run, the note says so.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -339,3 +346,41 @@ transistor deck), on the schematic.
      - A pause can fall just short of its stop time, so a measure at the
        stop time lies past the end of the data. The phase is now read two
        time steps before each stop.
+
+   * - HI tripped at 1.183 V at 1.89 V and LO at 0.640 V at 1.71 V.
+     - The ladder is ratiometric and its taps sat on the window edges at
+       1.8 V, so a 5 % supply step moved each trip point past its edge.
+     - Taps moved inward. HI now asserts at 1.029 to 1.140 V and LO at
+       0.656 to 0.726 V from 1.71 to 1.89 V at tt, ss_hot and ff_cold.
+   * - The first retune tripped 27 mV outside its target at 1.8 V.
+     - The ratio was set from the drawn lengths alone. The two short middle
+       segments carry the same end resistance as the long ones, worth about
+       1 µm of length here (fitted from two runs).
+     - Lengths recomputed with the end resistance included.
+   * - Dummy node 0.5 V and pump node 0.6 V from VTUNE just before the
+       pulse at full pump current (``pump_offset_mv`` = 597 at tt).
+     - The clamp follower had a 20 µA tail against up to 35 µA of pump
+       current.
+     - A symmetrical OTA clamp with output branches of about 160 µA and
+       4 pF on the dummy node, which now stays within 12.8 to 17.2 mV of
+       VTUNE over ff_cold, tt and ss_hot (``clamp_offset_mv``). A two-stage Miller clamp sensing the
+       pump node was tried first and oscillated.
+   * - K_loop fell from 10.08 to 8.68 µA/rad with the new clamp (0.9 V gain
+       sweep alone).
+     - The old clamp's offset followed the pump current, so the charge it
+       shared at each pulse had added to the gain.
+     - Pump tail from 35 to 45 µA with the pair and mirror widened in
+       proportion. The old clamp's share differed by corner, so K_loop now
+       reads 10.62, 11.26 and 9.51 µA/rad at tt, ss_hot and ff_cold, which
+       is +3.8, -1.3 and -5.6 % from the old clamp's figures.
+   * - The pump node itself still sits 299 to 368 mV from VTUNE at full
+       current. Not fixed (``pump_node_offset``).
+     - The steering and dummy switches drop a few hundred millivolts at
+       that current. Being matched, they drop the same before and during
+       the pulse.
+     - Dummy switches 16 times wider held the pump node within 9 mV in a
+       probe deck but loaded it, and the node charges through the steering
+       switch with a time constant close to Tp: K_loop fell to 5.03 µA/rad
+       and the disabled pump leaked 5.7 fC a cycle. Not kept. Holding the
+       pump node needs the steering switches widened with it and K_loop
+       budgeted again.
