@@ -29,7 +29,7 @@ Rtank_n    tank_n_src tank_n     25
 * Divider, converter and the real TSPC load
 * ------------------------------------------------------------------------------
 Xdivider   tank_p tank_n div_p div_n vdd_div 0 pb cml_div4
-Xconvert   div_p div_n div4 vdd_d2s 0 nb d2s
+Xconvert   div_p div_n div4 vdd_d2s 0 d2s
 Vreset     rst        0          0
 Xload      div4 rst div32 vdd_load 0 tspc_div8
 
@@ -183,11 +183,10 @@ repeat 9
     end
   end
 end
+* fmin_ghz is the lowest frequency that passed, and low_edge_found says
+* whether the sweep also met one that failed below it
 let fmin_ghz = $fmin_hz/1e9
-if $low_edge = 1
-  echo "fmin_ghz = $&fmin_ghz"
-else
-  echo "divides down to $&fmin_ghz GHz, no lower limit found"
-end
+echo "fmin_ghz = $&fmin_ghz"
+echo "low_edge_found = $low_edge"
 .endc
 .end

@@ -37,7 +37,7 @@ Vcml_p    cml_p_src 0    sin({vcm} {vpeak} {fin} 0.5n)
 Vcml_n    cml_n_src 0    sin({vcm} {-vpeak} {fin} 0.5n)
 Rcml_p    cml_p_src cml_p 100
 Rcml_n    cml_n_src cml_n 100
-Xconvert  cml_p cml_n in vdd 0 nb d2s
+Xconvert  cml_p cml_n in vdd 0 d2s
 Xdivider  in rst div vdd_div 0 tspc_div8
 Vref      ref_src   0    PULSE(0 {vdd} 1.3n 100p 100p {4/fin-100p} {8/fin})
 Rref      ref_src   ref  100
@@ -50,6 +50,7 @@ option method=trap
 * ------------------------------------------------------------------------------
 * Highest input frequency that still divides by 8
 * ------------------------------------------------------------------------------
+* The edge measures fail once the divider stops, which ends the sweep.
 let fmax_ghz = 0
 let f        = 1.0e9
 let failed   = 0
@@ -61,15 +62,15 @@ while f lt 4.05e9
     let tstep = 1/f/50
     tran $&tstep $&tstop 0 $&tstep
     let half = v(vdd)[0]/2
-    let t2 = -1
-    let t4 = -1
-    let t6 = -1
-    meas tran t2 when v(div_sweep)=$&half rise=2
-    meas tran t4 when v(div_sweep)=$&half rise=4
-    meas tran t6 when v(div_sweep)=$&half rise=6
-    let first_half  = (t4 - t2)*f/2
-    let second_half = (t6 - t4)*f/2
-    if t2 gt 0 and t4 gt t2 and t6 gt t4 and abs(first_half - 8) lt 0.2 and abs(second_half - 8) lt 0.2
+    let sweep_rise2 = -1
+    let sweep_rise4 = -1
+    let sweep_rise6 = -1
+    meas tran sweep_rise2 when v(div_sweep)=$&half rise=2
+    meas tran sweep_rise4 when v(div_sweep)=$&half rise=4
+    meas tran sweep_rise6 when v(div_sweep)=$&half rise=6
+    let first_half  = (sweep_rise4 - sweep_rise2)*f/2
+    let second_half = (sweep_rise6 - sweep_rise4)*f/2
+    if sweep_rise2 gt 0 and sweep_rise4 gt sweep_rise2 and sweep_rise6 gt sweep_rise4 and abs(first_half - 8) lt 0.2 and abs(second_half - 8) lt 0.2
       let fmax_ghz = f/1e9
     else
       let failed = 1

@@ -36,6 +36,14 @@ Xbuffer    tp tn out_p out_n vdd 0 pb cml_buffer
 Cout_p     out_p      0       150f
 Cout_n     out_n      0       150f
 
+* routes to the loads, as in the top level
+Cw_sample_p tp        0       5.6f
+Cw_sample_n tn        0       5.6f
+Cw_divide_p tp        0       8.6f
+Cw_divide_n tn        0       8.6f
+Cw_buffer_p tp        0       10.7f
+Cw_buffer_n tn        0       10.7f
+
 * ------------------------------------------------------------------------------
 * Tuning voltage and codes
 * ------------------------------------------------------------------------------
@@ -238,5 +246,56 @@ if fine[0] > 0 and fine[1] > 0 and fine[2] > 0 and fine[3] > 0 and fine[4] > 0 a
   echo "fine_step_mhz $&step_first $&step_middle $&step_last" >> vco_bands.txt
   echo "code_hi $&code_hi" >> vco_bands.txt
 end
+
+* ------------------------------------------------------------------------------
+* Largest thin-oxide voltage on the tank
+* ------------------------------------------------------------------------------
+* Every coarse bit idle (code 0), fine bank at mid code, VTUNE at the low edge
+* of the window. The run lasts 15 ns and is read over its last 3 ns, because
+* the start lifts the tank's common mode and the plates and varactor gates
+* take about 12 ns to come back from it.
+let bit = 0
+while bit < 6
+  alter vc$&bit dc = 0
+  let bit = bit + 1
+end
+alter vf0 dc = $&vhigh
+alter vfa dc = $&vhigh
+alter vf31 dc = 0
+alter vfb dc = 0
+alter vf62 dc = 0
+alter vtune dc = 0.65
+let tstep = 1/(50*6e9)
+tran $&tstep 15n 12n
+
+let stress = vector(33)
+let index  = 0
+foreach bit 0 1 2 3 4 5
+  let stress[index]     = vecmax(abs(v(xvco.xcoarse.a$bit) - v(c$bit)))
+  let stress[index + 1] = vecmax(abs(v(xvco.xcoarse.b$bit) - v(c$bit)))
+  let stress[index + 2] = vecmax(abs(v(xvco.xcoarse.a$bit) - v(xvco.xcoarse.b$bit)))
+  let index = index + 3
+end
+foreach gate g_ph g_nh g_pl g_nl
+  let stress[index] = vecmax(abs(v(xvco.xvaractor.$gate) - v(vtune)))
+  let index = index + 1
+end
+
+* fine units 0 (closed) and 62 (open)
+let stress[22] = vecmax(abs(v(xvco.xfine.u0a) - v(f0)))
+let stress[23] = vecmax(abs(v(xvco.xfine.u0b) - v(f0)))
+let stress[24] = vecmax(abs(v(xvco.xfine.u0a) - v(xvco.xfine.u0b)))
+let stress[25] = vecmax(abs(v(xvco.xfine.u62a) - v(f62)))
+let stress[26] = vecmax(abs(v(xvco.xfine.u62b) - v(f62)))
+let stress[27] = vecmax(abs(v(xvco.xfine.u62a) - v(xvco.xfine.u62b)))
+
+* cross-coupled pairs and tail
+let stress[28] = vecmax(abs(v(tp) - v(tn)))
+let stress[29] = vecmax(v(vdd_vco) - v(tp))
+let stress[30] = vecmax(v(vdd_vco) - v(tn))
+let stress[31] = vecmax(v(tp) - v(xvco.xcore.tail))
+let stress[32] = vecmax(v(tn) - v(xvco.xcore.tail))
+let device_vmax_v = vecmax(stress)
+echo "device_vmax_v = $&device_vmax_v"
 .endc
 .end

@@ -27,7 +27,7 @@ xsscp   VSP VSN PUL PULB EN VTUNE VDD VSS NB PB            sscp
 
 * frequency-locked helper
 xdiv4   COIL_P COIL_N DIV4P DIV4N VDD VSS PB               cml_div4
-xd2s    DIV4P DIV4N DIV4 VDD VSS NB                        d2s
+xd2s    DIV4P DIV4N DIV4 VDD VSS                           d2s
 xdiv8   DIV4 DRST DIV VDD VSS                              tspc_div8
 xpfd    REF DIV UP DN VDD VSS                              pfd
 xdz     UP DN DZEN DZWIDE DZCLR UPO DNO DZFLAG VDD VSS NB PB dead_zone
@@ -39,4 +39,26 @@ xwindow VTUNE HI LO VMID VDD VSS NB PB                     window_comp
 
 * output
 xout    COIL_P COIL_N OUT_P OUT_N VDD VSS PB               cml_buffer
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+* Floorplan: the tank sits in the middle under the coil pads, the sampler,
+* pulser and pump above it, the divide-by-4 and d2s to its right, the output
+* buffer below it by the output pads, and the bias, filter and window
+* comparator along the left edge. Metal to substrate from the kit's extraction
+* figures: 0.107 fF/um for a 2 um met3 strap, 0.093 fF/um for 1 um met2 and
+* 0.094 fF/um for 0.5 um met1.
+Cw_sample_p    COIL_P    VSS        5.6f   $ sampler, 60 um met2
+Cw_sample_n    COIL_N    VSS        5.6f
+Cw_divide_p    COIL_P    VSS        8.6f   $ divide-by-4, 80 um met3
+Cw_divide_n    COIL_N    VSS        8.6f
+Cw_buffer_p    COIL_P    VSS        10.7f  $ output buffer, 100 um met3
+Cw_buffer_n    COIL_N    VSS        10.7f
+Cw_SCLK        SCLK      VSS        4.7f   $ pulser to sampler, 50 um met1
+Cw_PUL         PUL       VSS        5.6f   $ pulser to pump, 60 um met1
+Cw_PULB        PULB      VSS        5.6f
+Cw_VTUNE       VTUNE     VSS        23f    $ filter, pumps, varactor and window, 250 um met2
+Cw_NB          NB        VSS        37f    $ bias to every block, 400 um met2
+Cw_PB          PB        VSS        37f
 .ends

@@ -17,4 +17,19 @@ xfine     TP TN
 + F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47
 + F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62
 + VDD VSS bank_fine
+
+* ------------------------------------------------------------------------------
+* Tank routes (wire estimates)
+* ------------------------------------------------------------------------------
+* Floorplan: the core sits under the coil pads, the coarse bank (about
+* 100 x 40 um) to its left, the fine bank (about 35 x 65 um) to its right and
+* the varactor below. Each side of the tank runs on a 2 um met3 strap at
+* 0.107 fF/um to substrate (12.37 aF/um2 area, 40.99 aF/um fringe each edge):
+* 40 um to each bank and 60 um along it, 20 um to the varactor.
+Cw_coarse_p    TP     VSS   10.7f  $ 100 um
+Cw_coarse_n    TN     VSS   10.7f  $ 100 um
+Cw_fine_p      TP     VSS   10.7f  $ 100 um
+Cw_fine_n      TN     VSS   10.7f  $ 100 um
+Cw_varactor_p  TP     VSS   2.1f   $ 20 um
+Cw_varactor_n  TN     VSS   2.1f   $ 20 um
 .ends
