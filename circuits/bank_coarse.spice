@@ -7,7 +7,7 @@
 * switch junctions set the off-state capacitance at about half of the on
 * state, which together with the fixed capacitor places the bands at 4.55 to
 * 5.50 GHz. While a bit is low its plates are held through resistors at the
-* idle rail, about 0.68 of VDD, to keep the junctions reverse biased. The rail
+* idle rail, 0.72 of VDD, to keep the junctions reverse biased. The rail
 * sits below VDD because plates held at VDD peaked near 2.35 V on the swing
 * at ff_cold, against a switch gate at 0 V, and the thin oxide must stay
 * under 1.95 V. The lower bits are sized a few percent up to offset the
@@ -20,8 +20,8 @@
 * ------------------------------------------------------------------------------
 * Idle plate rail
 * ------------------------------------------------------------------------------
-* 1.41 um resistors, about 70 uA, so the rail takes back the plates' start
-* kick within about 20 ns with its MIM
+* 1.41 um resistors, 69 uA at tt: about 5 kOhm beside 3.2 pF, so the rail
+* takes back the plates' start kick with a time constant near 17 ns
 XRidle_top    VDD   IDLE  VSS   sky130_fd_pr__res_xhigh_po_1p41 l=5
 XRidle_bottom IDLE  VSS   VSS   sky130_fd_pr__res_xhigh_po_1p41 l=12.7
 XCidle        IDLE  VSS         sky130_fd_pr__cap_mim_m3_1 w=40 l=40

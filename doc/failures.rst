@@ -243,3 +243,51 @@ below, each from the ``loop`` bench at tt on the schematic.
        5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
+
+6. Tank voltages, wire loads and the bias spread
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Idle coarse-bank plates reached 2.35 V against a switch gate at 0 V
+       at ff_cold, 2.39 V from gate to source on bit 5, above the 1.95 V
+       that thin oxide may carry.
+     - Idle plates were held at VDD through the bit's inverter, and the
+       tank swing rides on top of that level.
+     - The bank's inverters run from an idle rail at 0.72 of VDD
+       (a kit resistor divider with a MIM capacitor). A settled run at
+       ff_cold then read 1.80 V on the worst device, with the plates no
+       lower than 1.07 V.
+   * - The varactor's high pair read 2.0 V from gate to channel at
+       VTUNE 0.6 V at ff_cold.
+     - Only the first 2.5 ns of the run were read. The start lifts the
+       tank's common mode and the gates take about 12 ns to return to the
+       ladder level. Settled, the same device read 1.81 V.
+     - The vco bench reads the oxide voltage over 12 to 15 ns of a run of
+       its own. VTUNE below 0.6 V was not simulated.
+   * - The top band at ss_hot fell from 5.312 to 5.198 GHz.
+     - Wire estimates of about 48 fF a side on the tank and the larger
+       junction capacitance of the idle switches at the lower plate bias.
+     - None needed, the band still reaches 1.9 % above 5.10 GHz.
+   * - The divider path stopped at ss, 1.71 V and -40 °C.
+     - The d2s tail was on the constant-gm rail, which fell to 0.68 of its
+       typical current, and the output stayed under its inverter's trip
+       point at 1.25 GHz.
+     - The d2s tail is set by a kit resistor from VDD, which spreads from
+       0.81 to 1.24 of typical over the corners and crossings.
+   * - The first resistor-fed d2s stopped at the same crossing.
+     - The 2 µm PFET loads needed about 1.4 V at the higher current, which
+       pulled the pair's drains to 0.33 V and put the pair in triode.
+     - Loads widened to 6 µm and the mirrors to 12 µm, with the tail at
+       220 µA at tt.
+   * - The divider bench was voided at ss, 1.71 V and -40 °C although the
+       divider worked.
+     - The speed sweep ends on a frequency where the edge measures fail,
+       and a failed measure voids the run.
+     - The sweep's measures carry their own names and are listed as
+       ``may_fail``.

@@ -1,0 +1,364 @@
+.. ==============================================================================
+.. crossings.rst                 Block benches at the range crossings
+.. ==============================================================================
+
+Crossing runs
+=============
+
+1. Crossings
+------------
+
+The three locked corners pair high resistance and capacitance with 125 °C and
+low with -40 °C. On these pairings the constant-gm current, which goes as
+1/(µR²), stays within 9.8 to 10.5 µA, because the temperature and the
+resistor corner move it in opposite directions. The specification's ranges
+also allow the other pairings, and the four crossings below are run once for
+every block bench, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 16 28
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+     - Constant-gm unit current
+   * - ``ss_cold``
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+     - 6.83 µA
+   * - ``ff_hot_low``
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low
+     - 14.72 µA
+   * - ``ss_low_rc``
+     - ss
+     - 1.71 V
+     - 125 °C
+     - low
+     - 16.91 µA
+   * - ``ff_high_rc``
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+     - 6.58 µA
+
+The crossings are the corners of ``crossings/crossings.toml``, a
+configuration of kind models with the project's cells and benches and no rows.
+It lies outside ``signoff/``, so CI never runs it. The rules are in
+``crossings/crossings.mk``, and ``make -k -j2 crossings`` runs every block
+bench once at every crossing, one bench and crossing to a folder under
+``build/crossings``. A run that fails keeps its log as ``.failed``.
+
+A failure that a crossing showed in a block of the oscillator, bias and
+divider path is mended and kept as an own row in ``signoff/esspel.toml``,
+where ``at`` on temperature reaches the crossing from a locked corner.
+
+2. Results
+----------
+
+Every figure below was printed by ``signoff sim crossings/crossings.toml
+BENCH --corner CROSSING`` through the rules of ``crossings/crossings.mk``, on
+the schematic (transistor level with junction areas and wire estimates). Each
+bench ran once at each crossing. A bench judged "yes" holds the rows that
+``signoff/esspel.toml`` and the locked limits set on its figures, and the
+oscillator is also held to the plan's amplitude of 1.2 to 1.5 V. Benches with
+no row are listed as run, with a few of their figures. The vco bench was run
+in its full form, at the crossings that its time allowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 52 24
+
+   * - Bench
+     - Crossing
+     - Key figures
+     - Works
+   * - ``bias``
+     - ``ss_cold``
+     - i_nb_ua 6.834, started_pd 1, started_ramp 1
+     - yes
+   * - ``bias``
+     - ``ff_hot_low``
+     - i_nb_ua 14.72, started_pd 1, started_ramp 1
+     - yes
+   * - ``bias``
+     - ``ss_low_rc``
+     - i_nb_ua 16.91, started_pd 1, started_ramp 1
+     - yes
+   * - ``bias``
+     - ``ff_high_rc``
+     - i_nb_ua 6.58, started_pd 1, started_ramp 1
+     - yes
+   * - ``vco``
+     - ``ss_cold``
+     - f_low_ghz 4.304, f_high_ghz 5.331, overlap_min_pct 88.87, fine_step_max_mhz 2.797, amplitude_vpk 0.8158, device_vmax_v 1.4, kv_low_mhz_per_v 73.5, kv_high_mhz_per_v 53.35
+     - no: amplitude outside 1.2 to 1.5 V
+   * - ``vco``
+     - ``ff_hot_low``
+     - not run
+     - not run
+   * - ``vco``
+     - ``ss_low_rc``
+     - f_low_ghz 4.641, f_high_ghz 5.411, overlap_min_pct 51.57, fine_step_max_mhz 0.9984, amplitude_vpk 1.387, device_vmax_v 1.604, kv_low_mhz_per_v 60.05, kv_high_mhz_per_v 51.8
+     - yes
+   * - ``vco``
+     - ``ff_high_rc``
+     - f_low_ghz 4.311, f_high_ghz 5.398, overlap_min_pct 66.11, fine_step_max_mhz 2.98, amplitude_vpk 0.8784, device_vmax_v 1.732, kv_low_mhz_per_v 68.06, kv_high_mhz_per_v 70.84
+     - no: fine step over 2.8 MHz, amplitude outside 1.2 to 1.5 V
+   * - ``cml_div4``
+     - ``ss_cold``
+     - divides_by_4 1, fmax_ghz 15, fmin_ghz 2.5, d2s_delay_ps 169.6, out_duty_pct 46.88
+     - yes
+   * - ``cml_div4``
+     - ``ff_hot_low``
+     - divides_by_4 1, fmax_ghz 13, fmin_ghz 2, d2s_delay_ps 109.3, out_duty_pct 51.63
+     - yes
+   * - ``cml_div4``
+     - ``ss_low_rc``
+     - divides_by_4 0, fmax_ghz 0, fmin_ghz 5, d2s_delay_ps 109.4
+     - no: no divided output, highest input under 6 GHz, lowest input over 4 GHz
+   * - ``cml_div4``
+     - ``ff_high_rc``
+     - divides_by_4 1, fmax_ghz 14.5, fmin_ghz 2, d2s_delay_ps 92.18, out_duty_pct 51.61
+     - yes
+   * - ``divider``
+     - ``ss_cold``
+     - fmax_ghz 3.8, ratio_1g25 8
+     - yes
+   * - ``divider``
+     - ``ff_hot_low``
+     - fmax_ghz 4, ratio_1g25 8
+     - yes
+   * - ``divider``
+     - ``ss_low_rc``
+     - fmax_ghz 4, ratio_1g25 8
+     - yes
+   * - ``divider``
+     - ``ff_high_rc``
+     - fmax_ghz 4, ratio_1g25 8
+     - yes
+   * - ``cml_buffer``
+     - ``ss_cold``
+     - swing_mv 1356, out_duty_pct 50
+     - yes
+   * - ``cml_buffer``
+     - ``ff_hot_low``
+     - swing_mv 1399, out_duty_pct 50
+     - yes
+   * - ``cml_buffer``
+     - ``ss_low_rc``
+     - swing_mv 1217, out_duty_pct 50
+     - yes
+   * - ``cml_buffer``
+     - ``ff_high_rc``
+     - swing_mv 1348, out_duty_pct 50
+     - yes
+   * - ``pulser``
+     - ``ss_cold``
+     - tp_ps 452, tp_cold_shift_pct 2.22e-13, tp_hot_shift_pct 5.514
+     - yes
+   * - ``pulser``
+     - ``ff_hot_low``
+     - tp_ps 293.9, tp_cold_shift_pct 5.992, tp_hot_shift_pct 4.441e-13
+     - yes
+   * - ``pulser``
+     - ``ss_low_rc``
+     - tp_ps 327.4, tp_cold_shift_pct 19.44, tp_hot_shift_pct 2.22e-13
+     - no: pulse width shift over 10 %
+   * - ``pulser``
+     - ``ff_high_rc``
+     - tp_ps 497.7, tp_cold_shift_pct 1.998e-13, tp_hot_shift_pct 4.424
+     - yes
+   * - ``detector``
+     - ``ss_cold``
+     - k_loop_ua_per_rad 10.75, gm_us 146.3, null_offset_ps -30.34
+     - ran, no row to judge
+   * - ``detector``
+     - ``ff_hot_low``
+     - k_loop_ua_per_rad 9.685, gm_us 192.8, null_offset_ps -29.45
+     - ran, no row to judge
+   * - ``detector``
+     - ``ss_low_rc``
+     - k_loop_ua_per_rad 8.327, gm_us 193.3, null_offset_ps -35.26
+     - ran, no row to judge
+   * - ``detector``
+     - ``ff_high_rc``
+     - k_loop_ua_per_rad 14.32, gm_us 147.9, null_offset_ps -18.29
+     - ran, no row to judge
+   * - ``pfd``
+     - ``ss_cold``
+     - up_width_lead_ps 696, reset_pulse_lead_ps 496.7
+     - ran, no row to judge
+   * - ``pfd``
+     - ``ff_hot_low``
+     - up_width_lead_ps 519.5, reset_pulse_lead_ps 317.6
+     - ran, no row to judge
+   * - ``pfd``
+     - ``ss_low_rc``
+     - up_width_lead_ps 705.1, reset_pulse_lead_ps 504.8
+     - ran, no row to judge
+   * - ``pfd``
+     - ``ff_high_rc``
+     - up_width_lead_ps 461.9, reset_pulse_lead_ps 260.1
+     - ran, no row to judge
+   * - ``dead_zone``
+     - ``ss_cold``
+     - no figures, the run failed
+     - no: the run failed
+   * - ``dead_zone``
+     - ``ff_hot_low``
+     - no figures, the run failed
+     - no: the run failed
+   * - ``dead_zone``
+     - ``ss_low_rc``
+     - no figures, the run failed
+     - no: the run failed
+   * - ``dead_zone``
+     - ``ff_high_rc``
+     - narrow_width_ps 54.49, wide_width_ps 962.9, narrow_inside_flag 0, narrow_outside_flag 1, wide_inside_flag 0, wide_outside_flag 1, crossed_pulses 0, flag_clear 1
+     - yes
+   * - ``fll_cp``
+     - ``ss_cold``
+     - i_up_fb_090_ua 132, mismatch_fb_pct -3.035, clamp_error_fb_mv 8.223
+     - ran, no row to judge
+   * - ``fll_cp``
+     - ``ff_hot_low``
+     - i_up_fb_090_ua 288.5, mismatch_fb_pct -0.3611, clamp_error_fb_mv 19.04
+     - ran, no row to judge
+   * - ``fll_cp``
+     - ``ss_low_rc``
+     - i_up_fb_090_ua 333.7, mismatch_fb_pct -2.111, clamp_error_fb_mv 29.8
+     - ran, no row to judge
+   * - ``fll_cp``
+     - ``ff_high_rc``
+     - i_up_fb_090_ua 127.2, mismatch_fb_pct 0.3639, clamp_error_fb_mv 6.765
+     - ran, no row to judge
+   * - ``loop_filter``
+     - ``ss_cold``
+     - r1_sampling_kohm 10.71, preset_settle_ns 971
+     - ran, no row to judge
+   * - ``loop_filter``
+     - ``ff_hot_low``
+     - r1_sampling_kohm 9.402, preset_settle_ns 562.2
+     - ran, no row to judge
+   * - ``loop_filter``
+     - ``ss_low_rc``
+     - r1_sampling_kohm 8.865, preset_settle_ns 562.5
+     - ran, no row to judge
+   * - ``loop_filter``
+     - ``ff_high_rc``
+     - r1_sampling_kohm 11.38, preset_settle_ns 864.3
+     - ran, no row to judge
+   * - ``window_comp``
+     - ``ss_cold``
+     - hi_rise_v 1.089, hi_fall_v 1.082, lo_fall_v 0.6147, lo_rise_v 0.6206
+     - ran, no row to judge
+   * - ``window_comp``
+     - ``ff_hot_low``
+     - hi_rise_v 1.088, hi_fall_v 1.072, lo_fall_v 0.6162, lo_rise_v 0.6295
+     - ran, no row to judge
+   * - ``window_comp``
+     - ``ss_low_rc``
+     - hi_rise_v 1.088, hi_fall_v 1.073, lo_fall_v 0.6159, lo_rise_v 0.6255
+     - ran, no row to judge
+   * - ``window_comp``
+     - ``ff_high_rc``
+     - hi_rise_v 1.206, hi_fall_v 1.197, lo_fall_v 0.6806, lo_rise_v 0.6909
+     - ran, no row to judge
+   * - ``ref_buffer``
+     - ``ss_cold``
+     - delay_ps 205, duty_pct 50.3, ctrl_after_fall_ps 308.4
+     - ran, no row to judge
+   * - ``ref_buffer``
+     - ``ff_hot_low``
+     - delay_ps 163, duty_pct 49.95, ctrl_after_fall_ps 176.5
+     - ran, no row to judge
+   * - ``ref_buffer``
+     - ``ss_low_rc``
+     - delay_ps 209.7, duty_pct 50.09, ctrl_after_fall_ps 317.9
+     - ran, no row to judge
+   * - ``ref_buffer``
+     - ``ff_high_rc``
+     - delay_ps 135.7, duty_pct 50.28, ctrl_after_fall_ps 161.9
+     - ran, no row to judge
+
+3. Misses
+---------
+
+The d2s converter stopped at ``ss_cold`` while its tail was on the
+constant-gm rail. Its tail is now set by a kit resistor from VDD, and the
+divider bench counts 8 through it at that crossing. The case is kept as the
+row ``divide_by_8_ratio_cold``, which runs the divider bench at -40 °C at
+every corner and so reaches ss at 1.71 V and -40 °C from ``ss_hot``.
+
+The cases below are not mended and stand as listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Block and crossing
+     - Miss
+     - Reason
+   * - vco at ``ss_cold`` and ``ff_high_rc``
+     - Tank amplitude of 0.82 V and 0.88 V against the plan's 1.2 V, on
+       1.90 and 1.97 mA of oscillator current. K_loop scales with the amplitude, so
+       the loop gain falls by about a third there.
+     - The tail still follows the constant-gm rail, which gives 6.83 and
+       6.58 µA a unit at these crossings. A tail current that holds the
+       amplitude over R, µ and temperature is not built yet.
+   * - vco at ``ff_high_rc``
+     - Largest fine step of 2.98 MHz against 2.8 MHz.
+     - High capacitance and -40 °C together. The unit is sized for the
+       locked corners.
+   * - cml_div4 at ``ss_low_rc``
+     - No divide-by-4 at 5.0 GHz. The output ran at about 3.6 GHz with a
+       1.28 V differential swing, and the sweeps found no frequency that
+       divides.
+     - The tails take 4.19 mA (2.96 mA at tt) from the constant-gm rail,
+       which gives 16.9 µA a unit here. The latches' loop gain then rises
+       until they run free instead of following the input. The intended fix
+       is a local tail bias fed by a resistor of the loads' kind, as in d2s,
+       so that the swing no longer follows 1/(µR). It needs the vco bench at
+       every corner again, because the clock pairs load the tank, and is not
+       done.
+
+The CML divide-by-4 and the output buffer also still take their tails from
+the constant-gm rail. Their benches drive them from a source of 1.35 V
+differential peak, so the figures above do not include the lower tank
+amplitude of the crossings.
+
+4. Other blocks
+---------------
+
+The crossings also showed the following in blocks outside the oscillator,
+bias and divider path. They are listed here for their own designers and are
+not mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block and crossing
+     - Finding
+   * - pulser at ``ss_low_rc``
+     - The pulse width at -40 °C moves by 19.4 % against the crossing's own,
+       over the 10 % of the row ``pulse_width_cold``.
+   * - dead_zone at ``ss_cold``
+     - ngspice stopped with "Timestep too small" at 5.975 ns on the source of
+       a pump switch in the dead-zone bench, so the run gave no figures.
+   * - window_comp at every crossing
+     - LO trips at 0.61 to 0.63 V, below the 0.65 V window edge. At
+       ``ff_high_rc`` HI trips at 1.21 V, above the 1.15 V edge.
+   * - detector at every crossing
+     - K_loop runs from 8.3 µA/rad (``ss_low_rc``) to 14.3 µA/rad
+       (``ff_high_rc``), against about 9.5 µA/rad held within 12 % in the
+       plan.
