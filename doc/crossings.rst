@@ -103,8 +103,8 @@ in its full form, at the crossings that its time allowed.
      - no: amplitude outside 1.2 to 1.5 V
    * - ``vco``
      - ``ff_hot_low``
-     - not run
-     - not run
+     - no figures, the run failed
+     - no: the run failed
    * - ``vco``
      - ``ss_low_rc``
      - f_low_ghz 4.641, f_high_ghz 5.411, overlap_min_pct 51.57, fine_step_max_mhz 0.9984, amplitude_vpk 1.387, device_vmax_v 1.604, kv_low_mhz_per_v 60.05, kv_high_mhz_per_v 51.8
@@ -352,12 +352,15 @@ not mended.
    * - pulser at ``ss_low_rc``
      - The pulse width at -40 °C moves by 19.4 % against the crossing's own,
        over the 10 % of the row ``pulse_width_cold``.
-   * - dead_zone at ``ss_cold``
-     - ngspice stopped with "Timestep too small" at 5.975 ns on the source of
-       a pump switch in the dead-zone bench, so the run gave no figures.
+   * - dead_zone at ``ss_cold``, ``ff_hot_low`` and ``ss_low_rc``
+     - ngspice stopped with "Timestep too small" at 5.975 ns in the
+       dead-zone bench, on nodes of the fll_cp pump that it drives (a switch
+       source, ``upt`` and the VTUNE source), so these runs gave no figures.
+       It ran at ``ff_high_rc``.
    * - window_comp at every crossing
-     - LO trips at 0.61 to 0.63 V, below the 0.65 V window edge. At
-       ``ff_high_rc`` HI trips at 1.21 V, above the 1.15 V edge.
+     - LO trips at 0.61 to 0.63 V at the three crossings at 1.71 V, below
+       the 0.65 V window edge. At ``ff_high_rc`` (1.89 V) HI trips at 1.21 V,
+       above the 1.15 V edge.
    * - detector at every crossing
      - K_loop runs from 8.3 µA/rad (``ss_low_rc``) to 14.3 µA/rad
        (``ff_high_rc``), against about 9.5 µA/rad held within 12 % in the
