@@ -103,8 +103,8 @@ in its full form, at the crossings that its time allowed.
      - no: amplitude outside 1.2 to 1.5 V
    * - ``vco``
      - ``ff_hot_low``
-     - no figures, the run failed
-     - no: the run failed
+     - f_low_ghz 4.617, f_high_ghz 5.418, overlap_min_pct 100.1, fine_step_max_mhz 1.245, amplitude_vpk 1.329, device_vmax_v 1.62, kv_low_mhz_per_v 56.43, kv_high_mhz_per_v 56.52
+     - yes
    * - ``vco``
      - ``ss_low_rc``
      - f_low_ghz 4.641, f_high_ghz 5.411, overlap_min_pct 51.57, fine_step_max_mhz 0.9984, amplitude_vpk 1.387, device_vmax_v 1.604, kv_low_mhz_per_v 60.05, kv_high_mhz_per_v 51.8
