@@ -71,7 +71,7 @@ bench ran once at each crossing. A bench judged "yes" holds the rows that
 ``signoff/esspel.toml`` and the locked limits set on its figures, and the
 oscillator is also held to the plan's amplitude of 1.2 to 1.5 V. Benches with
 no row are listed as run, with a few of their figures. The vco bench was run
-in its full form, at the crossings that its time allowed.
+in its full form at all four crossings.
 
 .. list-table::
    :header-rows: 1
