@@ -183,8 +183,8 @@ def code_steps(header, netlist, root, folder, codes, f_centre):
     coarse, fine = codes
     coarse_shift = COARSE_SHIFT if coarse + COARSE_SHIFT <= 63 else -COARSE_SHIFT
     fine_shift = FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT
-    f_coarse, _, _ = tuning(header, netlist, root, folder, (coarse + coarse_shift, fine), CENTRE_VTUNE)
-    f_fine, _, _ = tuning(header, netlist, root, folder, (coarse, fine + fine_shift), CENTRE_VTUNE)
+    f_coarse, _, _ = tuning(header, netlist, root, Path(folder) / "coarse_step", (coarse + coarse_shift, fine), CENTRE_VTUNE)
+    f_fine, _, _ = tuning(header, netlist, root, Path(folder) / "fine_step", (coarse, fine + fine_shift), CENTRE_VTUNE)
     return capacitance_step(f_centre, f_coarse, coarse_shift), capacitance_step(f_centre, f_fine, fine_shift)
 
 

@@ -72,7 +72,19 @@ The open-loop gain is L(s) = K_loop·Z(s)·2π·Kv/s·exp(-s·τ) with τ = Tref
 
 The unity-gain frequency sits 4% below the 5.66 MHz budget, which is the asymptote K_loop·R1·Kv and leaves out the share of C2. The pump acts within Tp of the sampling instant, so the step response of the behavioural loop follows a continuous loop whose delay is about Tp/2. The margin computed with Tref/2 + Tp is therefore about 6.5° low.
 
-## 4. Lock from a warm start
+## 4. Fit at a corner
+
+The model bench fits every value at the corner's process and supply. It finds the stored codes as the loop bench does, and then runs the oscillator's tuning probes at the corner's own temperature at VTUNE 0.65, 0.9 and 1.15 V. Two more tuning runs at 0.9 V, with the coarse code moved by 2 and the fine code by 16, give the bank steps by the LC law at the model's tank capacitance of 844 fF. The block benches (detector, pulser, filter, helper pump, PFD, dead zone, CML divider and TSPC divider) run once at the corner.
+
+The temperature fit adds a tuning run at 0.9 V and the pulser, CML divider and TSPC divider benches at each fit temperature other than the corner's own. Those runs include a copy of the corner's header that ends in a `.temp` card, which overrides the corner's own temperature (checked in ngspice with a kit resistor and `temper`). The detector's characteristic is read from the detector bench's `characteristic.txt`, interpolated linearly between its amplitudes at the tank amplitude of the 0.9 V tuning run, and resampled to 1 ps over one VCO period. A missing or garbled table stops the fit. Without it the model bench still prints the other fitted values and the loop analysis, which needs no table, but it makes no model run, so every row that reads a run's figure fails for want of it.
+
+The gm figure carries the detector bench's K_loop from its own tank amplitude of 1.35 V to the loop's amplitude, and only the loop analysis uses it. The model run uses the table, whose slope at its lock point is printed as `k_loop_table_ua_per_rad`.
+
+## 5. Agreement with the transistors
+
+`step_agreement(parameters, record, folder)` compares the model with a step record of the loop bench. The record gives the sampling instants of 20 reference cycles after the step, the transistor phase error in each cycle relative to the lock point (positive when the oscillator leads) and the lock point. Each error is the mean over one reference period from its sampling instant, and the model is read as the mean over the same periods. The model starts from the measured step. Because the detector saturates, its start is adjusted by a secant search over up to four runs until its first period reads the measured error within 0.1 %. The figure is the largest gap over the record as a share of the measured step, and the two records are written to `step_agreement.txt` in the run folder.
+
+## 6. Lock from a warm start
 
 The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects the wide dead zone and starts the VCO 20 ps ahead. The results of the design centre at tt are listed below (model).
 
@@ -86,9 +98,9 @@ The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects 
 
 The helper stays silent because the divided edge lags the reference by the divider delay, well inside the wide dead zone.
 
-## 5. Use
+## 7. Use
 
-The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and a step comparison. A comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
+The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and the older waveform comparison. That comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
 
 ```
 python3 -m esspel.loop_model analyse model/design_centre.json
