@@ -243,3 +243,30 @@ below, each from the ``loop`` bench at tt on the schematic.
        5 ps, and one run to 0.8 µs read 1.41 ps when its record ended at
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
+
+6. Loop model
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model and the transistors differed by 44.8, 102.6 and 124.5 % of
+       a 20 ps step at tt, ss_hot and ff_cold (``loop`` bench).
+     - The model's dense phase was set against per-cycle transistor means,
+       which alone differ by 9.4 % of the step. Its detector was a ±2 ps
+       slope scaled by a fixed 1.35 V, while the measured pump saturates at
+       a different charge on each side.
+     - The comparison reads the model over the same reference periods as
+       the transistors and starts it from the measured step. The model's
+       pump is driven by the detector bench's charge table at the loop's
+       tank amplitude.
+   * - The model bench took 25 minutes at tt on one core, against an aim of
+       well under 10.
+     - The temperature fit runs the tuning probes, the pulser and both
+       divider benches at two more temperatures, and the dead-zone and TSPC
+       divider benches alone take 3.5 and 2.4 minutes a run.
+     - Not fixed. The benches run one after another on one core.

@@ -472,3 +472,46 @@ def test_garbled_record_fails(tmp_path, change):
     record = {"cycle_times": list(times), "error_ps": [20.0, 15.0, 10.0, 6.0, 3.0], "lock_point_ps": 0.0}
     with pytest.raises(ValueError):
         loop_model.step_agreement(centre(), change(record), tmp_path / "garbled", osdi=tmp_path / "absent.osdi")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator inputs
+# ------------------------------------------------------------------------------
+OSCILLATOR_DECK = """oscillator inputs
+Vtune vtune 0 {vtune}
+Vcap capacitance 0 {capacitance}
+Vtemp temperature 0 {temperature}
+Nvco vtune capacitance temperature theta vco_fit
+.model vco_fit vco_phase f_centre=5.01e9 kv_low=50e6 kv_high=70e6 t_fit=27
++ f_t1=-0.9e6 f_t2=-2e3 kv_t1=-1e-3 kv_t2=1e-6 f_nominal=5e9
+.ic V(theta)=0
+.tran 0.1n 10n 0 0.1n uic
+.control
+pre_osdi vco_phase.osdi
+set num_threads=1
+run
+print V(theta)[length(V(theta))-1]
+.endc
+.end
+"""
+
+
+def oscillator_frequency(tmp_path, osdi, vtune, capacitance, temperature):
+    shutil.copyfile(osdi, tmp_path / "vco_phase.osdi")
+    (tmp_path / "oscillator.sp").write_text(OSCILLATOR_DECK.format(vtune=vtune, capacitance=capacitance,
+                                                                   temperature=temperature))
+    done = subprocess.run(["ngspice", "-b", "oscillator.sp"], cwd=tmp_path, capture_output=True, text=True)
+    theta = float(done.stdout.split("= ")[-1].split()[0])
+    return 5e9 + theta / (2 * np.pi * 10e-9)
+
+
+@pytest.mark.parametrize("vtune, capacitance, temperature", [(0.9, 0.0, 27.0), (1.0, 10.0, -40.0),
+                                                            (0.7, -5.0, 125.0)])
+def test_oscillator_follows_temperature_and_bank(tmp_path, osdi, vtune, capacitance, temperature):
+    dt = temperature - 27.0
+    slope = (70e6 - 50e6) / 0.5
+    offset = 50e6 - slope * 0.65
+    tune = offset * (vtune - 0.9) + 0.5 * slope * (vtune ** 2 - 0.81)
+    expected = (5.01e9 - 0.9e6 * dt - 2e3 * dt ** 2 + (1 - 1e-3 * dt + 1e-6 * dt ** 2) * tune) \
+        / math.sqrt(1 + capacitance / 844.0)
+    assert oscillator_frequency(tmp_path, osdi, vtune, capacitance, temperature) == pytest.approx(expected, abs=2e3)
