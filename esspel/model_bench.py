@@ -6,11 +6,19 @@ import sys
 import time
 from pathlib import Path
 
-from esspel import characterise, loop, loop_model
+import numpy as np
 
-STEP_PS  = 20.0
-STOP_US  = 2.0
-LABELS   = {-40.0: "cold", 27.0: "room", 125.0: "hot"}
+from esspel import characterise, cosim, loop, loop_model
+
+STEP_PS       = 20.0
+STOP_US       = 2.0
+LABELS        = {-40.0: "cold", 27.0: "room", 125.0: "hot"}
+COLD_START_US = 30.0
+# Each ramp starts from a cold start held at its first temperature. The
+# cosim deck runs at most 200 us, so the two directions are separate runs.
+RAMP_START_US = 18.0
+RAMP_END_US   = 2.0
+RANGE_C       = (-40.0, 125.0)
 
 
 def fitted(folder):
@@ -36,6 +44,47 @@ def warm_lock(parameters, folder):
 
 def show(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def first_lock_us(records):
+    """Time of the first LOCK in us, or None."""
+    locked = np.nonzero(records["lock"])[0]
+    return None if len(locked) == 0 else float(records["time"][locked[0]] * 1e6)
+
+
+def slips(phase_ps, start):
+    """Cycle slips from index `start` on: moves of the phase error by half a
+    VCO period or more away from the lock point it holds."""
+    deviation = np.asarray(phase_ps[start:], dtype=float) - phase_ps[start]
+    slot = np.round(deviation / loop_model.VCO_PERIOD_PS)
+    return int(np.count_nonzero(np.diff(slot)))
+
+
+def rising_edges(flags, start):
+    flags = np.asarray(flags[start:], dtype=int)
+    return int(np.count_nonzero(np.diff(flags) == 1)) + int(flags[0] == 1)
+
+
+def ramp(parameters, folder, temperatures, each_way_us):
+    """Cold start held at the first temperature, then straight ramps through
+    the others, each_way_us apiece. Returns the figures counted from the
+    first LOCK on, or None when the loop never locks."""
+    points = [(0.0, temperatures[0]), (RAMP_START_US, temperatures[0])]
+    for index, temperature in enumerate(temperatures[1:], 1):
+        points.append((RAMP_START_US + index * each_way_us, temperature))
+    stop = points[-1][0] + RAMP_END_US
+    records = cosim.run(parameters, {"stop_us": stop, "temperature": points}, folder)
+    locked = first_lock_us(records)
+    if locked is None or locked > RAMP_START_US:
+        return None
+    start = int(np.searchsorted(records["time"], locked * 1e-6))
+    phase = np.asarray(records["phase_ps"], dtype=float)
+    return {"lock_us": locked,
+            "slips": slips(phase, start),
+            "lol_flags": rising_edges(records["lol"], start),
+            "peak_error_ps": float(np.max(np.abs(phase[start:] - phase[start]))),
+            "fine_span": int(np.ptp(records["fine"][start:])),
+            "drift_limit": int(np.any(records["status_drift_limit"][start:]))}
 
 
 def main():
@@ -73,6 +122,35 @@ def main():
     show("warm_settled_error_ps", settled, 4)
     show("warm_settling_ns", settled_at * 1e9, 4)
     show("warm_overshoot_pct", overshoot, 4)
+
+    # Cold start through the logic
+    records = cosim.run(parameters, {"stop_us": COLD_START_US}, folder / "cold_start")
+    locked = first_lock_us(records)
+    if locked is None:
+        print(f"model bench: no LOCK within {COLD_START_US:g} us of a cold start", file=sys.stderr)
+    else:
+        show("lock_time_us", locked, 4)
+
+    # Temperature ramps through the logic
+    runs = {"up": (RANGE_C, 100.0, "ramp"), "down": (RANGE_C[::-1], 100.0, "ramp"),
+            "fast": ((RANGE_C[0], RANGE_C[1], RANGE_C[0]), 50.0, "ramp_fast")}
+    totals = {}
+    for name, (temperatures, each_way, row) in runs.items():
+        figures = ramp(parameters, folder / f"ramp_{name}", temperatures, each_way)
+        if figures is None:
+            print(f"model bench: ramp {name} never locked before its ramp began", file=sys.stderr)
+            totals[row] = None
+            continue
+        for key, value in figures.items():
+            show(f"ramp_{name}_{key}", value, 4)
+        if totals.get(row, {}) is not None:
+            total = totals.setdefault(row, {"slips": 0, "lol_flags": 0})
+            total["slips"] += figures["slips"]
+            total["lol_flags"] += figures["lol_flags"]
+    for row, total in totals.items():
+        if total is not None:
+            show(f"{row}_slips", total["slips"])
+            show(f"{row}_lol_flags", total["lol_flags"])
     show("bench_seconds", time.monotonic() - started, 4)
     return 0
 

@@ -515,3 +515,31 @@ def test_oscillator_follows_temperature_and_bank(tmp_path, osdi, vtune, capacita
     expected = (5.01e9 - 0.9e6 * dt - 2e3 * dt ** 2 + (1 - 1e-3 * dt + 1e-6 * dt ** 2) * tune) \
         / math.sqrt(1 + capacitance / 844.0)
     assert oscillator_frequency(tmp_path, osdi, vtune, capacitance, temperature) == pytest.approx(expected, abs=2e3)
+
+
+# ------------------------------------------------------------------------------
+# Ramp counts
+# ------------------------------------------------------------------------------
+def test_slips_counted_from_the_lock_point():
+    from esspel import model_bench
+
+    settled = [5000.0, 5010.0, 4990.0]
+    # past half a period ahead and on to the next lock point, back again, then
+    # wanders of 90 ps either side that are no slip
+    phase = settled + [5120.0, 5210.0, 5190.0, 5080.0, 4995.0, 5090.0, 4910.0]
+    assert model_bench.slips(phase, 0) == 2
+    # counted from 5080, the last fall to 4910 is past half a period
+    assert model_bench.slips(phase, 6) == 1
+    # two slips behind
+    assert model_bench.slips(settled + [4890.0, 4700.0, 4650.0, 4590.0], 0) == 2
+
+
+def test_flag_edges_and_first_lock():
+    from esspel import model_bench
+
+    assert model_bench.rising_edges([0, 1, 1, 0, 1, 0], 0) == 2
+    assert model_bench.rising_edges([0, 1, 1, 0, 1, 0], 2) == 2
+    assert model_bench.rising_edges([0, 0, 0], 0) == 0
+    records = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6]), "lock": np.array([False, False, True, False])}
+    assert model_bench.first_lock_us(records) == pytest.approx(2.0)
+    assert model_bench.first_lock_us(dict(records, lock=np.zeros(4, dtype=bool))) is None
