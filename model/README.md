@@ -98,7 +98,21 @@ The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects 
 
 The helper stays silent because the divided edge lags the reference by the divider delay, well inside the wide dead zone.
 
-## 7. Use
+## 7. Cold start and temperature ramp
+
+The model bench closes the model with the logic through d_cosim (esspel/cosim.py and model/cosim.sp) for the rows below. The oscillator and the divider delay follow the temperature node through the fit.
+
+| Figure | Run |
+|---|---|
+| lock_time_us          | cold start at the corner's temperature, first LOCK within 30 µs |
+| ramp_slips            | cold start held at -40 °C until 18 µs, then 100 µs up to 125 °C, and a second run from 125 °C down to -40 °C |
+| ramp_lol_flags        | loss-of-lock flags in the same two runs |
+| ramp_fast_slips       | cold start held at -40 °C, then to 125 °C and back at 50 µs each way |
+| ramp_fast_lol_flags   | loss-of-lock flags in the same run |
+
+The cosim deck runs at most 200 µs, so the two directions of the 100 µs ramp are separate runs, each from its own cold start. Counting starts at the first LOCK, which must come before the ramp begins, or the run gives no figure. A slip is counted each time the phase error crosses half a VCO period (100 ps) from the lock point that it held, in either direction. Each run also prints its lock time, its peak phase error, the span of fine codes used and whether DRIFT_LIMIT was set.
+
+## 8. Use
 
 The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and the older waveform comparison. That comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
 
