@@ -112,7 +112,28 @@ The model bench closes the model with the logic through d_cosim (esspel/cosim.py
 
 The cosim deck runs at most 200 µs, so the two directions of the 100 µs ramp are separate runs, each from its own cold start. Counting starts at the first LOCK, which must come before the ramp begins, or the run gives no figure. A slip is counted each time the phase error crosses half a VCO period (100 ps) from the lock point that it held, in either direction. Each run also prints its lock time, its peak phase error, the span of fine codes used and whether DRIFT_LIMIT was set.
 
-## 8. Use
+## 8. Results at the corners
+
+The fitted values below come from the model bench (`signoff sim signoff/esspel.toml model`) on the schematic blocks, at tt and ff_cold. The ss_hot run was not finished when these were written.
+
+| Value | tt | ff_cold |
+|---|---|---|
+| f_centre_ghz at -40, 27, 125 °C   | 5.058, 4.998, 4.907 | 4.992, 4.910, 4.825 |
+| kv at 0.9 V, MHz/V, at -40, 27, 125 °C | 75.9, 72.3, 66.2 | 69.6, 63.3, 57.0 |
+| kv_mhz_per_v at 0.65, 1.15 V      | 65.2, 56.9 | 56.7, 54.3 |
+| tp_ns at -40, 27, 125 °C          | 0.357, 0.356, 0.369 | 0.279, 0.278, 0.283 |
+| divider_delay_ns at -40, 27, 125 °C | 0.527, 0.481, 0.460 | 0.379, 0.367, 0.361 |
+| coarse_step_ff                    | 4.85 | 4.16 |
+| fine_step_ff                      | 0.535 | 0.406 |
+| amplitude_v                       | 1.142 | 1.226 |
+| bandwidth_mhz                     | 5.168 | 4.447 |
+| phase_margin_deg                  | 60.49 | 57.85 |
+
+The oscillator falls by about 150 MHz from -40 to 125 °C at tt and by 167 MHz at ff_cold. The fine bank spans 63 units of 1.6 MHz at tt (1.2 MHz at ff_cold), about 100 MHz in all, and drift tracking steps at most once a microsecond. The 100 µs ramp needs about 1.5 MHz/µs, so the fine range and the step pacing both sit at or below what the ramp asks for.
+
+The detector bench at tt (run on its own) gives the characteristic at the tt amplitude of 1.142 V. It saturates at 14.2 fC a cycle on the late side and -20.8 fC on the early side, and its slope gives K_loop = 8.13 µA/rad. Run offline with the tt fit and that table, the model settles from a 20 ps warm start in 267 ns with 15.7 % overshoot, and a cold start through the logic reaches LOCK at 11.8 µs (model).
+
+## 9. Use
 
 The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and the older waveform comparison. That comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
 
