@@ -348,3 +348,12 @@ sweep of the detector bench was run, the note says so.
        divider benches at two more temperatures, and the dead-zone and TSPC
        divider benches alone take 3.5 and 2.4 minutes a run.
      - Not fixed. The benches run one after another on one core.
+   * - The model bench stopped at ss_hot: the divider bench at -40 °C (ss,
+       1.71 V) found no divided edges, so the temperature fit had no divider
+       delay there.
+     - The divider path stops at ss with 1.71 V and -40 °C, the crossing of
+       design review R23 that the paired corners hide.
+     - Not fixed in the divider. The bench now prints the corner's own fit
+       and the loop analysis before the temperature fit, and reports the
+       failed fit plainly, so the bandwidth rows are still judged while the
+       runs that need the fit give no figure.

@@ -206,18 +206,16 @@ def table_parameters(folder, amplitude):
 
 def block_parameters(header, netlist, root, folder, codes, blocks=None):
     """Every value of the parameter set but the detector characteristic."""
-    folder = Path(folder)
-    corner = corner_temperature()
-    centre, kv_centre, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
-    _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
-    _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
-    coarse_step, fine_step = code_steps(header, netlist, root, folder, codes, centre)
+    parameters, blocks, kv_centre = corner_parameters(header, netlist, root, folder, codes, blocks)
+    parameters.update(temperature_parameters(header, netlist, root, folder, codes, blocks,
+                                             parameters["f_centre_ghz"] * 1e9, kv_centre))
+    return parameters
 
-    blocks = block_benches(header, netlist, root, folder, done=blocks)
-    detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
-    pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
 
-    # Temperature fits: the corner's own runs, and the same runs under a header at each other temperature
+def temperature_parameters(header, netlist, root, folder, codes, blocks, centre, kv_centre):
+    """The fits at -40, 27 and 125 C: the corner's own runs, and the same runs
+    under a header at each other temperature."""
+    folder, corner = Path(folder), corner_temperature()
     by_temperature = {"f": [], "kv": [], "tp": [], "delay": []}
     for temperature in loop_model.FIT_TEMPERATURES:
         if temperature == corner:
@@ -232,10 +230,33 @@ def block_parameters(header, netlist, root, folder, codes, blocks=None):
         by_temperature["tp"].append(done["pulser"]["tp_ps"] * 1e-3)
         by_temperature["delay"].append(divider_delay(done["cml_div4"], done["divider"]))
 
+    return {
+        "fit_temperatures_c":              list(loop_model.FIT_TEMPERATURES),
+        "f_centre_by_temperature_ghz":     by_temperature["f"],
+        "kv_by_temperature_mhz_per_v":     by_temperature["kv"],
+        "tp_by_temperature_ns":            by_temperature["tp"],
+        "divider_delay_by_temperature_ns": by_temperature["delay"],
+    }
+
+
+def corner_parameters(header, netlist, root, folder, codes, blocks=None):
+    """The values at the corner's own temperature, its block figures and the
+    gain at 0.9 V."""
+    folder = Path(folder)
+    corner = corner_temperature()
+    centre, kv_centre, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
+    _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
+    _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
+    coarse_step, fine_step = code_steps(header, netlist, root, folder, codes, centre)
+
+    blocks = block_benches(header, netlist, root, folder, done=blocks)
+    detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
+    pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
+
     tp = pulser["tp_ps"] * 1e-12
     # The detector bench's K_loop holds for its own tank amplitude; gm is what carries over.
     gm = transconductance(detector["k_loop_ua_per_rad"] * 1e-6, DETECTOR_AMPLITUDE, tp)
-    return {
+    parameters = {
         "f_centre_ghz":        centre / 1e9,
         "window_v":            list(WINDOW),
         "kv_mhz_per_v":        [kv_low / 1e6, kv_high / 1e6],
@@ -257,12 +278,8 @@ def block_parameters(header, netlist, root, folder, codes, blocks=None):
         "fine_step_ff":        fine_step,
         "coarse_centre":       int(codes[0]),
         "fine_centre":         int(codes[1]),
-        "fit_temperatures_c":              list(loop_model.FIT_TEMPERATURES),
-        "f_centre_by_temperature_ghz":     by_temperature["f"],
-        "kv_by_temperature_mhz_per_v":     by_temperature["kv"],
-        "tp_by_temperature_ns":            by_temperature["tp"],
-        "divider_delay_by_temperature_ns": by_temperature["delay"],
     }
+    return parameters, blocks, kv_centre
 
 
 def write(parameters, path):

@@ -129,12 +129,14 @@ def check_parameters(parameters, table=True):
 
     The set is the only source of block values. The design centre is kept in
     model/design_centre.json and is never filled in for a missing key. The
-    linear analysis needs no detector characteristic (table=False), and then
-    the set may go without one.
+    linear analysis needs neither the detector characteristic nor the
+    temperature fit (table=False), and then the set may go without them.
     """
     if not isinstance(parameters, dict):
         raise ValueError("a parameter set must be a JSON object")
-    expected = [*SCALARS, *CODES, *PAIRS, *BY_TEMPERATURE, "fit_temperatures_c"]
+    expected = [*SCALARS, *CODES, *PAIRS]
+    if table or any(name in parameters for name in [*BY_TEMPERATURE, "fit_temperatures_c"]):
+        expected += [*BY_TEMPERATURE, "fit_temperatures_c"]
     if table or any(name in parameters for name in CHARACTERISTIC):
         expected += CHARACTERISTIC
     _check_keys(parameters, expected, "parameter set")
@@ -153,13 +155,14 @@ def check_parameters(parameters, table=True):
     checked["window_v"] = [edges[0][0], edges[1][0]]
     checked["kv_mhz_per_v"] = [edges[0][1], edges[1][1]]
 
-    temperatures = [_number("fit_temperatures_c", value, -60.0, 160.0, True)
-                    for value in _list("fit_temperatures_c", parameters["fit_temperatures_c"], 3)]
-    if not temperatures[0] < temperatures[1] < temperatures[2]:
-        raise ValueError("fit_temperatures_c must be three increasing temperatures")
-    checked["fit_temperatures_c"] = temperatures
-    for name, limits in BY_TEMPERATURE.items():
-        checked[name] = [_number(name, value, *limits) for value in _list(name, parameters[name], 3)]
+    if "fit_temperatures_c" in expected:
+        temperatures = [_number("fit_temperatures_c", value, -60.0, 160.0, True)
+                        for value in _list("fit_temperatures_c", parameters["fit_temperatures_c"], 3)]
+        if not temperatures[0] < temperatures[1] < temperatures[2]:
+            raise ValueError("fit_temperatures_c must be three increasing temperatures")
+        checked["fit_temperatures_c"] = temperatures
+        for name, limits in BY_TEMPERATURE.items():
+            checked[name] = [_number(name, value, *limits) for value in _list(name, parameters[name], 3)]
 
     if CHARACTERISTIC[0] in expected:
         offsets, charges = check_characteristic(_list(CHARACTERISTIC[0], parameters[CHARACTERISTIC[0]]),

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel import characterise, cosim, loop, loop_model
+from esspel import characterise, cosim, deck, loop, loop_model
 
 STEP_PS       = 20.0
 STOP_US       = 2.0
@@ -22,15 +22,18 @@ RANGE_C       = (-40.0, 125.0)
 
 
 def fitted(folder):
-    """The parameter set, and the reason the detector characteristic is missing or None."""
+    """The parameter set, and the reason it lacks its temperature fit or its
+    detector characteristic, or None."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd().resolve()
     codes, _, _, _ = loop.warm_start(header, netlist, root, folder)
-    parameters = characterise.block_parameters(header, netlist, root, folder, codes)
+    parameters, blocks, kv_centre = characterise.corner_parameters(header, netlist, root, folder, codes)
     missing = None
     try:
+        parameters.update(characterise.temperature_parameters(header, netlist, root, folder, codes, blocks,
+                                                              parameters["f_centre_ghz"] * 1e9, kv_centre))
         parameters.update(characterise.table_parameters(folder, parameters["amplitude_v"]))
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, deck.SimulationError) as error:
         missing = str(error)
     characterise.write(parameters, folder / "parameters.json")
     return parameters, missing
@@ -96,7 +99,7 @@ def main():
     for name, value in parameters.items():
         if not isinstance(value, list):
             show(f"fit_{name}", value)
-    for index, temperature in enumerate(parameters["fit_temperatures_c"]):
+    for index, temperature in enumerate(parameters.get("fit_temperatures_c", [])):
         label = LABELS[temperature]
         show(f"fit_f_centre_{label}_ghz", parameters["f_centre_by_temperature_ghz"][index], 6)
         show(f"fit_kv_{label}_mhz_per_v", parameters["kv_by_temperature_mhz_per_v"][index])
@@ -110,7 +113,8 @@ def main():
 
     # Runs on the detector characteristic
     if missing is not None:
-        print(f"model bench: no detector characteristic, so no model run was made ({missing})", file=sys.stderr)
+        print(f"model bench: the temperature fit or the detector characteristic is missing, so no model run "
+              f"was made ({missing})", file=sys.stderr)
         return 0
     charges = parameters["characteristic_charge_fc"]
     show("k_loop_table_ua_per_rad", loop_model.table_k_loop(parameters) * 1e6, 4)

@@ -114,7 +114,7 @@ The cosim deck runs at most 200 µs, so the two directions of the 100 µs ramp a
 
 ## 8. Results at the corners
 
-The fitted values below come from the model bench (`signoff sim signoff/esspel.toml model`) on the schematic blocks, at tt and ff_cold. The ss_hot run was not finished when these were written.
+The fitted values below come from the model bench (`signoff sim signoff/esspel.toml model`) on the schematic blocks, at tt and ff_cold. The ss_hot run stopped in its temperature fit, because the divider bench finds no divided edges at ss, 1.71 V and -40 °C, so it has no figures here.
 
 | Value | tt | ff_cold |
 |---|---|---|
