@@ -260,6 +260,7 @@ sweep of the detector bench was run, the note says so.
 6. Tank voltages, wire loads and the bias spread
 ------------------------------------------------
 
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -350,6 +351,20 @@ transistor deck), on the schematic.
        stop time lies past the end of the data. The phase is now read two
        time steps before each stop.
 
+7. Sampling pump clamp and window comparator
+--------------------------------------------
+
+The window figures come from the ``window_comp`` bench and the pump figures
+from the ``detector`` bench, both on the schematic. Where only the 0.9 V gain
+sweep of the detector bench was run, the note says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
    * - HI tripped at 1.183 V at 1.89 V and LO at 0.640 V at 1.71 V.
      - The ladder is ratiometric and its taps sat on the window edges at
        1.8 V, so a 5 % supply step moved each trip point past its edge.
@@ -425,3 +440,54 @@ transistor deck), on the schematic.
        and a failed measure voids the run.
      - The sweep's measures carry their own names and are listed as
        ``may_fail``.
+
+   * - Pump node 0.6 V from VTUNE just before the pulse at full pump
+       current (``pump_offset_mv`` = 597 at tt). Not fixed.
+     - The clamp follower has a 20 µA tail against up to 35 µA of pump
+       current, and the dummy switches drop 100 to 250 mV at that current.
+     - Three clamps were tried and none was kept. A two-stage Miller clamp
+       sensing the pump node oscillated. A symmetrical OTA with 160 µA
+       output branches, 4 pF on the dummy node and dummy switches 16 times
+       wider held the node within 9 mV in a probe deck, but K_loop fell from
+       10.23 to 5.03 µA/rad and the disabled pump leaked 5.7 fC a cycle,
+       because the wider switches load the pump node, which charges through
+       the steering switch with a time constant close to Tp. The same OTA
+       with the original switches gave 8.68 µA/rad and 296 mV (0.9 V gain
+       sweep only). The fix needs the pump node's capacitance and the
+       steering switches resized together and K_loop budgeted again.
+
+8. Loop model
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model and the transistors differed by 44.8, 102.6 and 124.5 % of
+       a 20 ps step at tt, ss_hot and ff_cold (``loop`` bench).
+     - The model's dense phase was set against per-cycle transistor means,
+       which alone differ by 9.4 % of the step. Its detector was a ±2 ps
+       slope scaled by a fixed 1.35 V, while the measured pump saturates at
+       a different charge on each side.
+     - The comparison reads the model over the same reference periods as
+       the transistors and starts it from the measured step. The model's
+       pump is driven by the detector bench's charge table at the loop's
+       tank amplitude.
+   * - The model bench took 25 minutes at tt on one core, against an aim of
+       well under 10.
+     - The temperature fit runs the tuning probes, the pulser and both
+       divider benches at two more temperatures, and the dead-zone and TSPC
+       divider benches alone take 3.5 and 2.4 minutes a run.
+     - Not fixed. The benches run one after another on one core.
+   * - The model bench stopped at ss_hot: the divider bench at -40 °C (ss,
+       1.71 V) found no divided edges, so the temperature fit had no divider
+       delay there.
+     - The divider path stops at ss with 1.71 V and -40 °C, the crossing of
+       design review R23 that the paired corners hide.
+     - Not fixed in the divider. The bench now prints the corner's own fit
+       and the loop analysis before the temperature fit, and reports the
+       failed fit plainly, so the bandwidth rows are still judged while the
+       runs that need the fit give no figure.

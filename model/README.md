@@ -72,7 +72,19 @@ The open-loop gain is L(s) = K_loop·Z(s)·2π·Kv/s·exp(-s·τ) with τ = Tref
 
 The unity-gain frequency sits 4% below the 5.66 MHz budget, which is the asymptote K_loop·R1·Kv and leaves out the share of C2. The pump acts within Tp of the sampling instant, so the step response of the behavioural loop follows a continuous loop whose delay is about Tp/2. The margin computed with Tref/2 + Tp is therefore about 6.5° low.
 
-## 4. Lock from a warm start
+## 4. Fit at a corner
+
+The model bench fits every value at the corner's process and supply. It finds the stored codes as the loop bench does, and then runs the oscillator's tuning probes at the corner's own temperature at VTUNE 0.65, 0.9 and 1.15 V. Two more tuning runs at 0.9 V, with the coarse code moved by 2 and the fine code by 16, give the bank steps by the LC law at the model's tank capacitance of 844 fF. The block benches (detector, pulser, filter, helper pump, PFD, dead zone, CML divider and TSPC divider) run once at the corner.
+
+The temperature fit adds a tuning run at 0.9 V and the pulser, CML divider and TSPC divider benches at each fit temperature other than the corner's own. Those runs include a copy of the corner's header that ends in a `.temp` card, which overrides the corner's own temperature (checked in ngspice with a kit resistor and `temper`). The detector's characteristic is read from the detector bench's `characteristic.txt`, interpolated linearly between its amplitudes at the tank amplitude of the 0.9 V tuning run, and resampled to 1 ps over one VCO period. A missing or garbled table stops the fit. Without it the model bench still prints the other fitted values and the loop analysis, which needs no table, but it makes no model run, so every row that reads a run's figure fails for want of it.
+
+The gm figure carries the detector bench's K_loop from its own tank amplitude of 1.35 V to the loop's amplitude, and only the loop analysis uses it. The model run uses the table, whose slope at its lock point is printed as `k_loop_table_ua_per_rad`.
+
+## 5. Agreement with the transistors
+
+`step_agreement(parameters, record, folder)` compares the model with a step record of the loop bench. The record gives the sampling instants of 20 reference cycles after the step, the transistor phase error in each cycle relative to the lock point (positive when the oscillator leads) and the lock point. Each error is the mean over one reference period from its sampling instant, and the model is read as the mean over the same periods. The model starts from the measured step. Because the detector saturates, its start is adjusted by a secant search over up to four runs until its first period reads the measured error within 0.1 %. The figure is the largest gap over the record as a share of the measured step, and the two records are written to `step_agreement.txt` in the run folder.
+
+## 6. Lock from a warm start
 
 The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects the wide dead zone and starts the VCO 20 ps ahead. The results of the design centre at tt are listed below (model).
 
@@ -86,9 +98,44 @@ The warm start presets VTUNE to the voltage of 5 GHz, enables the SSCP, selects 
 
 The helper stays silent because the divided edge lags the reference by the divider delay, well inside the wide dead zone.
 
-## 5. Use
+## 7. Cold start and temperature ramp
 
-The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and a step comparison. A comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
+The model bench closes the model with the logic through d_cosim (esspel/cosim.py and model/cosim.sp) for the rows below. The oscillator and the divider delay follow the temperature node through the fit.
+
+| Figure | Run |
+|---|---|
+| lock_time_us          | cold start at the corner's temperature, first LOCK within 30 µs |
+| ramp_slips            | cold start held at -40 °C until 18 µs, then 100 µs up to 125 °C, and a second run from 125 °C down to -40 °C |
+| ramp_lol_flags        | loss-of-lock flags in the same two runs |
+| ramp_fast_slips       | cold start held at -40 °C, then to 125 °C and back at 50 µs each way |
+| ramp_fast_lol_flags   | loss-of-lock flags in the same run |
+
+The cosim deck runs at most 200 µs, so the two directions of the 100 µs ramp are separate runs, each from its own cold start. Counting starts at the first LOCK, which must come before the ramp begins, or the run gives no figure. A slip is counted each time the phase error crosses half a VCO period (100 ps) from the lock point that it held, in either direction. Each run also prints its lock time, its peak phase error, the span of fine codes used and whether DRIFT_LIMIT was set.
+
+## 8. Results at the corners
+
+The fitted values below come from the model bench (`signoff sim signoff/esspel.toml model`) on the schematic blocks, at tt and ff_cold. The ss_hot run stopped in its temperature fit, because the divider bench finds no divided edges at ss, 1.71 V and -40 °C, so it has no figures here.
+
+| Value | tt | ff_cold |
+|---|---|---|
+| f_centre_ghz at -40, 27, 125 °C   | 5.058, 4.998, 4.907 | 4.992, 4.910, 4.825 |
+| kv at 0.9 V, MHz/V, at -40, 27, 125 °C | 75.9, 72.3, 66.2 | 69.6, 63.3, 57.0 |
+| kv_mhz_per_v at 0.65, 1.15 V      | 65.2, 56.9 | 56.7, 54.3 |
+| tp_ns at -40, 27, 125 °C          | 0.357, 0.356, 0.369 | 0.279, 0.278, 0.283 |
+| divider_delay_ns at -40, 27, 125 °C | 0.527, 0.481, 0.460 | 0.379, 0.367, 0.361 |
+| coarse_step_ff                    | 4.85 | 4.16 |
+| fine_step_ff                      | 0.535 | 0.406 |
+| amplitude_v                       | 1.142 | 1.226 |
+| bandwidth_mhz                     | 5.168 | 4.447 |
+| phase_margin_deg                  | 60.49 | 57.85 |
+
+The oscillator falls by about 150 MHz from -40 to 125 °C at tt and by 167 MHz at ff_cold. The fine bank spans 63 units of 1.6 MHz at tt (1.2 MHz at ff_cold), about 100 MHz in all, and drift tracking steps at most once a microsecond. The 100 µs ramp needs about 1.5 MHz/µs, so the fine range and the step pacing both sit at or below what the ramp asks for.
+
+The detector bench at tt (run on its own) gives the characteristic at the tt amplitude of 1.142 V. It saturates at 14.2 fC a cycle on the late side and -20.8 fC on the early side, and its slope gives K_loop = 8.13 µA/rad. Run offline with the tt fit and that table, the model settles from a 20 ps warm start in 267 ns with 15.7 % overshoot, and a cold start through the logic reaches LOCK at 11.8 µs (model).
+
+## 9. Use
+
+The oscillator is compiled with the commands in BUILD, run from the project root. The commands below run the analysis, the warm start and the older waveform comparison. That comparison aligns the two step instants, where each error first reaches half the step from its mean over the last 20 reference cycles, and prints the largest gap as a share of the step.
 
 ```
 python3 -m esspel.loop_model analyse model/design_centre.json
