@@ -73,3 +73,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Logic and crossing runs
+# ------------------------------------------------------------------------------
+include rtl/logic.mk
+include crossings/crossings.mk

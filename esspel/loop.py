@@ -281,8 +281,8 @@ def main(argv=None):
             print(f"{name} = {value:.4g}")
         return 0
 
-    # Settling and transistor runs side by side; the model's fit follows on the first free core
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Settling run, transistor run and the model's fit side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
                                blocks, volts)
         transistor = pool.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
@@ -303,12 +303,7 @@ def main(argv=None):
         print(f"{name} = {value:.4g}")
 
     # The same step in the loop model fitted to this corner's blocks, over the same cycles
-    times = np.array(record["cycle_times"])
-    settings = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": STEP_PS,
-                "stop_us": (times[-1] - times[0] + T_REF) * 1e6}
-    model_time, model_error = loop_model.run_loop(parameters, settings, folder / "model" / "run")
-    step_error = loop_model.step_error_pct(model_time, model_error, times - times[0], np.array(record["error_ps"]),
-                                           STEP_PS)
+    step_error = loop_model.step_agreement(parameters, record, folder / "model" / "agreement")
     print(f"step_error_pct = {step_error:.4g}")
     return 0
 

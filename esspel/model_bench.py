@@ -4,11 +4,12 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from esspel import characterise, cosim, deck, loop, loop_model
+from esspel import characterise, cosim, deck, jitter, loop, loop_model
 
 STEP_PS       = 20.0
 STOP_US       = 2.0
@@ -22,11 +23,11 @@ RANGE_C       = (-40.0, 125.0)
 
 
 def fitted(folder):
-    """The parameter set, and the reason it lacks its temperature fit or its
-    detector characteristic, or None."""
+    """The parameter set, the warm-start codes and VTUNE, and the reason the
+    set lacks its temperature fit or its detector characteristic, or None."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd().resolve()
-    codes, _, _, _ = loop.warm_start(header, netlist, root, folder)
+    codes, vtune, _, _ = loop.warm_start(header, netlist, root, folder)
     parameters, blocks, kv_centre = characterise.corner_parameters(header, netlist, root, folder, codes)
     missing = None
     try:
@@ -36,7 +37,7 @@ def fitted(folder):
     except (OSError, ValueError, deck.SimulationError) as error:
         missing = str(error)
     characterise.write(parameters, folder / "parameters.json")
-    return parameters, missing
+    return parameters, codes, vtune, missing
 
 
 def warm_lock(parameters, folder):
@@ -93,7 +94,7 @@ def ramp(parameters, folder, temperatures, each_way_us):
 def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    parameters, missing = fitted(folder)
+    parameters, codes, vtune, missing = fitted(folder)
 
     # Fitted values
     for name, value in parameters.items():
@@ -111,52 +112,70 @@ def main():
     for name, value in loop_model.analyse(parameters).items():
         show(name, value, 4)
 
-    # Runs on the detector characteristic
-    if missing is not None:
-        print(f"model bench: the temperature fit or the detector characteristic is missing, so no model run "
-              f"was made ({missing})", file=sys.stderr)
-        return 0
+    # Jitter budget beside the model runs; it needs neither the temperature fit nor the table
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        budget = beside.submit(jitter.sampling_budget, header, netlist, Path.cwd().resolve(), folder / "jitter",
+                               parameters, codes, vtune)
+        if missing is not None:
+            print(f"model bench: the temperature fit or the detector characteristic is missing, so no model run "
+                  f"was made ({missing})", file=sys.stderr)
+        else:
+            model_runs(parameters, folder)
+
+        # Jitter budget, an estimate without the reference
+        for name, value in budget.result().items():
+            show(name, value, 4)
+    show("bench_seconds", time.monotonic() - started, 4)
+    return 0
+
+
+def model_runs(parameters, folder):
+    """Warm start, cold start and ramps on the detector characteristic, run side by side."""
     charges = parameters["characteristic_charge_fc"]
     show("k_loop_table_ua_per_rad", loop_model.table_k_loop(parameters) * 1e6, 4)
     show("q_peak_late_fc", max(charges), 4)
     show("q_peak_early_fc", min(charges), 4)
 
-    time_axis, error = warm_lock(parameters, folder / "model")
-    settled, settled_at, overshoot = loop_model.settling(time_axis, error, STEP_PS)
-    show("warm_settled_error_ps", settled, 4)
-    show("warm_settling_ns", settled_at * 1e9, 4)
-    show("warm_overshoot_pct", overshoot, 4)
-
-    # Cold start through the logic
-    records = cosim.run(parameters, {"stop_us": COLD_START_US}, folder / "cold_start")
-    locked = first_lock_us(records)
-    if locked is None:
-        print(f"model bench: no LOCK within {COLD_START_US:g} us of a cold start", file=sys.stderr)
-    else:
-        show("lock_time_us", locked, 4)
-
-    # Temperature ramps through the logic
     runs = {"up": (RANGE_C, 100.0, "ramp"), "down": (RANGE_C[::-1], 100.0, "ramp"),
             "fast": ((RANGE_C[0], RANGE_C[1], RANGE_C[0]), 50.0, "ramp_fast")}
-    totals = {}
-    for name, (temperatures, each_way, row) in runs.items():
-        figures = ramp(parameters, folder / f"ramp_{name}", temperatures, each_way)
-        if figures is None:
-            print(f"model bench: ramp {name} never locked before its ramp began", file=sys.stderr)
-            totals[row] = None
-            continue
-        for key, value in figures.items():
-            show(f"ramp_{name}_{key}", value, 4)
-        if totals.get(row, {}) is not None:
-            total = totals.setdefault(row, {"slips": 0, "lol_flags": 0})
-            total["slips"] += figures["slips"]
-            total["lol_flags"] += figures["lol_flags"]
-    for row, total in totals.items():
-        if total is not None:
-            show(f"{row}_slips", total["slips"])
-            show(f"{row}_lol_flags", total["lol_flags"])
-    show("bench_seconds", time.monotonic() - started, 4)
-    return 0
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        warm = pool.submit(warm_lock, parameters, folder / "model")
+        cold = pool.submit(cosim.run, parameters, {"stop_us": COLD_START_US}, folder / "cold_start")
+        ramps = {name: pool.submit(ramp, parameters, folder / f"ramp_{name}", temperatures, each_way)
+                 for name, (temperatures, each_way, _) in runs.items()}
+
+        time_axis, error = warm.result()
+        settled, settled_at, overshoot = loop_model.settling(time_axis, error, STEP_PS)
+        show("warm_settled_error_ps", settled, 4)
+        show("warm_settling_ns", settled_at * 1e9, 4)
+        show("warm_overshoot_pct", overshoot, 4)
+
+        # Cold start through the logic
+        locked = first_lock_us(cold.result())
+        if locked is None:
+            print(f"model bench: no LOCK within {COLD_START_US:g} us of a cold start", file=sys.stderr)
+        else:
+            show("lock_time_us", locked, 4)
+
+        # Temperature ramps through the logic
+        totals = {}
+        for name, (_, _, row) in runs.items():
+            figures = ramps[name].result()
+            if figures is None:
+                print(f"model bench: ramp {name} never locked before its ramp began", file=sys.stderr)
+                totals[row] = None
+                continue
+            for key, value in figures.items():
+                show(f"ramp_{name}_{key}", value, 4)
+            if totals.get(row, {}) is not None:
+                total = totals.setdefault(row, {"slips": 0, "lol_flags": 0})
+                total["slips"] += figures["slips"]
+                total["lol_flags"] += figures["lol_flags"]
+        for row, total in totals.items():
+            if total is not None:
+                show(f"{row}_slips", total["slips"])
+                show(f"{row}_lol_flags", total["lol_flags"])
 
 
 if __name__ == "__main__":
