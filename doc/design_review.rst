@@ -32,9 +32,9 @@ part stands in ``signoff/pending``.
      - Each compare releases the TSPC divider from reset on a reference edge
        and counts 128 reference cycles (about 6 MHz). An FLL time-out reruns
        band search once and then sets CAL_FAIL.
-     - Not built yet: the logic bench case with bands offset by half a step,
-       and a model cold start at each corner (``logic_rtl``,
-       ``model_cosim``).
+     - ``logic`` bench: case ``half_step`` (bands offset by half a step) and
+       ``cal_fail``. ``model`` bench: cold start through the logic
+       (``lock_time_us``) at each corner.
    * - R2
      - A DC-coupled varactor puts its inversion step near 0.35 V or 1.45 V,
        so half of the VTUNE window has almost no gain.
@@ -65,8 +65,9 @@ part stands in ``signoff/pending``.
      - high
      - The handover waits until the narrow dead zone stays quiet for 64
        reference cycles, then enables the SSCP and widens the dead zone.
-     - Not built yet: the model cold start and the ramp rows
-       (``logic_rtl``, ``model_cosim``).
+     - ``logic`` bench: every lock case passes the narrow dead-zone check
+       before the SSCP is enabled. ``model`` bench: ``lock_time_us`` and the
+       ramp rows (``ramp_slips``, ``ramp_lol``, still open).
    * - R6
      - With CTRL_CLK on the rising REF edge the count windows sit on locked
        divided edges, and the raw dead-zone flag is a 200 ps pulse that a
@@ -75,8 +76,10 @@ part stands in ``signoff/pending``.
      - CTRL_CLK is REF/2 toggled on the falling REF edge, and the flag is
        latched in the dead-zone block until the logic clears it.
      - ``dead_zone`` bench (flag latched and cleared) and ``ref_buffer``
-       bench (CTRL_CLK edge against the falling REF edge). The count-window
-       case waits for the logic bench.
+       bench (CTRL_CLK edge against the falling REF edge, own row
+       ``ctrl_clk_after_fall``). The logic bench has no case with the divided
+       edge swept across the reference edge yet (``logic_divided_edge_case``
+       in ``signoff/pending``).
    * - R7
      - A 1.2 µs transistor deck started from reset sits in the bias wait.
      - medium
@@ -93,7 +96,9 @@ part stands in ``signoff/pending``.
      - medium
      - The model bench runs the VCO and divider path at -40, 27 and 125 °C
        and fits f(…, T) and d(T).
-     - Not built yet (``model_cosim``).
+     - ``model`` bench: tuning, Tp and divider delay fitted at -40, 27 and
+       125 °C at each corner (``fit_*_cold``, ``fit_*_hot``), and the ramp
+       rows, still open.
    * - R10
      - A 1 fF fine unit is 3.26 MHz at the high-capacitance corner, and the
        step's peak phase error is 0.85·Δf/f_c.
@@ -109,8 +114,9 @@ part stands in ``signoff/pending``.
      - Handover and lock are allowed with HI or LO asserted, and drift
        tracking recentres VTUNE. CAL_FAIL for HI or LO is set only when it
        persists with the fine bank at its end.
-     - Not built yet: the rule is part of the logic's description in
-       ``signoff/pending`` (``logic_rtl``).
+     - ``logic`` bench: cases ``residual`` (locks with VTUNE outside the
+       window, and drift tracking recentres it) and ``fine_exhausted``
+       (CAL_FAIL with the fine bank at its end).
    * - R12
      - A current-starved Tp goes as C/I while the constant-gm current goes
        as 1/(µR²), so the loop gain moves by 1.46 cold and 0.65 hot at
@@ -119,9 +125,9 @@ part stands in ``signoff/pending``.
      - Tp is set by a kit MIM capacitor charged by a bias current to a
        threshold made by a copy of the same current in a kit resistor, so Tp
        goes as RC.
-     - ``pulser`` bench: Tp at -40, 27 and 125 °C. The bandwidth at those
-       temperatures waits for the model's temperature fit
-       (``model_cosim``).
+     - ``pulser`` bench: Tp at -40, 27 and 125 °C. The ``model`` bench fits
+       Tp at the same temperatures (``fit_tp_cold_ns``, ``fit_tp_hot_ns``),
+       but does not print the bandwidth at each of them yet.
    * - R13
      - A warm start skips FLL acquisition, so the divider powers up in any
        phase; an edge locked 500 ps late inside a ±550 ps wide zone leaves
@@ -132,5 +138,88 @@ part stands in ``signoff/pending``.
        The transistor deck presets a centred divider phase.
      - ``loop`` bench releases the divider so that its first edge lands
        within half a 1.25 GHz period of the reference edge, inside the wide
-       dead zone (318 ps at tt). The logic's warm-start sequence is not built
-       yet (``logic_rtl``).
+       dead zone (318 ps at tt). The ``logic`` bench case ``warm_start``
+       covers the logic's warm-start sequence.
+   * - R14
+     - The whole transistor deck costs 29 s of set-up and 47 CPU-minutes
+       per simulated µs, so a settled warm start takes over 30 minutes a
+       corner and CI took 67 to 95 minutes.
+     - high
+     - The ``loop`` bench uses two runs: a settling run with a behavioural
+       oscillator and dividers fitted at the corner and every other block on
+       transistors, and 20 reference cycles of the whole transistor deck
+       started in lock with the phase step. Tuning probes run on the
+       oscillator alone, several in one ngspice run. The whole transistor
+       settle is kept as ``make lock`` and ``make lock-corners``.
+     - ``loop`` bench rows ``lock_typical``, ``lock_corners``, ``power``,
+       ``loop_count`` and ``loop_correction_sign``. Bench times in
+       ``doc/bench_times.rst``.
+   * - R15
+     - The step comparison set the model's dense phase against per-cycle
+       transistor means, never checked the step applied, and drove the model
+       with a ±2 ps slope at a fixed 1.35 V.
+     - high
+     - The comparison is cycle by cycle over the same reference periods, the
+       model starts from the step measured on the transistors, and its pump
+       is driven by the detector bench's charge table over a whole VCO
+       period, read at the loop's tank amplitude.
+     - ``model_agreement`` row, still open (``signoff/pending``).
+   * - R16
+     - The clamp follower ran on a 20 µA tail below the 35 µA pump current,
+       so the pump node sat 0.2 V off VTUNE before each pulse.
+     - high
+     - A symmetrical OTA clamp with about 160 µA branches holds the dummy
+       node. The pump tail went to 45 µA to keep K_loop. The pump node still
+       carries the drop of the steering switches.
+     - ``detector`` bench: ``clamp_node_offset`` (met) and
+       ``pump_node_offset`` (open, ``signoff/pending``).
+   * - R17
+     - The ladder's trip points follow VDD past the 0.65 to 1.15 V window.
+     - medium
+     - The ladder taps moved inward to about 0.600 and 0.385 of VDD, so
+       every trip point stays inside the window from 1.71 to 1.89 V.
+     - ``window_comp`` bench: four trip points in their own rows at every
+       corner and at 1.71 and 1.89 V.
+   * - R18
+     - Idle coarse-bank plates put about 2.3 V across thin-oxide switches at
+       ff_cold.
+     - medium
+     - The idle plates sit on a rail at 0.72 of VDD, made by a kit resistor
+       divider with a MIM capacitor.
+     - ``vco`` bench: ``tank_oxide_voltage`` row at 1.95 V, every corner.
+   * - R19
+     - Only 6 of 18 cells carried wire estimates.
+     - medium
+     - Per-route estimates from a floorplan in ``vco.spice`` and
+       ``esspel_top.spice`` (about 48 fF on each tank side, and SCLK, PUL,
+       PULB, VTUNE, NB and PB). The ``vco`` bench carries the same loads.
+     - ``vco`` bench tuning rows at every corner.
+   * - R20
+     - Nine block benches were read by no row, so CI never judged them.
+     - medium
+     - Each has own rows on the margin that matters: PFD reset pulse,
+       helper pump current and mismatch, filter values, window trip points,
+       reference buffer delays, bias current and start-up, divider speed and
+       ratio, output swing and duty.
+     - Those rows at every corner.
+   * - R21
+     - The sampler cancels its charge only at an exact 50 % reference duty
+       cycle.
+     - medium
+     - Part of the spur bench, not built yet.
+     - Not built yet (``spur_bench``).
+   * - R22
+     - Every deck has ideal supplies, and no supply pushing is measured.
+     - medium
+     - Part of the spur bench, not built yet.
+     - Not built yet (``spur_bench``).
+   * - R23
+     - The paired corners hide a 2.6:1 spread of the constant-gm current,
+       which breaks the divider path and the tank amplitude at the
+       crossings.
+     - high
+     - The d2s tail is set by a kit resistor. The crossing runs are
+       recorded in ``doc/crossings.rst``. The tank tail, the CML divider and
+       the output buffer still run from the constant-gm rail.
+     - ``divide_by_8_ratio_cold`` row. The remaining crossing misses are
+       listed as ``crossing_bias`` in ``signoff/pending``.

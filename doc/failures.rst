@@ -244,56 +244,6 @@ below, each from the ``loop`` bench at tt on the schematic.
        0.51 µs, 1.13 ps at 0.55 µs and 0.63 ps at 0.8 µs. The bench runs to
        0.55 µs.
 
-6. Control logic in the loop model
-----------------------------------
-
-The notes below come from the logic run through d_cosim around the loop
-model (``model/cosim.sp``, Icarus), at the design centre.
-
-6. Sampling pump clamp and window comparator
---------------------------------------------
-
-The window figures come from the ``window_comp`` bench and the pump figures
-from the ``detector`` bench, both on the schematic. Where only the 0.9 V gain
-sweep of the detector bench was run, the note says so.
-
-6. Tank voltages, wire loads and the bias spread
-------------------------------------------------
-
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - ngspice hung at the first time step once the host drove its 100
-       outputs through one port.
-     - The Icarus shim of d_cosim mishandles a port wider than 32 bits. A
-       33-bit port hung and a 64-bit port drove wrong values in a
-       one-flop test, while 32 bits and several ports of 25 bits worked.
-     - The host leaves through ports of 32 bits or fewer. It counts the
-       fine thermometer's units itself, so 19 bits cross to the deck.
-   * - Three microseconds of loop took 35 s.
-     - A dac_bridge on every output and a 63-term sum cost 200 µs a time
-       step, against 17 µs in the plain model deck.
-     - Only the 16 outputs that the plant needs cross as voltages. The host
-       writes every logic output and register read to an event file, and
-       the deck steps at most 100 ps with KLU. A 20 µs cold start takes
-       about 20 s.
-   * - VTUNE reached 2.7 V at the start of acquisition.
-     - The helper pump was an ideal current. At its first pulses the divider
-       is half a period out, and 200 µA for several nanoseconds into C2
-       lifts VTUNE past the supply.
-     - Each pump branch fades out over the last 0.1 V before its rail, as
-       the pump's compliance does.
-   * - The dead-zone flag went unknown for a picosecond when DZCLR rose
-       during a passed pulse, and the event reader stopped the run.
-     - The latch saw its set and reset at once.
-     - The set is gated off before the clear reaches the latch and returns
-       only after the clear has fallen, so DZCLR dominates as in the block.
-
 6. Closed loop at the corners
 -----------------------------
 
@@ -403,6 +353,16 @@ sweep of the detector bench was run, the note says so.
        pump node needs the steering switches widened with it and K_loop
        budgeted again.
 
+8. Tank voltages, wire loads and the bias spread
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
    * - Idle coarse-bank plates reached 2.35 V against a switch gate at 0 V
        at ff_cold, 2.39 V from gate to source on bit 5, above the 1.95 V
        that thin oxide may carry.
@@ -441,23 +401,47 @@ sweep of the detector bench was run, the note says so.
      - The sweep's measures carry their own names and are listed as
        ``may_fail``.
 
-   * - Pump node 0.6 V from VTUNE just before the pulse at full pump
-       current (``pump_offset_mv`` = 597 at tt). Not fixed.
-     - The clamp follower has a 20 µA tail against up to 35 µA of pump
-       current, and the dummy switches drop 100 to 250 mV at that current.
-     - Three clamps were tried and none was kept. A two-stage Miller clamp
-       sensing the pump node oscillated. A symmetrical OTA with 160 µA
-       output branches, 4 pF on the dummy node and dummy switches 16 times
-       wider held the node within 9 mV in a probe deck, but K_loop fell from
-       10.23 to 5.03 µA/rad and the disabled pump leaked 5.7 fC a cycle,
-       because the wider switches load the pump node, which charges through
-       the steering switch with a time constant close to Tp. The same OTA
-       with the original switches gave 8.68 µA/rad and 296 mV (0.9 V gain
-       sweep only). The fix needs the pump node's capacitance and the
-       steering switches resized together and K_loop budgeted again.
+9. Control logic in the loop model
+----------------------------------
 
-8. Loop model
--------------
+The notes below come from the logic run through d_cosim around the loop
+model (``model/cosim.sp``, Icarus), at the design centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice hung at the first time step once the host drove its 100
+       outputs through one port.
+     - The Icarus shim of d_cosim mishandles a port wider than 32 bits. A
+       33-bit port hung and a 64-bit port drove wrong values in a
+       one-flop test, while 32 bits and several ports of 25 bits worked.
+     - The host leaves through ports of 32 bits or fewer. It counts the
+       fine thermometer's units itself, so 19 bits cross to the deck.
+   * - Three microseconds of loop took 35 s.
+     - A dac_bridge on every output and a 63-term sum cost 200 µs a time
+       step, against 17 µs in the plain model deck.
+     - Only the 16 outputs that the plant needs cross as voltages. The host
+       writes every logic output and register read to an event file, and
+       the deck steps at most 100 ps with KLU. A 20 µs cold start takes
+       about 20 s.
+   * - VTUNE reached 2.7 V at the start of acquisition.
+     - The helper pump was an ideal current. At its first pulses the divider
+       is half a period out, and 200 µA for several nanoseconds into C2
+       lifts VTUNE past the supply.
+     - Each pump branch fades out over the last 0.1 V before its rail, as
+       the pump's compliance does.
+   * - The dead-zone flag went unknown for a picosecond when DZCLR rose
+       during a passed pulse, and the event reader stopped the run.
+     - The latch saw its set and reset at once.
+     - The set is gated off before the clear reaches the latch and returns
+       only after the clear has fallen, so DZCLR dominates as in the block.
+
+10. Loop model
+--------------
 
 .. list-table::
    :header-rows: 1
