@@ -10,7 +10,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it. A second reading of the plan against
-the specification added R11 to R13. Every finding is listed below with its
+the specification added R11 to R13, and a review of the first transistor
+loop, its benches and its run times added R14 to R23. Every finding is listed below with its
 failing case, its severity, the fix that was taken and the test or run that
 covers it. Where the covering part is not built yet, the table says so and the
 part stands in ``signoff/pending``.
