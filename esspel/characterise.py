@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,8 @@ FINE_SHIFT          = 16
 CHARACTERISTIC      = "characteristic.txt"
 # Amplitudes may reach this far past the detector bench's table before a fit refuses them
 AMPLITUDE_REACH     = 0.2
+# Independent block and tuning runs of one fit, at most this many at once
+WORKERS             = 4
 FIGURE              = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -81,9 +84,13 @@ def block_benches(header, netlist, root, folder, names=None, done=None):
     """Figures of the named block benches (all by default) at this corner; a
     bench already in `done` is not run again."""
     found = dict(done or {})
-    for name in names or BLOCK_BENCHES:
-        if name not in found:
-            found[name] = bench(Path(root) / "benches" / f"{name}.sp", header, netlist, folder, BLOCK_BENCHES[name])
+    missing = [name for name in names or BLOCK_BENCHES if name not in found]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {name: pool.submit(bench, Path(root) / "benches" / f"{name}.sp", header, netlist, folder,
+                                  BLOCK_BENCHES[name])
+                for name in missing}
+        for name in missing:
+            found[name] = jobs[name].result()
     return found
 
 
@@ -183,8 +190,12 @@ def code_steps(header, netlist, root, folder, codes, f_centre):
     coarse, fine = codes
     coarse_shift = COARSE_SHIFT if coarse + COARSE_SHIFT <= 63 else -COARSE_SHIFT
     fine_shift = FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT
-    f_coarse, _, _ = tuning(header, netlist, root, Path(folder) / "coarse_step", (coarse + coarse_shift, fine), CENTRE_VTUNE)
-    f_fine, _, _ = tuning(header, netlist, root, Path(folder) / "fine_step", (coarse, fine + fine_shift), CENTRE_VTUNE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        coarse_run = pool.submit(tuning, header, netlist, root, Path(folder) / "coarse_step",
+                                 (coarse + coarse_shift, fine), CENTRE_VTUNE)
+        fine_run = pool.submit(tuning, header, netlist, root, Path(folder) / "fine_step",
+                               (coarse, fine + fine_shift), CENTRE_VTUNE)
+        f_coarse, f_fine = coarse_run.result()[0], fine_run.result()[0]
     return capacitance_step(f_centre, f_coarse, coarse_shift), capacitance_step(f_centre, f_fine, fine_shift)
 
 
@@ -216,15 +227,25 @@ def temperature_parameters(header, netlist, root, folder, codes, blocks, centre,
     """The fits at -40, 27 and 125 C: the corner's own runs, and the same runs
     under a header at each other temperature."""
     folder, corner = Path(folder), corner_temperature()
+
+    def shifted_runs(temperature):
+        place = folder / f"at_{temperature:+.0f}c"
+        shifted = temperature_header(header, temperature, place)
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            tuned = beside.submit(tuning, shifted, netlist, root, place, codes, CENTRE_VTUNE)
+            done = block_benches(shifted, netlist, root, place, ["pulser", "cml_div4", "divider"])
+            frequency, gain, _ = tuned.result()
+        return frequency, gain, done
+
+    others = [temperature for temperature in loop_model.FIT_TEMPERATURES if temperature != corner]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {temperature: pool.submit(shifted_runs, temperature) for temperature in others}
+        results = {temperature: job.result() for temperature, job in jobs.items()}
+    results[corner] = (centre, kv_centre, blocks)
+
     by_temperature = {"f": [], "kv": [], "tp": [], "delay": []}
     for temperature in loop_model.FIT_TEMPERATURES:
-        if temperature == corner:
-            frequency, gain, done = centre, kv_centre, blocks
-        else:
-            place = folder / f"at_{temperature:+.0f}c"
-            shifted = temperature_header(header, temperature, place)
-            frequency, gain, _ = tuning(shifted, netlist, root, place, codes, CENTRE_VTUNE)
-            done = block_benches(shifted, netlist, root, place, ["pulser", "cml_div4", "divider"])
+        frequency, gain, done = results[temperature]
         by_temperature["f"].append(frequency / 1e9)
         by_temperature["kv"].append(gain / 1e6)
         by_temperature["tp"].append(done["pulser"]["tp_ps"] * 1e-3)
@@ -244,12 +265,13 @@ def corner_parameters(header, netlist, root, folder, codes, blocks=None):
     gain at 0.9 V."""
     folder = Path(folder)
     corner = corner_temperature()
-    centre, kv_centre, amplitude = tuning(header, netlist, root, folder, codes, CENTRE_VTUNE)
-    _, kv_low, _ = tuning(header, netlist, root, folder, codes, WINDOW[0])
-    _, kv_high, _ = tuning(header, netlist, root, folder, codes, WINDOW[1])
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(tuning, header, netlist, root, folder, codes, vtune)
+                for vtune in (CENTRE_VTUNE, *WINDOW)]
+        blocks = block_benches(header, netlist, root, folder, done=blocks)
+        (centre, kv_centre, amplitude), (_, kv_low, _), (_, kv_high, _) = [run.result() for run in runs]
     coarse_step, fine_step = code_steps(header, netlist, root, folder, codes, centre)
 
-    blocks = block_benches(header, netlist, root, folder, done=blocks)
     detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
     pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
 

@@ -22,6 +22,20 @@ READ_LENGTH    = 4e-9
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def tank_routes(root):
+    """The top level's wire estimates on COIL_P and COIL_N, moved to the
+    probe's tank nodes, so the probes tune the tank that the loop sees."""
+    found = []
+    for line in Path(root, "circuits", "esspel_top.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("cw_") and fields[1].upper() in ("COIL_P", "COIL_N"):
+            node = "tp" if fields[1].upper() == "COIL_P" else "tn"
+            found.append(f"{fields[0]} {node} 0 {fields[3]}")
+    if not found:
+        raise ValueError("circuits/esspel_top.spice holds no wire estimate on COIL_P or COIL_N")
+    return found
+
+
 def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SHORT_RUN):
     """The oscillator with its bias, coil and the tank loads of the IP, run
     once for every pair of a coarse code and a VTUNE in one session."""
@@ -42,6 +56,7 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SH
               "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
               "xout tp tn out_p out_n vdd 0 pb cml_buffer",
               "cout_p out_p 0 150f", "cout_n out_n 0 150f"]
+    lines += ["* tank routes of the top level"] + tank_routes(root)
 
     lines += ["* tuning voltage and codes", f"vtune vtune 0 {vtunes[0]:.4f}",
               "vfin fin 0 {vdd}", "vfout fout 0 0"]

@@ -254,3 +254,20 @@ def test_correction_that_drifts_past_the_lock_point_still_reads_plus_one(tmp_pat
     figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
     assert figures["correction_sign"] == 1
     assert figures["step_end_slope_ps"] == pytest.approx(-2.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Tank routes in the oscillator probes
+# ------------------------------------------------------------------------------
+def test_tank_routes_follow_the_top_level(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "esspel_top.spice").write_text(
+        "Cw_a_p COIL_P VSS 5.6f $ wire\nCw_a_n COIL_N VSS 7f\nCw_vt VTUNE VSS 23f\nC1 COIL_P VSS 1p\n")
+    assert oscillator.tank_routes(tmp_path) == ["Cw_a_p tp 0 5.6f", "Cw_a_n tn 0 7f"]
+
+
+def test_tank_routes_missing_fail(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_vt VTUNE VSS 23f\n")
+    with pytest.raises(ValueError):
+        oscillator.tank_routes(tmp_path)
