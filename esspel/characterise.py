@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,6 +25,7 @@ CHARACTERISTIC      = "characteristic.txt"
 AMPLITUDE_REACH     = 0.2
 # Independent block and tuning runs of one fit, at most this many at once
 WORKERS             = 4
+CONFIG              = Path(__file__).resolve().parents[1] / "signoff" / "esspel.toml"
 FIGURE              = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -37,6 +39,13 @@ def figures(text):
     return found
 
 
+def may_fail(name, config=CONFIG):
+    """The measures that the bench's entry in the sign-off configuration lets fail."""
+    with open(config, "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    return tuple(next((entry.get("may_fail", []) for entry in benches if entry.get("name") == name), []))
+
+
 def bench(path, header, netlist, folder, needed):
     """Runs a block bench deck with the corner's models and cells, and returns
     the figures it printed; every name in `needed` must be there."""
@@ -47,7 +56,7 @@ def bench(path, header, netlist, folder, needed):
                   for name in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", body))))
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", kit, body]) + "\n"
     name = Path(path).stem
-    log = deck.run(text, Path(folder) / name, name)
+    log = deck.run(text, Path(folder) / name, name, may_fail=may_fail(name))
     found = figures(log)
     missing = [key for key in needed if key not in found]
     if missing:

@@ -252,9 +252,11 @@ def settling_control(first, chunk, chunks, cycles, limit_ps):
             "wrdata waves.txt {saved}"]
 
 
-def run(text, folder, name, progress=None):
+def run(text, folder, name, progress=None, may_fail=()):
     """Runs a deck in its own folder and fails on any ngspice error. Output
-    lines that start with `progress` are passed on as they come."""
+    lines that start with `progress` are passed on as they come. A failed
+    measure named in `may_fail` is not counted, as in the bench's own
+    configuration."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     if progress is None:
@@ -263,9 +265,11 @@ def run(text, folder, name, progress=None):
     else:
         log, returncode = streamed(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], folder, progress)
     (folder / f"{name}.log").write_text(log)
+    allowed = re.compile(rf"^\s*error: measure\s+({'|'.join(map(re.escape, may_fail))})\s", re.I) if may_fail else None
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open"
-                     r"|too (few|many) parameters|non-increasing pwl", line, re.I)]
+                     r"|too (few|many) parameters|non-increasing pwl", line, re.I)
+           and not (allowed and allowed.match(line))]
     if returncode or bad:
         raise SimulationError(f"{name}: ngspice exit {returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
     return log

@@ -291,8 +291,12 @@ def main(argv=None):
                               folder / "model", codes, blocks)
         settled = settling.result()
         rising, sample_delay, null = transistor.result()
-        parameters = fitting.result()
-    characterise.write(parameters, folder / "model" / "parameters.json")
+        # A failed fit leaves the model comparison without a figure; the loop's own figures stand
+        try:
+            parameters, failure = fitting.result(), None
+            characterise.write(parameters, folder / "model" / "parameters.json")
+        except (OSError, ValueError, RuntimeError) as error:
+            parameters, failure = None, error
 
     print(f"detector_null_ps = {null * 1e12:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
     for name, value in settled.items():
@@ -303,7 +307,14 @@ def main(argv=None):
         print(f"{name} = {value:.4g}")
 
     # The same step in the loop model fitted to this corner's blocks, over the same cycles
-    step_error = loop_model.step_agreement(parameters, record, folder / "model" / "agreement")
+    if failure is None:
+        try:
+            step_error = loop_model.step_agreement(parameters, record, folder / "model" / "agreement")
+        except (OSError, ValueError, RuntimeError) as error:
+            failure = error
+    if failure is not None:
+        print(f"loop bench: no model comparison, so step_error_pct is not printed ({failure})", file=sys.stderr)
+        return 0
     print(f"step_error_pct = {step_error:.4g}")
     return 0
 

@@ -271,3 +271,32 @@ def test_tank_routes_missing_fail(tmp_path):
     (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_vt VTUNE VSS 23f\n")
     with pytest.raises(ValueError):
         oscillator.tank_routes(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Measures that a bench lets fail
+# ------------------------------------------------------------------------------
+FAILING_MEASURE = """failing measure
+v1 a 0 pwl(0 0 1n 1)
+r1 a 0 1k
+.control
+set num_threads=1
+tran 10p 1n
+meas tran late when v(a)=2
+meas tran half when v(a)=0.5
+echo "half = $&half"
+.endc
+.end
+"""
+
+
+def test_listed_measure_may_fail(tmp_path):
+    log = deck.run(FAILING_MEASURE, tmp_path / "listed", "listed", may_fail=("late",))
+    assert "half = 5" in log
+
+
+def test_unlisted_measure_fails(tmp_path):
+    with pytest.raises(deck.SimulationError):
+        deck.run(FAILING_MEASURE, tmp_path / "unlisted", "unlisted")
+    with pytest.raises(deck.SimulationError):
+        deck.run(FAILING_MEASURE, tmp_path / "other", "other", may_fail=("lat",))
