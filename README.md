@@ -42,7 +42,7 @@ The figures below were printed by the sign-off run of a clean clone of commit 29
 | Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.35 | 6.12 | 4.22 | model bench, model fitted to schematic block benches |
 | Phase margin (min 50°) | model.phase_margin_deg | 60.4 | 58.9 | 57.4 | model bench, model fitted to schematic block benches |
 | Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.095 | 0.081 | 0.149 | model bench, estimate from schematic noise and ISF, without the reference |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | not printed | 9.75 | model bench, model with the logic; open |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 9.75 | model bench, model with the logic; at ss_hot from a separate run of the same fit and cold start after the fit's repair (see below) |
 | Ramp slips and LOL flags (max 0) | model.ramp_slips, ramp_lol_flags | 2996, 3 | not printed | 2254, 4 | model bench, model with the logic; open |
 | Lock at every corner (max 2 ps) | loop.lock_error_ps | settled, 0.09 ps spread of the cycle means | settled, 0.15 ps spread | 0.51 | loop bench settling run, schematic with behavioural oscillator and dividers |
 | Count and correction sign | loop.count_errors, correction_sign | 0, +1 (development run) | 0, +1 (development run) | 0, +1 | loop bench transistor run, schematic |
@@ -58,6 +58,8 @@ Further block figures, all on the schematic, from the same run.
 | Tank amplitude, differential peak | 1.24 V (1.10 at ss_hot, 1.34 at ff_cold) | vco |
 | Largest thin-oxide device voltage on the tank | 1.70 V (1.59 at ss_hot, 1.80 at ff_cold) | vco |
 | Detector charge table K_loop | 7.89 µA/rad (7.47 at ff_cold) | detector, inside the model bench |
+
+At ss_hot the model bench of that run stopped its temperature fit at the divider bench's sweep measures, which its configuration lets fail. The fit now honours them, and the same fit and cold start, run at ss_hot outside the bench on the decks of that run, gave 12.6 µs.
 
 The logic bench (model with the logic through d_cosim) passes every case with `failures = 0` and `reset_unknowns = 0`. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
