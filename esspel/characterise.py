@@ -217,6 +217,14 @@ def model_parameters(header, netlist, root, folder, codes, blocks=None):
     return parameters
 
 
+def corner_model_parameters(header, netlist, root, folder, codes, blocks=None):
+    """The parameter set at the corner's own temperature alone, with the
+    detector characteristic, for runs that hold the temperature."""
+    parameters, _, _ = corner_parameters(header, netlist, root, folder, codes, blocks)
+    parameters.update(table_parameters(folder, parameters["amplitude_v"]))
+    return parameters
+
+
 def table_parameters(folder, amplitude):
     """The detector characteristic at the loop's amplitude, from the detector
     bench's table in `folder`."""

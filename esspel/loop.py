@@ -287,7 +287,7 @@ def main(argv=None):
                                blocks, volts)
         transistor = pool.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
                                  vtune, blocks, volts)
-        fitting = pool.submit(timed, "model fit", characterise.model_parameters, header, netlist, root,
+        fitting = pool.submit(timed, "model fit", characterise.corner_model_parameters, header, netlist, root,
                               folder / "model", codes, blocks)
         settled = settling.result()
         rising, sample_delay, null = transistor.result()

@@ -135,7 +135,8 @@ def check_parameters(parameters, table=True):
     if not isinstance(parameters, dict):
         raise ValueError("a parameter set must be a JSON object")
     expected = [*SCALARS, *CODES, *PAIRS]
-    if table or any(name in parameters for name in [*BY_TEMPERATURE, "fit_temperatures_c"]):
+    # A set without the temperature fit holds every value at the corner's temperature
+    if any(name in parameters for name in [*BY_TEMPERATURE, "fit_temperatures_c"]):
         expected += [*BY_TEMPERATURE, "fit_temperatures_c"]
     if table or any(name in parameters for name in CHARACTERISTIC):
         expected += CHARACTERISTIC
@@ -323,6 +324,8 @@ def temperature_fit(parameters):
     frequency (Hz/C, Hz/C^2), its gain and the pulse width as shares of the
     corner's (1/C, 1/C^2), and the divider delay (s/C, s/C^2)."""
     p = parameters
+    if "fit_temperatures_c" not in p:
+        return dict.fromkeys(("f_t1", "f_t2", "kv_t1", "kv_t2", "tp_t1", "tp_t2", "d_t1", "d_t2"), 0.0)
     about, temperatures = p["temperature_c"], p["fit_temperatures_c"]
     _, f_t1, f_t2 = parabola(temperatures, np.array(p["f_centre_by_temperature_ghz"]) * 1e9, about)
     kv_0, kv_t1, kv_t2 = parabola(temperatures, p["kv_by_temperature_mhz_per_v"], about)

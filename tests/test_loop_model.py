@@ -543,3 +543,16 @@ def test_flag_edges_and_first_lock():
     records = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6]), "lock": np.array([False, False, True, False])}
     assert model_bench.first_lock_us(records) == pytest.approx(2.0)
     assert model_bench.first_lock_us(dict(records, lock=np.zeros(4, dtype=bool))) is None
+
+
+def test_set_without_temperature_fit_holds_the_corner(tmp_path, osdi):
+    parameters = centre()
+    for name in [*loop_model.BY_TEMPERATURE, "fit_temperatures_c"]:
+        parameters.pop(name)
+    assert set(loop_model.temperature_fit(loop_model.check_parameters(parameters)).values()) == {0.0}
+    time, error = loop_model.run_loop(parameters, WARM_START, tmp_path / "run", osdi=osdi)
+    assert centre_response_misses(time, error) == []
+
+    parameters["fit_temperatures_c"] = [-40.0, 27.0, 125.0]
+    with pytest.raises(ValueError):
+        loop_model.check_parameters(parameters)
