@@ -5,6 +5,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/esspel.toml
 CORNER  ?= tt
+# Faults share the cores, so half as many again as the machine has keeps
+# every corner of a fault running at once
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
@@ -47,14 +50,14 @@ bench-%:
 test: model
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
 	exit $$status
 
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: model
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 pending:
 	@cat signoff/pending
