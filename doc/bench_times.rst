@@ -95,3 +95,17 @@ The whole spec check took 3510 s, over the 45 minutes that a whole CI run may
 take, before the faults run. The model and loop benches both fit the loop
 model at the corner, and together with the vco bench they hold most of the
 time.
+
+2. Changes after that run
+-------------------------
+
+Three changes followed that run, and no whole run has been made with them
+since. The ``loop`` bench's model comparison now holds the corner's own
+temperature, so its fit leaves out the runs at -40 and 125 °C that only the
+``model`` bench needs. The faults of that run shared the jobs among
+themselves, and the third corner of each fault waited for one of the first
+two to end, so ``make test`` now runs the sign-off with half as many jobs
+again as the machine has cores (12 on 8 cores). The time limits of the vco,
+model and loop benches were raised to 90, 90 and 110 minutes, because a bench
+slows by a factor of three under that load.
+
