@@ -299,12 +299,7 @@ def run(parameters, scenario, folder, osdi=OSDI):
     parameters_text = deck_parameters(parameters, scenario)
     events_text = deck_events(parameters, scenario)
     detector_text = loop_model.detector_source(parameters)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise FileNotFoundError("ngspice is not on PATH")
-    osdi = pathlib.Path(osdi)
-    if not osdi.is_file():
-        raise FileNotFoundError(f"{osdi} is missing; build it with make model")
+    ngspice, osdi = loop_model.simulator(osdi)
 
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

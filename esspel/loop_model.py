@@ -422,15 +422,21 @@ def read_waveform(path, columns=2):
     return tuple(data[:, i] for i in range(columns))
 
 
-def run_loop(parameters, run, folder, osdi=OSDI):
-    """Run the behavioural loop in folder and return time in s and phase error in ps."""
-    text = deck_parameters(parameters, run)
+def simulator(osdi=OSDI):
+    """ngspice's path and the compiled oscillator that every model deck loads."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise FileNotFoundError("ngspice is not on PATH")
     osdi = pathlib.Path(osdi)
     if not osdi.is_file():
-        raise FileNotFoundError(f"{osdi} is missing; compile it with the commands in model/BUILD")
+        raise FileNotFoundError(f"{osdi} is missing; compile it with make model (commands in model/BUILD)")
+    return ngspice, osdi
+
+
+def run_loop(parameters, run, folder, osdi=OSDI):
+    """Run the behavioural loop in folder and return time in s and phase error in ps."""
+    text = deck_parameters(parameters, run)
+    ngspice, osdi = simulator(osdi)
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
