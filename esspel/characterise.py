@@ -24,7 +24,9 @@ CHARACTERISTIC      = "characteristic.txt"
 # Amplitudes may reach this far past the detector bench's table before a fit refuses them
 AMPLITUDE_REACH     = 0.2
 # Independent block and tuning runs of one fit, at most this many at once
-WORKERS             = 4
+WORKERS             = 5
+# Benches that the temperature fit repeats at -40 and 125 C
+SHIFTED_BENCHES     = ("divider", "cml_div4", "pulser")
 CONFIG              = Path(__file__).resolve().parents[1] / "signoff" / "esspel.toml"
 FIGURE              = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -76,16 +78,17 @@ def tuning(header, netlist, root, folder, codes, vtune):
     return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
 
 
-# Block benches that the model draws on, with the figures each must print
+# Block benches that the model draws on, with the figures each must print,
+# longest first so that a pool starts them first
 BLOCK_BENCHES = {
     "detector":    ["k_loop_ua_per_rad", "null_offset_ps"],
-    "pulser":      ["tp_ps"],
+    "dead_zone":   ["narrow_width_ps", "wide_width_ps"],
+    "divider":     ["first_rise", "first_clock"],
+    "cml_div4":    ["d2s_delay_ps"],
+    "pfd":         ["reset_pulse_lead_ps"],
     "loop_filter": ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"],
     "fll_cp":      ["i_up_fb_090_ua", "i_up_sm_090_ua"],
-    "pfd":         ["reset_pulse_lead_ps"],
-    "dead_zone":   ["narrow_width_ps", "wide_width_ps"],
-    "cml_div4":    ["d2s_delay_ps"],
-    "divider":     ["first_rise", "first_clock"],
+    "pulser":      ["tp_ps"],
 }
 
 
@@ -95,12 +98,34 @@ def block_benches(header, netlist, root, folder, names=None, done=None):
     found = dict(done or {})
     missing = [name for name in names or BLOCK_BENCHES if name not in found]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {name: pool.submit(bench, Path(root) / "benches" / f"{name}.sp", header, netlist, folder,
-                                  BLOCK_BENCHES[name])
-                for name in missing}
-        for name in missing:
-            found[name] = jobs[name].result()
+        found.update(results(start_blocks(pool, header, netlist, root, folder, missing)))
     return found
+
+
+def start_blocks(pool, header, netlist, root, folder, names):
+    """Submits the named block benches, longest first as listed in BLOCK_BENCHES."""
+    ordered = [name for name in BLOCK_BENCHES if name in names]
+    return {name: pool.submit(bench, Path(root) / "benches" / f"{name}.sp", header, netlist, folder,
+                              BLOCK_BENCHES[name])
+            for name in ordered}
+
+
+def start_tunings(pool, header, netlist, root, folder, codes):
+    """Submits the tuning runs at the centre and both window edges, and at
+    shifted coarse and fine codes for the code steps."""
+    coarse, fine = codes
+    coarse_shift, fine_shift = code_shifts(codes)
+    runs = {vtune: pool.submit(tuning, header, netlist, root, folder, codes, vtune)
+            for vtune in (CENTRE_VTUNE, *WINDOW)}
+    runs["coarse_step"] = pool.submit(tuning, header, netlist, root, Path(folder) / "coarse_step",
+                                      (coarse + coarse_shift, fine), CENTRE_VTUNE)
+    runs["fine_step"] = pool.submit(tuning, header, netlist, root, Path(folder) / "fine_step",
+                                    (coarse, fine + fine_shift), CENTRE_VTUNE)
+    return runs
+
+
+def results(jobs):
+    return {name: job.result() for name, job in jobs.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -193,19 +218,11 @@ def divider_delay(divider, counter):
     return divider["d2s_delay_ps"] * 1e-3 + (counter["first_rise"] - counter["first_clock"]) * 1e9
 
 
-def code_steps(header, netlist, root, folder, codes, f_centre):
-    """Coarse and fine capacitance steps in fF, each from one tuning run at
-    shifted codes with VTUNE at its centre."""
+def code_shifts(codes):
+    """Coarse and fine code shifts for the step runs, away from the ends of the banks."""
     coarse, fine = codes
-    coarse_shift = COARSE_SHIFT if coarse + COARSE_SHIFT <= 63 else -COARSE_SHIFT
-    fine_shift = FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        coarse_run = pool.submit(tuning, header, netlist, root, Path(folder) / "coarse_step",
-                                 (coarse + coarse_shift, fine), CENTRE_VTUNE)
-        fine_run = pool.submit(tuning, header, netlist, root, Path(folder) / "fine_step",
-                               (coarse, fine + fine_shift), CENTRE_VTUNE)
-        f_coarse, f_fine = coarse_run.result()[0], fine_run.result()[0]
-    return capacitance_step(f_centre, f_coarse, coarse_shift), capacitance_step(f_centre, f_fine, fine_shift)
+    return (COARSE_SHIFT if coarse + COARSE_SHIFT <= 63 else -COARSE_SHIFT,
+            FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT)
 
 
 def model_parameters(header, netlist, root, folder, codes, blocks=None):
@@ -243,26 +260,40 @@ def block_parameters(header, netlist, root, folder, codes, blocks=None):
 def temperature_parameters(header, netlist, root, folder, codes, blocks, centre, kv_centre):
     """The fits at -40, 27 and 125 C: the corner's own runs, and the same runs
     under a header at each other temperature."""
-    folder, corner = Path(folder), corner_temperature()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        shifted = start_shifted(pool, header, netlist, root, folder)
+        tuned = start_shifted_tunings(pool, netlist, root, shifted, codes)
+        return temperature_values(centre, kv_centre, blocks, shifted, tuned)
 
-    def shifted_runs(temperature):
-        place = folder / f"at_{temperature:+.0f}c"
-        shifted = temperature_header(header, temperature, place)
-        with ThreadPoolExecutor(max_workers=1) as beside:
-            tuned = beside.submit(tuning, shifted, netlist, root, place, codes, CENTRE_VTUNE)
-            done = block_benches(shifted, netlist, root, place, ["pulser", "cml_div4", "divider"])
-            frequency, gain, _ = tuned.result()
-        return frequency, gain, done
 
-    others = [temperature for temperature in loop_model.FIT_TEMPERATURES if temperature != corner]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {temperature: pool.submit(shifted_runs, temperature) for temperature in others}
-        results = {temperature: job.result() for temperature, job in jobs.items()}
-    results[corner] = (centre, kv_centre, blocks)
+def start_shifted(pool, header, netlist, root, folder):
+    """Submits the pulser and divider-path benches under a header at each fit
+    temperature other than the corner's own."""
+    shifted = {}
+    for temperature in loop_model.FIT_TEMPERATURES:
+        if temperature == corner_temperature():
+            continue
+        place = Path(folder) / f"at_{temperature:+.0f}c"
+        path = temperature_header(header, temperature, place)
+        shifted[temperature] = {"header": path, "place": place,
+                                "blocks": start_blocks(pool, path, netlist, root, place, SHIFTED_BENCHES)}
+    return shifted
 
+
+def start_shifted_tunings(pool, netlist, root, shifted, codes):
+    return {temperature: pool.submit(tuning, runs["header"], netlist, root, runs["place"], codes, CENTRE_VTUNE)
+            for temperature, runs in shifted.items()}
+
+
+def temperature_values(centre, kv_centre, blocks, shifted, tuned):
+    """The temperature fit from the corner's own figures and the shifted runs."""
     by_temperature = {"f": [], "kv": [], "tp": [], "delay": []}
     for temperature in loop_model.FIT_TEMPERATURES:
-        frequency, gain, done = results[temperature]
+        if temperature in shifted:
+            frequency, gain, _ = tuned[temperature].result()
+            done = results(shifted[temperature]["blocks"])
+        else:
+            frequency, gain, done = centre, kv_centre, blocks
         by_temperature["f"].append(frequency / 1e9)
         by_temperature["kv"].append(gain / 1e6)
         by_temperature["tp"].append(done["pulser"]["tp_ps"] * 1e-3)
@@ -280,14 +311,22 @@ def temperature_parameters(header, netlist, root, folder, codes, blocks, centre,
 def corner_parameters(header, netlist, root, folder, codes, blocks=None):
     """The values at the corner's own temperature, its block figures and the
     gain at 0.9 V."""
-    folder = Path(folder)
-    corner = corner_temperature()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(tuning, header, netlist, root, folder, codes, vtune)
-                for vtune in (CENTRE_VTUNE, *WINDOW)]
-        blocks = block_benches(header, netlist, root, folder, done=blocks)
-        (centre, kv_centre, amplitude), (_, kv_low, _), (_, kv_high, _) = [run.result() for run in runs]
-    coarse_step, fine_step = code_steps(header, netlist, root, folder, codes, centre)
+    found = dict(blocks or {})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = start_blocks(pool, header, netlist, root, folder, [name for name in BLOCK_BENCHES if name not in found])
+        tunings = start_tunings(pool, header, netlist, root, folder, codes)
+        found.update(results(jobs))
+        return corner_values(codes, results(tunings), found)
+
+
+def corner_values(codes, tunings, blocks):
+    """The parameter set at the corner's own temperature from its tuning runs
+    and block figures, with the block figures and the gain at 0.9 V."""
+    (centre, kv_centre, amplitude), (_, kv_low, _), (_, kv_high, _) = (tunings[vtune]
+                                                                      for vtune in (CENTRE_VTUNE, *WINDOW))
+    coarse_shift, fine_shift = code_shifts(codes)
+    coarse_step = capacitance_step(centre, tunings["coarse_step"][0], coarse_shift)
+    fine_step = capacitance_step(centre, tunings["fine_step"][0], fine_shift)
 
     detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
     pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]
@@ -312,7 +351,7 @@ def corner_parameters(header, netlist, root, folder, codes, blocks=None):
         "dead_zone_wide_ps":   zone["wide_width_ps"],
         "icp_fallback_ua":     pump["i_up_fb_090_ua"],
         "icp_sampling_ua":     pump["i_up_sm_090_ua"],
-        "temperature_c":       corner,
+        "temperature_c":       corner_temperature(),
         "coarse_step_ff":      coarse_step,
         "fine_step_ff":        fine_step,
         "coarse_centre":       int(codes[0]),

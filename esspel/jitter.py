@@ -579,15 +579,27 @@ def sampling_budget(header, netlist, root, folder, parameters, codes, vtune):
 
     Every figure is an estimate from simulated sensitivities and device noise,
     since ngspice devices are silent in transient; the reference is left out."""
+    loop_values(parameters, vtune)
+    return combine(folder, sampling_runs(header, netlist, root, folder, codes, vtune), parameters, vtune)
+
+
+def sampling_runs(header, netlist, root, folder, codes, vtune):
+    """The simulations of the budget, which need the codes and VTUNE but no loop parameter."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     root = Path(root)
-    loop = loop_values(parameters, vtune)
-
     isf = impulse_sensitivity(header, netlist, root, folder, codes, vtune)
-    tables = tank_noise(header, netlist, root, folder, codes, vtune, isf["bias"])
-    sampler = sampler_noise(header, netlist, root, folder, isf["common"], vtune)
-    pump = pump_noise(header, netlist, root, folder, isf["common"], vtune)
+    return {"isf":     isf,
+            "tables":  tank_noise(header, netlist, root, folder, codes, vtune, isf["bias"]),
+            "sampler": sampler_noise(header, netlist, root, folder, isf["common"], vtune),
+            "pump":    pump_noise(header, netlist, root, folder, isf["common"], vtune)}
+
+
+def combine(folder, runs, parameters, vtune):
+    """The budget's figures from its simulations and the loop's parameters."""
+    folder = Path(folder)
+    loop = loop_values(parameters, vtune)
+    isf, tables, sampler, pump = runs["isf"], runs["tables"], runs["sampler"], runs["pump"]
 
     offsets = tables[0]["differential"][0]
     offsets = offsets[offsets <= 1e9]

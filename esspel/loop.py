@@ -36,6 +36,8 @@ TANK_RESISTANCE   = 190.0
 WHOLE_STOP        = 0.8e-6
 WHOLE_CHUNK       = 50e-9
 LOCK_LIMIT_PS     = 2.0
+# Blocks that place the reference and the divided edge
+PLACING           = ("detector", "divider", "cml_div4")
 
 
 # ------------------------------------------------------------------------------
@@ -263,40 +265,41 @@ def main(argv=None):
     if arguments.whole:
         return whole(header, netlist, root, folder, volts, arguments.stop)
 
-    # Oscillator fit and the whole deck's offset from it, beside the blocks
-    # that place the reference and the divided edge
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
+    # Oscillator fit and the whole deck's offset from it, beside every block
+    # bench; the detector and divider path place the reference and the divided edge
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool, ThreadPoolExecutor(max_workers=2) as runs:
+        fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
-        blocks = timed("placing block benches", characterise.block_benches, header, netlist, root, folder / "model",
-                       ["detector", "divider", "cml_div4"])
+        jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
         fit, alone, offset = fitting.result()
-    codes, vtune = fit["codes"], fit["vtune"]
-    print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {alone:.4f}")
-    print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
-    print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}")
-    if arguments.settling:
-        for name, value in timed("settling run", settling_run, header, netlist, root, folder, codes, fit, blocks,
-                                 volts).items():
-            print(f"{name} = {value:.4g}")
-        return 0
+        blocks = {name: jobs[name].result() for name in PLACING}
+        codes, vtune = fit["codes"], fit["vtune"]
+        print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {alone:.4f}")
+        print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
+        print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}", flush=True)
+        if arguments.settling:
+            for name, value in timed("settling run", settling_run, header, netlist, root, folder, codes, fit, blocks,
+                                     volts).items():
+                print(f"{name} = {value:.4g}")
+            return 0
 
-    # Settling run, transistor run and the model's fit side by side
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
+        # Settling run and transistor run side by side, with the model's fit in the pool
+        settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
                                blocks, volts)
-        transistor = pool.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
+        transistor = runs.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
                                  vtune, blocks, volts)
-        fitting = pool.submit(timed, "model fit", characterise.corner_model_parameters, header, netlist, root,
-                              folder / "model", codes, blocks)
-        settled = settling.result()
-        rising, sample_delay, null = transistor.result()
+        tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
-            parameters, failure = fitting.result(), None
+            parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),
+                                                          characterise.results(jobs))
+            parameters.update(characterise.table_parameters(folder / "model", parameters["amplitude_v"]))
             characterise.write(parameters, folder / "model" / "parameters.json")
+            failure = None
         except (OSError, ValueError, RuntimeError) as error:
             parameters, failure = None, error
+        settled = settling.result()
+        rising, sample_delay, null = transistor.result()
 
     print(f"detector_null_ps = {null * 1e12:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
     for name, value in settled.items():

@@ -22,22 +22,33 @@ RAMP_END_US   = 2.0
 RANGE_C       = (-40.0, 125.0)
 
 
-def fitted(folder):
-    """The parameter set, the warm-start codes and VTUNE, and the reason the
-    set lacks its temperature fit or its detector characteristic, or None."""
+def fitted(folder, pool):
+    """The parameter set, the warm-start codes and VTUNE, the jitter budget's
+    runs (a future) and the reason the set lacks its temperature fit or its
+    detector characteristic, or None. Every run of the fit goes through one
+    pool, and the block benches start while the warm start is found."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd().resolve()
-    codes, vtune, _, _ = loop.warm_start(header, netlist, root, folder)
-    parameters, blocks, kv_centre = characterise.corner_parameters(header, netlist, root, folder, codes)
+    warm = pool.submit(loop.warm_start, header, netlist, root, folder)
+    blocks = characterise.start_blocks(pool, header, netlist, root, folder, characterise.BLOCK_BENCHES)
+    shifted = characterise.start_shifted(pool, header, netlist, root, folder)
+
+    codes, vtune, _, _ = warm.result()
+    tunings = characterise.start_tunings(pool, header, netlist, root, folder, codes)
+    tuned = characterise.start_shifted_tunings(pool, netlist, root, shifted, codes)
+    budget = pool.submit(jitter.sampling_runs, header, netlist, root, folder / "jitter", codes, vtune)
+
+    parameters, found, kv_centre = characterise.corner_values(codes, characterise.results(tunings),
+                                                              characterise.results(blocks))
     missing = None
     try:
-        parameters.update(characterise.temperature_parameters(header, netlist, root, folder, codes, blocks,
-                                                              parameters["f_centre_ghz"] * 1e9, kv_centre))
+        parameters.update(characterise.temperature_values(parameters["f_centre_ghz"] * 1e9, kv_centre, found,
+                                                          shifted, tuned))
         parameters.update(characterise.table_parameters(folder, parameters["amplitude_v"]))
     except (OSError, ValueError, deck.SimulationError) as error:
         missing = str(error)
     characterise.write(parameters, folder / "parameters.json")
-    return parameters, codes, vtune, missing
+    return parameters, codes, vtune, budget, missing
 
 
 def warm_lock(parameters, folder):
@@ -94,29 +105,25 @@ def ramp(parameters, folder, temperatures, each_way_us):
 def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    parameters, codes, vtune, missing = fitted(folder)
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
+        parameters, codes, vtune, budget, missing = fitted(folder, pool)
 
-    # Fitted values
-    for name, value in parameters.items():
-        if not isinstance(value, list):
-            show(f"fit_{name}", value)
-    for index, temperature in enumerate(parameters.get("fit_temperatures_c", [])):
-        label = LABELS[temperature]
-        show(f"fit_f_centre_{label}_ghz", parameters["f_centre_by_temperature_ghz"][index], 6)
-        show(f"fit_kv_{label}_mhz_per_v", parameters["kv_by_temperature_mhz_per_v"][index])
-        show(f"fit_tp_{label}_ns", parameters["tp_by_temperature_ns"][index])
-        show(f"fit_divider_delay_{label}_ns", parameters["divider_delay_by_temperature_ns"][index])
-    show("fit_seconds", time.monotonic() - started, 4)
+        # Fitted values
+        for name, value in parameters.items():
+            if not isinstance(value, list):
+                show(f"fit_{name}", value)
+        for index, temperature in enumerate(parameters.get("fit_temperatures_c", [])):
+            label = LABELS[temperature]
+            show(f"fit_f_centre_{label}_ghz", parameters["f_centre_by_temperature_ghz"][index], 6)
+            show(f"fit_kv_{label}_mhz_per_v", parameters["kv_by_temperature_mhz_per_v"][index])
+            show(f"fit_tp_{label}_ns", parameters["tp_by_temperature_ns"][index])
+            show(f"fit_divider_delay_{label}_ns", parameters["divider_delay_by_temperature_ns"][index])
+        show("fit_seconds", time.monotonic() - started, 4)
 
-    # Linear analysis
-    for name, value in loop_model.analyse(parameters).items():
-        show(name, value, 4)
+        # Linear analysis
+        for name, value in loop_model.analyse(parameters).items():
+            show(name, value, 4)
 
-    # Jitter budget beside the model runs; it needs neither the temperature fit nor the table
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        budget = beside.submit(jitter.sampling_budget, header, netlist, Path.cwd().resolve(), folder / "jitter",
-                               parameters, codes, vtune)
         if missing is not None:
             print(f"model bench: the temperature fit or the detector characteristic is missing, so no model run "
                   f"was made ({missing})", file=sys.stderr)
@@ -124,7 +131,7 @@ def main():
             model_runs(parameters, folder)
 
         # Jitter budget, an estimate without the reference
-        for name, value in budget.result().items():
+        for name, value in jitter.combine(folder / "jitter", budget.result(), parameters, vtune).items():
             show(name, value, 4)
     show("bench_seconds", time.monotonic() - started, 4)
     return 0
