@@ -439,6 +439,30 @@ model (``model/cosim.sp``, Icarus), at the design centre.
      - The latch saw its set and reset at once.
      - The set is gated off before the clear reaches the latch and returns
        only after the clear has fallen, so DZCLR dominates as in the block.
+   * - With the drift_direction fault the logic bench ran past its 20-minute
+       limit. Its relock case reached 27.6 µs of 29 µs in about 40 s and
+       then crawled, and without the fault the same case spent 25 s on its
+       last 1.4 µs.
+     - After the long acquisition the excess phase stood at about 3800 rad.
+       Its last bit moved the detector output by 28 pV, which the 1 pF hold
+       behind 10 Ω turned into current steps of 2.8 pA, above the default
+       abstol of 1 pA. Newton never settled while SCLK tracked, and the time
+       step fell to a few fs in every track window.
+     - The hold is 10 fF behind 1 kΩ (the same 10 ps) and abstol is 1 nA. A
+       run stops after 40 000 time points for each simulated µs, and its
+       case then cannot run. The cases run two at a time. The bench took
+       2 min 5 s with the fault and 2 min 13 s without it.
+   * - The divided edge of the model crept late after the divider's release,
+       by (t/1 µs)²/2 ps, which is 5 ns after 100 µs and takes a locked edge
+       out of the wide dead zone after about 35 µs.
+     - The held release time and phase leaked towards their live values
+       through the 1e12 Ω off resistance of their switches into 1 pF.
+     - The off resistance is 1e18 Ω. Runs longer than 30 µs made before
+       this fix (the temperature ramps) carry the creep.
+   * - The lock_held check failed on a lock that never dropped.
+     - Several event lines share the instant at which LOCK rises, and the
+       first of them still held LOCK low.
+     - The check starts after that instant.
 
 10. Loop model
 --------------

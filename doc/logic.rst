@@ -355,21 +355,28 @@ The ``logic`` bench (``python3 -m esspel.logic_bench``) closes the logic
 around the behavioural loop model in ngspice. The logic runs in Icarus
 through d_cosim inside a host (``model/cosim_host.sv``), which writes the
 registers of each case after reset, reads STATUS, COARSE, FINE and STATE
-every 64 cycles, and records every output change. The plant is the model's
-excess-phase oscillator, whose capacitance node carries the bank offset of
-the codes, with a reset divider, a PFD of XSPICE flip-flops, the dead zone
-with its latched flag, the two pumps, the filter with R1 switched by FB and
-the preset switch, and window comparators with 10 mV of hysteresis on a
-20 ns RC copy of VTUNE. The model runs from its design centre
-(``model/design_centre.json``), which gives the bank law (coarse step and
-fine unit in fF, and the centre codes at which the tank runs at 5.0 GHz with
-VTUNE at 0.9 V), the detector's measured charge table and the temperature
-fit.
+every 64 cycles, and records every output change. It also records every
+count read of the sequencer with the instant at which the synchroniser's
+first flop took it (two logic edges before the read), the count, the window
+difference and the synchronised flag, and every rising REF and DIV edge at
+the logic's ports. The plant is the model's excess-phase oscillator, whose
+capacitance node carries the bank offset of the codes, with a reset divider,
+a PFD of XSPICE flip-flops, the dead zone with its latched flag, the two
+pumps, the filter with R1 switched by FB and the preset switch, and window
+comparators with 10 mV of hysteresis on a 20 ns RC copy of VTUNE. The model
+runs from its design centre (``model/design_centre.json``), which gives the
+bank law (coarse step and fine unit in fF, and the centre codes at which the
+tank runs at 5.0 GHz with VTUNE at 0.9 V), the detector's measured charge
+table and the temperature fit.
 
-The cases are listed below. Each prints one line with its verdict and the
-names of its failed checks, and the bench ends with ``reset_unknowns`` and
-``failures``. A case that cannot run counts as a failure, and the bench then
-exits non-zero.
+The cases run two at a time, longest first. Each prints one line with its
+verdict and the names of its failed checks, in the order of the table below,
+and the bench ends with ``reset_unknowns`` and ``failures``. A run may take
+40 000 time points for each simulated microsecond, about twice what a settled
+run takes. A run that spends them stops there, and its case cannot run. A
+case that cannot run counts as a failure, and the bench then exits non-zero.
+
+The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -415,11 +422,32 @@ exits non-zero.
      - Warm start with FALLBACK, +6 fF at 7.5 to 8.5 µs
      - Lock with EN and DZEN low and FB high throughout, a step down, lock
        held
+   * - divided_edge
+     - Warm start. From 7 µs the DIV input of the logic alone is delayed
+       from 0 to 6.0 ns in 16 steps of 0.4 ns, 132 reference periods each.
+       In each step one divided edge at the PFD moves 0.7 ns late or early
+       in turn, so the wide dead zone passes a single pulse of about 0.1 ns
+       (R6)
+     - Lock within 10 µs and held, no CAL_FAIL, reads in lock before the
+       sweep at least half a period less the wide dead zone from a divided
+       edge, every count read equal to the DIV edges since the release and
+       every window their difference, every flag read equal to the latched
+       flag at its sampling instant, no flag cleared before a read returned
+       it (except at entry to QUALIFY and at the handover), a flag returned
+       in TRACK for every step, and no stretch of the reference period wider
+       than 0.5 ns without a settled window
+
+An edge within 0.5 ps of a sampling instant may count on either side of it.
+The settled phase of a window is the median phase of its DIV edges after the
+rising REF edge, and a window counts when at most two edges lie more than
+0.15 ns from it. Note that the window in which the swept edge crosses the
+sampling instant holds one DIV edge fewer, and the count returns exactly
+that.
 
 The results are listed below. They come from ``signoff sim
 signoff/esspel.toml logic --corner tt`` on the model at its design centre
-(bench logic, tt, model), which took 3 min 38 s on one core. Times are from
-the release of RST_N.
+(bench logic, tt, model), which took 2 min 13 s of wall time with two cases
+side by side on a shared machine. Times are from the release of RST_N.
 
 .. list-table::
    :header-rows: 1
@@ -439,13 +467,13 @@ the release of RST_N.
      - lock at 10.9 µs, 2 steps up, VTUNE 0.683 V
    * - warm_start
      - pass
-     - lock at 6.37 µs
+     - lock at 5.96 µs
    * - cal_fail
      - pass
      - CAL_FAIL read at 28 µs after 2 band searches
    * - relock
      - pass
-     - LOL at 8.89 µs, relock at 27.6 µs on coarse code 28
+     - LOL at 8.89 µs, relock at 28 µs on coarse code 28
    * - drift_both
      - pass
      - 2 steps down, 4 steps up, 1.02 µs at the closest
@@ -454,15 +482,16 @@ the release of RST_N.
      - fine code 0, VTUNE 1.13 V
    * - fine_exhausted
      - pass
-     - CAL_FAIL read at 10 µs, VTUNE 1.30 V
+     - CAL_FAIL read at 9.19 µs, VTUNE 1.30 V
    * - fallback
      - pass
-     - lock at 6.37 µs, fine code 29
+     - lock at 5.96 µs, fine code 29
+   * - divided_edge
+     - pass
+     - reads 3.19 ns from a locked edge, 49 reads and 38 windows exact,
+       24 settled windows, 0.422 ns widest gap, 16 flags returned in TRACK
 
 The bench printed ``failures = 0`` and ``reset_unknowns = 0``.
-
-The case of the divided edge swept across the reference edge (R6) is not in
-the bench.
 
 5.2 Reset test
 ~~~~~~~~~~~~~~
@@ -479,16 +508,18 @@ printed as ``reset_unknowns``.
 
 ``tests/faults/drift_direction.patch`` reverses the drift direction in
 ``drift_tracker``. It must fail the logic_bench row. On a patched copy the
-bench (bench logic, tt, model) printed ``failures = 15``, from the cases
-residual, drift_both, drift_limit, fine_exhausted and fallback, and took
-13 min 27 s. Most of that time went to the relock case, whose run slowed
-after the reversed steps, although the case itself passed.
+bench (bench logic, tt, model) ran every case, printed ``failures = 15``,
+from the cases residual, drift_both, drift_limit, fine_exhausted and
+fallback, and took 2 min 5 s of wall time with two cases side by side.
 
 5.4 Use from the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``esspel.cosim.run(parameters, scenario, folder)`` runs one case and returns
-its records as arrays on a uniform time grid. The scenario sets the stop
-time, the warm-start codes, the fallback bit, a mode change, a bank offset,
-a drift of the bank offset in fF against time, a temperature ramp in degrees
-C against time, and a current kick into VTUNE.
+its records as arrays on a uniform time grid, with the count reads and the
+clock edges at their own instants. The scenario sets the stop time, the
+warm-start codes, the fallback bit, a mode change, a bank offset, a drift of
+the bank offset in fF against time, a temperature ramp in degrees C against
+time, a step of the divider delay in ns against time, a skew of the logic's
+DIV in ns against time, and a current kick into VTUNE. A run that spends its
+time points raises an error.

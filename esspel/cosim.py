@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -16,12 +17,18 @@ HOST    = PROJECT / "model" / "cosim_host.sv"
 RTL     = PROJECT / "rtl"
 OSDI    = PROJECT / "build" / "model" / "vco_phase.osdi"
 
-LOGIC_CYCLE   = 12.8e-9
-RESET_RELEASE = 50e-9
-HYSTERESIS    = 0.01
+REFERENCE_PERIOD = 6.4e-9
+# First rising REF edge, which is also the first sampling instant
+FIRST_EDGE       = 1e-9
+LOGIC_CYCLE      = 12.8e-9
+RESET_RELEASE    = 50e-9
+HYSTERESIS       = 0.01
 # RC copy of VTUNE at the window comparators, 20 ns
-COPY_R        = 20e3
-COPY_C        = 1e-12
+COPY_R           = 20e3
+COPY_C           = 1e-12
+# Time points a run may take for each simulated us, about twice what a
+# settled run takes
+POINTS_PER_US    = 40000
 
 SCENARIO = {
     "stop_us":        None,
@@ -31,6 +38,8 @@ SCENARIO = {
     "offset_ff":      0.0,
     "drift":          [],
     "temperature":    [],
+    "divider_shift":  [],
+    "logic_skew":     [],
     "kick":           None,
     "record_ns":      5.0,
 }
@@ -39,6 +48,8 @@ LOOP_COLUMNS  = ["time", "v(vtune)", "v(phase_ps)", "v(capacitance)"]
 EVENT_COLUMNS = ["time_ns", "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "coarse",
                  "fine", "lock", "lol", "status", "state", "coarse_read", "fine_read", "hi", "lo", "flag", "sequence"]
 SWITCHES      = ["pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "lock", "lol", "hi", "lo", "flag"]
+READ_COLUMNS  = ["time_ns", "sample_ns", "state", "count", "delta", "flag"]
+EDGE_CLOCKS   = ("ref", "div")
 
 # Bits of the STATUS register
 STATUS_BITS = {"lock": 0, "lol": 1, "cal_fail": 2, "drift_limit": 3, "hi": 4, "lo": 5}
@@ -59,6 +70,29 @@ def _code(name, value):
     if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 63:
         raise ValueError(f"{name} must be a whole code from 0 to 63, got {value!r}")
     return value
+
+
+# Waveforms of a scenario, as (time in us, value) points
+WAVEFORMS = [
+    ("drift",         "an offset in fF",           -400.0, 400.0),
+    ("temperature",   "degrees C",                 -60.0,  160.0),
+    ("divider_shift", "a delay in ns",             -10.0,  10.0),
+    ("logic_skew",    "a skew in ns",              -10.0,  10.0),
+]
+
+
+def _waveform(name, what, value, stop_us, low, high):
+    label = name.replace("_", " ")
+    if not isinstance(value, (list, tuple)):
+        raise ValueError(f"{label} must be a list of points")
+    points = []
+    for point in value:
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise ValueError(f"a {label} point holds a time in us and {what}")
+        points.append((_number(f"{label} time", point[0], 0.0, stop_us), _number(label, point[1], low, high)))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError(f"{label} times must increase")
+    return points
 
 
 def check_scenario(scenario):
@@ -84,25 +118,8 @@ def check_scenario(scenario):
     if s["mode_switch_us"] is not None:
         s["mode_switch_us"] = _number("mode_switch_us", s["mode_switch_us"], 0.2, s["stop_us"])
 
-    points = []
-    for point in s["drift"]:
-        if not isinstance(point, (list, tuple)) or len(point) != 2:
-            raise ValueError("a drift point holds a time in us and an offset in fF")
-        points.append((_number("drift time", point[0], 0.0, s["stop_us"]),
-                       _number("drift offset", point[1], -400.0, 400.0)))
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise ValueError("drift times must increase")
-    s["drift"] = points
-
-    points = []
-    for point in s["temperature"]:
-        if not isinstance(point, (list, tuple)) or len(point) != 2:
-            raise ValueError("a temperature point holds a time in us and degrees C")
-        points.append((_number("temperature time", point[0], 0.0, s["stop_us"]),
-                       _number("temperature", point[1], -60.0, 160.0)))
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise ValueError("temperature times must increase")
-    s["temperature"] = points
+    for name, what, low, high in WAVEFORMS:
+        s[name] = _waveform(name, what, s[name], s["stop_us"], low, high)
 
     if s["kick"] is not None:
         if not isinstance(s["kick"], (list, tuple)) or len(s["kick"]) != 3:
@@ -120,6 +137,8 @@ def deck_parameters(parameters, scenario):
     p = loop_model.check_parameters(parameters)
     s = check_scenario(scenario)
     values = {
+        "t_ref":         REFERENCE_PERIOD,
+        "t_first":       FIRST_EDGE,
         "f_centre":      p["f_centre_ghz"] * 1e9,
         "v_centre":      loop_model.CENTRE_VTUNE,
         "v_low":         p["window_v"][0],
@@ -152,6 +171,7 @@ def deck_parameters(parameters, scenario):
         "offset":        s["offset_ff"],
         "record_step":   s["record_ns"] * 1e-9,
         "stop_time":     s["stop_us"] * 1e-6,
+        "step_budget":   math.ceil(POINTS_PER_US * s["stop_us"]),
     }
     if values["r1_fallback"] <= values["r1"]:
         raise ValueError("R1 in fallback must be above its sampling value")
@@ -169,7 +189,9 @@ def deck_events(parameters, scenario):
     s = check_scenario(scenario)
     lines = [f"Vreset rst_n 0  PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 1e-9:.6g} 1)",
              f"Vdrift drift 0  PWL({_pwl(s['drift'], 0.0)})",
-             f"Vtemp  temperature 0  PWL({_pwl(s['temperature'], parameters['temperature_c'])})"]
+             f"Vtemp  temperature 0  PWL({_pwl(s['temperature'], parameters['temperature_c'])})",
+             f"Vshift shift 0  PWL({_pwl(s['divider_shift'], 0.0)})",
+             f"Vskew  skew 0  PWL({_pwl(s['logic_skew'], 0.0)})"]
     if s["kick"] is None:
         lines.append("Ikick  0 vtune  0")
     else:
@@ -228,6 +250,25 @@ def _table(path, header, what, scale=1.0):
     return data
 
 
+def read_run_end(path, stop_time):
+    """Check that the run reached its stop time within its time-point budget."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    found = re.fullmatch(r"points (\d+) reached (\S+)", path.read_text().strip())
+    if found is None:
+        raise ValueError(f"{path}: no count of time points")
+    points = int(found.group(1))
+    try:
+        reached = float(found.group(2))
+    except ValueError:
+        raise ValueError(f"{path}: the end time is not a number") from None
+    if not math.isfinite(reached) or reached < stop_time * (1 - 1e-9):
+        raise RuntimeError(f"the model spent {points} time points and stopped at {reached * 1e6:.4g} us "
+                           f"of {stop_time * 1e6:.4g} us")
+    return points
+
+
 def read_events(path):
     """Read the host's event record into a dict of arrays, time in s."""
     data = _table(path, EVENT_COLUMNS, "events", scale=1e-9)
@@ -243,11 +284,55 @@ def read_events(path):
     return events
 
 
+def read_reads(path):
+    """Read the host's record of count reads into a dict of arrays, times in s."""
+    data = _table(path, READ_COLUMNS, "reads", scale=1e-9)
+    reads = {"time": data[:, 0] * 1e-9, "sample": data[:, 1] * 1e-9}
+    for index, name in enumerate(READ_COLUMNS[2:], 2):
+        column = data[:, index]
+        if np.any(column != np.rint(column)) or np.any(column < 0) or np.any(column > 255):
+            raise ValueError(f"{path}: {name} holds values that are not codes")
+        reads[name] = column.astype(int)
+    if np.any(reads["flag"] > 1):
+        raise ValueError(f"{path}: flag is not a single bit")
+    if np.any(reads["sample"] > reads["time"]):
+        raise ValueError(f"{path}: a read is sampled after it is made")
+    return reads
+
+
+def read_edges(path):
+    """Read the host's record of rising REF and DIV edges, times in s."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["time_ns", "clock"]:
+        raise ValueError(f"{path}: unexpected columns")
+    times = {clock: [] for clock in EDGE_CLOCKS}
+    last = -math.inf
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 2 or fields[1] not in EDGE_CLOCKS:
+            raise ValueError(f"{path}:{number}: expected a time and ref or div")
+        try:
+            time = float(fields[0]) * 1e-9
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
+        if not math.isfinite(time) or time < last:
+            raise ValueError(f"{path}:{number}: time decreases")
+        last = time
+        times[fields[1]].append(time)
+    if not times["ref"]:
+        raise ValueError(f"{path}: no reference edges")
+    return {clock: np.array(values) for clock, values in times.items()}
+
+
 def read_records(folder):
-    """Read both records of a run and return arrays on the loop's time grid.
+    """Read the records of a run and return arrays on the loop's time grid.
 
     Logic signals hold their last recorded value at each sample. STATUS,
-    STATE, COARSE and FINE registers are as the host last read them.
+    STATE, COARSE and FINE registers are as the host last read them. The
+    count reads and the clock edges are kept at their own instants.
     """
     folder = pathlib.Path(folder)
     loop = _table(folder / "loop_records.txt", [name.lower() for name in LOOP_COLUMNS], "samples")
@@ -267,6 +352,8 @@ def read_records(folder):
     for name, bit in STATUS_BITS.items():
         records[f"status_{name}"] = (records["status"] >> bit) & 1 == 1
     records["events"] = events
+    records["reads"] = read_reads(folder / "logic_reads.txt")
+    records["edges"] = read_edges(folder / "clock_edges.txt")
     return records
 
 
@@ -294,7 +381,9 @@ def run(parameters, scenario, folder, osdi=OSDI):
     the codes driven and the analog controls), HI, LO and the dead-zone flag
     as the logic sees them, and the STATUS, STATE, COARSE and FINE registers
     as the host last read them, and the sequencer's state (sequence) taken
-    from inside the logic. records["events"] keeps the exact instants.
+    from inside the logic. records["events"] keeps the exact instants,
+    records["reads"] every count read with its sampling instant, and
+    records["edges"] the rising REF and DIV edges at the logic.
     """
     parameters_text = deck_parameters(parameters, scenario)
     events_text = deck_events(parameters, scenario)
@@ -303,7 +392,7 @@ def run(parameters, scenario, folder, osdi=OSDI):
 
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("loop_records.txt", "logic_events.txt"):
+    for name in ("loop_records.txt", "logic_events.txt", "logic_reads.txt", "clock_edges.txt", "run_end.txt"):
         (folder / name).unlink(missing_ok=True)
     compile_logic(scenario, folder)
     shutil.copyfile(DECK, folder / "cosim.sp")
@@ -316,4 +405,5 @@ def run(parameters, scenario, folder, osdi=OSDI):
         result = subprocess.run([ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "loop_records.txt").is_file():
         raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")
+    read_run_end(folder / "run_end.txt", check_scenario(scenario)["stop_us"] * 1e-6)
     return read_records(folder)

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,6 +26,13 @@ PERSIST_S       = 16 * cosim.LOGIC_CYCLE
 PACING_S        = 1e-6
 COMPLIANCE      = (0.35, 1.45)
 SEARCH_START    = 32
+JOBS            = 2
+
+# Count reads and the swept divided edge
+TIE_S           = 0.5e-12
+SETTLED_S       = 0.15e-9
+OUTLIERS        = 2
+PHASE_GAP_S     = 0.5e-9
 
 # Sequencer states
 SEARCH, QUALIFY, TRACK = 2, 4, 5
@@ -108,8 +116,9 @@ def check_never_cal_fail(records, checks):
 
 
 def check_lock_held(records, checks, since):
+    # Lines at the instant itself are the steps of one settling update
     events = records["events"]
-    after = events["time"] >= since
+    after = events["time"] > since + TIE_S
     checks["lock_held"] = bool(np.all(events["lock"][after] == 1)) and not records["lol"].any()
 
 
@@ -178,6 +187,133 @@ def check_steps(records, checks, down, up):
     if up:
         checks["steps_up"] = sum(1 for _, step in steps if step > 0) >= up
     return steps
+
+
+# ------------------------------------------------------------------------------
+# Count reads and the dead-zone flag
+# ------------------------------------------------------------------------------
+def edges_before(times, instant):
+    """Edges before an instant, as the least and the most a flop can have taken
+    when an edge falls within TIE_S of it."""
+    return (int(np.searchsorted(times, instant - TIE_S, side="left")),
+            int(np.searchsorted(times, instant + TIE_S, side="right")))
+
+
+def true_count(records, instant):
+    """Range of divided edges since the last DRST release, before an instant."""
+    events, divided = records["events"], records["edges"]["div"]
+    if value_at(events, "drst", instant):
+        return 0, 0
+    times, new, _ = changes(events, "drst")
+    falls = times[(new == 0) & (times <= instant)]
+    release = falls[-1] if len(falls) else events["time"][0]
+    start = int(np.searchsorted(divided, release, side="right"))
+    low, high = edges_before(divided, instant)
+    return max(low - start, 0), max(high - start, 0)
+
+
+def check_counts(records, checks):
+    """Every count the sequencer reads equals the divided edges since the
+    release, and every window in TRACK is the difference of two such counts."""
+    reads = records["reads"]
+    exact = True
+    for sample, count in zip(reads["sample"], reads["count"]):
+        low, high = true_count(records, sample)
+        exact &= (count - low) % 256 <= high - low
+    windows = 0
+    windows_exact = True
+    for i in range(1, len(reads["time"])):
+        if reads["state"][i] == TRACK and reads["state"][i - 1] == TRACK:
+            windows += 1
+            windows_exact &= reads["delta"][i] == (reads["count"][i] - reads["count"][i - 1]) % 256
+    checks["counts_exact"] = len(reads["time"]) > 0 and bool(exact)
+    checks["windows_exact"] = windows > 0 and bool(windows_exact)
+    return len(reads["time"]), windows
+
+
+def check_flag_reads(records, checks):
+    """The flag that each read returns is the block's latched flag at its sampling instant."""
+    events, reads = records["events"], records["reads"]
+    times, _, _ = changes(events, "flag")
+    right = True
+    for sample, seen in zip(reads["sample"], reads["flag"]):
+        low, high = edges_before(times, sample)
+        if low == high:
+            right &= value_at(events, "flag", sample) == seen
+    checks["flag_synchronised"] = len(reads["time"]) > 0 and bool(right)
+
+
+def check_flags_kept(records, checks):
+    """No latched flag is cleared before a read has returned it, except by the
+    clear that goes with entering QUALIFY or the handover. Returns the flags
+    returned by reads in TRACK."""
+    events, reads = records["events"], records["reads"]
+    times, new, _ = changes(events, "flag")
+    rises, falls = times[new == 1], times[new == 0]
+    times, new, _ = changes(events, "dzclr")
+    clears = times[new == 1]
+    kept, in_track = True, 0
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            continue
+        issued = clears[(clears >= rise) & (clears <= later[0])]
+        if not len(issued):
+            kept = False
+            continue
+        clear = issued[0]
+        if value_at(events, "sequence", clear - TIE_S) != value_at(events, "sequence", clear):
+            continue
+        read = np.nonzero(np.abs(reads["time"] - clear) <= TIE_S)[0]
+        if not len(read) or reads["flag"][read[0]] != 1 or reads["sample"][read[0]] < rise - TIE_S:
+            kept = False
+        elif reads["state"][read[0]] == TRACK:
+            in_track += 1
+    checks["flags_kept"] = bool(kept)
+    return in_track
+
+
+def window_phases(records):
+    """Settled phase of the divided edge after the rising REF edge in each
+    window between two reads in TRACK, wrapped to within half a period."""
+    reads, reference, divided = records["reads"], records["edges"]["ref"], records["edges"]["div"]
+    period = float(np.median(np.diff(reference)))
+    phases = []
+    for i in range(1, len(reads["time"])):
+        if reads["state"][i] != TRACK or reads["state"][i - 1] != TRACK:
+            continue
+        inside = divided[(divided >= reads["sample"][i - 1]) & (divided < reads["sample"][i])]
+        previous = np.searchsorted(reference, inside, side="right") - 1
+        inside, previous = inside[previous >= 0], previous[previous >= 0]
+        if not len(inside):
+            continue
+        offsets = inside - reference[previous]
+        around = (offsets - offsets[0] + period / 2) % period - period / 2
+        middle = float(np.median(around))
+        # A window counts when all but a few single edges sit at one phase
+        if np.count_nonzero(np.abs(around - middle) > SETTLED_S) <= OUTLIERS:
+            phases.append((offsets[0] + middle + period / 2) % period - period / 2)
+    return np.array(phases), period
+
+
+def read_margin(records, until):
+    """Closest approach of a divided edge to the sampling instant of a read in
+    TRACK before until."""
+    reads, divided = records["reads"], records["edges"]["div"]
+    chosen = (reads["state"] == TRACK) & (reads["sample"] < until)
+    if not np.any(chosen) or not len(divided):
+        return None
+    samples = reads["sample"][chosen]
+    index = np.clip(np.searchsorted(divided, samples), 1, len(divided) - 1)
+    return float(np.min(np.minimum(np.abs(divided[index] - samples), np.abs(samples - divided[index - 1]))))
+
+
+def widest_gap(phases, period):
+    """Widest stretch of the reference period that no phase falls in."""
+    if not len(phases):
+        return period
+    ordered = np.sort(np.asarray(phases) % period)
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + period))))
 
 
 # ------------------------------------------------------------------------------
@@ -317,7 +453,60 @@ def fallback(parameters, records, checks):
     return {"lock_us": lock * 1e6 if lock else None, "fine": records["fine"][-1]}
 
 
+def divided_edge(parameters, records, checks):
+    lock = check_lock(records, checks, limit_us=10.0)
+    if lock is not None:
+        check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
+    check_never_cal_fail(records, checks)
+
+    # A locked divided edge lies within the wide dead zone of the rising REF
+    # edge, so the reads sample at least half a period less the zone from it
+    margin = read_margin(records, SWEEP_START_US * 1e-6)
+    least = cosim.REFERENCE_PERIOD / 2 - parameters["dead_zone_wide_ps"] * 1e-12
+    checks["reads_clear_of_lock"] = margin is not None and margin >= least
+
+    reads, windows = check_counts(records, checks)
+    check_flag_reads(records, checks)
+    flags = check_flags_kept(records, checks)
+    checks["flags_in_track"] = flags >= SWEEP_STEPS
+    phases, period = window_phases(records)
+    gap = widest_gap(phases, period)
+    checks["period_covered"] = gap <= PHASE_GAP_S
+    return {"margin_ns": margin * 1e9 if margin is not None else None, "reads": reads, "windows": windows,
+            "phases": len(phases), "widest_gap_ns": gap * 1e9, "flags_in_track": flags}
+
+
 STEP_US = 7.5
+
+# The logic's DIV alone is swept in SWEEP_STEPS steps over a whole reference
+# period from the rising REF edge. In each step one divided edge at the PFD
+# moves by SHIFT_NS, late and early in turn, just past the wide dead zone, so
+# a single short pulse latches the flag. A step lasts two count windows and
+# four reference periods, so these pulses walk through the count window in
+# steps of two logic cycles.
+SWEEP_START_US = 7.0
+SWEEP_STEPS    = 16
+SHIFT_NS       = 0.7
+DWELL_PERIODS  = 132
+
+
+def divided_edge_scenario(p):
+    period = cosim.REFERENCE_PERIOD * 1e6
+    first = cosim.FIRST_EDGE * 1e6
+    step = period * 1e3 / SWEEP_STEPS
+    dwell = DWELL_PERIODS * period
+    skew, shift = [], []
+    for k in range(SWEEP_STEPS):
+        begin = SWEEP_START_US + k * dwell
+        if k:
+            skew += [[begin, (k - 1) * step], [begin + 0.02, k * step]]
+
+        # Ramps slower than the edge itself, between the falling and rising edges
+        edge = first + round((begin + dwell / 2 - first) / period) * period
+        amount = SHIFT_NS if k % 2 == 0 else -SHIFT_NS
+        shift += [[edge - 2.4e-3, 0.0], [edge - 0.9e-3, amount], [edge + 1.0e-3, amount], [edge + 2.5e-3, 0.0]]
+    stop = SWEEP_START_US + SWEEP_STEPS * dwell
+    return {"stop_us": stop, "warm": centre(p), "divider_shift": shift, "logic_skew": skew}
 
 
 def centre(p):
@@ -348,6 +537,7 @@ CASES = {
     "fine_exhausted": (fine_exhausted, {}, lambda p: fine_end(p, 9.0)),
     "fallback":       (fallback, {}, lambda p: {"stop_us": 11.0, "warm": centre(p), "fallback": True,
                                                 "drift": [[7.5, 0.0], [8.5, 6.0]]}),
+    "divided_edge":   (divided_edge, {}, divided_edge_scenario),
 }
 
 
@@ -363,7 +553,7 @@ def _format(value):
 
 
 def run_case(name, parameters, osdi, folder):
-    """Run one case and print its line. Return the number of failed checks."""
+    """Run one case. Return its line, the number of failed checks and whether it ran."""
     check, law, scenario = CASES[name]
     case_parameters = dict(parameters, **law)
     try:
@@ -371,13 +561,11 @@ def run_case(name, parameters, osdi, folder):
         checks = {}
         figures = check(case_parameters, records, checks)
     except (OSError, RuntimeError, ValueError, IndexError) as error:
-        print(f"case {name}: fail could not run ({error})")
-        return 1, False
+        return f"case {name}: fail could not run ({error})", 1, False
     failed = [check_name for check_name, passed in checks.items() if not passed]
     words = " ".join(f"{key}={_format(value)}" for key, value in figures.items())
     verdict = "pass" if not failed else "fail " + ",".join(failed)
-    print(f"case {name}: {verdict} {words}", flush=True)
-    return len(failed), True
+    return f"case {name}: {verdict} {words}", len(failed), True
 
 
 def build_model(folder):
@@ -435,11 +623,19 @@ def main(arguments=None):
         parameters = json.load(handle)
     osdi = build_model(folder)
 
+    # Cases run side by side, longest first, and print in their own order
+    def length(name):
+        check, law, scenario = CASES[name]
+        return -scenario(dict(parameters, **law))["stop_us"]
+
     failures, every_case_ran = 0, True
-    for name in names:
-        failed, ran = run_case(name, parameters, osdi, folder)
-        failures += failed
-        every_case_ran &= ran
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = {name: pool.submit(run_case, name, parameters, osdi, folder) for name in sorted(names, key=length)}
+        for name in names:
+            line, failed, ran = runs[name].result()
+            print(line, flush=True)
+            failures += failed
+            every_case_ran &= ran
 
     count = reset_unknowns(folder / "reset")
     print(f"reset_unknowns = {count}")

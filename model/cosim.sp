@@ -8,10 +8,9 @@ Esspel behavioural loop closed by the control logic
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-.param t_ref     = 6.4n
+* t_ref and t_first come with the parameters
 .param f_ref     = {1/t_ref}
 .param f_nominal = {32*f_ref}
-.param t_first   = 1n
 .param t_track   = 0.2n
 .param t_edge    = 20p
 
@@ -47,9 +46,13 @@ Bphase phase_ps 0  V = V(theta)/(2*pi*f_nominal)*1e12
 * against the phase. It is held from the sampling instant and delivered
 * evenly over the pulse.
 .include cosim_detector.sp
-Strack sense hold sclk 0  track_switch
-Chold  hold  0  1p
-.model track_switch sw vt=0.5 vh=0 ron=10 roff=1e12
+Strack sense hold sclk 0  hold_switch
+Chold  hold  0  10f
+* The hold is 10 fF behind 1 kOhm, and abstol is 1 nA. With 1 pF behind
+* 10 Ohm the last bit of an excess phase of thousands of radians stepped the
+* switch current past the default abstol, and the time step collapsed in
+* every track window.
+.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e14
 
 Bsscp  0 vtune  I = {1e-15/tp}*V(a_en)*V(hold)*V(pul)
 
@@ -60,15 +63,23 @@ Bsscp  0 vtune  I = {1e-15/tp}*V(a_en)*V(hold)*V(pul)
 * phase counts from the release. The output starts low and rises half a
 * divided period later, as a reset divide-by-2 chain does.
 Bnow   now         0  V = time*1e6
-Stime  now  now_held   a_drst 0  track_switch
-Sphase theta theta_held a_drst 0  track_switch
+Stime  now  now_held   a_drst 0  release_switch
+Sphase theta theta_held a_drst 0  release_switch
+* An off resistance of 1e12 let the held time creep after the release, which
+* moved the divided edge late by (t/1 us)^2/2 ps, 5 ns after 100 us
+.model release_switch sw vt=0.5 vh=0 ron=10 roff=1e18
 Cnow   now_held    0  1p
 Cphase theta_held  0  1p
 
-Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divider_delay}
+* The shift node (ns as volts) adds to the divider delay. The skew node (ns)
+* delays the divided edge at the logic alone, as a skew between the PFD's
+* and the logic's copies of DIV.
+Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divider_delay}-V(shift)*1e-9
 +                          - {d_t1}*(V(temperature)-{t_fit}) - {d_t2}*(V(temperature)-{t_fit})^2)
 +                          + (V(theta)-V(theta_held))/32
-Bdiv   divide 0  V = u(0.5-V(a_drst))*u(V(divided_phase))*(0.5-0.5*sin(V(divided_phase)))
+Bskew  skew_phase 0  V = V(divided_phase) - 2*pi*f_nominal/32*V(skew)*1e-9
+Bdiv   divide       0  V = u(0.5-V(a_drst))*u(V(divided_phase))*(0.5-0.5*sin(V(divided_phase)))
+Bdivl  divide_logic 0  V = u(0.5-V(a_drst))*u(V(skew_phase))*(0.5-0.5*sin(V(skew_phase)))
 
 * ------------------------------------------------------------------------------
 * Window comparators with hysteresis
@@ -94,8 +105,8 @@ Azero  zero  logic_low
 * ------------------------------------------------------------------------------
 * Control logic
 * ------------------------------------------------------------------------------
-Asense [rst_n ref divide] [d_rst_n d_ref d_div]  to_digital
-Alogic [d_rst_n d_ref d_div hi lo flag]
+Asense [rst_n ref divide_logic] [d_rst_n d_ref d_div_logic]  to_digital
+Alogic [d_rst_n d_ref d_div_logic hi lo flag]
 + [d_en d_fb d_preset d_drst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 +  d_dzen d_dzwide d_dzclr]
 + control_logic
@@ -111,6 +122,7 @@ Adrive
 * ------------------------------------------------------------------------------
 * PFD
 * ------------------------------------------------------------------------------
+Adiv   [divide] [d_div]  to_digital
 Aone   one  logic_high
 Aup    one d_ref null reset up   up_b    flip_flop
 Adown  one d_div null reset down down_b  flip_flop
@@ -184,11 +196,19 @@ Spre   vtune   vmid    a_preset 0  preset_switch
 .ic V(theta)=0 V(vtune)={v_centre} V(vtune_copy)={v_centre} V(filter)={v_centre} V(raised)={v_centre} V(hold)=0
 .tran {record_step} {stop_time} 0 100p uic
 
+.csparam step_budget = {step_budget}
+
 .control
 pre_osdi vco_phase.osdi
 set num_threads=1
-option method=trap klu
+option method=trap klu abstol=1e-9
+* A run that spends its budget of time points stops there and says how far
+* it got, so a collapsing time step fails the case instead of hanging it
+stop after $&step_budget
 run
+let points  = length(time)
+let reached = time[points-1]
+echo "points $&points reached $&reached" > run_end.txt
 linearize v(vtune) v(phase_ps) v(capacitance)
 set wr_singlescale
 set wr_vecnames

@@ -144,4 +144,42 @@ module cosim_host #(
         $fflush(record);
     end
 
+    // ------------------------------------------------------------------------------
+    // Count reads and clock edges
+    // ------------------------------------------------------------------------------
+    // The count and the flag cross a two-flop synchroniser, so what the
+    // sequencer reads at a logic edge was taken by the first flop two edges
+    // earlier. Each read is written with that sampling instant.
+    integer reads, edges;
+    realtime sampled [0:1];
+
+    initial begin
+        reads = $fopen("logic_reads.txt", "w");
+        edges = $fopen("clock_edges.txt", "w");
+        $fdisplay(reads, "time_ns sample_ns state count delta flag");
+        $fdisplay(edges, "time_ns clock");
+        sampled[0] = 0.0;
+        sampled[1] = 0.0;
+    end
+
+    always @(posedge ctrl_clock) begin
+        if (logic_under_test.control.read_now && rst_n)
+            $fdisplay(reads, "%0.3f %0.3f %0d %0d %0d %b", $realtime, sampled[1], sequencer_state,
+                      logic_under_test.control.count, logic_under_test.control.delta,
+                      logic_under_test.control.flag);
+        $fflush(reads);
+        sampled[1] = sampled[0];
+        sampled[0] = $realtime;
+    end
+
+    always @(posedge ref_clock) begin
+        $fdisplay(edges, "%0.3f ref", $realtime);
+        $fflush(edges);
+    end
+
+    always @(posedge divided) begin
+        $fdisplay(edges, "%0.3f div", $realtime);
+        $fflush(edges);
+    end
+
 endmodule

@@ -88,6 +88,18 @@ def test_lock_time_from_reset_release():
     assert logic_bench.lock_time(table) == pytest.approx(11.35e-6 - cosim.RESET_RELEASE)
 
 
+def test_lock_held_from_the_last_line_of_its_instant():
+    rise = 6.417005e-6
+    rows = [(0.0, {}), (rise, {"dzclr": 1}), (rise, {"lock": 1}), (rise + CYCLE, {"dzclr": 0})]
+    records = {"events": events(rows), "lol": np.zeros(3, dtype=bool)}
+    checks = {}
+    logic_bench.check_lock_held(records, checks, rise)
+    assert checks["lock_held"]
+    records["events"] = events(rows + [(rise + 1e-6, {"lock": 0})])
+    logic_bench.check_lock_held(records, checks, rise)
+    assert not checks["lock_held"]
+
+
 def test_wrapped_phase_keeps_sign():
     assert logic_bench.wrapped_phase([195.0, 205.0, -195.0, 400.0]) == pytest.approx([-5.0, 5.0, 5.0, 0.0])
 
@@ -123,3 +135,188 @@ def test_search_entries_counted_after_an_instant():
                     (14e-6, {"sequence": logic_bench.SEARCH}), (20e-6, {"sequence": 3})])
     assert logic_bench.search_starts(table) == 2
     assert logic_bench.search_starts(table, since=10e-6) == 1
+
+
+# ------------------------------------------------------------------------------
+# Count reads
+# ------------------------------------------------------------------------------
+PERIOD  = cosim.REFERENCE_PERIOD
+RELEASE = 1.0e-6
+WINDOW  = 32 * CYCLE
+
+
+def count_records(offset, reads=6, counts=None, deltas=None, state=logic_bench.TRACK):
+    """DRST released at RELEASE, a divided edge every period from half a period
+    after it, and reads every window sampled offset after the release plus
+    whole windows."""
+    edges = RELEASE + PERIOD / 2 + PERIOD * np.arange(reads * 64 + 64)
+    samples = RELEASE + offset + WINDOW * np.arange(1, reads + 1)
+    known = np.searchsorted(edges, samples, side="left")
+    counts = known % 256 if counts is None else np.array(counts)
+    deltas = np.diff(np.append(0, counts)) % 256 if deltas is None else np.array(deltas)
+    table = events([(0.0, {"drst": 1, "sequence": state}), (RELEASE, {"drst": 0})])
+    return {"events": table,
+            "reads": {"time": samples + 2 * CYCLE, "sample": samples, "state": np.full(reads, state),
+                      "count": counts, "delta": deltas, "flag": np.zeros(reads, dtype=int)},
+            "edges": {"ref": RELEASE + PERIOD * np.arange(reads * 64 + 64), "div": edges}}
+
+
+def test_counts_known_answer():
+    records = count_records(1.3e-9)
+    assert list(records["reads"]["count"]) == [64, 128, 192, 0, 64, 128]
+    checks = {}
+    assert logic_bench.check_counts(records, checks) == (6, 5)
+    assert checks == {"counts_exact": True, "windows_exact": True}
+
+
+@pytest.mark.parametrize("error", [+1, -1])
+def test_count_off_by_one_fails(error):
+    records = count_records(1.3e-9)
+    counts = records["reads"]["count"].copy()
+    counts[3] = (counts[3] + error) % 256
+    checks = {}
+    logic_bench.check_counts(count_records(1.3e-9, counts=counts), checks)
+    assert not checks["counts_exact"]
+
+
+def test_count_on_an_edge_may_go_either_way():
+    # Sampled exactly on a divided edge, the edge may or may not be taken
+    on_edge = PERIOD / 2
+    taken = count_records(on_edge)["reads"]["count"]
+    for counts, passes in ((taken, True), ((taken + 1) % 256, True), ((taken + 2) % 256, False)):
+        checks = {}
+        logic_bench.check_counts(count_records(on_edge, counts=counts), checks)
+        assert checks["counts_exact"] is passes
+
+
+def test_count_is_zero_while_the_divider_is_reset():
+    records = count_records(1.3e-9)
+    records["events"] = events([(0.0, {"drst": 1, "sequence": logic_bench.TRACK})])
+    records["reads"]["count"] = np.zeros(6, dtype=int)
+    checks = {}
+    logic_bench.check_counts(records, checks)
+    assert checks["counts_exact"]
+
+
+def test_window_that_is_not_the_difference_fails():
+    records = count_records(1.3e-9)
+    deltas = records["reads"]["delta"].copy()
+    deltas[2] = 63
+    checks = {}
+    logic_bench.check_counts(count_records(1.3e-9, deltas=deltas), checks)
+    assert checks["counts_exact"] and not checks["windows_exact"]
+
+
+def test_no_reads_fail():
+    records = count_records(1.3e-9, reads=0)
+    checks = {}
+    logic_bench.check_counts(records, checks)
+    assert checks == {"counts_exact": False, "windows_exact": False}
+
+
+# ------------------------------------------------------------------------------
+# Dead-zone flag
+# ------------------------------------------------------------------------------
+READ_AT = 3.0e-6
+
+
+def flag_records(seen, set_at=2.9e-6, sequence_at_clear=logic_bench.TRACK):
+    rows = [(0.0, {"sequence": logic_bench.TRACK}), (set_at, {"flag": 1}),
+            (READ_AT, {"dzclr": 1, "sequence": sequence_at_clear}), (READ_AT + 5e-12, {"flag": 0}),
+            (READ_AT + CYCLE, {"dzclr": 0})]
+    reads = {"time": np.array([READ_AT - WINDOW, READ_AT]), "sample": np.array([READ_AT - WINDOW, READ_AT]) - 2 * CYCLE,
+             "state": np.full(2, logic_bench.TRACK), "count": np.zeros(2, dtype=int),
+             "delta": np.zeros(2, dtype=int), "flag": np.array([0, seen])}
+    return {"events": events(rows), "reads": reads}
+
+
+def test_flag_returned_then_cleared_is_kept():
+    checks = {}
+    assert logic_bench.check_flags_kept(flag_records(1), checks) == 1
+    logic_bench.check_flag_reads(flag_records(1), checks)
+    assert checks == {"flags_kept": True, "flag_synchronised": True}
+
+
+def test_flag_cleared_unreturned_is_lost():
+    checks = {}
+    logic_bench.check_flags_kept(flag_records(0), checks)
+    logic_bench.check_flag_reads(flag_records(0), checks)
+    assert checks == {"flags_kept": False, "flag_synchronised": False}
+
+
+def test_flag_set_after_the_sample_is_not_returned():
+    # Set between the read's sampling instant and the read, so the read returns 0
+    checks = {}
+    logic_bench.check_flag_reads(flag_records(0, set_at=READ_AT - CYCLE), checks)
+    assert checks["flag_synchronised"]
+    logic_bench.check_flag_reads(flag_records(1, set_at=READ_AT - CYCLE), checks)
+    assert not checks["flag_synchronised"]
+
+
+def test_flag_cleared_at_the_handover_is_allowed():
+    checks = {}
+    assert logic_bench.check_flags_kept(flag_records(0, sequence_at_clear=logic_bench.TRACK + 1), checks) == 0
+    assert checks["flags_kept"]
+
+
+# ------------------------------------------------------------------------------
+# Phase of the divided edge
+# ------------------------------------------------------------------------------
+def phase_records(phases, ramp=None):
+    """A window of 60 divided edges at each phase from the rising REF edge, and
+    optionally one more window whose edges ramp by ramp over it."""
+    windows = list(phases) + ([None] if ramp else [])
+    reference = PERIOD * np.arange(64 * (len(windows) + 1))
+    divided, samples = [], [0.0]
+    for index, phase in enumerate(windows):
+        start = index * 64
+        if phase is None:
+            phase = np.linspace(0.0, ramp, 60)
+        divided.append(reference[start + 2:start + 62] + np.mod(phase, PERIOD))
+        samples.append(reference[start + 64])
+    samples = np.array(samples)
+    reads = {"time": samples, "sample": samples, "state": np.full(len(samples), logic_bench.TRACK)}
+    return {"reads": reads, "edges": {"ref": reference, "div": np.concatenate(divided)}}
+
+
+def test_window_phases_known_answer():
+    known = [0.3e-9, 1.7e-9, -2.5e-9, 3.1e-9]
+    phases, period = logic_bench.window_phases(phase_records(known))
+    assert period == pytest.approx(PERIOD)
+    assert phases == pytest.approx(known, abs=1e-13)
+
+
+def test_window_phases_skip_a_moving_edge():
+    phases, _ = logic_bench.window_phases(phase_records([0.0], ramp=1.0e-9))
+    assert len(phases) == 1
+
+
+def test_window_phase_keeps_a_window_with_one_pulse_moved():
+    records = phase_records([1.0e-9])
+    records["edges"]["div"][30] += 0.7e-9
+    phases, _ = logic_bench.window_phases(records)
+    assert phases == pytest.approx([1.0e-9], abs=1e-13)
+
+
+@pytest.mark.parametrize("before, after", [(1.0e-9, 2.5e-9), (2.5e-9, 1.0e-9)])
+def test_read_margin_takes_the_closer_edge_on_either_side(before, after):
+    samples = np.array([1.0e-6, 1.4096e-6, 1.8192e-6])
+    divided = np.sort(np.concatenate([samples - 3.0e-9, samples + 3.0e-9, [samples[1] - before, samples[1] + after]]))
+    records = {"reads": {"sample": samples, "state": np.full(3, logic_bench.TRACK)}, "edges": {"div": divided}}
+    assert logic_bench.read_margin(records, 2e-6) == pytest.approx(1.0e-9)
+    assert logic_bench.read_margin(records, 1.2e-6) == pytest.approx(3.0e-9)
+    assert logic_bench.read_margin(records, 0.5e-6) is None
+
+
+@pytest.mark.parametrize("phases", [[-3.0e-9, -1.0e-9, 1.0e-9, 2.9e-9], [2.9e-9, 1.0e-9, -1.0e-9, -3.0e-9]])
+def test_widest_gap_in_either_order(phases):
+    assert logic_bench.widest_gap(phases, PERIOD) == pytest.approx(2.0e-9)
+
+
+def test_widest_gap_across_the_wrap():
+    assert logic_bench.widest_gap([-2.0e-9, 2.0e-9], PERIOD) == pytest.approx(4.0e-9)
+    assert logic_bench.widest_gap([-3.0e-9, 3.0e-9], PERIOD) == pytest.approx(6.0e-9)
+
+
+def test_no_phases_leave_the_whole_period_open():
+    assert logic_bench.widest_gap([], PERIOD) == PERIOD

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_logic_cosim.py           Cosim scenarios and records
 # ==============================================================================
+import json
 import pathlib
 import shutil
 
@@ -45,8 +46,14 @@ def test_events_missing_fail(tmp_path):
         cosim.read_events(tmp_path / "logic_events.txt")
 
 
+def copy_logic_records(folder):
+    shutil.copyfile(CASES / "logic_events_known.txt", folder / "logic_events.txt")
+    shutil.copyfile(CASES / "logic_reads_known.txt", folder / "logic_reads.txt")
+    shutil.copyfile(CASES / "logic_edges_known.txt", folder / "clock_edges.txt")
+
+
 def test_records_hold_last_event(tmp_path):
-    shutil.copyfile(CASES / "logic_events_known.txt", tmp_path / "logic_events.txt")
+    copy_logic_records(tmp_path)
     loop_records(tmp_path, [0.0, 1.0e-6, 1.1e-6, 9.2e-6, 9.4e-6, 9.5e-6])
     records = cosim.read_records(tmp_path)
     assert list(records["coarse"]) == [0, 0, 32, 31, 31, 31]
@@ -57,9 +64,91 @@ def test_records_hold_last_event(tmp_path):
 
 
 def test_records_without_loop_fail(tmp_path):
-    shutil.copyfile(CASES / "logic_events_known.txt", tmp_path / "logic_events.txt")
+    copy_logic_records(tmp_path)
     with pytest.raises(FileNotFoundError):
         cosim.read_records(tmp_path)
+
+
+def test_records_without_reads_fail(tmp_path):
+    copy_logic_records(tmp_path)
+    loop_records(tmp_path, [0.0, 1.0e-6, 2.0e-6])
+    (tmp_path / "logic_reads.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        cosim.read_records(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Count reads, clock edges and the end of a run
+# ------------------------------------------------------------------------------
+def test_reads_known_values():
+    reads = cosim.read_reads(CASES / "logic_reads_known.txt")
+    assert reads["time"] == pytest.approx([409.605e-9, 1501.805e-9, 1911.405e-9, 2321.005e-9])
+    assert reads["sample"][1] == pytest.approx(1476.205e-9)
+    assert list(reads["count"]) == [0, 60, 124, 189]
+    assert list(reads["delta"]) == [0, 60, 64, 65]
+    assert list(reads["flag"]) == [0, 0, 1, 0]
+    assert list(reads["state"]) == [1, 3, 3, 5]
+
+
+def test_reads_garbled_fail():
+    with pytest.raises(ValueError, match="not a number"):
+        cosim.read_reads(CASES / "logic_reads_garbled.txt")
+
+
+def test_read_sampled_after_it_is_made_fails(tmp_path):
+    path = tmp_path / "logic_reads.txt"
+    path.write_text("time_ns sample_ns state count delta flag\n409.605 435.205 5 0 0 0\n")
+    with pytest.raises(ValueError, match="sampled after"):
+        cosim.read_reads(path)
+
+
+def test_edges_known_values():
+    edges = cosim.read_edges(CASES / "logic_edges_known.txt")
+    assert edges["ref"] == pytest.approx([1.0e-9, 7.4e-9, 13.8e-9])
+    assert edges["div"] == pytest.approx([4.2e-9, 10.6e-9])
+
+
+def test_edges_garbled_fail():
+    with pytest.raises(ValueError, match="ref or div"):
+        cosim.read_edges(CASES / "logic_edges_garbled.txt")
+
+
+def test_edges_missing_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cosim.read_edges(tmp_path / "clock_edges.txt")
+
+
+def test_edges_out_of_order_fail(tmp_path):
+    path = tmp_path / "clock_edges.txt"
+    path.write_text("time_ns clock\n7.400 ref\n1.000 div\n")
+    with pytest.raises(ValueError, match="decreases"):
+        cosim.read_edges(path)
+
+
+def test_run_end_known(tmp_path):
+    path = tmp_path / "run_end.txt"
+    path.write_text("points 532275 reached 2.9E-05\n")
+    assert cosim.read_run_end(path, 29e-6) == 532275
+
+
+def test_run_stopped_by_its_budget_fails(tmp_path):
+    path = tmp_path / "run_end.txt"
+    path.write_text("points 1160000 reached 2.76169E-05\n")
+    with pytest.raises(RuntimeError, match="27.62 us of 29 us"):
+        cosim.read_run_end(path, 29e-6)
+
+
+@pytest.mark.parametrize("text", ["points 12 reached soon\n", "reached 2.9E-05\n", ""])
+def test_run_end_garbled_fails(tmp_path, text):
+    path = tmp_path / "run_end.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        cosim.read_run_end(path, 29e-6)
+
+
+def test_run_end_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cosim.read_run_end(tmp_path / "run_end.txt", 29e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -92,6 +181,25 @@ def test_drift_points_in_seconds():
     text = cosim.deck_events({"temperature_c": 27.0}, {"stop_us": 20, "drift": [[9.0, 0.0], [10.0, 6.0]]})
     assert "PWL(0 0 9e-06 0 1e-05 6)" in text
     assert "PWL(0 27)" in text
+
+
+def test_divider_shift_and_skew_in_ns():
+    text = cosim.deck_events({"temperature_c": 27.0}, {"stop_us": 20, "divider_shift": [[7.0, 0.0], [7.02, 0.7]],
+                                                       "logic_skew": [[10.0, 0.0], [10.1, -3.2]]})
+    assert "Vshift shift 0  PWL(0 0 7e-06 0 7.02e-06 0.7)" in text
+    assert "Vskew  skew 0  PWL(0 0 1e-05 0 1.01e-05 -3.2)" in text
+
+
+@pytest.mark.parametrize("name", ["divider_shift", "logic_skew"])
+def test_shift_and_skew_rejected_beyond_their_range(name):
+    with pytest.raises(ValueError):
+        cosim.check_scenario({"stop_us": 20, name: [[1.0, 12.0]]})
+
+
+def test_step_budget_follows_the_stop_time():
+    parameters = json.loads((cosim.PROJECT / "model" / "design_centre.json").read_text())
+    text = cosim.deck_parameters(parameters, {"stop_us": 29})
+    assert ".param step_budget    = 1160000\n" in text
 
 
 def test_temperature_ramp_starts_from_its_first_point():
