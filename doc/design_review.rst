@@ -78,9 +78,9 @@ part stands in ``signoff/pending``.
        latched in the dead-zone block until the logic clears it.
      - ``dead_zone`` bench (flag latched and cleared) and ``ref_buffer``
        bench (CTRL_CLK edge against the falling REF edge, own row
-       ``ctrl_clk_after_fall``). The logic bench has no case with the divided
-       edge swept across the reference edge yet (``logic_divided_edge_case``
-       in ``signoff/pending``).
+       ``ctrl_clk_after_fall``). ``logic`` bench: case ``divided_edge`` sweeps
+       the divided edge across a whole reference period in lock and checks
+       every count read and every latched flag.
    * - R7
      - A 1.2 µs transistor deck started from reset sits in the bias wait.
      - medium
