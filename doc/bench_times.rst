@@ -109,3 +109,114 @@ again as the machine has cores (12 on 8 cores). The time limits of the vco,
 model and loop benches were raised to 90, 90 and 110 minutes, because a bench
 slows by a factor of three under that load.
 
+
+3. vco bench and oscillator probes
+----------------------------------
+
+The vco bench of commit 14f5d9d took 618 s at tt, 616 s at ss_hot and 779 s
+at ff_cold, one corner at a time on a machine shared with other runs (wall
+time of ``signoff sim``, schematic). The 128 band runs take nearly all of it.
+An operating point costs about 0.04 s at tt, and the transient about 2 s per
+simulated nanosecond, because trap holds every step at the limit of 50 steps
+a cycle. The cost of a run is therefore set by its simulated time. Keeping
+only the measured nodes (``save``), a looser reltol or vntol left the time
+of a run within the spread of the shared machine, and device bypass moved
+the frequency by 1.9 MHz.
+
+The band edges are read over 10 cycles after 0.25 ns, from the operating
+point with the tank held at 0.95 and 0.85 V. The start lifts the tank's common
+mode from 0.955 V to about 1.11 V and kicks every AC-coupled plate and
+varactor gate, so the frequency is still rising through the read and for
+about 20 ns after it. The table below gives the frequency of one run over
+several windows, for the codes at the two ends of the range (vco bench deck
+with longer runs and the bench's steps, tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Start and read window
+     - Code 0, 0.65 V (MHz)
+     - Code 63, 1.15 V (MHz)
+   * - bench start, 10 cycles from 0.25 ns (the bench's read)
+     - 5355.3
+     - 4519.0
+   * - bench start, 4 cycles from 0.25 ns
+     - 5347.1
+     - 4515.5
+   * - bench start, 2 cycles from 0.25 ns
+     - 5342.0
+     - 4514.0
+   * - bench start, 4 to 8 ns
+     - 5378.4
+     - 4531.0
+   * - bench start, 16 to 20 ns
+     - 5394.9
+     - 4540.0
+   * - tank held at 1.16 and 1.06 V, 4 cycles from 0.25 ns
+     - 5388.5
+     - 4539.5
+   * - tank held at 1.16 and 1.06 V, 16 to 20 ns
+     - 5394.2
+     - 4540.9
+
+A shorter read therefore moves the band edges by 3 to 13 MHz, and the band
+edges lie 21 to 40 MHz below the frequency that the same code reaches 20 ns
+after the start. The step size adds a smaller dependence: trap with 50 steps
+a cycle reads about 0.13 % low, and because each band's step follows the
+previous band's upper edge, code 0 read 1.4 MHz apart with steps of 3.33 and
+3.74 ps. Holding the tank at its oscillating common mode during the
+operating point removes most of the start's kick (0.62 of VDD, which lies
+within 7 mV of the common mode read at tt, ss_hot and ff_cold), but a read of 4 cycles still lies 1 to 6 MHz below
+the value at 20 ns, because the 0.1 V difference that starts the tank
+charges the coupling capacitors unequally. A start with 0.02 V took 1 to
+1.5 ns to reach full swing, and read up to 75 MHz low meanwhile.
+
+No change that keeps the band edges within 1 MHz of the present read cut the
+bench's time by more than a few percent, so the bench is unchanged. A trial
+deck with the held common mode (0.62 of VDD, 0.1 V apart) and 4 cycles for
+each band run, and the other runs as before, took 433 s at tt against 618 s.
+Its figures moved as the table below shows (vco bench, tt, schematic). With
+the fault ``coarse_top_bit_half`` applied, the same deck read an overlap of
+-88.8 %, so band_overlap still failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Bench start
+     - Held common mode
+   * - f_low_ghz, f_high_ghz
+     - 4.4947, 5.3977
+     - 4.5155, 5.4320
+   * - overlap_min_pct
+     - 114.6
+     - 121.4
+   * - kv_low_mhz_per_v, kv_high_mhz_per_v
+     - 56.8, 60.1
+     - 63.0, 54.4
+   * - amplitude_vpk
+     - 1.239
+     - 1.137
+   * - fine_step_max_mhz
+     - 1.52
+     - 1.80
+   * - device_vmax_v
+     - 1.697
+     - 1.607
+
+Every row still passed, but the trial moved the band edges by 20 to 35 MHz
+and the gain, swing and fine step by more than their resolution, and it
+still missed 4 minutes. Each band needs its own start, so the bench's time
+is bounded by 128 starts of at least 0.25 ns and a few cycles each.
+
+The oscillator probes (``esspel.oscillator``) read the last 4 ns of 20 ns
+from the same start as the bench. Their reading still rises by about
+0.55 MHz/ns at code 0 and 0.27 MHz/ns at code 63 at 18 ns (the runs above).
+A session of two probes (codes 16 and 48 at 0.9 V, tt) read 5141.727 and
+4700.204 MHz in 41 to 53 s a probe, and gave the same frequencies to the
+last digit with only the tank nodes kept, in the same time. With the held
+common mode, the bench deck read 1.4 MHz below the present probe's window
+over 12 to 16 ns and 2.6 MHz below it over 8 to 12 ns at code 0, so no
+shorter probe was found within 0.5 MHz.
