@@ -167,8 +167,8 @@ a cycle reads about 0.13 % low, and because each band's step follows the
 previous band's upper edge, code 0 read 1.4 MHz apart with steps of 3.33 and
 3.74 ps. Holding the tank at its oscillating common mode during the
 operating point removes most of the start's kick (0.62 of VDD, which lies
-within 7 mV of the common mode read at tt, ss_hot and ff_cold), but a read of 4 cycles still lies 1 to 6 MHz below
-the value at 20 ns, because the 0.1 V difference that starts the tank
+within 7 mV of the common mode read at tt, ss_hot and ff_cold), but a read
+of 4 cycles still lies 1 to 6 MHz below the value at 20 ns, because the 0.1 V difference that starts the tank
 charges the coupling capacitors unequally. A start with 0.02 V took 1 to
 1.5 ns to reach full swing, and read up to 75 MHz low meanwhile.
 
