@@ -162,15 +162,15 @@ with longer runs and the bench's steps, tt, schematic).
 
 A shorter read therefore moves the band edges by 3 to 13 MHz, and the band
 edges lie 21 to 40 MHz below the frequency that the same code reaches 20 ns
-after the start. The step size adds a smaller dependence: trap with 50 steps
-a cycle reads about 0.13 % low, and because each band's step follows the
+after the start. The step size adds a smaller dependence: trap with 50 steps a
+cycle reads about 0.13 % low, and because each band's step follows the
 previous band's upper edge, code 0 read 1.4 MHz apart with steps of 3.33 and
-3.74 ps. Holding the tank at its oscillating common mode during the
-operating point removes most of the start's kick (0.62 of VDD, which lies
-within 7 mV of the common mode read at tt, ss_hot and ff_cold), but a read
-of 4 cycles still lies 1 to 6 MHz below the value at 20 ns, because the 0.1 V difference that starts the tank
-charges the coupling capacitors unequally. A start with 0.02 V took 1 to
-1.5 ns to reach full swing, and read up to 75 MHz low meanwhile.
+3.74 ps. Holding the tank at its oscillating common mode during the operating
+point removes most of the start's kick (0.62 of VDD, which lies within 7 mV of
+the common mode read at tt, ss_hot and ff_cold), but a read of 4 cycles still
+lies 1 to 6 MHz below the value at 20 ns, because the 0.1 V difference that
+starts the tank charges the coupling capacitors unequally. A start with 0.02 V
+took 1 to 1.5 ns to reach full swing, and read up to 75 MHz low meanwhile.
 
 No change that keeps the band edges within 1 MHz of the present read cut the
 bench's time by more than a few percent, so the bench is unchanged. A trial
