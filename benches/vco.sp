@@ -67,8 +67,11 @@ Vf62       f62        0       0
 * ------------------------------------------------------------------------------
 * Each run starts from the operating point with TP and TN held 0.1 V apart,
 * not with uic, because the bias rail filter and the bank plate resistors would
-* take tens of nanoseconds to charge from zero. The frequency settles in 0.25 ns.
-.ic v(tp)=0.95 v(tn)=0.85
+* take tens of nanoseconds to charge from zero. The two are held about the
+* tank's running common mode (0.62 of VDD at every corner). From 0.9 V the
+* start lifted the common mode by 0.15 V, which kicked every AC-coupled plate
+* and varactor gate, and the band edges read 21 to 40 MHz low for 20 ns.
+.ic v(tp)={0.62*vdd+0.05} v(tn)={0.62*vdd-0.05}
 
 * Wide bank switches with the gate at VDD stall the first Newton pass of the
 * operating point at ff and -40 C, and gmin stepping fails on them as well.
@@ -81,6 +84,8 @@ let vhigh    = @vdd[dc]
 let tsettle  = 0.25n
 let cycles   = 10
 let ncross   = 2*cycles + 1
+let band_cycles = 4
+let band_cross  = 2*band_cycles + 1
 let fslow    = 4.0e9
 let ffast    = 6.0e9
 let edge     = 0
@@ -107,7 +112,7 @@ while code < 64
     let bit = bit + 1
   end
   let tstep  = 1/(50*ffast)
-  let tstop  = tsettle + (cycles + 0.6)/(0.985*fslow)
+  let tstop  = tsettle + (band_cycles + 0.6)/(0.985*fslow)
   let centre = 0
   let found  = 0
   foreach vt 0.65 1.15
@@ -117,9 +122,9 @@ while code < 64
     let t1 = -1
     let t2 = -1
     meas tran t1 when vd=0 cross=1 td=$&tsettle
-    meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
+    meas tran t2 when vd=0 cross=$&band_cross td=$&tsettle
     if t2 > t1 and t1 > 0
-      let freq = cycles/(t2 - t1)
+      let freq = band_cycles/(t2 - t1)
       echo "band $&code $vt $&freq" >> vco_bands.txt
       let centre = centre + freq/2
       let edge   = freq
