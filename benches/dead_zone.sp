@@ -48,6 +48,9 @@ Xpump     upo dno fb vtune vdd 0 nb pb fll_cp
 set num_threads=1
 option method=trap
 
+* The cases sit far from any threshold, so 10 ps steps are enough there.
+let tmax         = 10p
+let step         = 5p
 let half         = 0.9
 let flag_a       = -1
 let lo           = 0
@@ -88,6 +91,10 @@ let dno_width    = -1
 * ------------------------------------------------------------------------------
 * Pass thresholds by bisection, REF leading (UP) and DIV leading (DN)
 * ------------------------------------------------------------------------------
+* Eight halvings leave 0.8 ps on the narrow width and 8 ps on the wide one.
+* Each probe reads the flag 1 ns after the later edge of its event. The
+* narrow width takes 5 ps steps and the wide one 10 ps, since 10 ps moved the
+* narrow width by about 1 ps at tt.
 alterparam dzen = 1
 let m = 0
 while m lt 4
@@ -96,16 +103,19 @@ while m lt 4
   let lo = 0
   let hi = 200e-12 + this_wide*1.8e-9
   let n  = 0
+  let step = 5p + this_wide*5p
   alterparam dzwide = $&this_wide
-  while n lt 9
+  while n lt 8
     let mid = (lo + hi)/2
     let this_err = this_sign*mid
+    let t_flag = 7n + mid
+    let t_stop = t_flag + 0.1n
     alterparam err = $&this_err
     reset
-    tran 2p 11n 0 2p
+    tran $&step $&t_stop 0 $&step
     let half = v(vdd)[0]/2
     let flag_a = -1
-    meas tran flag_a find v(dzflag) at=10n
+    meas tran flag_a find v(dzflag) at=$&t_flag
     if flag_a lt 0
       echo "dead_zone measure failed in bisection $&m"
       quit 1
@@ -159,7 +169,7 @@ while k lt 4
   alterparam err = $&this_err
   alterparam dzwide = $&this_wide
   reset
-  tran 2p 20.5n 0 2p
+  tran $&tmax 20.5n 0 $&tmax
   let half     = v(vdd)[0]/2
   let up_max   = -1
   let dn_max   = -1
@@ -229,7 +239,7 @@ alterparam dzen = 0
 alterparam dzwide = 1
 alterparam err = 200e-12
 reset
-tran 2p 11n 0 2p
+tran 5p 11n 0 5p
 let half      = v(vdd)[0]/2
 let up_width  = -1
 let upo_width = -1

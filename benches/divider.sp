@@ -50,42 +50,59 @@ option method=trap
 * ------------------------------------------------------------------------------
 * Highest input frequency that still divides by 8
 * ------------------------------------------------------------------------------
-* The edge measures fail once the divider stops, which ends the sweep.
-let fmax_ghz = 0
-let f        = 1.0e9
-let failed   = 0
-while f lt 4.05e9
-  if failed eq 0
-    alterparam fin = $&f
-    reset
-    let tstop = 3.2e-9 + 60/f
-    let tstep = 1/f/50
-    tran $&tstep $&tstop 0 $&tstep
-    let half = v(vdd)[0]/2
-    let sweep_rise2 = -1
-    let sweep_rise4 = -1
-    let sweep_rise6 = -1
-    meas tran sweep_rise2 when v(div_sweep)=$&half rise=2
-    meas tran sweep_rise4 when v(div_sweep)=$&half rise=4
-    meas tran sweep_rise6 when v(div_sweep)=$&half rise=6
-    let first_half  = (sweep_rise4 - sweep_rise2)*f/2
-    let second_half = (sweep_rise6 - sweep_rise4)*f/2
-    if sweep_rise2 gt 0 and sweep_rise4 gt sweep_rise2 and sweep_rise6 gt sweep_rise4 and abs(first_half - 8) lt 0.2 and abs(second_half - 8) lt 0.2
-      let fmax_ghz = f/1e9
+* The grid runs from 1.0 to 4.0 GHz in 0.2 GHz steps. The top of the grid is
+* tried first, then the bottom, and the edge between them is bisected. This
+* takes a TSPC divider that stops at one frequency to stop above it too. At
+* tt, ss_hot and ff_cold, each also at -40 C, the bisection found the same
+* edge as a run of every grid point. The edge measures fail once the divider
+* stops, which marks a frequency as failed.
+let passed = -1
+let failed = 16
+let probe  = 15
+while probe ge 0
+  let f = 1.0e9 + 0.2e9*probe
+  alterparam fin = $&f
+  reset
+  let tstop = 3.2e-9 + 60/f
+  let tstep = 1/f/50
+  tran $&tstep $&tstop 0 $&tstep
+  let half = v(vdd)[0]/2
+  let sweep_rise2 = -1
+  let sweep_rise4 = -1
+  let sweep_rise6 = -1
+  meas tran sweep_rise2 when v(div_sweep)=$&half rise=2
+  meas tran sweep_rise4 when v(div_sweep)=$&half rise=4
+  meas tran sweep_rise6 when v(div_sweep)=$&half rise=6
+  let first_half  = (sweep_rise4 - sweep_rise2)*f/2
+  let second_half = (sweep_rise6 - sweep_rise4)*f/2
+  if sweep_rise2 gt 0 and sweep_rise4 gt sweep_rise2 and sweep_rise6 gt sweep_rise4 and abs(first_half - 8) lt 0.2 and abs(second_half - 8) lt 0.2
+    let passed = probe
+  else
+    let failed = probe
+  end
+  if passed eq -1 and failed eq 15
+    let probe = 0
+  else
+    if failed - passed gt 1
+      let probe = floor((passed + failed)/2)
     else
-      let failed = 1
+      let probe = -1
     end
   end
-  let f = f + 0.2e9
+end
+let fmax_ghz = 0
+if passed ge 0
+  let fmax_ghz = 1.0 + 0.2*passed
 end
 echo "fmax_ghz = $&fmax_ghz"
 
 * ------------------------------------------------------------------------------
 * Ratio, reset and current at 1.25 GHz through d2s
 * ------------------------------------------------------------------------------
+* DIV's sixth rising edge comes at 36.1 to 36.4 ns at tt, ss_hot and ff_cold.
 alterparam fin = 1.25e9
 reset
-tran 16p 60n 0 16p
+tran 16p 40n 0 16p
 let half        = v(vdd)[0]/2
 let t2          = -1
 let t6          = -1

@@ -41,7 +41,9 @@ Xpump_lag  upo_lag dno_lag fb vtune vdd 0 nb pb fll_cp
 .control
 set num_threads=1
 option method=trap
-tran 2p 27n 0 2p
+* The third cycle's pulses end within 1 ns of its REF edge at 13.8 ns, and
+* 5 ps steps put 20 points on each 100 ps source edge.
+tran 5p 15.6n 0 5p
 
 * Third cycle, at half supply
 let half = v(vdd)[0]/2

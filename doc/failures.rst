@@ -475,3 +475,41 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        and the loop analysis before the temperature fit, and reports the
        failed fit plainly, so the bandwidth rows are still judged while the
        runs that need the fit give no figure.
+
+12. Bench run times
+-------------------
+
+The block benches were shortened so that the sign-off run and the model
+bench spend less time in them. The figures below come from ``signoff sim``
+of one bench at one corner on the schematic, with the wall time of that
+run, on a machine that other runs kept busy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A bisection of the ``cml_div4`` speed sweep gave ``fmax_ghz`` 16.0
+       at ss_hot, where the sweep of every grid point gives 12.5.
+     - The divider miscounts at 13.0 GHz (four output cycles in 14.5 tank
+       cycles) and divides again at 16.0 GHz, so pass and fail do not
+       split the grid at one edge.
+     - Not kept. The bench still runs every grid point up to the first
+       failure and takes 55 to 88 s at ss_hot and ff_cold.
+   * - The ``detector`` bench still takes 77 to 92 s at tt, ss_hot and
+       ff_cold, against an aim of 60 s (213 to 226 s before).
+     - Its runs now slide the tank phase by one point each reference cycle
+       and hold 110 cycles in all, at about 0.12 s a simulated nanosecond
+       with 4 ps steps.
+     - Not fixed. Reaching 60 s would drop the coarse runs at VTUNE 0.65
+       and 1.15 V, which carry the full-current points of
+       ``pump_offset_mv``, or the second settling cycle, without which the
+       first point of a run moved by up to 0.12 fC at tt.
+   * - With 10 ps steps the ``dead_zone`` bench read a narrow DN width of
+       62.9 ps at tt, against 61.9 ps with 2 ps steps.
+     - The narrow threshold is a pulse of about 60 ps, and steps of 10 ps
+       shift where its runt output still sets the flag.
+     - The narrow width is bisected with 5 ps steps (62.1 ps). The wide
+       width and the cases take 10 ps steps, and the DZEN-low run 5 ps.
