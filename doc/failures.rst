@@ -475,3 +475,106 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        and the loop analysis before the temperature fit, and reports the
        failed fit plainly, so the bandwidth rows are still judged while the
        runs that need the fit give no figure.
+
+11. Temperature ramp
+--------------------
+
+The ramp rows (``ramp_slips``, ``ramp_lol``) run a cold start held at the
+first temperature and then 100 µs from -40 to 125 °C (``ramp_up``) or back
+(``ramp_down``), through the logic in the loop model. Every figure below is
+from the model, fitted to the schematic block benches at tt by the ``model``
+bench. The tt fit puts the oscillator at 5.0626, 5.0050 and 4.9138 GHz at
+-40, 27 and 125 °C with fixed codes, 149 MHz of drift, and the fine unit at
+0.541 fF (about 1.52 MHz). The drift reaches 1.37 MHz/µs at the cold end of
+the ramp and 1.61 MHz/µs at the hot end.
+
+The causes found in the records of the tt ``model`` bench run are listed
+below, in the order they stop the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The dead-zone flag fired every reference cycle from 42.5 µs on in
+       both directions, with the phase error held within 10 ps, and LOL
+       followed after four reads (``ramp_up`` 2 and ``ramp_down`` 1 LOL
+       flags, 1497 and 1499 slips while the loop reacquired).
+     - A model fault. The divider's release time and phase are held on 1 pF
+       through a switch whose open resistance was 1e12 Ω, so the held time
+       crept towards the present and the divided edge moved late by
+       t²/(2RC), 650 ps at 36 µs after the release, past the 631 ps wide
+       dead zone. Runs under 30 µs never saw it.
+     - The two holds use their own switch model with 1e18 Ω, which moves
+       the edge by under 0.1 ps in 200 µs. Both ramps then held lock
+       without a LOL flag until the fine bank ran out.
+   * - ``ramp_up`` reached fine code 0 at 66 µs (40 °C) and ``ramp_down``
+       code 63 at 59 µs (57 °C). The tracker set CAL_FAIL, LOCK fell and
+       the loop slipped (1484 and 1511 slips, no LOL flag).
+     - The fine range. 63 units of 1.52 MHz cover 96 MHz, 47 MHz on each
+       side of mid code, against 149 MHz of drift that the die may see in
+       either direction from its start. The architecture asks for twice the
+       drift, 298 MHz at tt and 334 MHz at ff_cold (167 MHz of drift with a
+       1.2 MHz unit in an earlier ff_cold ``model`` bench run). With the
+       VTUNE reach the tt ramp needs 82 units below mid code going up and
+       84 above it going down (attempt 2).
+     - Not fixed (attempt 2).
+   * - One step every 80 cycles (1.024 µs) gives 1.48 MHz/µs at tt, under
+       the 1.61 MHz/µs of the hot end and half of the 3.2 MHz/µs of the fast
+       ramp.
+     - The step pacing. The loop settles from a step in about 280 ns at tt,
+       so the pacing was longer than the loop needs.
+     - Steps may come every 40 cycles (0.512 µs), 2.97 MHz/µs at tt, with
+       the persistence of 16 cycles kept. Each step is still one unit, with
+       a peak phase error of about 10 ps in the runs below.
+   * - The ``logic`` bench failed ``step_pacing`` in cases ``residual`` and
+       ``drift_both`` with the new pacing, at a gap of 0.512 µs.
+     - The check's limit equalled the pacing, so the exact gap failed on
+       rounding of the event times.
+     - The check asks for 0.5 µs, with the same margin below the pacing as
+       the old 1 µs had below 1.024 µs.
+
+The attempts at the two rows are listed below. Attempts 1 and 2 ran the
+``model`` bench's ramp function on the parameter set of the tt ``model``
+bench run, which these changes of the logic and the model deck do not alter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - What was run and seen
+     - Result and cause
+   * - 1
+     - Pacing of 40 cycles in the drift tracker and the model's hold fixed,
+       63 fine units, tt. ``ramp_up`` 1484 slips, 0 LOL flags, fine span
+       31, CAL_FAIL at 66.3 µs. ``ramp_down`` 1511 slips, 0 LOL flags, fine
+       span 32, CAL_FAIL at 60.1 µs.
+     - Not met. The fine range runs out at the same instants as without the
+       pacing change, because the tracker keeps up wherever the range lasts.
+   * - 2
+     - The same logic widened to an 8-bit code with a 255-unit thermometer
+       (mid code 127), run against the tt fit with the same 1.52 MHz unit,
+       a bank that is not built. ``ramp_down`` 0 slips, 0 LOL flags, peak
+       phase error 10.0 ps, fine span 84 units. ``ramp_up`` held LOCK with
+       no LOL from 11.8 to 118.6 µs, fine code from 127 to 45; its run
+       stalled on its time step at 119.93 µs and printed no slip count.
+       Steps came no closer than 1.0 µs, as often as the drift asked.
+     - The ramp passes at tt once the range is there. The bank is not
+       buildable in the present tank, so the logic stays at 6 bits. A unit
+       of the kit's smallest MIM capacitor (1 × 1 µm) measures 1.29 fF on
+       and 0.68 fF off (differential, in an AC run of one unit at 5 GHz at
+       tt), so 255 units at mid code add about 190 fF to the 0.84 pF tank,
+       against 48 fF of fixed capacitor that could give way. The top band at
+       tt would fall from about 5.5 to 4.9 GHz, under the 5.10 GHz row.
+       Smaller units, two 1.8 µm vpp capacitors per side or two MIM
+       capacitors in series with a biased middle node, measured a Q of 2 to
+       8 at 5 GHz in the same AC run, against 8.6 on and 19.7 off for the
+       present unit, so 127 of them would load the tank.
+
+A fine range of twice the drift needs a tank with room for the bank, for
+example a coil near 1.0 nH with about 1.03 pF of tank at 5 GHz, or a
+segmented fine bank whose larger segments are matched to the units they
+replace. Either changes the tank plan, and neither has been run.

@@ -299,7 +299,7 @@ The sequencer states are listed below with their analog settings.
 ~~~~~~~~~~~~~~~~~~
 
 Drift tracking steps the fine code by one unit when HI or LO has been
-asserted for 16 cycles, with at least 80 cycles (1.024 µs) between steps.
+asserted for 16 cycles, with at least 40 cycles (0.512 µs) between steps.
 The pacing count starts at the handover.
 
 HI means VTUNE sits above the window. The varactor raises the frequency with

@@ -22,7 +22,7 @@ LOCK_LIMIT_US   = 20.0
 VCO_PERIOD_PS   = 200.0
 LOCKED_PHASE_PS = 5.0
 PERSIST_S       = 16 * cosim.LOGIC_CYCLE
-PACING_S        = 1e-6
+PACING_S        = 0.5e-6
 COMPLIANCE      = (0.35, 1.45)
 SEARCH_START    = 32
 

@@ -60,8 +60,8 @@ Bsscp  0 vtune  I = {1e-15/tp}*V(a_en)*V(hold)*V(pul)
 * phase counts from the release. The output starts low and rises half a
 * divided period later, as a reset divide-by-2 chain does.
 Bnow   now         0  V = time*1e6
-Stime  now  now_held   a_drst 0  track_switch
-Sphase theta theta_held a_drst 0  track_switch
+Stime  now  now_held   a_drst 0  release_hold
+Sphase theta theta_held a_drst 0  release_hold
 Cnow   now_held    0  1p
 Cphase theta_held  0  1p
 
@@ -69,6 +69,11 @@ Bdphase divided_phase 0  V = 2*pi*f_nominal/32*((V(now)-V(now_held))*1e-6-{divid
 +                          - {d_t1}*(V(temperature)-{t_fit}) - {d_t2}*(V(temperature)-{t_fit})^2)
 +                          + (V(theta)-V(theta_held))/32
 Bdiv   divide 0  V = u(0.5-V(a_drst))*u(V(divided_phase))*(0.5-0.5*sin(V(divided_phase)))
+
+* The held time leaks towards the present through the open switch, which
+* moves the divided edge by t^2/(2*roff*C). At 1e12 ohm it was 650 ps 36 us
+* after the release, past the wide dead zone, so the holds open to 1e18 ohm.
+.model release_hold sw vt=0.5 vh=0 ron=10 roff=1e18
 
 * ------------------------------------------------------------------------------
 * Window comparators with hysteresis

@@ -17,10 +17,10 @@ module drift_tracker (
 );
 
     localparam int PERSIST = 16;
-    localparam int PACING  = 79;     // 1.011 us of 12.8 ns cycles
+    localparam int PACING  = 39;     // 0.499 us of 12.8 ns cycles
 
     logic [4:0] persist;
-    logic [6:0] pacing;
+    logic [5:0] pacing;
     logic       outside;
     logic       was_high;
     logic       due;
@@ -45,7 +45,7 @@ module drift_tracker (
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)                      pacing <= '0;
         else if (!enable || (due && !at_end)) pacing <= '0;
-        else if (pacing != PACING)         pacing <= pacing + 7'd1;
+        else if (pacing != PACING)         pacing <= pacing + 6'd1;
 
     // HI means VTUNE sits above the window, so the oscillator runs slow at
     // mid VTUNE. A fine unit is a capacitor, so HI removes one and LO adds one.

@@ -63,7 +63,7 @@ def test_step_persistence(asserted, passes):
     assert checks["step_persistence"] is passes
 
 
-@pytest.mark.parametrize("gaps", [(1.5e-6, 0.5e-6), (0.5e-6, 1.5e-6)])
+@pytest.mark.parametrize("gaps", [(1.5e-6, 0.3e-6), (0.3e-6, 1.5e-6)])
 def test_step_pacing_finds_the_short_gap_in_either_order(gaps):
     rows, time, fine = [(0.0, {"hi": 1})], 1e-6, 32
     for gap in (0.0,) + gaps:

@@ -129,7 +129,7 @@ The fitted values below come from the model bench (`signoff sim signoff/esspel.t
 | bandwidth_mhz                     | 5.168 | 4.447 |
 | phase_margin_deg                  | 60.49 | 57.85 |
 
-The oscillator falls by about 150 MHz from -40 to 125 °C at tt and by 167 MHz at ff_cold. The fine bank spans 63 units of 1.6 MHz at tt (1.2 MHz at ff_cold), about 100 MHz in all, and drift tracking steps at most once a microsecond. The 100 µs ramp needs about 1.5 MHz/µs, so the fine range and the step pacing both sit at or below what the ramp asks for.
+The oscillator falls by about 150 MHz from -40 to 125 °C at tt and by 167 MHz at ff_cold. The fine bank spans 63 units of 1.6 MHz at tt (1.2 MHz at ff_cold), about 100 MHz in all, and drift tracking steps at most once every 0.512 µs, about 3 MHz/µs at tt. The 100 µs ramp needs up to 1.6 MHz/µs, so the pacing keeps up and the fine range runs out (Design failures, section 11).
 
 The detector bench at tt (run on its own) gives the characteristic at the tt amplitude of 1.142 V. It saturates at 14.2 fC a cycle on the late side and -20.8 fC on the early side, and its slope gives K_loop = 8.13 µA/rad. Run offline with the tt fit and that table, the model settles from a 20 ps warm start in 267 ns with 15.7 % overshoot, and a cold start through the logic reaches LOCK at 11.8 µs (model).
 
