@@ -554,6 +554,9 @@ bench run, which these changes of the logic and the model deck do not alter.
        span 32, CAL_FAIL at 60.1 µs.
      - Not met. The fine range runs out at the same instants as without the
        pacing change, because the tracker keeps up wherever the range lasts.
+       The ``model`` bench at tt rerun on this change read the same figures,
+       ``ramp_slips`` 2995 and ``ramp_lol_flags`` 0, and the fast ramp 1440
+       slips and 0 LOL flags, with DRIFT_LIMIT set in all three runs.
    * - 2
      - The same logic widened to an 8-bit code with a 255-unit thermometer
        (mid code 127), run against the tt fit with the same 1.52 MHz unit,
