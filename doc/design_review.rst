@@ -11,7 +11,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it. A second reading of the plan against
 the specification added R11 to R13, and a review of the first transistor
-loop, its benches and its run times added R14 to R23. Every finding is listed below with its
+loop, its benches and its run times added R14 to R23. The temperature ramps
+of the loop model added R24 and R25. Every finding is listed below with its
 failing case, its severity, the fix that was taken and the test or run that
 covers it. Where the covering part is not built yet, the table says so and the
 part stands in ``signoff/pending``.
@@ -224,3 +225,22 @@ part stands in ``signoff/pending``.
        the output buffer still run from the constant-gm rail.
      - ``divide_by_8_ratio_cold`` row. The remaining crossing misses are
        listed as ``crossing_bias`` in ``signoff/pending``.
+   * - R24
+     - One drift step every 1.024 µs tracks 1.48 MHz/µs at tt, under the
+       1.61 MHz/µs that the tank drifts at the hot end of a 100 µs ramp.
+     - medium
+     - Drift tracking may step every 40 logic cycles (0.512 µs), after the
+       same persistence of 16 cycles. The loop settles from one unit in
+       about 280 ns, so each step is still absorbed.
+     - ``logic`` bench: ``step_pacing`` in every drift case (at least
+       0.5 µs between steps). ``model`` bench: ``ramp_lol`` and
+       ``ramp_slips`` (``doc/failures.rst``, section 11).
+   * - R25
+     - 63 fine units of 1.52 MHz cover 96 MHz at tt, against the 149 MHz
+       that the tank drifts at fixed codes from -40 to 125 °C, so a ramp
+       from either end runs out of fine range and the loop slips.
+     - high
+     - Not fixed. A range of twice the drift needs room in the tank for a
+       larger bank (a smaller coil, or a segmented fine bank), which the
+       present tank plan does not have.
+     - ``model`` bench: ``ramp_slips``, open in ``signoff/pending``.
