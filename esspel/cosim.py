@@ -171,11 +171,19 @@ def deck_parameters(parameters, scenario):
         "offset":        s["offset_ff"],
         "record_step":   s["record_ns"] * 1e-9,
         "stop_time":     s["stop_us"] * 1e-6,
-        "step_budget":   math.ceil(POINTS_PER_US * s["stop_us"]),
     }
     if values["r1_fallback"] <= values["r1"]:
         raise ValueError("R1 in fallback must be above its sampling value")
     return "".join(f".param {name:<14} = {value:.9g}\n" for name, value in values.items())
+
+
+def deck_text(scenario):
+    """The cosim deck with the run's budget of time points written in.
+
+    stop after takes a literal count, because ngspice prints a count of a
+    million or more as 4.8e+06, which stop after cannot read."""
+    budget = math.ceil(POINTS_PER_US * check_scenario(scenario)["stop_us"])
+    return DECK.read_text().replace("$&step_budget", str(budget))
 
 
 def _pwl(points, start):
@@ -255,14 +263,17 @@ def read_run_end(path, stop_time):
     path = pathlib.Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    found = re.fullmatch(r"points (\d+) reached (\S+)", path.read_text().strip())
+    found = re.fullmatch(r"points (\S+) reached (\S+)", path.read_text().strip())
     if found is None:
         raise ValueError(f"{path}: no count of time points")
-    points = int(found.group(1))
+    # ngspice prints a count of a million or more as 2.16279E+06
     try:
-        reached = float(found.group(2))
+        points, reached = float(found.group(1)), float(found.group(2))
     except ValueError:
-        raise ValueError(f"{path}: the end time is not a number") from None
+        raise ValueError(f"{path}: the count or the end time is not a number") from None
+    if not math.isfinite(points) or points < 1 or points != int(points):
+        raise ValueError(f"{path}: {found.group(1)} is not a count of time points")
+    points = int(points)
     if not math.isfinite(reached) or reached < stop_time * (1 - 1e-9):
         raise RuntimeError(f"the model spent {points} time points and stopped at {reached * 1e6:.4g} us "
                            f"of {stop_time * 1e6:.4g} us")
@@ -395,7 +406,7 @@ def run(parameters, scenario, folder, osdi=OSDI):
     for name in ("loop_records.txt", "logic_events.txt", "logic_reads.txt", "clock_edges.txt", "run_end.txt"):
         (folder / name).unlink(missing_ok=True)
     compile_logic(scenario, folder)
-    shutil.copyfile(DECK, folder / "cosim.sp")
+    (folder / "cosim.sp").write_text(deck_text(scenario))
     shutil.copyfile(osdi, folder / "vco_phase.osdi")
     (folder / "cosim_parameters.sp").write_text(parameters_text)
     (folder / "cosim_events.sp").write_text(events_text)

@@ -196,14 +196,13 @@ Spre   vtune   vmid    a_preset 0  preset_switch
 .ic V(theta)=0 V(vtune)={v_centre} V(vtune_copy)={v_centre} V(filter)={v_centre} V(raised)={v_centre} V(hold)=0
 .tran {record_step} {stop_time} 0 100p uic
 
-.csparam step_budget = {step_budget}
-
 .control
 pre_osdi vco_phase.osdi
 set num_threads=1
 option method=trap klu abstol=1e-9
 * A run that spends its budget of time points stops there and says how far
-* it got, so a collapsing time step fails the case instead of hanging it
+* it got, so a collapsing time step fails the case instead of hanging it.
+* esspel/cosim.py writes the count in place of step_budget.
 stop after $&step_budget
 run
 let points  = length(time)

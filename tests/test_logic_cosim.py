@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_logic_cosim.py           Cosim scenarios and records
 # ==============================================================================
-import json
 import pathlib
 import shutil
 
@@ -129,6 +128,8 @@ def test_run_end_known(tmp_path):
     path = tmp_path / "run_end.txt"
     path.write_text("points 532275 reached 2.9E-05\n")
     assert cosim.read_run_end(path, 29e-6) == 532275
+    path.write_text("points 2.16279E+06 reached 0.00012\n")
+    assert cosim.read_run_end(path, 120e-6) == 2162790
 
 
 def test_run_stopped_by_its_budget_fails(tmp_path):
@@ -138,7 +139,8 @@ def test_run_stopped_by_its_budget_fails(tmp_path):
         cosim.read_run_end(path, 29e-6)
 
 
-@pytest.mark.parametrize("text", ["points 12 reached soon\n", "reached 2.9E-05\n", ""])
+@pytest.mark.parametrize("text", ["points 12 reached soon\n", "reached 2.9E-05\n", "points 12.5 reached 2.9E-05\n",
+                                  "points nan reached 2.9E-05\n", ""])
 def test_run_end_garbled_fails(tmp_path, text):
     path = tmp_path / "run_end.txt"
     path.write_text(text)
@@ -197,9 +199,9 @@ def test_shift_and_skew_rejected_beyond_their_range(name):
 
 
 def test_step_budget_follows_the_stop_time():
-    parameters = json.loads((cosim.PROJECT / "model" / "design_centre.json").read_text())
-    text = cosim.deck_parameters(parameters, {"stop_us": 29})
-    assert ".param step_budget    = 1160000\n" in text
+    assert "stop after 1160000\n" in cosim.deck_text({"stop_us": 29})
+    assert "stop after 4800000\n" in cosim.deck_text({"stop_us": 120})
+    assert "$&step_budget" not in cosim.deck_text({"stop_us": 29})
 
 
 def test_temperature_ramp_starts_from_its_first_point():
