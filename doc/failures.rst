@@ -484,6 +484,38 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        the transistors and starts it from the measured step. The model's
        pump is driven by the detector bench's charge table at the loop's
        tank amplitude.
+   * - Read cycle by cycle, the model and the transistors still differed by
+       149.9 % of the measured step at tt and 121.3 % at ff_cold (``loop``
+       bench).
+     - The transistor record falls by about 1.1 ps a cycle to its end while
+       the model settles. The whole deck runs within 0.2 MHz of 5.0 GHz at
+       the preset before the reference starts, but 1.36 MHz slow from the
+       first reference edge at tt. It runs about 2.4 MHz slow while REF is
+       high, when the sampler's dummy switch holds its 4 by 4 µm capacitor
+       on the tank. The model started on frequency.
+     - The transistor run measures the deck's frequency error over its first
+       reference cycle, and the model starts from it: 73.5 % at tt (offline
+       on the stored run) and 85.2 % at ff_cold (``loop`` bench). The row
+       is still missed.
+   * - Try: the model started from the open run's frequency error before
+       the reference, +0.21 MHz at tt.
+     - 157.6 % at tt (offline). The open run lacks the reference's load on
+       the tank, and its tank is still settling, so the error has the wrong
+       sign.
+     - Not kept.
+   * - After the measured start, 73.5 % is left at tt.
+     - After the first cycle the deck keeps slowing by about 0.08 MHz a
+       cycle, faster than the saturated pump can follow (about 0.06 MHz a
+       cycle). Driven by the deck's own per-cycle frequency error, taken
+       from the record and so no valid figure, the model still differs by
+       45.5 %, mostly in the first cycles. There the transistor run loses its
+       first correction, because EN rises at the first reference edge and
+       VTUNE moves 4 mV the wrong way. Dropping the model's first correction
+       moves the gap by under 3 points, and aligning the cycle windows by 0.1
+       point.
+     - Not fixed. A transistor run that starts the reference and the pump
+       well before the step would remove the start-up drift, at about one
+       minute of run time a reference cycle.
    * - The model bench took 25 minutes at tt on one core, against an aim of
        well under 10.
      - The temperature fit runs the tuning probes, the pulser and both

@@ -115,6 +115,14 @@ against the grid of 32 points a reference period. The count windows are
 shifted from the reference edges by the run's own lock point plus half a
 tank period, so a tank edge near a reference edge is counted once.
 
+The model comparison starts the model from the deck's own frequency error at
+the step, read over the first reference cycle of the run. It is the tank
+frequency against 32 times the reference, less the preset gain times the mean
+departure of VTUNE from the preset over that cycle. The open run before the
+reference cannot give it, because the reference loads the tank only from its
+first edge. The tank runs about 2.4 MHz slow at tt while REF is high, when
+the sampler's dummy switch holds its capacitor on the tank.
+
 5. Figures
 ----------
 
@@ -160,12 +168,18 @@ The bench prints the figures below. Each figure belongs to one run.
    * - step_first_ps, step_last_ps
      - transistor
      - phase error of the first and last cycle against the lock point
+   * - step_frequency_offset_mhz
+     - transistor
+     - frequency error of the deck at the preset over the first cycle,
+       positive when the tank runs fast
    * - step_error_pct
      - transistor, model
-     - gap between the model's step response and the transistor record
+     - largest per-cycle gap between the model, started from the measured
+       step and frequency error, and the transistor record, as a share of
+       the measured step
 
 The transistor run also writes ``step_record.txt`` in its run folder, with
-the lock point in its first line and then the sampling instant and the phase
+the lock point in its first line, the frequency error in its second, and then the sampling instant and the phase
 error (positive when the tank leads) of each of the 20 cycles.
 
 6. Whole transistor settle
@@ -249,8 +263,53 @@ ngspice runs at a time.
 At tt the bench printed the correction sign over the last cycle against the
 first (-1), and the value above follows from its step record. Its offset run
 ran after the oscillator probes rather than beside the placing block
-benches, which does not change a figure. The step comparison with the model
-is not yet cycle by cycle, so step_error_pct misses its row at every corner.
+benches, which does not change a figure. The step_error_pct values above
+come from an earlier comparison that did not read the model cycle by cycle.
 The whole transistor settle (``make lock``, ``make lock-corners``) has not
 been run yet.
+
+7.1 Model agreement
+~~~~~~~~~~~~~~~~~~~
+
+The model now starts from the measured frequency error. The table below gives
+the transistor record and the gap, from the ``loop`` bench on the schematic.
+At tt the frequency error and the gap were computed offline from the stored
+run of the bench before the change, whose transistor record is unchanged. At ff_cold the bench ran with the change, and the gap
+with the model started on frequency was recomputed offline from the same
+run. The bench has not been run at ss_hot with the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - step_first_ps
+     - 9.55
+     - 8.59
+   * - step_last_ps
+     - -15.88
+     - -12.20
+   * - step_end_slope_ps
+     - -1.16
+     - -0.75
+   * - step_frequency_offset_mhz
+     - -1.36
+     - -1.73
+   * - step_error_pct, model started on frequency
+     - 149.9
+     - 121.3
+   * - step_error_pct, model started from the measured error
+     - 73.5
+     - 85.2
+   * - wall time (min)
+     - 24
+     - 21
+
+The gap still misses its row of 20 %. After the first cycle the deck keeps
+slowing by about 0.08 MHz a reference cycle at tt, which is more than the
+pump's saturated charge can follow (about 1 mV of VTUNE, or 0.06 MHz, a
+cycle), so its phase error runs on past the lock point while the model's
+returns. Section 10 of the failure list records each try.
 

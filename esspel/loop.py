@@ -120,10 +120,26 @@ def settling_figures(folder, rising, volts):
             "lock_point_ps": -float(np.mean(last)) * 1e12}
 
 
-def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay):
+def frequency_error(time, vco, vtune, start, stop, preset, gain):
+    """Tank frequency against 32 x the reference over one window, less the
+    part that VTUNE's mean departure from `preset` explains at `gain` (Hz/V):
+    the deck's own frequency error at the preset, positive when it runs fast."""
+    inside = vco[(vco >= start) & (vco < stop)]
+    window = (time >= start) & (time <= stop)
+    if len(inside) < 2 or np.count_nonzero(window) < 2 or not (np.isfinite(preset) and np.isfinite(gain)):
+        raise SimulationError(f"frequency error: {len(inside)} tank edges and {np.count_nonzero(window)} samples "
+                              f"from {start:.4e} to {stop:.4e} s")
+    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+    level = np.trapezoid(vtune[window], time[window]) / (time[window][-1] - time[window][0])
+    return frequency - F_TARGET - gain * (level - preset)
+
+
+def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay, preset, gain):
     """Power, count and the direction of the correction over the 20 reference
-    cycles after the step, and the per-cycle step record."""
-    time, tp, tn, current = edges.read_table(folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "i(vdd)"])
+    cycles after the step, and the per-cycle step record with the deck's
+    frequency error over the first cycle."""
+    time, tp, tn, vtune, current = edges.read_table(folder / "waves.txt",
+                                                    ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "i(vdd)"])
     vco = edges.crossings(time, tp - tn)
     reference = rising[:LOCK_CYCLES + 1]
     if len(reference) < LOCK_CYCLES + 1 or reference[-1] > time[-1]:
@@ -138,19 +154,25 @@ def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay):
     shift = edges.circular_mean(errors, T_REF / N_DIV) + T_REF / N_DIV / 2
     counts = np.histogram(vco, bins=reference + shift)[0]
 
+    # The reference's own load on the tank and the bias rails pull the deck
+    # off the preset from the first reference edge, so the model starts from
+    # the frequency error over the first cycle rather than that of the open run.
+    offset = frequency_error(time, vco, vtune, reference[0], reference[1], preset, gain)
     error_ps = -phase * 1e12 - lock_point_ps
     record = {"cycle_times": (cycle_times + sample_delay).tolist(), "error_ps": error_ps.tolist(),
-              "lock_point_ps": lock_point_ps}
+              "lock_point_ps": lock_point_ps, "frequency_offset_mhz": offset / 1e6}
     figures = {"power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
                "count_errors": int(np.count_nonzero(counts != N_DIV)),
                "correction_sign": 1 if error_ps[0] * (error_ps[0] - error_ps[CORRECTION_CYCLES]) > 0 else -1,
                "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1],
-               "step_end_slope_ps": (error_ps[-1] - error_ps[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES}
+               "step_end_slope_ps": (error_ps[-1] - error_ps[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES,
+               "step_frequency_offset_mhz": offset / 1e6}
     return figures, record
 
 
 def write_record(record, path):
-    lines = [f"# lock_point_ps {record['lock_point_ps']:.4f}", "# cycle_time_s error_ps"]
+    lines = [f"# lock_point_ps {record['lock_point_ps']:.4f}",
+             f"# frequency_offset_mhz {record['frequency_offset_mhz']:.4f}", "# cycle_time_s error_ps"]
     lines += [f"{time:.6e} {error:.4f}" for time, error in zip(record["cycle_times"], record["error_ps"])]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -304,7 +326,8 @@ def main(argv=None):
     print(f"detector_null_ps = {null * 1e12:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
     for name, value in settled.items():
         print(f"{name} = {value:.4g}")
-    figures, record = transistor_figures(folder / "transistor", rising, volts, settled["lock_point_ps"], sample_delay)
+    figures, record = transistor_figures(folder / "transistor", rising, volts, settled["lock_point_ps"], sample_delay,
+                                         vtune, fit["gain"])
     write_record(record, folder / "step_record.txt")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -73,6 +73,9 @@ RUN_SCALARS = {
     "phase_step_ps": (-100.0, 100.0,  True),
     "stop_us":       (0.0,    100.0,  False),
 }
+# Optional run settings and their values when left out
+RUN_DEFAULTS = {"frequency_offset_mhz": 0.0}
+RUN_OPTIONAL = {"frequency_offset_mhz": (-100.0, 100.0, True)}
 
 
 def _number(name, value, low, high, low_allowed):
@@ -175,8 +178,9 @@ def check_parameters(parameters, table=True):
 def check_run(run):
     if not isinstance(run, dict):
         raise ValueError("run settings must be a mapping")
-    _check_keys(run, list(RUN_CHOICES) + list(RUN_SCALARS), "run settings")
-    checked = {name: _number(name, run[name], *limits) for name, limits in RUN_SCALARS.items()}
+    run = dict(RUN_DEFAULTS, **run)
+    _check_keys(run, list(RUN_CHOICES) + list(RUN_SCALARS) + list(RUN_OPTIONAL), "run settings")
+    checked = {name: _number(name, run[name], *limits) for name, limits in {**RUN_SCALARS, **RUN_OPTIONAL}.items()}
     for name, choices in RUN_CHOICES.items():
         if run[name] not in choices:
             raise ValueError(f"{name} must be one of {', '.join(choices)}")
@@ -300,10 +304,10 @@ def tuning_fit(parameters):
     return slope, 1e6 * kv_low - slope * v_low, parameters["f_centre_ghz"] * 1e9
 
 
-def locked_vtune(parameters):
-    """VTUNE at which the fitted oscillator runs at 32 x the reference."""
+def locked_vtune(parameters, frequency=NOMINAL):
+    """VTUNE at which the fitted oscillator runs at `frequency`, by default 32 x the reference."""
     slope, offset, centre = tuning_fit(parameters)
-    constant = centre - NOMINAL - offset * CENTRE_VTUNE - 0.5 * slope * CENTRE_VTUNE ** 2
+    constant = centre - frequency - offset * CENTRE_VTUNE - 0.5 * slope * CENTRE_VTUNE ** 2
     if slope == 0.0:
         roots = [-constant / offset]
     else:
@@ -315,7 +319,7 @@ def locked_vtune(parameters):
             roots = [(-offset + root) / slope, (-offset - root) / slope]
     roots = [v for v in roots if COMPLIANCE[0] <= v <= COMPLIANCE[1]]
     if not roots:
-        raise ValueError("no VTUNE within the pump compliance tunes the oscillator to 5 GHz")
+        raise ValueError(f"no VTUNE within the pump compliance tunes the oscillator to {frequency / 1e9:.4f} GHz")
     return min(roots, key=lambda v: abs(v - CENTRE_VTUNE))
 
 
@@ -370,7 +374,7 @@ def deck_parameters(parameters, run):
         "c1":            p["c1_pf"] * 1e-12,
         "c2":            p["c2_pf"] * 1e-12,
         "theta_start":   2 * math.pi * NOMINAL * r["phase_step_ps"] * 1e-12,
-        "vtune_start":   locked_vtune(p),
+        "vtune_start":   locked_vtune(p, NOMINAL + r["frequency_offset_mhz"] * 1e6),
         "stop_time":     r["stop_us"] * 1e-6,
     }
     return "".join(f".param {name:<14} = {value:.9g}\n" for name, value in values.items())
@@ -515,16 +519,18 @@ def step_error_pct(time_a, error_a, time_b, error_b, step_ps):
 # ------------------------------------------------------------------------------
 # Cycle-by-cycle agreement with the transistors
 # ------------------------------------------------------------------------------
-RECORD_KEYS = ("cycle_times", "error_ps", "lock_point_ps")
+RECORD_KEYS = ("cycle_times", "error_ps", "lock_point_ps", "frequency_offset_mhz")
 START_ITERATIONS = 4
 
 
 def check_record(record):
-    """Return the sampling instants in s and the phase errors in ps of a loop bench record."""
+    """Return the sampling instants in s, the phase errors in ps and the
+    initial frequency error in MHz of a loop bench record."""
     if not isinstance(record, dict):
         raise ValueError("a step record must be a mapping")
     _check_keys(record, RECORD_KEYS, "step record")
     _number("lock_point_ps", record["lock_point_ps"], -math.inf, math.inf, True)
+    offset = _number("frequency_offset_mhz", record["frequency_offset_mhz"], *RUN_OPTIONAL["frequency_offset_mhz"])
     columns = []
     for name in RECORD_KEYS[:2]:
         values = record[name]
@@ -541,7 +547,7 @@ def check_record(record):
         raise ValueError("cycle_times must be consecutive reference periods")
     if not 0.5 <= abs(errors[0]) <= 100.0:
         raise ValueError(f"the measured step of {errors[0]:.3g} ps is outside 0.5 to 100 ps")
-    return times, errors
+    return times, errors, offset
 
 
 def cycle_means(time, error, starts):
@@ -570,17 +576,19 @@ def step_agreement(parameters, record, folder, osdi=OSDI):
 
     Each error is the mean phase error over one reference period, starting at
     its sampling instant, and the model is read over the same periods. The
-    model's start is set so that its first period reads the measured step,
-    which takes a few runs because the detector saturates.
+    model starts from the measured frequency error, and its start phase is
+    set so that its first period reads the measured step, which takes a few
+    runs because the detector saturates.
     """
-    times, errors = check_record(record)
+    times, errors, offset = check_record(record)
     starts = FIRST_SAMPLE + (times - times[0])
     stop = (starts[-1] + 2 * REFERENCE_PERIOD) * 1e6
     folder = pathlib.Path(folder)
 
     step, tried = errors[0], []
     for attempt in range(START_ITERATIONS):
-        run = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": step, "stop_us": stop}
+        run = {"mode": "sampling", "sscp": "on", "dead_zone": "wide", "phase_step_ps": step, "stop_us": stop,
+               "frequency_offset_mhz": offset}
         model = cycle_means(*run_loop(parameters, run, folder / f"start_{attempt}", osdi), starts)
         tried.append((step, model[0]))
         if abs(model[0] - errors[0]) <= 1e-3 * abs(errors[0]):

@@ -213,6 +213,19 @@ def test_deck_parameters_for_a_warm_start():
     assert values["sscp_enable"] == 1
 
 
+@pytest.mark.parametrize("offset_mhz, vtune", [(0.6, 0.91), (-1.2, 0.88)])
+def test_frequency_offset_moves_the_start_along_the_gain(offset_mhz, vtune):
+    text = loop_model.deck_parameters(centre(), dict(WARM_START, frequency_offset_mhz=offset_mhz))
+    values = {line.split()[1]: float(line.split()[3]) for line in text.splitlines()}
+    assert values["vtune_start"] == pytest.approx(vtune, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [math.nan, "1", 250.0])
+def test_bad_frequency_offset_fails(offset):
+    with pytest.raises(ValueError, match="frequency_offset_mhz"):
+        loop_model.deck_parameters(centre(), dict(WARM_START, frequency_offset_mhz=offset))
+
+
 def test_run_settings_are_required():
     run = dict(WARM_START)
     del run["dead_zone"]
@@ -412,12 +425,13 @@ def test_characteristic_without_a_restoring_zero_fails():
 # ------------------------------------------------------------------------------
 # Cycle-by-cycle agreement
 # ------------------------------------------------------------------------------
-def own_record(tmp_path, osdi, parameters, step_ps=20.0, cycles=20):
-    run = dict(WARM_START, phase_step_ps=step_ps, stop_us=0.2)
+def own_record(tmp_path, osdi, parameters, step_ps=20.0, cycles=20, offset_mhz=0.0):
+    run = dict(WARM_START, phase_step_ps=step_ps, stop_us=0.2, frequency_offset_mhz=offset_mhz)
     time, error = loop_model.run_loop(parameters, run, tmp_path / "own", osdi=osdi)
     starts = loop_model.FIRST_SAMPLE + loop_model.REFERENCE_PERIOD * np.arange(cycles)
     means = loop_model.cycle_means(time, error, starts)
-    return {"cycle_times": list(starts + 40e-9), "error_ps": list(means), "lock_point_ps": -3.0}
+    return {"cycle_times": list(starts + 40e-9), "error_ps": list(means), "lock_point_ps": -3.0,
+            "frequency_offset_mhz": offset_mhz}
 
 
 def test_cycle_gap_known_answer_in_both_orders():
@@ -449,6 +463,15 @@ def test_slower_record_gives_its_gap(tmp_path, osdi):
         pytest.approx(100 * 3.0 / errors[0], abs=0.3)
 
 
+@pytest.mark.parametrize("offset_mhz", [-1.5, 1.5])
+def test_record_with_a_frequency_offset_agrees_only_with_it(tmp_path, osdi, offset_mhz):
+    record = own_record(tmp_path, osdi, centre(), offset_mhz=offset_mhz)
+    assert loop_model.step_agreement(centre(), record, tmp_path / "agree", osdi=osdi) < 0.2
+    # without the offset the gap is about 40 %
+    dropped = dict(record, frequency_offset_mhz=0.0)
+    assert loop_model.step_agreement(centre(), dropped, tmp_path / "dropped", osdi=osdi) > 30.0
+
+
 def test_step_of_the_wrong_sign(tmp_path, osdi):
     record = own_record(tmp_path, osdi, centre())
     errors = np.array(record["error_ps"])
@@ -465,11 +488,15 @@ def test_step_of_the_wrong_sign(tmp_path, osdi):
     lambda r: dict(r, error_ps=["20"] + r["error_ps"][1:]),
     lambda r: dict(r, error_ps=[0.0] + r["error_ps"][1:]),
     lambda r: dict(r, lock_point_ps=None),
+    lambda r: {key: value for key, value in r.items() if key != "frequency_offset_mhz"},
+    lambda r: dict(r, frequency_offset_mhz=math.inf),
+    lambda r: dict(r, frequency_offset_mhz="-1.2"),
     lambda r: [r["cycle_times"], r["error_ps"]],
 ])
 def test_garbled_record_fails(tmp_path, change):
     times = 1e-9 + 6.4e-9 * np.arange(5)
-    record = {"cycle_times": list(times), "error_ps": [20.0, 15.0, 10.0, 6.0, 3.0], "lock_point_ps": 0.0}
+    record = {"cycle_times": list(times), "error_ps": [20.0, 15.0, 10.0, 6.0, 3.0], "lock_point_ps": 0.0,
+              "frequency_offset_mhz": -1.2}
     with pytest.raises(ValueError):
         loop_model.step_agreement(centre(), change(record), tmp_path / "garbled", osdi=tmp_path / "absent.osdi")
 

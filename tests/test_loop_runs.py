@@ -8,27 +8,31 @@ import pytest
 
 from esspel import deck, edges, loop, oscillator
 
-ROOT = Path(__file__).resolve().parents[1]
-GRID = deck.T_REF / deck.N_DIV
+ROOT   = Path(__file__).resolve().parents[1]
+GRID   = deck.T_REF / deck.N_DIV
+PRESET = 0.8
+GAIN   = 60e6
 
 
 # ------------------------------------------------------------------------------
 # Synthetic tank records
 # ------------------------------------------------------------------------------
-def tank_file(path, lead_ps, start=10e-9, cycles=21, extra_edge_cycle=None, current=-0.01):
+def tank_file(path, lead_ps, start=10e-9, cycles=21, extra_edge_cycle=None, current=-0.01, offset_hz=0.0,
+              vtune=PRESET):
     """A tank that leads the grid of its reference by lead_ps(cycle) in each
-    reference cycle, written as an ngspice wrdata table."""
+    reference cycle and runs offset_hz fast, written as an ngspice wrdata table."""
     time = np.arange(start - 2e-9, start + cycles * deck.T_REF, 2e-12)
     # The lead changes half a grid period after each reference edge, at a
     # falling crossing, so no step of it makes an extra rising edge.
     cycle = np.clip(np.floor((time - start - GRID / 2) / deck.T_REF), 0, cycles - 1).astype(int)
     lead = np.array([lead_ps(index) for index in range(cycles)])[cycle] * 1e-12
-    phase = (time + lead - start) / GRID
+    phase = (time + lead - start) / GRID + offset_hz * (time - start)
     if extra_edge_cycle is not None:
         phase = phase + np.clip((time - start) / deck.T_REF - extra_edge_cycle, 0.0, 1.0)
     swing = 0.6 * np.sin(2 * np.pi * phase)
-    table = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2, np.full_like(time, current)])
-    np.savetxt(path, table, header="time v(coil_p) v(coil_n) i(vdd)", comments="")
+    table = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2, np.full_like(time, vtune),
+                             np.full_like(time, current)])
+    np.savetxt(path, table, header="time v(coil_p) v(coil_n) v(xtop.vtune) i(vdd)", comments="")
     return start + deck.T_REF * np.arange(cycles)
 
 
@@ -44,7 +48,7 @@ def test_tank_file_leads_by_its_error(tmp_path):
 # ------------------------------------------------------------------------------
 def test_correction_toward_the_lock_point_reads_plus_one(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 20.0 * 0.8 ** cycle)
-    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.3e-9)
+    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.3e-9, PRESET, GAIN)
     assert figures["correction_sign"] == 1
     assert figures["count_errors"] == 0
     assert record["error_ps"][0] == pytest.approx(20.0, abs=0.2)
@@ -55,13 +59,13 @@ def test_correction_toward_the_lock_point_reads_plus_one(tmp_path):
 
 def test_correction_away_from_the_lock_point_reads_minus_one(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 2.0 + cycle)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
     assert figures["correction_sign"] == -1
 
 
 def test_lagging_tank_reads_negative_against_its_lock_point(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: -20.0 * 0.8 ** cycle + 3.0)
-    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 3.0, 0.0)
+    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 3.0, 0.0, PRESET, GAIN)
     assert record["error_ps"][0] == pytest.approx(-20.0, abs=0.2)
     assert record["lock_point_ps"] == 3.0
     assert figures["correction_sign"] == 1
@@ -69,20 +73,20 @@ def test_lagging_tank_reads_negative_against_its_lock_point(tmp_path):
 
 def test_an_extra_tank_edge_is_a_count_error(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, extra_edge_cycle=7)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
     assert figures["count_errors"] == 1
 
 
 def test_lock_point_on_a_reference_edge_counts_cleanly(tmp_path):
     # Tank edges that fall to either side of the reference edges in turn
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.5 if cycle % 2 else -0.5)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
     assert figures["count_errors"] == 0
 
 
 def test_transistor_power_from_the_supply_current(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, current=-0.0125)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
     assert figures["power_mw"] == pytest.approx(22.5, rel=1e-6)
 
 
@@ -90,20 +94,65 @@ def test_a_run_that_ends_early_fails(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, cycles=12)
     rising = rising[0] + deck.T_REF * np.arange(21)
     with pytest.raises(deck.SimulationError):
-        loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+        loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+
+
+# ------------------------------------------------------------------------------
+# Initial frequency error
+# ------------------------------------------------------------------------------
+def steady_tank(offset_hz, level, start=10e-9):
+    time = np.arange(start, start + deck.T_REF, 1e-12)
+    vco = start + np.arange(33) / (deck.F_TARGET + offset_hz)
+    return time, vco, np.full_like(time, level)
+
+
+@pytest.mark.parametrize("offset_hz, level, expected", [
+    (2e6, PRESET + 0.01, 1.4e6),
+    (-2e6, PRESET - 0.01, -1.4e6),
+    (0.6e6, PRESET + 0.01, 0.0),
+])
+def test_frequency_error_known_answer_both_ways(offset_hz, level, expected):
+    time, vco, vtune = steady_tank(offset_hz, level)
+    error = loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, GAIN)
+    assert error == pytest.approx(expected, abs=2e3)
+
+
+def test_transistor_record_carries_the_first_cycle_frequency_error(tmp_path):
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, offset_hz=-1.5e6, vtune=PRESET - 0.005)
+    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+    assert record["frequency_offset_mhz"] == pytest.approx(-1.2, abs=0.01)
+    assert figures["step_frequency_offset_mhz"] == record["frequency_offset_mhz"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda time, vco, vtune: (time, vco[:1], vtune),
+    lambda time, vco, vtune: (time[:1], vco, vtune[:1]),
+])
+def test_frequency_error_without_edges_fails(change):
+    time, vco, vtune = change(*steady_tank(0.0, PRESET))
+    with pytest.raises(deck.SimulationError):
+        loop.frequency_error(time, vco, vtune, 10e-9, 10e-9 + deck.T_REF, PRESET, GAIN)
+
+
+def test_frequency_error_without_a_gain_fails():
+    time, vco, vtune = steady_tank(0.0, PRESET)
+    with pytest.raises(deck.SimulationError):
+        loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, float("nan"))
 
 
 def test_garbled_waves_fail(tmp_path):
     (tmp_path / "waves.txt").write_text("time v(coil_p) v(coil_n) i(vdd)\n1e-9 0.9 oops\n")
     with pytest.raises(edges.WaveformError):
-        loop.transistor_figures(tmp_path, np.arange(21) * deck.T_REF, 1.8, 0.0, 0.0)
+        loop.transistor_figures(tmp_path, np.arange(21) * deck.T_REF, 1.8, 0.0, 0.0, PRESET, GAIN)
 
 
 def test_step_record_file(tmp_path):
-    record = {"cycle_times": [1e-9, 7.4e-9], "error_ps": [20.0, 12.5], "lock_point_ps": -3.25}
+    record = {"cycle_times": [1e-9, 7.4e-9], "error_ps": [20.0, 12.5], "lock_point_ps": -3.25,
+              "frequency_offset_mhz": -1.5}
     loop.write_record(record, tmp_path / "step_record.txt")
     lines = (tmp_path / "step_record.txt").read_text().splitlines()
     assert lines[0] == "# lock_point_ps -3.2500"
+    assert lines[1] == "# frequency_offset_mhz -1.5000"
     assert np.loadtxt(tmp_path / "step_record.txt") == pytest.approx(np.array([[1e-9, 20.0], [7.4e-9, 12.5]]))
 
 
@@ -251,7 +300,7 @@ def test_settling_deck_needs_the_built_carrier(tmp_path, monkeypatch):
 
 def test_correction_that_drifts_past_the_lock_point_still_reads_plus_one(tmp_path):
     rising = tank_file(tmp_path / "waves.txt", lambda cycle: 11.0 - 2.0 * cycle)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0)
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
     assert figures["correction_sign"] == 1
     assert figures["step_end_slope_ps"] == pytest.approx(-2.0, abs=0.05)
 
