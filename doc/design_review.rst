@@ -12,9 +12,9 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it. A second reading of the plan against
 the specification added R11 to R13, and a review of the first transistor
 loop, its benches and its run times added R14 to R23. The temperature ramps
-of the loop model added R24 and R25. Every finding is listed below with its
-failing case, its severity, the fix that was taken and the test or run that
-covers it. Where the covering part is not built yet, the table says so and the
+of the loop model added R24 and R25, and the model comparison R26. Every
+finding is listed below with its failing case, its severity, the fix that
+was taken and the test or run that covers it. Where the covering part is not built yet, the table says so and the
 part stands in ``signoff/pending``.
 
 .. list-table::
@@ -244,3 +244,14 @@ part stands in ``signoff/pending``.
        larger bank (a smaller coil, or a segmented fine bank), which the
        present tank plan does not have.
      - ``model`` bench: ``ramp_slips``, open in ``signoff/pending``.
+   * - R26
+     - In the loop bench's transistor run at tt the tank runs about 2.4 MHz
+       slower while REF is high, when the dummy sampler with its 4 × 4 µm
+       plate tracks, than while the samplers track, and the whole deck
+       slows by about 0.08 MHz a cycle for over 100 ns after the reference
+       starts, faster than the saturated pump follows.
+     - medium
+     - Not fixed. The dummy's load should match the held node's, and the
+       transistor run should start in lock well before its step.
+     - ``loop`` bench: ``step_error_pct`` (``model_agreement``, open in
+       ``signoff/pending``).
