@@ -521,7 +521,11 @@ model (``model/cosim.sp``, Icarus), at the design centre.
      - The temperature fit runs the tuning probes, the pulser and both
        divider benches at two more temperatures, and the dead-zone and TSPC
        divider benches alone take 3.5 and 2.4 minutes a run.
-     - Not fixed. The benches run one after another on one core.
+     - Every run of the fit goes through one pool of five workers, and the
+       block benches start while the warm start is found. The detector,
+       dead-zone, TSPC divider and PFD benches were shortened (section 12).
+       The bench then took 823 to 856 s at tt, ss_hot and ff_cold, run side
+       by side on a machine loaded to about 14 (``model`` bench).
    * - The model bench stopped at ss_hot: the divider bench at -40 °C (ss,
        1.71 V) found no divided edges, so the temperature fit had no divider
        delay there.
