@@ -96,19 +96,14 @@ take, before the faults run. The model and loop benches both fit the loop
 model at the corner, and together with the vco bench they hold most of the
 time.
 
-2. Changes after that run
--------------------------
+2. Sign-off run of commit 14f5d9d
+---------------------------------
 
-Three changes followed that run, and no whole run has been made with them
-since. The ``loop`` bench's model comparison now holds the corner's own
-temperature, so its fit leaves out the runs at -40 and 125 °C that only the
-``model`` bench needs. The faults of that run shared the jobs among
-themselves, and the third corner of each fault waited for one of the first
-two to end, so ``make test`` now runs the sign-off with half as many jobs
-again as the machine has cores (12 on 8 cores). The time limits of the vco,
-model and loop benches were raised to 90, 90 and 110 minutes, because a bench
-slows by a factor of three under that load.
-
+The sign-off run of commit 14f5d9d took 4824 s on 8 cores. Its spec check
+ended open, with every failure on the open list, and its faults check failed
+after 1609 s, because the ``logic`` bench under the planted fault
+``drift_direction`` had not finished after 20 minutes. The cause was a time
+step that collapsed in the loop model (``doc/failures.rst``, section 9).
 
 3. vco bench and oscillator probes
 ----------------------------------
@@ -172,20 +167,22 @@ lies 1 to 6 MHz below the value at 20 ns, because the 0.1 V difference that
 starts the tank charges the coupling capacitors unequally. A start with 0.02 V
 took 1 to 1.5 ns to reach full swing, and read up to 75 MHz low meanwhile.
 
-No change that keeps the band edges within 1 MHz of the present read cut the
-bench's time by more than a few percent, so the bench is unchanged. A trial
-deck with the held common mode (0.62 of VDD, 0.1 V apart) and 4 cycles for
-each band run, and the other runs as before, took 433 s at tt against 618 s.
-Its figures moved as the table below shows (vco bench, tt, schematic). With
-the fault ``coarse_top_bit_half`` applied, the same deck read an overlap of
--88.8 %, so band_overlap still failed.
+No change that keeps the band edges within 1 MHz of the old read cut the
+bench's time by more than a few percent. The bench now starts every run with
+the tank held at its running common mode (0.62 of VDD, 0.1 V apart) and reads
+4 cycles for each band run, with the other runs as before. It reads closer to
+the settled frequency, within 1 to 6 MHz of the value at 20 ns where the old
+start read 21 to 40 MHz low, and took 407 s at tt against 618 s. Its figures
+moved as the table below shows (vco bench, tt, schematic). With the fault
+``coarse_top_bit_half`` applied, the same deck read an overlap of -88.8 %, so
+band_overlap still fails.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure
-     - Bench start
+     - Old start
      - Held common mode
    * - f_low_ghz, f_high_ghz
      - 4.4947, 5.3977
@@ -206,10 +203,12 @@ the fault ``coarse_top_bit_half`` applied, the same deck read an overlap of
      - 1.697
      - 1.607
 
-Every row still passed, but the trial moved the band edges by 20 to 35 MHz
-and the gain, swing and fine step by more than their resolution, and it
-still missed 4 minutes. Each band needs its own start, so the bench's time
-is bounded by 128 starts of at least 0.25 ns and a few cycles each.
+Every row still passes at every corner: at ss_hot and ff_cold the bench read
+f_low 4.275 and 4.767 GHz, f_high 5.205 and 5.656 GHz, overlap 84.7 and
+107.9 %, fine step 2.21 and 1.32 MHz and device voltage 1.51 and 1.72 V, in
+684 and 800 s on a machine loaded to about 12. The bench still misses its
+aim of 4 minutes, because each band needs its own start, and its time is
+bounded by 128 starts of at least 0.25 ns and a few cycles each.
 
 The oscillator probes (``esspel.oscillator``) read the last 4 ns of 20 ns
 from the same start as the bench. Their reading still rises by about
