@@ -219,3 +219,87 @@ last digit with only the tank nodes kept, in the same time. With the held
 common mode, the bench deck read 1.4 MHz below the present probe's window
 over 12 to 16 ns and 2.6 MHz below it over 8 to 12 ns at code 0, so no
 shorter probe was found within 0.5 MHz.
+
+4. Sign-off run of commit 95c3003
+---------------------------------
+
+The sign-off run of a clean clone of commit 95c3003 (``.ci/run`` on 8 cores)
+took 3678 s and ended SIGNOFF OPEN. Its ``report.json`` gives 2574 s for the
+spec check and 1080 s for the faults check, and the rest went to the package
+installation and pytest. The table below gives each bench's wall time at each
+corner, from the creation and the last write of its log in the run folder
+(schematic, and the model fitted to it). The benches of the spec check ran
+side by side, with a load of up to 29 runnable processes on 8 cores, so each
+time is two to four times that of the same bench run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - loop
+     - 2552
+     - 2508
+     - 2574
+     - oscillator probes and offset run 1189 to 1215 s, transistor run 1300
+       to 1362 s, the settling run beside it
+   * - model
+     - 2019
+     - 2034
+     - 2058
+     - of which the fit 1344 s at tt
+   * - vco
+     - 1567
+     - 1722
+     - 1963
+     -
+   * - logic
+     - 416
+     -
+     -
+     - runs once
+   * - dead_zone
+     - 273
+     - 278
+     - 199
+     -
+   * - detector
+     - 223
+     - 165
+     - 167
+     -
+   * - cml_div4
+     - 164
+     - 134
+     - 242
+     -
+   * - divider
+     - 44 and 58
+     - 43 and 161
+     - 47 and 58
+     - at the corner and at -40 °C
+   * - pulser, pfd, fll_cp, loop_filter, ref_buffer, window_comp
+     - 27 or less
+     - 17 or less
+     - 19 or less
+     -
+   * - bias, cml_buffer
+     - 3 or less
+     - 5 or less
+     - 4 or less
+     -
+
+The faults check reran the vco bench under ``coarse_top_bit_half`` (832, 866
+and 993 s), the model bench under ``sscp_half_gm`` (1005, 1044 and 1079 s)
+and the logic bench under ``drift_direction`` (215 s).
+
+The run missed its aim of 45 minutes by about 16 minutes. The loop bench sets
+the length of the spec check. Its chain of oscillator probes, offset run,
+phase run and transistor run cannot start the transistor run before the
+probes end, and during the last ten minutes of the check it ran nearly alone.
+The model bench, run six times in all, holds the largest share of the CPU
+time.

@@ -32,36 +32,39 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit 295ba41 (`.ci/run`), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. In that run the `loop` bench timed out at tt and ss_hot after 45 minutes on a loaded machine, and its time limit was raised afterwards. The loop figures at tt and ss_hot are therefore those of the settling runs' own phase records in that run, where named, and the transistor-run figures at tt and ss_hot come from the bench's development runs before the last circuit changes (`doc/loop_runs.rst`).
+The figures below were printed by the sign-off run of a clean clone of commit 95c3003 (`.ci/run`, 8 cores, 3678 s, last line SIGNOFF OPEN), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.495 | 4.268 | 4.731 | vco bench, schematic |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.398 | 5.198 | 5.598 | vco bench, schematic |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 114.6 | 88.2 | 75.9 | vco bench, schematic |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.35 | 6.12 | 4.22 | model bench, model fitted to schematic block benches |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.4 | 58.9 | 57.4 | model bench, model fitted to schematic block benches |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.095 | 0.081 | 0.149 | model bench, estimate from schematic noise and ISF, without the reference |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 9.75 | model bench, model with the logic; at ss_hot from a separate run of the same fit and cold start after the fit's repair (see below) |
-| Ramp slips and LOL flags (max 0) | model.ramp_slips, ramp_lol_flags | 2996, 3 | not printed | 2254, 4 | model bench, model with the logic; open |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | settled, 0.09 ps spread of the cycle means | settled, 0.15 ps spread | 0.51 | loop bench settling run, schematic with behavioural oscillator and dividers |
-| Count and correction sign | loop.count_errors, correction_sign | 0, +1 (development run) | 0, +1 (development run) | 0, +1 | loop bench transistor run, schematic |
-| Step response against the model (max 20 %) | loop.step_error_pct | | | 121.3 (not met) | loop bench transistor run against the model; open |
-| Power (max 40 mW) | loop.power_mw | 19.4 (development run) | | 21.0 | loop bench transistor run, schematic |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.515 | 4.275 | 4.767 | vco bench, schematic |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.432 | 5.205 | 5.656 | vco bench, schematic |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 121.4 | 84.7 | 107.9 | vco bench, schematic |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.39 | 6.16 | 4.26 | model bench, model fitted to schematic block benches |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.4 | 58.9 | 57.5 | model bench, model fitted to schematic block benches |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.095 | 0.081 | 0.148 | model bench, estimate from schematic noise and ISF, without the reference |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic |
+| Ramp slips (max 0) | model.ramp_slips | 2999 | 146 | 6698 | model bench, model with the logic; open |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.248 | 1.265 | 0.514 | loop bench settling run, schematic with behavioural oscillator and dividers |
+| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor run, schematic |
+| Step response against the model (max 20 %) | loop.step_error_pct | 76.7 | 315.1 | 82.1 | loop bench transistor run against the model; open |
+| Power (max 40 mW) | loop.power_mw | 19.9 | 18.2 | 21.0 | loop bench transistor run, schematic |
+
+The ramp's LOL flags are met, but the loop still slips in every ramp. When the fine bank reaches its end, drift tracking sets CAL_FAIL and LOCK falls without a LOL flag, and the phase then slips until the ramp ends (design review R25).
 
 Further block figures, all on the schematic, from the same run.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Varactor gain at 0.65 V and 1.15 V | 56.8 and 60.1 MHz/V (64.0 and 60.7 at ss_hot, 48.0 and 61.8 at ff_cold) | vco |
-| Largest fine step near 5.1 GHz | 1.52 MHz (1.76 at ss_hot, 1.21 at ff_cold) | vco |
-| Tank amplitude, differential peak | 1.24 V (1.10 at ss_hot, 1.34 at ff_cold) | vco |
-| Largest thin-oxide device voltage on the tank | 1.70 V (1.59 at ss_hot, 1.80 at ff_cold) | vco |
-| Detector charge table K_loop | 7.89 µA/rad (7.47 at ff_cold) | detector, inside the model bench |
+| Varactor gain at 0.65 V and 1.15 V | 63.0 and 54.4 MHz/V (68.6 and 55.4 at ss_hot, 54.7 and 53.1 at ff_cold) | vco |
+| Largest fine step near 5.1 GHz | 1.80 MHz (2.21 at ss_hot, 1.32 at ff_cold) | vco |
+| Tank amplitude, differential peak | 1.14 V (1.04 at ss_hot, 1.23 at ff_cold) | vco |
+| Largest thin-oxide device voltage on the tank | 1.61 V (1.51 at ss_hot, 1.72 at ff_cold) | vco |
+| Detector charge table K_loop | 8.06 µA/rad (8.27 at ss_hot, 7.62 at ff_cold) | detector, inside the model bench |
 
-At ss_hot the model bench of that run stopped its temperature fit at the divider bench's sweep measures, which its configuration lets fail. The fit now honours them, and the same fit and cold start, run at ss_hot outside the bench on the decks of that run, gave 12.6 µs.
+The vco bench now starts each band run with the tank held at its running common mode, which reads the band edges within a few MHz of their settled values, where the earlier start read them 21 to 40 MHz low (`doc/bench_times.rst`, section 3). Its figures moved by that amount against earlier runs.
 
-The logic bench (model with the logic through d_cosim) passes every case with `failures = 0` and `reset_unknowns = 0`. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
+The logic bench (model with the logic through d_cosim) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught: the halved SSCP moves the bandwidth row, the half-size top coarse bit fails band overlap, and the reversed drift tracking fails the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
 The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of an earlier signoff run at tt, and name their run in their titles. The phase-noise plot comes from the jitter budget at tt.
 
