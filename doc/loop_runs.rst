@@ -307,6 +307,10 @@ run. The bench has not been run at ss_hot with the change.
      - 24
      - 21
 
+The sign-off run of commit 95c3003 read 76.7, 315.1 and 82.1 % at tt, ss_hot
+and ff_cold, with frequency errors of -1.36, -0.17 and -1.72 MHz (``loop``
+bench, schematic against the model). The ss_hot figure has not been analysed.
+
 The gap still misses its row of 20 %. After the first cycle the deck keeps
 slowing by about 0.08 MHz a reference cycle at tt, which is more than the
 pump's saturated charge can follow (about 1 mV of VTUNE, or 0.06 MHz, a
