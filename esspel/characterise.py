@@ -225,45 +225,11 @@ def code_shifts(codes):
             FINE_SHIFT if fine + FINE_SHIFT <= 63 else -FINE_SHIFT)
 
 
-def model_parameters(header, netlist, root, folder, codes, blocks=None):
-    """The loop model's parameter set, every value from a transistor run of
-    this corner's process and supply. `blocks` holds block bench figures
-    already measured at the corner's own temperature."""
-    parameters = block_parameters(header, netlist, root, folder, codes, blocks)
-    parameters.update(table_parameters(folder, parameters["amplitude_v"]))
-    return parameters
-
-
-def corner_model_parameters(header, netlist, root, folder, codes, blocks=None):
-    """The parameter set at the corner's own temperature alone, with the
-    detector characteristic, for runs that hold the temperature."""
-    parameters, _, _ = corner_parameters(header, netlist, root, folder, codes, blocks)
-    parameters.update(table_parameters(folder, parameters["amplitude_v"]))
-    return parameters
-
-
 def table_parameters(folder, amplitude):
     """The detector characteristic at the loop's amplitude, from the detector
     bench's table in `folder`."""
     offsets, charges = characteristic_at(read_characteristic(Path(folder) / "detector" / CHARACTERISTIC), amplitude)
     return {"characteristic_offset_ps": offsets, "characteristic_charge_fc": charges}
-
-
-def block_parameters(header, netlist, root, folder, codes, blocks=None):
-    """Every value of the parameter set but the detector characteristic."""
-    parameters, blocks, kv_centre = corner_parameters(header, netlist, root, folder, codes, blocks)
-    parameters.update(temperature_parameters(header, netlist, root, folder, codes, blocks,
-                                             parameters["f_centre_ghz"] * 1e9, kv_centre))
-    return parameters
-
-
-def temperature_parameters(header, netlist, root, folder, codes, blocks, centre, kv_centre):
-    """The fits at -40, 27 and 125 C: the corner's own runs, and the same runs
-    under a header at each other temperature."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        shifted = start_shifted(pool, header, netlist, root, folder)
-        tuned = start_shifted_tunings(pool, netlist, root, shifted, codes)
-        return temperature_values(centre, kv_centre, blocks, shifted, tuned)
 
 
 def start_shifted(pool, header, netlist, root, folder):
@@ -306,17 +272,6 @@ def temperature_values(centre, kv_centre, blocks, shifted, tuned):
         "tp_by_temperature_ns":            by_temperature["tp"],
         "divider_delay_by_temperature_ns": by_temperature["delay"],
     }
-
-
-def corner_parameters(header, netlist, root, folder, codes, blocks=None):
-    """The values at the corner's own temperature, its block figures and the
-    gain at 0.9 V."""
-    found = dict(blocks or {})
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = start_blocks(pool, header, netlist, root, folder, [name for name in BLOCK_BENCHES if name not in found])
-        tunings = start_tunings(pool, header, netlist, root, folder, codes)
-        found.update(results(jobs))
-        return corner_values(codes, results(tunings), found)
 
 
 def corner_values(codes, tunings, blocks):
