@@ -62,9 +62,9 @@ Further block figures, all on the schematic, from the same run.
 | Largest thin-oxide device voltage on the tank | 1.61 V (1.51 at ss_hot, 1.72 at ff_cold) | vco |
 | Detector charge table K_loop | 8.06 µA/rad (8.27 at ss_hot, 7.62 at ff_cold) | detector, inside the model bench |
 
-The vco bench now starts each band run with the tank held at its running common mode, which reads the band edges within a few MHz of their settled values, where the earlier start read them 21 to 40 MHz low (`doc/bench_times.rst`, section 3). Its figures moved by that amount against earlier runs.
+The vco bench now starts each band run with the tank held at its running common mode, which reads the band edges within 1 to 6 MHz of their values 20 ns after the start, where the earlier start read them 21 to 40 MHz low (vco bench deck with longer runs, tt, schematic; `doc/bench_times.rst`, section 3). Its figures moved by that amount against earlier runs.
 
-The logic bench (model with the logic through d_cosim) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught: the halved SSCP moves the bandwidth row, the half-size top coarse bit fails band overlap, and the reversed drift tracking fails the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
+The logic bench (model with the logic through d_cosim, at the design centre, same run) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught: the halved SSCP moves the bandwidth row, the half-size top coarse bit fails band overlap, and the reversed drift tracking fails the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
 The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of an earlier signoff run at tt, and name their run in their titles. The phase-noise plot comes from the jitter budget at tt.
 
