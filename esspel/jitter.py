@@ -23,12 +23,13 @@ SAMPLER_SWEEP  = "dec 20 1e3 1e12"
 BIAS_POINTS    = 16
 
 # Charge kicks on the oscillator
-STEP           = 1e-12
-SETTLE         = 3e-9
-KICKS          = 24
+STEP           = 2e-12
+SETTLE         = 2e-9
+KICKS          = 16
 KICK_SPACING   = 5
 # A kick lands 0.382 of a period later in the cycle than the one before, so
-# that a frequency a few percent off still spreads the kicks over the cycle.
+# that a period off the carrier's still spreads the kicks over the cycle. The
+# 16 kicks leave no hole wider than KICK_GAP from 196.5 to 201.3 ps.
 KICK_WALK      = 0.382
 KICK_CHARGE    = 20e-15
 KICK_EDGE      = 1e-12
@@ -36,7 +37,19 @@ KICK_FLAT      = 2e-12
 PRE_CYCLES     = 2.5
 POST_CYCLES    = (1.5, 4.5)
 HARMONICS      = 4
+# Widest hole between kick phases that the Fourier fit may bridge, in cycles
+KICK_GAP       = 0.2
+# The kick run starts with the tank held 0.1 V apart about its running common
+# mode, as the vco bench does. A start at 0.9 V lifts the common mode by 0.15
+# to 0.26 V and leaves the amplitude 7 to 8 % high and still falling through
+# the kicks.
+START_COMMON   = 0.62
+START_SPLIT    = 0.05
+
+# Free-running probes
+PROBE_STEP     = 1e-12
 PROBE_RUN      = 3e-9
+PROBE_START    = ".ic v(tp)=0.95 v(tn)=0.85"
 
 
 class BudgetError(ValueError):
@@ -219,21 +232,41 @@ def oscillator_phase_noise(offsets, sensitivity, white, flicker):
     return (thermal + upconverted) / (2 * math.pi * offsets) ** 2
 
 
-def signed_flicker(differential, into_p, into_n):
+def _densities(differential, into_p, into_n):
+    differential, into_p, into_n = (np.asarray(value, dtype=float) for value in (differential, into_p, into_n))
+    if not (differential.shape == into_p.shape == into_n.shape):
+        raise BudgetError("the three noise currents of a device differ in shape")
+    if np.any(differential < 0.0) or np.any(into_p < 0.0) or np.any(into_n < 0.0):
+        raise BudgetError("a noise density is negative")
+    return differential, into_p, into_n
+
+
+def relative_sign(differential, into_p, into_n):
+    """+1 when a device drives TP and TN with the same sign, from its squared
+    densities at any number of bias points and frequencies. The sign follows
+    from |i_p - i_n|^2 = |i_p|^2 + |i_n|^2 - 2 i_p i_n.
+
+    The sign is decided once for the device over the whole cycle. Where the
+    pair is fully steered one current is near zero, the cross term is lost in
+    rounding, and a decision at that bias point alone flips at random."""
+    differential, into_p, into_n = _densities(differential, into_p, into_n)
+    return 1.0 if np.sum(into_p + into_n - 4 * differential) >= 0.0 else -1.0
+
+
+def signed_flicker(differential, into_p, into_n, relative=None):
     """Signed differential flicker amplitude of one device at one bias point,
     from its squared densities over frequency: the differential current
     (i_p - i_n)/2 and the currents into TP and TN.
 
     .noise gives no sign, so the device is taken to reach each tank node with
-    one sign through the cycle. The sign of i_n against i_p follows from
-    |i_p - i_n|^2 = |i_p|^2 + |i_n|^2 - 2 i_p i_n. Both signs are decided once
-    over the whole sweep, since the transfer is real at these offsets and a
-    decision at each frequency flips on rounding where one current is small.
+    one sign through the cycle (`relative`, decided at this point alone when
+    not given). The sign of the result is decided once over the whole sweep,
+    since the transfer is real at these offsets and a decision at each
+    frequency flips on rounding where one current is small.
     """
-    differential, into_p, into_n = (np.asarray(value, dtype=float) for value in (differential, into_p, into_n))
-    if np.any(differential < 0.0) or np.any(into_p < 0.0) or np.any(into_n < 0.0):
-        raise BudgetError("a noise density is negative")
-    relative = 1.0 if np.sum(into_p + into_n - 4 * differential) >= 0.0 else -1.0
+    differential, into_p, into_n = _densities(differential, into_p, into_n)
+    if relative is None:
+        relative = relative_sign(differential, into_p, into_n)
     sign = 1.0 if np.sum(np.sqrt(into_p) - relative * np.sqrt(into_n)) >= 0.0 else -1.0
     return sign * np.sqrt(differential)
 
@@ -355,12 +388,16 @@ def oscillator(header, netlist, root, codes, vtune, title):
     return lines
 
 
-def transient(lines, stop, saved, output):
+def held_start(common=START_COMMON, split=START_SPLIT):
+    return f".ic v(tp)={{{common}*vdd+{split}}} v(tn)={{{common}*vdd-{split}}}"
+
+
+def transient(lines, stop, saved, output, step, start):
     return "\n".join(lines + [
-        ".ic v(tp)=0.95 v(tn)=0.85",
+        start,
         ".options method=trap klu gminsteps=0",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         f"wrdata {output} {saved}",
         ".endc", ".end"]) + "\n"
 
@@ -386,7 +423,7 @@ def _swing(path):
 def probe(header, netlist, root, folder, codes, vtune, name, stop=PROBE_RUN):
     """Frequency and differential peak amplitude of a short free run."""
     lines = oscillator(header, netlist, root, codes, vtune, "Esspel oscillator probe")
-    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt"), Path(folder) / name, name)
+    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt", PROBE_STEP, PROBE_START), Path(folder) / name, name)
     time, tp, tn = _swing(Path(folder) / name / "waves.txt")
     late = time > stop / 2
     rising = edges.crossings(time, tp - tn)
@@ -397,22 +434,35 @@ def probe(header, netlist, root, folder, codes, vtune, name, stop=PROBE_RUN):
     return (len(rising) - 1) / (rising[-1] - rising[0]), float((swing.max() - swing.min()) / 2)
 
 
-def impulse_sensitivity(header, netlist, root, folder, codes, vtune):
+def check_coverage(phases, gap=KICK_GAP):
+    """Fails when the kicks leave a hole in the cycle wider than `gap`, as they
+    do when the oscillator runs where each kick walks half a cycle."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if len(phases) == 0:
+        raise BudgetError("no kick phases")
+    widest = float(np.max(np.diff(np.append(phases, phases[0] + 1.0))))
+    if widest > gap:
+        raise BudgetError(f"the kicks leave {widest:.3f} of the cycle without a sample")
+    return widest
+
+
+def impulse_sensitivity(header, netlist, root, folder, codes, vtune, kicks=KICKS, step=STEP, settle=SETTLE):
     """Charge kicks in one transient: the ISF in rad/C at the kicks' phases,
     the tank voltages at bias points through one undisturbed period, and the
     period."""
     period = 1 / CARRIER
-    starts = kick_schedule(period)
+    starts = kick_schedule(period, settle, kicks)
     stop = starts[-1] + (KICK_SPACING + 1) * period
     lines = oscillator(header, netlist, root, codes, vtune, "Esspel oscillator charge kicks")
     lines += ["* charge kicks from TN into TP", f"ikick tn tp pwl({kick_source(starts, KICK_CHARGE)})"]
     folder = Path(folder) / "isf"
-    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt"), folder, "isf")
+    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt", step, held_start()), folder, "isf")
 
     time, tp, tn = _swing(folder / "waves.txt")
     swing = tp - tn
     rising, falling = edges.crossings(time, swing), edges.crossings(time, swing, rising=False)
     phases, shifts = kick_shifts(rising, falling, starts)
+    check_coverage(phases)
     early = rising[rising < starts[0]][-6:]
     if len(early) < 6:
         raise BudgetError("fewer than five periods before the first kick")
@@ -525,11 +575,18 @@ def oscillator_shares(offsets, isf, tables, groups, bound=False):
     if bound:
         sensitivity = np.abs(sensitivity)
     carrier = 1 / isf["period"]
+    noise = [{key: device_noise(vectors) for key, (_, vectors) in table.items()} for table in tables]
+    names = set(noise[0]["differential"])
+    if any(set(point[key]) != names for point in noise for key in point):
+        raise BudgetError("the bias points' noise tables name different devices")
+    relative = {name: relative_sign(*([point[key][name][1] for point in noise]
+                                      for key in ("differential", "into_p", "into_n")))
+                for name in names}
+
     shares = {}
     for point, table in enumerate(tables):
         frequency = table["differential"][0]
-        noise = {key: device_noise(vectors) for key, (_, vectors) in table.items()}
-        for share, devices in grouped(noise["differential"], groups, "vco").items():
+        for share, devices in grouped(noise[point]["differential"], groups, "vco").items():
             entry = shares.setdefault(share, {"white": np.zeros(len(tables)), "flicker": {}})
             for name, (total, flicker) in devices.items():
                 white = max(0.0, float(np.interp(math.log10(carrier), np.log10(frequency), total - flicker)))
@@ -537,7 +594,8 @@ def oscillator_shares(offsets, isf, tables, groups, bound=False):
                 if bound:
                     amplitude = np.sqrt(flicker)
                 else:
-                    amplitude = signed_flicker(flicker, noise["into_p"][name][1], noise["into_n"][name][1])
+                    amplitude = signed_flicker(flicker, noise[point]["into_p"][name][1],
+                                               noise[point]["into_n"][name][1], relative[name])
                 row = np.interp(np.log10(offsets), np.log10(frequency), amplitude)
                 entry["flicker"].setdefault(name, np.zeros((len(tables), len(offsets))))[point] = row
     return {share: oscillator_phase_noise(offsets, sensitivity, entry["white"],

@@ -4,6 +4,7 @@
 import json
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -192,6 +193,37 @@ def test_sign_is_decided_once_over_the_sweep():
     assert np.all(found >= 0)
 
 
+def steered_tail(current=2e-12):
+    """A tail device's flicker at points through the cycle, fully steered to TN
+    at the first and to TP at the last, with the rounding that .noise leaves."""
+    share = np.array([0.0, 0.2, 0.5, 0.8, 1.0])
+    into_p, into_n = (share * current) ** 2, ((1 - share) * current) ** 2
+    differential = ((2 * share - 1) / 2 * current) ** 2 * (1 + 1e-9)
+    return share, differential[:, None], into_p[:, None], into_n[:, None]
+
+
+def test_tail_sign_is_decided_once_over_the_cycle():
+    share, differential, into_p, into_n = steered_tail()
+    relative = jitter.relative_sign(differential, into_p, into_n)
+    assert relative == 1.0
+    found = [jitter.signed_flicker(differential[k], into_p[k], into_n[k], relative)[0] for k in range(len(share))]
+    assert found == pytest.approx((2 * share - 1) / 2 * 2e-12, rel=1e-6)
+    # decided at a fully steered point alone, the rounding flips it
+    assert jitter.relative_sign(differential[0], into_p[0], into_n[0]) == -1.0
+    assert jitter.relative_sign(differential[::-1], into_p[::-1], into_n[::-1]) == 1.0
+
+
+def test_pair_sign_is_decided_once_over_the_cycle():
+    current = np.array([[3e-12], [1e-12], [2e-12]])
+    assert jitter.relative_sign(current ** 2, current ** 2, current ** 2) == -1.0
+
+
+@pytest.mark.parametrize("into_n", [np.ones((5, 2)) * 1e-24, -np.ones((5, 1)) * 1e-24])
+def test_relative_sign_of_bad_densities_fails(into_n):
+    with pytest.raises(jitter.BudgetError):
+        jitter.relative_sign(np.ones((5, 1)) * 1e-24, np.ones((5, 1)) * 1e-24, into_n)
+
+
 def synthetic_crossings(period, kicks, shift, drift=0.0, stop=40e-9):
     """Zero crossings of a sine whose period grows by `drift` per second, and
     whose edges move by `shift` seconds after each kick."""
@@ -220,6 +252,111 @@ def test_fourier_fit_recovers_a_sinusoid():
     assert fit([0.1, 0.6]) == pytest.approx([5.0, 1.0], rel=1e-9)
     with pytest.raises(jitter.BudgetError):
         jitter.fourier_fit(phases[:5], phases[:5])
+
+
+def test_kick_schedule_known_answer():
+    starts = jitter.kick_schedule(200e-12)
+    assert len(starts) == jitter.KICKS >= 2 * jitter.HARMONICS + 1
+    assert starts[0] == pytest.approx(jitter.SETTLE)
+    assert np.diff(starts) == pytest.approx(np.full(len(starts) - 1, 5.382 * 200e-12))
+
+
+def test_coverage_reads_the_widest_hole_in_either_order():
+    assert jitter.check_coverage([0.1, 0.5, 0.75], gap=0.5) == pytest.approx(0.4)
+    assert jitter.check_coverage([0.75, 0.5, 0.1], gap=0.5) == pytest.approx(0.4)
+    # the hole across the end of the cycle counts too
+    assert jitter.check_coverage([0.3, 0.9, 0.55], gap=0.5) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("phases", [[0.1, 0.6] * 8, [], [0.0, 0.1, 0.2, 0.3]])
+def test_coverage_with_a_hole_fails(phases):
+    with pytest.raises(jitter.BudgetError):
+        jitter.check_coverage(phases)
+
+
+@pytest.mark.parametrize("period", [196.6e-12, 198.4e-12, 199.7e-12, 201.3e-12])
+def test_default_kicks_cover_the_cycle_near_the_carrier(period):
+    phases = (jitter.kick_schedule(200e-12) / period) % 1.0
+    jitter.check_coverage(phases)
+
+
+FAKE_CELLS = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+
+
+def kicked_tank(decks, period, isf, common=1.1, amplitude=1.2):
+    """Stands in for ngspice: the tank as a sine on the run's own step whose phase
+    jumps by charge x ISF at each kick's centre."""
+    def run(text, where, name):
+        decks.append(text)
+        step = float(re.search(r"^tran (\S+) (\S+)", text, re.M)[1])
+        stop = float(re.search(r"^tran (\S+) (\S+)", text, re.M)[2])
+        pulses = re.search(r"pwl\(([^)]*)\)", text)[1].split()
+        times = np.array(pulses[0::2], dtype=float)
+        centres = times[1::4][:len(times) // 4] + jitter.KICK_EDGE + jitter.KICK_FLAT / 2
+        time = np.arange(0.0, stop + step / 2, step)
+        phase, moved = 2 * math.pi * time / period, 0.0
+        for centre in centres:
+            jump = jitter.KICK_CHARGE * isf(((centre - 0.05 * period) / period + moved / (2 * math.pi)) % 1.0)
+            phase += np.where(time > centre, jump, 0.0)
+            moved += jump
+        swing = amplitude * np.sin(phase - 2 * math.pi * 0.05)
+        where.mkdir(parents=True, exist_ok=True)
+        np.savetxt(where / "waves.txt", np.column_stack([time, common + swing / 2, common - swing / 2]),
+                   header="time v(tp) v(tn)", comments="")
+    return run
+
+
+def test_impulse_sensitivity_recovers_a_known_isf(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE_CELLS)
+    period, decks = 198.4e-12, []
+
+    def isf(phase):
+        return 1e12 * (0.9 * np.sin(2 * math.pi * phase) + 0.2 * np.cos(4 * math.pi * phase) + 0.05)
+
+    monkeypatch.setattr(jitter.deck, "run", kicked_tank(decks, period, isf))
+    found = jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+    text = decks[0]
+    assert f"tran {jitter.STEP:.3e} " in text
+    assert ".ic v(tp)={0.62*vdd+0.05} v(tn)={0.62*vdd-0.05}" in text
+    assert len(found["isf"]) == jitter.KICKS
+    assert found["period"] == pytest.approx(period, rel=1e-4)
+    assert found["common"] == pytest.approx(1.1, abs=1e-3)
+    assert found["isf"] == pytest.approx(isf(found["phases"]), rel=0.01, abs=0.005e12)
+
+    fit = jitter.fourier_fit(found["phases"], found["isf"])
+    grid = fit(np.arange(256) / 256)
+    expected = math.sqrt(0.9 ** 2 / 2 + 0.2 ** 2 / 2 + 0.05 ** 2) * 1e12
+    assert math.sqrt(np.mean(grid ** 2)) == pytest.approx(expected, rel=0.02)
+    assert np.mean(grid) == pytest.approx(0.05e12, abs=0.01e12)
+
+
+def test_impulse_sensitivity_of_a_dead_oscillator_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE_CELLS)
+    monkeypatch.setattr(jitter.deck, "run", kicked_tank([], 200e-12, lambda phase: 0.0 * phase,
+                                                        amplitude=0.0))
+    with pytest.raises(jitter.BudgetError):
+        jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+
+
+def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE_CELLS)
+
+    def run(text, where, name):
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "waves.txt").write_text("time v(tp) v(tn)\n0 1.1 1.0\n2e-12 garbled\n")
+
+    monkeypatch.setattr(jitter.deck, "run", run)
+    with pytest.raises(ValueError):
+        jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+
+
+def test_probe_keeps_its_own_step_and_start():
+    text = jitter.transient(["* deck"], 3e-9, "v(tp)", "waves.txt", jitter.PROBE_STEP, jitter.PROBE_START)
+    assert "tran 1.000e-12 3.0000e-09 0 1.000e-12" in text
+    assert ".ic v(tp)=0.95 v(tn)=0.85" in text
 
 
 # ------------------------------------------------------------------------------
