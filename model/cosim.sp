@@ -193,6 +193,8 @@ Spre   vtune   vmid    a_preset 0  preset_switch
 .model sampling_switch sw vt=-0.5 vh=0 ron=1 roff=1e12
 .model preset_switch   sw vt=0.5 vh=0 ron=100 roff=1e12
 
+* Only the recorded nodes are kept, which holds a 120 us run to 150 MB from 1.5 GB
+.save v(vtune) v(phase_ps) v(capacitance)
 .ic V(theta)=0 V(vtune)={v_centre} V(vtune_copy)={v_centre} V(filter)={v_centre} V(raised)={v_centre} V(hold)=0
 .tran {record_step} {stop_time} 0 100p uic
 

@@ -207,3 +207,10 @@ def test_step_budget_follows_the_stop_time():
 def test_temperature_ramp_starts_from_its_first_point():
     text = cosim.deck_events({"temperature_c": 27.0}, {"stop_us": 20, "temperature": [[0.0, -40.0], [10.0, 125.0]]})
     assert "PWL(0 -40 1e-05 125)" in text
+
+
+def test_deck_keeps_every_recorded_node():
+    lines = cosim.DECK.read_text().splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith(".save")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata loop_records.txt")]
+    assert saved == written == [[name for name in cosim.LOOP_COLUMNS[1:]]]

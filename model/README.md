@@ -112,6 +112,26 @@ The model bench closes the model with the logic through d_cosim (esspel/cosim.py
 
 The cosim deck runs at most 200 µs, so the two directions of the 100 µs ramp are separate runs, each from its own cold start. Counting starts at the first LOCK, which must come before the ramp begins, or the run gives no figure. A slip is counted each time the phase error crosses half a VCO period (100 ps) from the lock point that it held, in either direction. Each run also prints its lock time, its peak phase error, the span of fine codes used and whether DRIFT_LIMIT was set.
 
+### 7.1 Time step
+
+The cosim deck steps at most 100 ps. About half of its time points fall on the source and logic edges of each reference cycle, and the rest are set by the maximum step (106 points a cycle at 100 ps, 78 at 200 ps). The runs below compare maximum steps at tt on the parameter set of the model bench's tt run (fitted on the schematic blocks), through esspel.cosim.run and the bench's own ramp count, one ngspice thread each. Saving only the recorded nodes (below) leaves the time points and records unchanged, so the runs with it and without it are listed together. The cold start is 30 µs at 27 °C, and the ramps are those of the ramp_slips row. CPU time is user plus system time of the whole run from /usr/bin/time, on a loaded machine, so it is good to about 10 %.
+
+| Maximum step | Cold start lock, µs | Ramp up lock, µs / slips | Ramp down lock, µs / slips | Time points (thousands), cold / up / down | CPU s, cold / up / down |
+|---|---|---|---|---|---|
+| 20 ps            | 11.80 | | | 1762 / - / - | 94 / - / - |
+| 50 ps            | 11.39 | | | 792 / - / - | 53 / - / - |
+| 90 ps            | 11.80 | | | 545 / - / - | 36 / - / - |
+| 100 ps (deck)    | 11.80 | 11.39 / 1484 | 11.39 / 1515 | 517 / 2140 / 2223 | 33 / 133 / 143 |
+| 110 ps           | 11.80 | | | 493 / - / - | 31 / - / - |
+| 200 ps           | 11.39 | 11.39 / 1484 | 10.98 / 1511 | 386 / 1609 / 1711 | 27 / 98 / 110 |
+| 400 ps           | 10.16 | 10.16 / 1484 | 10.16 / 1510 | 330 / 1390 / 1502 | 21 / 82 / 92 |
+| 1 ns             | 11.80 | 11.80 / 1483 | 10.16 / 1510 | 307 / 1291 / 1398 | 18 / 76 / 84 |
+| 5 ns (record step) | 12.21 | | | 299 / - / - | 19 / - / - |
+
+Every ramp run kept lol_flags 0, fine_span 31 (up) and 32 (down) and drift_limit 1, and its peak error was within 0.1 % of the 100 ps run (296.7 ns up, 301.8 ns down). The lock time, however, moves in whole qualification windows of 409.6 ns (32 logic cycles), and it moves for a smaller step as well as a larger one. In the 100 ps cold start the dead-zone flag was set at 9.48 µs, a narrow-dead-zone pass that the 50 ps run did not make, so qualification took one more window. The flag is set by pulses just past the 50 ps dead zone, and a bridge places a divided edge at the first time point after the crossing, so the edge moves with the step. A trial deck with a 1 pF marker at the divided phase's zero crossings held the step there to a few ps and put the cold start at 11.39 µs for every maximum step from 20 ps to 5 ns, but 14 µs cold starts at 125 °C still locked at 11.80, 11.39 and 10.16 µs with 20 ps, 100 ps and 1 ns. The lock time is therefore known to a few windows only. No maximum step of 200 ps or more kept all three lock times within 0.2 µs of the 100 ps runs, and 110 ps saves only 5 % of the points, so the step stays at 100 ps.
+
+The deck saves only the three recorded nodes. The time points and every record are unchanged by this (all eleven cases of the logic bench, the cold start and both ramps gave identical files), a ramp's memory falls from 1.5 GB to 155 MB, and its CPU time by 1 to 6 %. With it the logic bench (`signoff sim signoff/esspel.toml logic --corner tt`) gave failures = 0 in 97 s, and with the drift_direction fault failures = 14 in 101 s.
+
 ## 8. Results at the corners
 
 The fitted values below come from the model bench (`signoff sim signoff/esspel.toml model`) on the schematic blocks, at tt and ff_cold. The ss_hot run stopped in its temperature fit, because the divider bench finds no divided edges at ss, 1.71 V and -40 °C, so it has no figures here.
