@@ -463,6 +463,17 @@ model (``model/cosim.sp``, Icarus), at the design centre.
      - Several event lines share the instant at which LOCK rises, and the
        first of them still held LOCK low.
      - The check starts after that instant.
+   * - A cosim run of 120 µs made 2.14 million time points, about 114 a
+       reference cycle, and one ramp held 1.5 GB of vectors.
+     - The deck steps at most 100 ps. Larger limits (200 ps, 400 ps, 1 ns)
+       cut the points by up to 40 %, but moved the cold start's LOCK by
+       whole qualify windows of 409.6 ns (10.16 to 12.21 µs at tt), because
+       the bridge registers a divided edge at the next time point and the
+       deciding pulses lie just past the narrow dead zone. Slips moved by
+       up to 5 in 1515.
+     - Not changed: the step stays at 100 ps. The deck now keeps only its
+       three recorded nodes, which leaves every record identical and takes a
+       ramp from 1.5 GB to 155 MB (``model/README.md`` section 7.1).
 
 10. Loop model
 --------------
@@ -535,6 +546,16 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        and the loop analysis before the temperature fit, and reports the
        failed fit plainly, so the bandwidth rows are still judged while the
        runs that need the fit give no figure.
+   * - With a kick run of 16 kicks the jitter budget read 0.122 ps at
+       ff_cold, 17 % below the run with 24 kicks.
+     - The budget decided at each bias point whether a device drives TP and
+       TN with the same sign. Where the pair is fully steered one current
+       is near zero, and rounding flipped the sign at two points for the
+       constant-gm core's devices.
+     - The sign is decided once for each device over the whole cycle. The
+       kick run now takes 16 kicks at a 2 ps step from the held common mode,
+       about 60 CPU-s against 180 to 210, and reads within 2.2 % of the old
+       run at tt, ss_hot and ff_cold (``doc/jitter.rst`` section 3).
 
 11. Temperature ramp
 --------------------
