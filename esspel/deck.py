@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,6 +28,40 @@ KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Priority
+# ------------------------------------------------------------------------------
+# Runs off the loop bench's critical chain yield their cores to it
+BACKGROUND_NICE = 10
+PRIORITY        = threading.local()
+
+
+def lower_priority(keep=()):
+    """Every ngspice run that this thread starts from now on runs at
+    BACKGROUND_NICE, except the runs named in `keep`. Used as a pool's
+    initializer, so the setting holds for each of the pool's threads."""
+    PRIORITY.nice = BACKGROUND_NICE
+    PRIORITY.keep = frozenset(keep)
+
+
+def in_background(function, *arguments):
+    """Calls `function` with its ngspice runs at BACKGROUND_NICE, and leaves
+    the thread's own setting as it was."""
+    saved = getattr(PRIORITY, "nice", 0), getattr(PRIORITY, "keep", frozenset())
+    lower_priority()
+    try:
+        return function(*arguments)
+    finally:
+        PRIORITY.nice, PRIORITY.keep = saved
+
+
+def niceness(name):
+    """The nice increment of the run `name` started from this thread."""
+    if name in getattr(PRIORITY, "keep", ()):
+        return 0
+    return getattr(PRIORITY, "nice", 0)
 
 
 # ------------------------------------------------------------------------------
@@ -203,7 +238,7 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     else:
         control = [line.replace("{saved}", saved) for line in control]
     lines += [f".save {saved}",
-              ".options method=trap",
+              ".options method=trap klu",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
               ".control"]
     if carrier is not None:
@@ -256,14 +291,16 @@ def run(text, folder, name, progress=None, may_fail=()):
     """Runs a deck in its own folder and fails on any ngspice error. Output
     lines that start with `progress` are passed on as they come. A failed
     measure named in `may_fail` is not counted, as in the bench's own
-    configuration."""
+    configuration. The run starts at the thread's priority (`niceness`)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
+    increment = niceness(name)
+    prefix = ["nice", "-n", str(increment)] if increment else []
     if progress is None:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         log, returncode = done.stdout + done.stderr, done.returncode
     else:
-        log, returncode = streamed(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], folder, progress)
+        log, returncode = streamed([*prefix, "stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], folder, progress)
     (folder / f"{name}.log").write_text(log)
     allowed = re.compile(rf"^\s*error: measure\s+({'|'.join(map(re.escape, may_fail))})\s", re.I) if may_fail else None
     bad = [line for line in log.splitlines()

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from esspel import characterise, edges, loop_model, oscillator
-from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH,
-                         SimulationError, chunked_control, deck, run, settling_control)
+from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, chunked_control, deck,
+                         in_background, lower_priority, run, settling_control)
 
 START             = 30e-9
 LOCK_CYCLES       = 20
@@ -23,6 +23,9 @@ CORRECTION_CYCLES = 5
 # The divided edge lands within one 1.25 GHz period after the release;
 # releasing half a period early centres it on the reference.
 RELEASE_MARGIN    = 0.4e-9
+# The transistor run ends this share of a reference cycle after its last
+# counted reference edge, past the last count window (at most a tank period).
+RUN_TAIL          = 0.15
 
 # Settling run, counted in reference cycles after the loop closes
 SETTLE_FIRST      = 60
@@ -36,8 +39,10 @@ TANK_RESISTANCE   = 190.0
 WHOLE_STOP        = 0.8e-6
 WHOLE_CHUNK       = 50e-9
 LOCK_LIMIT_PS     = 2.0
-# Blocks that place the reference and the divided edge
+# Blocks that place the reference and the divided edge; the transistor run
+# needs only the first two
 PLACING           = ("detector", "divider", "cml_div4")
+CHAIN_BENCHES     = PLACING[:2]
 
 
 # ------------------------------------------------------------------------------
@@ -58,17 +63,35 @@ def phase_run(header, netlist, root, folder, codes, vtune, volts, carrier=None, 
     reference and to the sampling edge."""
     text, rising = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, ref_start=START, carrier=carrier)
     run(text, folder / name, name)
-    time, tp, tn, ref, sclk = edges.read_table(folder / name / "waves.txt",
-                                               ["time", "v(coil_p)", "v(coil_n)", "v(ref)", "v(xtop.sclk)"])
+    return open_line(folder / name / "waves.txt", rising[0], volts)
+
+
+def open_line(path, edge, volts):
+    """The tank line and the two delays of an open-loop run whose generator
+    edge at START is `edge`."""
+    time, tp, tn, ref, sclk = edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)", "v(ref)", "v(xtop.sclk)"])
     crossings = edges.crossings(time, tp - tn)
     crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
     ref_edges = edges.crossings(time, ref, volts / 2)
     sample_edges = edges.crossings(time, sclk, volts / 2, rising=False)
     ref_edges, sample_edges = ref_edges[ref_edges > START], sample_edges[sample_edges > START]
     if len(crossings) < 15 or not len(ref_edges) or not len(sample_edges):
-        raise SimulationError(f"{name}: {len(crossings)} tank edges, {len(ref_edges)} reference and {len(sample_edges)} sampling edges")
+        raise SimulationError(f"{path}: {len(crossings)} tank edges, {len(ref_edges)} reference and "
+                              f"{len(sample_edges)} sampling edges")
     fit = np.polyfit(np.arange(len(crossings)), crossings, 1)
-    return fit, ref_edges[0] - rising[0], sample_edges[0] - rising[0]
+    return fit, ref_edges[0] - edge, sample_edges[0] - edge
+
+
+def moved_line(fit, frequency):
+    """The tank line at START of the same deck with VTUNE moved so that it
+    runs at `frequency` rather than at the slope of `fit`. Both runs start
+    from the same tank imbalance at time zero, so their phases part from then
+    on at the difference of their frequencies."""
+    period, first = fit
+    if not (np.isfinite(period) and np.isfinite(first) and period > 0 and frequency > 0):
+        raise SimulationError(f"moved line: no tank line in {fit} or no frequency {frequency}")
+    cycles = (START - first) / period - (1 / period - frequency) * START
+    return np.array([1 / frequency, START - cycles / frequency])
 
 
 def placement(fit, ref_delay, sample_delay, null, latency):
@@ -220,12 +243,12 @@ def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     return figures
 
 
-def transistor_run(header, netlist, root, folder, codes, vtune, blocks, volts):
+def transistor_run(header, netlist, root, folder, codes, vtune, blocks, opening):
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
+    line, ref_delay, sample_delay = opening
     ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
-    stop = ref_start + (LOCK_CYCLES + 0.6) * T_REF
+    stop = ref_start + (LOCK_CYCLES + RUN_TAIL) * T_REF
     text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, ref_start=ref_start,
                         release=release, close=ref_start)
     run(text, folder / "transistor", "transistor")
@@ -236,22 +259,24 @@ def preset_and_offset(header, netlist, root, folder, volts):
     """The oscillator-alone fit with its preset moved by the whole deck's
     offset. The whole deck runs a few MHz away from the oscillator alone at
     the same VTUNE (its bias rails and tank loads differ), and a short
-    open-loop run of it reads the offset."""
+    open-loop run of it reads the offset. The same run gives the tank line
+    of the deck at the moved preset and its reference and sampling delays."""
     fit = oscillator.preset(header, netlist, root, folder)
-    line, _, _ = phase_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts, None, "offset")
+    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts,
+                                              None, "offset")
     offset = 1 / line[0] - F_TARGET
-    return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset
+    opening = (moved_line(line, F_TARGET), ref_delay, sample_delay)
+    return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset, opening
 
 
 def whole(header, netlist, root, folder, volts, stop):
     """The whole transistor deck from the warm start until `stop`, with its
     progress printed; exits 0 when the loop holds the lock row."""
-    fit, _, _ = preset_and_offset(header, netlist, root, folder, volts)
+    fit, _, _, (line, ref_delay, sample_delay) = preset_and_offset(header, netlist, root, folder, volts)
     codes, vtune = fit["codes"], fit["vtune"]
     blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, vtune, volts)
     ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
 
     stops = list(np.arange(WHOLE_CHUNK, stop, WHOLE_CHUNK)) + [stop]
@@ -288,28 +313,35 @@ def main(argv=None):
         return whole(header, netlist, root, folder, volts, arguments.stop)
 
     # Oscillator fit and the whole deck's offset from it, beside every block
-    # bench; the detector and divider path place the reference and the divided edge
-    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool, ThreadPoolExecutor(max_workers=2) as runs:
+    # bench; the detector and divider path place the reference and the divided
+    # edge. Every run of the pool is off the chain of probes, offset run and
+    # transistor run, and starts at background priority, save the benches
+    # that the transistor run waits for.
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS, initializer=lower_priority,
+                            initargs=(CHAIN_BENCHES,)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
         fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
         jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
-        fit, alone, offset = fitting.result()
-        blocks = {name: jobs[name].result() for name in PLACING}
+        fit, alone, offset, opening = fitting.result()
         codes, vtune = fit["codes"], fit["vtune"]
         print(f"warm_coarse = {codes[0]}\nwarm_fine = {codes[1]}\nvtune_alone_v = {alone:.4f}")
         print(f"kv_preset_mhz_per_v = {fit['gain'] / 1e6:.2f}\ntank_amplitude_v = {fit['amplitude']:.3f}")
         print(f"whole_deck_offset_mhz = {offset / 1e6:.3f}\nvtune_preset_v = {vtune:.4f}", flush=True)
         if arguments.settling:
+            blocks = {name: jobs[name].result() for name in PLACING}
             for name, value in timed("settling run", settling_run, header, netlist, root, folder, codes, fit, blocks,
                                      volts).items():
                 print(f"{name} = {value:.4g}")
             return 0
 
-        # Settling run and transistor run side by side, with the model's fit in the pool
-        settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
-                               blocks, volts)
+        # Transistor run on the chain, and beside it the settling run and the
+        # model's fit in the background
+        chain = {name: jobs[name].result() for name in CHAIN_BENCHES}
         transistor = runs.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
-                                 vtune, blocks, volts)
+                                 vtune, chain, opening)
+        blocks = {name: jobs[name].result() for name in PLACING}
+        settling = runs.submit(timed, "settling run", in_background, settling_run, header, netlist, root, folder,
+                               codes, fit, blocks, volts)
         tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
