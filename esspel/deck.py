@@ -46,17 +46,6 @@ def lower_priority(keep=()):
     PRIORITY.keep = frozenset(keep)
 
 
-def in_background(function, *arguments):
-    """Calls `function` with its ngspice runs at BACKGROUND_NICE, and leaves
-    the thread's own setting as it was."""
-    saved = getattr(PRIORITY, "nice", 0), getattr(PRIORITY, "keep", frozenset())
-    lower_priority()
-    try:
-        return function(*arguments)
-    finally:
-        PRIORITY.nice, PRIORITY.keep = saved
-
-
 def niceness(name):
     """The nice increment of the run `name` started from this thread."""
     if name in getattr(PRIORITY, "keep", ()):

@@ -13,7 +13,7 @@ import numpy as np
 
 from esspel import characterise, edges, loop_model, oscillator
 from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, chunked_control, deck,
-                         in_background, lower_priority, run, settling_control)
+                         lower_priority, run, settling_control)
 
 START             = 30e-9
 LOCK_CYCLES       = 20
@@ -42,7 +42,6 @@ LOCK_LIMIT_PS     = 2.0
 # Blocks that place the reference and the divided edge; the transistor run
 # needs only the first two
 PLACING           = ("detector", "divider", "cml_div4")
-CHAIN_BENCHES     = PLACING[:2]
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +55,7 @@ def warm_start(header, netlist, root, folder):
     return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"]
 
 
-def phase_run(header, netlist, root, folder, codes, vtune, volts, carrier=None, name="phase"):
+def open_run(header, netlist, root, folder, codes, vtune, volts, carrier, name):
     """The deck up to the reference's start, then one reference edge with the
     loop open: a line through the oscillator's last rising crossings before
     the start, and the delays from the generator edge to the buffered
@@ -225,8 +224,8 @@ def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     carrier = {"f_preset": F_TARGET, "v_preset": fit["vtune"], "kv": fit["gain"], "kv_slope": fit["gain_slope"],
                "f_nominal": F_TARGET, "amplitude": fit["amplitude"], "v_common": fit["common"],
                "r_tank": TANK_RESISTANCE, "division": N_DIV, "div_phase": 0.0, "div_delay": delay}
-    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, codes, fit["vtune"], volts,
-                                              carrier, "settling_phase")
+    line, ref_delay, sample_delay = open_run(header, netlist, root, folder, codes, fit["vtune"], volts,
+                                             carrier, "settling_phase")
     ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
     time, theta = edges.read_table(folder / "settling_phase" / "waves.txt", ["time", "v(theta)"])
     carrier["div_phase"] = divider_phase(line, ref_start + ref_delay, delay, float(np.interp(START, time, theta)))
@@ -262,8 +261,8 @@ def preset_and_offset(header, netlist, root, folder, volts):
     open-loop run of it reads the offset. The same run gives the tank line
     of the deck at the moved preset and its reference and sampling delays."""
     fit = oscillator.preset(header, netlist, root, folder)
-    line, ref_delay, sample_delay = phase_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts,
-                                              None, "offset")
+    line, ref_delay, sample_delay = open_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts,
+                                             None, "offset")
     offset = 1 / line[0] - F_TARGET
     opening = (moved_line(line, F_TARGET), ref_delay, sample_delay)
     return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset, opening
@@ -314,11 +313,10 @@ def main(argv=None):
 
     # Oscillator fit and the whole deck's offset from it, beside every block
     # bench; the detector and divider path place the reference and the divided
-    # edge. Every run of the pool is off the chain of probes, offset run and
-    # transistor run, and starts at background priority, save the benches
-    # that the transistor run waits for.
+    # edge. The pool's runs start at background priority, save the placing
+    # benches, which the transistor and settling runs wait for.
     with ThreadPoolExecutor(max_workers=characterise.WORKERS, initializer=lower_priority,
-                            initargs=(CHAIN_BENCHES,)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
+                            initargs=(PLACING,)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
         fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
         jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
@@ -334,14 +332,15 @@ def main(argv=None):
                 print(f"{name} = {value:.4g}")
             return 0
 
-        # Transistor run on the chain, and beside it the settling run and the
-        # model's fit in the background
-        chain = {name: jobs[name].result() for name in CHAIN_BENCHES}
+        # Transistor run and settling run side by side, with the model's fit in
+        # the pool. The settling run keeps normal priority, because it takes
+        # as long as the transistor run and the step record needs its lock point.
+        chain = {name: jobs[name].result() for name in PLACING[:2]}
         transistor = runs.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
                                  vtune, chain, opening)
         blocks = {name: jobs[name].result() for name in PLACING}
-        settling = runs.submit(timed, "settling run", in_background, settling_run, header, netlist, root, folder,
-                               codes, fit, blocks, volts)
+        settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
+                               blocks, volts)
         tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:

@@ -1,6 +1,10 @@
 # ==============================================================================
 # test_loop_deck.py             Reference timing and figure parsing
 # ==============================================================================
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -68,3 +72,34 @@ def test_run_passes_an_ordered_pwl(tmp_path):
     text = "\n".join(["pwl order", "v1 a 0 pwl(0 0 1n 1 2n 0 3n 0)", "r1 a 0 1k",
                       ".tran 10p 3n", ".control", "set num_threads=1", "run", ".endc", ".end"]) + "\n"
     deck.run(text, tmp_path / "pwl", "pwl")
+
+
+# ------------------------------------------------------------------------------
+# Background priority
+# ------------------------------------------------------------------------------
+NICE_DECK = "\n".join(["priority", "r1 a 0 1k", "v1 a 0 1", ".control", "set num_threads=1", "op", "shell nice",
+                       ".endc", ".end"]) + "\n"
+
+
+def run_niceness(log):
+    found = re.findall(r"^(\d+)$", log, re.M)
+    assert len(found) == 1, log
+    return int(found[0])
+
+
+def test_a_background_pool_runs_its_decks_at_lower_priority(tmp_path):
+    own = os.nice(0)
+    lowered = min(own + deck.BACKGROUND_NICE, 19)
+    with ThreadPoolExecutor(max_workers=2, initializer=deck.lower_priority, initargs=(("kept",),)) as pool:
+        low = pool.submit(deck.run, NICE_DECK, tmp_path / "low", "low")
+        kept = pool.submit(deck.run, NICE_DECK, tmp_path / "kept", "kept")
+        assert run_niceness(low.result()) == lowered
+        assert run_niceness(kept.result()) == own
+    assert run_niceness(deck.run(NICE_DECK, tmp_path / "plain", "plain")) == own
+
+
+def test_priority_is_held_by_each_thread():
+    with ThreadPoolExecutor(max_workers=1, initializer=deck.lower_priority, initargs=(("kept",),)) as pool:
+        assert pool.submit(deck.niceness, "job").result() == deck.BACKGROUND_NICE
+        assert pool.submit(deck.niceness, "kept").result() == 0
+    assert deck.niceness("job") == 0

@@ -187,6 +187,83 @@ def test_placement_puts_the_step_ahead_of_the_null():
     assert release == pytest.approx(ref_start + 0.2e-9 - 0.3e-9 - loop.RELEASE_MARGIN)
 
 
+# ------------------------------------------------------------------------------
+# Tank line of the transistor run, from the offset run
+# ------------------------------------------------------------------------------
+def window_line(frequency, kick):
+    """The fit that an open run of a tank at `frequency`, `kick` cycles past a
+    crossing at time zero, gives over its last 4 ns before START."""
+    crossings = (np.arange(400) - kick) / frequency
+    crossings = crossings[(crossings > loop.START - 4e-9) & (crossings <= loop.START)]
+    return np.polyfit(np.arange(len(crossings)), crossings, 1), crossings
+
+
+@pytest.mark.parametrize("offset_hz", [6.4e6, -3.2e6])
+def test_moved_line_meets_the_tank_at_the_new_frequency(offset_hz):
+    measured, _ = window_line(deck.F_TARGET + offset_hz, 0.3)
+    _, expected = window_line(deck.F_TARGET, 0.3)
+    period, first = loop.moved_line(measured, deck.F_TARGET)
+    assert period == pytest.approx(1 / deck.F_TARGET, rel=1e-12)
+    predicted = first + np.round((expected[-1] - first) / period) * period
+    assert (predicted - expected[-1]) * 1e12 == pytest.approx(0.0, abs=0.01)
+
+
+def test_moved_line_falls_behind_when_the_tank_is_slowed():
+    measured, crossings = window_line(deck.F_TARGET + 6.4e6, 0.0)
+    period, first = loop.moved_line(measured, deck.F_TARGET)
+    shift = first + np.round((crossings[-1] - first) / period) * period - crossings[-1]
+    # 6.4 MHz over 30 ns is 0.192 tank cycles, 38.4 ps at 5 GHz
+    assert shift * 1e12 == pytest.approx(0.192 / deck.F_TARGET * 1e12, abs=0.1)
+
+
+def test_moved_line_without_a_line_fails():
+    with pytest.raises(deck.SimulationError):
+        loop.moved_line(np.array([np.nan, 30e-9]), deck.F_TARGET)
+    with pytest.raises(deck.SimulationError):
+        loop.moved_line(np.array([-2e-10, 30e-9]), deck.F_TARGET)
+
+
+def open_run_file(path, frequency=deck.F_TARGET, ref_delay=0.2e-9, sample_delay=0.33e-9, volts=1.8, sample=True):
+    time = np.arange(loop.START - 6e-9, loop.START + 2e-9, 2e-12)
+    swing = 0.6 * np.sin(2 * np.pi * frequency * time)
+    ref = np.where(time > loop.START + ref_delay, volts, 0.0)
+    sclk = np.where((time > loop.START + sample_delay) & sample, 0.0, volts)
+    table = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2, ref, sclk])
+    np.savetxt(path, table, header="time v(coil_p) v(coil_n) v(ref) v(xtop.sclk)", comments="")
+
+
+def test_open_line_reads_the_tank_and_both_delays(tmp_path):
+    open_run_file(tmp_path / "waves.txt", frequency=5.01e9)
+    (period, first), ref_delay, sample_delay = loop.open_line(tmp_path / "waves.txt", loop.START, 1.8)
+    assert 1 / period == pytest.approx(5.01e9, rel=1e-6)
+    assert np.sin(2 * np.pi * 5.01e9 * first) == pytest.approx(0.0, abs=1e-3)
+    assert ref_delay == pytest.approx(0.2e-9, abs=2e-12)
+    assert sample_delay == pytest.approx(0.33e-9, abs=2e-12)
+
+
+def test_open_line_without_a_sampling_edge_fails(tmp_path):
+    open_run_file(tmp_path / "waves.txt", sample=False)
+    with pytest.raises(deck.SimulationError):
+        loop.open_line(tmp_path / "waves.txt", loop.START, 1.8)
+
+
+def test_open_line_from_a_garbled_file_fails(tmp_path):
+    (tmp_path / "waves.txt").write_text("time v(coil_p) v(coil_n) v(ref)\n0 1 1 0\n")
+    with pytest.raises(edges.WaveformError):
+        loop.open_line(tmp_path / "waves.txt", loop.START, 1.8)
+
+
+def test_run_tail_covers_the_last_count_window(tmp_path):
+    # A lock point just short of half a grid period late gives the widest window shift
+    rising = tank_file(tmp_path / "waves.txt", lambda cycle: -95.0)
+    table = np.loadtxt(tmp_path / "waves.txt", skiprows=1)
+    header = (tmp_path / "waves.txt").read_text().splitlines()[0]
+    kept = table[table[:, 0] <= rising[loop.LOCK_CYCLES] + loop.RUN_TAIL * deck.T_REF]
+    np.savetxt(tmp_path / "waves.txt", kept, header=header, comments="")
+    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+    assert figures["count_errors"] == 0
+
+
 def test_settling_top_replaces_exactly_the_oscillator_and_dividers():
     text = deck.settling_top(ROOT)
     names = [line.split()[0].lower() for line in text.splitlines()[1:-1]]
