@@ -48,7 +48,8 @@ because its bias rails and tank loads differ (7.1 MHz at tt, ``loop`` bench,
 schematic). A run of the whole deck with the loop open to 30 ns reads this
 offset over its last 4 ns, and the preset is moved by the offset over the
 probe gain. Both runs start from the moved preset, and the carrier is fitted
-to give 5.0 GHz there.
+to give 5.0 GHz there. The same offset run places the reference of the
+transistor run (section 4.1).
 
 3. Settling run
 ---------------
@@ -104,11 +105,11 @@ reference cycles apart, and the run ends once it has moved by less than
 4. Transistor run
 -----------------
 
-A short run of the whole deck with the loop open gives the tank's phase and
-the delays from the generator edge to the buffered reference and to the
-sampling edge. The reference is then placed so that the first sample finds
+The reference starts at 30 ns (START), placed so that the first sample finds
 the oscillator 20 ps ahead of its lock point, which lies at the detector null
-from the sampling edge. The run ends 20 reference cycles later.
+from the sampling edge. The divider leaves reset its own latency plus 0.4 ns
+ahead of the buffered reference edge. The run ends 0.15 of a reference cycle
+after the 20th reference cycle, which is past the last count window.
 
 Each reference cycle's phase error is the circular mean of its tank edges
 against the grid of 32 points a reference period. The count windows are
@@ -123,7 +124,80 @@ reference cannot give it, because the reference loads the tank only from its
 first edge. The tank runs about 2.4 MHz slow at tt while REF is high, when
 the sampler's dummy switch holds its capacitor on the tank.
 
-5. Figures
+4.1 Placement
+~~~~~~~~~~~~~
+
+The placement needs the tank's phase at START in the whole deck at the moved
+preset, and the delays from the generator edge to the buffered reference and
+to the sampling edge. The offset run gives all three. Its reference starts at
+START as in the transistor run, so the delays are read from its first
+reference edge. Its tank line (a line through its rising crossings over the
+last 4 ns before START) is moved to the preset. Both runs start from the same
+tank imbalance at time zero, so at START the transistor run's tank lags the
+offset run's by the offset times START, 0.19 of a tank cycle at tt. The moved
+line runs at 5.0 GHz from there.
+
+The bench used to read the line from a second open-loop run of the whole
+deck at the moved preset (the phase run), which lengthened the chain of
+section 5 by one whole-deck run. The table below compares the moved line with
+that run's line, read offline from the offset and phase runs of the sign-off
+run of commit 95c3003 (``loop`` bench, schematic). The crossing error is the
+moved tank crossing after the first sampling edge less the one of the phase
+run. The start shift is the resulting move of the reference start, which
+also holds the change of the sampling delay between the two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - whole_deck_offset_mhz
+     - 6.43
+     - 3.17
+     - 6.98
+   * - phase run against 5.0 GHz (MHz)
+     - +0.21
+     - +0.01
+     - +0.18
+   * - crossing error (ps)
+     - +1.57
+     - -0.10
+     - -0.67
+   * - reference start shift (ps)
+     - +1.81
+     - -0.74
+     - -0.54
+
+The placement stays within 3 ps of the phase run's at every corner, which is
+enough because the model comparison starts from the step that the
+transistor run measures. Most of the error at tt is the moved deck's own
+residual, since it runs 0.21 MHz fast rather than at 5.0 GHz, which adds
+1.2 ps over 30 ns.
+
+5. Run order
+------------
+
+The bench's length is set by one chain of runs: the coarse probe session,
+the preset probe session, the offset run and the transistor run. The
+settling run, with its own open-loop run, runs beside the transistor run,
+and a pool of five workers runs the block benches and the tuning sessions of
+the model comparison. The pool's runs start at nice 10, so that the chain
+keeps its cores on a saturated machine. The detector, divider and cml_div4
+benches keep normal priority, because the transistor and settling runs
+cannot be placed before their figures are known. The settling run keeps
+normal priority too. It takes about as long as the transistor run and the
+step record needs its lock point, so at nice 10 it set the end of the bench
+(section 8.2).
+
+The whole deck runs with KLU. The offset run at tt gave the same tank line,
+delays, VTUNE and supply power to the printed digit as with the default
+solver, in 100.3 CPU-s against 116.5 (the offset run's deck of the ``loop``
+bench at tt, schematic, run outside the bench with each solver).
+
+6. Figures
 ----------
 
 The bench prints the figures below. Each figure belongs to one run.
@@ -182,7 +256,7 @@ The transistor run also writes ``step_record.txt`` in its run folder, with
 the lock point in its first line, the frequency error in its second, and then the sampling instant and the phase
 error (positive when the tank leads) of each of the 20 cycles.
 
-6. Whole transistor settle
+7. Whole transistor settle
 --------------------------
 
 ``make lock`` runs the bench ``lock_whole`` at tt, and ``make lock-corners``
@@ -195,7 +269,7 @@ it. ``STOP`` sets another end time in seconds, for example
 the warm start and the settling run alone, and the bench ``oscillator``
 prints the oscillator-alone preset. No row reads either of them.
 
-7. Results
+8. Results
 ----------
 
 The figures below come from the ``loop`` bench on the schematic, one corner
@@ -268,7 +342,7 @@ come from an earlier comparison that did not read the model cycle by cycle.
 The whole transistor settle (``make lock``, ``make lock-corners``) has not
 been run yet.
 
-7.1 Model agreement
+8.1 Model agreement
 ~~~~~~~~~~~~~~~~~~~
 
 The model now starts from the measured frequency error. The table below gives
@@ -317,3 +391,87 @@ pump's saturated charge can follow (about 1 mV of VTUNE, or 0.06 MHz, a
 cycle), so its phase error runs on past the lock point while the model's
 returns. Section 10 of the failure list records each try.
 
+8.2 Chain without the phase run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the ``loop`` bench at tt (schematic) before and after
+the phase run was dropped. The earlier run is that of commit 097f388, on this
+machine with no limit on its cores. The later runs were pinned to three
+cores of the same machine, which other runs shared at a load of 10 to 15.
+Run 1 had the settling run at nice 10, and run 2 is the present bench. The
+settling figures (lock_error_ps to settled) and the warm start were the same
+to the printed digit in all three runs, so only lock_error_ps stands for
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 097f388
+     - run 1
+     - run 2
+   * - lock_error_ps
+     - 0.2479
+     - 0.2479
+     - 0.2479
+   * - sample_delay_ps
+     - 331.2
+     - 331.0
+     - 331.0
+   * - power_mw
+     - 19.89
+     - 19.89
+     - 19.89
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - correction_sign
+     - +1
+     - +1
+     - +1
+   * - step_first_ps
+     - 9.549
+     - 11.36
+     - 11.36
+   * - step_last_ps
+     - -15.89
+     - -16.18
+     - -16.18
+   * - step_end_slope_ps
+     - -1.157
+     - -1.218
+     - -1.218
+   * - step_frequency_offset_mhz
+     - -1.360
+     - -1.367
+     - -1.367
+   * - step_error_pct
+     - 76.7
+     - 63.09
+     - 63.09
+   * - probes and offset run (s)
+     - 306
+     - 342
+     - 244
+   * - transistor run (s)
+     - 708, of which the phase run 165
+     - 502
+     - 465
+   * - settling run (s)
+     - 393
+     - 633
+     - 280
+   * - whole bench (s)
+     - 1014
+     - 977
+     - 710
+
+The step is placed 1.8 ps further from the lock point than before, as
+section 4.1 predicts at tt, and the first cycle reads 11.36 ps against 9.55.
+The later cycles follow it, and the gap to the model moved from 76.7 to
+63.1 %, which still misses its row of 20 %. In run 1 the settling run at
+nice 10 ended 132 s after the transistor run and set the end of the bench.
+In run 2 the bench ended with the transistor run, and the tuning sessions at
+nice 10 ended 74 s before it.
