@@ -66,6 +66,31 @@ def bench(path, header, netlist, folder, needed):
     return found
 
 
+def pair_tuning(low, high, span=KV_SPAN):
+    """Frequency, gain in Hz/V and amplitude midway between two probes `span`
+    below and above one tuning voltage."""
+    values = [low.get(key) for key in ("frequency", "amplitude")] + [high.get(key) for key in ("frequency", "amplitude")]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values) or span <= 0:
+        raise ValueError(f"a probe pair needs positive finite frequencies and amplitudes: {low}, {high}")
+    gain = (high["frequency"] - low["frequency"]) / (2 * span)
+    return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
+
+
+def centre_tuning(probes, vtunes):
+    """Frequency, gain in Hz/V and amplitude at CENTRE_VTUNE from three probes
+    evenly spaced about it. The central difference is the slope of the
+    parabola through the three at its middle."""
+    if len(probes) != 3 or len(vtunes) != 3:
+        raise ValueError(f"the centre needs three probes, not {len(probes)} at {list(vtunes)} V")
+    low, middle, high = (probe for _, probe in sorted(zip(vtunes, probes), key=lambda pair: pair[0]))
+    lowest, centre, highest = sorted(vtunes)
+    if abs(centre - CENTRE_VTUNE) > 1e-9 or abs((highest - centre) - (centre - lowest)) > 1e-9:
+        raise ValueError(f"the probes at {list(vtunes)} V are not evenly spaced about {CENTRE_VTUNE} V")
+    frequency, _, _ = pair_tuning(middle, middle)
+    _, gain, _ = pair_tuning(low, high, (highest - lowest) / 2)
+    return frequency, gain, middle["amplitude"]
+
+
 def tuning(header, netlist, root, folder, codes, vtune):
     """Oscillator frequency, gain in Hz/V and amplitude at one tuning voltage,
     from two probes of the oscillator alone in one session."""
@@ -74,21 +99,42 @@ def tuning(header, netlist, root, folder, codes, vtune):
     coarse, fine = codes
     low, high = oscillator.probes(header, netlist, root, folder, f"tuning_{vtune:.2f}", [coarse, coarse], fine,
                                   [vtune - KV_SPAN, vtune + KV_SPAN])
-    gain = (high["frequency"] - low["frequency"]) / (2 * KV_SPAN)
-    return (high["frequency"] + low["frequency"]) / 2, gain, (high["amplitude"] + low["amplitude"]) / 2
+    return pair_tuning(low, high)
 
 
-# Block benches that the model draws on, with the figures each must print,
-# longest first so that a pool starts them first
+def window_tunings(header, netlist, root, folder, codes):
+    """Frequency, gain and amplitude at both window edges, from one session
+    of two probes about each edge."""
+    from esspel import oscillator
+
+    coarse, fine = codes
+    vtunes = [level for edge in WINDOW for level in (edge - KV_SPAN, edge + KV_SPAN)]
+    found = oscillator.probes(header, netlist, root, folder, "window", [coarse] * len(vtunes), fine, vtunes)
+    return {edge: pair_tuning(found[2 * index], found[2 * index + 1]) for index, edge in enumerate(WINDOW)}
+
+
+def step_frequency(header, netlist, root, folder, codes):
+    """Oscillator frequency at CENTRE_VTUNE with shifted codes, from one probe."""
+    from esspel import oscillator
+
+    coarse, fine = codes
+    found, = oscillator.probes(header, netlist, root, folder, "step", [coarse], fine, [CENTRE_VTUNE])
+    return found["frequency"]
+
+
+# Block benches that the model draws on, with the deck that measures each
+# and the figures it must print, longest first so that a pool starts them
+# first. The divider path deck gives the divider and cml_div4 figures of the
+# fit in one short run, and the benches of those names keep their own rows.
 BLOCK_BENCHES = {
-    "detector":    ["k_loop_ua_per_rad", "null_offset_ps"],
-    "dead_zone":   ["narrow_width_ps", "wide_width_ps"],
-    "divider":     ["first_rise", "first_clock"],
-    "cml_div4":    ["d2s_delay_ps"],
-    "pfd":         ["reset_pulse_lead_ps"],
-    "loop_filter": ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"],
-    "fll_cp":      ["i_up_fb_090_ua", "i_up_sm_090_ua"],
-    "pulser":      ["tp_ps"],
+    "detector":    ("detector",     ["k_loop_ua_per_rad", "null_offset_ps"]),
+    "dead_zone":   ("dead_zone",    ["narrow_width_ps", "wide_width_ps"]),
+    "divider":     ("divider_path", ["first_rise", "first_clock"]),
+    "cml_div4":    ("divider_path", ["d2s_delay_ps"]),
+    "pfd":         ("pfd",          ["reset_pulse_lead_ps"]),
+    "loop_filter": ("loop_filter",  ["r1_sampling_kohm", "r1_fallback_kohm", "c1_pf", "c2_pf"]),
+    "fll_cp":      ("fll_cp",       ["i_up_fb_090_ua", "i_up_sm_090_ua"]),
+    "pulser":      ("pulser",       ["tp_ps"]),
 }
 
 
@@ -103,25 +149,35 @@ def block_benches(header, netlist, root, folder, names=None, done=None):
 
 
 def start_blocks(pool, header, netlist, root, folder, names):
-    """Submits the named block benches, longest first as listed in BLOCK_BENCHES."""
+    """Submits the decks of the named block benches, longest first as listed
+    in BLOCK_BENCHES, each deck once however many names it serves."""
     ordered = [name for name in BLOCK_BENCHES if name in names]
-    return {name: pool.submit(bench, Path(root) / "benches" / f"{name}.sp", header, netlist, folder,
-                              BLOCK_BENCHES[name])
-            for name in ordered}
+    unknown = sorted(set(names) - set(ordered))
+    if unknown:
+        raise ValueError(f"no block bench named {', '.join(unknown)}")
+    needed = {}
+    for name in ordered:
+        deck_name, figures = BLOCK_BENCHES[name]
+        needed.setdefault(deck_name, []).extend(figures)
+    runs = {deck_name: pool.submit(bench, Path(root) / "benches" / f"{deck_name}.sp", header, netlist, folder, wanted)
+            for deck_name, wanted in needed.items()}
+    return {name: runs[BLOCK_BENCHES[name][0]] for name in ordered}
 
 
-def start_tunings(pool, header, netlist, root, folder, codes):
-    """Submits the tuning runs at the centre and both window edges, and at
-    shifted coarse and fine codes for the code steps."""
+def start_tunings(pool, header, netlist, root, folder, codes, preset_probes):
+    """The centre from the preset's probes, and submits the window-edge
+    session and one probe each at shifted coarse and fine codes for the
+    code steps."""
+    from esspel import oscillator
+
     coarse, fine = codes
     coarse_shift, fine_shift = code_shifts(codes)
-    runs = {vtune: pool.submit(tuning, header, netlist, root, folder, codes, vtune)
-            for vtune in (CENTRE_VTUNE, *WINDOW)}
-    runs["coarse_step"] = pool.submit(tuning, header, netlist, root, Path(folder) / "coarse_step",
-                                      (coarse + coarse_shift, fine), CENTRE_VTUNE)
-    runs["fine_step"] = pool.submit(tuning, header, netlist, root, Path(folder) / "fine_step",
-                                    (coarse, fine + fine_shift), CENTRE_VTUNE)
-    return runs
+    return {CENTRE_VTUNE:  pool.submit(centre_tuning, preset_probes, oscillator.PRESET_PROBES),
+            "window":      pool.submit(window_tunings, header, netlist, root, folder, codes),
+            "coarse_step": pool.submit(step_frequency, header, netlist, root, Path(folder) / "coarse_step",
+                                       (coarse + coarse_shift, fine)),
+            "fine_step":   pool.submit(step_frequency, header, netlist, root, Path(folder) / "fine_step",
+                                       (coarse, fine + fine_shift))}
 
 
 def results(jobs):
@@ -277,11 +333,11 @@ def temperature_values(centre, kv_centre, blocks, shifted, tuned):
 def corner_values(codes, tunings, blocks):
     """The parameter set at the corner's own temperature from its tuning runs
     and block figures, with the block figures and the gain at 0.9 V."""
-    (centre, kv_centre, amplitude), (_, kv_low, _), (_, kv_high, _) = (tunings[vtune]
-                                                                      for vtune in (CENTRE_VTUNE, *WINDOW))
+    centre, kv_centre, amplitude = tunings[CENTRE_VTUNE]
+    (_, kv_low, _), (_, kv_high, _) = (tunings["window"][edge] for edge in WINDOW)
     coarse_shift, fine_shift = code_shifts(codes)
-    coarse_step = capacitance_step(centre, tunings["coarse_step"][0], coarse_shift)
-    fine_step = capacitance_step(centre, tunings["fine_step"][0], fine_shift)
+    coarse_step = capacitance_step(centre, tunings["coarse_step"], coarse_shift)
+    fine_step = capacitance_step(centre, tunings["fine_step"], fine_shift)
 
     detector, pulser, network = blocks["detector"], blocks["pulser"], blocks["loop_filter"]
     pump, detector_pfd, zone = blocks["fll_cp"], blocks["pfd"], blocks["dead_zone"]

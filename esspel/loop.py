@@ -45,10 +45,10 @@ PLACING           = ("detector", "divider", "cml_div4")
 # ------------------------------------------------------------------------------
 def warm_start(header, netlist, root, folder):
     """The codes that calibration would have stored, the VTUNE that tunes them
-    to 32 x the reference, the gain there and the tank amplitude, all from
-    the oscillator alone."""
+    to 32 x the reference, the gain there, the tank amplitude and the preset's
+    probes, all from the oscillator alone."""
     fit = oscillator.preset(header, netlist, root, folder)
-    return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"]
+    return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"], fit["probes"]
 
 
 def phase_run(header, netlist, root, folder, codes, vtune, volts, carrier=None, name="phase"):
@@ -310,7 +310,7 @@ def main(argv=None):
                                blocks, volts)
         transistor = runs.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
                                  vtune, blocks, volts)
-        tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes)
+        tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes, fit["probes"])
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
             parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),

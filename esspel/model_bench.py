@@ -33,8 +33,8 @@ def fitted(folder, pool):
     blocks = characterise.start_blocks(pool, header, netlist, root, folder, characterise.BLOCK_BENCHES)
     shifted = characterise.start_shifted(pool, header, netlist, root, folder)
 
-    codes, vtune, _, _ = warm.result()
-    tunings = characterise.start_tunings(pool, header, netlist, root, folder, codes)
+    codes, vtune, _, _, probes = warm.result()
+    tunings = characterise.start_tunings(pool, header, netlist, root, folder, codes, probes)
     tuned = characterise.start_shifted_tunings(pool, netlist, root, shifted, codes)
     budget = pool.submit(jitter.sampling_runs, header, netlist, root, folder / "jitter", codes, vtune)
 
@@ -103,6 +103,8 @@ def ramp(parameters, folder, temperatures, each_way_us):
 
 
 def main():
+    # The bench lies off the sign-off run's critical chain, so it yields to the loop bench.
+    os.nice(10)
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:

@@ -3,20 +3,26 @@
 # ==============================================================================
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from esspel import edges
-from esspel.deck import F_TARGET, MAX_STEP, SHORT_RUN, SimulationError, run
+from esspel.deck import F_TARGET, MAX_STEP, SimulationError, run
 
 FINE_MID       = 31
 COARSE_PROBES  = (16, 48)
 PRESET_PROBES  = (0.8, 0.9, 1.0)
 PRESET_WINDOW  = (0.6, 1.2)
-# The bank plates and the varactor ladder settle 10 to 20 ns after the tank
-# starts, so each probe is read over its last 4 ns of 20 ns as in the loop deck.
-READ_LENGTH    = 4e-9
+# The tank starts 0.1 V apart about its running common mode, as in the vco
+# bench, so the AC-coupled plates and varactor gates take no kick. The gain
+# is then settled within 8 ns, and the frequency still rises by 2 to 3.5 MHz
+# after the read over 8 to 12 ns.
+COMMON_FRACTION = 0.62
+START_SPLIT     = 0.05
+PROBE_STOP      = 12e-9
+READ_LENGTH     = 4e-9
 
 
 # ------------------------------------------------------------------------------
@@ -36,7 +42,7 @@ def tank_routes(root):
     return found
 
 
-def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SHORT_RUN):
+def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PROBE_STOP, first=0):
     """The oscillator with its bias, coil and the tank loads of the IP, run
     once for every pair of a coarse code and a VTUNE in one session."""
     lines = ["Esspel oscillator tuning probes",
@@ -62,7 +68,8 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SH
               "vfin fin 0 {vdd}", "vfout fout 0 0"]
     lines += [f"vc{bit} c{bit} 0 {{vdd*{coarse_codes[0] >> bit & 1}}}" for bit in range(6)]
 
-    lines += ["* warm start as in the loop deck", ".ic v(tp)=0.95 v(tn)=0.85",
+    lines += ["* tank held about its running common mode",
+              f".ic v(tp)={{{COMMON_FRACTION}*vdd+{START_SPLIT}}} v(tn)={{{COMMON_FRACTION}*vdd-{START_SPLIT}}}",
               ".options method=trap klu gminsteps=0",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
 
@@ -70,12 +77,12 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=SH
     for index, (coarse, vtune) in enumerate(zip(coarse_codes, vtunes)):
         for bit in range(6):
             control.append(f"alter vc{bit} dc = {(coarse >> bit & 1) * volts:.4f}")
-        control += [f"alter vtune dc = {vtune:.4f}", "run", f"wrdata probe_{index}.txt v(tp) v(tn)", "destroy all"]
+        control += [f"alter vtune dc = {vtune:.4f}", "run", f"wrdata probe_{first + index}.txt v(tp) v(tn)", "destroy all"]
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_probe(path, stop=SHORT_RUN):
+def read_probe(path, stop=PROBE_STOP):
     """Frequency, differential peak amplitude and common mode over the last 4 ns."""
     time, tp, tn = edges.read_table(path, ["time", "v(tp)", "v(tn)"])
     late = time > stop - READ_LENGTH
@@ -89,11 +96,20 @@ def read_probe(path, stop=SHORT_RUN):
             "common": float(np.mean((tp + tn)[late] / 2))}
 
 
-def probes(header, netlist, root, folder, name, coarse_codes, fine, vtunes):
-    """Runs one probe session and reads every probe of it."""
+def probes(header, netlist, root, folder, name, coarse_codes, fine, vtunes, concurrent=False):
+    """Runs the probes in one session, or with `concurrent` as one session
+    each side by side, and reads every probe."""
     folder = Path(folder) / name
     volts = float(os.environ["SIGNOFF_VDD"])
-    run(probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts), folder, name)
+    if not concurrent:
+        run(probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts), folder, name)
+    else:
+        with ThreadPoolExecutor(max_workers=len(vtunes)) as pool:
+            jobs = [pool.submit(run, probe_deck(header, netlist, root, [coarse], fine, [vtune], volts, first=index),
+                                folder, f"{name}_{index}")
+                    for index, (coarse, vtune) in enumerate(zip(coarse_codes, vtunes))]
+            for job in jobs:
+                job.result()
     return [read_probe(folder / f"probe_{index}.txt") for index in range(len(vtunes))]
 
 
@@ -124,11 +140,12 @@ def preset(header, netlist, root, folder):
     """Stored codes, the preset VTUNE and the oscillator's fit at it, from
     the oscillator alone."""
     volts = float(os.environ["SIGNOFF_VDD"])
-    first, second = probes(header, netlist, root, folder, "coarse", list(COARSE_PROBES), FINE_MID, [volts / 2] * 2)
+    first, second = probes(header, netlist, root, folder, "coarse", list(COARSE_PROBES), FINE_MID, [volts / 2] * 2,
+                           concurrent=True)
     coarse = coarse_code(first, second)
     for attempt in range(3):
         found = probes(header, netlist, root, folder, f"preset_{coarse}", [coarse] * len(PRESET_PROBES),
-                       FINE_MID, list(PRESET_PROBES))
+                       FINE_MID, list(PRESET_PROBES), concurrent=True)
         frequencies = [probe["frequency"] for probe in found]
         if np.any(np.diff(frequencies) <= 0):
             raise SimulationError(f"the oscillator does not rise with VTUNE at coarse code {coarse}: {frequencies}")
