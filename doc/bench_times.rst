@@ -303,3 +303,305 @@ phase run and transistor run cannot start the transistor run before the
 probes end, and during the last ten minutes of the check it ran nearly alone.
 The model bench, run six times in all, holds the largest share of the CPU
 time.
+
+5. Oscillator probes and the divider path of the fit
+----------------------------------------------------
+
+The oscillator probes (``esspel.oscillator``) now start like the vco bench,
+with the tank held 0.1 V apart about its running common mode (0.62 of VDD),
+and run 12 ns, read over the last 4 ns. The study below ran the probe deck of
+``esspel.oscillator`` outside ``signoff`` with the corner headers of the
+sign-off run, at codes 16 and 48 and at each corner's preset code (fine code
+31), at 0.8, 0.9 and 1.0 V (schematic). One 20-ns run from the new start gave
+every shorter run, because a transient is the same up to its stop. The
+table below gives, for each run length, the frequency at 0.9 V and the gain
+(the central difference over 0.8 to 1.0 V) of the new start against the
+present read (the old start at 0.95 and 0.85 V, last 4 ns of 20 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 13 17 12 12 12 12 12
+
+   * - Corner
+     - Code
+     - Present read (MHz, MHz/V)
+     - 8 ns (MHz, %)
+     - 10 ns
+     - 12 ns
+     - 14 ns
+     - 20 ns
+   * - tt
+     - 16
+     - 5141.73, 78.5
+     - -3.5, -6.1
+     - -2.7, -6.2
+     - -1.9, -6.3
+     - -1.4, -6.3
+     - -0.4, -6.3
+   * - tt
+     - 48
+     - 4700.20, 59.7
+     - -0.8, -5.9
+     - -0.2, -6.1
+     - +0.3, -6.1
+     - +0.7, -6.2
+     - +1.4, -6.1
+   * - tt
+     - 25 (preset)
+     - 5005.06, 72.3
+     - -2.7, -5.8
+     - -1.9, -6.0
+     - -1.3, -6.1
+     - -0.8, -6.2
+     - +0.1, -6.1
+   * - ss_hot
+     - 16
+     - 4917.08, 70.5
+     - -7.8, -5.5
+     - -6.9, -5.5
+     - -6.1, -5.5
+     - -5.4, -5.4
+     - -4.1, -5.2
+   * - ss_hot
+     - 48
+     - 4468.40, 52.7
+     - -4.0, -5.3
+     - -3.3, -5.3
+     - -2.7, -5.1
+     - -2.3, -5.1
+     - -1.4, -5.1
+   * - ss_hot
+     - 11 (preset)
+     - 4998.07, 74.1
+     - -8.8, -5.4
+     - -7.8, -5.4
+     - -6.9, -5.4
+     - -6.2, -5.3
+     - -4.8, -5.1
+   * - ff_cold
+     - 16
+     - 5371.91, 85.6
+     - -2.0, -4.8
+     - -0.8, -5.4
+     - +0.0, -5.3
+     - +0.7, -5.5
+     - +1.9, -5.4
+   * - ff_cold
+     - 48
+     - 4943.62, 66.4
+     - -0.2, -5.1
+     - +0.7, -5.7
+     - +1.4, -5.5
+     - +1.9, -5.8
+     - +2.8, -5.8
+   * - ff_cold
+     - 44 (preset)
+     - 4993.17, 68.5
+     - -0.6, -5.5
+     - +0.4, -5.7
+     - +1.1, -5.8
+     - +1.6, -5.8
+     - +2.5, -5.9
+
+No run length of the new start lies within 1.5 MHz and 2 % of the present
+read at every corner. The gain lies 5 to 6 % below it at every length, and
+at ss_hot the frequency still lies 4.8 MHz below it at 20 ns. Longer runs at
+the preset codes (60 ns at tt, 40 ns at ss_hot and ff_cold, same deck) show
+that the present read is the one still moving. The table below gives the
+preset code's frequency and gain over the last 4 ns of each length, from
+both starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner and start
+     - 8 ns (MHz, MHz/V)
+     - 12 ns
+     - 16 ns
+     - 20 ns
+     - 40 ns
+   * - tt, new start
+     - 5002.37, 68.09
+     - 5003.75, 67.90
+     - 5004.60, 67.88
+     - 5005.12, 67.90
+     - 5005.93, 68.08
+   * - tt, old start
+     - 4991.67, 72.32
+     - 4998.79, 73.13
+     - 5002.79, 72.92
+     - 5005.06, 72.32
+     - 5007.56, 69.61
+   * - ss_hot, new start
+     - 4989.30, 70.08
+     - 4991.15, 70.09
+     - 4992.40, 70.19
+     - 4993.23, 70.31
+     - 4994.66, 70.39
+   * - ss_hot, old start
+     - 4989.11, 73.35
+     - 4993.83, 74.08
+     - 4996.57, 74.24
+     - 4998.07, 74.06
+     - 4998.79, 72.15
+   * - ff_cold, new start
+     - 4992.59, 64.79
+     - 4994.23, 64.58
+     - 4995.14, 64.53
+     - 4995.65, 64.50
+     - 4996.28, 64.51
+   * - ff_cold, old start
+     - 4975.97, 68.55
+     - 4985.35, 69.65
+     - 4990.41, 69.16
+     - 4993.17, 68.53
+     - 4996.38, 65.33
+
+At tt the 60-ns reads were 5006.01 MHz and 68.11 MHz/V from the new start
+and 5007.29 MHz and 68.47 MHz/V from the old. The new start's gain is settled
+at 8 ns, within 0.5 % of its 40-ns value at every corner, and its frequency
+rises toward the settled value with a time constant of about 8.5 ns. The old
+start's gain is still 3 to 6 % high at 20 ns and falls slowly after it, and
+its frequency at 20 ns lies 3.4 MHz above the settled value at ss_hot and
+3.1 MHz below it at ff_cold. Against the 40-ns value of the new start, the
+12-ns read lies 2.3, 3.5 and 2.1 MHz low at tt, ss_hot and ff_cold, which is
+no worse than the present read (worst 3.4 MHz), with the gain within 0.3 %
+where the present read is 3 to 6 % high. The probes therefore run 12 ns.
+A frequency within 1.5 MHz of the settled value at every corner would take
+20 ns (1.4 MHz at ss_hot), and 16 ns at tt and ff_cold.
+
+The fit now takes fewer probes. The centre frequency, gain and amplitude at
+0.9 V come from the preset session's probes at 0.8, 0.9 and 1.0 V, the code
+steps from one probe each at 0.9 V, and the window-edge gains from one
+session of four probes (0.6, 0.7, 1.1 and 1.2 V). The temperature runs keep
+their pair at 0.85 and 0.95 V. The coarse session's two probes and the
+preset's three run as concurrent ngspice sessions of one probe each, so the
+chain of the loop bench waits for one probe of each instead of two and three.
+
+The coarse code still comes from codes 16 and 48 by the LC law, which can
+land about half a code off. At ss_hot the new start put the estimate at 10.42
+where the old start gave 10.81, and code 10 read 9.5 MHz above the target at
+0.9 V where code 11 reads 1.9 MHz below it. When the stored code's centre
+lies more than half a code step from the target, the preset now also probes
+the neighbour and keeps the code nearer the target, as calibration would.
+That costs one more preset session (three concurrent probes) only at such a
+corner.
+
+The fit reads its d2s delay and TSPC latency from a short deck of its own
+(``benches/divider_path.sp``), which holds the cml_div4 bench's path (tank
+drive from 25 Ohm a side, cml_div4, d2s and the running TSPC load, 6.8 ns at
+1 ps) and the divider bench's latency path (d2s driven from the estimated
+CML levels, the TSPC released from reset, the PFD load, 4.8 ns at 16 ps).
+The cml_div4 and divider benches keep their rows. The table below compares
+its figures with the two benches' (the benches from the model bench of the
+sign-off run of commit 95c3003, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - d2s delay, deck and bench (ps)
+     - TSPC latency, deck and bench (ps)
+     - Deck CPU time (s)
+   * - tt
+     - 123.250, 123.250
+     - 357.23, 356.54
+     - 9.8
+   * - ss_hot
+     - 154.786, 154.786
+     - 474.47, 474.73
+     - 9.5
+   * - ff_cold
+     - 85.167, 85.167
+     - 275.35, 277.26
+     - 9.8
+   * - tt at -40 °C
+     - 124.212, 124.212
+     - 358.79, 358.50
+     -
+   * - tt at 125 °C
+     - 124.504, 124.504
+     - 353.59, 353.03
+     -
+
+The d2s delay agrees exactly. The latency differs by up to 1.9 ps, because
+the tank drive's 5 GHz nodes shorten the time steps below the divider
+bench's 16 ps. At 1 ps the latency read 1.7 to 3.3 ps below the bench's. A
+TSPC clocked through d2s from the real cml_div4 output read a latency 10 to
+12 ps shorter than the divider bench's estimate at all three corners, so
+the estimate of the CML levels in the divider bench sets about 10 ps of the
+model's divider delay.
+
+Running the preset's three probes as concurrent sessions took 20.1 s of wall
+time and 58.0 CPU-s at tt, against 53.7 s and 53.8 CPU-s as one session
+(12-ns probes on an otherwise idle core), with the same frequencies to the
+last digit. Each extra session costs about 2 CPU-s of set-up and operating
+point, so the coarse and preset sessions together cost about 6 CPU-s more
+and shorten the chain of the loop bench by about two probes.
+
+The model bench at tt was run before (commit 097f388, on a shared machine
+with all 8 cores open to it) and after (on 3 cores held by ``taskset``), both
+with ``signoff sim`` on the schematic. The ngspice runs of the run before
+took 1787 CPU-s, of which 639 CPU-s went to the oscillator probes and 254
+CPU-s to the cml_div4 and divider benches at the three fit temperatures. The
+run after took 1153 CPU-s in all (``/usr/bin/time``, every process), and the
+fit took 197 s against 347 s. The table below gives the figures that changed
+(model bench, tt, schematic and the model fitted to it). Every other fit
+figure kept its value to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - fit_f_centre_ghz (cold, room, hot)
+     - 5.06256, 5.00502, 4.91375
+     - 5.05834, 5.00375, 4.91405
+   * - fit_kv_mhz_per_v (cold, room, hot)
+     - 76.10, 72.92, 66.66
+     - 70.83, 67.90, 63.78
+   * - kv_mhz_per_v (window edges)
+     - 65.65, 57.67
+     - 63.27, 55.54
+   * - fit_amplitude_v
+     - 1.1302
+     - 1.1238
+   * - fit_coarse_step_ff, fit_fine_step_ff
+     - 4.941, 0.5411
+     - 4.922, 0.5695
+   * - fit_divider_delay_ns (cold, room, hot)
+     - 0.48271, 0.47979, 0.47753
+     - 0.48300, 0.48048, 0.47809
+   * - bandwidth_mhz, phase_margin_deg
+     - 5.39, 60.37
+     - 5.18, 60.49
+   * - lock_time_us
+     - 11.79
+     - 11.38
+   * - ramp_slips, ramp_lol_flags
+     - 2999, 0
+     - 2159, 0
+   * - ramp_fast_slips, ramp_fast_lol_flags
+     - 1440, 0
+     - 1004, 0
+   * - warm_settling_ns, warm_overshoot_pct
+     - 273.8, 14.79
+     - 283.4, 15.15
+   * - jitter_sampling_ps
+     - 0.0948
+     - 0.0983
+   * - bench_seconds
+     - 535
+     - 420
+
+The gains fell by 4 to 7 %, to the settled gain of the longer runs above.
+The fine step moved by 5 %, because it now rests on one probe at each code
+instead of the mean of a pair. The jitter budget's other parts moved by up
+to 5 %, and isf_dc_ratio fell from 5.2e-4 to 6.9e-5, because its runs start
+from the new preset VTUNE. The rows bandwidth, phase_margin,
+jitter_sampling, lock_time and the LOL rows are met before and after, and
+ramp_slips and ramp_fast_slips are missed before and after.

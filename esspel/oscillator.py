@@ -11,10 +11,10 @@ import numpy as np
 from esspel import edges
 from esspel.deck import F_TARGET, MAX_STEP, SimulationError, run
 
-FINE_MID       = 31
-COARSE_PROBES  = (16, 48)
-PRESET_PROBES  = (0.8, 0.9, 1.0)
-PRESET_WINDOW  = (0.6, 1.2)
+FINE_MID        = 31
+COARSE_PROBES   = (16, 48)
+PRESET_PROBES   = (0.8, 0.9, 1.0)
+PRESET_WINDOW   = (0.6, 1.2)
 # The tank starts 0.1 V apart about its running common mode, as in the vco
 # bench, so the AC-coupled plates and varactor gates take no kick. The gain
 # is then settled within 8 ns, and the frequency still rises by 2 to 3.5 MHz
@@ -136,6 +136,33 @@ def coarse_code(first, second):
     return int(np.clip(round(COARSE_PROBES[0] + (F_TARGET ** -2 - first["frequency"] ** -2) / slope), 0, 63))
 
 
+def code_step(first, second):
+    """Frequency step of one coarse code at F_TARGET by the LC law, Hz."""
+    slope = (second["frequency"] ** -2 - first["frequency"] ** -2) / (COARSE_PROBES[1] - COARSE_PROBES[0])
+    return abs(0.5 * F_TARGET ** 3 * slope)
+
+
+def preset_at(header, netlist, root, folder, coarse):
+    """The tuning fit at one coarse code (None when no root lies in the
+    window) and the frequencies of its probes."""
+    found = probes(header, netlist, root, folder, f"preset_{coarse}", [coarse] * len(PRESET_PROBES),
+                   FINE_MID, list(PRESET_PROBES), concurrent=True)
+    frequencies = [probe["frequency"] for probe in found]
+    if np.any(np.diff(frequencies) <= 0):
+        raise SimulationError(f"the oscillator does not rise with VTUNE at coarse code {coarse}: {frequencies}")
+    fit = tuning_fit(PRESET_PROBES, frequencies)
+    if fit is not None:
+        fit.update(codes=(coarse, FINE_MID), probes=found,
+                   amplitude=float(np.mean([probe["amplitude"] for probe in found])),
+                   common=float(np.mean([probe["common"] for probe in found])))
+    return fit, frequencies
+
+
+def centre_miss(fit):
+    """Frequency at the middle preset probe (0.9 V) less F_TARGET."""
+    return fit["probes"][len(PRESET_PROBES) // 2]["frequency"] - F_TARGET
+
+
 def preset(header, netlist, root, folder):
     """Stored codes, the preset VTUNE and the oscillator's fit at it, from
     the oscillator alone."""
@@ -144,19 +171,23 @@ def preset(header, netlist, root, folder):
                            concurrent=True)
     coarse = coarse_code(first, second)
     for attempt in range(3):
-        found = probes(header, netlist, root, folder, f"preset_{coarse}", [coarse] * len(PRESET_PROBES),
-                       FINE_MID, list(PRESET_PROBES), concurrent=True)
-        frequencies = [probe["frequency"] for probe in found]
-        if np.any(np.diff(frequencies) <= 0):
-            raise SimulationError(f"the oscillator does not rise with VTUNE at coarse code {coarse}: {frequencies}")
-        fit = tuning_fit(PRESET_PROBES, frequencies)
+        fit, frequencies = preset_at(header, netlist, root, folder, coarse)
         if fit is not None:
-            fit.update(codes=(coarse, FINE_MID), probes=found,
-                       amplitude=float(np.mean([probe["amplitude"] for probe in found])),
-                       common=float(np.mean([probe["common"] for probe in found])))
-            return fit
+            break
         coarse += 1 if frequencies[0] > F_TARGET else -1
-    raise SimulationError(f"no coarse code near {coarse} tunes to 32 x the reference inside {PRESET_WINDOW} V")
+    else:
+        raise SimulationError(f"no coarse code near {coarse} tunes to 32 x the reference inside {PRESET_WINDOW} V")
+
+    # The LC law between codes 16 and 48 can land half a code off, so a code
+    # whose centre lies more than half a step from the target is compared with
+    # its neighbour, and the one nearer the target is kept, as calibration would.
+    miss = centre_miss(fit)
+    neighbour = coarse + (1 if miss > 0 else -1)
+    if abs(miss) > code_step(first, second) / 2 and 0 <= neighbour <= 63:
+        other, _ = preset_at(header, netlist, root, folder, neighbour)
+        if other is not None and abs(centre_miss(other)) < abs(miss):
+            fit = other
+    return fit
 
 
 def main():

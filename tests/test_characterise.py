@@ -165,9 +165,20 @@ def test_divider_path_deck_prints_the_figures_of_the_fit():
 
 
 def test_divider_path_figures_give_the_delay():
-    log = "d2s_delay_ps = 123.25\nfirst_rise = 4.19014e-09\nfirst_clock = 3.8336e-09\n"
+    log = "d2s_delay_ps = 123.25\nfirst_rise = 4.19014E-09\nfirst_clock = 3.83360E-09\n"
     found = characterise.figures(log)
     assert characterise.divider_delay(found, found) == pytest.approx(0.12325 + 0.35654, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["d2s_delay_ps = 123.25\nfirst_rise = 4.19014E-09\n",
+                                 "d2s_delay_ps = 123.25\nfirst_rise = 4.19014E-09\nfirst_clock = 3.8E-0x9\n"])
+def test_divider_path_without_a_figure_fails(tmp_path, monkeypatch, log):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(deck, "run", lambda text, folder, name, may_fail=(): log)
+    with pytest.raises(deck.SimulationError, match="first_clock"):
+        characterise.bench(ROOT / "benches" / "divider_path.sp", "h", netlist, tmp_path,
+                           ["d2s_delay_ps", "first_rise", "first_clock"])
 
 
 # ------------------------------------------------------------------------------
@@ -227,3 +238,50 @@ def test_missing_probe_of_a_session_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(edges.WaveformError):
         oscillator.probes("h", "n", ROOT, tmp_path, "coarse", [16, 48], 31, [0.9, 0.9])
+
+
+# ------------------------------------------------------------------------------
+# Stored codes
+# ------------------------------------------------------------------------------
+def lc_frequency(code, volts=0.9):
+    return 1 / np.sqrt(3.2e-20 + code * 0.03e-20) * (1 + 0.014 * (volts - 0.9))
+
+
+def test_code_step_by_the_lc_law():
+    step = oscillator.code_step({"frequency": lc_frequency(16)}, {"frequency": lc_frequency(48)})
+    assert step == pytest.approx(0.5 * deck.F_TARGET ** 3 * 0.03e-20, rel=1e-9)
+
+
+def preset_with(monkeypatch, offset):
+    """The preset on an oscillator whose every code runs `offset` Hz away
+    from the LC law that codes 16 and 48 follow."""
+    sessions = []
+
+    def probes(header, netlist, root, folder, name, coarse_codes, fine, vtunes, concurrent=False):
+        sessions.append(name)
+        shift = 0.0 if name == "coarse" else offset
+        return [probe(lc_frequency(code, volts) + shift) for code, volts in zip(coarse_codes, vtunes)]
+
+    monkeypatch.setattr(oscillator, "probes", probes)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return oscillator.preset("h", "n", ROOT, "f"), sessions
+
+
+@pytest.mark.parametrize("miss", [0.6, -0.6])
+def test_preset_keeps_the_neighbour_nearer_the_target(monkeypatch, miss):
+    first, second = {"frequency": lc_frequency(16)}, {"frequency": lc_frequency(48)}
+    code = oscillator.coarse_code(first, second)
+    # the stored code's centre then lies 0.6 of a step above or below the target
+    offset = miss * oscillator.code_step(first, second) - (lc_frequency(code) - deck.F_TARGET)
+    fit, sessions = preset_with(monkeypatch, offset)
+    nearest = min((code - 1, code, code + 1), key=lambda item: abs(lc_frequency(item) + offset - deck.F_TARGET))
+    assert nearest != code
+    assert sessions == ["coarse", f"preset_{code}", f"preset_{nearest}"]
+    assert fit["codes"] == (nearest, oscillator.FINE_MID)
+
+
+def test_preset_near_the_target_takes_one_session(monkeypatch):
+    code = oscillator.coarse_code({"frequency": lc_frequency(16)}, {"frequency": lc_frequency(48)})
+    fit, sessions = preset_with(monkeypatch, 0.0)
+    assert sessions == ["coarse", f"preset_{code}"]
+    assert fit["codes"][0] == code
