@@ -605,3 +605,55 @@ to 5 %, and isf_dc_ratio fell from 5.2e-4 to 6.9e-5, because its runs start
 from the new preset VTUNE. The rows bandwidth, phase_margin,
 jitter_sampling, lock_time and the LOL rows are met before and after, and
 ramp_slips and ramp_fast_slips are missed before and after.
+
+The model bench at ss_hot was run after the change in the same way (3 cores,
+7 min 12 s, 1183 CPU-s). The table below compares its figures with the
+model bench of the sign-off run of commit 95c3003, whose circuits and fit
+code are those of commit 097f388 (ss_hot, schematic and the model fitted to
+it). The fit took 224 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - fit_f_centre_ghz (cold, room, hot)
+     - 4.97488, 5.06234, 4.99804
+     - 4.94864, 5.05137, 4.99115
+   * - fit_kv_mhz_per_v (cold, room, hot)
+     - 124.31, 78.83, 74.76
+     - 134.16, 74.83, 70.09
+   * - fit_coarse_step_ff, fit_fine_step_ff
+     - 5.825, 0.6369
+     - 5.787, 0.7055
+   * - fit_divider_delay_ns (cold, room, hot)
+     - 0.66281, 0.64502, 0.62951
+     - 0.66408, 0.64454, 0.62926
+   * - bandwidth_mhz, phase_margin_deg
+     - 6.155, 58.85
+     - 5.902, 59.36
+   * - lock_time_us
+     - 12.62
+     - 12.62
+   * - ramp_slips, ramp_lol_flags
+     - 146, 0
+     - 932, 0
+   * - ramp_fast_slips, ramp_fast_lol_flags
+     - 84, 0
+     - 544, 1
+   * - jitter_sampling_ps
+     - 0.0808
+     - 0.0852
+
+The ramp rows at ss_hot rest on a cold fit that neither start can give. At
+ss with high resistance and capacitance, 1.71 V and -40 °C (the fit's cold
+point at ss_hot), the oscillator alone at code 11 loses its oscillation
+within 20 ns from both starts. In 40-ns runs of the probe deck at 0.85 and
+0.95 V the mean differential peak fell to 0.29 V at 8 ns and 0.03 V at 12 ns
+from the new start, and from 0.73 V at 8 ns to 0.03 V at 20 ns from the old
+start, and the probes read the frequency of a dying tank. The cold frequency
+and gain of both fits at ss_hot, and the ramp figures that follow from them,
+therefore carry no meaning, and the move of ramp_fast_lol from 0 to 1 flag
+comes from that read.
