@@ -44,15 +44,20 @@ LOCK_LIMIT_PS     = 2.0
 PLACING           = ("detector", "divider", "cml_div4")
 
 
+def placing_decks():
+    """The decks behind PLACING, which keep normal priority in the pool."""
+    return tuple(sorted({characterise.BLOCK_BENCHES[name][0] for name in PLACING}))
+
+
 # ------------------------------------------------------------------------------
 # Warm start
 # ------------------------------------------------------------------------------
 def warm_start(header, netlist, root, folder):
     """The codes that calibration would have stored, the VTUNE that tunes them
-    to 32 x the reference, the gain there and the tank amplitude, all from
-    the oscillator alone."""
+    to 32 x the reference, the gain there, the tank amplitude and the preset's
+    probes, all from the oscillator alone."""
     fit = oscillator.preset(header, netlist, root, folder)
-    return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"]
+    return fit["codes"], fit["vtune"], fit["gain"], fit["amplitude"], fit["probes"]
 
 
 def open_run(header, netlist, root, folder, codes, vtune, volts, carrier, name):
@@ -316,7 +321,7 @@ def main(argv=None):
     # edge. The pool's runs start at background priority, save the placing
     # benches, which the transistor and settling runs wait for.
     with ThreadPoolExecutor(max_workers=characterise.WORKERS, initializer=lower_priority,
-                            initargs=(PLACING,)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
+                            initargs=(placing_decks(),)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
         fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
         jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
@@ -341,7 +346,7 @@ def main(argv=None):
         blocks = {name: jobs[name].result() for name in PLACING}
         settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
                                blocks, volts)
-        tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes)
+        tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes, fit["probes"])
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
             parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),
