@@ -24,8 +24,8 @@ RANGE_C       = (-40.0, 125.0)
 
 def fitted(folder, pool):
     """The parameter set, the warm-start codes and VTUNE, the jitter budget's
-    runs (a future) and the reason the set lacks its temperature fit or its
-    detector characteristic, or None. Every run of the fit goes through one
+    runs (a future), and the reasons the set lacks its detector characteristic
+    and its temperature fit (each None when it has them). Every run of the fit goes through one
     pool, and the block benches start while the warm start is found."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd().resolve()
@@ -40,15 +40,20 @@ def fitted(folder, pool):
 
     parameters, found, kv_centre = characterise.corner_values(codes, characterise.results(tunings),
                                                               characterise.results(blocks))
-    missing = None
+    missing, unramped = None, None
     try:
-        parameters.update(characterise.temperature_values(parameters["f_centre_ghz"] * 1e9, kv_centre, found,
-                                                          shifted, tuned))
         parameters.update(characterise.table_parameters(folder, parameters["amplitude_v"]))
     except (OSError, ValueError, deck.SimulationError) as error:
         missing = str(error)
+    try:
+        by_temperature = characterise.temperature_values(parameters["f_centre_ghz"] * 1e9, kv_centre, found,
+                                                         shifted, tuned)
+    except (OSError, ValueError, deck.SimulationError) as error:
+        unramped = str(error)
+    else:
+        parameters.update(by_temperature)
     characterise.write(parameters, folder / "parameters.json")
-    return parameters, codes, vtune, budget, missing
+    return parameters, codes, vtune, budget, missing, unramped
 
 
 def warm_lock(parameters, folder):
@@ -108,7 +113,7 @@ def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
-        parameters, codes, vtune, budget, missing = fitted(folder, pool)
+        parameters, codes, vtune, budget, missing, unramped = fitted(folder, pool)
 
         # Fitted values
         for name, value in parameters.items():
@@ -126,11 +131,16 @@ def main():
         for name, value in loop_model.analyse(parameters).items():
             show(name, value, 4)
 
+        # Without the temperature fit the model holds the corner's temperature,
+        # so the warm and cold starts still run and the ramps do not.
         if missing is not None:
-            print(f"model bench: the temperature fit or the detector characteristic is missing, so no model run "
-                  f"was made ({missing})", file=sys.stderr)
+            print(f"model bench: the detector characteristic is missing, so no model run was made ({missing})",
+                  file=sys.stderr)
         else:
-            model_runs(parameters, folder)
+            if unramped is not None:
+                print(f"model bench: the temperature fit is missing, so no ramp was run ({unramped})",
+                      file=sys.stderr)
+            model_runs(parameters, folder, ramps=unramped is None)
 
         # Jitter budget, an estimate without the reference
         for name, value in jitter.combine(folder / "jitter", budget.result(), parameters, vtune).items():
@@ -139,15 +149,16 @@ def main():
     return 0
 
 
-def model_runs(parameters, folder):
-    """Warm start, cold start and ramps on the detector characteristic, run side by side."""
+def model_runs(parameters, folder, ramps=True):
+    """Warm start, cold start and, with `ramps`, the temperature ramps on the
+    detector characteristic, run side by side."""
     charges = parameters["characteristic_charge_fc"]
     show("k_loop_table_ua_per_rad", loop_model.table_k_loop(parameters) * 1e6, 4)
     show("q_peak_late_fc", max(charges), 4)
     show("q_peak_early_fc", min(charges), 4)
 
     runs = {"up": (RANGE_C, 100.0, "ramp"), "down": (RANGE_C[::-1], 100.0, "ramp"),
-            "fast": ((RANGE_C[0], RANGE_C[1], RANGE_C[0]), 50.0, "ramp_fast")}
+            "fast": ((RANGE_C[0], RANGE_C[1], RANGE_C[0]), 50.0, "ramp_fast")} if ramps else {}
     with ThreadPoolExecutor(max_workers=5) as pool:
         warm = pool.submit(warm_lock, parameters, folder / "model")
         cold = pool.submit(cosim.run, parameters, {"stop_us": COLD_START_US}, folder / "cold_start")

@@ -23,6 +23,10 @@ COMMON_FRACTION = 0.62
 START_SPLIT     = 0.05
 PROBE_STOP      = 12e-9
 READ_LENGTH     = 4e-9
+# A dying tank still crosses zero, so a probe fails unless its peak holds
+# within 10 % over the read window and stays above 0.3 V.
+SUSTAINED       = 0.9
+MIN_AMPLITUDE   = 0.3
 
 
 # ------------------------------------------------------------------------------
@@ -82,6 +86,12 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
     return "\n".join(lines) + "\n"
 
 
+def sustained(time, swing, length=1e-9):
+    """Differential peak over the first and the last `length` of a window."""
+    early, late = time <= time[0] + length, time >= time[-1] - length
+    return (float(np.ptp(swing[early])) / 2, float(np.ptp(swing[late])) / 2)
+
+
 def read_probe(path, stop=PROBE_STOP):
     """Frequency, differential peak amplitude and common mode over the last 4 ns."""
     time, tp, tn = edges.read_table(path, ["time", "v(tp)", "v(tn)"])
@@ -91,6 +101,10 @@ def read_probe(path, stop=PROBE_STOP):
     if len(rising) < 15:
         raise SimulationError(f"{path}: the oscillator made {len(rising)} edges in the last 4 ns")
     swing = (tp - tn)[late]
+    first, last = sustained(time[late], swing)
+    if last < MIN_AMPLITUDE or last < SUSTAINED * first:
+        raise SimulationError(f"{path}: the tank is dying out, its peak falls from {first:.3f} to {last:.3f} V "
+                              f"over the last 4 ns")
     return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
             "amplitude": float((swing.max() - swing.min()) / 2),
             "common": float(np.mean((tp + tn)[late] / 2))}

@@ -184,9 +184,10 @@ def test_divider_path_without_a_figure_fails(tmp_path, monkeypatch, log):
 # ------------------------------------------------------------------------------
 # Oscillator probes
 # ------------------------------------------------------------------------------
-def probe_file(path, frequency, stop, amplitude=1.2, common=1.12):
+def probe_file(path, frequency, stop, amplitude=1.2, common=1.12, decay=None):
     time = np.arange(0.0, stop, 2e-12)
-    swing = amplitude * np.sin(2 * np.pi * frequency * time)
+    envelope = 1.0 if decay is None else np.exp(-(time - (stop - 4e-9)) / decay)
+    swing = amplitude * envelope * np.sin(2 * np.pi * frequency * time)
     np.savetxt(path, np.column_stack([time, common + swing / 2, common - swing / 2]),
                header="time v(tp) v(tn)", comments="")
 
@@ -205,6 +206,24 @@ def test_short_probe_reads_its_last_window(tmp_path):
     found = oscillator.read_probe(tmp_path / "probe_0.txt")
     assert found["frequency"] == pytest.approx(4.71e9, rel=1e-5)
     assert found["amplitude"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_dying_tank_fails(tmp_path):
+    # 1.2 V at the start of the read falls to 0.54 V by its end
+    probe_file(tmp_path / "probe_0.txt", 5.0e9, oscillator.PROBE_STOP, decay=5e-9)
+    with pytest.raises(deck.SimulationError, match="dying"):
+        oscillator.read_probe(tmp_path / "probe_0.txt")
+
+
+def test_growing_tank_is_read(tmp_path):
+    probe_file(tmp_path / "probe_0.txt", 5.0e9, oscillator.PROBE_STOP, amplitude=1.0, decay=-40e-9)
+    assert oscillator.read_probe(tmp_path / "probe_0.txt")["frequency"] == pytest.approx(5.0e9, rel=1e-5)
+
+
+def test_small_steady_tank_fails(tmp_path):
+    probe_file(tmp_path / "probe_0.txt", 5.0e9, oscillator.PROBE_STOP, amplitude=0.25)
+    with pytest.raises(deck.SimulationError, match="dying"):
+        oscillator.read_probe(tmp_path / "probe_0.txt")
 
 
 def test_probe_stopped_early_fails(tmp_path):
