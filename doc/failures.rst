@@ -400,6 +400,20 @@ sweep of the detector bench was run, the note says so.
        and a failed measure voids the run.
      - The sweep's measures carry their own names and are listed as
        ``may_fail``.
+   * - The model bench's cold fit at ss_hot read 4.949 GHz and 134 MHz/V
+       at -40 °C, and its ramp rows moved from 146 to 932 slips when the
+       probes changed their start.
+     - At ss with high resistance and capacitance, 1.71 V and -40 °C the
+       oscillator alone (code 11, VTUNE 0.85 and 0.95 V, with its tank
+       loads) loses its oscillation: in 40 ns runs of the probe deck the
+       differential peak fell to 0.03 V by 12 ns from the held start and by
+       20 ns from the old one. The probes counted the zero crossings of the
+       dying tank. The constant-gm tail current is lowest there (R23).
+     - Not fixed in the oscillator (``crossing_bias`` in
+       ``signoff/pending``). A probe now fails when its tank amplitude falls
+       by more than 10 % over the read or stays under 0.3 V, so the fit at
+       ss_hot has no temperature fit, the model bench runs no ramp there
+       and the ramp rows stand open at ss_hot.
 
 9. Control logic in the loop model
 ----------------------------------

@@ -32,16 +32,21 @@ is part of the oscillator fit.
 The codes and the preset VTUNE come from probes of the oscillator alone
 (``esspel.oscillator``): ``vco.spice`` with its bias, the coil and the tank
 loads of the IP (the sampler with its dummy, the CML divider and the output
-buffer with 150 fF pads), as in the ``vco`` bench. All probes of a session
-run in one ngspice deck, and each is read over the last 4 ns of 20 ns,
-because the bank plates and the varactor ladder settle 10 to 20 ns after the
-tank starts.
+buffer with 150 fF pads), as in the ``vco`` bench. Each probe starts with
+the tank held 0.1 V apart about its running common mode (0.62 of VDD), runs
+12 ns and is read over its last 4 ns (``doc/bench_times.rst`` section 5). A
+probe whose tank amplitude falls by more than 10 % over the read, or stays
+under 0.3 V, fails instead of giving a frequency.
 
 The coarse code follows from two probes (codes 16 and 48 at VTUNE = VDD/2)
-by the LC law. Three probes at 0.8, 0.9 and 1.0 V then give a parabola of
-frequency against VTUNE, whose root at 32 times the reference is the preset.
-The loop model's tuning figures use the same deck with two probes 50 mV
-either side of each point.
+by the LC law, and when that code's centre lies more than half a code step
+from the target its neighbour is probed too. Three probes at 0.8, 0.9 and
+1.0 V then give a parabola of frequency against VTUNE, whose root at 32
+times the reference is the preset. The probes of each step run as
+concurrent sessions of one probe. The loop model's centre frequency and gain
+come from the same three probes, its window-edge gains from one session of
+four probes at 0.6, 0.7, 1.1 and 1.2 V, and its code steps from one probe
+each.
 
 The whole deck runs faster than the oscillator alone at the same VTUNE,
 because its bias rails and tank loads differ (7.1 MHz at tt, ``loop`` bench,
