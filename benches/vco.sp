@@ -80,27 +80,38 @@ Vf62       f62        0       0
 
 .control
 set num_threads=1
-let vhigh    = @vdd[dc]
-let tsettle  = 0.25n
-let cycles   = 10
-let ncross   = 2*cycles + 1
-let band_cycles = 4
+let vhigh       = @vdd[dc]
+let tsettle     = 0.25n
+let cycles      = 10
+let ncross      = 2*cycles + 1
+let band_cycles = 3
 let band_cross  = 2*band_cycles + 1
-let fslow    = 4.0e9
-let ffast    = 6.0e9
-let edge     = 0
-let found    = 0
-let fbest    = 0
-let fbest_hi = 0
-let code_mid = -1
-let code_hi  = -1
+let band_steps  = 25
+let gain_cycles = 6
+let fread       = 0
+let ftank       = 0
+let freq        = 0
+let tref        = 0
+let run_cycles  = 0
+let fslow       = 4.0e9
+let ffast       = 6.0e9
+let edge        = 0
+let found       = 0
+let fbest       = 0
+let fbest_hi    = 0
+let code_mid    = -1
+let code_hi     = -1
 echo "* code vtune_v freq_hz" > vco_bands.txt
 
 * ------------------------------------------------------------------------------
 * Bands at both window edges
 * ------------------------------------------------------------------------------
-* Each run takes 50 steps a cycle and the cycles it needs, from the previous
-* band's frequencies, to keep the 128 runs inside the bench time.
+* Each run takes 25 steps a cycle and the cycles it needs, from the previous
+* band's frequencies, to keep the 128 runs inside the bench time. Trap reads a
+* tank with step h low by the factor atan(x)/x, x = pi*f*h, so each reading is
+* taken back through tan to the tank's frequency and then to what a step of
+* 1/(50*ffast) reads. The band edges then keep the footing of the gain and
+* fine-step runs, which take 50 steps a cycle.
 let code = 0
 while code < 64
   let rest = code
@@ -111,7 +122,8 @@ while code < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  let tstep  = 1/(50*ffast)
+  let tstep  = 1/(band_steps*ffast)
+  let tref   = 1/(50*ffast)
   let tstop  = tsettle + (band_cycles + 0.6)/(0.985*fslow)
   let centre = 0
   let found  = 0
@@ -124,7 +136,9 @@ while code < 64
     meas tran t1 when vd=0 cross=1 td=$&tsettle
     meas tran t2 when vd=0 cross=$&band_cross td=$&tsettle
     if t2 > t1 and t1 > 0
-      let freq = band_cycles/(t2 - t1)
+      let fread = band_cycles/(t2 - t1)
+      let ftank = tan(pi*fread*tstep)/(pi*tstep)
+      let freq  = atan(pi*ftank*tref)/(pi*tref)
       echo "band $&code $vt $&freq" >> vco_bands.txt
       let centre = centre + freq/2
       let edge   = freq
@@ -160,11 +174,16 @@ while bit < 6
   let rest = floor(rest/2)
   let bit = bit + 1
 end
+* The gain and fine-step runs read 6 cycles, because only their differences
+* count. The run at 0.9 V reads 10 cycles and gives the swing over its second
+* half.
 let tstep = 1/(50*1.05*fbest)
-let tstop = tsettle + (cycles + 0.6)/(0.98*fbest)
 let point = vector(5)
 let index = 0
 foreach vt 0.60 0.70 1.10 1.20 0.90
+  let run_cycles = gain_cycles + (cycles - gain_cycles)*(index >= 4)
+  let ncross = 2*run_cycles + 1
+  let tstop  = tsettle + (run_cycles + 0.6)/(0.98*fbest)
   alter vtune dc = $vt
   tran $&tstep $&tstop
   let vd = v(tp) - v(tn)
@@ -174,7 +193,7 @@ foreach vt 0.60 0.70 1.10 1.20 0.90
   meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
   let point[index] = 0
   if t2 > t1 and t1 > 0
-    let point[index] = cycles/(t2 - t1)
+    let point[index] = run_cycles/(t2 - t1)
   end
   let index = index + 1
 end
@@ -216,8 +235,9 @@ while bit < 6
   let bit = bit + 1
 end
 alter vtune dc = 0.9
-let tstep = 1/(50*1.05*fbest_hi)
-let tstop = tsettle + (cycles + 0.6)/(0.975*fbest_hi)
+let tstep  = 1/(50*1.05*fbest_hi)
+let tstop  = tsettle + (gain_cycles + 0.6)/(0.975*fbest_hi)
+let ncross = 2*gain_cycles + 1
 let fine = vector(6)
 let index = 0
 foreach units 0 1 31 32 62 63
@@ -239,7 +259,7 @@ foreach units 0 1 31 32 62 63
   meas tran t2 when vd=0 cross=$&ncross td=$&tsettle
   let fine[index] = 0
   if t2 > t1 and t1 > 0
-    let fine[index] = cycles/(t2 - t1)
+    let fine[index] = gain_cycles/(t2 - t1)
   end
   let index = index + 1
   destroy
