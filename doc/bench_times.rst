@@ -220,6 +220,13 @@ common mode, the bench deck read 1.4 MHz below the present probe's window
 over 12 to 16 ns and 2.6 MHz below it over 8 to 12 ns at code 0, so no
 shorter probe was found within 0.5 MHz.
 
+The band runs have since moved to 25 steps a cycle and a read of 3 cycles,
+with each reading taken through the trapezoidal phase error to the footing
+of 50 steps a cycle, and the gain and fine-step runs read 6 cycles. The bench
+then took 173, 179 and 221 CPU-s at tt, ss_hot and ff_cold against 291, 303
+and 365 (``vco`` bench, schematic), with every figure as listed in
+``doc/failures.rst`` section 12.
+
 4. Sign-off run of commit 95c3003
 ---------------------------------
 

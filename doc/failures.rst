@@ -714,3 +714,18 @@ run, on a machine that other runs kept busy.
        shift where its runt output still sets the flag.
      - The narrow width is bisected with 5 ps steps (62.1 ps). The wide
        width and the cases take 10 ps steps, and the DZEN-low run 5 ps.
+   * - The ``vco`` bench took 291 to 365 CPU-s at tt, ss_hot and ff_cold,
+       most of it in its 128 band runs at 50 steps a cycle, and it runs six
+       times in the sign-off run.
+     - Trap reads a tank with step h low by the factor atan(x)/x, with
+       x = π·f·h, so fewer steps alone moved the band edges (code 0 at tt
+       read 12.9 MHz low at 30 steps a cycle and 21.6 MHz low at 25).
+     - The band runs take 25 steps a cycle and read 3 cycles, and each
+       reading is taken through that factor to what a step of
+       1/(50·ffast) reads, the footing of the gain and fine-step runs. The
+       gain and fine-step runs read 6 cycles and the run at 0.9 V still 10.
+       The bench then took 173 to 221 CPU-s (``vco`` bench, tt, ss_hot and
+       ff_cold, schematic), with band edges within 1.3 MHz, gains within
+       0.7 % and fine steps within 0.03 MHz of the old bench. A shorter
+       device-voltage run was not kept: at tt its read over 5 to 8 ns gave
+       1.618 V against 1.607 V over 12 to 15 ns.
