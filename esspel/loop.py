@@ -270,7 +270,20 @@ def preset_and_offset(header, netlist, root, folder, volts):
                                              None, "offset")
     offset = 1 / line[0] - F_TARGET
     opening = (moved_line(line, F_TARGET), ref_delay, sample_delay)
-    return dict(fit, vtune=fit["vtune"] - offset / fit["gain"]), fit["vtune"], offset, opening
+    return dict(fit, **moved_preset(fit, offset)), fit["vtune"], offset, opening
+
+
+def moved_preset(fit, offset):
+    """VTUNE, gain and gain slope where the whole deck, running `offset` Hz
+    away from the oscillator alone, tunes to the target. The move can reach
+    0.15 V, over which the gain changes by several percent, so the preset's
+    parabola is solved again rather than stepped along its gain."""
+    frequencies = np.array([probe["frequency"] for probe in fit["probes"]]) + offset
+    moved = oscillator.tuning_fit(oscillator.PRESET_PROBES, frequencies)
+    if moved is None:
+        raise SimulationError(f"no VTUNE in {oscillator.PRESET_WINDOW} V tunes the whole deck, which runs "
+                              f"{offset / 1e6:.2f} MHz from the oscillator alone")
+    return moved
 
 
 def whole(header, netlist, root, folder, volts, stop):

@@ -426,3 +426,29 @@ def test_unlisted_measure_fails(tmp_path):
         deck.run(FAILING_MEASURE, tmp_path / "unlisted", "unlisted")
     with pytest.raises(deck.SimulationError):
         deck.run(FAILING_MEASURE, tmp_path / "other", "other", may_fail=("lat",))
+
+
+# ------------------------------------------------------------------------------
+# Preset moved by the whole deck's offset
+# ------------------------------------------------------------------------------
+def preset_fit(curve):
+    probes = [{"frequency": float(np.polyval(curve, volts))} for volts in oscillator.PRESET_PROBES]
+    return {"probes": probes, "vtune": 0.9, "gain": float(np.polyval(np.polyder(curve), 0.9))}
+
+
+@pytest.mark.parametrize("offset_hz", [10.4e6, -6.0e6])
+def test_moved_preset_follows_the_parabola(offset_hz):
+    # 70 MHz/V at 0.9 V, falling by 40 MHz/V per volt
+    curve = np.array([-20e6, 70e6 + 36e6, deck.F_TARGET - 70e6 * 0.9 - 36e6 * 0.9 + 20e6 * 0.81])
+    moved = loop.moved_preset(preset_fit(curve), offset_hz)
+    assert np.polyval(curve, moved["vtune"]) + offset_hz == pytest.approx(deck.F_TARGET, abs=1.0)
+    assert moved["gain"] == pytest.approx(np.polyval(np.polyder(curve), moved["vtune"]), rel=1e-6)
+    linear = 0.9 - offset_hz / preset_fit(curve)["gain"]
+    assert abs(moved["vtune"] - linear) > 1e-4
+
+
+def test_moved_preset_outside_the_window_fails():
+    curve = np.array([0.0, 70e6, deck.F_TARGET - 70e6 * 0.9])
+    with pytest.raises(deck.SimulationError):
+        loop.moved_preset(preset_fit(curve), 60e6)
+
