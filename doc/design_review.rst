@@ -252,6 +252,12 @@ part stands in ``signoff/pending``.
        starts, faster than the saturated pump follows.
      - medium
      - Not fixed. The dummy's load should match the held node's, and the
-       transistor run should start in lock well before its step.
+       transistor run should start in lock well before its step. In the
+       transistor run at tt (``loop`` bench, commit 097f388) the tank's
+       differential peak falls from 1.126 to 1.111 V at the first
+       reference edge and then recovers by about 0.6 % over the 20 cycles,
+       with the oscillator's tail bias, while the frequency at fixed VTUNE
+       falls by 1.35 MHz. That points at amplitude-to-frequency conversion,
+       which no run has confirmed yet.
      - ``loop`` bench: ``step_error_pct`` (``model_agreement``, open in
        ``signoff/pending``).
