@@ -664,3 +664,65 @@ start, and the probes read the frequency of a dying tank. The cold frequency
 and gain of both fits at ss_hot, and the ramp figures that follow from them,
 therefore carry no meaning, and the move of ramp_fast_lol from 0 to 1 flag
 comes from that read.
+
+6. Sign-off run of commit 22952c2
+---------------------------------
+
+The sign-off run of a clean clone of commit 22952c2 (``.ci/run`` on 8 cores)
+took 1989 s and ended SIGNOFF OPEN, against 3678 s for commit 95c3003. Its
+``report.json`` gives 1364 s for the spec check and 605 s for the faults
+check. Between the two runs the oscillator probes became shorter and fewer
+(section 5), the fit took a short divider-path deck, the jitter budget's
+kick run became three times cheaper (``doc/jitter.rst`` section 3), the vco
+band runs took fewer steps (section 3), the loop bench dropped its second
+open-loop run and runs the whole deck with KLU (``doc/loop_runs.rst``), and
+the runs off the loop bench's chain start at nice 10. The model bench as a
+whole runs at nice 10. The table below gives each bench's wall time at each
+corner, from the first and the last file written in its run folder
+(schematic, and the model fitted to it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 1347
+     - 1273
+     - 1364
+     - at nice 10, so it waits while the loop bench runs; no ramp at ss_hot
+   * - loop
+     - 1113
+     - 1126
+     - 1156
+     - probes and offset run 396 to 474 s, then the transistor run 605 to
+       710 s, the settling run beside it
+   * - vco
+     - 499
+     - 536
+     - 639
+     -
+   * - logic
+     - 232
+     -
+     -
+     - runs once
+   * - dead_zone, detector, cml_div4
+     - 167, 130, 117
+     - 171, 125, 96
+     - 111, 112, 148
+     -
+   * - every other block bench
+     - 20 or less
+     - 22 or less
+     - 28 or less
+     -
+
+The faults check reran the model bench under ``sscp_half_gm`` (588, 481 and
+604 s at tt, ss_hot and ff_cold), the vco bench under
+``coarse_top_bit_half`` (219, 241 and 308 s) and the logic bench under
+``drift_direction`` (116 s).

@@ -570,6 +570,23 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        kick run now takes 16 kicks at a 2 ps step from the held common mode,
        about 60 CPU-s against 180 to 210, and reads within 2.2 % of the old
        run at tt, ss_hot and ff_cold (``doc/jitter.rst`` section 3).
+   * - The gap read 77.6, 650.4 and 168.0 % at tt, ss_hot and ff_cold
+       after the loop bench dropped its second open-loop run, against 76.7,
+       315.1 and 82.1 % before (``loop`` bench, commits 95c3003 and
+       22952c2).
+     - The gap is divided by the step that the transistor run measures
+       against the settling run's lock point, and the steps came out 9.5,
+       4.0 and 5.8 ps against 9.5, 7.5 and 8.6 ps before, for a target of
+       20 ps. The reference is placed from the detector bench's null, not
+       from the lock point that the settling run holds, and the corrected
+       deck runs 0.5 to 2.1 MHz slow over its first reference cycle, which
+       the open-loop run before the reference cannot see. The second
+       open-loop run had measured the line of the corrected deck, but not
+       the reference's pull either.
+     - Not fixed. The moved preset is now solved on the preset's parabola,
+       which took the ss_hot step from 1.7 to 4.0 ps in a run of the bench
+       alone. Placing the step against the settling run's lock point would
+       put the settling run on the transistor run's chain.
 
 11. Temperature ramp
 --------------------
