@@ -587,6 +587,28 @@ model (``model/cosim.sp``, Icarus), at the design centre.
        which took the ss_hot step from 1.7 to 4.0 ps in a run of the bench
        alone. Placing the step against the settling run's lock point would
        put the settling run on the transistor run's chain.
+   * - Try: the transistor run closes its loop at the reference start as
+       before, runs 8 reference cycles, and then the reference steps by
+       20 ps. The 20 cycles after the step are read against the run's own
+       phase in the cycle before it, and the model starts from the tank's
+       frequency error over that cycle.
+     - 91.5 % at tt and 49.9 % at ff_cold (``loop`` bench, schematic),
+       against 77.6 and 168.0 % for commit 22952c2. The first cycle read
+       18.0 and 18.3 ps, and count 0, sign +1, lock error 0.253 and
+       0.557 ps and power 19.93 and 21.08 mW held. The run does not reach
+       lock in 8 cycles, because its phase still falls by about 1.7 ps a
+       cycle before the step at tt. Read offline from the stored runs at
+       the preset's gain, the frequency error that VTUNE does not explain
+       grows from -0.66 MHz in the third cycle after the reference starts
+       to -2.67 MHz in the 28th at tt (-0.60 to -1.58 MHz at ff_cold). The
+       model settles at -10.4 ps at tt while the record ends at -26.9 ps,
+       still falling by 1.6 ps a cycle.
+     - Not kept. The transistor run simulates 51 ns more (210 ns in all)
+       and took 621 and 759 s of one core at tt and ff_cold, with the
+       bench held to 4 cores. At about 2.8 CPU-s a simulated nanosecond
+       the held cycles add about 145 CPU-s. The start-up drift lasts
+       beyond 170 ns, so a longer hold costs about 18 CPU-s a cycle
+       without reaching lock.
 
 11. Temperature ramp
 --------------------
