@@ -62,9 +62,9 @@ Further block figures, all on the schematic, from the same run.
 | Largest thin-oxide device voltage on the tank | 1.61 V (1.51 at ss_hot, 1.72 at ff_cold) | vco |
 | Detector charge table K_loop | 8.04 µA/rad (8.26 at ss_hot, 7.60 at ff_cold) | detector, inside the model bench |
 
-The vco bench starts each band run with the tank held at its running common mode and reads the band edges within 1 to 6 MHz of their values 20 ns after the start (vco bench deck with longer runs, tt, schematic; `doc/bench_times.rst`, section 3). Its band runs take 25 steps a cycle, with the trapezoidal rule's known phase error taken out, which moved every band edge by less than 1.3 MHz (`doc/failures.rst`, section 12). The oscillator probes of the loop and model benches start the same way and read 8 to 12 ns, which lowered the fitted gains by 4 to 7 % to their settled values (`doc/bench_times.rst`, section 5).
+The vco bench starts each band run with the tank held at its running common mode and reads the band edges within 1 to 6 MHz of their values 20 ns after the start (vco bench deck with longer runs, tt, schematic; `doc/bench_times.rst`, section 3). Its band runs take 25 steps a cycle, with the trapezoidal rule's known phase error taken out, which moved every band edge by less than 1.3 MHz (vco bench at tt, ss_hot and ff_cold, schematic; `doc/failures.rst`, section 12). The oscillator probes of the loop and model benches start the same way and read 8 to 12 ns, which lowered the fitted gains by 4 to 7 % to their settled values (model bench at tt, model fitted to the schematic; `doc/bench_times.rst`, section 5).
 
-The logic bench (model with the logic through d_cosim, at the design centre, same run) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught: the halved SSCP moves the bandwidth to 3.06, 3.75 and 2.43 MHz, the half-size top coarse bit takes the band overlap to -88.8, 82.8 and -1294.9 % (tt, ss_hot, ff_cold; it fails at tt and ff_cold), and the reversed drift tracking gives 14 failures in the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
+The logic bench (model with the logic through d_cosim, at the design centre, same run) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught in the same run: the halved SSCP moves the model bench's bandwidth (model) to 3.06, 3.75 and 2.43 MHz, the half-size top coarse bit takes the vco bench's band overlap (schematic) to -88.8, 82.8 and -1294.9 % (tt, ss_hot, ff_cold; it fails at tt and ff_cold), and the reversed drift tracking gives 14 failures in the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
 The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of an earlier signoff run at tt, and name their run in their titles. The phase-noise plot comes from the jitter budget at tt.
 
