@@ -140,9 +140,13 @@ the command then exits with status 1 and prints no figure.
 The figures below come from the ``jitter`` command bench, run one corner at a
 time with ``signoff sim signoff/esspel.toml jitter --corner CORNER``. They are
 model estimates on the schematic (transistor level with junction areas and wire
-estimates). The bench tunes the loaded oscillator to 5.0 GHz with its own
-probes and reads K_loop, Tp and the filter from the detector, pulser and
-loop_filter benches. No row reads this bench, so it does not run in CI. The
+estimates). The bench tunes the loaded oscillator to 5.0 GHz with the
+model bench's oscillator-alone probes (12 ns from the held common-mode start,
+read over the last 4 ns, failing on a dying tank) and reads K_loop, Tp and
+the filter from the detector, pulser and loop_filter benches. With these
+probes the bench read 0.097 ps of jitter_sampling at tt, warm coarse code 25,
+preset VTUNE 0.847 V and a tank amplitude of 1.124 V (``jitter`` bench, tt,
+schematic, run on the change that moved it to these probes). No row reads this bench, so it does not run in CI. The
 entry for the model bench, ``esspel.jitter.sampling_budget``, takes the
 model's fitted parameter set, the warm-start codes and the preset VTUNE
 instead, and writes its table (``phase_noise.txt``) and plot

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,6 @@ T_REF          = 1 / F_REF
 N_DIV          = 32
 F_TARGET       = N_DIV * F_REF
 REF_EDGE       = 100e-12
-SHORT_RUN      = 20e-9
 CLEAR_LENGTH   = 60e-9
 STEP_PS        = 20.0
 MAX_STEP       = 4e-12
@@ -310,32 +308,3 @@ def streamed(command, folder, progress):
                 print(line.rstrip(), flush=True)
         process.wait()
     return "".join(lines), process.returncode
-
-
-# ------------------------------------------------------------------------------
-# Short free runs
-# ------------------------------------------------------------------------------
-def side_by_side(*calls):
-    """Runs independent simulations on two cores at once."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(function, *arguments) for function, *arguments in calls]
-        return [job.result() for job in jobs]
-
-
-def probe(header, netlist, root, folder, codes, name, vtune=None, stop=SHORT_RUN):
-    """A short free run: frequency and amplitude over its last 4 ns. VTUNE is
-    held at VMID through the preset switch, or on the filter at `vtune`."""
-    if vtune is None:
-        text, _ = deck(header, netlist, root, codes, stop, preset=stop)
-    else:
-        text, _ = deck(header, netlist, root, codes, stop, vtune=vtune)
-    run(text, folder / name, name)
-    time, tp, tn = edges.read_table(folder / name / "waves.txt", ["time", "v(coil_p)", "v(coil_n)"])
-    swing = tp - tn
-    late = time > stop - 4e-9
-    rising = edges.crossings(time, swing)
-    rising = rising[rising > stop - 4e-9]
-    if len(rising) < 15:
-        raise SimulationError(f"{name}: the VCO made {len(rising)} edges in the last 4 ns")
-    return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
-            "amplitude": float((swing[late].max() - swing[late].min()) / 2)}

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from esspel import deck, edges, loop_model
+from esspel import oscillator as tank
 
 CARRIER        = 5.0e9
 BAND           = (10e3, 40e6)
@@ -43,13 +44,8 @@ KICK_GAP       = 0.2
 # mode, as the vco bench does. A start at 0.9 V lifts the common mode by 0.15
 # to 0.26 V and leaves the amplitude 7 to 8 % high and still falling through
 # the kicks.
-START_COMMON   = 0.62
-START_SPLIT    = 0.05
 
 # Free-running probes
-PROBE_STEP     = 1e-12
-PROBE_RUN      = 3e-9
-PROBE_START    = ".ic v(tp)=0.95 v(tn)=0.85"
 
 
 class BudgetError(ValueError):
@@ -388,10 +384,6 @@ def oscillator(header, netlist, root, codes, vtune, title):
     return lines
 
 
-def held_start(common=START_COMMON, split=START_SPLIT):
-    return f".ic v(tp)={{{common}*vdd+{split}}} v(tn)={{{common}*vdd-{split}}}"
-
-
 def transient(lines, stop, saved, output, step, start):
     return "\n".join(lines + [
         start,
@@ -420,20 +412,6 @@ def _swing(path):
     return time, tp, tn
 
 
-def probe(header, netlist, root, folder, codes, vtune, name, stop=PROBE_RUN):
-    """Frequency and differential peak amplitude of a short free run."""
-    lines = oscillator(header, netlist, root, codes, vtune, "Esspel oscillator probe")
-    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt", PROBE_STEP, PROBE_START), Path(folder) / name, name)
-    time, tp, tn = _swing(Path(folder) / name / "waves.txt")
-    late = time > stop / 2
-    rising = edges.crossings(time, tp - tn)
-    rising = rising[rising > stop / 2]
-    if len(rising) < 4:
-        raise deck.SimulationError(f"{name}: the oscillator made {len(rising)} edges")
-    swing = (tp - tn)[late]
-    return (len(rising) - 1) / (rising[-1] - rising[0]), float((swing.max() - swing.min()) / 2)
-
-
 def check_coverage(phases, gap=KICK_GAP):
     """Fails when the kicks leave a hole in the cycle wider than `gap`, as they
     do when the oscillator runs where each kick walks half a cycle."""
@@ -456,7 +434,7 @@ def impulse_sensitivity(header, netlist, root, folder, codes, vtune, kicks=KICKS
     lines = oscillator(header, netlist, root, codes, vtune, "Esspel oscillator charge kicks")
     lines += ["* charge kicks from TN into TP", f"ikick tn tp pwl({kick_source(starts, KICK_CHARGE)})"]
     folder = Path(folder) / "isf"
-    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt", step, held_start()), folder, "isf")
+    deck.run(transient(lines, stop, "v(tp) v(tn)", "waves.txt", step, tank.held_start()), folder, "isf")
 
     time, tp, tn = _swing(folder / "waves.txt")
     swing = tp - tn

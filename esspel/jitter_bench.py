@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from esspel import characterise, deck, jitter
+from esspel import characterise, deck, jitter, oscillator
 
 COARSE_PROBES = (16, 48)
 FINE_MID      = 31
@@ -17,13 +17,15 @@ VTUNE_WINDOW  = (0.6, 1.2)
 def warm_codes(header, netlist, root, folder):
     """Coarse code by the LC law from two probes at mid fine code, then the
     VTUNE that tunes the loaded oscillator to 32 x the reference."""
-    first, second = [jitter.probe(header, netlist, root, folder, (code, FINE_MID), 0.9, f"coarse_{code}")[0]
-                     for code in COARSE_PROBES]
+    first, second = [found["frequency"] for found in
+                     oscillator.probes(header, netlist, root, folder, "coarse", COARSE_PROBES, FINE_MID, [0.9, 0.9],
+                                       concurrent=True)]
     slope = (second ** -2 - first ** -2) / (COARSE_PROBES[1] - COARSE_PROBES[0])
     coarse = int(min(63, max(0, round(COARSE_PROBES[0] + (deck.F_TARGET ** -2 - first ** -2) / slope))))
     for _ in range(3):
-        low, high = [jitter.probe(header, netlist, root, folder, (coarse, FINE_MID), volts, f"held_{coarse}_{volts:.2f}")[0]
-                     for volts in HELD_VTUNE]
+        low, high = [found["frequency"] for found in
+                     oscillator.probes(header, netlist, root, folder, f"held_{coarse}", [coarse, coarse], FINE_MID,
+                                       HELD_VTUNE, concurrent=True)]
         gain = (high - low) / (HELD_VTUNE[1] - HELD_VTUNE[0])
         if gain <= 0:
             raise deck.SimulationError(f"the oscillator gain reads {gain / 1e6:.1f} MHz/V")
@@ -42,10 +44,12 @@ def loop_parameters(header, netlist, root, folder, codes, vtune):
     gm = blocks["detector"]["k_loop_ua_per_rad"] * 1e-6 * deck.T_REF / (characterise.DETECTOR_AMPLITUDE * tp)
     gains = []
     for edge in characterise.WINDOW:
-        low, high = [jitter.probe(header, netlist, root, folder, codes, volts, f"kv_{volts:.2f}")[0]
-                     for volts in (edge - characterise.KV_SPAN, edge + characterise.KV_SPAN)]
+        low, high = [found["frequency"] for found in
+                     oscillator.probes(header, netlist, root, folder, f"kv_{edge:.2f}", [codes[0], codes[0]], codes[1],
+                                       [edge - characterise.KV_SPAN, edge + characterise.KV_SPAN], concurrent=True)]
         gains.append((high - low) / (2 * characterise.KV_SPAN) / 1e6)
-    _, amplitude = jitter.probe(header, netlist, root, folder, codes, vtune, "amplitude")
+    amplitude, = [found["amplitude"] for found in
+                  oscillator.probes(header, netlist, root, folder, "amplitude", [codes[0]], codes[1], [vtune])]
     network = blocks["loop_filter"]
     return {"amplitude_v":  amplitude,
             "gm_ua_per_v":  gm * 1e6,

@@ -73,7 +73,7 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
     lines += [f"vc{bit} c{bit} 0 {{vdd*{coarse_codes[0] >> bit & 1}}}" for bit in range(6)]
 
     lines += ["* tank held about its running common mode",
-              f".ic v(tp)={{{COMMON_FRACTION}*vdd+{START_SPLIT}}} v(tn)={{{COMMON_FRACTION}*vdd-{START_SPLIT}}}",
+              held_start(),
               ".options method=trap klu gminsteps=0",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
 
@@ -86,28 +86,38 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
     return "\n".join(lines) + "\n"
 
 
+def held_start(common=COMMON_FRACTION, split=START_SPLIT):
+    return f".ic v(tp)={{{common}*vdd+{split}}} v(tn)={{{common}*vdd-{split}}}"
+
+
 def sustained(time, swing, length=1e-9):
     """Differential peak over the first and the last `length` of a window."""
     early, late = time <= time[0] + length, time >= time[-1] - length
     return (float(np.ptp(swing[early])) / 2, float(np.ptp(swing[late])) / 2)
 
 
-def read_probe(path, stop=PROBE_STOP):
-    """Frequency, differential peak amplitude and common mode over the last 4 ns."""
-    time, tp, tn = edges.read_table(path, ["time", "v(tp)", "v(tn)"])
-    late = time > stop - READ_LENGTH
+def measure(name, time, tp, tn, start, edges_needed):
+    """Frequency, differential peak amplitude and common mode from `start`
+    on. Fails on too few edges or on a tank that is dying out."""
+    late = time > start
     rising = edges.crossings(time, tp - tn)
-    rising = rising[rising > stop - READ_LENGTH]
-    if len(rising) < 15:
-        raise SimulationError(f"{path}: the oscillator made {len(rising)} edges in the last 4 ns")
+    rising = rising[rising > start]
+    if len(rising) < edges_needed:
+        raise SimulationError(f"{name}: the oscillator made {len(rising)} edges after {start * 1e9:.1f} ns")
     swing = (tp - tn)[late]
-    first, last = sustained(time[late], swing)
+    first, last = sustained(time[late], swing, min(1e-9, (time[-1] - start) / 3))
     if last < MIN_AMPLITUDE or last < SUSTAINED * first:
-        raise SimulationError(f"{path}: the tank is dying out, its peak falls from {first:.3f} to {last:.3f} V "
-                              f"over the last 4 ns")
+        raise SimulationError(f"{name}: the tank is dying out, its peak falls from {first:.3f} to {last:.3f} V "
+                              f"after {start * 1e9:.1f} ns")
     return {"frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
             "amplitude": float((swing.max() - swing.min()) / 2),
             "common": float(np.mean((tp + tn)[late] / 2))}
+
+
+def read_probe(path, stop=PROBE_STOP):
+    """Frequency, differential peak amplitude and common mode over the last 4 ns."""
+    time, tp, tn = edges.read_table(path, ["time", "v(tp)", "v(tn)"])
+    return measure(path, time, tp, tn, stop - READ_LENGTH, 15)
 
 
 def probes(header, netlist, root, folder, name, coarse_codes, fine, vtunes, concurrent=False):

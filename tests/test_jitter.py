@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from esspel import jitter
+from esspel import oscillator as tank
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
@@ -353,10 +354,10 @@ def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
         jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
 
 
-def test_probe_keeps_its_own_step_and_start():
-    text = jitter.transient(["* deck"], 3e-9, "v(tp)", "waves.txt", jitter.PROBE_STEP, jitter.PROBE_START)
+def test_transient_keeps_its_own_step_and_start():
+    text = jitter.transient(["* deck"], 3e-9, "v(tp)", "waves.txt", 1e-12, tank.held_start())
     assert "tran 1.000e-12 3.0000e-09 0 1.000e-12" in text
-    assert ".ic v(tp)=0.95 v(tn)=0.85" in text
+    assert ".ic v(tp)={0.62*vdd+0.05} v(tn)={0.62*vdd-0.05}" in text
 
 
 # ------------------------------------------------------------------------------

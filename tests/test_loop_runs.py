@@ -298,7 +298,7 @@ def test_chunked_control_reports_each_stop():
 # ------------------------------------------------------------------------------
 # Oscillator-alone probes
 # ------------------------------------------------------------------------------
-def probe_file(path, frequency, amplitude, common=1.1, stop=deck.SHORT_RUN):
+def probe_file(path, frequency, amplitude, common=1.1, stop=oscillator.PROBE_STOP):
     time = np.arange(0.0, stop, 2e-12)
     swing = amplitude * np.sin(2 * np.pi * frequency * time)
     table = np.column_stack([time, common + swing / 2, common - swing / 2])
