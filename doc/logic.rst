@@ -10,7 +10,8 @@ Control logic
 
 The control logic starts the loop, chooses the coarse band, hands the loop
 from the frequency-locked helper to the sub-sampling loop, declares and
-watches lock, and keeps VTUNE inside its window by stepping the fine bank. It
+watches lock, and keeps VTUNE inside its window by stepping the fine bank,
+with a carry into the coarse bank where the fine code runs out. It
 is synthesisable SystemVerilog under ``rtl/``, one module a file, with
 ``esspel_logic`` at the top.
 
@@ -44,7 +45,7 @@ The modules are listed below.
    * - ``sequencer``
      - Start-up, band search, acquisition, handover, lock and loss of lock
    * - ``drift_tracker``
-     - Fine code, drift steps and their pacing
+     - Fine code, drift steps, carries into the coarse code and their pacing
    * - ``thermometer``
      - Fine code to the 63 units F0 to F62
    * - ``registers``
@@ -110,7 +111,8 @@ reach them through kit inverters in the transistor decks.
      - TSPC divider reset
    * - C[5:0]
      - out
-     - Coarse code (a set bit adds capacitance)
+     - Coarse code (a set bit adds capacitance), from band search and drift
+       carries
    * - F[62:0]
      - out
      - Fine thermometer, F[i] set for i below the fine code
@@ -173,6 +175,11 @@ read 0.
      - R
      - 2:0 sequencer state (section 4)
      - 0
+   * - 7
+     - CARRY
+     - RW
+     - 5:0 fine units that one coarse step is worth (section 4.2)
+     - 8
 
 4. Sequence
 -----------
@@ -283,7 +290,7 @@ The sequencer states are listed below with their analog settings.
      - 1
      - 1
      - 0
-     - 4 bad reads, mode change, fine range spent
+     - 4 bad reads, mode change, both banks spent
    * - 6
      - FAIL
      - 0
@@ -307,6 +314,54 @@ VTUNE, so at mid VTUNE the oscillator runs slow. A fine unit is a switched
 capacitor, so a unit taken out raises the frequency and lets the loop bring
 VTUNE down. HI therefore lowers the fine code by one and LO raises it by one.
 
+A step that is due with the fine code at its end carries into the coarse
+bank. Under HI at fine code 0 the coarse code falls by one and the fine code
+goes to CARRY - 1. Under LO at fine code 63 the coarse code rises by one and
+the fine code goes to 64 - CARRY. Both codes change in the same edge, and the
+net step is CARRY - 1 fine units against one coarse step, about one unit in
+the wanted direction. A carry counts as a step for the pacing. The fine code
+lands CARRY - 1 units from the end it left, so a drift that turns back does
+not carry again until the fine range has been crossed. A CARRY of 0 acts
+as 1.
+
+The ratio of the coarse step to the fine unit is listed below, from the band
+runs and the fine-step runs of the ``vco`` bench (schematic, this change),
+over the coarse codes within 12 of the band nearest 5.0 GHz. The fine unit at
+each code is the measured one scaled by the cube of the band's frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Median
+     - Least
+     - Most
+     - Largest step against 8 units
+   * - tt
+     - 8.7
+     - 7.7 (31 to 32)
+     - 8.8
+     - 1.4 MHz, 0.78 units (14 to 15)
+   * - ss_hot
+     - 8.7
+     - 5.9 (15 to 16)
+     - 9.5
+     - 4.1 MHz, 2.1 units (15 to 16)
+   * - ff_cold
+     - 9.7
+     - 9.5
+     - 12.1 (47 to 48)
+     - 4.9 MHz, 4.1 units (47 to 48)
+
+The binary coarse bank's major carries (codes 15 to 16, 31 to 32 and 47 to
+48) differ from the other steps by up to 4.7 units at ss_hot and 3.0 units at
+ff_cold. The reset value of 8 keeps the net step the wanted way at every tt
+code. At ss_hot the 15 to 16 carry steps 1.1 units the wrong way, which the
+next fine steps take back, and at ff_cold the 47 to 48 carry steps 5.1 units
+(6.1 MHz) the wanted way. Software may write CARRY from a
+characterisation of the part.
+
 4.3 Special cases
 ~~~~~~~~~~~~~~~~~
 
@@ -324,10 +379,11 @@ The sequencer leaves its path as listed below.
    * - ACQUIRE and QUALIFY together last 625 cycles (8 µs)
      - Band search runs once more. If the rerun has already been used since
        the last lock, CAL_FAIL is set and the logic goes to FAIL.
-   * - HI or LO is due for a step with the fine code at its end
+   * - HI or LO is due for a step with both codes at the end it points to
+       (fine 0 and coarse 0 under HI, fine 63 and coarse 63 under LO)
      - CAL_FAIL is set, LOCK is cleared and the logic goes to FAIL.
-   * - Fine code at 0 or 63
-     - DRIFT_LIMIT reads 1. It follows the code and is not sticky.
+   * - Fine and coarse codes both at 0 or both at 63
+     - DRIFT_LIMIT reads 1. It follows the codes and is not sticky.
    * - WARM set at the end of the bias wait
      - The stored codes are loaded and band search is skipped. The helper
        still acquires and the narrow dead zone must stay quiet before the
@@ -354,7 +410,8 @@ output stays near its band, and LOCK stays low.
 The ``logic`` bench (``python3 -m esspel.logic_bench``) closes the logic
 around the behavioural loop model in ngspice. The logic runs in Icarus
 through d_cosim inside a host (``model/cosim_host.sv``), which writes the
-registers of each case after reset, reads STATUS, COARSE, FINE and STATE
+registers of each case after reset (CARRY with the ratio of the coarse step
+to the fine unit of the case's bank law, rounded, 6 at the design centre), reads STATUS, COARSE, FINE and STATE
 every 64 cycles, and records every output change. It also records every
 count read of the sequencer with the instant at which the synchroniser's
 first flop took it (two logic edges before the read), the count, the window
@@ -412,12 +469,25 @@ The cases are listed below.
      - Warm start, +6 fF at 7.5 to 8.5 µs, -12 fF at 11 to 13 µs
      - Steps down on HI and up on LO, 16 cycles of persistence, at least
        1 µs apart, lock held, VTUNE back in the window
+   * - carry_down
+     - Warm start at the centre coarse code and fine code 1, tank 9 fF
+       heavier than those codes need
+     - A step to fine code 0, a carry to the coarse code below with fine
+       code CARRY - 1, steps down after it, each at its pacing after
+       persistence, lock held, no DRIFT_LIMIT or CAL_FAIL, VTUNE back in the
+       window, codes read back
+   * - carry_up
+     - As carry_down at fine code 62 with the tank 9 fF lighter
+     - A step to fine code 63, a carry to the coarse code above with fine
+       code 64 - CARRY, steps up after it, and the checks of carry_down
    * - drift_limit
-     - Warm start at fine code 1, tank 5.5 fF heavier than that code needs
-     - One step to code 0, DRIFT_LIMIT set, lock held, no CAL_FAIL
-   * - fine_exhausted
+     - Warm start at coarse code 0 and fine code 1, tank 5.5 fF heavier than
+       those codes need
+     - One step to fine code 0, both codes 0, DRIFT_LIMIT set, lock held, no
+       CAL_FAIL
+   * - banks_exhausted
      - As drift_limit with 9 fF (R11)
-     - Fine code 0, CAL_FAIL set, LOCK released
+     - Both codes 0, CAL_FAIL set, LOCK released
    * - fallback
      - Warm start with FALLBACK, +6 fF at 7.5 to 8.5 µs
      - Lock with EN and DZEN low and FB high throughout, a step down, lock
@@ -446,8 +516,8 @@ that.
 
 The results are listed below. They come from ``signoff sim
 signoff/esspel.toml logic --corner tt`` on the model at its design centre
-(bench logic, tt, model), which took 2 min 13 s of wall time with two cases
-side by side on a shared machine. Times are from the release of RST_N.
+(bench logic, tt, model, this change), which took 1 min 56 s of wall time
+with two cases side by side on a shared machine. Times are from the release of RST_N.
 
 .. list-table::
    :header-rows: 1
@@ -473,16 +543,24 @@ side by side on a shared machine. Times are from the release of RST_N.
      - CAL_FAIL read at 28 µs after 2 band searches
    * - relock
      - pass
-     - LOL at 8.89 µs, relock at 28 µs on coarse code 28
+     - LOL at 8.89 µs, relock at 27.2 µs on coarse code 28
    * - drift_both
      - pass
-     - 2 steps down, 4 steps up, 1.02 µs at the closest
+     - 2 steps down, 4 steps up, 0.512 µs at the closest
+   * - carry_down
+     - pass
+     - 5 changes with 1 carry at 7.85 µs, coarse code 31 and fine code 2 at
+       the end, 19.5 ps peak phase error after the carry, VTUNE 1.12 V
+   * - carry_up
+     - pass
+     - 5 changes with 1 carry at 6.21 µs, coarse code 33 and fine code 61 at
+       the end, 19.6 ps peak phase error after the carry, VTUNE 0.68 V
    * - drift_limit
      - pass
-     - fine code 0, VTUNE 1.13 V
-   * - fine_exhausted
+     - both codes 0, VTUNE 1.13 V
+   * - banks_exhausted
      - pass
-     - CAL_FAIL read at 9.19 µs, VTUNE 1.30 V
+     - CAL_FAIL read at 8.38 µs, VTUNE 1.30 V
    * - fallback
      - pass
      - lock at 5.96 µs, fine code 29
@@ -508,9 +586,10 @@ printed as ``reset_unknowns``.
 
 ``tests/faults/drift_direction.patch`` reverses the drift direction in
 ``drift_tracker``. It must fail the logic_bench row. On a patched copy the
-bench (bench logic, tt, model) ran every case, printed ``failures = 15``,
-from the cases residual, drift_both, drift_limit, fine_exhausted and
-fallback, and took 2 min 5 s of wall time with two cases side by side.
+bench (bench logic, tt, model, this change) ran every case, printed
+``failures = 26``, from the cases residual, drift_both, carry_down,
+carry_up, drift_limit, banks_exhausted and fallback, and took 2 min 9 s of
+wall time with two cases side by side.
 
 5.4 Use from the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -518,7 +597,8 @@ fallback, and took 2 min 5 s of wall time with two cases side by side.
 ``esspel.cosim.run(parameters, scenario, folder)`` runs one case and returns
 its records as arrays on a uniform time grid, with the count reads and the
 clock edges at their own instants. The scenario sets the stop time, the
-warm-start codes, the fallback bit, a mode change, a bank offset, a drift of
+warm-start codes, the CARRY value (the reset value when it is not given),
+the fallback bit, a mode change, a bank offset, a drift of
 the bank offset in fF against time, a temperature ramp in degrees C against
 time, a step of the divider delay in ns against time, a skew of the logic's
 DIV in ns against time, and a current kick into VTUNE. A run that spends its

@@ -34,6 +34,7 @@ SCENARIO = {
     "stop_us":        None,
     "fallback":       False,
     "warm":           None,
+    "carry_units":    None,
     "mode_switch_us": None,
     "offset_ff":      0.0,
     "drift":          [],
@@ -114,6 +115,11 @@ def check_scenario(scenario):
         if not isinstance(s["warm"], (list, tuple)) or len(s["warm"]) != 2:
             raise ValueError("warm must hold a coarse and a fine code")
         s["warm"] = (_code("warm coarse", s["warm"][0]), _code("warm fine", s["warm"][1]))
+
+    if s["carry_units"] is not None:
+        value = s["carry_units"]
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 63:
+            raise ValueError(f"carry_units must be a whole count from 1 to 63, got {value!r}")
 
     if s["mode_switch_us"] is not None:
         s["mode_switch_us"] = _number("mode_switch_us", s["mode_switch_us"], 0.2, s["stop_us"])
@@ -221,6 +227,7 @@ def host_parameters(scenario):
         "WARM_COARSE": warm[0] if warm else 0,
         "WARM_FINE":   warm[1] if warm else 31,
         "MODE_CYCLE":  mode_cycle,
+        "CARRY_UNITS": s["carry_units"] or 0,
     }
 
 

@@ -71,14 +71,32 @@ def final_window(records, span=0.5e-6):
     return records["time"] >= records["time"][-1] - span
 
 
-def fine_steps(events):
-    """Fine-code changes made by drift tracking, as (time, step) pairs."""
-    times, new, old = changes(events, "fine")
+def carry_units(p):
+    """Fine units that one coarse step of the bank law is worth, as the host writes it."""
+    return max(1, min(63, round(p["coarse_step_ff"] / p["fine_step_ff"])))
+
+
+def drift_steps(events, units=None):
+    """Code changes made by drift tracking, as (time, direction, carry) with
+    direction -1 where capacitance comes out and +1 where it goes in. A carry
+    moves the coarse code by one and the fine code from its end back by units
+    less one. Any other change in TRACK has direction 0."""
+    instants = np.unique(np.concatenate([changes(events, "fine")[0], changes(events, "coarse")[0]]))
     steps = []
-    for time, after, before in zip(times, new, old):
-        index = np.searchsorted(events["time"], time, side="left") - 1
-        if events["sequence"][index] == TRACK and abs(int(after) - int(before)) == 1:
-            steps.append((float(time), int(after) - int(before)))
+    for time in instants:
+        if value_at(events, "sequence", time - TIE_S) != TRACK:
+            continue
+        before = value_at(events, "fine", time - TIE_S)
+        after = value_at(events, "fine", time)
+        coarse = value_at(events, "coarse", time) - value_at(events, "coarse", time - TIE_S)
+        direction, carry = 0, coarse != 0
+        if coarse == 0 and abs(after - before) == 1:
+            direction = after - before
+        elif units is not None and coarse == -1 and before == 0 and after == units - 1:
+            direction = -1
+        elif units is not None and coarse == 1 and before == 63 and after == 64 - units:
+            direction = 1
+        steps.append((float(time), direction, carry))
     return steps
 
 
@@ -162,16 +180,17 @@ def check_read_back(records, checks):
                                  and records["fine_read"][-1] == records["fine"][-1])
 
 
-def check_steps(records, checks, down, up):
-    """Every drift step goes the right way, at its pacing and after persistence,
-    with at least down steps down and up steps up."""
+def check_steps(records, checks, down, up, units=None, carries=(0, 0)):
+    """Every drift step and carry goes the right way, at its pacing and after
+    persistence, with at least down steps down, up steps up, and the carries
+    down and up that carries asks for."""
     events = records["events"]
-    steps = fine_steps(events)
+    steps = drift_steps(events, units)
     right, paced, persisted = True, True, True
-    for index, (time, step) in enumerate(steps):
+    for index, (time, step, _) in enumerate(steps):
         high_before = value_at(events, "hi", time - 1e-12)
         low_before = value_at(events, "lo", time - 1e-12)
-        # HI means VTUNE above the window, so a fine unit comes out
+        # HI means VTUNE above the window, so capacitance comes out
         if (high_before and step != -1) or (low_before and step != 1) or not (high_before or low_before):
             right = False
         side = "hi" if high_before else "lo"
@@ -183,9 +202,15 @@ def check_steps(records, checks, down, up):
     checks["step_pacing"] = paced
     checks["step_persistence"] = persisted
     if down:
-        checks["steps_down"] = sum(1 for _, step in steps if step < 0) >= down
+        checks["steps_down"] = sum(1 for _, step, carry in steps if step < 0 and not carry) >= down
     if up:
-        checks["steps_up"] = sum(1 for _, step in steps if step > 0) >= up
+        checks["steps_up"] = sum(1 for _, step, carry in steps if step > 0 and not carry) >= up
+    if carries[0]:
+        checks["carries_down"] = sum(1 for _, step, carry in steps if step < 0 and carry) >= carries[0]
+    if carries[1]:
+        checks["carries_up"] = sum(1 for _, step, carry in steps if step > 0 and carry) >= carries[1]
+    if not any(carries):
+        checks["no_carry"] = not any(carry for _, _, carry in steps)
     return steps
 
 
@@ -349,7 +374,7 @@ def residual(parameters, records, checks):
     handover = first_time(events, "en")
     outside = handover is not None and (value_at(events, "lo", handover) or value_at(events, "hi", handover))
     checks["outside_at_handover"] = bool(outside)
-    steps = check_steps(records, checks, 0, 1)
+    steps = check_steps(records, checks, 0, 1, carry_units(parameters))
     check_phase_locked(records, checks)
     check_vtune_inside(records, checks, *parameters["window_v"])
     return {"lock_us": lock * 1e6 if lock else None, "steps": len(steps), "vtune_v": records["vtune"][-1]}
@@ -407,29 +432,57 @@ def relock(parameters, records, checks):
 
 def drift_both(parameters, records, checks):
     lock = check_lock(records, checks, limit_us=10.0)
-    steps = check_steps(records, checks, 1, 1)
+    steps = check_steps(records, checks, 1, 1, carry_units(parameters))
     if lock is not None:
         check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
     check_never_cal_fail(records, checks)
     check_vtune_inside(records, checks, *parameters["window_v"])
-    gaps = np.diff([time for time, _ in steps]) * 1e6
-    return {"steps_down": sum(1 for _, s in steps if s < 0), "steps_up": sum(1 for _, s in steps if s > 0),
+    gaps = np.diff([time for time, _, _ in steps]) * 1e6
+    return {"steps_down": sum(1 for _, s, _ in steps if s < 0), "steps_up": sum(1 for _, s, _ in steps if s > 0),
             "min_gap_us": float(gaps.min()) if len(gaps) else None}
+
+
+def carry(parameters, records, checks, down):
+    events = records["events"]
+    lock = check_lock(records, checks, limit_us=10.0)
+    units = carry_units(parameters)
+    steps = check_steps(records, checks, 1, 0, units, (1, 0)) if down else \
+        check_steps(records, checks, 0, 1, units, (0, 1))
+    if lock is not None:
+        check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
+    check_never_cal_fail(records, checks)
+    checks["no_drift_limit"] = not records["status_drift_limit"].any()
+    check_vtune_inside(records, checks, *parameters["window_v"])
+    check_read_back(records, checks)
+    carried = [time for time, _, was_carry in steps if was_carry]
+    after = records["time"] >= (carried[0] if carried else np.inf)
+    peak = float(np.max(np.abs(wrapped_phase(records["phase_ps"][after])))) if after.any() else None
+    return {"steps": len(steps), "carries": len(carried), "carry_us": carried[0] * 1e6 if carried else None,
+            "peak_after_carry_ps": peak, "coarse": records["coarse"][-1], "fine": records["fine"][-1],
+            "vtune_v": records["vtune"][-1]}
+
+
+def carry_down(parameters, records, checks):
+    return carry(parameters, records, checks, True)
+
+
+def carry_up(parameters, records, checks):
+    return carry(parameters, records, checks, False)
 
 
 def drift_limit(parameters, records, checks):
     check_lock(records, checks, limit_us=10.0)
-    check_steps(records, checks, 1, 0)
-    checks["fine_at_end"] = records["fine"][-1] == 0
+    check_steps(records, checks, 1, 0, carry_units(parameters))
+    checks["banks_at_end"] = records["fine"][-1] == 0 and records["coarse"][-1] == 0
     checks["drift_limit_set"] = bool(records["status_drift_limit"][-1])
     checks["still_locked"] = bool(records["lock"][-1])
     check_never_cal_fail(records, checks)
-    return {"fine": records["fine"][-1], "vtune_v": records["vtune"][-1]}
+    return {"coarse": records["coarse"][-1], "fine": records["fine"][-1], "vtune_v": records["vtune"][-1]}
 
 
-def fine_exhausted(parameters, records, checks):
+def banks_exhausted(parameters, records, checks):
     events = records["events"]
-    checks["fine_at_end"] = records["fine"][-1] == 0
+    checks["banks_at_end"] = records["fine"][-1] == 0 and records["coarse"][-1] == 0
     checks["cal_fail_set"] = bool(records["status_cal_fail"][-1])
     checks["lock_released"] = records["lock"][-1] == 0
     check_never_lock_with_cal_fail(records, checks)
@@ -448,7 +501,7 @@ def fallback(parameters, records, checks):
         check_lock_held(records, checks, lock + cosim.RESET_RELEASE)
     else:
         checks["helper_alone"] = False
-    check_steps(records, checks, 1, 0)
+    check_steps(records, checks, 1, 0, carry_units(parameters))
     check_never_cal_fail(records, checks)
     return {"lock_us": lock * 1e6 if lock else None, "fine": records["fine"][-1]}
 
@@ -513,31 +566,37 @@ def centre(p):
     return [p["coarse_centre"], p["fine_centre"]]
 
 
-def fine_end(p, heavy_ff):
-    """Warm start at fine code 1, with the tank heavy_ff above what that code needs."""
-    return {"stop_us": 11.0, "warm": [p["coarse_centre"], 1],
-            "offset_ff": p["fine_step_ff"] * (p["fine_centre"] - 1) + heavy_ff}
+def bank_end(p, heavy_ff, coarse, fine, stop_us=11.0):
+    """Warm start at the given codes, with the tank heavy_ff above what they
+    need (light where negative)."""
+    return {"stop_us": stop_us, "warm": [coarse, fine],
+            "offset_ff": p["coarse_step_ff"] * (p["coarse_centre"] - coarse)
+            + p["fine_step_ff"] * (p["fine_centre"] - fine) + heavy_ff}
 
 
 # name: (check, bank-law changes, scenario from the parameter set)
 CASES = {
-    "cold_start":     (cold_start, {}, lambda p: {"stop_us": 13.0}),
-    "half_step":      (half_step, {}, lambda p: {"stop_us": 13.0, "offset_ff": p["coarse_step_ff"] / 2}),
+    "cold_start":      (cold_start, {}, lambda p: {"stop_us": 13.0}),
+    "half_step":       (half_step, {}, lambda p: {"stop_us": 13.0, "offset_ff": p["coarse_step_ff"] / 2}),
     # A coarse step of 20.7 MHz ends the search 18 MHz fast, so VTUNE settles near 0.6 V
-    "residual":       (residual, {"coarse_step_ff": 7.0}, lambda p: {"stop_us": 14.0, "offset_ff": 0.91}),
-    "warm_start":     (warm_start, {}, lambda p: {"stop_us": 8.0, "warm": centre(p)}),
-    "cal_fail":       (cal_fail, {}, lambda p: {"stop_us": 30.0, "offset_ff": 250.0}),
-    "relock":         (relock, {}, lambda p: {"stop_us": 29.0, "warm": centre(p),
-                                              "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
-    "drift_both":     (drift_both, {}, lambda p: {"stop_us": 18.5, "warm": centre(p),
-                                                  "drift": [[7.5, 0.0], [8.5, 6.0], [11.0, 6.0], [13.0, -6.0]]}),
-    # One step down recentres VTUNE at the end of the range
-    "drift_limit":    (drift_limit, {}, lambda p: fine_end(p, 5.5)),
-    # HI stays after the last unit, which is a failed calibration
-    "fine_exhausted": (fine_exhausted, {}, lambda p: fine_end(p, 9.0)),
-    "fallback":       (fallback, {}, lambda p: {"stop_us": 11.0, "warm": centre(p), "fallback": True,
-                                                "drift": [[7.5, 0.0], [8.5, 6.0]]}),
-    "divided_edge":   (divided_edge, {}, divided_edge_scenario),
+    "residual":        (residual, {"coarse_step_ff": 7.0}, lambda p: {"stop_us": 14.0, "offset_ff": 0.91}),
+    "warm_start":      (warm_start, {}, lambda p: {"stop_us": 8.0, "warm": centre(p)}),
+    "cal_fail":        (cal_fail, {}, lambda p: {"stop_us": 30.0, "offset_ff": 250.0}),
+    "relock":          (relock, {}, lambda p: {"stop_us": 29.0, "warm": centre(p),
+                                               "drift": [[STEP_US, 0.0], [STEP_US + 0.02, 20.0]]}),
+    "drift_both":      (drift_both, {}, lambda p: {"stop_us": 18.5, "warm": centre(p),
+                                                   "drift": [[7.5, 0.0], [8.5, 6.0], [11.0, 6.0], [13.0, -6.0]]}),
+    # HI or LO stays after the fine bank's last unit, so the tracker carries
+    # into the coarse bank and steps on from the far side of the fine range
+    "carry_down":      (carry_down, {}, lambda p: bank_end(p, 9.0, p["coarse_centre"], 1, 13.0)),
+    "carry_up":        (carry_up, {}, lambda p: bank_end(p, -9.0, p["coarse_centre"], 62, 13.0)),
+    # One step down recentres VTUNE with both banks at their end
+    "drift_limit":     (drift_limit, {}, lambda p: bank_end(p, 5.5, 0, 1)),
+    # HI stays after the last unit of both banks, which is a failed calibration
+    "banks_exhausted": (banks_exhausted, {}, lambda p: bank_end(p, 9.0, 0, 1)),
+    "fallback":        (fallback, {}, lambda p: {"stop_us": 11.0, "warm": centre(p), "fallback": True,
+                                                 "drift": [[7.5, 0.0], [8.5, 6.0]]}),
+    "divided_edge":    (divided_edge, {}, divided_edge_scenario),
 }
 
 
@@ -556,8 +615,10 @@ def run_case(name, parameters, osdi, folder):
     """Run one case. Return its line, the number of failed checks and whether it ran."""
     check, law, scenario = CASES[name]
     case_parameters = dict(parameters, **law)
+    # The host writes the bank law's carry worth, which the reset value does not match
+    settings = dict(scenario(case_parameters), carry_units=carry_units(case_parameters))
     try:
-        records = cosim.run(case_parameters, scenario(case_parameters), folder / name, osdi=osdi)
+        records = cosim.run(case_parameters, settings, folder / name, osdi=osdi)
         checks = {}
         figures = check(case_parameters, records, checks)
     except (OSError, RuntimeError, ValueError, IndexError) as error:

@@ -104,6 +104,8 @@ def ramp(parameters, folder, temperatures, each_way_us):
             "lol_flags": rising_edges(records["lol"], start),
             "peak_error_ps": float(np.max(np.abs(phase[start:] - phase[start]))),
             "fine_span": int(np.ptp(records["fine"][start:])),
+            "coarse_span": int(np.ptp(records["coarse"][start:])),
+            "coarse_moves": int(np.count_nonzero(np.diff(records["coarse"][start:]))),
             "drift_limit": int(np.any(records["status_drift_limit"][start:]))}
 
 

@@ -8,6 +8,7 @@ module cosim_host #(
     parameter int WARM        = 0,
     parameter int WARM_COARSE = 0,
     parameter int WARM_FINE   = 31,
+    parameter int CARRY_UNITS = 0,       // fine units a coarse carry is worth, 0 for the reset value
     parameter int MODE_CYCLE  = 0        // cycle of a write that flips the mode bit, 0 for none
 ) (
     input  wire  [5:0]  sense,
@@ -113,6 +114,12 @@ module cosim_host #(
                     write_data   <= {6'd0, WARM != 0, FALLBACK != 0};
                     write_enable <= 1'b1;
                 end
+                16'd5:
+                    if (CARRY_UNITS != 0) begin
+                        address      <= 4'h7;
+                        write_data   <= 8'(CARRY_UNITS);
+                        write_enable <= 1'b1;
+                    end
                 default:
                     if (MODE_CYCLE != 0 && cycle == 16'(MODE_CYCLE)) begin
                         address      <= 4'h0;

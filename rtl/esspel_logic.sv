@@ -40,10 +40,13 @@ module esspel_logic (
     logic       power_down;
     logic [5:0] warm_coarse;
     logic [5:0] warm_fine;
+    logic [5:0] carry_units;
     logic       fine_load;
     logic [5:0] fine_load_code;
     logic [5:0] fine;
     logic       tracking;
+    logic       coarse_down;
+    logic       coarse_up;
     logic       at_end;
     logic       exhausted;
     logic       lock;
@@ -105,6 +108,8 @@ module esspel_logic (
         .count           (count),
         .flag            (flag),
         .exhausted       (exhausted),
+        .coarse_down     (coarse_down),
+        .coarse_up       (coarse_up),
         .pd              (PD),
         .preset          (PRESET),
         .divider_request (divider_request),
@@ -124,16 +129,20 @@ module esspel_logic (
     );
 
     drift_tracker drift (
-        .clock     (CTRL_CLK),
-        .reset_n   (reset_n),
-        .enable    (tracking),
-        .load      (fine_load),
-        .load_code (fine_load_code),
-        .high      (high),
-        .low       (low),
-        .code      (fine),
-        .at_end    (at_end),
-        .exhausted (exhausted)
+        .clock       (CTRL_CLK),
+        .reset_n     (reset_n),
+        .enable      (tracking),
+        .load        (fine_load),
+        .load_code   (fine_load_code),
+        .coarse      (C),
+        .carry_units (carry_units),
+        .high        (high),
+        .low         (low),
+        .code        (fine),
+        .coarse_down (coarse_down),
+        .coarse_up   (coarse_up),
+        .at_end      (at_end),
+        .exhausted   (exhausted)
     );
 
     thermometer fine_decoder (
@@ -156,6 +165,7 @@ module esspel_logic (
         .power_down   (power_down),
         .warm_coarse  (warm_coarse),
         .warm_fine    (warm_fine),
+        .carry_units  (carry_units),
         .lock         (LOCK),
         .lol_set      (lol_set),
         .cal_fail     (cal_fail),

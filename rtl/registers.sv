@@ -17,6 +17,7 @@ module registers (
     output logic       power_down,
     output logic [5:0] warm_coarse,
     output logic [5:0] warm_fine,
+    output logic [5:0] carry_units,
 
     // Status
     input  logic       lock,
@@ -41,6 +42,12 @@ module registers (
     localparam logic [3:0] COARSE      = 4'h4;
     localparam logic [3:0] FINE        = 4'h5;
     localparam logic [3:0] STATE       = 4'h6;
+    localparam logic [3:0] CARRY       = 4'h7;
+
+    // Fine units that one coarse step is worth, 7.7 to 9.4 at tt, 4.0 to 9.5
+    // at ss_hot and 9.5 to 12.8 at ff_cold over the bands. Below the tt
+    // median, so a carry's net step goes the wanted way at most codes.
+    localparam logic [5:0] CARRY_RESET = 6'd8;
 
     logic       status_read;
     logic [7:0] selected;
@@ -53,11 +60,13 @@ module registers (
             {power_down, warm, fallback} <= 3'b000;
             warm_coarse                  <= 6'd0;
             warm_fine                    <= 6'd31;
+            carry_units                  <= CARRY_RESET;
         end else if (write_enable) begin
             case (address)
                 CONTROL:     {power_down, warm, fallback} <= write_data[2:0];
                 WARM_COARSE: warm_coarse                  <= write_data[5:0];
                 WARM_FINE:   warm_fine                    <= write_data[5:0];
+                CARRY:       carry_units                  <= write_data[5:0];
                 default: ;
             endcase
         end
@@ -78,6 +87,7 @@ module registers (
             COARSE:      selected = {2'd0, coarse};
             FINE:        selected = {2'd0, fine};
             STATE:       selected = {5'd0, state_code};
+            CARRY:       selected = {2'd0, carry_units};
             default:     selected = 8'd0;
         endcase
 

@@ -18,6 +18,8 @@ module sequencer (
     input  logic [7:0] count,
     input  logic       flag,
     input  logic       exhausted,
+    input  logic       coarse_down,
+    input  logic       coarse_up,
 
     // Analog controls
     output logic       pd,
@@ -146,6 +148,10 @@ module sequencer (
             window    <= window + 5'd1;
             if (read_now) last_count <= count;
             if (state == ACQUIRE || state == QUALIFY) acquire_timer <= acquire_timer + 10'd1;
+
+            // Drift carries, in the edge that moves the fine code back
+            if (coarse_down)    coarse <= coarse - 6'd1;
+            else if (coarse_up) coarse <= coarse + 6'd1;
 
             if (power_down) begin
                 state           <= OFF;

@@ -40,7 +40,8 @@ def high_then_step(asserted, step):
 def test_step_down_on_high_passes():
     checks = {}
     logic_bench.check_steps(step_records(high_then_step(20 * CYCLE, -1)), checks, 1, 0)
-    assert checks == {"step_direction": True, "step_pacing": True, "step_persistence": True, "steps_down": True}
+    assert checks == {"step_direction": True, "step_pacing": True, "step_persistence": True, "steps_down": True,
+                      "no_carry": True}
 
 
 def test_step_up_on_high_fails():
@@ -76,8 +77,69 @@ def test_step_pacing_finds_the_short_gap_in_either_order(gaps):
 
 
 def test_steps_outside_track_are_loads():
-    rows = [(0.0, {"sequence": 1}), (1e-6, {"fine": 31})]
-    assert logic_bench.fine_steps(events(rows)) == []
+    rows = [(0.0, {"sequence": 1}), (1e-6, {"fine": 31}), (2e-6, {"coarse": 30})]
+    assert logic_bench.drift_steps(events(rows), 6) == []
+
+
+# ------------------------------------------------------------------------------
+# Carries into the coarse bank
+# ------------------------------------------------------------------------------
+def carry_rows(side, coarse, before, after, units_changed_first=False):
+    """A step to the fine code's end, then a carry at 1.5 us, coarse and fine
+    on two lines of one instant in either order."""
+    start, carry = 1e-6, 1.5e-6 + 20 * CYCLE
+    rows = [(0.0, {"coarse": 32, "fine": before + (1 if side == "hi" else -1)}),
+            (start - 20 * CYCLE, {side: 1}), (start, {"fine": before})]
+    lines = [(carry, {"fine": after}), (carry, {"coarse": coarse})]
+    return rows + (lines if units_changed_first else lines[::-1])
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_carry_down_on_high_passes(first):
+    checks = {}
+    steps = logic_bench.check_steps(step_records(carry_rows("hi", 31, 0, 5, first)), checks, 1, 0, 6, (1, 0))
+    assert all(checks.values()) and [step[1:] for step in steps] == [(-1, False), (-1, True)]
+
+
+def test_carry_up_on_low_passes():
+    checks = {}
+    logic_bench.check_steps(step_records(carry_rows("lo", 33, 63, 58)), checks, 0, 1, 6, (0, 1))
+    assert all(checks.values())
+
+
+@pytest.mark.parametrize("side, coarse, before, after", [
+    ("hi", 33, 0, 5),      # coarse the wrong way
+    ("lo", 31, 63, 58),
+    ("hi", 31, 0, 6),      # fine moved back by the whole worth
+    ("hi", 31, 0, 58),     # fine moved as for the other end
+    ("lo", 33, 63, 57),
+])
+def test_wrong_carry_fails(side, coarse, before, after):
+    checks = {}
+    carries = (1, 0) if side == "hi" else (0, 1)
+    down, up = (1, 0) if side == "hi" else (0, 1)
+    logic_bench.check_steps(step_records(carry_rows(side, coarse, before, after)), checks, down, up, 6, carries)
+    assert not checks["step_direction"]
+    assert not checks.get("carries_down", True) or not checks.get("carries_up", True)
+
+
+def test_carry_where_none_is_expected_fails():
+    checks = {}
+    logic_bench.check_steps(step_records(carry_rows("hi", 31, 0, 5)), checks, 1, 0, 6)
+    assert checks["step_direction"] and not checks["no_carry"]
+
+
+def test_carry_counts_in_the_pacing():
+    rows = [(0.0, {"coarse": 32, "fine": 1, "hi": 1}), (1e-6, {"fine": 0}),
+            (1.3e-6, {"coarse": 31, "fine": 5})]
+    checks = {}
+    logic_bench.check_steps(step_records(rows), checks, 1, 0, 6, (1, 0))
+    assert checks["step_direction"] and checks["carries_down"] and not checks["step_pacing"]
+
+
+def test_carry_units_from_the_bank_law():
+    assert logic_bench.carry_units({"coarse_step_ff": 5.4, "fine_step_ff": 0.85}) == 6
+    assert logic_bench.carry_units({"coarse_step_ff": 4.922, "fine_step_ff": 0.5695}) == 9
 
 
 # ------------------------------------------------------------------------------

@@ -167,6 +167,9 @@ def test_scenario_fills_defaults():
     {"stop_us": 5, "warm": [3]},
     {"stop_us": 5, "drift": [[2.0, 1.0], [1.0, 2.0]]},
     {"stop_us": 5, "fallback": 1},
+    {"stop_us": 5, "carry_units": 0},
+    {"stop_us": 5, "carry_units": 64},
+    {"stop_us": 5, "carry_units": 8.0},
     {},
 ])
 def test_scenario_rejects_bad_settings(scenario):
@@ -176,7 +179,12 @@ def test_scenario_rejects_bad_settings(scenario):
 
 def test_host_mode_switch_cycle():
     settings = cosim.host_parameters({"stop_us": 20, "warm": [30, 7], "mode_switch_us": 10.05})
-    assert settings == {"FALLBACK": 0, "WARM": 1, "WARM_COARSE": 30, "WARM_FINE": 7, "MODE_CYCLE": 781}
+    assert settings == {"FALLBACK": 0, "WARM": 1, "WARM_COARSE": 30, "WARM_FINE": 7, "MODE_CYCLE": 781,
+                        "CARRY_UNITS": 0}
+
+
+def test_host_carry_units_written_when_set():
+    assert cosim.host_parameters({"stop_us": 20, "carry_units": 9})["CARRY_UNITS"] == 9
 
 
 def test_drift_points_in_seconds():
