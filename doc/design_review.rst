@@ -115,10 +115,10 @@ part stands in ``signoff/pending``.
      - high
      - Handover and lock are allowed with HI or LO asserted, and drift
        tracking recentres VTUNE. CAL_FAIL for HI or LO is set only when it
-       persists with the fine bank at its end.
+       persists with the fine and coarse banks both at their end.
      - ``logic`` bench: cases ``residual`` (locks with VTUNE outside the
-       window, and drift tracking recentres it) and ``fine_exhausted``
-       (CAL_FAIL with the fine bank at its end).
+       window, and drift tracking recentres it) and ``banks_exhausted``
+       (CAL_FAIL with both banks at their end).
    * - R12
      - A current-starved Tp goes as C/I while the constant-gm current goes
        as 1/(µR²), so the loop gain moves by 1.46 cold and 0.65 hot at
@@ -240,10 +240,21 @@ part stands in ``signoff/pending``.
        that the tank drifts at fixed codes from -40 to 125 °C, so a ramp
        from either end runs out of fine range and the loop slips.
      - high
-     - Not fixed. A range of twice the drift needs room in the tank for a
-       larger bank (a smaller coil, or a segmented fine bank), which the
-       present tank plan does not have.
-     - ``model`` bench: ``ramp_slips``, open in ``signoff/pending``.
+     - A drift step that is due with the fine code at its end carries into
+       the coarse bank. The coarse code moves by one band towards the wanted
+       frequency and the fine code moves back by CARRY - 1 units, so the net
+       step is about one fine unit. CARRY is a register (reset 9), because
+       the coarse step is worth 8.6 fine units at tt and 9.6 at ff_cold in
+       the model fits. The tank is unchanged. DRIFT_LIMIT and CAL_FAIL now
+       mean that both banks are at their end. Open: at ff_cold the fast
+       ramp outruns the step pacing, and the binary coarse bank's larger
+       carries step more than the loop absorbs (Design failures, section
+       11, attempt 3).
+     - ``logic`` bench: cases ``carry_down``, ``carry_up``, ``drift_limit``
+       and ``banks_exhausted``. ``model`` bench: ``ramp_slips`` and
+       ``ramp_lol`` 0 at tt and ff_cold, ``ramp_fast_slips`` and
+       ``ramp_fast_lol`` 0 at tt and 1858 and 1 at ff_cold (model), open in
+       ``signoff/pending``.
    * - R26
      - In the loop bench's transistor run at tt the tank runs about 2.4 MHz
        slower while REF is high, when the dummy sampler with its 4 × 4 µm

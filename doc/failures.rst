@@ -622,8 +622,9 @@ bench. The tt fit puts the oscillator at 5.0626, 5.0050 and 4.9138 GHz at
 0.541 fF (about 1.52 MHz). The drift reaches 1.37 MHz/µs at the cold end of
 the ramp and 1.61 MHz/µs at the hot end.
 
-The causes found in the records of the tt ``model`` bench run are listed
-below, in the order they stop the ramp.
+The causes found in the records of the ``model`` bench runs are listed
+below, in the order they stop the ramp. The rows name their corner where it
+is not tt.
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +655,8 @@ below, in the order they stop the ramp.
        1.2 MHz unit in an earlier ff_cold ``model`` bench run). With the
        VTUNE reach the tt ramp needs 82 units below mid code going up and
        84 above it going down (attempt 2).
-     - Not fixed (attempt 2).
+     - Drift tracking carries into the coarse bank at the fine code's end
+       (attempt 3). The 100 µs ramps then hold lock at tt and ff_cold.
    * - One step every 80 cycles (1.024 µs) gives 1.48 MHz/µs at tt, under
        the 1.61 MHz/µs of the hot end and half of the 3.2 MHz/µs of the fast
        ramp.
@@ -669,6 +671,31 @@ below, in the order they stop the ramp.
        rounding of the event times.
      - The check asks for 0.5 µs, with the same margin below the pacing as
        the old 1 µs had below 1.024 µs.
+   * - At ff_cold with CARRY at 8, ``ramp_up`` slipped at every carry from
+       79.9 µs on (234 to 249 ps) and set LOL, and ``ramp_down`` slipped
+       once, at its last carry at 118.3 µs (246 ps). ``ramp_slips`` 284,
+       ``ramp_lol_flags`` 1.
+     - The carry's net step. The ff_cold fit puts a coarse step at 9.59
+       fine units, so a carry with CARRY at 8 moves 2.59 units (1.07 fF,
+       about 3.2 MHz), and the phase error peaked at 65 to 96 ps after the
+       carries that did not slip. A step of the bank offset alone in the
+       model at ff_cold gave 36.6 ps for 1.59 units, 60.6 ps for 2.00,
+       79.5 ps for 2.26 and a slip for 2.59 units.
+     - CARRY resets to 9, a net step of 1.59 units at ff_cold and 0.64 at
+       tt in the fits. The 100 µs ramps at ff_cold then gave 0 slips and
+       0 LOL flags, with at most 38.2 ps after a carry.
+   * - At ff_cold ``ramp_fast`` slipped from 32.3 µs, before any carry, with
+       VTUNE past 1.45 V. LOL followed at 34.7 µs, band search ran again at
+       42.7 µs and CAL_FAIL was set at 56.1 µs (1858 slips and 1 LOL flag,
+       with CARRY at 8 and at 9).
+     - The step pacing. One unit of 1.22 MHz every 0.512 µs tracks
+       2.4 MHz/µs at ff_cold, against 4.4 MHz/µs at the cold end of the
+       fast ramp and 3.5 MHz/µs at 27 °C.
+     - Not fixed. A trial with steps every 20 cycles (0.256 µs, 4.8 MHz/µs)
+       ran the ff_cold fast ramp alone with 0 slips, 0 LOL flags, a peak
+       phase error of 42.8 ps and 17 coarse moves (model, CARRY at 9). It
+       is not kept, because the pacing of 40 cycles was to stay in this
+       change and the logic bench's ``step_pacing`` check asks for 0.5 µs.
 
 The attempts at the two rows are listed below. Attempts 1 and 2 ran the
 ``model`` bench's ramp function on the parameter set of the tt ``model``
@@ -710,11 +737,38 @@ bench run, which these changes of the logic and the model deck do not alter.
        capacitors in series with a biased middle node, measured a Q of 2 to
        8 at 5 GHz in the same AC run, against 8.6 on and 19.7 off for the
        present unit, so 127 of them would load the tank.
+   * - 3
+     - Carries into the coarse bank with the present banks and tank. A step
+       that is due with the fine code at its end moves the coarse code one
+       band the wanted way and the fine code back by CARRY - 1 units.
+       CARRY is a register. ``model`` bench at tt (this change, 5 min 57 s
+       of wall time, CARRY at 9): ``ramp_slips`` 0, ``ramp_lol_flags`` 0,
+       ``ramp_fast_slips`` 0, ``ramp_fast_lol_flags`` 0, ``lock_time_us``
+       11.38. ``ramp_up`` ran coarse codes 28 to 23 in 5 carries,
+       ``ramp_down`` 19 to 25 in 6, the fast ramp 7 carries, DRIFT_LIMIT
+       never set, peak phase errors 13.9, 10.7 and 45.1 ps. With CARRY at 8
+       the tt figures were the same but for peaks of 42.7, 26.1 and
+       32.6 ps (4 min 36 s). ``model`` bench at ff_cold (this change,
+       7 min 2 s, CARRY at 9): ``ramp_slips`` 0, ``ramp_lol_flags`` 0,
+       ``ramp_fast_slips`` 1858, ``ramp_fast_lol_flags`` 1,
+       ``lock_time_us`` 12.21. ``ramp_up`` ran coarse codes 43 to 33 in
+       10 carries and ``ramp_down`` 29 to 40 in 11. With CARRY at 8 it gave
+       284, 1, 1858 and 1 (5 min 56 s).
+     - Met at tt. At ff_cold the 100 µs ramps are met and the fast ramp is
+       not, because it outruns the step pacing before the first carry. The
+       model's coarse bank is linear, so these runs do not hold the binary
+       bank's uneven steps. In the ``vco`` bench's band runs (schematic)
+       the net carry step with CARRY at 9 is 1.93 to 6.38 MHz over the
+       codes 29 to 43 that the ff_cold ramps visit, largest at 31 to 32,
+       and -4.14 to 3.54 MHz at ss_hot near its 5.0 GHz band. The larger
+       of these are beyond the 2.8 MHz that the ff_cold model absorbed
+       without a slip (section 4.2 of the logic datasheet).
 
-A fine range of twice the drift needs a tank with room for the bank, for
-example a coil near 1.0 nH with about 1.03 pF of tank at 5 GHz, or a
-segmented fine bank whose larger segments are matched to the units they
-replace. Either changes the tank plan, and neither has been run.
+The coarse carries give the range without a change to the tank. Two parts
+stay open. The fast ramp at ff_cold needs steps about twice as often as the
+present pacing, and the binary coarse bank's major carries need either a
+coarse bank with even steps near the carries or a loop that absorbs about
+6 MHz at once.
 
 12. Bench run times
 -------------------

@@ -179,7 +179,7 @@ read 0.
      - CARRY
      - RW
      - 5:0 fine units that one coarse step is worth (section 4.2)
-     - 8
+     - 9
 
 4. Sequence
 -----------
@@ -325,42 +325,51 @@ not carry again until the fine range has been crossed. A CARRY of 0 acts
 as 1.
 
 The ratio of the coarse step to the fine unit is listed below, from the band
-runs and the fine-step runs of the ``vco`` bench (schematic, this change),
-over the coarse codes within 12 of the band nearest 5.0 GHz. The fine unit at
-each code is the measured one scaled by the cube of the band's frequency.
+runs and the fine-step runs of the ``vco`` bench (schematic, this change).
+The fine unit at each code is the measured one scaled by the cube of the
+band's frequency. The codes are those that the ramps of the ``model`` bench
+visited at tt and ff_cold (this change), and those within 12 of the band
+nearest 5.0 GHz at ss_hot, where the model bench runs no ramp. The last
+column is the net step of a carry with CARRY at 9.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 42
+   :widths: 14 14 10 16 16 30
 
    * - Corner
+     - Codes
      - Median
      - Least
      - Most
-     - Largest step against 8 units
+     - Net carry step
    * - tt
-     - 8.7
-     - 7.7 (31 to 32)
-     - 8.8
-     - 1.4 MHz, 0.78 units (14 to 15)
+     - 19 to 28
+     - 8.6
+     - 8.25 (23 to 24)
+     - 8.79
+     - 0.25 to 0.79 units, 0.42 to 1.35 MHz
    * - ss_hot
-     - 8.7
-     - 5.9 (15 to 16)
-     - 9.5
-     - 4.1 MHz, 2.1 units (15 to 16)
+     - 0 to 22
+     - 8.5
+     - 5.90 (15 to 16)
+     - 9.54
+     - -2.10 to 1.54 units, -4.14 to 3.54 MHz
    * - ff_cold
+     - 29 to 43
      - 9.7
-     - 9.5
-     - 12.1 (47 to 48)
-     - 4.9 MHz, 4.1 units (47 to 48)
+     - 9.53
+     - 12.76 (31 to 32)
+     - 1.53 to 4.76 units, 1.93 to 6.38 MHz
 
-The binary coarse bank's major carries (codes 15 to 16, 31 to 32 and 47 to
-48) differ from the other steps by up to 4.7 units at ss_hot and 3.0 units at
-ff_cold. The reset value of 8 keeps the net step the wanted way at every tt
-code. At ss_hot the 15 to 16 carry steps 1.1 units the wrong way, which the
-next fine steps take back, and at ff_cold the 47 to 48 carry steps 5.1 units
-(6.1 MHz) the wanted way. Software may write CARRY from a
-characterisation of the part.
+The model's fits give 8.64 at tt and 9.59 at ff_cold, so CARRY is a
+register, and its reset value of 9 lies between the two. A negative net step
+goes the wrong way and is taken back by the next fine steps. The binary
+coarse bank's major carries (codes 15 to 16, 31 to 32 and 47 to 48) differ
+from the other steps by up to 4.7 units at ss_hot and 3.0 units at ff_cold.
+In the model at ff_cold a net step of 2.26 units (2.8 MHz) gave a peak phase
+error of 79.5 ps and 2.59 units (3.2 MHz) slipped, so the larger of these
+carries lie beyond what the loop absorbs (Design failures, section 11).
+Software may write CARRY from a characterisation of the part.
 
 4.3 Special cases
 ~~~~~~~~~~~~~~~~~

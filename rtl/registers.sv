@@ -44,10 +44,10 @@ module registers (
     localparam logic [3:0] STATE       = 4'h6;
     localparam logic [3:0] CARRY       = 4'h7;
 
-    // Fine units that one coarse step is worth, 7.7 to 9.4 at tt, 4.0 to 9.5
-    // at ss_hot and 9.5 to 12.8 at ff_cold over the bands. Below the tt
-    // median, so a carry's net step goes the wanted way at most codes.
-    localparam logic [5:0] CARRY_RESET = 6'd8;
+    // Fine units that one coarse step is worth, 8.6 at tt and 9.6 at ff_cold
+    // in the model fits. A net carry step above about 2.4 MHz slips the
+    // loop at ff_cold, so the reset value sits between the two.
+    localparam logic [5:0] CARRY_RESET = 6'd9;
 
     logic       status_read;
     logic [7:0] selected;
