@@ -45,7 +45,7 @@ module registers (
     localparam logic [3:0] CARRY       = 4'h7;
 
     // Fine units that one coarse step is worth, 8.6 at tt and 9.6 at ff_cold
-    // in the model fits. A net carry step above about 2.4 MHz slips the
+    // in the model fits. A net carry step of about 3 MHz slips the
     // loop at ff_cold, so the reset value sits between the two.
     localparam logic [5:0] CARRY_RESET = 6'd9;
 
