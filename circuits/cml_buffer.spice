@@ -3,11 +3,13 @@
 * ==============================================================================
 .subckt cml_buffer TP TN OUTP OUTN VDD VSS PB
 
-* Tail bias of its own. The pair loads the tank and its capacitance follows
-* the tail current; a local diode lets the kick of the tail's switching on
-* its gate decay in about 5 ns, where the shared NB rail would take hundreds.
-* sixteen PB units, 160 uA
-XMPB   NBD    PB     VDD    VDD sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6  as=12.4  pd=84.6  ps=90.4
+* Tail bias of its own. A kit resistor from VDD feeds the diode instead of
+* the constant-gm rail, so the swing I*R follows the supply and not 1/(mu R).
+* The pair loads the tank and its capacitance follows the tail current, and
+* the local diode lets the kick of the tail's switching on its gate decay in
+* about 5 ns. PB stays in the port list for the parent decks and is not used.
+* about 6.4 kOhm, 160 uA at tt, the same kind as the loads
+XRbias NBD    VDD    VSS    sky130_fd_pr__res_high_po_0p35 l=5.4
 * sixteen NB units as the diode, ratio 25 to the 4 mA tail
 XMdio  NBD    NBD    VSS    VSS sky130_fd_pr__nfet_01v8 w=32   l=1    nf=8  ad=4.64  as=5.22  pd=36.64 ps=41.22
 

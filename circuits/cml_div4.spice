@@ -6,13 +6,16 @@
 * ------------------------------------------------------------------------------
 * Tail bias of its own
 * ------------------------------------------------------------------------------
+* A kit resistor from VDD feeds the diode instead of the constant-gm rail,
+* whose current goes as 1/(mu R^2) and so made the swing I*R follow 1/(mu R).
+* At ss, 1.71 V, 125 C with low passives that rail gave the divider 4.19 mA.
 * The clock pairs load the tank, and their capacitance follows the tail
-* current, so the tank moves by about 1 MHz for each mV on these tails. The
-* tails' own switching kicks their gates, and on the shared NB rail such a
-* kick decays through its 9 kOhm filter over hundreds of ns. A local diode
-* lets it decay in about 7 ns instead.
-* ten PB units, 100 uA
-XMPB     NBD        PB         VDD        VDD sky130_fd_pr__pfet_01v8     w=50   l=1    nf=10 ad=7.25  as=8.7   pd=52.9  ps=63.5
+* current, so the tank moves by about 1 MHz for each mV on these tails. A
+* local diode lets the kick of the tails' switching on their gates decay in
+* about 7 ns, where a shared rail behind its filter would take hundreds.
+* PB stays in the port list for the parent decks and is not used here.
+* about 10 kOhm, 100 uA at tt, the same kind as the loads
+XRbias   NBD        VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=9.3
 * ten NB units as the diode, ratio 27 to the 2.7 mA of the four tails
 XMdio    NBD        NBD        VSS        VSS sky130_fd_pr__nfet_01v8     w=20   l=1    nf=4  ad=2.9   as=4.35  pd=22.9  ps=34.35
 * 2 pF beside the 4.6 pF of the tail gates
@@ -23,7 +26,7 @@ XCnb     NBD        VSS                   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ------------------------------------------------------------------------------
 * The clock pairs sit at the tank common mode of 0.9 V, which leaves the tails
 * only 0.15 to 0.4 V. Near each input crossing the tail drops out of
-* saturation, and this notch sets the lowest input frequency (about 2 GHz).
+* saturation, and this notch limits the lowest input frequency.
 
 * master
 Xtail1   tail_1     NBD         VSS        VSS sky130_fd_pr__nfet_01v8     w=150  l=1    nf=10 ad=21.75 as=26.1  pd=152.9 ps=183.5  $ 750 uA
@@ -31,15 +34,13 @@ Xclk1    track_1    INP        tail_1     VSS sky130_fd_pr__nfet_01v8_lvt w=8   
 Xclkb1   hold_1     INN        tail_1     VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
 Xdp1     master1_n  slave1_n   track_1    VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
 Xdn1     master1_p  slave1_p   track_1    VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
-Xhp1     master1_n  master1_p  hold_1     VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15       ad=3.48  as=3.48  pd=24.58 ps=24.58  $ gm*R about 2, so the hold regenerates
+Xhp1     master1_n  master1_p  hold_1     VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15       ad=3.48  as=3.48  pd=24.58 ps=24.58  $ gm*R about 3, so the hold regenerates
 Xhn1     master1_p  master1_n  hold_1     VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15       ad=3.48  as=3.48  pd=24.58 ps=24.58
-* 553 Ohm loads
+* 830 Ohm loads
 Xr1p0    master1_p  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr1p1    master1_p  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
-Xr1p2    master1_p  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr1n0    master1_n  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr1n1    master1_n  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
-Xr1n2    master1_n  VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 
 * slave
 Xtail2   tail_2     NBD         VSS        VSS sky130_fd_pr__nfet_01v8     w=150  l=1    nf=10 ad=21.75 as=26.1  pd=152.9 ps=183.5
@@ -49,13 +50,15 @@ Xdp2     slave1_n   master1_p  track_2    VSS sky130_fd_pr__nfet_01v8_lvt w=8   
 Xdn2     slave1_p   master1_n  track_2    VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
 Xhp2     slave1_n   slave1_p   hold_2     VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15       ad=3.48  as=3.48  pd=24.58 ps=24.58
 Xhn2     slave1_p   slave1_n   hold_2     VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15       ad=3.48  as=3.48  pd=24.58 ps=24.58
-* 553 Ohm loads
+* The slave's output clocks stage 2. With 553 Ohm loads its swing of 1.1 V
+* differential peak-to-peak left stage 2 running free at about 3.8 GHz at
+* ss, 125 C and low passives, where its latches toggled again inside the
+* slow clock crossings. 830 Ohm raises it to 1.3 V, and stage 2 then
+* follows its clock.
 Xr2p0    slave1_p   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr2p1    slave1_p   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
-Xr2p2    slave1_p   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr2n0    slave1_n   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr2n1    slave1_n   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
-Xr2n2    slave1_n   VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 
 * ------------------------------------------------------------------------------
 * Stage 2, 2.5 GHz to 1.25 GHz

@@ -115,19 +115,19 @@ in its full form at all four crossings.
      - no: fine step over 2.8 MHz, amplitude outside 1.2 to 1.5 V
    * - ``cml_div4``
      - ``ss_cold``
-     - divides_by_4 1, fmax_ghz 15, fmin_ghz 2.5, d2s_delay_ps 169.6, out_duty_pct 46.88
+     - divides_by_4 1, fmax_ghz 14, fmin_ghz 0.5, d2s_delay_ps 159.3, out_duty_pct 47.57
      - yes
    * - ``cml_div4``
      - ``ff_hot_low``
-     - divides_by_4 1, fmax_ghz 13, fmin_ghz 2, d2s_delay_ps 109.3, out_duty_pct 51.63
+     - divides_by_4 1, fmax_ghz 13.5, fmin_ghz 0.5, d2s_delay_ps 112, out_duty_pct 51.95
      - yes
    * - ``cml_div4``
      - ``ss_low_rc``
-     - divides_by_4 0, fmax_ghz 0, fmin_ghz 5, d2s_delay_ps 109.4
-     - no: no divided output, highest input under 6 GHz, lowest input over 4 GHz
+     - divides_by_4 1, fmax_ghz 11, fmin_ghz 2, d2s_delay_ps 139.4, out_duty_pct 50.92
+     - yes
    * - ``cml_div4``
      - ``ff_high_rc``
-     - divides_by_4 1, fmax_ghz 14.5, fmin_ghz 2, d2s_delay_ps 92.18, out_duty_pct 51.61
+     - divides_by_4 1, fmax_ghz 15, fmin_ghz 0.5, d2s_delay_ps 99.35, out_duty_pct 50.77
      - yes
    * - ``divider``
      - ``ss_cold``
@@ -147,19 +147,19 @@ in its full form at all four crossings.
      - yes
    * - ``cml_buffer``
      - ``ss_cold``
-     - swing_mv 1356, out_duty_pct 50
+     - swing_mv 1427, out_duty_pct 50
      - yes
    * - ``cml_buffer``
      - ``ff_hot_low``
-     - swing_mv 1399, out_duty_pct 50
+     - swing_mv 1313, out_duty_pct 50
      - yes
    * - ``cml_buffer``
      - ``ss_low_rc``
-     - swing_mv 1217, out_duty_pct 50
+     - swing_mv 1143, out_duty_pct 50
      - yes
    * - ``cml_buffer``
      - ``ff_high_rc``
-     - swing_mv 1348, out_duty_pct 50
+     - swing_mv 1773, out_duty_pct 50
      - yes
    * - ``pulser``
      - ``ss_cold``
@@ -299,6 +299,50 @@ divider bench counts 8 through it at that crossing. The case is kept as the
 row ``divide_by_8_ratio_cold``, which runs the divider bench at -40 °C at
 every corner and so reaches ss at 1.71 V and -40 °C from ``ss_hot``.
 
+The CML divide-by-4 ran free at ``ss_low_rc`` and found no frequency that
+it divided. Its second stage ran at about 3.8 GHz while the first divided
+the 5.0 GHz input correctly, and a tail bias fed by a kit resistor alone
+(2.99 mA instead of the constant-gm rail's 4.19 mA) left it running free.
+The first stage's loads are now 830 Ohm instead of 553 Ohm, which raises
+the clock of the second stage from 1.1 to 1.3 V differential peak-to-peak,
+and the tails of the divider and the output buffer are fed by a kit
+resistor of the loads' kind, as in d2s. The divider then divides from 2 to
+11 GHz at ``ss_low_rc`` and from 0.5 GHz (the sweep's lowest point) at the
+other crossings. Its rows in the table above and those of the output buffer
+were printed by this change. No row of ``signoff/esspel.toml`` reaches
+``ss_low_rc``, because ``at`` moves only the temperature and no locked
+corner has ss with low passives.
+
+The divider's figures at the locked corners moved as below (cml_div4 bench,
+schematic, before at commit ad174d8 and after with this change). The input
+capacitance is the load that the divider puts on each side of the tank, and
+the vco bench has not been rerun with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Input capacitance (fF)
+     - Divider current (mA)
+     - d2s delay (ps)
+     - Highest input (GHz)
+   * - tt
+     - 17.78 to 18.13
+     - 2.96 to 2.95
+     - 123.3 to 124.9
+     - 17 to 14.5
+   * - ``ss_hot``
+     - 19.07 to 18.65
+     - 3.01 to 2.38
+     - 154.8 to 159.6
+     - 12.5 to 11.5
+   * - ``ff_cold``
+     - 16.70 to 17.73
+     - 2.86 to 3.65
+     - 85.2 to 88.4
+     - 18.5 to 18.5
+
 The cases below are not mended and stand as listed misses.
 
 .. list-table::
@@ -319,22 +363,10 @@ The cases below are not mended and stand as listed misses.
      - Largest fine step of 2.98 MHz against 2.8 MHz.
      - High capacitance and -40 °C together. The unit is sized for the
        locked corners.
-   * - cml_div4 at ``ss_low_rc``
-     - No divide-by-4 at 5.0 GHz. The output ran at about 3.6 GHz with a
-       1.28 V differential swing, and the sweeps found no frequency that
-       divides.
-     - The tails take 4.19 mA (2.96 mA at tt) from the constant-gm rail,
-       which gives 16.9 µA a unit here. The latches' loop gain then rises
-       until they run free instead of following the input. The intended fix
-       is a local tail bias fed by a resistor of the loads' kind, as in d2s,
-       so that the swing no longer follows 1/(µR). It needs the vco bench at
-       every corner again, because the clock pairs load the tank, and is not
-       done.
 
-The CML divide-by-4 and the output buffer also still take their tails from
-the constant-gm rail. Their benches drive them from a source of 1.35 V
-differential peak, so the figures above do not include the lower tank
-amplitude of the crossings.
+The benches of the CML divide-by-4 and the output buffer drive them from a
+source of 1.35 V differential peak, so the figures above do not include the
+lower tank amplitude of the crossings.
 
 4. Other blocks
 ---------------

@@ -126,6 +126,17 @@ the schematic at tt unless a corner is named.
    * - Output buffer drew 2.6 mA.
      - Tail in triode at the 0.9 V input common mode.
      - Input pair widened to 20 µm.
+   * - The CML divider divided nothing at ss, 1.71 V, 125 °C with low
+       passives. Its second stage ran at about 3.8 GHz while the first
+       divided correctly.
+     - The first stage's swing of 1.1 V differential peak-to-peak no longer
+       held the second stage to its clock, and its latches toggled again in
+       the slow clock crossings. The tails took 4.19 mA from the
+       constant-gm rail there, but a resistor-fed tail at 2.99 mA alone
+       still ran free.
+     - First-stage loads of 830 Ohm (1.3 V swing), and the tails of the
+       divider and the output buffer fed from a kit resistor instead of the
+       constant-gm rail. It divides from 2 to 11 GHz at that crossing.
 
 4. Bias, filter and pumps
 -------------------------
