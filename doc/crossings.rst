@@ -366,7 +366,12 @@ The cases below are not mended and stand as listed misses.
 
 The benches of the CML divide-by-4 and the output buffer drive them from a
 source of 1.35 V differential peak, so the figures above do not include the
-lower tank amplitude of the crossings.
+lower tank amplitude of the crossings. With the drive lowered to the
+oscillator's 0.82 V at ``ss_cold`` and 0.88 V at ``ff_high_rc`` (this
+change, both benches with only ``vpeak`` changed, schematic), the divider
+still divides from 0.5 to 14 and 15 GHz. The output buffer then swings
+953 mV at ``ss_cold`` (924 mV before this change), under the 1000 mV of the
+row ``output_swing``, and 1450 mV at ``ff_high_rc``.
 
 4. Other blocks
 ---------------
