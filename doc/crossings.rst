@@ -315,8 +315,10 @@ corner has ss with low passives.
 
 The divider's figures at the locked corners moved as below (cml_div4 bench,
 schematic, before at commit ad174d8 and after with this change). The input
-capacitance is the load that the divider puts on each side of the tank, and
-the vco bench has not been rerun with it.
+capacitance is the load that the divider puts on each side of the tank. The
+vco bench with this change (schematic) kept its band edges within 1 MHz of
+those of commit 22952c2 at the three corners: 4.515 and 5.432 GHz at tt,
+4.276 and 5.206 GHz at ``ss_hot``, 4.765 and 5.653 GHz at ``ff_cold``.
 
 .. list-table::
    :header-rows: 1
