@@ -316,9 +316,11 @@ corner has ss with low passives.
 The divider's figures at the locked corners moved as below (cml_div4 bench,
 schematic, before at commit ad174d8 and after with this change). The input
 capacitance is the load that the divider puts on each side of the tank. The
-vco bench with this change (schematic) kept its band edges within 1 MHz of
-those of commit 22952c2 at the three corners: 4.515 and 5.432 GHz at tt,
-4.276 and 5.206 GHz at ``ss_hot``, 4.765 and 5.653 GHz at ``ff_cold``.
+vco bench with this change (schematic) moved its band edges by 1 MHz or
+less from those of commit 22952c2 at tt and ``ss_hot`` (4.515 and 5.432 GHz,
+4.276 and 5.206 GHz), and down by 3 and 4 MHz at ``ff_cold`` (4.765 and
+5.653 GHz), where the input capacitance rose by 6 %. Every vco row is still
+met at the three corners.
 
 .. list-table::
    :header-rows: 1
