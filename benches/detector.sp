@@ -37,7 +37,7 @@ VTUNE vtune 0     0.9
 .control
 set num_threads=1
 option method=trap
-save v(xsscp.dummy) v(vdd) v(ref) v(sclk) v(pul) v(tp) v(tn) v(vsp) v(vsn) v(xsscp.pump) i(vtune) i(vdd)
+save v(xsscp.dummy) v(vdd) v(ref) v(sclk) v(pul) v(tp) v(tn) v(vsp) v(vsn) v(xsscp.pump) v(xsscp.steer) i(vtune) i(vdd)
 
 * Results live in the const plot, so they survive each new transient.
 setplot const
@@ -124,7 +124,9 @@ echo "sampling edge $&delay_ps ps after REF"
 * picosecond with the tank phase, and that shift belongs to the detector.
 * Charge is the net charge into the VTUNE node over one REF cycle, positive
 * when it raises VTUNE. The pump node and the clamp's dummy node are read
-* against VTUNE where PUL starts to rise.
+* against VTUNE where PUL starts to rise. The pulse current is read halfway
+* through the pump's own steering gate pulse, which lags PUL by the pump's
+* gate driver.
 *
 * Two settling cycles start each run. The pump carries a little of one cycle
 * into the next, so points just past a steep edge of the characteristic read
@@ -204,11 +206,15 @@ while job < 9
     meas tran t_on  when v(pul)=0.5*vdd rise=1 from=$&t_start
     meas tran t_off when v(pul)=0.5*vdd fall=1 from=$&t_start
     meas tran t_lead when v(pul)=0.1*vdd rise=1 from=$&t_start
+    let s_on  = -1
+    let s_off = -1
+    meas tran s_on  when v(xsscp.steer)=0.5*vdd rise=1 from=$&t_start
+    meas tran s_off when v(xsscp.steer)=0.5*vdd fall=1 from=$&t_start
     meas tran q_cycle integ i(vtune) from=$&t_start to=$&t_stop
     meas tran i_supply avg i(vdd) from=$&t_start to=$&t_stop
     meas tran t_zero when v(tp)=v(tn) rise=1 from=$&t_edge
-    if t_off > t_on & t_lead > t_start & t_off < t_stop & t_zero > t_edge
-      let t_mid = (t_on + t_off)/2
+    if t_off > t_on & t_lead > t_start & t_off < t_stop & t_zero > t_edge & s_off > s_on & s_on > t_start
+      let t_mid = (s_on + s_off)/2
       meas tran v_plus find v(vsp) at=$&t_mid
       meas tran v_minus find v(vsn) at=$&t_mid
       meas tran i_mid find i(vtune) at=$&t_mid

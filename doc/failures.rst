@@ -341,17 +341,70 @@ sweep of the detector bench was run, the note says so.
        proportion. The old clamp's share differed by corner, so K_loop now
        reads 10.62, 11.26 and 9.51 µA/rad at tt, ss_hot and ff_cold, which
        is +3.8, -1.3 and -5.6 % from the old clamp's figures.
-   * - The pump node itself still sits 299 to 368 mV from VTUNE at full
-       current. Not fixed (``pump_node_offset``).
-     - The steering and dummy switches drop a few hundred millivolts at
-       that current. Being matched, they drop the same before and during
-       the pulse.
-     - Dummy switches 16 times wider held the pump node within 9 mV in a
-       probe deck but loaded it, and the node charges through the steering
-       switch with a time constant close to Tp: K_loop fell to 5.03 µA/rad
-       and the disabled pump leaked 5.7 fC a cycle. Not kept. Holding the
-       pump node needs the steering switches widened with it and K_loop
-       budgeted again.
+   * - The pump node sat 301 to 369 mV from VTUNE at full current
+       (``pump_offset_mv`` at ff_cold and ss_hot).
+     - The 0.84 µm and 1.68 µm steering and dummy switches drop a few
+       hundred millivolts at the 45 µA tail. Being matched, they drop the
+       same before and during the pulse. Dummy switches 16 times wider held
+       the pump node within 9 mV in a probe deck but loaded it, and the
+       node charged through the small steering switch with a time constant
+       close to Tp (K_loop 5.03 µA/rad, 5.7 fC a cycle leaked by the
+       disabled pump).
+     - Steering, dummy and half-size switches all 38 times wider (32 µm
+       NMOS, 64 µm PMOS), driven by the pump's own gate driver, and the
+       clamp tail doubled to 80 µA. See the figures below.
+   * - With the switches alone widened and driven through two inverters
+       each from PUL and PULB, the pump node still sat 16.2 to 28.8 mV from
+       VTUNE, and the disabled pump put -18.1 fC (ss_hot) to +5.0 fC
+       (ff_cold) into VTUNE a cycle.
+     - The clamp left the dummy node up to 18.5 mV off, in the same sense
+       as the switch drop. The PULB gate lagged by about 50 ps, and the
+       pump node is tied to the dummy node at one gate edge and to VTUNE at
+       the other, so the lagging gate's overlap charge lands on VTUNE.
+     - Clamp tail and output branches doubled, with the pull-down mirror
+       from 7:1 to 8.25:1 to centre the dummy node. Both gates timed from
+       PUL, a pass gate standing in for an inverter, with a cross-coupled
+       latch on the two gates. A driver without the latch still put
+       -9.5 fC a cycle into VTUNE at ss_hot.
+
+The detector bench gives these figures for this change, on the schematic,
+with the old ones from the same bench run on commit ad174d8. The disabled
+pump and the offset charge moved from under 0.8 fC to 1.1 to 1.8 fC a cycle,
+most of it from the remaining skew between the two gates (a probe deck with
+exactly complementary gates gave 0.35 to 0.41 fC at 0.9 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``pump_offset_mv``
+     - 345.4 to 14.9
+     - 369.2 to 16.5
+     - 300.8 to 16.2
+   * - ``clamp_offset_mv``
+     - 14.6 to 7.5
+     - 17.4 to 5.2
+     - 13.3 to 8.4
+   * - K_loop at 0.9 V (µA/rad)
+     - 10.71 to 10.82
+     - 11.32 to 9.90
+     - 9.62 to 10.54
+   * - ``q_offset_fc``
+     - -0.40 to -1.79
+     - 0.74 to -1.45
+     - -0.57 to -1.46
+   * - ``q_disabled_fc``
+     - -0.05 to -1.47
+     - -0.11 to -1.15
+     - -0.13 to -1.10
+   * - ``i_vdd_ua``
+     - 423 to 812
+     - 450 to 921
+     - 402 to 792
 
 8. Tank voltages, wire loads and the bias spread
 ------------------------------------------------
