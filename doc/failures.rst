@@ -406,6 +406,10 @@ exactly complementary gates gave 0.35 to 0.41 fC at 0.9 V).
      - 450 to 921
      - 402 to 792
 
+The model bench at ff_cold with this change (model fitted to the schematic
+block benches) gives a bandwidth of 4.49 MHz, a phase margin of 57.9°,
+0.137 ps rms of sampling-mode jitter and a lock time of 12.2 µs.
+
 8. Tank voltages, wire loads and the bias spread
 ------------------------------------------------
 
