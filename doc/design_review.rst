@@ -170,11 +170,16 @@ part stands in ``signoff/pending``.
      - The clamp follower ran on a 20 µA tail below the 35 µA pump current,
        so the pump node sat 0.2 V off VTUNE before each pulse.
      - high
-     - A symmetrical OTA clamp with about 160 µA branches holds the dummy
-       node. The pump tail went to 45 µA to keep K_loop. The pump node still
-       carries the drop of the steering switches.
-     - ``detector`` bench: ``clamp_node_offset`` (met) and
-       ``pump_node_offset`` (open, ``signoff/pending``).
+     - A symmetrical OTA clamp on an 80 µA tail holds the dummy node. The
+       pump tail went to 45 µA to keep K_loop. The steering, dummy and
+       charge-cancelling switches are 38 times wider, still matched, and
+       the pump drives their gates from PUL through a driver of its own
+       whose latch pulls both gates across together. The pump node then
+       sits 14.9, 16.5 and 16.2 mV from VTUNE at tt, ss_hot and ff_cold, and
+       K_loop reads 10.8, 9.9 and 10.5 µA/rad (``detector`` bench,
+       schematic). The offset charge grew to 1.1 to 1.8 fC a cycle.
+     - ``detector`` bench: ``clamp_node_offset`` and ``pump_node_offset``
+       at every corner.
    * - R17
      - The ladder's trip points follow VDD past the 0.65 to 1.15 V window.
      - medium
