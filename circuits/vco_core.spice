@@ -19,15 +19,46 @@ XMP_n  TN    TP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=16
 XMtail TAIL  NBV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=480 l=1    nf=32
 + ad=69.6  as=73.95 pd=491.6 ps=522.3
 
-* Tail bias of its own. The tank moves by about 1.3 MHz for each mV on the
-* tail gate, so the gate is not hung on the shared NB rail, whose 9 kOhm
-* filter lets the switching kicks of the dividers and buffer decay over
-* hundreds of ns. Eight PB units feed a diode of eight NB units (ratio 30):
-* the gate then sees about 1.6 kOhm, and a kick from the tank's own start
-* decays in about 12 ns.
-* eight PB units, 80 uA
-XMPB   NBV   PB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=40  l=1    nf=8
-+ ad=5.8   as=6.67  pd=43.2  ps=49.7
+* ------------------------------------------------------------------------------
+* Tail bias
+* ------------------------------------------------------------------------------
+* The tank gate moves the tank by about 1.3 MHz for each mV, so the gate is
+* not hung on the shared NB rail, whose 9 kOhm filter lets the switching
+* kicks of the dividers and buffer decay over hundreds of ns. The diode of
+* eight NB units takes about 100 uA and shows the gate about 1.4 kOhm, so a
+* kick from the tank's own start decays in about 10 ns.
+*
+* The diode is fed by two sources. The constant-gm rail alone fell to 0.66
+* of its typical current at -40 C with high passives, where the tank then
+* stopped. A Vgs/R reference on an n-diffusion resistor rises as it gets
+* colder and spreads 7 % with the passives, against 15 % for high_po, so it
+* carries most of the current. The constant-gm share rises with temperature
+* and holds the tank at 125 C with low passives.
+
+* three PB units, 30 uA
+XMPB   NBV   PB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=15  l=1    nf=3
++ ad=2.175 as=2.9   pd=16.16 ps=21.5
+
+* Vgs of XMref across XRref, about 11 uA at tt
+XMref  refx  refa  VSS   VSS  sky130_fd_pr__nfet_01v8 w=16  l=1    nf=4
++ ad=2.32  as=3.48  pd=18.32 ps=27.48
+* low-Vt follower and mirror keep the loop in saturation at ss, 1.71 V, -40 C
+XMfol  refp  refx  refa  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2
++ ad=1.16  as=2.32  pd=9.16  ps=18.32
+XRref  refa  VSS   VSS        sky130_fd_pr__res_generic_nd w=1 l=520
+XMrd   refp  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
++ ad=0.58  as=1.16  pd=4.58  ps=9.16
+XMrc   refx  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
++ ad=0.58  as=1.16  pd=4.58  ps=9.16
+* 6.5 times the reference, about 69 uA at tt
+XMro   NBV   refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=26 l=1 nf=13
++ ad=3.77  as=4.35  pd=30.58 ps=35.36
+
+* Start-up. A tenth of a PB unit into refx, so the loop cannot rest at zero
+* current. The 1 uA raises the reference by about 1 %.
+XMkick refx  PB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=1
++ ad=0.145 as=0.145 pd=1.58  ps=1.58
+
 * eight NB units as the diode
 XMdio  NBV   NBV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=16  l=1    nf=4
 + ad=2.32  as=3.48  pd=18.32 ps=27.48

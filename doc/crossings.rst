@@ -71,7 +71,9 @@ bench ran once at each crossing. A bench judged "yes" holds the rows that
 ``signoff/esspel.toml`` and the locked limits set on its figures, and the
 oscillator is also held to the plan's amplitude of 1.2 to 1.5 V. Benches with
 no row are listed as run, with a few of their figures. The vco bench was run
-in its full form at all four crossings.
+in its full form at all four crossings. Its rows at ``ff_hot_low`` and
+``ss_low_rc`` were run with the tail on the constant-gm rail and have not been
+rerun with the oscillator's own tail bias.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +101,8 @@ in its full form at all four crossings.
      - yes
    * - ``vco``
      - ``ss_cold``
-     - f_low_ghz 4.304, f_high_ghz 5.331, overlap_min_pct 88.87, fine_step_max_mhz 2.797, amplitude_vpk 0.8158, device_vmax_v 1.4, kv_low_mhz_per_v 73.5, kv_high_mhz_per_v 53.35
-     - no: amplitude outside 1.2 to 1.5 V
+     - f_low_ghz 4.299, f_high_ghz 5.289, overlap_min_pct 60.51, fine_step_max_mhz 2.492, amplitude_vpk 1.242, device_vmax_v 1.552, kv_low_mhz_per_v 78.58, kv_high_mhz_per_v 36.65 (own tail bias, this change, 379 s)
+     - yes
    * - ``vco``
      - ``ff_hot_low``
      - f_low_ghz 4.617, f_high_ghz 5.418, overlap_min_pct 100.1, fine_step_max_mhz 1.245, amplitude_vpk 1.329, device_vmax_v 1.62, kv_low_mhz_per_v 56.43, kv_high_mhz_per_v 56.52
@@ -111,8 +113,8 @@ in its full form at all four crossings.
      - yes
    * - ``vco``
      - ``ff_high_rc``
-     - f_low_ghz 4.311, f_high_ghz 5.398, overlap_min_pct 66.11, fine_step_max_mhz 2.98, amplitude_vpk 0.8784, device_vmax_v 1.732, kv_low_mhz_per_v 68.06, kv_high_mhz_per_v 70.84
-     - no: fine step over 2.8 MHz, amplitude outside 1.2 to 1.5 V
+     - f_low_ghz 4.314, f_high_ghz 5.341, overlap_min_pct 67.70, fine_step_max_mhz 2.974, amplitude_vpk 1.248, device_vmax_v 1.754, kv_low_mhz_per_v 60.32, kv_high_mhz_per_v 55.41 (own tail bias, this change, 403 s)
+     - no: fine step over 2.8 MHz
    * - ``cml_div4``
      - ``ss_cold``
      - divides_by_4 1, fmax_ghz 15, fmin_ghz 2.5, d2s_delay_ps 169.6, out_duty_pct 46.88
@@ -299,6 +301,21 @@ divider bench counts 8 through it at that crossing. The case is kept as the
 row ``divide_by_8_ratio_cold``, which runs the divider bench at -40 °C at
 every corner and so reaches ss at 1.71 V and -40 °C from ``ss_hot``.
 
+The oscillator's tail also ran from the constant-gm rail, and the tank read
+0.82 and 0.88 V at ``ss_cold`` and ``ff_high_rc`` and died out at ss, 1.71 V
+and -40 °C. Its tail diode is now fed by three PB units and by 6.5 times a
+Vgs/R reference on an n-diffusion resistor (``circuits/vco_core.spice``). The
+vco bench reads 1.242 and 1.248 V at these crossings, and 1.299, 1.047 and
+1.518 V at tt, ss_hot and ff_cold (this change, schematic), against 1.14,
+1.04 and 1.23 V before. The amplitude at tt and ff_cold therefore rose by 14
+and 23 %. No open-loop reference held both, because the tank at
+``ff_high_rc`` needs about 1.25 times the current of ``ff_cold`` for the same
+amplitude while every kit resistor moves the other way. The case is kept as
+the row ``tank_hold_cold``, which runs the oscillator alone for 30 ns at
+-40 °C at every corner. At ``ss_hot`` it read 1.221 V over 28 to 30 ns
+(1.6 % below its peak at 6 to 8 ns, 58 s), where the constant-gm tail read
+0.000002 V.
+
 The cases below are not mended and stand as listed misses.
 
 .. list-table::
@@ -308,13 +325,6 @@ The cases below are not mended and stand as listed misses.
    * - Block and crossing
      - Miss
      - Reason
-   * - vco at ``ss_cold`` and ``ff_high_rc``
-     - Tank amplitude of 0.82 V and 0.88 V against the plan's 1.2 V, on
-       1.90 and 1.97 mA of oscillator current. K_loop scales with the amplitude, so
-       the loop gain falls by about a third there.
-     - The tail still follows the constant-gm rail, which gives 6.83 and
-       6.58 µA a unit at these crossings. A tail current that holds the
-       amplitude over R, µ and temperature is not built yet.
    * - vco at ``ff_high_rc``
      - Largest fine step of 2.98 MHz against 2.8 MHz.
      - High capacitance and -40 °C together. The unit is sized for the

@@ -50,6 +50,20 @@ the schematic at tt unless a corner is named.
      - A kit nfet wider than about 16 µm with its gate at VDD fails Newton
        and gmin stepping at ff and -40 °C.
      - ``gminsteps=0`` in the bench, which goes straight to source stepping.
+   * - Tank amplitude of 0.82 and 0.88 V at ss and ff, -40 °C with high
+       passives (vco bench at ``ss_cold`` and ``ff_high_rc``), and at ss,
+       1.71 V, -40 °C the tank died out within 12 ns.
+     - The tail took all of its current from the constant-gm rail, which
+       falls to 0.66 to 0.68 of its typical current at these crossings.
+     - The tail diode is fed by three PB units and by 6.5 times a Vgs/R
+       reference on an n-diffusion resistor, which rises as it gets colder.
+       The vco bench then read 1.24 and 1.25 V at the two crossings.
+   * - The first start-up of the Vgs/R reference stayed on at ss, 1.71 V and
+       -40 °C, and the mirror gave 199 µA against 77 µA.
+     - A weak pull-up held a kick node high until an nfet on the resistor's
+       top pulled it down, and that node sits near threshold at this corner.
+     - A tenth of a PB unit is fed into the reference's drain node instead,
+       which moves the reference by about 1 %.
 
 2. Sampling detector and pump
 -----------------------------
@@ -409,11 +423,13 @@ sweep of the detector bench was run, the note says so.
        differential peak fell to 0.03 V by 12 ns from the held start and by
        20 ns from the old one. The probes counted the zero crossings of the
        dying tank. The constant-gm tail current is lowest there (R23).
-     - Not fixed in the oscillator (``crossing_bias`` in
-       ``signoff/pending``). A probe now fails when its tank amplitude falls
-       by more than 10 % over the read or stays under 0.3 V, so the fit at
-       ss_hot has no temperature fit, the model bench runs no ramp there
-       and the ramp rows stand open at ss_hot.
+     - The oscillator's tail now has its own bias (section 1), and the
+       bench ``tank_hold`` at ss, 1.71 V, -40 °C with high passives read
+       1.221 V after 30 ns where the old tail read 0 V. The model bench at
+       ss_hot has not been rerun to its end on the new tail. A probe fails
+       when its tank amplitude falls by more than 10 % over the read or
+       stays under 0.3 V, so on the old tail the fit at ss_hot had no
+       temperature fit and the model bench ran no ramp there.
 
 9. Control logic in the loop model
 ----------------------------------
