@@ -12,7 +12,8 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases through it. A second reading of the plan against
 the specification added R11 to R13, and a review of the first transistor
 loop, its benches and its run times added R14 to R23. The temperature ramps
-of the loop model added R24 and R25, and the model comparison R26. Every
+of the loop model added R24 and R25, the model comparison R26 and the
+drift carries into the coarse bank R27. Every
 finding is listed below with its failing case, its severity, the fix that
 was taken and the test or run that covers it. Where the covering part is not built yet, the table says so and the
 part stands in ``signoff/pending``.
@@ -225,11 +226,17 @@ part stands in ``signoff/pending``.
        which breaks the divider path and the tank amplitude at the
        crossings.
      - high
-     - The d2s tail is set by a kit resistor. The crossing runs are
-       recorded in ``doc/crossings.rst``. The tank tail, the CML divider and
-       the output buffer still run from the constant-gm rail.
-     - ``divide_by_8_ratio_cold`` row. The remaining crossing misses are
-       listed as ``crossing_bias`` in ``signoff/pending``.
+     - The d2s, CML divider and output buffer tails are set by kit
+       resistors of their loads' kind, and the divider's first stage has
+       830 Ohm loads so that its second stage follows its clock at ss,
+       125 °C with low passives. The oscillator's tail diode is fed by a
+       Vgs/R reference on an n-diffusion resistor and three PB units, so
+       the tank holds 1.24 V at the cold crossings. Only the pumps'
+       transconductors and the bias core stay on constant gm. The crossing
+       runs are recorded in ``doc/crossings.rst``.
+     - ``divide_by_8_ratio_cold`` and ``tank_hold_cold`` rows. The
+       remaining crossing misses are listed as ``crossing_bias`` in
+       ``signoff/pending``.
    * - R24
      - One drift step every 1.024 µs tracks 1.48 MHz/µs at tt, under the
        1.61 MHz/µs that the tank drifts at the hot end of a 100 µs ramp.
@@ -277,3 +284,16 @@ part stands in ``signoff/pending``.
        which no run has confirmed yet.
      - ``loop`` bench: ``step_error_pct`` (``model_agreement``, open in
        ``signoff/pending``).
+   * - R27
+     - A drift carry steps the binary coarse bank by one code. In the vco
+       bench's band runs (schematic) the coarse step differs from CARRY
+       fine units by up to 1.28 MHz at tt over codes 19 to 28, but by
+       5.0 MHz at ff_cold (31 to 32) and 6.1 MHz at ss_hot (15 to 16),
+       above the 2.8 MHz or so that the ff_cold model absorbs without a
+       slip. The model's coarse bank steps evenly, so its ramps do not see
+       the major transitions.
+     - high
+     - Not fixed. The coarse codes that a carry can reach need even steps
+       (thermometer-coded upper bits or a segmented coarse bank), or the
+       model needs the bank's own steps.
+     - None yet. ``coarse_carry_steps`` in ``signoff/pending``.
