@@ -855,6 +855,31 @@ present pacing, and the binary coarse bank's major carries need either a
 coarse bank with even steps near the carries or a loop that absorbs about
 6 MHz at once.
 
+The failure below came from the model bench inside the sign-off run of
+9586982 (model fitted to the schematic, ss_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``ramp_up`` at ss_hot stopped at 61.17 µs with "Timestep too small"
+       on VTUNE, as VTUNE neared the HI trip point, and the bench exited
+       with an error, so bandwidth, phase margin, jitter and lock time gave
+       no value at ss_hot either. The logic held LOCK until then.
+     - Not found. The same deck, copied from that run and run again alone
+       with the same ngspice, ran through to 120 µs. The failed run shared
+       the machine with a load near 37, and its log carries d_cosim's
+       warnings that XSPICE time was behind the co-simulation's time and of
+       an output scheduled with a negative delay, so the handshake with
+       Icarus is suspected. Attempt 2 above stalled the same way.
+     - A ramp whose deck stops gets one more run, its first log is kept as
+       ``ngspice_first.log`` and the bench says so on stderr. A ramp that
+       stops twice gives no ramp figures, so the ramp rows fail, while the
+       bench's other figures are still printed.
+
 12. Bench run times
 -------------------
 
