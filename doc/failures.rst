@@ -866,7 +866,8 @@ The failure below came from the model bench inside the sign-off run of
      - Cause
      - Fix
    * - ``ramp_up`` at ss_hot stopped at 61.17 µs with "Timestep too small"
-       on VTUNE, as VTUNE neared the HI trip point, and the bench exited
+       on VTUNE, with VTUNE at 1.109 V and rising before HI had asserted
+       (no drift step had come since the lock at 12.5 µs), and the bench exited
        with an error, so bandwidth, phase margin, jitter and lock time gave
        no value at ss_hot either. The logic held LOCK until then.
      - Not found. The same deck, copied from that run and run again alone
