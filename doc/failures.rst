@@ -867,19 +867,20 @@ The failure below came from the model bench inside the sign-off run of
      - Fix
    * - ``ramp_up`` at ss_hot stopped at 61.17 µs with "Timestep too small"
        on VTUNE, with VTUNE at 1.109 V and rising before HI had asserted
-       (no drift step had come since the lock at 12.5 µs), and the bench exited
-       with an error, so bandwidth, phase margin, jitter and lock time gave
-       no value at ss_hot either. The logic held LOCK until then.
-     - Not found. The same deck, copied from that run and run again alone
-       with the same ngspice, ran through to 120 µs. The failed run shared
-       the machine with a load near 37, and its log carries d_cosim's
-       warnings that XSPICE time was behind the co-simulation's time and of
-       an output scheduled with a negative delay, so the handshake with
-       Icarus is suspected. Attempt 2 above stalled the same way.
-     - A ramp whose deck stops gets one more run, its first log is kept as
-       ``ngspice_first.log`` and the bench says so on stderr. A ramp that
-       stops twice gives no ramp figures, so the ramp rows fail, while the
-       bench's other figures are still printed.
+       (no drift step had come since the lock at 12.5 µs), and the bench
+       exited with an error, so bandwidth, phase margin, jitter and lock
+       time gave no value at ss_hot either.
+     - Not found. The stop is repeatable: two sign-off runs (9586982 and
+       d6349c7) stopped at the same instant, and so did a second run of the
+       deck inside the second. Both ran ngspice in its hsa compatibility
+       mode. The same deck run alone without that mode ran through to
+       120 µs. The log also carries d_cosim's warnings that XSPICE time was
+       behind the co-simulation's time and of an output scheduled with a
+       negative delay.
+     - Not fixed (``ramp_slips`` and ``ramp_lol`` at ss_hot in
+       ``signoff/pending``). A ramp that stops now gives no ramp figures,
+       so the ramp rows fail, while the bench's other figures are still
+       printed.
 
 12. Bench run times
 -------------------

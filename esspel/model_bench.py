@@ -93,18 +93,7 @@ def ramp(parameters, folder, temperatures, each_way_us):
     for index, temperature in enumerate(temperatures[1:], 1):
         points.append((RAMP_START_US + index * each_way_us, temperature))
     stop = points[-1][0] + RAMP_END_US
-    scenario = {"stop_us": stop, "temperature": points}
-    try:
-        records = cosim.run(parameters, scenario, folder)
-    except RuntimeError as error:
-        # The deck has stopped on a collapsing time step where a rerun of the
-        # same deck went through (d_cosim's handshake with Icarus under load),
-        # so a ramp gets one more run, and its first log is kept.
-        print(f"model bench: {Path(folder).name} stopped and runs once more ({error})", file=sys.stderr)
-        log = Path(folder) / "ngspice.log"
-        if log.is_file():
-            log.replace(Path(folder) / "ngspice_first.log")
-        records = cosim.run(parameters, scenario, folder)
+    records = cosim.run(parameters, {"stop_us": stop, "temperature": points}, folder)
     locked = first_lock_us(records)
     if locked is None or locked > RAMP_START_US:
         return None

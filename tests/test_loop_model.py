@@ -572,26 +572,7 @@ def test_flag_edges_and_first_lock():
     assert model_bench.first_lock_us(dict(records, lock=np.zeros(4, dtype=bool))) is None
 
 
-def test_ramp_runs_once_more_after_a_stopped_deck(tmp_path, monkeypatch):
-    from esspel import model_bench
-
-    calls = []
-    unlocked = {"time": np.array([0.0, 1e-6]), "lock": np.array([False, False])}
-
-    def stopped_once(parameters, scenario, folder):
-        calls.append(scenario)
-        if len(calls) == 1:
-            (pathlib.Path(folder) / "ngspice.log").write_text("Timestep too small\n")
-            raise RuntimeError("ngspice failed")
-        return unlocked
-
-    monkeypatch.setattr(model_bench.cosim, "run", stopped_once)
-    assert model_bench.ramp({}, tmp_path, (-40.0, 125.0), 100.0) is None
-    assert len(calls) == 2 and calls[0] == calls[1]
-    assert (tmp_path / "ngspice_first.log").read_text() == "Timestep too small\n"
-
-
-def test_ramp_stopped_twice_fails(tmp_path, monkeypatch):
+def test_stopped_ramp_fails(tmp_path, monkeypatch):
     from esspel import model_bench
 
     def stopped(parameters, scenario, folder):

@@ -32,39 +32,40 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit 22952c2 (`.ci/run`, 8 cores, 1989 s, last line SIGNOFF OPEN), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
+The figures below were printed by the sign-off run of a clean clone of commit d6349c7 (`.ci/run`, 8 cores, spec check 1870 s), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. That run ended SIGNOFF FAIL, because ramp_slips and ramp_lol were then off the open list and the ss_hot ramp_up deck stopped. They are open again. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.516 | 4.275 | 4.768 | vco bench, schematic |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.432 | 5.205 | 5.657 | vco bench, schematic |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 120.8 | 84.4 | 107.7 | vco bench, schematic |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.18 | 5.90 | 4.14 | model bench, model fitted to schematic block benches |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.5 | 59.4 | 57.3 | model bench, model fitted to schematic block benches |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.097 | 0.085 | 0.148 | model bench, estimate from schematic noise and ISF, without the reference |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.4 | 12.6 | 12.2 | model bench, model with the logic |
-| Ramp slips (max 0) | model.ramp_slips | 2159 | no figure | 6545 | model bench, model with the logic; open |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.496 | 4.276 | 4.717 | vco bench, schematic |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.391 | 5.205 | 5.565 | vco bench, schematic |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.3 | 81.5 | vco bench, schematic |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.68 | 5.23 | 5.19 | model bench, model fitted to schematic block benches |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.081 | 0.078 | 0.108 | model bench, estimate from schematic noise and ISF, without the reference |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 13.0 | 12.6 | model bench, model with the logic |
+| Ramp slips (max 0) | model.ramp_slips | 0 | no figure | 0 | model bench, model with the logic; open at ss_hot |
 | Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | no figure | 0 | model bench, model with the logic; open at ss_hot |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.253 | 1.276 | 0.557 | loop bench settling run, schematic with behavioural oscillator and dividers |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.309 | 1.217 | 0.353 | loop bench settling run, schematic with behavioural oscillator and dividers |
 | Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor run, schematic |
-| Step response against the model (max 20 %) | loop.step_error_pct | 77.6 | 650.4 | 168.0 | loop bench transistor run against the model; open |
-| Power (max 40 mW) | loop.power_mw | 19.9 | 18.2 | 21.0 | loop bench transistor run, schematic |
+| Step response against the model (max 20 %) | loop.step_error_pct | 48.6 | 635.2 | 101.6 | loop bench transistor run against the model; open |
+| Power (max 40 mW) | loop.power_mw | 21.7 | 17.2 | 27.6 | loop bench transistor run, schematic |
 
-The ramp's LOL flags are met at tt and ff_cold, but the loop still slips in every ramp. When the fine bank reaches its end, drift tracking sets CAL_FAIL and LOCK falls without a LOL flag, and the phase then slips until the ramp ends (design review R25). At ss_hot no ramp is run: at ss, 1.71 V, -40 °C with high passives the oscillator alone loses its oscillation, so its probes fail and the model has no cold point (`doc/failures.rst`, section 8). The step response against the model is divided by the step that the transistor run measures, which came out 4 to 10 ps rather than 20 ps (`doc/failures.rst`, section 10).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. At ss_hot ramp_down and the fast ramp read 0 as well, but the ramp_up deck stops on its time step at 61.17 µs and gives no figure (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the transistor run measures (`doc/failures.rst`, section 10).
 
 Further block figures, all on the schematic, from the same run.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Varactor gain at 0.65 V and 1.15 V | 63.1 and 54.4 MHz/V (68.5 and 55.2 at ss_hot, 54.9 and 53.5 at ff_cold) | vco |
-| Largest fine step near 5.1 GHz | 1.81 MHz (2.23 at ss_hot, 1.31 at ff_cold) | vco |
-| Tank amplitude, differential peak | 1.14 V (1.04 at ss_hot, 1.23 at ff_cold) | vco |
-| Largest thin-oxide device voltage on the tank | 1.61 V (1.51 at ss_hot, 1.72 at ff_cold) | vco |
-| Detector charge table K_loop | 8.04 µA/rad (8.26 at ss_hot, 7.60 at ff_cold) | detector, inside the model bench |
+| Varactor gain at 0.65 V and 1.15 V | 63.3 and 49.9 MHz/V (68.5 and 55.0 at ss_hot, 56.3 and 46.3 at ff_cold) | vco |
+| Largest fine step near 5.1 GHz | 1.82 MHz (2.23 at ss_hot, 1.33 at ff_cold) | vco |
+| Tank amplitude, differential peak | 1.30 V (1.05 at ss_hot, 1.52 at ff_cold) | vco |
+| Largest thin-oxide device voltage on the tank | 1.67 V (1.52 at ss_hot, 1.84 at ff_cold) | vco |
+| Pump node offset from VTUNE at the pulse edge | 14.9 mV (16.5 at ss_hot, 16.2 at ff_cold) | detector |
+| Detector charge table K_loop | 8.56 µA/rad (7.23 at ss_hot, 8.75 at ff_cold) | detector, inside the model bench |
 
-The vco bench starts each band run with the tank held at its running common mode and reads the band edges within 1 to 6 MHz of their values 20 ns after the start (vco bench deck with longer runs, tt, schematic; `doc/bench_times.rst`, section 3). Its band runs take 25 steps a cycle, with the trapezoidal rule's known phase error taken out, which moved every band edge by less than 1.3 MHz (vco bench at tt, ss_hot and ff_cold, schematic; `doc/failures.rst`, section 12). The oscillator probes of the loop and model benches start the same way and read 8 to 12 ns, which lowered the fitted gains by 4 to 7 % to their settled values (model bench at tt, model fitted to the schematic; `doc/bench_times.rst`, section 5).
+The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model and jitter benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
-The logic bench (model with the logic through d_cosim, at the design centre, same run) passes all eleven cases with `failures = 0` and `reset_unknowns = 0`. The three planted faults are caught in the same run: the halved SSCP moves the model bench's bandwidth (model) to 3.06, 3.75 and 2.43 MHz, the half-size top coarse bit takes the vco bench's band overlap (schematic) to -88.8, 82.8 and -1294.9 % (tt, ss_hot, ff_cold; it fails at tt and ff_cold), and the reversed drift tracking gives 14 failures in the logic bench. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
+The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
 The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of an earlier signoff run at tt, and name their run in their titles. The phase-noise plot comes from the jitter budget at tt.
 
