@@ -873,8 +873,9 @@ The failure below came from the model bench inside the sign-off run of
      - Not found. The stop is repeatable: two sign-off runs (9586982 and
        d6349c7) stopped at the same instant, and so did a second run of the
        deck inside the second. Both ran ngspice in its hsa compatibility
-       mode. The same deck run alone without that mode ran through to
-       120 µs. The log also carries d_cosim's warnings that XSPICE time was
+       mode. The same deck, copied from the run and run alone, stopped at
+       the same instant with ``set ngbehavior=hsa`` and ran through to
+       120 µs without it. The log also carries d_cosim's warnings that XSPICE time was
        behind the co-simulation's time and of an output scheduled with a
        negative delay.
      - Not fixed (``ramp_slips`` and ``ramp_lol`` at ss_hot in
