@@ -184,13 +184,11 @@ def model_runs(parameters, folder, ramps=True):
         totals = {}
         for name, (_, _, row) in runs.items():
             try:
-                figures = ramps[name].result()
+                figures, missing = ramps[name].result(), "never locked before its ramp began"
             except RuntimeError as error:
-                print(f"model bench: ramp {name} gave no figures ({error})", file=sys.stderr)
-                totals[row] = None
-                continue
+                figures, missing = None, f"gave no figures ({error})"
             if figures is None:
-                print(f"model bench: ramp {name} never locked before its ramp began", file=sys.stderr)
+                print(f"model bench: ramp {name} {missing}", file=sys.stderr)
                 totals[row] = None
                 continue
             for key, value in figures.items():
