@@ -70,7 +70,7 @@ part stands in ``signoff/pending``.
        reference cycles, then enables the SSCP and widens the dead zone.
      - ``logic`` bench: every lock case passes the narrow dead-zone check
        before the SSCP is enabled. ``model`` bench: ``lock_time_us`` and the
-       ramp rows (``ramp_slips``, ``ramp_lol``, still open).
+       ramp rows (``ramp_slips``, ``ramp_lol``).
    * - R6
      - With CTRL_CLK on the rising REF edge the count windows sit on locked
        divided edges, and the raw dead-zone flag is a 200 ps pulse that a

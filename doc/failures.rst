@@ -870,18 +870,33 @@ The failure below came from the model bench inside the sign-off run of
        (no drift step had come since the lock at 12.5 µs), and the bench
        exited with an error, so bandwidth, phase margin, jitter and lock
        time gave no value at ss_hot either.
-     - Not found. The stop is repeatable: two sign-off runs (9586982 and
-       d6349c7) stopped at the same instant, and so did a second run of the
-       deck inside the second. Both ran ngspice in its hsa compatibility
-       mode. The same deck, copied from the run and run alone, stopped at
-       the same instant with ``set ngbehavior=hsa`` and ran through to
-       120 µs without it. The log also carries d_cosim's warnings that XSPICE time was
-       behind the co-simulation's time and of an output scheduled with a
-       negative delay.
-     - Not fixed (``ramp_slips`` and ``ramp_lol`` at ss_hot in
-       ``signoff/pending``). A ramp that stops now gives no ramp figures,
-       so the ramp rows fail, while the bench's other figures are still
-       printed.
+     - Time resolution. The stop came at 61172.19 ns, just past 2^-14 s
+       (61.04 µs). From there one unit in the last place of a time value is
+       1.36e-20 s, while ngspice merges breakpoints only when they are
+       closer than its minbreak, by default ten times 1e-11 of the 100 ps
+       step limit, 1e-20 s. The edges of SCLK, PUL and REF that fall at one
+       instant, each summed from its own delay, could then stay one unit
+       apart as two breakpoints, and the time step collapsed between them.
+       The stop is repeatable: two sign-off runs (9586982 and d6349c7)
+       stopped at the same instant, and so did a second run of the deck
+       inside the second. The same deck run alone ran through to 120 µs
+       without ``set ngbehavior=hsa`` and stopped with it; why the mode
+       decides which way the edges round was not found. Attempt 2's stall
+       at 119.93 µs above lies in the same span of times, 2^-14 to
+       2^-13 s.
+     - ``model/cosim.sp`` and ``model/loop.sp`` set ``minbreak=1e-15``,
+       far under the model's shortest times (the 1 ps delays of its gates,
+       the 20 ps edges of its clocks) and far over the unit in the last
+       place. The ``model`` bench at ss_hot (``signoff sim`` of one bench,
+       4 min 34 s of wall time) then read ``ramp_slips`` 0 and
+       ``ramp_lol_flags`` 0: ``ramp_up`` 0 slips, 0 LOL flags, peak phase
+       error 18.2 ps, fine span 16 units, no coarse move; ``ramp_down`` 0,
+       0, 16.5 ps, 27 units; the fast ramp 0, 0, 16.4 ps. Its ``ramp_up``
+       deck, run alone under ``set ngbehavior=hsa``, stopped at 61.1722 µs
+       without the option (1.02 million time points, 82 s) and ran to
+       120 µs with it (1.97 million points, 144 s). The same bench at tt
+       and ff_cold read the ramp rows as before the option, 0 and 0, with
+       lock times of 11.79 and 12.62 µs.
 
 12. Bench run times
 -------------------

@@ -201,7 +201,12 @@ Spre   vtune   vmid    a_preset 0  preset_switch
 .control
 pre_osdi vco_phase.osdi
 set num_threads=1
-option method=trap klu abstol=1e-9
+* ngspice merges breakpoints closer than minbreak, by default ten times
+* 1e-11 of the 100 ps step limit, 1e-20 s. Past 2^-14 s (61.04 us) one unit
+* in the last place of the time is 1.36e-20 s, so the edges of SCLK, PUL and
+* REF that share an instant, each summed from its own delay, could stay apart
+* and the step collapsed between them.
+option method=trap klu abstol=1e-9 minbreak=1e-15
 * A run that spends its budget of time points stops there and says how far
 * it got, so a collapsing time step fails the case instead of hanging it.
 * esspel/cosim.py writes the count in place of step_budget.

@@ -115,7 +115,9 @@ C2     vtune  0       {c2}
 .control
 pre_osdi vco_phase.osdi
 set num_threads=1
-option method=trap
+* Coincident breakpoints one unit in the last place apart are merged, as in
+* cosim.sp, for runs that pass 2^-16 s
+option method=trap minbreak=1e-15
 run
 linearize v(phase_ps) v(vtune) v(fll_charge) v(sscp_charge)
 set wr_singlescale
