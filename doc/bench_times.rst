@@ -726,3 +726,61 @@ The faults check reran the model bench under ``sscp_half_gm`` (588, 481 and
 604 s at tt, ss_hot and ff_cold), the vco bench under
 ``coarse_top_bit_half`` (219, 241 and 308 s) and the logic bench under
 ``drift_direction`` (116 s).
+
+7. Sign-off run of commit 0b80995
+---------------------------------
+
+The sign-off run of a clean clone of commit 0b80995 (``.ci/run`` on 8 cores)
+took 38 min 12 s in all and ended SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open. Its ``report.json`` gives 1554 s for the spec check
+and 714 s for the faults check, against 1870 s for the spec check of commit
+d6349c7, whose ss_hot ``ramp_up`` deck ran on to its stop before the bench
+went on. The table below gives each bench's wall time at each corner, from
+the first and the last file written in its run folder (schematic, and the
+model fitted to it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 1498
+     - 1546
+     - 1553
+     - at nice 10, so it waits while the loop bench runs; as ``signoff sim`` of
+       this bench alone, beside one other model bench, 4 min 34 s at ss_hot
+   * - loop
+     - 1302
+     - 1292
+     - 1336
+     -
+   * - vco
+     - 565
+     - 544
+     - 693
+     -
+   * - logic
+     - 258
+     -
+     -
+     - runs once
+   * - detector, dead_zone, tank_hold (-40 °C), cml_div4
+     - 179, 163, 142, 125
+     - 158, 147, 149, 104
+     - 171, 135, 161, 136
+     -
+   * - every other block bench
+     - 29 or less
+     - 81 or less
+     - 31 or less
+     - the 81 s is the divider at -40 °C
+
+The faults check reran the model bench under ``sscp_half_gm`` (654, 713 and
+704 s at tt, ss_hot and ff_cold), the vco bench under
+``coarse_top_bit_half`` (281, 281 and 354 s) and the logic bench under
+``drift_direction`` (152 s).

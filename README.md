@@ -32,7 +32,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit d6349c7 (`.ci/run`, 8 cores, spec check 1870 s), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. That run ended SIGNOFF FAIL, because ramp_slips and ramp_lol were then off the open list and the ss_hot ramp_up deck stopped. They are open again. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
+The figures below were printed by the sign-off run of a clean clone of commit 0b80995 (`.ci/run`, 8 cores, 38 min 12 s in all, spec check 1554 s, faults check 714 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ The figures below were printed by the sign-off run of a clean clone of commit d6
 | Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches |
 | Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.081 | 0.078 | 0.108 | model bench, estimate from schematic noise and ISF, without the reference |
 | Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 13.0 | 12.6 | model bench, model with the logic |
-| Ramp slips (max 0) | model.ramp_slips | 0 | no figure | 0 | model bench, model with the logic; open at ss_hot |
-| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | no figure | 0 | model bench, model with the logic; open at ss_hot |
+| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic |
 | Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.309 | 1.217 | 0.353 | loop bench settling run, schematic with behavioural oscillator and dividers |
 | Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor run, schematic |
 | Step response against the model (max 20 %) | loop.step_error_pct | 48.6 | 635.2 | 101.6 | loop bench transistor run against the model; open |
 | Power (max 40 mW) | loop.power_mw | 21.7 | 17.2 | 27.6 | loop bench transistor run, schematic |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. At ss_hot ramp_down and the fast ramp read 0 as well, but the ramp_up deck stops on its time step at 61.17 µs and gives no figure (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the transistor run measures (`doc/failures.rst`, section 10).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the transistor run measures (`doc/failures.rst`, section 10).
 
 Further block figures, all on the schematic, from the same run.
 
