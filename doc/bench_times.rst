@@ -734,8 +734,7 @@ The sign-off run of a clean clone of commit 0b80995 (``.ci/run`` on 8 cores)
 took 38 min 12 s in all and ended SIGNOFF OPEN, with only the rows of
 ``signoff/pending`` open. Its ``report.json`` gives 1554 s for the spec check
 and 714 s for the faults check, against 1870 s for the spec check of commit
-d6349c7, whose ss_hot ``ramp_up`` deck ran on to its stop before the bench
-went on. The table below gives each bench's wall time at each corner, from
+d6349c7. The table below gives each bench's wall time at each corner, from
 the first and the last file written in its run folder (schematic, and the
 model fitted to it).
 

@@ -115,8 +115,10 @@ C2     vtune  0       {c2}
 .control
 pre_osdi vco_phase.osdi
 set num_threads=1
-* Coincident breakpoints one unit in the last place apart are merged, as in
-* cosim.sp, for runs that pass 2^-16 s
+* ngspice merges breakpoints closer than minbreak, by default ten times
+* 1e-11 of the 20 ps step limit, 2e-21 s. Past 2^-16 s (15.26 us) one unit in
+* the last place of the time is 3.39e-21 s, so edges that share an instant
+* could stay apart, as in cosim.sp.
 option method=trap minbreak=1e-15
 run
 linearize v(phase_ps) v(vtune) v(fll_charge) v(sscp_charge)
