@@ -148,14 +148,17 @@ def carrier_model(carrier):
 
 
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
-         close=None, step_at=None, carrier=None, control=None, theta=0.0):
-    """The whole IP with its coil and loads. VTUNE starts at `vtune` and is held
-    at VMID through the preset switch until `preset`. The reference starts at
-    `ref_start`, the divider leaves reset at `release` and the SSCP is enabled
-    at `close`; None leaves each off for the whole run. With `carrier` (the
-    parameters of vco_carrier) the oscillator and dividers are behavioural,
-    and the excess phase starts at `theta` cycles. `control` replaces the
-    plain run and write."""
+         close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None):
+    """The whole IP with its coil and loads. VTUNE starts at `vtune`, and the
+    filter's C1 at `vtune - rtop` when `rtop` is given; VTUNE is held at VMID
+    through the preset switch until `preset`. The reference starts at
+    `ref_start`, with a phase step of STEP_PS from the first edge at or after
+    `step_at`, the divider leaves reset at `release` and the SSCP is enabled
+    at `close`; None leaves each off for the whole run. The dead zone's flag
+    is held clear until `clear_until`, by default CLEAR_LENGTH after `close`.
+    With `carrier` (the parameters of vco_carrier) the oscillator and
+    dividers are behavioural, and the excess phase starts at `theta` cycles.
+    `control` replaces the plain run and write."""
     coarse, fine = codes
     netlist_text = Path(netlist).read_text()
     lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
@@ -183,7 +186,7 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += level_source("EN", high_from=close) if close is not None else level_source("EN")
     lines += level_source("DZEN", high=True)
     lines += level_source("DZWIDE", high=True)
-    lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH)
+    lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH if clear_until is None else clear_until)
     lines += level_source("FB")
     lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
@@ -207,7 +210,7 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
 
     if carrier is None:
         lines += ["* warm start: preset tuning voltage, a small tank imbalance",
-                  f".ic v(xtop.vtune)={vtune:.4f} v(coil_p)=0.95 v(coil_n)=0.85",
+                  f".ic v(xtop.vtune)={vtune:.6f} v(coil_p)=0.95 v(coil_n)=0.85",
                   "* the matched CML latches would rest at their balanced point",
                   ".ic v(xtop.xdiv4.master1_p)={vdd} v(xtop.xdiv4.master1_n)={vdd-0.4}",
                   ".ic v(xtop.xdiv4.master2_p)={vdd} v(xtop.xdiv4.master2_n)={vdd-0.4}"]
@@ -217,9 +220,11 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
         lines += ["* warm start: preset tuning voltage, excess phase",
                   f".ic v(xtop.vtune)={vtune:.4f} v(theta)={theta:.6f}"]
         extra = " v(theta)"
-    saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(ref) v(div) v(dzflag) v(hi) v(lo) v(xtop.sclk) " \
+    if rtop is not None:
+        lines += ["* loop filter in lock", f".ic v(xtop.xfilter.rtop)={rtop:.6f}"]
+    saved = "v(coil_p) v(coil_n) v(xtop.vtune) v(xtop.xfilter.rtop) v(ref) v(div) v(dzflag) v(hi) v(lo) v(xtop.sclk) " \
             + " ".join(f"v({node})" for node in RAILS.values() if carrier is None or node != RAILS["nbv"]) \
-            + extra + " i(vdd)"
+            + extra + (" v(xtop.div4)" if carrier is None else "") + " i(vdd)"
     if control is None:
         control = ["run", f"wrdata waves.txt {saved}"]
     else:
@@ -234,13 +239,25 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     return "\n".join(lines) + "\n", rising
 
 
-def chunked_control(stops, message):
+def chunk_stops(end, chunk):
+    """Pause times every `chunk` seconds, strictly increasing and at least
+    half a chunk below `end`, where the last resume runs to."""
+    if not (end > 0 and chunk > 0):
+        raise ValueError(f"chunks of {chunk} s to {end} s")
+    return [index * chunk for index in range(1, int(np.ceil(end / chunk - 0.5)))]
+
+
+def chunked_control(stops, end, message):
     """Runs the transient in counted chunks, printing `message` with the
-    time reached after each, then writes the waves."""
+    time reached after each, then resumes once to `end` and writes the
+    waves. A resume after the end would restart the transient from zero."""
+    if any(later <= earlier for earlier, later in zip(stops, stops[1:])) or (stops and stops[-1] >= end):
+        raise ValueError(f"pause times {stops} must rise strictly and stay below the end {end}")
     lines = []
     for index, stop in enumerate(stops):
-        lines += ["delete all", f"stop when time > {stop:.4e}", "run" if index == 0 else "resume",
+        lines += ["delete all", f"stop when time > {stop:.6e}", "run" if index == 0 else "resume",
                   f"echo \"{message} {stop * 1e9:.0f} ns\""]
+    lines += ["delete all", "resume" if stops else "run", f"echo \"{message} {end * 1e9:.0f} ns\""]
     return lines + ["wrdata waves.txt {saved}"]
 
 
@@ -294,6 +311,9 @@ def run(text, folder, name, progress=None, may_fail=()):
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open"
                      r"|too (few|many) parameters|non-increasing pwl", line, re.I)
            and not (allowed and allowed.match(line))]
+    # A resume past the end starts the transient again from zero
+    if re.search(r"(?im)^\s*resume\b", text) and log.count("Initial Transient Solution") > 1:
+        bad.append("the transient restarted from zero")
     if returncode or bad:
         raise SimulationError(f"{name}: ngspice exit {returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
     return log

@@ -12,19 +12,21 @@ from pathlib import Path
 import numpy as np
 
 from esspel import characterise, edges, loop_model, oscillator
-from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, chunked_control, deck,
-                         lower_priority, run, settling_control)
+from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError,
+                         chunk_stops, chunked_control, deck, lower_priority, run, settling_control)
 
 START             = 30e-9
 LOCK_CYCLES       = 20
-# The correction is judged over the first cycles after the step, before a
-# residual frequency offset of the preset can outweigh it.
-CORRECTION_CYCLES = 5
-# The divided edge lands within one 1.25 GHz period after the release;
-# releasing half a period early centres it on the reference.
-RELEASE_MARGIN    = 0.4e-9
-# The transistor run ends this share of a reference cycle after its last
-# counted reference edge, past the last count window (at most a tank period).
+# Transistor twins, counted in reference cycles from the reference's start
+HOLD_CYCLES       = 5
+STEP_CYCLES       = 10
+CORRECTION_CYCLES = 3
+# The TSPC counts the first DIV4 edge that comes at least this long after the
+# release; half a DIV4 period and the release driver's delay leave setup to
+# spare either way.
+RELEASE_LEAD      = 0.45e-9
+# The twins end this share of a reference cycle after their last counted
+# reference edge, past the last count window (at most a tank period).
 RUN_TAIL          = 0.15
 
 # Settling run, counted in reference cycles after the loop closes
@@ -98,16 +100,57 @@ def moved_line(fit, frequency):
     return np.array([1 / frequency, START - cycles / frequency])
 
 
-def placement(fit, ref_delay, sample_delay, null, latency):
-    """Reference start that finds the oscillator 20 ps ahead of its lock point
-    at the first sample (the lock point lies `null` from the sampling edge),
-    and the divider's release."""
+def settling_placement(fit, ref_delay, sample_delay, null, latency):
+    """Reference start of the settling run, which finds the oscillator 20 ps
+    ahead of the detector's lock point at the first sample, and a release
+    that comes before the carrier's first divided edge."""
     period, first = fit
     count = np.ceil((START + sample_delay - first) / period)
     crossing = first + count * period
     ref_start = crossing + STEP_PS * 1e-12 - null - sample_delay
-    release = ref_start + ref_delay - latency - RELEASE_MARGIN
-    return ref_start, release
+    return ref_start, ref_start + ref_delay - latency - 0.4e-9
+
+
+def detector_lock_point(sample_delay, null):
+    """The lock point that the detector alone gives: the tank's rising
+    crossing `null` after the sampling edge, as the phase against the
+    generator's grid (positive when the tank leads), in s."""
+    period = 1 / F_TARGET
+    return float(edges.wrap(-(sample_delay + null), period))
+
+
+def divider_line(path, fit, moved, volts):
+    """The DIV4 rising edges of the run with the tank line `moved`, from the
+    open run whose tank line is `fit`: each edge keeps its delay after its
+    tank crossing, so the line is moved with the tank."""
+    time, div4 = edges.read_table(path, ["time", "v(xtop.div4)"])
+    rising = edges.crossings(time, div4, volts / 2)
+    rising = rising[(rising > START - 4e-9) & (rising <= START)]
+    period, first = fit
+    if len(rising) < 3 or np.any(np.abs(np.diff(rising) / (4 * period) - 1) > 0.02):
+        raise SimulationError(f"{path}: {len(rising)} DIV4 edges before the reference, or not one every four "
+                              "tank cycles")
+    count = np.floor((rising[-1] - first) / period)
+    delay = rising[-1] - first - count * period
+    return np.array([4 * moved[0], moved[1] + count * moved[0] + delay])
+
+
+def placement(fit, ref_delay, divider, lock_point, latency):
+    """The reference start that finds the tank at `lock_point` against the
+    generator's grid, and the divider's release. Of four tank cycles in a
+    row, the start is the one whose first divided edge (the DIV4 edge that
+    the TSPC counts first, one TSPC latency late) lands nearest the buffered
+    reference edge, as the handover leaves it. Returns the start, the
+    release and that edge's offset from the reference."""
+    period, first = fit
+    count = np.ceil((START - lock_point - first) / period)
+    starts = first + (count + np.arange(4)) * period + lock_point
+    wanted = starts + ref_delay - latency
+    divider_period, divider_first = divider
+    clocks = divider_first + np.round((wanted - divider_first) / divider_period) * divider_period
+    offsets = clocks + latency - starts - ref_delay
+    best = int(np.argmin(np.abs(offsets)))
+    return float(starts[best]), float(clocks[best] - RELEASE_LEAD), float(offsets[best])
 
 
 def divider_phase(fit, target, delay, theta):
@@ -123,8 +166,9 @@ def divider_phase(fit, target, delay, theta):
 # Measurement
 # ------------------------------------------------------------------------------
 def settling_figures(folder, rising, volts):
-    time, tp, tn, vtune, ref, div, flag = edges.read_table(
-        folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(ref)", "v(div)", "v(dzflag)"])
+    time, tp, tn, vtune, rtop, ref, div, flag = edges.read_table(
+        folder / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(xtop.xfilter.rtop)", "v(ref)",
+                               "v(div)", "v(dzflag)"])
     vco = edges.crossings(time, tp - tn)
     reference = rising[rising <= time[-1] - T_REF / 2]
     cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
@@ -141,59 +185,111 @@ def settling_figures(folder, rising, volts):
             "settling_drift_ps": abs(last[-1] - last[0]) * 1e12,
             "settling_end_us": time[-1] * 1e6,
             "settling_vtune_v": float(np.mean(vtune[late])),
+            # Filter state at the last generator edge, before its sample
+            "final_vtune_v": float(np.interp(reference[-1], time, vtune)),
+            "final_rtop_v": float(np.interp(reference[-1], time, rtop)),
             "settling_div_offset_ps": edges.offset(div_edges[div_edges > window[0]], ref_edges, T_REF) * 1e12,
             "settling_dead_zone_flag": float(np.any(flag[time > rising[0] + CLEAR_LENGTH + 5e-9] > volts / 2)),
             "settling_initial_error_ps": float(np.mean(last) - phase[0]) * 1e12,
             "lock_point_ps": -float(np.mean(last)) * 1e12}
 
 
-def frequency_error(time, vco, vtune, start, stop, preset, gain):
-    """Tank frequency against 32 x the reference over one window, less the
-    part that VTUNE's mean departure from `preset` explains at `gain` (Hz/V):
-    the deck's own frequency error at the preset, positive when it runs fast."""
-    inside = vco[(vco >= start) & (vco < stop)]
-    window = (time >= start) & (time <= stop)
-    if len(inside) < 2 or np.count_nonzero(window) < 2 or not (np.isfinite(preset) and np.isfinite(gain)):
-        raise SimulationError(f"frequency error: {len(inside)} tank edges and {np.count_nonzero(window)} samples "
-                              f"from {start:.4e} to {stop:.4e} s")
-    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
-    level = np.trapezoid(vtune[window], time[window]) / (time[window][-1] - time[window][0])
-    return frequency - F_TARGET - gain * (level - preset)
+def divided_counts(vco, ref_edges, div_edges, first, last):
+    """Count errors of the divided edges over the reference edges from
+    `first` to `last`: a window a reference period wide about each reference
+    edge that does not hold exactly one divided edge, and a pair of divided
+    edges in a row with other than N_DIV tank edges between them. The tank
+    windows start half a tank period from the divided edges' own place on
+    the tank's grid, so no tank edge is near a boundary."""
+    ref_edges = ref_edges[(ref_edges >= first) & (ref_edges <= last)]
+    if len(ref_edges) < 2:
+        raise SimulationError(f"divided counts: {len(ref_edges)} reference edges from {first:.4e} to {last:.4e} s")
+    bounds = np.concatenate([ref_edges - T_REF / 2, [ref_edges[-1] + T_REF / 2]])
+    per_period = np.histogram(div_edges, bins=bounds)[0]
+    inside = div_edges[(div_edges >= bounds[0]) & (div_edges < bounds[-1])]
+    if len(inside) < 2:
+        return int(np.count_nonzero(per_period != 1)) + 1
+    tank = 1 / F_TARGET
+    shift = edges.circular_mean(nearest_offsets(inside, vco, tank), tank) - tank / 2
+    between = np.histogram(vco, bins=inside - shift)[0]
+    return int(np.count_nonzero(per_period != 1) + np.count_nonzero(between != N_DIV))
 
 
-def transistor_figures(folder, rising, volts, lock_point_ps, sample_delay, preset, gain):
-    """Power, count and the direction of the correction over the 20 reference
-    cycles after the step, and the per-cycle step record with the deck's
-    frequency error over the first cycle."""
-    time, tp, tn, vtune, current = edges.read_table(folder / "waves.txt",
-                                                    ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "i(vdd)"])
+def nearest_offsets(times, vco, period):
+    """Offset of each time after the tank edge before it, wrapped to a tank period."""
+    index = np.clip(np.searchsorted(vco, times) - 1, 0, len(vco) - 1)
+    return edges.wrap(times - vco[index], period)
+
+
+TWIN_COLUMNS = ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(xtop.xfilter.rtop)", "v(ref)", "v(div)",
+                "v(dzflag)", "i(vdd)"]
+
+
+def twin_record(folder, rising, volts, lock_point_ps, clear_until):
+    """One twin's per-cycle phase error against the settling run's lock point
+    (positive when the tank leads), its tank, reference and divided edges,
+    the filter's voltages at each generator edge, its power and its
+    dead-zone flag."""
+    time, tp, tn, vtune, rtop, ref, div, flag, current = edges.read_table(folder / "waves.txt", TWIN_COLUMNS)
+    cycles = HOLD_CYCLES + STEP_CYCLES
+    reference = rising[:cycles + 1]
+    if len(reference) < cycles + 1 or reference[-1] > time[-1]:
+        raise SimulationError(f"{folder.name}: {len(reference)} reference edges inside the run")
     vco = edges.crossings(time, tp - tn)
-    reference = rising[:LOCK_CYCLES + 1]
-    if len(reference) < LOCK_CYCLES + 1 or reference[-1] > time[-1]:
-        raise SimulationError(f"transistor run: {len(reference)} reference edges inside the run")
     cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
     if not np.all(np.isfinite(phase)):
-        raise SimulationError("transistor run: a reference cycle holds no tank edge")
+        raise SimulationError(f"{folder.name}: a reference cycle holds no tank edge")
+    return {"cycle_times": cycle_times, "error_ps": -phase * 1e12 - lock_point_ps, "vco": vco,
+            "ref": edges.crossings(time, ref, volts / 2), "div": edges.crossings(time, div, volts / 2),
+            "vtune": np.interp(reference, time, vtune), "rtop": np.interp(reference, time, rtop),
+            "power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
+            "flag": float(np.any(flag[time > clear_until + 2e-9] > volts / 2))}
 
-    # Count windows start half a tank period from the run's own lock point,
-    # so an edge near a reference edge is never counted twice or not at all.
-    _, errors = edges.grid_errors(vco, reference, N_DIV)
-    shift = edges.circular_mean(errors, T_REF / N_DIV) + T_REF / N_DIV / 2
-    counts = np.histogram(vco, bins=reference + shift)[0]
 
-    # The reference's own load on the tank and the bias rails pull the deck
-    # off the preset from the first reference edge, so the model starts from
-    # the frequency error over the first cycle rather than that of the open run.
-    offset = frequency_error(time, vco, vtune, reference[0], reference[1], preset, gain)
-    error_ps = -phase * 1e12 - lock_point_ps
-    record = {"cycle_times": (cycle_times + sample_delay).tolist(), "error_ps": error_ps.tolist(),
-              "lock_point_ps": lock_point_ps, "frequency_offset_mhz": offset / 1e6}
-    figures = {"power_mw": edges.mean_power(time, current, volts, reference[0], reference[-1]) * 1e3,
-               "count_errors": int(np.count_nonzero(counts != N_DIV)),
-               "correction_sign": 1 if error_ps[0] * (error_ps[0] - error_ps[CORRECTION_CYCLES]) > 0 else -1,
-               "step_first_ps": error_ps[0], "step_last_ps": error_ps[-1],
-               "step_end_slope_ps": (error_ps[-1] - error_ps[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES,
-               "step_frequency_offset_mhz": offset / 1e6}
+def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, filter_pf):
+    """The hold before the step and the step response as the difference of
+    the stepped twin from the held one, so any drift of both cancels: count,
+    direction of the correction, the divided edge's offset and the flag,
+    and the step record from the first cycle after the step. The pump's
+    net charge after the step is what the filter's capacitors (C1 and C2,
+    in pF) hold of it, stepped twin less held twin, CORRECTION_CYCLES later."""
+    cycles = HOLD_CYCLES + STEP_CYCLES
+    hold = held["error_ps"][:HOLD_CYCLES]
+    after = (stepped["error_ps"] - held["error_ps"])[HOLD_CYCLES:]
+
+    counts = sum(divided_counts(twin["vco"], twin["ref"], twin["div"], twin["ref"][0], twin["ref"][cycles - 1])
+                 for twin in (held, stepped))
+
+    # The held twin's divided edges sit where the handover leaves them; the
+    # stepped twin's move with its step.
+    first, last = held["ref"][0], held["ref"][cycles - 1]
+    divided = held["div"][(held["div"] > first - T_REF / 2) & (held["div"] < last + T_REF / 2)]
+    if len(divided) == 0:
+        raise SimulationError("transistor twins: no divided edge after the reference starts")
+    offsets = divided - held["ref"][np.argmin(np.abs(divided[:, None] - held["ref"][None, :]), axis=1)]
+    largest = float(offsets[np.argmax(np.abs(offsets))]) * 1e12
+
+    c1, c2 = filter_pf
+    end = HOLD_CYCLES + CORRECTION_CYCLES
+    across_c1 = (stepped["vtune"] - stepped["rtop"]) - (held["vtune"] - held["rtop"])
+    across_c2 = stepped["vtune"] - held["vtune"]
+    charge = c1 * (across_c1[end] - across_c1[HOLD_CYCLES]) + c2 * (across_c2[end] - across_c2[HOLD_CYCLES])
+    sign = 1 if charge * STEP_PS * gain < 0 else -1
+
+    record = {"cycle_times": (held["cycle_times"][HOLD_CYCLES:cycles] + sample_delay).tolist(),
+              "error_ps": after.tolist(), "lock_point_ps": lock_point_ps, "frequency_offset_mhz": 0.0}
+    figures = {"power_mw": held["power_mw"],
+               "count_errors": counts,
+               "correction_sign": sign,
+               "step_charge_fc": charge * 1e3,
+               "hold_spread_ps": float(np.max(np.abs(hold - hold.mean()))),
+               "hold_offset_ps": float(edges.wrap(hold.mean(), 1e12 / F_TARGET)),
+               "held_spread_ps": float(np.max(np.abs(held["error_ps"] - hold.mean()))),
+               "div_offset_ps": largest,
+               "div_offset_margin_ps": narrow_ps - abs(largest),
+               "dead_zone_flag": max(held["flag"], stepped["flag"]),
+               "step_first_ps": after[0], "step_last_ps": after[-1],
+               "step_end_slope_ps": (after[-1] - after[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES}
     return figures, record
 
 
@@ -231,7 +327,7 @@ def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
                "r_tank": TANK_RESISTANCE, "division": N_DIV, "div_phase": 0.0, "div_delay": delay}
     line, ref_delay, sample_delay = open_run(header, netlist, root, folder, codes, fit["vtune"], volts,
                                              carrier, "settling_phase")
-    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
+    ref_start, release = settling_placement(line, ref_delay, sample_delay, null, latency)
     time, theta = edges.read_table(folder / "settling_phase" / "waves.txt", ["time", "v(theta)"])
     carrier["div_phase"] = divider_phase(line, ref_start + ref_delay, delay, float(np.interp(START, time, theta)))
 
@@ -247,16 +343,25 @@ def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     return figures
 
 
-def transistor_run(header, netlist, root, folder, codes, vtune, blocks, opening):
-    null = blocks["detector"]["null_offset_ps"] * 1e-12
+def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, runs):
+    """Submits the held and the stepped twin on transistors to `runs`, both
+    from the settling run's final filter state and codes with the reference
+    at its lock point; the stepped twin's reference steps by STEP_PS after
+    HOLD_CYCLES. Returns each twin's run and generator edges, the clear time
+    and the divided edge's expected offset."""
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    line, ref_delay, sample_delay = opening
-    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
-    stop = ref_start + (LOCK_CYCLES + RUN_TAIL) * T_REF
-    text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, ref_start=ref_start,
-                        release=release, close=ref_start)
-    run(text, folder / "transistor", "transistor")
-    return rising, sample_delay, null
+    ref_start, release, expected = placement(opening["line"], opening["ref_delay"], opening["divider"],
+                                             settled["lock_point_ps"] * 1e-12, latency)
+    stop = ref_start + (HOLD_CYCLES + STEP_CYCLES + RUN_TAIL) * T_REF
+    # The flag is cleared through the start-up only, so every compare counts
+    clear = ref_start - 1e-9
+    jobs = {}
+    for name, step_at in (("held", None), ("stepped", ref_start + (HOLD_CYCLES - 0.5) * T_REF)):
+        text, rising = deck(header, netlist, root, codes, stop, vtune=settled["final_vtune_v"],
+                            rtop=settled["final_rtop_v"], ref_start=ref_start, release=release, close=1e-9,
+                            clear_until=clear, step_at=step_at)
+        jobs[name] = (runs.submit(run, text, folder / name, name), rising)
+    return jobs, clear, expected
 
 
 def preset_and_offset(header, netlist, root, folder, volts):
@@ -269,7 +374,9 @@ def preset_and_offset(header, netlist, root, folder, volts):
     line, ref_delay, sample_delay = open_run(header, netlist, root, folder, fit["codes"], fit["vtune"], volts,
                                              None, "offset")
     offset = 1 / line[0] - F_TARGET
-    opening = (moved_line(line, F_TARGET), ref_delay, sample_delay)
+    moved = moved_line(line, F_TARGET)
+    opening = {"line": moved, "divider": divider_line(folder / "offset" / "waves.txt", line, moved, volts),
+               "ref_delay": ref_delay, "sample_delay": sample_delay}
     return dict(fit, **moved_preset(fit, offset)), fit["vtune"], offset, opening
 
 
@@ -289,19 +396,30 @@ def moved_preset(fit, offset):
 def whole(header, netlist, root, folder, volts, stop):
     """The whole transistor deck from the warm start until `stop`, with its
     progress printed; exits 0 when the loop holds the lock row."""
-    fit, _, _, (line, ref_delay, sample_delay) = preset_and_offset(header, netlist, root, folder, volts)
+    fit, _, _, opening = preset_and_offset(header, netlist, root, folder, volts)
     codes, vtune = fit["codes"], fit["vtune"]
     blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
     null = blocks["detector"]["null_offset_ps"] * 1e-12
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    ref_start, release = placement(line, ref_delay, sample_delay, null, latency)
+    start_point = detector_lock_point(opening["sample_delay"], null) + STEP_PS * 1e-12
+    ref_start, release, expected = placement(opening["line"], opening["ref_delay"], opening["divider"], start_point,
+                                             latency)
+    print(f"whole_div_offset_expected_ps = {expected * 1e12:.4g}", flush=True)
 
-    stops = list(np.arange(WHOLE_CHUNK, stop, WHOLE_CHUNK)) + [stop]
+    control = chunked_control(chunk_stops(stop, WHOLE_CHUNK), stop, "lock_whole: reached")
     text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, ref_start=ref_start, release=release,
-                        close=ref_start, control=chunked_control(stops, "lock_whole: reached"))
+                        close=ref_start, control=control)
     run(text, folder / "main", "main", progress="lock_whole:")
 
-    time, tp, tn, current = edges.read_table(folder / "main" / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "i(vdd)"])
+    time, tp, tn, current, ref, div, flag = edges.read_table(
+        folder / "main" / "waves.txt", ["time", "v(coil_p)", "v(coil_n)", "i(vdd)", "v(ref)", "v(div)", "v(dzflag)"])
+    ref_edges, div_edges = edges.crossings(time, ref, volts / 2), edges.crossings(time, div, volts / 2)
+    early = div_edges[div_edges < ref_edges[0] + LOCK_CYCLES * T_REF] if len(ref_edges) else div_edges[:0]
+    if len(early) == 0:
+        raise SimulationError("whole run: no divided edge in its first 20 reference cycles")
+    offsets = early - ref_edges[np.argmin(np.abs(early[:, None] - ref_edges[None, :]), axis=1)]
+    print(f"whole_div_offset_ps = {offsets[np.argmax(np.abs(offsets))] * 1e12:.4g}")
+    print(f"whole_dead_zone_flag = {float(np.any(flag[time > ref_start + CLEAR_LENGTH + 2e-9] > volts / 2)):.4g}")
     vco = edges.crossings(time, tp - tn)
     reference = rising[rising <= time[-1] - T_REF / 2]
     cycle_times, phase = edges.cycle_errors(vco, reference, N_DIV)
@@ -350,16 +468,17 @@ def main(argv=None):
                 print(f"{name} = {value:.4g}")
             return 0
 
-        # Transistor run and settling run side by side, with the model's fit in
-        # the pool. The settling run keeps normal priority, because it takes
-        # as long as the transistor run and the step record needs its lock point.
-        chain = {name: jobs[name].result() for name in PLACING[:2]}
-        transistor = runs.submit(timed, "transistor run", transistor_run, header, netlist, root, folder, codes,
-                                 vtune, chain, opening)
+        # Settling run, then the twins from its final state, with the model's
+        # fit in the pool meanwhile
         blocks = {name: jobs[name].result() for name in PLACING}
         settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
                                blocks, volts)
         tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes, fit["probes"])
+        settled = settling.result()
+        for name, value in settled.items():
+            print(f"{name} = {value:.4g}", flush=True)
+        began = clock.monotonic()
+        twins, clear, expected = twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, runs)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
             parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),
@@ -369,14 +488,20 @@ def main(argv=None):
             failure = None
         except (OSError, ValueError, RuntimeError) as error:
             parameters, failure = None, error
-        settled = settling.result()
-        rising, sample_delay, null = transistor.result()
+        narrow_ps = jobs["dead_zone"].result()["narrow_width_ps"]
+        for job, _ in twins.values():
+            job.result()
+        rising = {name: twin_edges for name, (_, twin_edges) in twins.items()}
+        print(f"transistor twins took {clock.monotonic() - began:.0f} s", flush=True)
 
-    print(f"detector_null_ps = {null * 1e12:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
-    for name, value in settled.items():
-        print(f"{name} = {value:.4g}")
-    figures, record = transistor_figures(folder / "transistor", rising, volts, settled["lock_point_ps"], sample_delay,
-                                         vtune, fit["gain"])
+    null, sample_delay = blocks["detector"]["null_offset_ps"], opening["sample_delay"]
+    print(f"detector_null_ps = {null:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
+    print(f"narrow_width_ps = {narrow_ps:.1f}\ndiv_offset_expected_ps = {expected * 1e12:.1f}")
+    held = twin_record(folder / "held", rising["held"], volts, settled["lock_point_ps"], clear)
+    stepped = twin_record(folder / "stepped", rising["stepped"], volts, settled["lock_point_ps"], clear)
+    network = jobs["loop_filter"].result()
+    figures, record = twin_figures(held, stepped, sample_delay, narrow_ps, settled["lock_point_ps"], fit["gain"],
+                                   (network["c1_pf"], network["c2_pf"]))
     write_record(record, folder / "step_record.txt")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

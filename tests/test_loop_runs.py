@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_loop_runs.py             Settling and transistor run helpers
 # ==============================================================================
+import types
 from pathlib import Path
 
 import numpy as np
@@ -44,106 +45,190 @@ def test_tank_file_leads_by_its_error(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Transistor run figures
+# Transistor twins
 # ------------------------------------------------------------------------------
-def test_correction_toward_the_lock_point_reads_plus_one(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 20.0 * 0.8 ** cycle)
-    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.3e-9, PRESET, GAIN)
+CYCLES    = loop.HOLD_CYCLES + loop.STEP_CYCLES
+REF_DELAY = 0.2e-9
+SAMPLE    = 0.3e-9
+
+
+def square(time, rising, high=1.8, edge=20e-12, width=1e-9):
+    """A logic wave that crosses half its swing at each time of `rising`, with
+    straight edges, and falls `width` later."""
+    points, levels = [time[0]], [0.0]
+    for moment in rising:
+        points += [moment - edge / 2, moment + edge / 2, moment + width, moment + width + edge]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, points, levels)
+
+
+def twin_file(folder, lead_ps, step=False, div_offset_ps=lambda cycle: -30.0, drop_div=None, extra_div=None,
+              filter=None, flag=None, current=-0.012, start=31e-9, skip_tank=None):
+    """One twin: a tank that leads its own reference by lead_ps(cycle), the
+    generator edges (delayed by STEP_PS from HOLD_CYCLES on when `step`),
+    the buffered reference REF_DELAY later, one divided edge per reference
+    edge at div_offset_ps(cycle), VTUNE and C1's lower plate as filter(time)
+    gives them (0.8 and 0 V by default) and the flag, high over the times of
+    `flag`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shift = np.where(np.arange(CYCLES + 2) >= loop.HOLD_CYCLES, deck.STEP_PS * 1e-12, 0.0) if step \
+        else np.zeros(CYCLES + 2)
+    rising = start + deck.T_REF * np.arange(CYCLES + 2) + shift
+    time = np.arange(start - 2e-9, start + (CYCLES + 0.5) * deck.T_REF, 2e-12)
+    # Each cycle's lead takes over at a falling crossing of the one before,
+    # so no change of it makes an extra rising edge.
+    leads = np.array([lead_ps(index) for index in range(CYCLES + 2)]) * 1e-12 - shift
+    switches = start + deck.T_REF * np.arange(1, CYCLES + 2) + GRID / 2 - leads[:-1]
+    lead = leads[np.searchsorted(switches, time, side="right")]
+    phase = (time + lead - start) / GRID
+    if skip_tank is not None:
+        phase = phase - np.clip((time - start) / deck.T_REF - skip_tank, 0.0, 1.0)
+    swing = 0.6 * np.sin(2 * np.pi * phase)
+    reference = rising + REF_DELAY
+    divided = [edge + div_offset_ps(index) * 1e-12 for index, edge in enumerate(reference) if index != drop_div]
+    if extra_div is not None:
+        divided.append(reference[extra_div] + 2e-9)
+    flag = np.where((time > flag[0]) & (time < flag[1]), 1.8, 0.0) if flag is not None else np.zeros_like(time)
+    vtune, rtop = filter(time) if filter is not None else (np.full_like(time, PRESET), np.zeros_like(time))
+    table = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2, vtune, rtop, square(time, reference),
+                             square(time, sorted(divided)), flag, np.full_like(time, current)])
+    np.savetxt(folder / "waves.txt", table, header=" ".join(loop.TWIN_COLUMNS), comments="")
+    return rising
+
+
+def twins(tmp_path, held_lead, stepped_lead, **options):
+    held_options = {key: value for key, value in options.items() if key.startswith("held_")}
+    stepped_options = {key: value for key, value in options.items() if key.startswith("stepped_")}
+    rising_held = twin_file(tmp_path / "held", held_lead, **{key[5:]: value for key, value in held_options.items()})
+    rising_stepped = twin_file(tmp_path / "stepped", stepped_lead, step=True,
+                               **{key[8:]: value for key, value in stepped_options.items()})
+    clear = rising_held[0] - 1e-9
+    held = loop.twin_record(tmp_path / "held", rising_held, 1.8, 0.0, clear)
+    stepped = loop.twin_record(tmp_path / "stepped", rising_stepped, 1.8, 0.0, clear)
+    return loop.twin_figures(held, stepped, SAMPLE, 52.0, 0.0, GAIN, FILTER)
+
+
+def drifting(cycle):
+    return 1.0 + 0.3 * cycle
+
+
+def stepped_response(cycle):
+    return drifting(cycle) + (20.0 * 0.8 ** (cycle - loop.HOLD_CYCLES) if cycle >= loop.HOLD_CYCLES else 0.0)
+
+
+FILTER = (12.6, 0.5)
+
+
+def pulled_down(time):
+    """The first sample after the step takes VTUNE down by 10 mV and C1's
+    lower plate by 8 mV: -30.2 fC into the filter."""
+    after = time > 31e-9 + loop.HOLD_CYCLES * deck.T_REF + SAMPLE
+    return PRESET - np.where(after, 10e-3, 0.0), -np.where(after, 8e-3, 0.0)
+
+
+def test_step_response_is_the_twin_difference(tmp_path):
+    figures, record = twins(tmp_path, drifting, stepped_response, stepped_filter=pulled_down)
+    expected = 20.0 * 0.8 ** np.arange(loop.STEP_CYCLES)
+    assert record["error_ps"] == pytest.approx(expected, abs=0.2)
+    assert len(record["error_ps"]) == loop.STEP_CYCLES
+    assert record["cycle_times"][0] == pytest.approx(31e-9 + loop.HOLD_CYCLES * deck.T_REF + SAMPLE)
+    assert record["frequency_offset_mhz"] == 0.0
+    assert figures["step_first_ps"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_hold_spread_of_a_drifting_hold(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, stepped_filter=pulled_down)
+    # 0.3 ps a cycle over five cycles departs 0.6 ps from its mean
+    assert figures["hold_spread_ps"] == pytest.approx(0.6, abs=0.05)
+    assert figures["hold_offset_ps"] == pytest.approx(1.6, abs=0.05)
+
+
+def test_charge_against_a_leading_step_reads_plus_one(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, stepped_filter=pulled_down)
+    assert figures["step_charge_fc"] == pytest.approx(-30.2, rel=0.01)
     assert figures["correction_sign"] == 1
-    assert figures["count_errors"] == 0
-    assert record["error_ps"][0] == pytest.approx(20.0, abs=0.2)
-    assert record["error_ps"][-1] == pytest.approx(20.0 * 0.8 ** 19, abs=0.2)
-    assert record["cycle_times"][0] == pytest.approx(rising[0] + 0.3e-9)
-    assert len(record["error_ps"]) == loop.LOCK_CYCLES
 
 
-def test_correction_away_from_the_lock_point_reads_minus_one(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 2.0 + cycle)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+def test_charge_with_the_step_reads_minus_one(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, held_filter=pulled_down)
+    assert figures["step_charge_fc"] == pytest.approx(30.2, rel=0.01)
     assert figures["correction_sign"] == -1
 
 
-def test_lagging_tank_reads_negative_against_its_lock_point(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: -20.0 * 0.8 ** cycle + 3.0)
-    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 3.0, 0.0, PRESET, GAIN)
-    assert record["error_ps"][0] == pytest.approx(-20.0, abs=0.2)
-    assert record["lock_point_ps"] == 3.0
-    assert figures["correction_sign"] == 1
-
-
-def test_an_extra_tank_edge_is_a_count_error(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, extra_edge_cycle=7)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
-    assert figures["count_errors"] == 1
-
-
-def test_lock_point_on_a_reference_edge_counts_cleanly(tmp_path):
-    # Tank edges that fall to either side of the reference edges in turn
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.5 if cycle % 2 else -0.5)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+def test_twins_in_lock_count_cleanly(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response)
     assert figures["count_errors"] == 0
+    assert figures["dead_zone_flag"] == 0
 
 
-def test_transistor_power_from_the_supply_current(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, current=-0.0125)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+@pytest.mark.parametrize("options, errors", [
+    ({"held_drop_div": 7}, 2),
+    ({"stepped_extra_div": 3}, 3),
+    ({"held_skip_tank": 8.5}, 1),
+])
+def test_a_missing_or_extra_divided_edge_is_a_count_error(tmp_path, options, errors):
+    figures, _ = twins(tmp_path, drifting, stepped_response, **options)
+    assert figures["count_errors"] == errors
+
+
+@pytest.mark.parametrize("early, late, largest", [(-45.0, 20.0, -45.0), (20.0, -45.0, -45.0),
+                                                  (61.0, -10.0, 61.0), (-10.0, 61.0, 61.0)])
+def test_largest_divided_edge_offset_of_the_held_twin(tmp_path, early, late, largest):
+    figures, _ = twins(tmp_path, drifting, stepped_response,
+                       held_div_offset_ps=lambda cycle: early if cycle < 7 else late)
+    assert figures["div_offset_ps"] == pytest.approx(largest, abs=0.5)
+    assert figures["div_offset_margin_ps"] == pytest.approx(52.0 - abs(largest), abs=0.5)
+
+
+def test_a_late_divided_edge_in_one_held_cycle_is_the_largest(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response,
+                       held_div_offset_ps=lambda cycle: 80.0 if cycle == 9 else -20.0)
+    assert figures["div_offset_ps"] == pytest.approx(80.0, abs=0.5)
+    assert figures["div_offset_margin_ps"] < 0
+
+
+def test_the_stepped_twins_divided_edge_moves_with_its_step_unread(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response,
+                       stepped_div_offset_ps=lambda cycle: -50.0 if cycle >= loop.HOLD_CYCLES else -30.0)
+    assert figures["div_offset_ps"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_a_flag_after_the_clear_is_read(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, stepped_flag=(60e-9, 61e-9))
+    assert figures["dead_zone_flag"] == 1
+
+
+def test_a_flag_during_the_clear_is_not_read(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, held_flag=(29.2e-9, 30.5e-9))
+    assert figures["dead_zone_flag"] == 0
+
+
+def test_twin_power_from_the_supply_current(tmp_path):
+    figures, _ = twins(tmp_path, drifting, stepped_response, held_current=-0.0125)
     assert figures["power_mw"] == pytest.approx(22.5, rel=1e-6)
 
 
-def test_a_run_that_ends_early_fails(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, cycles=12)
-    rising = rising[0] + deck.T_REF * np.arange(21)
-    with pytest.raises(deck.SimulationError):
-        loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+def test_a_twin_that_ends_early_fails(tmp_path):
+    rising = twin_file(tmp_path / "held", drifting)
+    with pytest.raises(deck.SimulationError, match="reference edges inside"):
+        loop.twin_record(tmp_path / "held", rising + 2 * deck.T_REF, 1.8, 0.0, rising[0])
 
 
-# ------------------------------------------------------------------------------
-# Initial frequency error
-# ------------------------------------------------------------------------------
-def steady_tank(offset_hz, level, start=10e-9):
-    time = np.arange(start, start + deck.T_REF, 1e-12)
-    vco = start + np.arange(33) / (deck.F_TARGET + offset_hz)
-    return time, vco, np.full_like(time, level)
-
-
-@pytest.mark.parametrize("offset_hz, level, expected", [
-    (2e6, PRESET + 0.01, 1.4e6),
-    (-2e6, PRESET - 0.01, -1.4e6),
-    (0.6e6, PRESET + 0.01, 0.0),
-])
-def test_frequency_error_known_answer_both_ways(offset_hz, level, expected):
-    time, vco, vtune = steady_tank(offset_hz, level)
-    error = loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, GAIN)
-    assert error == pytest.approx(expected, abs=2e3)
-
-
-def test_transistor_record_carries_the_first_cycle_frequency_error(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 0.0, offset_hz=-1.5e6, vtune=PRESET - 0.005)
-    figures, record = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
-    assert record["frequency_offset_mhz"] == pytest.approx(-1.2, abs=0.01)
-    assert figures["step_frequency_offset_mhz"] == record["frequency_offset_mhz"]
-
-
-@pytest.mark.parametrize("change", [
-    lambda time, vco, vtune: (time, vco[:1], vtune),
-    lambda time, vco, vtune: (time[:1], vco, vtune[:1]),
-])
-def test_frequency_error_without_edges_fails(change):
-    time, vco, vtune = change(*steady_tank(0.0, PRESET))
-    with pytest.raises(deck.SimulationError):
-        loop.frequency_error(time, vco, vtune, 10e-9, 10e-9 + deck.T_REF, PRESET, GAIN)
-
-
-def test_frequency_error_without_a_gain_fails():
-    time, vco, vtune = steady_tank(0.0, PRESET)
-    with pytest.raises(deck.SimulationError):
-        loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, float("nan"))
-
-
-def test_garbled_waves_fail(tmp_path):
-    (tmp_path / "waves.txt").write_text("time v(coil_p) v(coil_n) i(vdd)\n1e-9 0.9 oops\n")
+def test_garbled_twin_waves_fail(tmp_path):
+    (tmp_path / "held").mkdir()
+    (tmp_path / "held" / "waves.txt").write_text(" ".join(loop.TWIN_COLUMNS) + "\n1e-9 0.9 oops\n")
     with pytest.raises(edges.WaveformError):
-        loop.transistor_figures(tmp_path, np.arange(21) * deck.T_REF, 1.8, 0.0, 0.0, PRESET, GAIN)
+        loop.twin_record(tmp_path / "held", np.arange(16) * deck.T_REF, 1.8, 0.0, 0.0)
+
+
+def test_twin_waves_without_the_pump_current_fail(tmp_path):
+    twin_file(tmp_path / "held", drifting)
+    path = tmp_path / "held" / "waves.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(loop.TWIN_COLUMNS[-1], "v(other)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(edges.WaveformError, match="no column"):
+        loop.twin_record(tmp_path / "held", 31e-9 + np.arange(16) * deck.T_REF, 1.8, 0.0, 0.0)
 
 
 def test_step_record_file(tmp_path):
@@ -178,13 +263,84 @@ def test_divider_phase_puts_the_edge_a_delay_after_the_nearest_tank_edge():
     assert 0.0 <= phase < deck.N_DIV
 
 
-def test_placement_puts_the_step_ahead_of_the_null():
+def test_settling_placement_puts_the_step_ahead_of_the_null():
     period = 1 / deck.F_TARGET
-    ref_start, release = loop.placement((period, 1e-9), 0.2e-9, 0.4e-9, 30e-12, 0.3e-9)
+    ref_start, release = loop.settling_placement((period, 1e-9), 0.2e-9, 0.4e-9, 30e-12, 0.3e-9)
     sample = ref_start + 0.4e-9
     crossing = 1e-9 + np.ceil((loop.START + 0.4e-9 - 1e-9) / period) * period
     assert sample - (crossing - 30e-12) == pytest.approx(deck.STEP_PS * 1e-12)
-    assert release == pytest.approx(ref_start + 0.2e-9 - 0.3e-9 - loop.RELEASE_MARGIN)
+    assert release == pytest.approx(ref_start + 0.2e-9 - 0.3e-9 - 0.4e-9)
+
+
+@pytest.mark.parametrize("sample_delay, null, expected", [(0.33e-9, -27.6e-12, 97.6e-12),
+                                                          (0.27e-9, 10e-12, -80e-12),
+                                                          (0.41e-9, -36.5e-12, 26.5e-12)])
+def test_detector_lock_point_wraps_to_a_tank_period(sample_delay, null, expected):
+    assert loop.detector_lock_point(sample_delay, null) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("lock_point, divider_start, wanted", [(-96e-12, 29.6565e-9, 3), (-96e-12, 29.8565e-9, 0),
+                                                               (40e-12, 29.7e-9, None), (-10e-12, 30.05e-9, None)])
+def test_placement_picks_the_start_that_lines_the_divided_edge_up(lock_point, divider_start, wanted):
+    period = 1 / deck.F_TARGET
+    line, divider, ref_delay, latency = (period, 26.15e-9), (4 * period, divider_start), 0.2e-9, 0.357e-9
+    ref_start, release, offset = loop.placement(line, ref_delay, divider, lock_point, latency)
+    # On the tank's grid at the lock point, from START on, within four tank cycles
+    cycles = (ref_start - lock_point - line[1]) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert loop.START <= ref_start < loop.START + 4 * period
+    # The divided edge from the DIV4 edge after the release, one latency late
+    clock = release + loop.RELEASE_LEAD
+    assert (clock - divider_start) / (4 * period) == pytest.approx(round((clock - divider_start) / (4 * period)))
+    assert offset == pytest.approx(clock + latency - ref_start - ref_delay)
+    assert abs(offset) <= period / 2 + 1e-15
+    # No other start of the four does better
+    for shift in range(4):
+        other = line[1] + (np.ceil((loop.START - lock_point - line[1]) / period) + shift) * period + lock_point
+        target = other + ref_delay - latency
+        near = divider_start + np.round((target - divider_start) / (4 * period)) * 4 * period
+        assert abs(offset) <= abs(near + latency - other - ref_delay) + 1e-15
+    if wanted is not None:
+        first = line[1] + np.ceil((loop.START - lock_point - line[1]) / period) * period + lock_point
+        assert ref_start == pytest.approx(first + wanted * period)
+        assert offset == pytest.approx(-40.5e-12, abs=1e-15)
+
+
+def divider_file(path, delay, period, volts=1.8, jitter=0.0):
+    """An open run whose DIV4 edges come `delay` after every fourth tank crossing."""
+    time = np.arange(loop.START - 6e-9, loop.START + 2e-9, 2e-12)
+    crossings = loop.START - 6e-9 + 0.3 * period + period * np.arange(60)
+    phase = (time - crossings[0]) / period
+    rising = crossings[::4] + delay + jitter * (np.arange(len(crossings[::4])) % 2)
+    table = np.column_stack([time, 1 + 0.3 * np.sin(2 * np.pi * phase), 1 - 0.3 * np.sin(2 * np.pi * phase),
+                             square(time, rising, volts, 10e-12, 0.3e-9)])
+    np.savetxt(path, table, header="time v(coil_p) v(coil_n) v(xtop.div4)", comments="")
+    return crossings, rising
+
+
+def test_divider_line_keeps_each_edge_after_its_crossing(tmp_path):
+    period = 1 / 5.007e9
+    crossings, rising = divider_file(tmp_path / "waves.txt", 103e-12, period)
+    fit = (period, crossings[0])
+    moved = np.array([1 / deck.F_TARGET, crossings[0] + 2e-12])
+    line = loop.divider_line(tmp_path / "waves.txt", fit, moved, 1.8)
+    assert line[0] == pytest.approx(4 / deck.F_TARGET)
+    last = rising[rising <= loop.START][-1]
+    count = round((last - 103e-12 - crossings[0]) / period)
+    assert line[1] == pytest.approx(moved[1] + count * moved[0] + 103e-12, abs=0.2e-12)
+
+
+def test_divider_line_refuses_a_divider_that_skips(tmp_path):
+    period = 1 / 5.0e9
+    crossings, _ = divider_file(tmp_path / "waves.txt", 103e-12, period, jitter=100e-12)
+    with pytest.raises(deck.SimulationError, match="DIV4"):
+        loop.divider_line(tmp_path / "waves.txt", (period, crossings[0]), (period, crossings[0]), 1.8)
+
+
+def test_divider_line_without_its_column_fails(tmp_path):
+    tank_file(tmp_path / "waves.txt", lambda cycle: 0.0)
+    with pytest.raises(edges.WaveformError, match="no column"):
+        loop.divider_line(tmp_path / "waves.txt", (2e-10, 0.0), (2e-10, 0.0), 1.8)
 
 
 # ------------------------------------------------------------------------------
@@ -255,12 +411,17 @@ def test_open_line_from_a_garbled_file_fails(tmp_path):
 
 def test_run_tail_covers_the_last_count_window(tmp_path):
     # A lock point just short of half a grid period late gives the widest window shift
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: -95.0)
-    table = np.loadtxt(tmp_path / "waves.txt", skiprows=1)
-    header = (tmp_path / "waves.txt").read_text().splitlines()[0]
-    kept = table[table[:, 0] <= rising[loop.LOCK_CYCLES] + loop.RUN_TAIL * deck.T_REF]
-    np.savetxt(tmp_path / "waves.txt", kept, header=header, comments="")
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
+    records = {}
+    for name in ("held", "stepped"):
+        rising = twin_file(tmp_path / name, lambda cycle: -95.0, step=name == "stepped")
+        path = tmp_path / name / "waves.txt"
+        table = np.loadtxt(path, skiprows=1)
+        header = path.read_text().splitlines()[0]
+        np.savetxt(path, table[table[:, 0] <= rising[CYCLES] + loop.RUN_TAIL * deck.T_REF], header=header,
+                   comments="")
+        records[name] = (loop.twin_record(tmp_path / name, rising, 1.8, 0.0, rising[0] - 1e-9), rising)
+    figures, _ = loop.twin_figures(records["held"][0], records["stepped"][0], SAMPLE, 52.0, 0.0, GAIN, FILTER)
+    assert records["held"][0]["error_ps"] == pytest.approx(np.full(CYCLES, -95.0), abs=0.2)
     assert figures["count_errors"] == 0
 
 
@@ -290,9 +451,54 @@ def test_settling_control_counts_its_chunks():
 
 
 def test_chunked_control_reports_each_stop():
-    lines = deck.chunked_control([50e-9, 100e-9], "lock_whole: reached")
-    assert lines.count("resume") == 1
-    assert 'echo "lock_whole: reached 100 ns"' in lines
+    lines = deck.chunked_control([50e-9, 100e-9], 150e-9, "lock_whole: reached")
+    assert lines.count("resume") == 2
+    assert [line for line in lines if line.startswith("stop when")] == \
+        ["stop when time > 5.000000e-08", "stop when time > 1.000000e-07"]
+    assert lines.index('echo "lock_whole: reached 150 ns"') > lines.index('echo "lock_whole: reached 100 ns"')
+
+
+@pytest.mark.parametrize("end, chunk, last", [(0.8e-6, 50e-9, 0.75e-6), (0.81e-6, 50e-9, 0.75e-6), (0.83e-6, 50e-9, 0.8e-6),
+                                              (1.2e-6, 50e-9, 1.15e-6), (1.21e-6, 50e-9, 1.15e-6)])
+def test_chunk_stops_rise_and_stay_below_the_end(end, chunk, last):
+    stops = deck.chunk_stops(end, chunk)
+    assert stops[0] == pytest.approx(chunk)
+    assert stops[-1] == pytest.approx(last)
+    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
+    assert end - stops[-1] >= chunk / 2 * (1 - 1e-9)
+    assert len({f"{stop:.6e}" for stop in stops}) == len(stops)
+
+
+def test_chunk_stops_of_a_short_run_are_empty():
+    assert deck.chunk_stops(60e-9, 50e-9) == []
+    lines = deck.chunked_control([], 60e-9, "lock_whole: reached")
+    assert "run" in lines and "resume" not in lines
+
+
+@pytest.mark.parametrize("stops", [[50e-9, 50e-9], [100e-9, 50e-9], [50e-9, 150e-9]])
+def test_chunked_control_refuses_stops_that_repeat_or_pass_the_end(stops):
+    with pytest.raises(ValueError, match="pause times"):
+        deck.chunked_control(stops, 150e-9, "lock_whole: reached")
+
+
+def test_chunk_stops_refuse_a_zero_chunk():
+    with pytest.raises(ValueError):
+        deck.chunk_stops(0.8e-6, 0.0)
+
+
+def test_run_fails_on_a_restarted_transient(tmp_path, monkeypatch):
+    solution = "Initial Transient Solution\n--------------------------\n"
+    monkeypatch.setattr(deck.subprocess, "run", lambda *a, **k: types.SimpleNamespace(
+        stdout=solution + "reached 20\n" + solution, stderr="", returncode=0))
+    with pytest.raises(deck.SimulationError, match="restarted"):
+        deck.run("t\n.control\nrun\nresume\n.endc\n", tmp_path / "r", "r")
+
+
+def test_run_passes_one_transient_with_resumes(tmp_path, monkeypatch):
+    solution = "Initial Transient Solution\n--------------------------\n"
+    monkeypatch.setattr(deck.subprocess, "run", lambda *a, **k: types.SimpleNamespace(
+        stdout=solution + "reached 20\n", stderr="", returncode=0))
+    assert "reached 20" in deck.run("t\n.control\nrun\nresume\n.endc\n", tmp_path / "r", "r")
 
 
 # ------------------------------------------------------------------------------
@@ -373,13 +579,6 @@ def test_settling_deck_needs_the_built_carrier(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "CARRIER_OSDI", tmp_path / "missing.osdi")
     with pytest.raises(deck.SimulationError, match="make model"):
         deck.deck("header.spice", ROOT / "circuits" / "pfd.spice", ROOT, (31, 31), 100e-9, carrier={"kv": 6e7})
-
-
-def test_correction_that_drifts_past_the_lock_point_still_reads_plus_one(tmp_path):
-    rising = tank_file(tmp_path / "waves.txt", lambda cycle: 11.0 - 2.0 * cycle)
-    figures, _ = loop.transistor_figures(tmp_path, rising, 1.8, 0.0, 0.0, PRESET, GAIN)
-    assert figures["correction_sign"] == 1
-    assert figures["step_end_slope_ps"] == pytest.approx(-2.0, abs=0.05)
 
 
 # ------------------------------------------------------------------------------
