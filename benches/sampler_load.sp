@@ -15,7 +15,9 @@ Xbias      vdd 0 pd nb pb bias_cgm
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-Vref       refsrc     0       PULSE(0 {vdd} 1n 100p 100p 3.1n 6.4n)
+* REF starts high, so the samplers hold at the operating point. With them
+* tracking the held start of the tank, source stepping failed at ff_cold.
+Vref       refsrc     0       PULSE({vdd} 0 1n 100p 100p 3.1n 6.4n)
 Rref       refsrc     ref_in  50
 Xref       ref_in ref vdd 0 ref_buffer
 
