@@ -28,7 +28,7 @@ RTN   tnsrc tn    20
 * Detector path
 * ------------------------------------------------------------------------------
 XPUL  ref   sclk  pul   pulb  vdd   0     nb    pb    pulser
-XSSPD tp    tn    sclk  vsp   vsn   vdd   0     sspd
+XSSPD tp    tn    sclk  vsp   vsn   vdd   0     pb    sspd
 XSSCP vsp   vsn   pul   pulb  en    vtune vdd   0     nb    pb    sscp
 
 VEN   en    0     {vdd}

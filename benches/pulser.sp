@@ -20,7 +20,7 @@ RREF  refsrc ref  50
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 XPUL  ref   sclk  pul   pulb  vdd   0     nb    pb    pulser
-XSSPD tp    tn    sclk  vsp   vsn   vdd   0     sspd
+XSSPD tp    tn    sclk  vsp   vsn   vdd   0     pb    sspd
 XSSCP vsp   vsn   pul   pulb  vdd   vtune vdd   0     nb    pb    sscp
 
 VTP   tp    0     0.9

@@ -45,7 +45,7 @@ Cout_n     out_n      0       150f
 * Sampling path
 * ------------------------------------------------------------------------------
 Xpulser    ref sclk pul pulb vdd 0 nb pb pulser
-Xsspd      tp tn sclk vsp vsn vdd 0 sspd
+Xsspd      tp tn sclk vsp vsn vdd 0 pb sspd
 Xsscp      vsp vsn pul pulb en vtune vdd 0 nb pb sscp
 Ven        en         0       {vdd}
 

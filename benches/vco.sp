@@ -26,7 +26,7 @@ Xcoil      tp tn 0 coil
 
 * The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
 Vsclk      sclk       0       0
-Xsspd      tp tn sclk vsp vsn vdd 0 sspd
+Xsspd      tp tn sclk vsp vsn vdd 0 pb sspd
 Xdiv4      tp tn div_p div_n vdd 0 pb cml_div4
 * estimated d2s input
 Cest_div_p div_p      0       10f

@@ -22,7 +22,7 @@ xvco    COIL_P COIL_N VTUNE C0 C1 C2 C3 C4 C5
 
 * sampling loop
 xpulser REF SCLK PUL PULB VDD VSS NB PB                    pulser
-xsspd   COIL_P COIL_N SCLK VSP VSN VDD VSS                 sspd
+xsspd   COIL_P COIL_N SCLK VSP VSN VDD VSS PB              sspd
 xsscp   VSP VSN PUL PULB EN VTUNE VDD VSS NB PB            sscp
 
 * frequency-locked helper

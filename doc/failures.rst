@@ -105,6 +105,24 @@ the schematic at tt unless a corner is named.
        proportion: K_loop from 8.96 to 10.23 µA/rad at tt and from 8.64 to
        10.08 µA/rad at ff_cold (detector bench), bandwidth at ff_cold
        4.48 MHz (model bench).
+   * - With VTUNE held, the tank ran 1.99 MHz slower in the REF-high half
+       of the reference period than in the REF-low half (sampler_load
+       bench, tt, schematic), against the 0.1 MHz of row
+       ``sampler_load_balance``.
+     - The dummy sampler, which tracks while REF is high, loaded the tank
+       through a 4 × 4 µm plate. A held node carries a 1 × 1 µm plate, the
+       pump's input gate and the hold-side dummy, which load the tank less.
+     - Dummy plates of 1 × 1 µm that carry a copy of the hold-side dummy
+       with its gate on VSS and a copy of the pump's input pair with its
+       tail and tail bias, on nodes of their own. The copy's tail bias
+       comes from PB, a new port of the sampler, since a copy with a
+       resistor tail did not follow the pump's tail voltage. The halves now
+       read -0.33, -0.04 and -0.13 MHz at tt, ss_hot and ff_cold
+       (sampler_load bench, schematic), so the row still fails at tt and
+       ff_cold. The same deck without the sampler and pump reads -0.29,
+       -0.03 and -0.38 MHz, which is the pulser's own pull on the tank.
+       Hold-side dummy copies of 7 µm instead of 8 µm read -0.04 MHz at tt
+       but +0.37 MHz at ff_cold, so the exact copy was kept.
 
 3. Helper, dividers and dead zone
 ---------------------------------

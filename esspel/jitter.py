@@ -368,7 +368,7 @@ def oscillator(header, netlist, root, codes, vtune, title):
     lines += ["+ vdd_vco 0 pb vco",
               "xcoil   tp tn 0 coil",
               "vsclk   sclk 0 0",
-              "xsspd   tp tn sclk vsp vsn vdd 0 sspd",
+              "xsspd   tp tn sclk vsp vsn vdd 0 pb sspd",
               "xdiv4   tp tn div_p div_n vdd 0 pb cml_div4",
               "cdiv_p  div_p 0 10f",
               "cdiv_n  div_n 0 10f",
@@ -486,7 +486,7 @@ def sampler_noise(header, netlist, root, folder, common, vtune):
               "* tank held at the lock point, sampler tracking",
               f"vtp   tp   0 dc {common:.5f} ac 1", f"vtn   tn   0 {common:.5f}",
               "vsclk sclk 0 {vdd}",
-              "xsspd tp tn sclk vsp vsn vdd 0 sspd",
+              "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
               "xsscp vsp vsn pul pulb en vtune vdd 0 nb pb sscp",
               "vpul  pul  0 {vdd}", "vpulb pulb 0 0", "ven   en   0 {vdd}",
               f"vvt   vtune 0 {vtune:.4f}"]

@@ -62,7 +62,7 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
     lines += ["+ vdd 0 pb vco", "xcoil tp tn 0 coil"]
 
     # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
-    lines += ["* tank loads of the IP", "vsclk sclk 0 0", "xsspd tp tn sclk vsp vsn vdd 0 sspd",
+    lines += ["* tank loads of the IP", "vsclk sclk 0 0", "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
               "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
               "xout tp tn out_p out_n vdd 0 pb cml_buffer",
               "cout_p out_p 0 150f", "cout_n out_n 0 150f"]
