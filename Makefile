@@ -30,27 +30,24 @@ build/model/%.osdi: model/%.va
 # ------------------------------------------------------------------------------
 # The whole transistor deck settled from the warm start, outside CI.
 # signoff sim prints a bench's output only when it ends, so the run folder's
-# log is followed on the terminal while it runs.
-LOCK_LOG = build/signoff/esspel.sim.lock_whole/spec/lock_whole/$(1)/command.log
+# logs are followed on the terminal while it runs.
+LOCK_DIR = build/signoff/esspel.sim.lock_whole/spec/lock_whole
 define lock_run
-log=$(call LOCK_LOG,$(1)); rm -f $$log; \
-LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $(1) & pid=$$!; \
-tail -n +1 -F --pid=$$pid $$log 2>/dev/null; \
+for corner in $(subst $(COMMA), ,$(1)); do rm -f $(LOCK_DIR)/$$corner/command.log; done; \
+LOCK_STOP=$(STOP) $(SIGNOFF) sim -j $(words $(subst $(COMMA), ,$(1))) $(CONFIG) lock_whole --corner $(1) & pid=$$!; \
+tail -n +1 -F --pid=$$pid $(foreach corner,$(subst $(COMMA), ,$(1)),$(LOCK_DIR)/$(corner)/command.log) 2>/dev/null; \
 wait $$pid
 endef
+EMPTY :=
+SPACE := $(EMPTY) $(EMPTY)
+COMMA := ,
 
 lock: model
 	@$(call lock_run,$(CORNER))
 
 # One core a corner, all corners at once
 lock-corners: model
-	@pids=""; logs=""; for corner in $(CORNERS); do \
-		log=$(call LOCK_LOG,$$corner); rm -f $$log; logs="$$logs $$log"; \
-		LOCK_STOP=$(STOP) $(SIGNOFF) sim $(CONFIG) lock_whole --corner $$corner & pids="$$pids $$!"; \
-	done; \
-	tail -n +1 -F $$logs 2>/dev/null & follower=$$!; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	kill $$follower; exit $$status
+	@$(call lock_run,$(subst $(SPACE),$(COMMA),$(CORNERS)))
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)

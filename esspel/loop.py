@@ -21,6 +21,8 @@ LOCK_CYCLES       = 20
 HOLD_CYCLES       = 5
 STEP_CYCLES       = 10
 CORRECTION_CYCLES = 3
+# The check of the preset reads the deck's frequency over these cycles
+CHECK_CYCLES      = 5
 # The TSPC counts the first DIV4 edge that comes at least this long after the
 # release; half a DIV4 period and the release driver's delay leave setup to
 # spare either way.
@@ -194,6 +196,20 @@ def settling_figures(folder, rising, volts):
             "lock_point_ps": -float(np.mean(last)) * 1e12}
 
 
+def frequency_error(time, vco, vtune, start, stop, preset, gain):
+    """Tank frequency against 32 x the reference over one window, less the
+    part that VTUNE's mean departure from `preset` explains at `gain` (Hz/V):
+    the deck's own frequency error at the preset, positive when it runs fast."""
+    inside = vco[(vco >= start) & (vco < stop)]
+    window = (time >= start) & (time <= stop)
+    if len(inside) < 2 or np.count_nonzero(window) < 2 or not (np.isfinite(preset) and np.isfinite(gain)):
+        raise SimulationError(f"frequency error: {len(inside)} tank edges and {np.count_nonzero(window)} samples "
+                              f"from {start:.4e} to {stop:.4e} s")
+    frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+    level = np.trapezoid(vtune[window], time[window]) / (time[window][-1] - time[window][0])
+    return frequency - F_TARGET - gain * (level - preset)
+
+
 def divided_counts(vco, ref_edges, div_edges, first, last):
     """Count errors of the divided edges over the reference edges from
     `first` to `last`: a window a reference period wide about each reference
@@ -343,21 +359,61 @@ def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     return figures
 
 
-def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, runs):
+def preset_check(header, netlist, root, folder, codes, fit, blocks, opening, volts):
+    """The whole deck's own frequency error at the moved preset with the
+    reference running and the loop closed, which the carrier of the
+    settling run cannot see: the tank against 32 times the reference over
+    cycles 1 to CHECK_CYCLES, less what VTUNE's move explains. The deck is
+    that of the twins, at the detector's lock point."""
+    null = blocks["detector"]["null_offset_ps"] * 1e-12
+    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    ref_start, release, _ = placement(opening["line"], opening["ref_delay"], opening["divider"],
+                                      detector_lock_point(opening["sample_delay"], null), latency)
+    stop = ref_start + (CHECK_CYCLES + RUN_TAIL) * T_REF
+    text, rising = deck(header, netlist, root, codes, stop, vtune=fit["vtune"], ref_start=ref_start, release=release,
+                        close=1e-9, clear_until=ref_start - 1e-9)
+    run(text, folder / "preset_check", "preset_check")
+    time, tp, tn, vtune = edges.read_table(folder / "preset_check" / "waves.txt",
+                                           ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)"])
+    return frequency_error(time, edges.crossings(time, tp - tn), vtune, rising[1], rising[CHECK_CYCLES],
+                           fit["vtune"], fit["gain"])
+
+
+def twin_opening(header, netlist, root, folder, codes, vtune, rtop, volts):
+    """The twins' deck up to the reference, from the same start: its own tank
+    line and DIV4 line at START. The CML divider's phase at START follows the
+    tank's start-up, which a 10 mV move of VTUNE changed by two tank cycles
+    at ss_hot, so it is read from this run rather than moved from another."""
+    text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=rtop, ref_start=START, close=1e-9,
+                   clear_until=START - 1e-9)
+    run(text, folder / "twin_opening", "twin_opening")
+    path = folder / "twin_opening" / "waves.txt"
+    time, tp, tn = edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"])
+    crossings = edges.crossings(time, tp - tn)
+    crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
+    if len(crossings) < 15:
+        raise SimulationError(f"{path}: {len(crossings)} tank edges before the reference")
+    line = np.polyfit(np.arange(len(crossings)), crossings, 1)
+    return line, divider_line(path, line, line, volts)
+
+
+def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, vtune, volts, runs):
     """Submits the held and the stepped twin on transistors to `runs`, both
-    from the settling run's final filter state and codes with the reference
-    at its lock point; the stepped twin's reference steps by STEP_PS after
+    from VTUNE `vtune`, the settling run's C1 lower plate and the codes, with
+    the reference at the settling run's lock point on their own opening's
+    tank line; the stepped twin's reference steps by STEP_PS after
     HOLD_CYCLES. Returns each twin's run and generator edges, the clear time
     and the divided edge's expected offset."""
     latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
-    ref_start, release, expected = placement(opening["line"], opening["ref_delay"], opening["divider"],
-                                             settled["lock_point_ps"] * 1e-12, latency)
+    line, divider = twin_opening(header, netlist, root, folder, codes, vtune, settled["final_rtop_v"], volts)
+    ref_start, release, expected = placement(line, opening["ref_delay"], divider, settled["lock_point_ps"] * 1e-12,
+                                             latency)
     stop = ref_start + (HOLD_CYCLES + STEP_CYCLES + RUN_TAIL) * T_REF
     # The flag is cleared through the start-up only, so every compare counts
     clear = ref_start - 1e-9
     jobs = {}
     for name, step_at in (("held", None), ("stepped", ref_start + (HOLD_CYCLES - 0.5) * T_REF)):
-        text, rising = deck(header, netlist, root, codes, stop, vtune=settled["final_vtune_v"],
+        text, rising = deck(header, netlist, root, codes, stop, vtune=vtune,
                             rtop=settled["final_rtop_v"], ref_start=ref_start, release=release, close=1e-9,
                             clear_until=clear, step_at=step_at)
         jobs[name] = (runs.submit(run, text, folder / name, name), rising)
@@ -473,12 +529,21 @@ def main(argv=None):
         blocks = {name: jobs[name].result() for name in PLACING}
         settling = runs.submit(timed, "settling run", settling_run, header, netlist, root, folder, codes, fit,
                                blocks, volts)
+        checking = runs.submit(timed, "preset check", preset_check, header, netlist, root, folder, codes, fit, blocks,
+                               opening, volts)
         tunings = characterise.start_tunings(pool, header, netlist, root, folder / "model", codes, fit["probes"])
         settled = settling.result()
         for name, value in settled.items():
             print(f"{name} = {value:.4g}", flush=True)
+
+        # The settling run locks its carrier, which runs at 5.0 GHz at the
+        # preset; the twins start where the whole deck does.
+        preset_error = checking.result()
+        twin_vtune = settled["final_vtune_v"] - preset_error / fit["gain"]
+        print(f"preset_frequency_error_mhz = {preset_error / 1e6:.4g}\ntwin_vtune_v = {twin_vtune:.5g}", flush=True)
         began = clock.monotonic()
-        twins, clear, expected = twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, runs)
+        twins, clear, expected = twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, twin_vtune,
+                                           volts, runs)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
             parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),

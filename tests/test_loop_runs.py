@@ -231,6 +231,42 @@ def test_twin_waves_without_the_pump_current_fail(tmp_path):
         loop.twin_record(tmp_path / "held", 31e-9 + np.arange(16) * deck.T_REF, 1.8, 0.0, 0.0)
 
 
+# ------------------------------------------------------------------------------
+# Frequency error of the preset
+# ------------------------------------------------------------------------------
+def steady_tank(offset_hz, level, start=10e-9):
+    time = np.arange(start, start + deck.T_REF, 1e-12)
+    vco = start + np.arange(33) / (deck.F_TARGET + offset_hz)
+    return time, vco, np.full_like(time, level)
+
+
+@pytest.mark.parametrize("offset_hz, level, expected", [
+    (2e6, PRESET + 0.01, 1.4e6),
+    (-2e6, PRESET - 0.01, -1.4e6),
+    (0.6e6, PRESET + 0.01, 0.0),
+])
+def test_frequency_error_known_answer_both_ways(offset_hz, level, expected):
+    time, vco, vtune = steady_tank(offset_hz, level)
+    error = loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, GAIN)
+    assert error == pytest.approx(expected, abs=2e3)
+
+
+@pytest.mark.parametrize("change", [
+    lambda time, vco, vtune: (time, vco[:1], vtune),
+    lambda time, vco, vtune: (time[:1], vco, vtune[:1]),
+])
+def test_frequency_error_without_edges_fails(change):
+    time, vco, vtune = change(*steady_tank(0.0, PRESET))
+    with pytest.raises(deck.SimulationError):
+        loop.frequency_error(time, vco, vtune, 10e-9, 10e-9 + deck.T_REF, PRESET, GAIN)
+
+
+def test_frequency_error_without_a_gain_fails():
+    time, vco, vtune = steady_tank(0.0, PRESET)
+    with pytest.raises(deck.SimulationError):
+        loop.frequency_error(time, vco, vtune, time[0], time[-1], PRESET, float("nan"))
+
+
 def test_step_record_file(tmp_path):
     record = {"cycle_times": [1e-9, 7.4e-9], "error_ps": [20.0, 12.5], "lock_point_ps": -3.25,
               "frequency_offset_mhz": -1.5}
