@@ -783,3 +783,67 @@ The faults check reran the model bench under ``sscp_half_gm`` (654, 713 and
 704 s at tt, ss_hot and ff_cold), the vco bench under
 ``coarse_top_bit_half`` (281, 281 and 354 s) and the logic bench under
 ``drift_direction`` (152 s).
+
+8. Sign-off run of commit a42da03
+---------------------------------
+
+The sign-off run of a clean clone of commit a42da03 (``.ci/run`` on 8 cores)
+took 49 min 25 s in all and ended SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open. Its ``report.json`` gives 2228 s for the spec check
+and 695 s for the faults check, against 1423 s and 568 s in the
+sign-off run of commit 029911e. The table below gives each bench's wall
+time at each corner, from the first and the last file written in its run
+folder (schematic, and the model fitted to it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2187
+     - 2213
+     - 2228
+     - at nice 10, so it ends after the loop bench frees its cores
+   * - loop
+     - 2029
+     - 1985
+     - 2012
+     - probes and offset run 560 to 678 s, settling run 686 to 787 s beside
+       the preset check, then the opening and the twins 641 to 680 s
+   * - vco
+     - 685
+     - 731
+     - 941
+     -
+   * - sampler_load
+     - 536
+     - 483
+     - 572
+     - new, against 190 to 233 s alone
+   * - logic
+     - 306
+     -
+     -
+     - runs once
+   * - detector, tank_hold (-40 °C), dead_zone, cml_div4
+     - 267, 217, 193, 173
+     - 252, 199, 182, 122
+     - 329, 194, 182, 176
+     -
+   * - every other block bench
+     - 35 or less
+     - 94 or less
+     - 37 or less
+     - the 94 s is the divider at -40 °C
+
+The loop bench's chain grew by the settling run, which the twins wait for,
+and by the twins' opening, and the probes and settling run each took about
+a third longer than in the run of commit 029911e on the fuller machine. The
+run missed its aim of 45 minutes. The model bench's repeat of the probes and
+the faults' reruns of the model and vco benches (design review R35) are the
+work that the bank steps take up.

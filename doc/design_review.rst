@@ -13,7 +13,9 @@ and who worked concrete cases through it. A second reading of the plan against
 the specification added R11 to R13, and a review of the first transistor
 loop, its benches and its run times added R14 to R23. The temperature ramps
 of the loop model added R24 and R25, the model comparison R26 and the
-drift carries into the coarse bank R27. Every
+drift carries into the coarse bank R27. A review of the logic, model and
+corners work, with runs of the coarse bank, the oscillator, the bias and the
+whole transistor deck, added R28 to R37. Every
 finding is listed below with its failing case, its severity, the fix that
 was taken and the test or run that covers it. Where the covering part is not built yet, the table says so and the
 part stands in ``signoff/pending``.
@@ -274,16 +276,17 @@ part stands in ``signoff/pending``.
        slows by about 0.08 MHz a cycle for over 100 ns after the reference
        starts, faster than the saturated pump follows.
      - medium
-     - Not fixed. The dummy's load should match the held node's, and the
-       transistor run should start in lock well before its step. In the
-       transistor run at tt (``loop`` bench, commit 097f388) the tank's
+     - Taken up by R29 and R30. The dummy tracks onto a copy of the held
+       node's load, and the step is judged on transistor twins started in
+       lock, whose difference leaves any drift out. Earlier, in the
+       transistor run at tt (``loop`` bench, commit 097f388), the tank's
        differential peak falls from 1.126 to 1.111 V at the first
        reference edge and then recovers by about 0.6 % over the 20 cycles,
        with the oscillator's tail bias, while the frequency at fixed VTUNE
        falls by 1.35 MHz. That points at amplitude-to-frequency conversion,
        which no run has confirmed yet.
-     - ``loop`` bench: ``step_error_pct`` (``model_agreement``, open in
-       ``signoff/pending``).
+     - ``loop`` bench: ``step_error_pct`` (``model_agreement``), 9.2, 5.1
+       and 15.8 % at tt, ss_hot and ff_cold on the twins.
    * - R27
      - A drift carry steps the binary coarse bank by one code. In the vco
        bench's band runs (schematic) the coarse step differs from CARRY
@@ -297,3 +300,123 @@ part stands in ``signoff/pending``.
        (thermometer-coded upper bits or a segmented coarse bank), or the
        model needs the bank's own steps.
      - None yet. ``coarse_carry_steps`` in ``signoff/pending``.
+   * - R28
+     - A coarse carry swings the tank by about 100 fF a side for over
+       40 ns. A switch that turns off pushes its plates below ground and
+       conducts again, and one that turns on has little gate drive until
+       its plates discharge through 29 kΩ. On the oscillator alone at tt a
+       carry from 31 to 32 moved the tank by up to +254 MHz and left it
+       1.36 ns off its final frequency line.
+     - high
+     - Still to come. Every step that drift tracking or a carry takes must
+       move one equal unit, from a unit whose plates are driven in both
+       states, and band search must wait for the bank to settle.
+     - Still to come: the ``bank_step`` bench and a transistor run through
+       a carry at every corner (``bank_step`` and ``carry_run`` in
+       ``signoff/pending``).
+   * - R29
+     - The dummy sampler's 4 × 4 µm plate loads the tank more than the
+       held nodes do, so the tank runs 2.4 MHz slower while REF is high:
+       ±1.2 MHz of square-wave FM at f_ref and a -46 dBc sideband from this
+       path alone against the -42 dBc limit.
+     - high
+     - The dummy plates are cut to the held node's 1 × 1 µm and carry a
+       copy of the hold-side dummy with its gate on VSS and a copy of the
+       pump's input pair with its own tail, biased from PB. The halves
+       moved from -1.99 to -0.33 MHz at tt, and read -0.04 and -0.13 MHz at
+       ss_hot and ff_cold (``sampler_load`` bench, schematic). Most of what
+       is left is still there without the sampler and pump, most likely
+       the pulser moving PB, which also biases the oscillator's tail.
+     - ``sampler_load`` bench: row ``sampler_load_balance`` (±0.1 MHz),
+       open in ``signoff/pending`` at tt and ff_cold. The spur bench is
+       still to come (``spur_bench`` in ``signoff/pending``).
+   * - R30
+     - The transistor run is not in lock when its step comes, and its
+       count and sign rows pass on the drift. At ss_hot its record fell
+       from +5.9 to -39.0 ps over 20 cycles, still falling 2.46 ps a cycle.
+       The sign read e[0]·(e[0] - e[5]), which a drift gives alone, and
+       the count read tank crossings, never DIV.
+     - high
+     - Two transistor twins start from the settling run's final VTUNE and
+       filter state and codes, with the reference at the settling run's
+       lock point. One holds, and the other's reference steps by 20 ps
+       after five held cycles. The step response is their difference, the
+       sign comes from the charge that the filter's capacitors take, and
+       the count reads DIV edges (section 4 of the closed-loop runs).
+     - ``loop`` bench: ``loop_hold_spread``, ``loop_count`` and
+       ``loop_correction_sign`` at every corner, and ``model_agreement``
+       on the twin difference. All four hold at every corner. The held
+       twin at ss_hot still drifts by 17.4 ps over 15 cycles, and the
+       whole settle at ss_hot does not lock (``lock_whole_ss_hot`` in
+       ``signoff/pending``).
+   * - R31
+     - Power-down gates the constant-gm core only, so about 16 mW stay on
+       and the oscillator still runs with PD high.
+     - medium
+     - Still to come. PD must gate every leg and reference and hold the
+       output quiet.
+     - Still to come: the ``power_down`` bench (``power_down`` in
+       ``signoff/pending``).
+   * - R32
+     - The bandwidth rows take Kv as a straight line between the window
+       edges and K_loop as A·gm·Tp/Tref, instead of the probed gain at the
+       operating point and the detector table's slope.
+     - medium
+     - Still to come. The model must take the probed gain and the table's
+       slope, with Kv(V) fitted through every probe.
+     - Still to come: a test on a known Kv(V) curve and the bandwidth rows
+       (``loop_gain`` in ``signoff/pending``).
+   * - R33
+     - LOL clears whenever the register address rests on STATUS, so a host
+       that polls STATUS can miss a loss of lock.
+     - low
+     - Still to come. LOL must clear on a read strobe after the value has
+       been returned.
+     - Still to come: a logic bench case with the address held on STATUS
+       (``lol_read_strobe`` in ``signoff/pending``).
+   * - R34
+     - The jitter budget's flicker term rests on the ISF's DC ratio, with
+       no path from tail-current noise through the amplitude to the
+       frequency.
+     - medium
+     - Still to come. A pushing term from two oscillator probes at
+       different tail currents, printed as its own share.
+     - Still to come (``pushing_share`` in ``signoff/pending``).
+   * - R35
+     - The faults rerun the model and vco benches at every corner and take
+       16 of the CI minutes.
+     - medium
+     - Still to come. The coarse-bank fault moves to the short bank-step
+       bench with the bank steps.
+     - Still to come: the bench-time table and a whole CI within 45
+       minutes (``bank_step`` in ``signoff/pending``).
+   * - R36
+     - ``make lock`` ran its transient twice. The chunk stops repeated the
+       end time, and a resume after the end starts ngspice's transient
+       again from zero. Nothing reached the terminal for 90 minutes.
+     - medium
+     - The pause times rise strictly and stay at least half a chunk below
+       the end, one resume runs to the end, and the deck runner fails when
+       a chunked run's log holds a second initial transient solution.
+       ``make lock`` and ``make lock-corners`` follow the run folder's log
+       on the terminal.
+     - pytest cases on the pause times and on a restarted log.
+       ``make lock-corners`` (section 7 of the closed-loop runs).
+   * - R37
+     - The transistor decks released the divider about 0.55 ns off the
+       reference, at the wide dead zone's edge. At ss_hot the flag latched
+       and the helper's pump fought the sampling pump.
+     - high
+     - The release is placed from the divider path itself. An opening of
+       the twins' own deck gives the DIV4 edges before the reference, and
+       the TSPC latency of the divider path bench puts the divided edge
+       one latency after the first DIV4 edge that the TSPC counts. Of four tank cycles in a row, the
+       reference starts on the one whose divided edge lands nearest the
+       buffered reference edge, as the handover leaves it.
+     - ``loop`` bench: ``loop_divided_edge`` (the narrow dead zone's width
+       less the held twin's largest offset) and ``loop_dead_zone_flag`` at
+       every corner. The flag stays clear everywhere. The divided edge
+       holds at tt and ff_cold but sits 60.7 ps from the reference at
+       ss_hot, where only a delay in the divided path can move it
+       (``signoff/pending``). ``make lock-corners`` prints the whole deck's
+       offset.

@@ -115,14 +115,18 @@ the schematic at tt unless a corner is named.
      - Dummy plates of 1 × 1 µm that carry a copy of the hold-side dummy
        with its gate on VSS and a copy of the pump's input pair with its
        tail and tail bias, on nodes of their own. The copy's tail bias
-       comes from PB, a new port of the sampler, since a copy with a
-       resistor tail did not follow the pump's tail voltage. The halves now
-       read -0.33, -0.04 and -0.13 MHz at tt, ss_hot and ff_cold
+       comes from PB, a new port of the sampler. Three designs were
+       tried. A copy with a resistor tail read -0.12 MHz at tt, but its
+       tail sat 3 to 28 mV from the pump's. The kept copy, biased from PB,
+       reads -0.33, -0.04 and -0.13 MHz at tt, ss_hot and ff_cold
        (sampler_load bench, schematic), so the row still fails at tt and
-       ff_cold. The same deck without the sampler and pump reads -0.29,
-       -0.03 and -0.38 MHz, which is the pulser's own pull on the tank.
-       Hold-side dummy copies of 7 µm instead of 8 µm read -0.04 MHz at tt
-       but +0.37 MHz at ff_cold, so the exact copy was kept.
+       ff_cold and stands in ``signoff/pending``. Hold-side dummy copies of
+       7 µm instead of 8 µm read -0.04 MHz at tt but +0.37 MHz at ff_cold,
+       so the exact copy was kept. The same deck without the sampler and
+       pump reads -0.29, -0.03 and -0.38 MHz, so most of what is left comes
+       from elsewhere in the deck. The pulser moves PB by about 3 mV between
+       the halves at tt, and PB also biases the oscillator's tail, which is
+       the likely path. No run has confirmed it yet.
 
 3. Helper, dividers and dead zone
 ---------------------------------
@@ -291,8 +295,8 @@ below, each from the ``loop`` bench at tt on the schematic.
 -----------------------------
 
 The notes below come from the ``loop`` bench in its two-run form (a settling
-run with the behavioural carrier, and 20 reference cycles of the whole
-transistor deck), on the schematic.
+run with the behavioural carrier, and runs of the whole transistor deck), on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +347,77 @@ transistor deck), on the schematic.
      - A pause can fall just short of its stop time, so a measure at the
        stop time lies past the end of the data. The phase is now read two
        time steps before each stop.
+   * - 5
+     - In the sign-off run of a52ad93 the transistor run's record at ss_hot
+       went from +5.9 ps after the step to -39.0 ps twenty cycles later,
+       still falling 2.46 ps a cycle, and at tt from +13.8 to -14.2 ps.
+       Its count and sign rows still passed.
+     - The run started from the preset with the step at the reference's
+       first edge, so the deck's own start-up drifted with the step. The
+       sign read e[0]·(e[0] - e[5]) > 0, which a drift gives alone, and the
+       count read tank crossings. Two twins now start in lock from the
+       settling run's final state, one stepped after five held cycles, and
+       the step response is their difference (``doc/loop_runs.rst``,
+       section 4). The sign comes from the charge that the filter takes and
+       the count from the divided edges. In the ``loop`` bench at the
+       three corners (schematic) the hold then read 0.08, 0.77 and 0.37 ps
+       over five cycles, the count 0, the sign +1 from -34.8, -34.4 and
+       -23.9 fC, and the model gap 9.2, 5.1 and 15.8 % at tt, ss_hot and
+       ff_cold. The held twin at ss_hot still drifts by 17.4 ps over its
+       15 cycles (case 8).
+   * - 6
+     - The divided edge of the transistor run sat 538 to 583 ps from the
+       reference at tt and ss_hot, and at ss_hot the latched flag rose
+       121 ns into the run, so the helper's pump fought the sampling pump.
+     - The divider left reset 0.4 ns before the reference less its TSPC
+       latency, with the DIV4 phase unknown, and the TSPC does not count a
+       DIV4 edge that comes just after the release. In the sign-off run of
+       029911e at tt the release's drive edge came at 29.51 ns, the DIV4
+       edge at 29.66 ns was not counted, and the first divided edge came
+       at 30.81 ns, 353 ps after the DIV4 edge at 30.46 ns. The DIV4 edges
+       now come from the open run before the reference and the reference
+       starts on the tank cycle whose divided edge lands nearest it
+       (``doc/loop_runs.rst``, section 4.1). Moved from the offset run,
+       the DIV4 edges at ss_hot came two tank cycles away from those of
+       the twins, which started 9 mV higher on VTUNE, so the twins now
+       take them from an opening of their own deck. The held twin's first
+       divided edge then comes within 3 ps of its prediction at every
+       corner, and the later ones sit at -51.0 and +2.0 ps at tt and
+       ff_cold, against a narrow dead zone of 57.4 and 52.0 ps. At ss_hot
+       they sit at -60.7 ps against 50.4 ps, 10 ps earlier than the first,
+       because the TSPC's first edge after reset is slower than its running
+       ones. Only a delay in the divided path can move it by less than a
+       tank period (``loop_divided_edge`` in ``signoff/pending``). The flag
+       stayed clear at every corner.
+   * - 7
+     - ``make lock`` at tt printed "reached 800 ns" after 78 minutes, then
+       ran the whole transient again until the bench's 90-minute limit, and
+       ended in make's Error 1 with nothing on the terminal in between
+       (design review R36).
+     - The pause times came from a float range that ended a hair under the
+       end, so the last one was written twice, and a resume after the end
+       starts ngspice's transient again from zero (a three-line RC deck
+       does the same). The pause times now rise strictly and stay at least
+       half a chunk below the end, one resume runs to the end, and the
+       runner fails on a chunked run whose log holds a second initial
+       transient solution. Both targets follow the run folder's log on the
+       terminal. A 120 ns ``make lock`` at tt printed both pauses and
+       stopped at its lock figure, which needs 20 cycles. ``make lock-corners``
+       then ran the three corners at once to 0.8 µs in 79 to 83 minutes
+       (``doc/loop_runs.rst``, section 8.2).
+   * - 8
+     - ``make lock-corners`` settled at tt and ff_cold (0.599 and 0.230 ps)
+       but not at ss_hot, where the lock error read 15.66 ps at 0.8 µs with
+       the flag clear. The phase ran from -44 ps through +46 ps to -70 ps
+       and VTUNE from 0.882 to 0.953 V and back to 0.916 V, and over the
+       last 20 cycles the error alternated by about 8 ps from cycle to
+       cycle.
+     - Not found yet. The flag no longer latches, so the helper's pump is
+       not the cause that R37 found in the earlier run. The held twin at
+       ss_hot also drifts by 17 to 21 ps over its 15 cycles while VTUNE
+       rises, and the preset check reads the deck only 0.65 MHz slow there,
+       so a VTUNE about 70 mV from the preset is not explained. The whole
+       settle at ss_hot stands in ``signoff/pending``.
 
 7. Sampling pump clamp and window comparator
 --------------------------------------------

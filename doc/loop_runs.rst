@@ -12,19 +12,21 @@ A warm start with a 20 ps phase error settles with the tail of the filter
 zero, about 126 ns, so the whole transistor deck needs about 0.8 µs at tt.
 At 29 s of set-up and 2.8 CPU-s per simulated ns that is over 30 minutes a
 corner. The ``loop`` bench therefore uses the two runs that the
-specification allows in its place, run side by side on two cores:
+specification allows in its place:
 
 * The settling run holds the IP with its oscillator (vco_core, varactor,
   banks and coil) and its dividers (cml_div4, d2s, tspc_div8) replaced by the
   behavioural carrier ``vco_carrier``. Every other block of ``esspel_top`` is
   on transistors and is copied unchanged from the top level. It starts from
   the warm start with the 20 ps phase error and runs until settled.
-* The transistor run is the whole transistor deck started in lock, with the
-  phase step at its start, for 20 reference cycles.
+* The transistor twins are two runs of the whole transistor deck, started in
+  lock from the settling run's final state. One holds, and the other's
+  reference steps by 20 ps after five held cycles. The step response is the
+  difference of the two.
 
-Both runs take the same warm-start codes and the same preset VTUNE. The
-output buffer is left out of the settling run, because its load on the tank
-is part of the oscillator fit.
+Both runs take the same warm-start codes. The output buffer is left out of
+the settling run, because its load on the tank is part of the oscillator
+fit.
 
 2. Warm start
 -------------
@@ -52,9 +54,9 @@ The whole deck runs faster than the oscillator alone at the same VTUNE,
 because its bias rails and tank loads differ (7.1 MHz at tt, ``loop`` bench,
 schematic). A run of the whole deck with the loop open to 30 ns reads this
 offset over its last 4 ns, and the preset is moved by the offset over the
-probe gain. Both runs start from the moved preset, and the carrier is fitted
-to give 5.0 GHz there. The same offset run places the reference of the
-transistor run (section 4.1).
+probe gain. The settling run starts from the moved preset, and the carrier
+is fitted to give 5.0 GHz there. The same offset run places the reference
+and the divider release of the transistor twins (sections 4.1 and 4.2).
 
 3. Settling run
 ---------------
@@ -107,40 +109,86 @@ reference cycles, up to 24 chunks. At each check the excess phase is read 20
 reference cycles apart, and the run ends once it has moved by less than
 0.2 ps. ``settled`` is printed as 0 when the last chunk is reached first.
 
-4. Transistor run
------------------
+4. Transistor twins
+-------------------
 
-The reference starts at 30 ns (START), placed so that the first sample finds
-the oscillator 20 ps ahead of its lock point, which lies at the detector null
-from the sampling edge. The divider leaves reset its own latency plus 0.4 ns
-ahead of the buffered reference edge. The run ends 0.15 of a reference cycle
-after the 20th reference cycle, which is past the last count window.
+Both twins start from the settling run's VTUNE and the voltage of C1's lower
+plate at its last generator edge, just before that edge's sample, with the
+codes of the warm start. VTUNE is moved by the whole deck's own frequency
+error over the preset gain (section 4.3), because the settling run's
+carrier runs at exactly 5.0 GHz at the preset and cannot see it. The tank
+starts from a small imbalance, the SSCP is enabled from 1 ns, and the dead
+zone's flag is held clear until 1 ns before the reference starts. The reference starts after 30 ns (START), placed so
+that the tank sits at the settling run's lock point against the generator's
+grid. The twins run 5 held cycles and 10 more, and end 0.15 of a reference
+cycle after the 15th cycle, past the last count window. The stepped twin's
+generator edges from the 6th on are 20 ps late, so the tank leads its
+reference by 20 ps at the step.
 
 Each reference cycle's phase error is the circular mean of its tank edges
-against the grid of 32 points a reference period. The count windows are
-shifted from the reference edges by the run's own lock point plus half a
-tank period, so a tank edge near a reference edge is counted once.
+against the grid of 32 points a reference period, taken against the
+settling run's lock point. The hold is read on the held twin over the five
+held cycles. The step record is the stepped twin's error less the held
+twin's over the 10 cycles from the step, so a drift that both share
+cancels. The model comparison starts from that record with no frequency
+error.
 
-The model comparison starts the model from the deck's own frequency error at
-the step, read over the first reference cycle of the run. It is the tank
-frequency against 32 times the reference, less the preset gain times the mean
-departure of VTUNE from the preset over that cycle. The open run before the
-reference cannot give it, because the reference loads the tank only from its
-first edge. The tank runs about 2.4 MHz slow at tt while REF is high, when
-the sampler's dummy switch holds its capacitor on the tank.
+The correction's sign comes from the charge that the sampling pump puts
+into the filter after the step. It is read three cycles later as C1 times
+the change of the voltage across C1 plus C2 times the change of VTUNE, the
+stepped twin less the held twin, with C1 and C2 from the ``loop_filter``
+bench at the corner. The helper's pump stays off while the flag is clear, so
+that charge is the sampling pump's. A positive step must give a negative
+charge, because the tank's gain is positive.
 
-4.1 Placement
+The count reads the divided edges of both twins: a window a reference
+period wide about each buffered reference edge must hold exactly one, and
+each pair of divided edges in a row must hold exactly 32 tank edges between
+them. The tank windows start half a tank period from the divided edges'
+place on the tank's grid, so no tank edge lies near a boundary.
+
+4.1 Divided edge
+~~~~~~~~~~~~~~~~
+
+The handover leaves the divided edge inside the narrow dead zone, so the
+twins place it there too. Their opening is the twins' own deck from the same
+start, run to 2 ns past START with the divider held in reset. It gives the
+tank line and the DIV4 edges at the TSPC's clock input at START. The TSPC
+counts the first DIV4 edge after the release that leaves it its set-up
+time, and its first divided edge follows that DIV4 edge by the TSPC latency
+of the ``divider_path`` bench at the corner. The running divided edges come
+5 to 10 ps earlier than the first (section 8.1). DIV4 edges come every four tank
+cycles, so of four tank cycles in a row the reference starts on the one
+whose divided edge lands nearest the buffered reference edge. The divided
+edge then lies within half a tank period of it. The release comes 0.45 ns
+before the DIV4 edge that gives it, which leaves the TSPC its set-up time
+and stays clear of the DIV4 edge before.
+
+The CML divider's phase at START follows the tank's start-up. DIV4 edges
+moved from the offset run with the tank line (section 4.2) placed the
+divided edge within 4 ps of its prediction at tt, but at ss_hot a start
+9 mV higher on VTUNE put the DIV4 edges two tank cycles away, and the
+divided edge came 338 to 358 ps after the reference (section 8.1). The
+opening therefore starts exactly as the twins do.
+
+The bench prints the expected offset, and the held twin's largest offset of
+a divided edge from its nearest buffered reference edge is its figure. The
+stepped twin's divided edge moves with its step and is not read.
+
+4.2 Tank line
 ~~~~~~~~~~~~~
 
-The placement needs the tank's phase at START in the whole deck at the moved
-preset, and the delays from the generator edge to the buffered reference and
-to the sampling edge. The offset run gives all three. Its reference starts at
-START as in the transistor run, so the delays are read from its first
-reference edge. Its tank line (a line through its rising crossings over the
-last 4 ns before START) is moved to the preset. Both runs start from the same
-tank imbalance at time zero, so at START the transistor run's tank lags the
-offset run's by the offset times START, 0.19 of a tank cycle at tt. The moved
-line runs at 5.0 GHz from there.
+The preset check and the whole transistor settle (section 7) need the tank's
+phase at START in the whole deck at the moved preset, and all the transistor
+runs need the delays from the generator edge to the buffered reference and
+to the sampling edge. The offset run gives all three. Its reference starts
+at START, so the delays are read from its first reference edge. Its tank
+line (a line through its rising crossings over the last 4 ns before START)
+is moved to the preset. Both runs start from the same tank imbalance at time
+zero, so at START the moved deck's tank lags the offset run's by the offset
+times START, 0.19 of a tank cycle at tt. The moved line runs at 5.0 GHz from
+there. The twins take their tank line from their own opening instead
+(section 4.1).
 
 The bench used to read the line from a second open-loop run of the whole
 deck at the moved preset (the phase run), which lengthened the chain of
@@ -177,25 +225,34 @@ also holds the change of the sampling delay between the two runs.
      - -0.54
 
 The placement stays within 3 ps of the phase run's at every corner, which is
-enough because the model comparison starts from the step that the
-transistor run measures. Most of the error at tt is the moved deck's own
+enough for the preset check and the whole settle, whose loops pull the tank
+to their own lock point. Most of the error at tt is the moved deck's own
 residual, since it runs 0.21 MHz fast rather than at 5.0 GHz, which adds
 1.2 ps over 30 ns.
+
+4.3 Preset check
+~~~~~~~~~~~~~~~~
+
+The preset check is a short run of the twins' deck at the moved preset, with
+the reference placed at the detector's lock point (the sampling delay plus
+the detector null) and the loop closed. Its frequency error is the tank's
+frequency against 32 times the reference over cycles 1 to 5, less the
+preset gain times VTUNE's mean departure from the preset over them. It runs
+beside the settling run. It read -0.32, -0.65 and -0.02 MHz at tt, ss_hot
+and ff_cold (section 8.1).
 
 5. Run order
 ------------
 
 The bench's length is set by one chain of runs: the coarse probe session,
-the preset probe session, the offset run and the transistor run. The
-settling run, with its own open-loop run, runs beside the transistor run,
-and a pool of five workers runs the block benches and the tuning sessions of
-the model comparison. The pool's runs start at nice 10, so that the chain
-keeps its cores on a saturated machine. The detector, divider and cml_div4
-benches keep normal priority, because the transistor and settling runs
-cannot be placed before their figures are known. The settling run keeps
-normal priority too. It takes about as long as the transistor run and the
-step record needs its lock point, so at nice 10 it set the end of the bench
-(section 8.2).
+the preset probe session, the offset run, the settling run, the twins'
+opening and the twins. The preset check runs beside the settling run. The twins wait for the
+settling run's final state and lock point, and run side by side on two
+cores. A pool of five workers runs the block benches
+and the tuning sessions of the model comparison. The pool's runs start at
+nice 10, so that the chain keeps its cores on a saturated machine. The
+detector, divider and cml_div4 benches keep normal priority, because the
+settling run cannot be placed before their figures are known.
 
 The whole deck runs with KLU. The offset run at tt gave the same tank line,
 delays, VTUNE and supply power to the printed digit as with the default
@@ -230,46 +287,68 @@ The bench prints the figures below. Each figure belongs to one run.
    * - lock_point_ps
      - settling
      - settled phase against the grid, positive when the tank leads
+   * - final_vtune_v, final_rtop_v
+     - settling
+     - VTUNE and C1's lower plate at the last generator edge
+   * - preset_frequency_error_mhz, twin_vtune_v
+     - preset check
+     - the whole deck's own frequency error at the preset, positive when
+       it runs fast, and the VTUNE that the twins start from
    * - power_mw
-     - transistor
-     - mean supply power over the 20 reference cycles
+     - held twin
+     - mean supply power over its 15 reference cycles
+   * - hold_spread_ps
+     - held twin
+     - largest departure of the phase error from its mean over the 5 held
+       cycles
+   * - hold_offset_ps, held_spread_ps
+     - held twin
+     - mean phase error over the held cycles against the settling run's
+       lock point, and the largest departure from it over all 15 cycles
+   * - div_offset_ps, div_offset_margin_ps
+     - held twin
+     - largest offset of a divided edge from its buffered reference edge,
+       and the narrow dead zone's width less its size
+   * - dead_zone_flag
+     - both twins
+     - 1 when the latched flag rises after the start-up clear
    * - count_errors
-     - transistor
-     - reference cycles of the 20 that do not hold exactly 32 tank cycles
-   * - correction_sign
-     - transistor
-     - +1 when the error has moved toward the lock point 5 reference cycles
-       after the step
-   * - step_end_slope_ps
-     - transistor
-     - change of the error per cycle over the last 5 cycles, which shows a
-       residual frequency offset of the preset
-   * - step_first_ps, step_last_ps
-     - transistor
-     - phase error of the first and last cycle against the lock point
-   * - step_frequency_offset_mhz
-     - transistor
-     - frequency error of the deck at the preset over the first cycle,
-       positive when the tank runs fast
+     - both twins
+     - reference periods without exactly one divided edge, and divided
+       periods without exactly 32 tank edges
+   * - correction_sign, step_charge_fc
+     - both twins
+     - the filter's charge three cycles after the step, stepped less held,
+       and +1 when it opposes the step
+   * - step_first_ps, step_last_ps, step_end_slope_ps
+     - both twins
+     - first and last cycle of the step record, and its change a cycle
+       over the last three
    * - step_error_pct
-     - transistor, model
+     - both twins, model
      - largest per-cycle gap between the model, started from the measured
-       step and frequency error, and the transistor record, as a share of
-       the measured step
+       step, and the step record, as a share of the measured step
 
-The transistor run also writes ``step_record.txt`` in its run folder, with
-the lock point in its first line, the frequency error in its second, and then the sampling instant and the phase
-error (positive when the tank leads) of each of the 20 cycles.
+The bench also writes ``step_record.txt`` in its run folder, with the lock
+point in its first line, a zero frequency error in its second, and then the
+sampling instant and the step response (positive when the tank leads) of
+each of the 10 cycles from the step.
 
 7. Whole transistor settle
 --------------------------
 
 ``make lock`` runs the bench ``lock_whole`` at tt, and ``make lock-corners``
-runs it at tt, ss_hot and ff_cold in turn. It takes the same warm start and
-placement as the transistor run, runs the whole transistor deck to 0.8 µs in
-chunks of 50 ns, prints the time reached after each chunk, and exits 0 when
-the lock error over the last 20 reference cycles is within 2 ps. No row reads
-it. ``STOP`` sets another end time in seconds, for example
+runs it at tt, ss_hot and ff_cold at once, on one core each. It takes the
+same warm start as the settling run and starts the reference 20 ps off the
+detector's lock point (the sampling delay plus the detector null), with the
+divider released as in the twins (section 4.1). It runs the whole transistor
+deck to 0.8 µs, pausing every 50 ns to print the time reached, and exits 0
+when the lock error over the last 20 reference cycles is within 2 ps. It
+also prints the largest offset of a divided edge from the reference over the
+first 20 cycles and whether the flag rose after its clear. No row reads it.
+``signoff sim`` prints a bench's output only when it ends, so both targets
+follow the run folder's ``command.log`` on the terminal as it grows.
+``STOP`` sets another end time in seconds, for example
 ``make lock CORNER=ss_hot STOP=1.2e-6``. The bench ``loop_settling`` runs
 the warm start and the settling run alone, and the bench ``oscillator``
 prints the oscillator-alone preset. No row reads either of them.
@@ -277,206 +356,278 @@ prints the oscillator-alone preset. No row reads either of them.
 8. Results
 ----------
 
-The figures below come from the ``loop`` bench on the schematic, one corner
-at a time on a shared machine, with the oscillator and dividers of the
-settling run behavioural. The wall time is that of the whole bench, with two
-ngspice runs at a time.
+8.1 Transistor twins
+~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the ``loop`` bench on the schematic, run with
+``signoff sim`` at the three corners at once on a machine that three whole
+settles shared, in the three forms that the twins have taken. In form 1 the
+twins started from the settling run's VTUNE with the DIV4 edges moved from
+the offset run, form 2 added the preset check, and form 3, the present
+bench, takes its tank line and DIV4 edges from the twins' own opening.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14
+   :widths: 28 8 8 8 8 8 8 8 8 8
+
+   * - Figure
+     - tt 1
+     - tt 2
+     - tt 3
+     - ss_hot 1
+     - ss_hot 2
+     - ss_hot 3
+     - ff_cold 1
+     - ff_cold 2
+     - ff_cold 3
+   * - preset_frequency_error_mhz
+     - -
+     - -0.323
+     - -0.323
+     - -
+     - -0.645
+     - -0.645
+     - -
+     - -0.0238
+     - -0.0238
+   * - div_offset_expected_ps
+     - -43.1
+     - -43.1
+     - -43.4
+     - -47.6
+     - -47.6
+     - -47.7
+     - 3.3
+     - 3.3
+     - 3.2
+   * - hold_spread_ps (at most 2)
+     - 0.924
+     - 1.46
+     - 0.0757
+     - 1.28
+     - 0.949
+     - 0.775
+     - 1.78
+     - 1.83
+     - 0.37
+   * - hold_offset_ps
+     - -8.91
+     - -5.91
+     - -0.31
+     - -2.28
+     - 2.81
+     - 0.978
+     - -7.81
+     - -7.59
+     - -0.824
+   * - held_spread_ps
+     - 1.55
+     - 2.37
+     - 5.57
+     - 21.5
+     - 19.5
+     - 17.4
+     - 5.94
+     - 5.84
+     - 1.98
+   * - div_offset_ps
+     - -43.9
+     - -47.8
+     - -51.0
+     - -57.5
+     - 356.5
+     - -60.7
+     - 10.9
+     - 10.8
+     - 2.05
+   * - div_offset_margin_ps (at least 0)
+     - 13.5
+     - 9.66
+     - 6.38
+     - -7.12
+     - -306.1
+     - -10.3
+     - 41.0
+     - 41.2
+     - 49.9
+   * - dead_zone_flag
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - count_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - correction_sign
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - step_charge_fc
+     - -46.5
+     - -42.3
+     - -34.8
+     - -37.6
+     - -33.2
+     - -34.4
+     - -36.6
+     - -36.1
+     - -23.9
+   * - step_first_ps
+     - 19.5
+     - 19.6
+     - 19.8
+     - 19.7
+     - 19.8
+     - 19.8
+     - 19.4
+     - 19.4
+     - 19.7
+   * - step_last_ps
+     - 2.33
+     - 1.57
+     - 3.06
+     - 5.99
+     - 4.75
+     - 4.71
+     - 2.6
+     - 2.96
+     - 5.63
+   * - step_error_pct (at most 20)
+     - 17.2
+     - 17.1
+     - 9.22
+     - 11.4
+     - 5.75
+     - 5.06
+     - 30.3
+     - 28.5
+     - 15.8
+   * - power_mw
+     - 22.0
+     - 22.0
+     - 22.0
+     - 17.3
+     - 17.3
+     - 17.3
+     - 27.7
+     - 27.7
+     - 27.7
+   * - twins (s)
+     - 777
+     - 1093
+     - 926
+     - 756
+     - 1038
+     - 900
+     - 793
+     - 1088
+     - 903
+
+In form 1 the held twin at ss_hot fell behind by about 2 ps a cycle over its
+15 cycles while VTUNE rose by 12 mV. Its running divided edges sat 57.5 ps
+from the reference, and the drift then carried them back to 37 ps. The
+preset check of form 2 read the deck 0.65 MHz slow at ss_hot and started the
+twins 9.3 mV higher. The hold stayed within its row, but the CML divider
+then started two tank cycles away from the offset run's phase, so the
+divided edge came 338 to 358 ps after the reference,
+which the placement had not foreseen. The held twin at ss_hot still drifted
+by 19.5 ps over its 15 cycles, with VTUNE first falling by 3 mV and then
+rising by 11 mV. Form 3 places the divided edge from the twins' own opening,
+and the held twin's first divided edge came within 3 ps of its prediction
+at every corner (-46.0, -49.7 and +1.5 ps). The divided edges after it come
+earlier, by 5 ps at tt and 10 ps at ss_hot, because the TSPC's first edge
+after reset is slower than its running ones, and the ``divider_path`` bench
+gives the first. At ss_hot they sit at -59.7 to -60.7 ps, outside the narrow
+dead zone's 50.4 ps, so ``loop_divided_edge`` stands in
+``signoff/pending``. No placement can mend that, since the divided edge can
+only move by whole tank periods against the sampling lock point. The divided
+path's delay, the reference path and the lock point leave it about 60 ps
+from the reference at ss_hot, and a delay of about 25 ps more in the divided
+path would centre it at the three corners. The held twin at ss_hot also
+drifts by 17.4 ps over its 15 cycles, and the whole settle there does not
+lock (section 8.2).
+
+The step record is the difference of the twins, so the slow drift of the
+held twin at ss_hot leaves it. The model comparison reads 9.2, 5.1 and
+15.8 % at tt, ss_hot and ff_cold in form 3, within the row of 20 %. In forms
+1 and 2 it read 28.5 to 30.3 % at ff_cold, where the held twin started
+7.6 to 7.8 ps from the settling run's lock point and the transistor loop
+pulled the error back faster than the model.
+
+The single 20-cycle transistor run that the twins replace read 48.6, 635.2
+and 101.6 % against the model at tt, ss_hot and ff_cold in the sign-off run
+of 0b80995 (``doc/failures.rst``, sections 6 and 10).
+
+8.2 Whole transistor settle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives ``make lock-corners`` on the schematic, the three
+corners at once on one core each, on a machine that the ``loop`` bench at
+three corners shared for most of the run. The phase is the mean of the last
+20 cycles against the grid, positive when the tank leads, and the settling
+run's lock point of the same code (``loop`` bench, section 8.1) is given
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - lock_error_ps
-     - 0.369
-     - 0.942
-     - 0.635
-   * - settling_end_us
-     - 0.606
-     - 0.606
-     - 0.542
-   * - settling_initial_error_ps
-     - 13.05
-     - 20.51
-     - 11.49
-   * - power_mw
-     - 19.38
-     - 17.89
-     - 20.09
-   * - count_errors
+   * - whole_lock_error_ps (lock row at most 2)
+     - 0.599
+     - 15.66
+     - 0.230
+   * - phase over the last 20 cycles (ps)
+     - 97.5
+     - -63.0, spread 20.8
+     - 49.7
+   * - settling run's lock point as a phase (ps)
+     - 98.1
+     - -38.1
+     - 49.3
+   * - whole_div_offset_ps, first 20 cycles
+     - -62.4
+     - -65.2
+     - -13.8
+   * - whole_dead_zone_flag
      - 0
      - 0
      - 0
-   * - step_first_ps
-     - 11.36
-     - 10.73
-     - 10.19
-   * - step_last_ps
-     - -18.41
-     - -13.48
-     - -9.80
-   * - step_end_slope_ps
-     - -1.08
-     - -0.67
-     - -0.58
-   * - correction_sign
-     - +1
-     - +1
-     - +1
-   * - step_error_pct
-     - 36.6
-     - 35.6
-     - 28.5
-   * - whole_deck_offset_mhz
-     - 7.08
-     - 3.58
-     - 8.05
+   * - whole_power_mw, last 20 cycles
+     - 21.97
+     - 17.21
+     - 27.71
    * - wall time (min)
-     - 20.5
-     - 19.5
-     - 20.3
+     - 83
+     - 82
+     - 79
 
-At tt the bench printed the correction sign over the last cycle against the
-first (-1), and the value above follows from its step record. Its offset run
-ran after the oscillator probes rather than beside the placing block
-benches, which does not change a figure. The step_error_pct values above
-come from an earlier comparison that did not read the model cycle by cycle.
-The whole transistor settle (``make lock``, ``make lock-corners``) has not
-been run yet.
-
-8.1 Model agreement
-~~~~~~~~~~~~~~~~~~~
-
-The model now starts from the measured frequency error. The table below gives
-the transistor record and the gap, from the ``loop`` bench on the schematic.
-At tt the frequency error and the gap were computed offline from the stored
-run of the bench before the change, whose transistor record is unchanged. At ff_cold the bench ran with the change, and the gap
-with the model started on frequency was recomputed offline from the same
-run. The bench has not been run at ss_hot with the change.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22
-
-   * - Figure
-     - tt
-     - ff_cold
-   * - step_first_ps
-     - 9.55
-     - 8.59
-   * - step_last_ps
-     - -15.88
-     - -12.20
-   * - step_end_slope_ps
-     - -1.16
-     - -0.75
-   * - step_frequency_offset_mhz
-     - -1.36
-     - -1.73
-   * - step_error_pct, model started on frequency
-     - 149.9
-     - 121.3
-   * - step_error_pct, model started from the measured error
-     - 73.5
-     - 85.2
-   * - wall time (min)
-     - 24
-     - 21
-
-The sign-off run of commit 95c3003 read 76.7, 315.1 and 82.1 % at tt, ss_hot
-and ff_cold, with frequency errors of -1.36, -0.17 and -1.72 MHz (``loop``
-bench, schematic against the model). The ss_hot figure has not been analysed.
-
-The gap still misses its row of 20 %. After the first cycle the deck keeps
-slowing by about 0.08 MHz a reference cycle at tt, which is more than the
-pump's saturated charge can follow (about 1 mV of VTUNE, or 0.06 MHz, a
-cycle), so its phase error runs on past the lock point while the model's
-returns. Section 10 of the failure list records each try.
-
-8.2 Chain without the phase run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The table below gives the ``loop`` bench at tt (schematic) before and after
-the phase run was dropped. The earlier run is that of commit 097f388, on this
-machine with no limit on its cores. The later runs were pinned to three
-cores of the same machine, which other runs shared at a load of 10 to 15.
-Run 1 had the settling run at nice 10, and run 2 is the present bench. The
-settling figures (lock_error_ps to settled) and the warm start were the same
-to the printed digit in all three runs, so only lock_error_ps stands for
-them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Figure
-     - 097f388
-     - run 1
-     - run 2
-   * - lock_error_ps
-     - 0.2479
-     - 0.2479
-     - 0.2479
-   * - sample_delay_ps
-     - 331.2
-     - 331.0
-     - 331.0
-   * - power_mw
-     - 19.89
-     - 19.89
-     - 19.89
-   * - count_errors
-     - 0
-     - 0
-     - 0
-   * - correction_sign
-     - +1
-     - +1
-     - +1
-   * - step_first_ps
-     - 9.549
-     - 11.36
-     - 11.36
-   * - step_last_ps
-     - -15.89
-     - -16.18
-     - -16.18
-   * - step_end_slope_ps
-     - -1.157
-     - -1.218
-     - -1.218
-   * - step_frequency_offset_mhz
-     - -1.360
-     - -1.367
-     - -1.367
-   * - step_error_pct
-     - 76.7
-     - 63.09
-     - 63.09
-   * - probes and offset run (s)
-     - 306
-     - 342
-     - 244
-   * - transistor run (s)
-     - 708, of which the phase run 165
-     - 502
-     - 465
-   * - settling run (s)
-     - 393
-     - 633
-     - 280
-   * - whole bench (s)
-     - 1014
-     - 977
-     - 710
-
-The step is placed 1.8 ps further from the lock point than before, as
-section 4.1 predicts at tt, and the first cycle reads 11.36 ps against 9.55.
-The later cycles follow it, and the gap to the model moved from 76.7 to
-63.1 %, which still misses its row of 20 %. In run 1 the settling run at
-nice 10 ended 132 s after the transistor run and set the end of the bench.
-In run 2 the bench ended with the transistor run, and the tuning sessions at
-nice 10 ended 74 s before it.
+At tt and ff_cold the whole deck settles within 0.6 ps of the settling run's
+lock point. At ss_hot it does not lock in 0.8 µs, although its flag stays
+clear. Its phase runs from -44 ps through +46 ps at about 0.35 µs to -70 ps,
+while VTUNE climbs from 0.882 to 0.953 V and falls back to 0.916 V, and over
+the last 20 cycles the error alternates by about 8 ps from one cycle to the
+next. The cause has not been found (``doc/failures.rst``, section 6,
+case 8). The divided edge starts 20 ps further from the reference than in
+the twins, because the whole settle starts with the phase step.

@@ -32,35 +32,38 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit 0b80995 (`.ci/run`, 8 cores, 38 min 12 s in all, spec check 1554 s, faults check 714 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two runs at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and the transistor run of 20 reference cycles started in lock with a phase step.
+The figures below were printed by the sign-off run of a clean clone of commit a42da03 (`.ci/run`, 8 cores, 49 min 25 s in all, spec check 2228 s, faults check 695 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4).
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.496 | 4.276 | 4.717 | vco bench, schematic |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.391 | 5.205 | 5.565 | vco bench, schematic |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.3 | 81.5 | vco bench, schematic |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.68 | 5.23 | 5.19 | model bench, model fitted to schematic block benches |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.497 | 4.276 | 4.718 | vco bench, schematic |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.393 | 5.205 | 5.567 | vco bench, schematic |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.2 | 82.1 | vco bench, schematic |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.64 | 5.25 | 5.18 | model bench, model fitted to schematic block benches |
 | Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.081 | 0.078 | 0.108 | model bench, estimate from schematic noise and ISF, without the reference |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 13.0 | 12.6 | model bench, model with the logic |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.085 | 0.078 | 0.107 | model bench, estimate from schematic noise and ISF, without the reference |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.4 | 12.6 | 12.2 | model bench, model with the logic |
 | Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic |
 | Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.309 | 1.217 | 0.353 | loop bench settling run, schematic with behavioural oscillator and dividers |
-| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor run, schematic |
-| Step response against the model (max 20 %) | loop.step_error_pct | 48.6 | 635.2 | 101.6 | loop bench transistor run against the model; open |
-| Power (max 40 mW) | loop.power_mw | 21.7 | 17.2 | 27.6 | loop bench transistor run, schematic |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.352 | 1.134 | 0.497 | loop bench settling run, schematic with behavioural oscillator and dividers |
+| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic |
+| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.08 | 0.77 | 0.37 | loop bench held twin, schematic |
+| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 6.4 | -10.3 | 49.9 | loop bench held twin, schematic; open at ss_hot |
+| Step response against the model (max 20 %) | loop.step_error_pct | 9.2 | 5.1 | 15.8 | loop bench twin difference against the model |
+| Power (max 40 mW) | loop.power_mw | 21.96 | 17.33 | 27.69 | loop bench held twin, schematic |
+| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.33 | -0.04 | -0.13 | sampler_load bench, schematic; open at tt and ff_cold |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the transistor run measures (`doc/failures.rst`, section 10).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the twins measure. The whole transistor deck from the warm start (`make lock-corners`) settles within 0.6 ps of the settling run's lock point at tt and ff_cold, and does not settle at ss_hot within 0.8 µs (`doc/loop_runs.rst`, section 8.2).
 
-Further block figures, all on the schematic, from the same run.
+Further block figures, all on the schematic, from the same run, save the tank amplitude and the detector table's K_loop, which come from the sign-off run of 0b80995, before the sampler change.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Varactor gain at 0.65 V and 1.15 V | 63.3 and 49.9 MHz/V (68.5 and 55.0 at ss_hot, 56.3 and 46.3 at ff_cold) | vco |
-| Largest fine step near 5.1 GHz | 1.82 MHz (2.23 at ss_hot, 1.33 at ff_cold) | vco |
+| Varactor gain at 0.65 V and 1.15 V | 63.5 and 50.0 MHz/V (68.5 and 55.0 at ss_hot, 56.4 and 46.5 at ff_cold) | vco |
+| Largest fine step near 5.1 GHz | 1.81 MHz (2.23 at ss_hot, 1.32 at ff_cold) | vco |
 | Tank amplitude, differential peak | 1.30 V (1.05 at ss_hot, 1.52 at ff_cold) | vco |
 | Largest thin-oxide device voltage on the tank | 1.67 V (1.52 at ss_hot, 1.84 at ff_cold) | vco |
-| Pump node offset from VTUNE at the pulse edge | 14.9 mV (16.5 at ss_hot, 16.2 at ff_cold) | detector |
+| Pump node offset from VTUNE at the pulse edge | 15.0 mV (16.5 at ss_hot, 16.1 at ff_cold) | detector |
 | Detector charge table K_loop | 8.56 µA/rad (7.23 at ss_hot, 8.75 at ff_cold) | detector, inside the model bench |
 
 The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model and jitter benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
@@ -75,7 +78,7 @@ The sign-off tool `signoff` must be installed, with ngspice, OpenVAF and the sky
 
 ```
 make lock     # the whole transistor deck from the warm start at tt, with its progress
-make lock-corners  # the same at every corner
+make lock-corners  # the same at every corner at once, one core each
 make test     # the project's tests and the whole signoff run
 ```
 
