@@ -74,20 +74,37 @@ def open_run(header, netlist, root, folder, codes, vtune, volts, carrier, name):
     return open_line(folder / name / "waves.txt", rising[0], volts)
 
 
+def tank_line(path, time, tp, tn):
+    """A line through the tank's rising crossings over the last 4 ns before
+    START: (period, first crossing)."""
+    crossings = edges.crossings(time, tp - tn)
+    crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
+    if len(crossings) < 15:
+        raise SimulationError(f"{path}: {len(crossings)} tank edges before the reference")
+    return np.polyfit(np.arange(len(crossings)), crossings, 1)
+
+
 def open_line(path, edge, volts):
     """The tank line and the two delays of an open-loop run whose generator
     edge at START is `edge`."""
     time, tp, tn, ref, sclk = edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)", "v(ref)", "v(xtop.sclk)"])
-    crossings = edges.crossings(time, tp - tn)
-    crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
     ref_edges = edges.crossings(time, ref, volts / 2)
     sample_edges = edges.crossings(time, sclk, volts / 2, rising=False)
     ref_edges, sample_edges = ref_edges[ref_edges > START], sample_edges[sample_edges > START]
-    if len(crossings) < 15 or not len(ref_edges) or not len(sample_edges):
-        raise SimulationError(f"{path}: {len(crossings)} tank edges, {len(ref_edges)} reference and "
-                              f"{len(sample_edges)} sampling edges")
-    fit = np.polyfit(np.arange(len(crossings)), crossings, 1)
-    return fit, ref_edges[0] - edge, sample_edges[0] - edge
+    if not len(ref_edges) or not len(sample_edges):
+        raise SimulationError(f"{path}: {len(ref_edges)} reference and {len(sample_edges)} sampling edges")
+    return tank_line(path, time, tp, tn), ref_edges[0] - edge, sample_edges[0] - edge
+
+
+def tspc_latency(blocks):
+    """The TSPC's delay from its first counted clock edge to its first divided
+    edge, from the divider path bench."""
+    return blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+
+
+def edge_offsets(late_edges, early_edges):
+    """Each late edge's offset from its nearest early edge."""
+    return late_edges - early_edges[np.argmin(np.abs(late_edges[:, None] - early_edges[None, :]), axis=1)]
 
 
 def moved_line(fit, frequency):
@@ -282,7 +299,7 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
     divided = held["div"][(held["div"] > first - T_REF / 2) & (held["div"] < last + T_REF / 2)]
     if len(divided) == 0:
         raise SimulationError("transistor twins: no divided edge after the reference starts")
-    offsets = divided - held["ref"][np.argmin(np.abs(divided[:, None] - held["ref"][None, :]), axis=1)]
+    offsets = edge_offsets(divided, held["ref"])
     largest = float(offsets[np.argmax(np.abs(offsets))]) * 1e12
 
     c1, c2 = filter_pf
@@ -336,7 +353,7 @@ def timed(label, function, *arguments):
 
 def settling_run(header, netlist, root, folder, codes, fit, blocks, volts):
     null = blocks["detector"]["null_offset_ps"] * 1e-12
-    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    latency = tspc_latency(blocks)
     delay = blocks["cml_div4"]["d2s_delay_ps"] * 1e-12 + latency
     carrier = {"f_preset": F_TARGET, "v_preset": fit["vtune"], "kv": fit["gain"], "kv_slope": fit["gain_slope"],
                "f_nominal": F_TARGET, "amplitude": fit["amplitude"], "v_common": fit["common"],
@@ -366,7 +383,7 @@ def preset_check(header, netlist, root, folder, codes, fit, blocks, opening, vol
     cycles 1 to CHECK_CYCLES, less what VTUNE's move explains. The deck is
     that of the twins, at the detector's lock point."""
     null = blocks["detector"]["null_offset_ps"] * 1e-12
-    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    latency = tspc_latency(blocks)
     ref_start, release, _ = placement(opening["line"], opening["ref_delay"], opening["divider"],
                                       detector_lock_point(opening["sample_delay"], null), latency)
     stop = ref_start + (CHECK_CYCLES + RUN_TAIL) * T_REF
@@ -388,12 +405,7 @@ def twin_opening(header, netlist, root, folder, codes, vtune, rtop, volts):
                    clear_until=START - 1e-9)
     run(text, folder / "twin_opening", "twin_opening")
     path = folder / "twin_opening" / "waves.txt"
-    time, tp, tn = edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"])
-    crossings = edges.crossings(time, tp - tn)
-    crossings = crossings[(crossings > START - 4e-9) & (crossings <= START)]
-    if len(crossings) < 15:
-        raise SimulationError(f"{path}: {len(crossings)} tank edges before the reference")
-    line = np.polyfit(np.arange(len(crossings)), crossings, 1)
+    line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
     return line, divider_line(path, line, line, volts)
 
 
@@ -404,7 +416,7 @@ def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, vt
     tank line; the stepped twin's reference steps by STEP_PS after
     HOLD_CYCLES. Returns each twin's run and generator edges, the clear time
     and the divided edge's expected offset."""
-    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    latency = tspc_latency(blocks)
     line, divider = twin_opening(header, netlist, root, folder, codes, vtune, settled["final_rtop_v"], volts)
     ref_start, release, expected = placement(line, opening["ref_delay"], divider, settled["lock_point_ps"] * 1e-12,
                                              latency)
@@ -456,7 +468,7 @@ def whole(header, netlist, root, folder, volts, stop):
     codes, vtune = fit["codes"], fit["vtune"]
     blocks = characterise.block_benches(header, netlist, root, folder / "model", ["detector", "divider"])
     null = blocks["detector"]["null_offset_ps"] * 1e-12
-    latency = blocks["divider"]["first_rise"] - blocks["divider"]["first_clock"]
+    latency = tspc_latency(blocks)
     start_point = detector_lock_point(opening["sample_delay"], null) + STEP_PS * 1e-12
     ref_start, release, expected = placement(opening["line"], opening["ref_delay"], opening["divider"], start_point,
                                              latency)
@@ -473,7 +485,7 @@ def whole(header, netlist, root, folder, volts, stop):
     early = div_edges[div_edges < ref_edges[0] + LOCK_CYCLES * T_REF] if len(ref_edges) else div_edges[:0]
     if len(early) == 0:
         raise SimulationError("whole run: no divided edge in its first 20 reference cycles")
-    offsets = early - ref_edges[np.argmin(np.abs(early[:, None] - ref_edges[None, :]), axis=1)]
+    offsets = edge_offsets(early, ref_edges)
     print(f"whole_div_offset_ps = {offsets[np.argmax(np.abs(offsets))] * 1e12:.4g}")
     print(f"whole_dead_zone_flag = {float(np.any(flag[time > ref_start + CLEAR_LENGTH + 2e-9] > volts / 2)):.4g}")
     vco = edges.crossings(time, tp - tn)
