@@ -57,14 +57,14 @@ Drift tracking carries into the coarse bank when the fine code reaches its end (
 
 Further block figures, all on the schematic, from the same run, save the tank amplitude and the detector table's K_loop, which come from the sign-off run of 0b80995, before the sampler change.
 
-| Figure | Value | Bench |
-|---|---|---|
-| Varactor gain at 0.65 V and 1.15 V | 63.5 and 50.0 MHz/V (68.5 and 55.0 at ss_hot, 56.4 and 46.5 at ff_cold) | vco |
-| Largest fine step near 5.1 GHz | 1.81 MHz (2.23 at ss_hot, 1.32 at ff_cold) | vco |
-| Tank amplitude, differential peak | 1.30 V (1.05 at ss_hot, 1.52 at ff_cold) | vco |
-| Largest thin-oxide device voltage on the tank | 1.67 V (1.52 at ss_hot, 1.84 at ff_cold) | vco |
-| Pump node offset from VTUNE at the pulse edge | 15.0 mV (16.5 at ss_hot, 16.1 at ff_cold) | detector |
-| Detector charge table K_loop | 8.56 µA/rad (7.23 at ss_hot, 8.75 at ff_cold) | detector, inside the model bench |
+| Figure | tt | ss_hot | ff_cold | Bench and view |
+|---|---|---|---|---|
+| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 63.5 and 50.0 | 68.5 and 55.0 | 56.4 and 46.5 | vco, schematic, run of a42da03 |
+| Largest fine step near 5.1 GHz (MHz) | 1.81 | 2.23 | 1.32 | vco, schematic, run of a42da03 |
+| Tank amplitude, differential peak (V) | 1.30 | 1.05 | 1.52 | vco, schematic, run of 0b80995 |
+| Largest thin-oxide device voltage on the tank (V) | 1.67 | 1.52 | 1.84 | vco, schematic, run of a42da03 |
+| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of a42da03 |
+| Detector charge table K_loop (µA/rad) | 8.56 | 7.23 | 8.75 | detector inside the model bench, schematic, run of 0b80995 |
 
 The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model and jitter benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
