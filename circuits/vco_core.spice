@@ -50,6 +50,12 @@ XMrd   refp  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 + ad=0.58  as=1.16  pd=4.58  ps=9.16
 XMrc   refx  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 + ad=0.58  as=1.16  pd=4.58  ps=9.16
+* Dominant pole of the reference loop. Without it the loop rang up at 70 to
+* 86 MHz at ss, 125 C with high passives (33 mV peak to peak on NBV at 1.71 V,
+* about 40 MHz peak to peak on the tank at 1.3 MHz/mV). With 1 pF here the
+* ringing after a 30 mV supply step falls twenty-fold within 50 ns at ss,
+* 125 C (1.71 and 1.89 V), and the step settles at the six other corners tried
+XCref  refx  VSS        sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 6.5 times the reference, about 69 uA at tt
 XMro   NBV   refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=26 l=1 nf=13
 + ad=3.77  as=4.35  pd=30.58 ps=35.36
