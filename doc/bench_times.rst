@@ -847,3 +847,15 @@ a third longer than in the run of commit 029911e on the fuller machine. The
 run missed its aim of 45 minutes. The model bench's repeat of the probes and
 the faults' reruns of the model and vco benches (design review R35) are the
 work that the bank steps take up.
+
+9. Sign-off run of commit bc71099
+---------------------------------
+
+The sign-off run of a clean clone of commit bc71099 (``.ci/run`` on 8
+cores) took 62 min 9 s in all and ended SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open. ``make lock-corners`` ran beside it on three cores
+for most of the run, so the time says nothing of the 45-minute aim; the
+bench times of that run were not tabulated. Its ``report.json`` gives
+3017 s for the spec check and 671 s for the faults check. The loop figures
+of the ``loop`` bench came out as in the run beside ``make lock-corners``
+(``doc/loop_runs.rst``, section 8.3).

@@ -306,7 +306,10 @@ part stands in ``signoff/pending``.
        conducts again, and one that turns on has little gate drive until
        its plates discharge through 29 kΩ. On the oscillator alone at tt a
        carry from 31 to 32 moved the tank by up to +254 MHz and left it
-       1.36 ns off its final frequency line.
+       1.36 ns off its final frequency line. The idle plates held through
+       the same resistors also settle from the operating point with a time
+       constant near 100 ns and moved the tank by about 4.4 MHz over
+       300 ns at ss_hot (``doc/failures.rst``, section 6, case 8).
      - high
      - Still to come. Every step that drift tracking or a carry takes must
        move one equal unit, from a unit whose plates are driven in both
@@ -412,11 +415,13 @@ part stands in ``signoff/pending``.
        the TSPC latency of the divider path bench puts the divided edge
        one latency after the first DIV4 edge that the TSPC counts. Of four tank cycles in a row, the
        reference starts on the one whose divided edge lands nearest the
-       buffered reference edge, as the handover leaves it.
+       buffered reference edge, as the handover leaves it. The sampling
+       lock point then left the divided edge 51 to 61 ps early at tt and
+       ss_hot, so the TSPC drives DIV through two skewed inverters that
+       add 41, 55 and 31 ps at tt, ss_hot and ff_cold and bring the edge
+       near the middle of the narrow dead zone at every corner.
      - ``loop`` bench: ``loop_divided_edge`` (the narrow dead zone's width
        less the held twin's largest offset) and ``loop_dead_zone_flag`` at
-       every corner. The flag stays clear everywhere. The divided edge
-       holds at tt and ff_cold but sits 60.7 ps from the reference at
-       ss_hot, where only a delay in the divided path can move it
-       (``signoff/pending``). ``make lock-corners`` prints the whole deck's
-       offset.
+       every corner. In the run of commit e068d01 the margin reads 45.5,
+       41.2 and 20.6 ps at tt, ss_hot and ff_cold, and the flag stays
+       clear. ``make lock-corners`` prints the whole deck's offset.

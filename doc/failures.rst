@@ -387,8 +387,13 @@ the schematic.
        they sit at -60.7 ps against 50.4 ps, 10 ps earlier than the first,
        because the TSPC's first edge after reset is slower than its running
        ones. Only a delay in the divided path can move it by less than a
-       tank period (``loop_divided_edge`` in ``signoff/pending``). The flag
-       stayed clear at every corner.
+       tank period. The flag stayed clear at every corner. The TSPC's
+       output now drives DIV through two inverters skewed for the rising
+       edge (``circuits/tspc_div8.spice``), which add 41, 55 and 31 ps to
+       the divider path bench's latency at tt, ss_hot and ff_cold. In the
+       ``loop`` bench of commit e068d01 (schematic) the held twin's divided
+       edges then sit at -11.9, +9.2 and +31.3 ps against 57.4, 50.4 and
+       52.0 ps, 45.5, 41.2 and 20.6 ps inside the narrow dead zone.
    * - 7
      - ``make lock`` at tt printed "reached 800 ns" after 78 minutes, then
        ran the whole transient again until the bench's 90-minute limit, and
@@ -412,12 +417,44 @@ the schematic.
        and VTUNE from 0.882 to 0.953 V and back to 0.916 V, and over the
        last 20 cycles the error alternated by about 8 ps from cycle to
        cycle.
-     - Not found yet. The flag no longer latches, so the helper's pump is
-       not the cause that R37 found in the earlier run. The held twin at
-       ss_hot also drifts by 17 to 21 ps over its 15 cycles while VTUNE
-       rises, and the preset check reads the deck only 0.65 MHz slow there,
-       so a VTUNE about 70 mV from the preset is not explained. The whole
-       settle at ss_hot stands in ``signoff/pending``.
+     - Two causes, both at ss_hot. First, the Vgs/R reference of the
+       oscillator's tail rang up by itself. The oscillator alone with its
+       tank loads at ss_hot (VTUNE 0.90 V from a source, 400 ns) showed its
+       high-impedance node growing at 85 MHz, 0.1 mV over 20 to 200 ns and
+       1.0 mV over 200 to 400 ns, and in the whole deck the tail gate
+       carried 11.7 mV at 70 MHz over 500 to 800 ns, which gave the
+       alternating error. The reference alone with a 30 mV supply step rang
+       to 33 mV peak to peak on the tail gate at ss, 125 C, 1.71 V and
+       78 mV at 1.89 V, and settled at tt, ff_cold, ss at -40 C, ff at
+       125 C with nominal and high passives and ss at 125 C with low
+       passives. 1 pF on that node
+       (``circuits/vco_core.spice``) now holds it at every one of these.
+       Second, the tank settles slowly from the operating point. With the
+       sampling pump off, no reference and VTUNE on its capacitors at
+       0.887 V, the tank ran at 5000.16 MHz over 20 to 40 ns and at
+       4995.72 MHz over 280 to 300 ns, still falling, with the tail gate,
+       PB, NB and the tail steady (with the reference and divider running,
+       5000.40 to 4996.04 MHz). Averaged over 50 to 70 ns and 140 to 160 ns
+       of the same run, the idle plates of coarse bits 4 and 5 fell by 19
+       to 33 mV (bit 5 from 1.282 to 1.248 V, a time constant near 100 ns),
+       their bias nodes by 14 to 16 mV and the idle rail by 8.8 mV, while
+       the varactor's gates fell by 7 mV and the fine plates by 4 mV. Which
+       share of the 4.4 MHz each node gives was not separated. With the
+       loop closed 30 ns after the operating point, the loop tracked the
+       fall: in ``make lock-corners`` of commit e068d01 the tail gate held
+       steady, but VTUNE climbed from 0.871 to 0.973 V and the phase ran
+       83 ps past the lock point, beyond the detector's linear range, and
+       ss_hot read 26.72 ps at 0.8 µs (tt 0.587, ff_cold 0.220 ps). The
+       product closes the loop at least 1 µs after it releases the bias,
+       so commit bc05cc7 tried a whole settle that ran the reference,
+       divider and helper for 0.3 µs with the sampling pump off before
+       closing the loop, to 1.0 µs. It was worse: 4.154, 56.77 and
+       0.220 ps at tt, ss_hot and ff_cold, with the flag latched at ss_hot,
+       and it was taken back; why the open-loop wait did worse was not
+       looked into. The whole settle at ss_hot stays in
+       ``signoff/pending``. The slow idle plates are the coarse bank's own
+       weakness, which the bank-step work takes up (design review R28,
+       ``bank_step`` in ``signoff/pending``).
 
 7. Sampling pump clamp and window comparator
 --------------------------------------------

@@ -628,6 +628,131 @@ lock point. At ss_hot it does not lock in 0.8 µs, although its flag stays
 clear. Its phase runs from -44 ps through +46 ps at about 0.35 µs to -70 ps,
 while VTUNE climbs from 0.882 to 0.953 V and falls back to 0.916 V, and over
 the last 20 cycles the error alternates by about 8 ps from one cycle to the
-next. The cause has not been found (``doc/failures.rst``, section 6,
-case 8). The divided edge starts 20 ps further from the reference than in
+next. Its causes, the tail reference's ringing and the coarse bank's idle
+plates, were found later (``doc/failures.rst``, section 6, case 8). The divided edge starts 20 ps further from the reference than in
 the twins, because the whole settle starts with the phase step.
+
+Two more ``make lock-corners`` runs followed the design change of commit
+e068d01 (section 8.3), the three corners at once, schematic. The first
+closed the loop at the reference start as above; the second (commit
+bc05cc7, since taken back) ran 0.3 µs with the sampling pump off before
+closing the loop and stopped at 1.0 µs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - whole_lock_error_ps, closed at the start, 0.8 µs
+     - 0.587
+     - 26.72
+     - 0.220
+   * - whole_div_offset_ps, closed at the start
+     - -23.4
+     - 27.5
+     - 34.4
+   * - whole_dead_zone_flag, closed at the start
+     - 0
+     - 0
+     - 0
+   * - whole_lock_error_ps, closed after 0.3 µs, 1.0 µs
+     - 4.154
+     - 56.77
+     - 0.220
+   * - whole_dead_zone_flag, closed after 0.3 µs
+     - 0
+     - 1
+     - 0
+
+With the tail reference's pole the ss_hot run no longer alternates from
+cycle to cycle, but VTUNE climbs from 0.871 to 0.973 V and the phase runs
+83 ps past the lock point while the coarse bank's idle plates settle
+(``doc/failures.rst``, section 6, case 8).
+
+8.3 Delay in the divided path, pole in the tail reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit e068d01 made two design changes. The TSPC now drives DIV through two
+inverters skewed for the rising edge, which add 41, 55 and 31 ps to the
+``divider_path`` bench's latency at tt, ss_hot and ff_cold (357.2 to
+397.9 ps, 474.5 to 529.0 ps and 276.1 to 307.1 ps), and the Vgs/R reference
+of the oscillator's tail has 1 pF on its high-impedance node
+(``doc/failures.rst``, section 6, case 8). The table gives the ``loop``
+bench of that commit on the schematic, the three corners at once with
+``signoff sim -j 3``, on a machine that ``make lock-corners`` shared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock_error_ps (settling run)
+     - 0.353
+     - 1.134
+     - 0.498
+   * - settling_div_offset_ps (behavioural divider)
+     - 20.4
+     - 13.6
+     - 70.9
+   * - div_offset_expected_ps
+     - -2.7
+     - 6.9
+     - 33.8
+   * - div_offset_ps (held twin)
+     - -11.9
+     - 9.2
+     - 31.3
+   * - div_offset_margin_ps (at least 0)
+     - 45.5
+     - 41.2
+     - 20.6
+   * - dead_zone_flag
+     - 0
+     - 0
+     - 0
+   * - hold_spread_ps (at most 2)
+     - 0.079
+     - 0.653
+     - 0.365
+   * - held_spread_ps, 15 cycles
+     - 5.53
+     - 17.5
+     - 2.01
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - correction_sign (step_charge_fc)
+     - 1 (-35.0)
+     - 1 (-34.8)
+     - 1 (-23.9)
+   * - step_error_pct (at most 20)
+     - 9.73
+     - 9.73
+     - 15.7
+   * - power_mw
+     - 21.97
+     - 17.34
+     - 27.70
+   * - twins (s)
+     - 833
+     - 809
+     - 853
+
+Every loop row now holds at the three corners. The settling run's
+behavioural divider takes the longer latency too, so its divided edge moved
+by the same amounts. The held twin at ss_hot still drifts by 17.5 ps over its
+15 cycles: from about 35 ns after the reference starts, VTUNE rises by about
+2 mV a cycle (1 mV a cycle at tt) with the pump sourcing throughout. The
+cause is the coarse bank's idle plates, which settle from the operating
+point for several hundred ns and pull the tank down meanwhile
+(``doc/failures.rst``, section 6, case 8). The twins start 30 ns after the
+operating point, so they see the start of that settle. The hold row reads
+the five cycles before the step, and the step record is the twins'
+difference, so neither takes the drift.
