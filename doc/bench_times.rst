@@ -848,14 +848,67 @@ run missed its aim of 45 minutes. The model bench's repeat of the probes and
 the faults' reruns of the model and vco benches (design review R35) are the
 work that the bank steps take up.
 
-9. Sign-off run of commit bc71099
+9. Sign-off run of commit be16d5c
 ---------------------------------
 
-The sign-off run of a clean clone of commit bc71099 (``.ci/run`` on 8
-cores) took 62 min 9 s in all and ended SIGNOFF OPEN, with only the rows of
-``signoff/pending`` open. ``make lock-corners`` ran beside it on three cores
-for most of the run, so the time says nothing of the 45-minute aim; the
-bench times of that run were not tabulated. Its ``report.json`` gives
-3017 s for the spec check and 671 s for the faults check. The loop figures
-of the ``loop`` bench came out as in the run beside ``make lock-corners``
-(``doc/loop_runs.rst``, section 8.3).
+The sign-off run of a clean clone of commit be16d5c (``.ci/run`` on 8
+cores, with nothing else running on the machine) took 44 min 28 s in all
+and ended SIGNOFF OPEN, with only the rows of ``signoff/pending`` open. Its
+``report.json`` gives 1901 s for the spec check and 729 s for the faults
+check. The table below gives each bench's wall time at each corner, from
+the first and the last file written in its run folder (schematic, and the
+model fitted to it). An earlier run of the same circuits (commit bc71099,
+not kept in the history) beside ``make lock-corners`` on three cores took
+62 min 9 s, with 3017 s for the spec check and 671 s for the faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 1864
+     - 1898
+     - 1901
+     - at nice 10, so it ends after the loop bench frees its cores
+   * - loop
+     - 1682
+     - 1619
+     - 1679
+     - probes, settling run, opening and the two twins
+   * - vco
+     - 548
+     - 546
+     - 690
+     -
+   * - sampler_load
+     - 387
+     - 320
+     - 362
+     -
+   * - logic
+     - 259
+     -
+     -
+     - runs once
+   * - detector, dead_zone, tank_hold (-40 °C), cml_div4
+     - 235, 167, 134, 122
+     - 203, 159, 124, 103
+     - 224, 131, 132, 156
+     -
+   * - every other block bench
+     - 33 or less
+     - 79 or less
+     - 31 or less
+     - the 79 s is the divider at -40 °C
+
+The faults check reran the model bench under ``sscp_half_gm`` (729 s for
+the three corners at once), the vco bench under ``coarse_top_bit_half``
+(329 s) and the logic bench under ``drift_direction`` (140 s). The run
+meets the 45-minute aim by 1.5 minutes only; the model bench's repeat of
+the probes and the faults' reruns of the model and vco benches (design
+review R35) are still the work that the bank steps take up.

@@ -391,7 +391,8 @@ the schematic.
        output now drives DIV through two inverters skewed for the rising
        edge (``circuits/tspc_div8.spice``), which add 41, 55 and 31 ps to
        the divider path bench's latency at tt, ss_hot and ff_cold. In the
-       ``loop`` bench of commit e068d01 (schematic) the held twin's divided
+       ``loop`` bench of the sign-off run of commit be16d5c (schematic)
+       the held twin's divided
        edges then sit at -11.9, +9.2 and +31.3 ps against 57.4, 50.4 and
        52.0 ps, 45.5, 41.2 and 20.6 ps inside the narrow dead zone.
    * - 7
@@ -441,12 +442,12 @@ the schematic.
        the varactor's gates fell by 7 mV and the fine plates by 4 mV. Which
        share of the 4.4 MHz each node gives was not separated. With the
        loop closed 30 ns after the operating point, the loop tracked the
-       fall: in ``make lock-corners`` of commit e068d01 the tail gate held
-       steady, but VTUNE climbed from 0.871 to 0.973 V and the phase ran
+       fall: in ``make lock-corners`` on the circuits of commit a83e2ba
+       the tail gate held steady, but VTUNE climbed from 0.871 to 0.973 V and the phase ran
        83 ps past the lock point, beyond the detector's linear range, and
        ss_hot read 26.72 ps at 0.8 µs (tt 0.587, ff_cold 0.220 ps). The
        product closes the loop at least 1 µs after it releases the bias,
-       so commit bc05cc7 tried a whole settle that ran the reference,
+       so a trial commit (not kept) tried a whole settle that ran the reference,
        divider and helper for 0.3 µs with the sampling pump off before
        closing the loop, to 1.0 µs. It was worse: 4.154, 56.77 and
        0.220 ps at tt, ss_hot and ff_cold, with the flag latched at ss_hot,

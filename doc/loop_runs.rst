@@ -633,10 +633,10 @@ plates, were found later (``doc/failures.rst``, section 6, case 8). The divided 
 the twins, because the whole settle starts with the phase step.
 
 Two more ``make lock-corners`` runs followed the design change of commit
-e068d01 (section 8.3), the three corners at once, schematic. The first
-closed the loop at the reference start as above; the second (commit
-bc05cc7, since taken back) ran 0.3 µs with the sampling pump off before
-closing the loop and stopped at 1.0 µs.
+a83e2ba (section 8.3), the three corners at once, schematic. The first
+closed the loop at the reference start as above; the second (a trial
+commit, since taken back and not kept in the history) ran 0.3 µs with the
+sampling pump off before closing the loop and stopped at 1.0 µs.
 
 .. list-table::
    :header-rows: 1
@@ -675,14 +675,17 @@ cycle to cycle, but VTUNE climbs from 0.871 to 0.973 V and the phase runs
 8.3 Delay in the divided path, pole in the tail reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commit e068d01 made two design changes. The TSPC now drives DIV through two
+Commit a83e2ba made two design changes. The TSPC now drives DIV through two
 inverters skewed for the rising edge, which add 41, 55 and 31 ps to the
 ``divider_path`` bench's latency at tt, ss_hot and ff_cold (357.2 to
 397.9 ps, 474.5 to 529.0 ps and 276.1 to 307.1 ps), and the Vgs/R reference
 of the oscillator's tail has 1 pF on its high-impedance node
 (``doc/failures.rst``, section 6, case 8). The table gives the ``loop``
 bench of that commit on the schematic, the three corners at once with
-``signoff sim -j 3``, on a machine that ``make lock-corners`` shared.
+``signoff sim -j 3``, on a machine that ``make lock-corners`` shared. This
+run and the first ``make lock-corners`` run of section 8.2 were made on an
+earlier commit that was not kept in the history; commit a83e2ba holds the
+same circuits, benches and model.
 
 .. list-table::
    :header-rows: 1

@@ -32,26 +32,26 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit bc71099 (`.ci/run`, 62 min 9 s on 8 cores that `make lock-corners` shared on three, spec check 3017 s, faults check 671 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4).
+The figures below were printed by the sign-off run of a clean clone of commit be16d5c (`.ci/run`, 44 min 28 s on 8 cores with nothing else running, spec check 1901 s, faults check 729 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4).
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.497 | 4.276 | 4.718 | vco bench, schematic, run of bc71099 |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.393 | 5.205 | 5.567 | vco bench, schematic, run of bc71099 |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.2 | 82.1 | vco bench, schematic, run of bc71099 |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.64 | 5.25 | 5.18 | model bench, model fitted to schematic block benches, run of bc71099 |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches, run of bc71099 |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.085 | 0.078 | 0.107 | model bench, estimate from schematic noise and ISF, without the reference, run of bc71099 |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic, run of bc71099 |
-| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of bc71099 |
-| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of bc71099 |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.353 | 1.134 | 0.498 | loop bench settling run, schematic with behavioural oscillator and dividers, run of bc71099 |
-| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of bc71099 |
-| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.08 | 0.65 | 0.36 | loop bench held twin, schematic, run of bc71099 |
-| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.5 | 41.2 | 20.6 | loop bench held twin, schematic, run of bc71099 |
-| Step response against the model (max 20 %) | loop.step_error_pct | 9.7 | 9.7 | 15.7 | loop bench twin difference against the model, run of bc71099 |
-| Power (max 40 mW) | loop.power_mw | 21.97 | 17.34 | 27.70 | loop bench held twin, schematic, run of bc71099 |
-| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.226 | -0.071 | -0.037 | sampler_load bench, schematic; open at tt, run of bc71099 |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.497 | 4.276 | 4.718 | vco bench, schematic, run of be16d5c |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.393 | 5.205 | 5.567 | vco bench, schematic, run of be16d5c |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.2 | 82.1 | vco bench, schematic, run of be16d5c |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.64 | 5.25 | 5.18 | model bench, model fitted to schematic block benches, run of be16d5c |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches, run of be16d5c |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.085 | 0.078 | 0.107 | model bench, estimate from schematic noise and ISF, without the reference, run of be16d5c |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic, run of be16d5c |
+| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of be16d5c |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of be16d5c |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.353 | 1.134 | 0.498 | loop bench settling run, schematic with behavioural oscillator and dividers, run of be16d5c |
+| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of be16d5c |
+| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.08 | 0.65 | 0.36 | loop bench held twin, schematic, run of be16d5c |
+| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.5 | 41.2 | 20.6 | loop bench held twin, schematic, run of be16d5c |
+| Step response against the model (max 20 %) | loop.step_error_pct | 9.7 | 9.7 | 15.7 | loop bench twin difference against the model, run of be16d5c |
+| Power (max 40 mW) | loop.power_mw | 21.97 | 17.34 | 27.70 | loop bench held twin, schematic, run of be16d5c |
+| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.226 | -0.071 | -0.037 | sampler_load bench, schematic; open at tt, run of be16d5c |
 
 Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the twins measure. In `make lock-corners` of commit e068d01 (the whole transistor deck from the warm start, schematic, all three corners at once) the lock error reads 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which does not settle within 0.8 µs: the coarse bank's idle plates settle from the operating point and pull the tank down by about 4.4 MHz (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
