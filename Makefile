@@ -77,14 +77,17 @@ pending:
 # ------------------------------------------------------------------------------
 # Plots for the datasheet (generated PNGs are committed)
 # ------------------------------------------------------------------------------
-# BANDS and LOOP name the run folders, LABEL the bench, corner and view. The
+# BANDS and LOOP name the run folders, BANDS_LABEL and LOOP_LABEL the run,
+# bench, corner and view of each, since the two come from different views. The
 # lock transient comes from the settling run, or from lock_whole's main/.
 BANDS ?= build/signoff/esspel/spec/vco/tt/vco_bands.txt
 LOOP  ?= build/signoff/esspel/spec/loop/tt/settling
-LABEL ?= signoff run, tt, schematic with behavioural oscillator and dividers
+BANDS_LABEL ?= signoff run, vco bench, tt, schematic
+LOOP_LABEL  ?= signoff run, loop settling, tt, schem., behav. VCO
 
 plots:
-	$(PYTHON) -m esspel.plots --bands $(BANDS) --loop $(LOOP) --label "$(LABEL)" --out doc/figures
+	$(PYTHON) -m esspel.plots --bands $(BANDS) --label "$(BANDS_LABEL)" --out doc/figures
+	$(PYTHON) -m esspel.plots --loop $(LOOP) --label "$(LOOP_LABEL)" --out doc/figures
 
 clean:
 	rm -rf build
