@@ -422,6 +422,6 @@ part stands in ``signoff/pending``.
        near the middle of the narrow dead zone at every corner.
      - ``loop`` bench: ``loop_divided_edge`` (the narrow dead zone's width
        less the held twin's largest offset) and ``loop_dead_zone_flag`` at
-       every corner. In the sign-off run of commit be16d5c the margin reads 45.5,
-       41.2 and 20.6 ps at tt, ss_hot and ff_cold, and the flag stays
-       clear. ``make lock-corners`` prints the whole deck's offset.
+       every corner. In the sign-off run of commit be16d5c (schematic) the
+       margin reads 45.5, 41.2 and 20.6 ps at tt, ss_hot and ff_cold, and
+       the flag stays clear. ``make lock-corners`` prints the whole deck's offset.

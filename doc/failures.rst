@@ -392,9 +392,9 @@ the schematic.
        edge (``circuits/tspc_div8.spice``), which add 41, 55 and 31 ps to
        the divider path bench's latency at tt, ss_hot and ff_cold. In the
        ``loop`` bench of the sign-off run of commit be16d5c (schematic)
-       the held twin's divided
-       edges then sit at -11.9, +9.2 and +31.3 ps against 57.4, 50.4 and
-       52.0 ps, 45.5, 41.2 and 20.6 ps inside the narrow dead zone.
+       the held twin's divided edges then sit at -11.9, +9.2 and +31.3 ps
+       against 57.4, 50.4 and 52.0 ps, 45.5, 41.2 and 20.6 ps inside the
+       narrow dead zone.
    * - 7
      - ``make lock`` at tt printed "reached 800 ns" after 78 minutes, then
        ran the whole transient again until the bench's 90-minute limit, and
@@ -443,13 +443,13 @@ the schematic.
        share of the 4.4 MHz each node gives was not separated. With the
        loop closed 30 ns after the operating point, the loop tracked the
        fall: in ``make lock-corners`` on the circuits of commit a83e2ba
-       the tail gate held steady, but VTUNE climbed from 0.871 to 0.973 V and the phase ran
-       83 ps past the lock point, beyond the detector's linear range, and
-       ss_hot read 26.72 ps at 0.8 µs (tt 0.587, ff_cold 0.220 ps). The
-       product closes the loop at least 1 µs after it releases the bias,
-       so a trial commit (not kept) tried a whole settle that ran the reference,
-       divider and helper for 0.3 µs with the sampling pump off before
-       closing the loop, to 1.0 µs. It was worse: 4.154, 56.77 and
+       the tail gate held steady, but VTUNE climbed from 0.871 to 0.973 V
+       and the phase ran 83 ps past the lock point, beyond the detector's
+       linear range, and ss_hot read 26.72 ps at 0.8 µs (tt 0.587, ff_cold
+       0.220 ps). The product closes the loop at least 1 µs after it
+       releases the bias, so a trial commit (not kept) tried a whole settle
+       that ran the reference, divider and helper for 0.3 µs with the
+       sampling pump off before closing the loop, to 1.0 µs. It was worse: 4.154, 56.77 and
        0.220 ps at tt, ss_hot and ff_cold, with the flag latched at ss_hot,
        and it was taken back; why the open-loop wait did worse was not
        looked into. The whole settle at ss_hot stays in

@@ -629,8 +629,9 @@ clear. Its phase runs from -44 ps through +46 ps at about 0.35 µs to -70 ps,
 while VTUNE climbs from 0.882 to 0.953 V and falls back to 0.916 V, and over
 the last 20 cycles the error alternates by about 8 ps from one cycle to the
 next. Its causes, the tail reference's ringing and the coarse bank's idle
-plates, were found later (``doc/failures.rst``, section 6, case 8). The divided edge starts 20 ps further from the reference than in
-the twins, because the whole settle starts with the phase step.
+plates, were found later (``doc/failures.rst``, section 6, case 8). The
+divided edge starts 20 ps further from the reference than in the twins,
+because the whole settle starts with the phase step.
 
 Two more ``make lock-corners`` runs followed the design change of commit
 a83e2ba (section 8.3), the three corners at once, schematic. The first
@@ -685,7 +686,9 @@ bench of that commit on the schematic, the three corners at once with
 ``signoff sim -j 3``, on a machine that ``make lock-corners`` shared. This
 run and the first ``make lock-corners`` run of section 8.2 were made on an
 earlier commit that was not kept in the history; commit a83e2ba holds the
-same circuits, benches and model.
+same circuits, benches and model. The ``loop`` bench of the sign-off run of
+commit be16d5c printed the same figures, with the twins on an unshared
+machine (``doc/bench_times.rst``, section 9).
 
 .. list-table::
    :header-rows: 1

@@ -49,28 +49,28 @@ The figures below were printed by the sign-off run of a clean clone of commit be
 | Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of be16d5c |
 | Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.08 | 0.65 | 0.36 | loop bench held twin, schematic, run of be16d5c |
 | Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.5 | 41.2 | 20.6 | loop bench held twin, schematic, run of be16d5c |
-| Step response against the model (max 20 %) | loop.step_error_pct | 9.7 | 9.7 | 15.7 | loop bench twin difference against the model, run of be16d5c |
+| Step response against the model (max 20 %) | loop.step_error_pct | 9.7 | 9.7 | 15.7 | loop bench twin difference (schematic) against the model, run of be16d5c |
 | Power (max 40 mW) | loop.power_mw | 21.97 | 17.34 | 27.70 | loop bench held twin, schematic, run of be16d5c |
 | Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.226 | -0.071 | -0.037 | sampler_load bench, schematic; open at tt, run of be16d5c |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the twins measure. In `make lock-corners` of commit e068d01 (the whole transistor deck from the warm start, schematic, all three corners at once) the lock error reads 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which does not settle within 0.8 µs: the coarse bank's idle plates settle from the operating point and pull the tank down by about 4.4 MHz (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the twins measure. In `make lock-corners` on the circuits of commit a83e2ba (the whole transistor deck from the warm start, schematic, all three corners at once) the lock error reads 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which does not settle within 0.8 µs: the coarse bank's idle plates settle from the operating point and pull the tank down by about 4.4 MHz (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
-Further block figures, all on the schematic; each row names the sign-off run that printed it (a42da03, or 0b80995 before the sampler change).
+Further block figures, all on the schematic and printed by the same sign-off run of be16d5c.
 
 | Figure | tt | ss_hot | ff_cold | Bench and view |
 |---|---|---|---|---|
-| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 63.5 and 50.0 | 68.5 and 55.0 | 56.4 and 46.5 | vco, schematic, run of a42da03 |
-| Largest fine step near 5.1 GHz (MHz) | 1.81 | 2.23 | 1.32 | vco, schematic, run of a42da03 |
-| Tank amplitude, differential peak (V) | 1.30 | 1.05 | 1.52 | vco, schematic, run of 0b80995 |
-| Largest thin-oxide device voltage on the tank (V) | 1.67 | 1.52 | 1.84 | vco, schematic, run of a42da03 |
-| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of a42da03 |
-| Detector charge table K_loop (µA/rad) | 8.56 | 7.23 | 8.75 | detector inside the model bench, schematic, run of 0b80995 |
+| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 63.5 and 50.0 | 68.5 and 55.0 | 56.4 and 46.4 | vco, schematic, run of be16d5c |
+| Largest fine step near 5.1 GHz (MHz) | 1.82 | 2.23 | 1.32 | vco, schematic, run of be16d5c |
+| Tank amplitude, differential peak (V) | 1.30 | 1.05 | 1.51 | vco, schematic, run of be16d5c |
+| Largest thin-oxide device voltage on the tank (V) | 1.67 | 1.52 | 1.84 | vco, schematic, run of be16d5c |
+| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of be16d5c |
+| Detector charge table K_loop (µA/rad) | 8.560 | 7.235 | 8.734 | detector inside the model bench, schematic, run of be16d5c |
 
 The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model and jitter benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
 The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
-The plots in `doc/figures` are made by `make plots` (`python3 -m esspel.plots`) from the vco and loop run folders of an earlier signoff run at tt, and name their run in their titles. The phase-noise plot comes from the jitter budget at tt.
+The tuning curves and the lock transient in `doc/figures` are made by `python3 -m esspel.plots` (`make plots`) from the vco bench (schematic) and the loop bench's settling run (schematic with behavioural oscillator and dividers) at tt of the sign-off run of be16d5c, and name their run, bench, corner and view in their titles. The phase-noise plot is the one that `esspel/jitter.py` wrote in the model bench at tt of the same run (model estimate from schematic noise and ISF).
 
 ## 3. Commands
 
