@@ -12,7 +12,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
 
-.PHONY: all model lock lock-corners vco test pytest signoff pending plots clean
+.PHONY: all model lock lock-corners vco banks test pytest signoff pending plots clean
 
 all: model
 
@@ -51,6 +51,12 @@ lock-corners: model
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+# The two banks are written by their generators (tests/test_generated.py
+# checks that the committed netlists match)
+banks:
+	$(PYTHON) -m esspel.generate_bank_coarse > circuits/bank_coarse.spice
+	$(PYTHON) -m esspel.generate_bank_fine > circuits/bank_fine.spice
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)

@@ -24,12 +24,16 @@ Xref       ref_in ref vdd 0 ref_buffer
 * ------------------------------------------------------------------------------
 * Oscillator, coil and tank loads
 * ------------------------------------------------------------------------------
-Xvco       tp tn vtune c0 c1 c2 c3 c4 c5
+Xvco       tp tn vtune vdd 0 pb
++ cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin
++ cin  cin  cin  cin  cin  cin  cin  cin  cin  cout cout cout cout cout cout cout
++ cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout
++ cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout
 + f0  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa
 + fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  f31
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  f62
-+ vdd 0 pb vco
++ vco
 Xcoil      tp tn 0 coil
 
 Xdiv4      tp tn div4p div4n vdd 0 pb cml_div4
@@ -68,15 +72,11 @@ Cw_pb       pb        0       37f
 * ------------------------------------------------------------------------------
 * Tuning voltage and codes
 * ------------------------------------------------------------------------------
-* Coarse code 25 (bits 0, 3 and 4) and the fine bank at mid code, which tune
-* to about 5.0 GHz at tt
+* Coarse code 25 (units 0 to 24 closed) and the fine bank at mid code, which
+* tune to about 5.0 GHz at tt
 Vtune      vtune      0       0.9
-Vc0        c0         0       {vdd}
-Vc1        c1         0       0
-Vc2        c2         0       0
-Vc3        c3         0       {vdd}
-Vc4        c4         0       {vdd}
-Vc5        c5         0       0
+Vcin       cin        0       {vdd}
+Vcout      cout       0       0
 Vf0        f0         0       {vdd}
 Vfa        fa         0       {vdd}
 Vf31       f31        0       0

@@ -15,12 +15,16 @@ Xbias      vdd 0 pd nb pb bias_cgm
 * ------------------------------------------------------------------------------
 * Oscillator, coil and tank loads
 * ------------------------------------------------------------------------------
-Xvco       tp tn vtune c0 c1 c2 c3 c4 c5
+Xvco       tp tn vtune vdd 0 pb
++ cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cin  cout cout cout cout cout
++ cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout
++ cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout
++ cout cout cout cout cout cout cout cout cout cout cout cout cout cout cout
 + f0  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa
 + fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  f31
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  f62
-+ vdd 0 pb vco
++ vco
 Xcoil      tp tn 0 coil
 
 * The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
@@ -46,15 +50,11 @@ Cw_buffer_n tn        0       10.7f
 * ------------------------------------------------------------------------------
 * Tuning voltage and codes
 * ------------------------------------------------------------------------------
-* Coarse code 11 (bits 0, 1 and 3), the band that the preset picks at ss with
-* high passives, and the fine bank at mid code
+* Coarse code 11 (units 0 to 10 closed), the band that the preset picks at ss
+* with high passives, and the fine bank at mid code
 Vtune      vtune      0       0.9
-Vc0        c0         0       {vdd}
-Vc1        c1         0       {vdd}
-Vc2        c2         0       0
-Vc3        c3         0       {vdd}
-Vc4        c4         0       0
-Vc5        c5         0       0
+Vcin       cin        0       {vdd}
+Vcout      cout       0       0
 Vf0        f0         0       {vdd}
 Vfa        fa         0       {vdd}
 Vf31       f31        0       0

@@ -16,12 +16,16 @@ Xbias      vdd 0 pd nb pb bias_cgm
 * ------------------------------------------------------------------------------
 * Oscillator, coil and tank loads
 * ------------------------------------------------------------------------------
-Xvco       tp tn vtune c0 c1 c2 c3 c4 c5
+Xvco       tp tn vtune vdd_vco 0 pb
++ c0   c1   c2   c3   c4   c5   c6   c7   c8   c9   c10  c11  c12  c13  c14  c15
++ c16  c17  c18  c19  c20  c21  c22  c23  c24  c25  c26  c27  c28  c29  c30  c31
++ c32  c33  c34  c35  c36  c37  c38  c39  c40  c41  c42  c43  c44  c45  c46  c47
++ c48  c49  c50  c51  c52  c53  c54  c55  c56  c57  c58  c59  c60  c61  c62
 + f0  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa
 + fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  fa  f31
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb
 + fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  fb  f62
-+ vdd_vco 0 pb vco
++ vco
 Xcoil      tp tn 0 coil
 
 * The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
@@ -48,12 +52,71 @@ Cw_buffer_n tn        0       10.7f
 * Tuning voltage and codes
 * ------------------------------------------------------------------------------
 Vtune      vtune      0       0.9
+
+* coarse bank units, one source each so that the sweep closes one unit a code
 Vc0        c0         0       0
 Vc1        c1         0       0
 Vc2        c2         0       0
 Vc3        c3         0       0
 Vc4        c4         0       0
 Vc5        c5         0       0
+Vc6        c6         0       0
+Vc7        c7         0       0
+Vc8        c8         0       0
+Vc9        c9         0       0
+Vc10       c10        0       0
+Vc11       c11        0       0
+Vc12       c12        0       0
+Vc13       c13        0       0
+Vc14       c14        0       0
+Vc15       c15        0       0
+Vc16       c16        0       0
+Vc17       c17        0       0
+Vc18       c18        0       0
+Vc19       c19        0       0
+Vc20       c20        0       0
+Vc21       c21        0       0
+Vc22       c22        0       0
+Vc23       c23        0       0
+Vc24       c24        0       0
+Vc25       c25        0       0
+Vc26       c26        0       0
+Vc27       c27        0       0
+Vc28       c28        0       0
+Vc29       c29        0       0
+Vc30       c30        0       0
+Vc31       c31        0       0
+Vc32       c32        0       0
+Vc33       c33        0       0
+Vc34       c34        0       0
+Vc35       c35        0       0
+Vc36       c36        0       0
+Vc37       c37        0       0
+Vc38       c38        0       0
+Vc39       c39        0       0
+Vc40       c40        0       0
+Vc41       c41        0       0
+Vc42       c42        0       0
+Vc43       c43        0       0
+Vc44       c44        0       0
+Vc45       c45        0       0
+Vc46       c46        0       0
+Vc47       c47        0       0
+Vc48       c48        0       0
+Vc49       c49        0       0
+Vc50       c50        0       0
+Vc51       c51        0       0
+Vc52       c52        0       0
+Vc53       c53        0       0
+Vc54       c54        0       0
+Vc55       c55        0       0
+Vc56       c56        0       0
+Vc57       c57        0       0
+Vc58       c58        0       0
+Vc59       c59        0       0
+Vc60       c60        0       0
+Vc61       c61        0       0
+Vc62       c62        0       0
 
 * fine bank units: F0, F1 to F30, F31, F32 to F61, F62
 Vf0        f0         0       {vdd}
@@ -114,13 +177,9 @@ echo "* code vtune_v freq_hz" > vco_bands.txt
 * fine-step runs, which take 50 steps a cycle.
 let code = 0
 while code < 64
-  let rest = code
-  let bit = 0
-  while bit < 6
-    let level = vhigh*(rest - 2*floor(rest/2))
-    alter vc$&bit dc = $&level
-    let rest = floor(rest/2)
-    let bit = bit + 1
+  if code > 0
+    let unit = code - 1
+    alter vc$&unit dc = $&vhigh
   end
   let tstep  = 1/(band_steps*ffast)
   let tref   = 1/(50*ffast)
@@ -166,13 +225,11 @@ end
 * ------------------------------------------------------------------------------
 * Gain, swing and current in the band nearest 5.0 GHz
 * ------------------------------------------------------------------------------
-let rest = code_mid
-let bit = 0
-while bit < 6
-  let level = vhigh*(rest - 2*floor(rest/2))
-  alter vc$&bit dc = $&level
-  let rest = floor(rest/2)
-  let bit = bit + 1
+let unit = 0
+while unit < 63
+  let level = vhigh*(unit lt code_mid)
+  alter vc$&unit dc = $&level
+  let unit = unit + 1
 end
 * The gain and fine-step runs read 6 cycles, because only their differences
 * count. The run at 0.9 V reads 10 cycles and gives the swing over its second
@@ -226,13 +283,11 @@ destroy all
 * ------------------------------------------------------------------------------
 * Fine steps in the band nearest 5.1 GHz
 * ------------------------------------------------------------------------------
-let rest = code_hi
-let bit = 0
-while bit < 6
-  let level = vhigh*(rest - 2*floor(rest/2))
-  alter vc$&bit dc = $&level
-  let rest = floor(rest/2)
-  let bit = bit + 1
+let unit = 0
+while unit < 63
+  let level = vhigh*(unit lt code_hi)
+  alter vc$&unit dc = $&level
+  let unit = unit + 1
 end
 alter vtune dc = 0.9
 let tstep  = 1/(50*1.05*fbest_hi)
@@ -275,14 +330,14 @@ end
 * ------------------------------------------------------------------------------
 * Largest thin-oxide voltage on the tank
 * ------------------------------------------------------------------------------
-* Every coarse bit idle (code 0), fine bank at mid code, VTUNE at the low edge
-* of the window. The run lasts 15 ns and is read over its last 3 ns, because
-* the start lifts the tank's common mode and the plates and varactor gates
-* take about 12 ns to come back from it.
-let bit = 0
-while bit < 6
-  alter vc$&bit dc = 0
-  let bit = bit + 1
+* Every coarse unit idle (code 0), fine bank at mid code, VTUNE at the low
+* edge of the window. The run lasts 15 ns and is read over its last 3 ns,
+* because the start lifts the tank's common mode and the plates and varactor
+* gates take about 12 ns to come back from it.
+let unit = 0
+while unit < 63
+  alter vc$&unit dc = 0
+  let unit = unit + 1
 end
 alter vf0 dc = $&vhigh
 alter vfa dc = $&vhigh
@@ -293,12 +348,14 @@ alter vtune dc = 0.65
 let tstep = 1/(50*6e9)
 tran $&tstep 15n 12n
 
-let stress = vector(33)
+* Coarse units 0 and 62: their plates against the code line cover the switch
+* and both plate pull gates, which share that line.
+let stress = vector(21)
 let index  = 0
-foreach bit 0 1 2 3 4 5
-  let stress[index]     = vecmax(abs(v(xvco.xcoarse.a$bit) - v(c$bit)))
-  let stress[index + 1] = vecmax(abs(v(xvco.xcoarse.b$bit) - v(c$bit)))
-  let stress[index + 2] = vecmax(abs(v(xvco.xcoarse.a$bit) - v(xvco.xcoarse.b$bit)))
+foreach unit 0 62
+  let stress[index]     = vecmax(abs(v(xvco.xcoarse.a$unit) - v(c$unit)))
+  let stress[index + 1] = vecmax(abs(v(xvco.xcoarse.b$unit) - v(c$unit)))
+  let stress[index + 2] = vecmax(abs(v(xvco.xcoarse.a$unit) - v(xvco.xcoarse.b$unit)))
   let index = index + 3
 end
 foreach gate g_ph g_nh g_pl g_nl
@@ -307,19 +364,19 @@ foreach gate g_ph g_nh g_pl g_nl
 end
 
 * fine units 0 (closed) and 62 (open)
-let stress[22] = vecmax(abs(v(xvco.xfine.u0a) - v(f0)))
-let stress[23] = vecmax(abs(v(xvco.xfine.u0b) - v(f0)))
-let stress[24] = vecmax(abs(v(xvco.xfine.u0a) - v(xvco.xfine.u0b)))
-let stress[25] = vecmax(abs(v(xvco.xfine.u62a) - v(f62)))
-let stress[26] = vecmax(abs(v(xvco.xfine.u62b) - v(f62)))
-let stress[27] = vecmax(abs(v(xvco.xfine.u62a) - v(xvco.xfine.u62b)))
+let stress[10] = vecmax(abs(v(xvco.xfine.u0a) - v(f0)))
+let stress[11] = vecmax(abs(v(xvco.xfine.u0b) - v(f0)))
+let stress[12] = vecmax(abs(v(xvco.xfine.u0a) - v(xvco.xfine.u0b)))
+let stress[13] = vecmax(abs(v(xvco.xfine.u62a) - v(f62)))
+let stress[14] = vecmax(abs(v(xvco.xfine.u62b) - v(f62)))
+let stress[15] = vecmax(abs(v(xvco.xfine.u62a) - v(xvco.xfine.u62b)))
 
 * cross-coupled pairs and tail
-let stress[28] = vecmax(abs(v(tp) - v(tn)))
-let stress[29] = vecmax(v(vdd_vco) - v(tp))
-let stress[30] = vecmax(v(vdd_vco) - v(tn))
-let stress[31] = vecmax(v(tp) - v(xvco.xcore.tail))
-let stress[32] = vecmax(v(tn) - v(xvco.xcore.tail))
+let stress[16] = vecmax(abs(v(tp) - v(tn)))
+let stress[17] = vecmax(v(vdd_vco) - v(tp))
+let stress[18] = vecmax(v(vdd_vco) - v(tn))
+let stress[19] = vecmax(v(tp) - v(xvco.xcore.tail))
+let stress[20] = vecmax(v(tn) - v(xvco.xcore.tail))
 let device_vmax_v = vecmax(stress)
 echo "device_vmax_v = $&device_vmax_v"
 .endc

@@ -64,6 +64,39 @@ the schematic at tt unless a corner is named.
        top pulled it down, and that node sits near threshold at this corner.
      - A tenth of a PB unit is fed into the reference's drain node instead,
        which moves the reference by about 1 %.
+   * - A coarse carry on the binary bank moved the oscillator alone by up
+       to +254 MHz and left it 1.36 ns off its final frequency line, still
+       settling 100 ns later (design review R28).
+     - A carry switched five bits at once. An opening switch pushed its
+       plates below ground, where it conducted again, and a closing switch
+       had about 0.5 V of drive until its plates discharged through 29 kΩ.
+     - A 63-unit thermometer bank decoded in the logic, so every step
+       switches one unit. Each unit drives both plates in both states, to
+       ground through minimum pull-downs when closed and to the idle rail
+       through minimum PMOS pull-ups when open, all on the code line.
+   * - The first thermometer unit, with plate resistors to a kit inverter
+       as in the binary bank, made a 12 ns probe of the oscillator cost
+       104 CPU-s against 17 CPU-s on the binary bank.
+     - Each kit resistor is a behavioural source, and the bank had 126 more
+       of them.
+     - PMOS pull-ups in place of the resistors and inverters. The same probe
+       then cost about 50 CPU-s.
+   * - The first deck with the thermometer bank gave a tank that died out
+       within 2 ns, with the bank's idle rail at 0 V.
+     - Past the hundredth port of a subcircuit instance, ngspice maps a node
+       that has the name of a ``.param`` (``vdd``) to the parameter and
+       leaves the port without its supply, with no warning. The vco and
+       top level had grown to 132 and 146 ports.
+     - The rails and single-bit ports stand before the code lines in every
+       port list.
+   * - With the thermometer bank, code 0 at VTUNE 1.15 V read 5214 MHz
+       against 5380 MHz on the binary bank at tt (oscillator probe,
+       schematic).
+     - 63 small units carry more MIM perimeter and switch junction than six
+       binary bits, so the open bank holds more capacitance.
+     - The fixed tank capacitor was removed. Code 0 then read 5370 MHz,
+       code 63 at 0.65 V 4504 MHz and code 23 at 0.9 V 4997 MHz, against
+       5380, 4491 and 4993 MHz on the binary bank.
 
 2. Sampling detector and pump
 -----------------------------

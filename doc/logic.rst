@@ -15,6 +15,10 @@ with a carry into the coarse bank where the fine code runs out. It
 is synthesisable SystemVerilog under ``rtl/``, one module a file, with
 ``esspel_logic`` at the top.
 
+Band search, drift tracking and the registers work on six-bit coarse and
+fine codes. Both banks are 63 equal thermometer units, and the logic decodes
+each code into the bank's lines, so code n sets lines 0 to n - 1.
+
 Almost every register runs on CTRL_CLK, which is REF/2 toggled on the falling
 REF edge (78.125 MHz, 12.8 ns). Two registers run elsewhere. The divider
 reset DRST is retimed to the rising REF edge, and the divided-clock counter
@@ -47,7 +51,8 @@ The modules are listed below.
    * - ``drift_tracker``
      - Fine code, drift steps, carries into the coarse code and their pacing
    * - ``thermometer``
-     - Fine code to the 63 units F0 to F62
+     - Bank code to 63 lines, one instance for C0 to C62 and one for F0 to
+       F62
    * - ``registers``
      - Register port and sticky LOL
 
@@ -109,10 +114,10 @@ reach them through kit inverters in the transistor decks.
    * - DRST
      - out
      - TSPC divider reset
-   * - C[5:0]
+   * - C[62:0]
      - out
-     - Coarse code (a set bit adds capacitance), from band search and drift
-       carries
+     - Coarse thermometer, C[i] set for i below the coarse code (a set line
+       adds a unit of capacitance), from band search and drift carries
    * - F[62:0]
      - out
      - Fine thermometer, F[i] set for i below the fine code
@@ -191,16 +196,16 @@ After reset, and whenever POWER_DOWN is cleared, the sequencer releases PD
 and waits 79 cycles (1.011 µs) with PRESET on. WARM is read at the end of
 this wait, so the stored codes and WARM may be written during it.
 
-Band search holds PRESET, sets the fine code to its mid-code of 31 and finds the coarse code
-by successive approximation from the top bit. Each trial holds DRST for 4
-cycles while the bank settles, releases it, and reads the count of divided
-rising edges 64 cycles (128 reference cycles) after the release. DRST is
-released on the rising REF edge, half a reference period after the count
-window opens, and a reset divider gives its first rising edge half a divided
-period after release. A count of 128 therefore means the oscillator runs at
-or above 32 times the reference, and the trial bit is kept. The search takes
-6 trials of 70 cycles (5.4 µs) and ends on the highest code, which is the
-lowest band still at or above 5.0 GHz.
+Band search holds PRESET, sets the fine code to its mid-code of 31 and finds
+the coarse code by successive approximation from the top bit. Each trial holds
+DRST for 4 cycles (51.2 ns) while the bank settles, releases it, and reads the
+count of divided rising edges 64 cycles (128 reference cycles) after the
+release. DRST is released on the rising REF edge, half a reference period
+after the count window opens, and a reset divider gives its first rising edge
+half a divided period after release. A count of 128 therefore means the
+oscillator runs at or above 32 times the reference, and the trial bit is kept.
+The search takes 6 trials of 70 cycles (5.4 µs) and ends on the highest code,
+which is the lowest band still at or above 5.0 GHz.
 
 Acquisition releases PRESET and DRST and leaves the helper alone in the
 fallback setting with the dead zone off. Every 32 cycles (64 reference
@@ -324,12 +329,13 @@ lands CARRY - 1 units from the end it left, so a drift that turns back does
 not carry again until the fine range has been crossed. A CARRY of 0 acts
 as 1.
 
-The ratio of the coarse step to the fine unit is listed below, from the band
-runs and the fine-step runs of the ``vco`` bench (schematic, this change).
-The fine unit at each code is the measured one scaled by the cube of the
-band's frequency. The codes are those that the ramps of the ``model`` bench
-visited at tt and ff_cold (this change), and those within 12 of the band
-nearest 5.0 GHz at ss_hot, where the model bench runs no ramp. The last
+The ratio of the coarse step to the fine unit is listed below for the binary
+coarse bank that the thermometer bank replaced, from the band runs and the
+fine-step runs of the ``vco`` bench (schematic). It has not been measured on
+the thermometer bank yet. The fine unit at each code is the measured one
+scaled by the cube of the band's frequency. The codes are those that the ramps
+of the ``model`` bench visited at tt and ff_cold, and those within 12 of the
+band nearest 5.0 GHz at ss_hot, where the model bench runs no ramp. The last
 column is the net step of a carry with CARRY at 9.
 
 .. list-table::
@@ -364,11 +370,13 @@ column is the net step of a carry with CARRY at 9.
 The model's fits give 8.64 at tt and 9.59 at ff_cold, so CARRY is a
 register, and its reset value of 9 lies between the two. A negative net step
 goes the wrong way and is taken back by the next fine steps. The binary
-coarse bank's major carries (codes 15 to 16, 31 to 32 and 47 to 48) differ
+coarse bank's major carries (codes 15 to 16, 31 to 32 and 47 to 48) differed
 from the other steps by up to 4.7 units at ss_hot and 3.0 units at ff_cold.
 In the model at ff_cold a net step of 2.26 units (2.8 MHz) gave a peak phase
-error of 79.5 ps and 2.59 units (3.2 MHz) slipped, so the larger of these
-carries lie beyond what the loop absorbs (Design failures, section 11).
+error of 79.5 ps and 2.59 units (3.2 MHz) slipped, so the larger of those
+carries lay beyond what the loop absorbs (Design failures, section 11). Every
+step of the thermometer bank switches one equal unit, so no carry lands on a
+major transition.
 Software may write CARRY from a characterisation of the part.
 
 4.3 Special cases
@@ -421,7 +429,8 @@ around the behavioural loop model in ngspice. The logic runs in Icarus
 through d_cosim inside a host (``model/cosim_host.sv``), which writes the
 registers of each case after reset (CARRY with the ratio of the coarse step
 to the fine unit of the case's bank law, rounded, 6 at the design centre), reads STATUS, COARSE, FINE and STATE
-every 64 cycles, and records every output change. It also records every
+every 64 cycles, and records every output change. The plant takes its coarse
+and fine codes from the number of set lines on C and F. It also records every
 count read of the sequencer with the instant at which the synchroniser's
 first flop took it (two logic edges before the read), the count, the window
 difference and the synchronised flag, and every rising REF and DIV edge at
@@ -525,8 +534,9 @@ that.
 
 The results are listed below. They come from ``signoff sim
 signoff/esspel.toml logic --corner tt`` on the model at its design centre
-(bench logic, tt, model, this change), which took 1 min 56 s of wall time
-with two cases side by side on a shared machine. Times are from the release of RST_N.
+(bench logic, tt, model, this change), which took 2 min 51 s of wall time
+and 4 min 18 s of CPU time with two cases side by side on a shared machine.
+Times are from the release of RST_N.
 
 .. list-table::
    :header-rows: 1
@@ -543,7 +553,7 @@ with two cases side by side on a shared machine. Times are from the release of R
      - lock at 11.3 µs, coarse code 31, VTUNE 0.767 V
    * - residual
      - pass
-     - lock at 10.9 µs, 2 steps up, VTUNE 0.683 V
+     - lock at 10.5 µs, 2 steps up, VTUNE 0.683 V
    * - warm_start
      - pass
      - lock at 5.96 µs
@@ -597,8 +607,8 @@ printed as ``reset_unknowns``.
 ``drift_tracker``. It must fail the logic_bench row. On a patched copy the
 bench (bench logic, tt, model, this change) ran every case, printed
 ``failures = 26``, from the cases residual, drift_both, carry_down,
-carry_up, drift_limit, banks_exhausted and fallback, and took 2 min 9 s of
-wall time with two cases side by side.
+carry_up, drift_limit, banks_exhausted and fallback, and took 3 min 31 s of
+wall time with two cases side by side on a shared machine.
 
 5.4 Use from the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -19,6 +19,8 @@ REF_EDGE       = 100e-12
 CLEAR_LENGTH   = 60e-9
 STEP_PS        = 20.0
 MAX_STEP       = 4e-12
+COARSE_UNITS   = 63
+FINE_UNITS     = 63
 # Bias rails saved beside the tank, VTUNE and the logic levels
 RAILS          = {"nb": "xtop.nb", "pb": "xtop.pb", "nbv": "xtop.xvco.xcore.nbv"}
 KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -104,6 +106,34 @@ def level_source(name, high_from=None, high_until=None, high=False):
         source = f"pwl(0 {{vdd}} {high_from:.4e} {{vdd}} {high_from + REF_EDGE:.4e} 0)"
     return [f"vdrive_{node} drive_{node} 0 {source}",
             f"xdrive_{node} drive_{node} 0 0 vddlogic vddlogic {node} sky130_fd_sc_hd__inv_1"]
+
+
+def thermometer(code, units):
+    """Levels of a thermometer bank's code lines: unit k is closed, its line
+    high, when k < code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= units:
+        raise ValueError(f"code {code!r} lies outside 0 to {units}")
+    return [unit < code for unit in range(units)]
+
+
+def bank_nodes(code, units, high, low):
+    """The node of each code line when the lines share one driver a level."""
+    return [high if closed else low for closed in thermometer(code, units)]
+
+
+def continued(head, nodes, tail, width=16):
+    """An instance statement: `head`, then `nodes` on continuation lines of
+    `width` each, then `tail` on a line of its own."""
+    return [head] + ["+ " + " ".join(nodes[index:index + width]) for index in range(0, len(nodes), width)] \
+        + [f"+ {tail}"]
+
+
+def oscillator_instance(supply, coarse_nodes, fine_nodes):
+    """The oscillator on the tank nodes tp and tn, in the port order of
+    circuits/vco.spice."""
+    if len(coarse_nodes) != COARSE_UNITS or len(fine_nodes) != FINE_UNITS:
+        raise ValueError(f"{len(coarse_nodes)} coarse and {len(fine_nodes)} fine code lines")
+    return continued(f"xvco tp tn vtune {supply} 0 pb", [*coarse_nodes, *fine_nodes], "vco")
 
 
 # Blocks that the settling run replaces with the behavioural oscillator and divider
@@ -192,21 +222,16 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
 
     if carrier is None:
-        for bit in range(6):
-            lines += level_source(f"C{bit}", high=bool(coarse >> bit & 1))
-        # The fine units share one driver for each level: the code is static here.
+        # The units of each bank share one driver for each level: the codes are static here.
+        lines += level_source("CIN", high=True) + level_source("COUT", high=False)
         lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
-        fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
         ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
-                 "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst",
-                 *(f"c{bit}" for bit in range(6)), *fine_nodes, "hi", "lo", "dzflag", "ref", "div"]
+                 "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "hi", "lo", "dzflag", "ref", "div",
+                 *bank_nodes(coarse, COARSE_UNITS, "cin", "cout"), *bank_nodes(fine, FINE_UNITS, "fin", "fout")]
         top = "esspel_top"
     else:
         ports, top = CARRIER_PORTS, "esspel_settling"
-    lines.append("xtop " + " ".join(ports[:15]))
-    for index in range(15, len(ports), 16):
-        lines.append("+ " + " ".join(ports[index:index + 16]))
-    lines.append(f"+ {top}")
+    lines += continued("xtop " + " ".join(ports[:15]), ports[15:], top)
 
     if carrier is None:
         lines += ["* warm start: preset tuning voltage, a small tank imbalance",

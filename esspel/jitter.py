@@ -360,13 +360,11 @@ def oscillator(header, netlist, root, codes, vtune, title):
               "vpd     pd      0  0",
               "xbias   vdd 0 pd nb pb bias_cgm"]
 
-    fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
+    coarse_nodes = deck.bank_nodes(coarse, deck.COARSE_UNITS, "cin", "cout")
+    fine_nodes = deck.bank_nodes(fine, deck.FINE_UNITS, "fin", "fout")
     lines.append("* oscillator, coil and tank loads")
-    lines.append("xvco tp tn vtune " + " ".join(f"c{bit}" for bit in range(6)))
-    for index in range(0, 63, 16):
-        lines.append("+ " + " ".join(fine_nodes[index:index + 16]))
-    lines += ["+ vdd_vco 0 pb vco",
-              "xcoil   tp tn 0 coil",
+    lines += deck.oscillator_instance("vdd_vco", coarse_nodes, fine_nodes)
+    lines += ["xcoil   tp tn 0 coil",
               "vsclk   sclk 0 0",
               "xsspd   tp tn sclk vsp vsn vdd 0 pb sspd",
               "xdiv4   tp tn div_p div_n vdd 0 pb cml_div4",
@@ -378,9 +376,7 @@ def oscillator(header, netlist, root, codes, vtune, title):
 
     lines.append("* tuning voltage and codes")
     lines.append(f"vtune   vtune 0 dc {vtune:.4f} ac 1")
-    for bit in range(6):
-        lines.append(f"vc{bit}     c{bit} 0 {{vdd*{coarse >> bit & 1}}}")
-    lines += ["vfin    fin  0 {vdd}", "vfout   fout 0 0"]
+    lines += ["vcin    cin  0 {vdd}", "vcout   cout 0 0", "vfin    fin  0 {vdd}", "vfout   fout 0 0"]
     return lines
 
 

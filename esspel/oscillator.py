@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges
-from esspel.deck import F_TARGET, MAX_STEP, SimulationError, run
+from esspel.deck import (COARSE_UNITS, F_TARGET, FINE_UNITS, MAX_STEP, SimulationError, bank_nodes,
+                         oscillator_instance, run, thermometer)
 
 FINE_MID        = 31
 COARSE_PROBES   = (16, 48)
@@ -55,11 +56,9 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
 
     lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vpd pd 0 0", "xbias vdd 0 pd nb pb bias_cgm"]
 
-    fine_nodes = ["fin" if unit < fine else "fout" for unit in range(63)]
-    lines += ["* oscillator and coil", "xvco tp tn vtune c0 c1 c2 c3 c4 c5"]
-    for index in range(0, 63, 16):
-        lines.append("+ " + " ".join(fine_nodes[index:index + 16]))
-    lines += ["+ vdd 0 pb vco", "xcoil tp tn 0 coil"]
+    coarse_nodes = [f"c{unit}" for unit in range(COARSE_UNITS)]
+    fine_nodes = bank_nodes(fine, FINE_UNITS, "fin", "fout")
+    lines += ["* oscillator and coil", *oscillator_instance("vdd", coarse_nodes, fine_nodes), "xcoil tp tn 0 coil"]
 
     # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
     lines += ["* tank loads of the IP", "vsclk sclk 0 0", "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
@@ -70,7 +69,9 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
 
     lines += ["* tuning voltage and codes", f"vtune vtune 0 {vtunes[0]:.4f}",
               "vfin fin 0 {vdd}", "vfout fout 0 0"]
-    lines += [f"vc{bit} c{bit} 0 {{vdd*{coarse_codes[0] >> bit & 1}}}" for bit in range(6)]
+    # one source a coarse unit, since the code may change from probe to probe
+    levels = thermometer(coarse_codes[0], COARSE_UNITS)
+    lines += [f"vc{unit} c{unit} 0 {{vdd*{int(high)}}}" for unit, high in enumerate(levels)]
 
     lines += ["* tank held about its running common mode",
               held_start(),
@@ -79,8 +80,9 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
 
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (coarse, vtune) in enumerate(zip(coarse_codes, vtunes)):
-        for bit in range(6):
-            control.append(f"alter vc{bit} dc = {(coarse >> bit & 1) * volts:.4f}")
+        present, levels = levels, thermometer(coarse, COARSE_UNITS)
+        control += [f"alter vc{unit} dc = {int(high) * volts:.4f}"
+                    for unit, (before, high) in enumerate(zip(present, levels)) if high != before]
         control += [f"alter vtune dc = {vtune:.4f}", "run", f"wrdata probe_{first + index}.txt v(tp) v(tn)", "destroy all"]
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"

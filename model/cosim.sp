@@ -24,7 +24,7 @@ Vref   ref   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {t_ref/2-t_edge} 
 * ------------------------------------------------------------------------------
 * Bank offset in fF from the codes the logic drives against the centre codes,
 * plus the case's own offset and drift. The host counts the units of the
-* fine thermometer.
+* coarse and fine thermometers.
 Bcoarse code_coarse 0  V = 32*V(a_c5) + 16*V(a_c4) + 8*V(a_c3) + 4*V(a_c2) + 2*V(a_c1) + V(a_c0)
 Bfine   code_fine   0  V = 32*V(a_f5) + 16*V(a_f4) + 8*V(a_f3) + 4*V(a_f2) + 2*V(a_f1) + V(a_f0)
 Bcap    capacitance 0  V = {coarse_step}*(V(code_coarse)-{coarse_centre})

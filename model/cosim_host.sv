@@ -22,8 +22,9 @@ module cosim_host #(
     logic [7:0]  read_data;
     logic        ctrl_clock;
     logic        pd, en, dzen, dzwide, dzclr, fb, preset, drst, lock, lol;
-    logic [5:0]  coarse;
+    logic [62:0] coarse_units;
     logic [62:0] fine_units;
+    logic [5:0]  coarse;
     logic [5:0]  fine;
     logic [5:0]  status, coarse_read, fine_read;
     logic [2:0]  state_read;
@@ -35,11 +36,14 @@ module cosim_host #(
 
     assign drive = {en, fb, preset, drst, coarse, fine, dzen, dzwide, dzclr};
 
-    // Units on in the thermometer, for the plant's bank law
+    // Units on in each thermometer, for the plant's bank law
     always_comb begin
-        fine = '0;
-        for (int i = 0; i < 63; i++)
-            fine += 6'(fine_units[i]);
+        coarse = '0;
+        fine   = '0;
+        for (int i = 0; i < 63; i++) begin
+            coarse += 6'(coarse_units[i]);
+            fine   += 6'(fine_units[i]);
+        end
     end
 
     esspel_logic logic_under_test (
@@ -62,7 +66,7 @@ module cosim_host #(
         .FB        (fb),
         .PRESET    (preset),
         .DRST      (drst),
-        .C         (coarse),
+        .C         (coarse_units),
         .F         (fine_units),
         .LOCK      (lock),
         .LOL       (lol)

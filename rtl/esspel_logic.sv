@@ -23,7 +23,7 @@ module esspel_logic (
     output logic        FB,
     output logic        PRESET,
     output logic        DRST,
-    output logic [5:0]  C,
+    output logic [62:0] C,
     output logic [62:0] F,
     output logic        LOCK,
     output logic        LOL
@@ -38,6 +38,7 @@ module esspel_logic (
     logic       fallback;
     logic       warm;
     logic       power_down;
+    logic [5:0] coarse;
     logic [5:0] warm_coarse;
     logic [5:0] warm_fine;
     logic [5:0] carry_units;
@@ -118,7 +119,7 @@ module esspel_logic (
         .dzen            (DZEN),
         .dzwide          (DZWIDE),
         .dzclr           (DZCLR),
-        .coarse          (C),
+        .coarse          (coarse),
         .fine_load       (fine_load),
         .fine_load_code  (fine_load_code),
         .tracking        (tracking),
@@ -134,7 +135,7 @@ module esspel_logic (
         .enable      (tracking),
         .load        (fine_load),
         .load_code   (fine_load_code),
-        .coarse      (C),
+        .coarse      (coarse),
         .carry_units (carry_units),
         .high        (high),
         .low         (low),
@@ -143,6 +144,14 @@ module esspel_logic (
         .coarse_up   (coarse_up),
         .at_end      (at_end),
         .exhausted   (exhausted)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Bank lines
+    // ------------------------------------------------------------------------------
+    thermometer coarse_decoder (
+        .code  (coarse),
+        .units (C)
     );
 
     thermometer fine_decoder (
@@ -172,7 +181,7 @@ module esspel_logic (
         .drift_limit  (at_end),
         .high         (high),
         .low          (low),
-        .coarse       (C),
+        .coarse       (coarse),
         .fine         (fine),
         .state_code   (state_code),
         .lol          (LOL)

@@ -1,5 +1,5 @@
 // ==============================================================================
-// thermometer.sv                Fine code to 63-unit thermometer
+// thermometer.sv                Bank code to 63-unit thermometer
 // ==============================================================================
 `timescale 1ns / 1ps
 

@@ -201,6 +201,32 @@ def test_probe_deck_starts_about_the_running_common_mode(tmp_path):
     assert "wrdata probe_3.txt" in text and "wrdata probe_4.txt" in text and "probe_0" not in text
 
 
+def coarse_alters(text):
+    """Each probe's coarse-unit alters, as {unit: volts}, in run order."""
+    sessions = text.split(".control", 1)[1].split("\nrun\n")[:-1]
+    return [{int(unit): float(volts) for unit, volts in re.findall(r"alter vc(\d+) dc = (\S+)", part)}
+            for part in sessions]
+
+
+@pytest.mark.parametrize("codes, volts", [((16, 48), 1.8), ((48, 16), 0.0)])
+def test_probe_deck_closes_the_units_of_each_code(tmp_path, codes, volts):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
+    text = oscillator.probe_deck("h", "n", tmp_path, list(codes), 31, [0.9, 0.9], 1.8)
+    first = {int(unit): level for unit, level in re.findall(r"^vc(\d+) c\d+ 0 \{vdd\*(\d)\}$", text, re.M)}
+    assert first == {unit: str(int(unit < codes[0])) for unit in range(63)}
+    assert coarse_alters(text) == [{}, {unit: volts for unit in range(16, 48)}]
+    line = re.search(r"^xvco .*?(?=^xcoil)", text, re.M | re.S)[0].replace("\n+", "")
+    assert line.split()[7:70] == [f"c{unit}" for unit in range(63)]
+
+
+def test_probe_deck_refuses_a_coarse_code_past_the_bank(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
+    with pytest.raises(ValueError):
+        oscillator.probe_deck("h", "n", tmp_path, [16, 64], 31, [0.9, 0.9], 1.8)
+
+
 def test_short_probe_reads_its_last_window(tmp_path):
     probe_file(tmp_path / "probe_0.txt", 4.71e9, oscillator.PROBE_STOP)
     found = oscillator.read_probe(tmp_path / "probe_0.txt")

@@ -354,6 +354,21 @@ def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
         jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
 
 
+@pytest.mark.parametrize("codes", [(25, 31), (31, 25)])
+def test_oscillator_deck_wires_both_banks_by_their_codes(tmp_path, codes):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE_CELLS)
+    lines = jitter.oscillator("header.spice", netlist, PROJECT, codes, 0.83, "oscillator")
+    ports = jitter.deck.statements((PROJECT / "circuits" / "vco.spice").read_text())[0].split()[2:]
+    nodes = next(line for line in jitter.deck.statements("\n".join(lines)) if line.startswith("xvco")).split()[1:-1]
+    wired = dict(zip(ports, nodes))
+    assert len(ports) == len(nodes) == 132
+    assert [wired[f"C{unit}"] for unit in range(63)] == ["cin"] * codes[0] + ["cout"] * (63 - codes[0])
+    assert [wired[f"F{unit}"] for unit in range(63)] == ["fin"] * codes[1] + ["fout"] * (63 - codes[1])
+    assert wired["VDD"] == "vdd_vco" and wired["PB"] == "pb"
+    assert "vcin    cin  0 {vdd}" in lines and "vcout   cout 0 0" in lines
+
+
 def test_transient_keeps_its_own_step_and_start():
     text = jitter.transient(["* deck"], 3e-9, "v(tp)", "waves.txt", 1e-12, tank.held_start())
     assert "tran 1.000e-12 3.0000e-09 0 1.000e-12" in text

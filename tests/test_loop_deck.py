@@ -4,11 +4,15 @@
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from esspel import characterise, deck
+
+ROOT = Path(__file__).resolve().parents[1]
+INVERTER = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
 
 
 def test_reference_edges_step_late_by_the_step():
@@ -103,3 +107,74 @@ def test_priority_is_held_by_each_thread():
         assert pool.submit(deck.niceness, "job").result() == deck.BACKGROUND_NICE
         assert pool.submit(deck.niceness, "kept").result() == 0
     assert deck.niceness("job") == 0
+
+
+# ------------------------------------------------------------------------------
+# Bank codes and the top level's ports
+# ------------------------------------------------------------------------------
+def subckt_ports(path, name):
+    for line in deck.statements(Path(path).read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            return words[2:]
+    raise AssertionError(f"no subckt {name} in {path}")
+
+
+def instance_nodes(text, name):
+    found = [line.split() for line in deck.statements(text) if line.split()[0].lower() == name]
+    assert len(found) == 1
+    return found[0][1:-1]
+
+
+def test_thermometer_closes_the_units_below_the_code():
+    assert deck.thermometer(0, 63) == [False] * 63
+    assert deck.thermometer(63, 63) == [True] * 63
+    assert deck.thermometer(5, 8) == [True] * 5 + [False] * 3
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.5, True, "5", None])
+def test_thermometer_refuses_a_code_outside_the_bank(code):
+    with pytest.raises(ValueError):
+        deck.thermometer(code, 63)
+
+
+@pytest.mark.parametrize("coarse, fine", [(23, 40), (40, 23)])
+def test_transistor_deck_drives_each_code_line_of_the_top_level(tmp_path, coarse, fine):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    text, _ = deck.deck("header.spice", netlist, ROOT, (coarse, fine), 100e-9)
+    ports = subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top")
+    nodes = instance_nodes(text, "xtop")
+    assert len(nodes) == len(ports) == 146
+    wired = dict(zip(ports, nodes))
+    assert [wired[f"C{unit}"] for unit in range(63)] == ["cin"] * coarse + ["cout"] * (63 - coarse)
+    assert [wired[f"F{unit}"] for unit in range(63)] == ["fin"] * fine + ["fout"] * (63 - fine)
+    for port in ("VDD", "REF_IN", "COIL_P", "OUT_N", "PD", "DRST", "HI", "LO", "DZFLAG", "REF", "DIV"):
+        assert wired[port] == port.lower()
+    assert wired["VSS"] == "0"
+    assert "vdrive_cin drive_cin 0 dc {vdd*0}" in text
+    assert "vdrive_cout drive_cout 0 dc {vdd*1}" in text
+    assert "xdrive_cin drive_cin 0 0 vddlogic vddlogic cin sky130_fd_sc_hd__inv_1" in text
+
+
+def test_transistor_deck_refuses_a_coarse_code_past_the_bank(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    with pytest.raises(ValueError):
+        deck.deck("header.spice", netlist, ROOT, (64, 31), 100e-9)
+
+
+def test_oscillator_instance_follows_the_ports_of_the_oscillator():
+    coarse = deck.bank_nodes(11, 63, "cin", "cout")
+    fine = deck.bank_nodes(31, 63, "fin", "fout")
+    text = "\n".join(deck.oscillator_instance("vdd_vco", coarse, fine)) + "\n"
+    wired = dict(zip(subckt_ports(ROOT / "circuits" / "vco.spice", "vco"), instance_nodes(text, "xvco")))
+    assert (wired["TP"], wired["TN"], wired["VTUNE"], wired["VDD"], wired["VSS"], wired["PB"]) == \
+        ("tp", "tn", "vtune", "vdd_vco", "0", "pb")
+    assert (wired["C10"], wired["C11"], wired["F30"], wired["F31"], wired["F62"]) == ("cin", "cout", "fin", "fout", "fout")
+    assert len(wired) == 132
+
+
+def test_oscillator_instance_refuses_a_short_bus():
+    with pytest.raises(ValueError):
+        deck.oscillator_instance("vdd", ["c0"] * 6, ["fin"] * 63)

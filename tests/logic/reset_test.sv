@@ -7,18 +7,18 @@ module reset_test;
 
     localparam int CYCLES = 3000;
 
-    logic        rst_n, ref_clock, divided, high, low, flag;
-    logic [3:0]  address;
-    logic [7:0]  write_data;
-    logic        write_enable;
-    logic [7:0]  read_data;
-    logic        ctrl_clock, pd, en, dzen, dzwide, dzclr, fb, preset, drst, lock, lol;
-    logic [5:0]  coarse;
-    logic [62:0] fine;
-    logic [88:0] outputs;
-    logic [88:0] unknown;
-    logic        running;
-    int          total;
+    logic         rst_n, ref_clock, divided, high, low, flag;
+    logic [3:0]   address;
+    logic [7:0]   write_data;
+    logic         write_enable;
+    logic [7:0]   read_data;
+    logic         ctrl_clock, pd, en, dzen, dzwide, dzclr, fb, preset, drst, lock, lol;
+    logic [62:0]  coarse;
+    logic [62:0]  fine;
+    logic [144:0] outputs;
+    logic [144:0] unknown;
+    logic         running;
+    int           total;
 
     esspel_logic dut (
         .RST_N     (rst_n),

@@ -1,0 +1,117 @@
+.. ==============================================================================
+.. bank_steps.rst                Coarse bank, bank steps and drift carries
+.. ==============================================================================
+
+Bank steps
+==========
+
+1. The coarse bank
+------------------
+
+Drift tracking steps the fine bank one unit at a time and carries into the
+coarse bank when the fine code reaches its end: the coarse code moves by one
+and the fine code by CARRY - 1 units the other way. Band search's last
+compare also moves the coarse code by one. The binary coarse bank switched
+up to six bits at such a step. Its steps at the major transitions differed
+from CARRY fine units by up to 6.1 MHz (design review R27), and a carry
+swung the tank by up to 254 MHz for tens of nanoseconds while the switches'
+plates re-biased through 29 kΩ (R28, ``doc/failures.rst``, section 1).
+
+The coarse bank is now 63 equal thermometer units (``circuits/bank_coarse.spice``,
+written by ``esspel/generate_bank_coarse.py``), and the logic decodes the
+six-bit coarse code into the lines C0 to C62, so every coarse step switches
+one unit. Each unit is a MIM pair (3.09 µm square a side) with a 40 µm NMOS
+switch between its plates, a minimum NMOS pull-down on each plate to ground
+and a minimum PMOS pull-up (l = 0.5 µm) on each plate to the idle rail at
+0.72 of VDD, all gated by the unit's code line. Both plates are driven in
+both states: to ground when the unit is closed, so the switch has its full
+gate drive from the edge, and to the idle rail when it is open, which keeps
+the open switch's junctions reverse biased on the swing and its thin oxide
+inside the oxide row. The fixed tank capacitor of the binary bank was
+removed, since 63 small units hold more open-state capacitance than six
+binary bits.
+
+The fine bank is unchanged: 63 units of 1 µm MIM pairs whose plates sit at a
+fixed bias through kit resistors in both states.
+
+2. Benches
+----------
+
+``bank_step`` runs the oscillator alone with the tank loads of the vco bench
+(sampler, CML divider with its wire estimate, output buffer with 150 fF a
+side and the tank routes of the top level), VTUNE held at half the supply,
+and every code line driven by a kit inverter whose input steps with a
+100 ps edge. Two coarse probes (codes 16 and 48, fine code 31) place the
+coarse code c that tunes to 5.0 GHz at the corner by the LC law, and two
+fine probes (fine codes 0 and 63) give the fine unit; CARRY is the coarse
+step over the fine unit, rounded, as the host writes it. Twin runs then
+start from the same held state and the same deck, one stepping its code
+lines 10 ns in and one not:
+
+* from (c, 63): the carry up to (c + 1, 64 - CARRY), one fine step down to
+  (c, 62) and the coarse step to (c + 1, 63) that band search's last
+  compare takes;
+* from (c + 1, 0): the carry down to (c, CARRY - 1) and one fine step up to
+  (c + 1, 1).
+
+The edge delay of each stepped twin against its held twin is compared with
+the line through the step instant at the final frequency step, which is
+fitted over 60 to 100 ns after the step. The largest departure over the
+100 ns after the step is the step's open-loop phase excursion, and the last
+edge that lies more than 0.5 ps off the fitted final line gives its settling
+time. The twins run at 20 trap steps a tank cycle (10 ps) and take about
+1600 CPU-s a corner.
+
+``bank_carry`` reads each carry's net frequency step from held probes of the
+same oscillator on either side of it, (c, 63) against (c + 1, 64 - CARRY)
+and (c + 1, 0) against (c, CARRY - 1), in fine units from the same fine
+probes. An ideal carry up reads -1 unit and an ideal carry down +1 unit.
+The net step is a settled quantity, so this short bench (about 360 CPU-s a
+corner) carries the row ``carry_net_units`` and the coarse-bank fault
+``coarse_unit_half``, which would otherwise rerun the twins at every corner.
+The twins print their own final steps beside it as ``carry_up_final_units``
+and ``carry_down_final_units``.
+
+3. Time step of the twins
+-------------------------
+
+A first ``bank_step`` run at tt with the twins at 12 trap steps a cycle
+(16.7 ps) read 16.8 ps for the carry down and 4.8 ps for the fine step up,
+the two steps from the start with every fine unit open, against 7.2 and
+1.0 ps at 20 steps a cycle, and took 1724 CPU-s against 1622 CPU-s (both
+at tt on the working tree before the commit that added this page, with
+other runs sharing the machine). The twins therefore stay at 10 ps.
+
+4. Settling and the model
+-------------------------
+
+The twins print each step's settling time, the last edge within 100 ns of
+the step that lies more than 0.5 ps off its fitted final line. Band search
+holds DRST for 4 control cycles (51.2 ns) after each coarse trial before it
+counts, and its trial is the coarse step, so ``coarse_settle_ns`` is judged
+against that wait (section 6). A carry also moves CARRY - 1 fine units, and
+the fine units settle more slowly than the coarse unit, so the carries'
+excursions come mostly from the fine bank's part of the step.
+
+The loop model's banks still step at once. Its fit runs at every corner in
+the model bench, and following the measured settling there would repeat the
+twins, about 1600 CPU-s a corner, so this stays open
+(``model_bank_transient`` in ``signoff/pending``). The ramp rows run on the
+model as before.
+
+5. The carry on transistors
+---------------------------
+
+The loop bench's transistor run through a carry (the whole deck started in
+lock, a carry at the third reference cycle, 20 cycles, against its held
+twin) is not built. It needs a third twin of the whole transistor deck and
+a held twin of 20 cycles in place of 15. The thermometer bank's 252 pull
+devices make every deck that holds the oscillator dearer: a 10 ns run of
+the oscillator alone took 20.1 s with the bank as drawn and 9.1 s with the
+pull devices left out of a copy of it (held start of the bank_step bench at
+tt, run by hand on the working tree before the commit that added this
+page), and in the loop bench at tt the two 15-cycle twins took 1277 s side
+by side (``signoff sim signoff/esspel.toml loop --corner tt`` on the same
+tree, 4551 CPU-s for the whole bench). A carry twin would add about
+1300 CPU-s a corner on the loop bench's critical chain, which CI's
+45 minutes do not hold (``carry_run`` in ``signoff/pending``).

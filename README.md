@@ -21,7 +21,7 @@ REF_IN -> ref_buffer -+-> pulser -> sspd <------ tank (COIL_P, COIL_N) <----+
 | Block | Contents |
 |---|---|
 | bias_cgm | constant-gm core with start-up, NB and PB rails for the two pumps, the pulser and the window comparator. The oscillator's tail, the CML divider, d2s and the output buffer, which load the tank or need a swing, feed diodes of their own from kit resistors (the oscillator with three PB units beside its Vgs/R reference), so that their swing holds over the passives and no switching kick on the shared NB rail reaches the tank |
-| vco_core, varactor, bank_coarse, bank_fine | complementary LC core, AC-coupled inversion-mode varactor, 6-bit binary and 63-unit thermometer MIM banks (parent `circuits/vco.spice`) |
+| vco_core, varactor, bank_coarse, bank_fine | complementary LC core, AC-coupled inversion-mode varactor, coarse and fine MIM banks of 63 thermometer units each (parent `circuits/vco.spice`; both written by `esspel/generate_bank_coarse.py` and `esspel/generate_bank_fine.py`) |
 | pulser, sspd, sscp | sample clock and RC-timed pump pulse, LVT sampler with dummies, dual-branch steering pump |
 | pfd, dead_zone, fll_cp | delayed-reset PFD of kit flip-flops, dead zone on the difference pulses with a latched flag, dual-branch pump with two currents |
 | cml_div4, d2s, tspc_div8 | CML divide-by-4 on LVT NMOS, converter to CMOS, TSPC divide-by-8 with reset |
