@@ -296,10 +296,13 @@ part stands in ``signoff/pending``.
        slip. The model's coarse bank steps evenly, so its ramps do not see
        the major transitions.
      - high
-     - Not fixed. The coarse codes that a carry can reach need even steps
-       (thermometer-coded upper bits or a segmented coarse bank), or the
-       model needs the bank's own steps.
-     - None yet. ``coarse_carry_steps`` in ``signoff/pending``.
+     - The coarse bank is 63 equal thermometer units decoded in the logic,
+       so every coarse step and every carry switches one unit
+       (``doc/bank_steps.rst``, section 1).
+     - ``bank_carry`` bench: ``carry_net_units`` at every corner, the net
+       step of a carry each way in fine units from held probes on either
+       side of it; fault ``coarse_unit_half`` (one unit at half size) must
+       fail it (``doc/bank_steps.rst``, section 6).
    * - R28
      - A coarse carry swings the tank by about 100 fF a side for over
        40 ns. A switch that turns off pushes its plates below ground and
@@ -311,12 +314,20 @@ part stands in ``signoff/pending``.
        constant near 100 ns and moved the tank by about 4.4 MHz over
        300 ns at ss_hot (``doc/failures.rst``, section 6, case 8).
      - high
-     - Still to come. Every step that drift tracking or a carry takes must
-       move one equal unit, from a unit whose plates are driven in both
-       states, and band search must wait for the bank to settle.
-     - Still to come: the ``bank_step`` bench and a transistor run through
-       a carry at every corner (``bank_step`` and ``carry_run`` in
-       ``signoff/pending``).
+     - Each coarse unit drives both plates in both states: minimum NMOS
+       pull-downs to ground when closed and minimum PMOS pull-ups to the
+       idle rail when open, on the unit's code line, so a carry switches
+       one driven unit and CARRY - 1 fine units (``doc/bank_steps.rst``,
+       section 1). Band search's 51.2 ns wait is judged against the
+       coarse step's settling time. The loop model's banks still step at
+       once, and the carry run on transistors is not built (CPU time).
+     - ``bank_step`` bench: ``carry_excursion`` and ``fine_excursion`` at
+       every corner, with ``coarse_settle_ns`` beside them
+       (``doc/bank_steps.rst``, section 6). Still to come: the carry run
+       and the model's bank settling (``carry_run`` and
+       ``model_bank_transient`` in ``signoff/pending``); the whole settle
+       at ss_hot has not been rerun on the new bank
+       (``lock_whole_ss_hot``).
    * - R29
      - The dummy sampler's 4 × 4 µm plate loads the tank more than the
        held nodes do, so the tank runs 2.4 MHz slower while REF is high:
@@ -389,10 +400,13 @@ part stands in ``signoff/pending``.
      - The faults rerun the model and vco benches at every corner and take
        16 of the CI minutes.
      - medium
-     - Still to come. The coarse-bank fault moves to the short bank-step
-       bench with the bank steps.
-     - Still to come: the bench-time table and a whole CI within 45
-       minutes (``bank_step`` in ``signoff/pending``).
+     - The coarse-bank fault moved to the short ``bank_carry`` bench
+       (held probes, about 360 CPU-s a corner) rather than the
+       ``bank_step`` twins (about 1600 CPU-s a corner). The thermometer
+       bank makes every deck with the oscillator dearer, so the whole CI
+       grew instead (``doc/bench_times.rst``, section 10).
+     - Not met: the sign-off run of the thermometer bank took longer than
+       45 minutes on 8 cores (``doc/bench_times.rst``, section 10).
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient

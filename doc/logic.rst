@@ -331,8 +331,8 @@ as 1.
 
 The ratio of the coarse step to the fine unit is listed below for the binary
 coarse bank that the thermometer bank replaced, from the band runs and the
-fine-step runs of the ``vco`` bench (schematic). It has not been measured on
-the thermometer bank yet. The fine unit at each code is the measured one
+fine-step runs of the ``vco`` bench (schematic); the thermometer bank's
+figures follow the table. The fine unit at each code is the measured one
 scaled by the cube of the band's frequency. The codes are those that the ramps
 of the ``model`` bench visited at tt and ff_cold, and those within 12 of the
 band nearest 5.0 GHz at ss_hot, where the model bench runs no ramp. The last
@@ -376,7 +376,13 @@ In the model at ff_cold a net step of 2.26 units (2.8 MHz) gave a peak phase
 error of 79.5 ps and 2.59 units (3.2 MHz) slipped, so the larger of those
 carries lay beyond what the loop absorbs (Design failures, section 11). Every
 step of the thermometer bank switches one equal unit, so no carry lands on a
-major transition.
+major transition. On the thermometer bank the ``bank_carry`` bench (held
+probes of the oscillator alone, schematic, sign-off run of commit bfe3c12)
+reads a coarse step of 9 fine units, rounded, at tt, ss_hot and ff_cold
+alike, at coarse codes 23, 9 and 42, and carries with CARRY at 9 net
+-0.68 and +0.68 units at tt, -0.89 and +1.31 at ss_hot and -1.14 and +1.18
+at ff_cold, up and down, against an ideal -1 and +1
+(``doc/bank_steps.rst``).
 Software may write CARRY from a characterisation of the part.
 
 4.3 Special cases

@@ -4,7 +4,6 @@
 import pytest
 
 from esspel import bank_carry
-from esspel.deck import SimulationError
 
 FREQUENCY = 5.0e9
 # One fine unit in 1/f^2 for 1.5 MHz at 5.0 GHz
@@ -52,16 +51,3 @@ def test_missing_probe_fails():
 def test_plan_carries_one_unit():
     assert bank_carry.carry_plan(23, 9) == {"top": (23, 63), "carried_up": (24, 55),
                                             "bottom": (24, 0), "carried_down": (23, 8)}
-
-
-def test_failed_run_fails_the_bench(tmp_path, monkeypatch):
-    def fail(*args, **kwargs):
-        raise SimulationError("ngspice exit 1")
-
-    monkeypatch.setattr(bank_carry.bank_step, "run", fail)
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "cells.spice").write_text("")
-    with pytest.raises(SimulationError):
-        bank_carry.main()

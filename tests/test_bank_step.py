@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from esspel import bank_step, edges
+from esspel import bank_carry, bank_step, edges
 from esspel.deck import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -201,14 +201,16 @@ def test_twins_share_their_deck_up_to_the_step(tmp_path):
     assert nodes[63] != nodes[64] and nodes[64] == nodes[70] != nodes[71]
 
 
-def test_failed_run_fails_the_bench(tmp_path, monkeypatch):
+@pytest.mark.parametrize("bench", [bank_step, bank_carry])
+def test_failed_run_fails_the_bench(tmp_path, monkeypatch, bench):
     def fail(*args, **kwargs):
         raise SimulationError("ngspice exit 1")
 
+    # bank_carry runs its probes through bank_step's runner
     monkeypatch.setattr(bank_step, "run", fail)
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "cells.spice").write_text("")
     with pytest.raises(SimulationError):
-        bank_step.main()
+        bench.main()
