@@ -912,3 +912,143 @@ the three corners at once), the vco bench under ``coarse_top_bit_half``
 meets the 45-minute aim by 1.5 minutes only; the model bench's repeat of
 the probes and the faults' reruns of the model and vco benches (design
 review R35) are still the work that the bank steps take up.
+
+10. Sign-off runs of the thermometer coarse bank
+------------------------------------------------
+
+The sign-off run of a clean clone of commit bfe3c12 (``.ci/run`` on 8
+cores, with nothing else running on the machine), the first with the
+thermometer coarse bank, took 80 min 56 s in all and ended SIGNOFF FAIL:
+its ``report.json`` gives 3863 s for the spec check and 947 s for the
+faults check. The ``bank_step`` bench started 27 minutes in, behind the
+block benches, and its 20-minute time-out (tripled by the run's patience)
+stopped it before its last twins, and ``model_agreement`` read 27.22 % at
+ff_cold. The table below gives each bench's wall time at each corner, from
+the first and the last file written in its run folder. For most of the
+first 40 minutes 22 to 36 processes were runnable on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 3807
+     - 3862
+     - 3834
+     - at nice 10; ends last
+   * - loop
+     - 3514
+     - 3518
+     - 3535
+     - probes and offset run 750 to 884 s, settling run 850 to 974 s
+       beside the preset check (870 to 977 s), then the opening and the
+       twins (1659 to 1814 s)
+   * - vco
+     - 1192
+     - 1183
+     - 1566
+     -
+   * - bank_step
+     - over 1056
+     - over 1068
+     - over 1085
+     - new; stopped by its time-out
+   * - sampler_load
+     - 837
+     - 709
+     - 799
+     -
+   * - bank_carry
+     - 351
+     - 338
+     - 356
+     - new
+   * - logic
+     - 312
+     -
+     -
+     - runs once
+   * - detector, tank_hold (-40 °C), dead_zone, cml_div4
+     - 302, 298, 193, 148
+     - 244, 259, 185, 107
+     - 260, 311, 184, 205
+     -
+   * - every other block bench
+     - 35 or less
+     - 124 or less
+     - 38 or less
+     - the 124 s is the divider at -40 °C
+
+The faults check reran the model bench under ``sscp_half_gm`` (945 s for
+the three corners at once), the ``bank_carry`` bench under
+``coarse_unit_half`` (185 s) and the logic bench under ``drift_direction``
+(134 s).
+
+The sign-off run of a clean clone of commit 061daf4, in which the
+``bank_step`` bench stands before the block benches with 40 minutes, took
+79 min 56 s in all and ended SIGNOFF FAIL, with ``carry_excursion`` and
+``fine_excursion`` missed at ss_hot beside the rows of its
+``signoff/pending``. Its ``report.json`` gives 3883 s for the spec check
+and 873 s for the faults check. The ``bank_step`` bench now started at
+once and took 2270, 2252 and 2202 s at tt, ss_hot and ff_cold (ff_cold
+started 336 s in); the model bench took 3849 to 3883 s and ended last, the
+loop bench 3553 to 3589 s with its twins taking 1643 to 1740 s, and the
+vco bench 1213 to 1734 s. The faults check reran the model bench under
+``sscp_half_gm`` (872 s), the ``bank_carry`` bench under
+``coarse_unit_half`` (172 s) and the logic bench under ``drift_direction``
+(138 s).
+
+The CPU time of each bench at tt, from ``/usr/bin/time`` around ``signoff
+sim signoff/esspel.toml BENCH --corner tt`` on the working tree that became
+bfe3c12, at times with up to three other benches beside it, is given below. The
+thermometer bank's 252 pull devices roughly double the cost of every deck
+that holds the oscillator (``doc/bank_steps.rst``, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Bench
+     - CPU (s)
+     - Wall (s)
+     - Note
+   * - loop
+     - 4551
+     - 2269
+     - the two 15-cycle twins took 1277 s side by side
+   * - model
+     - 2227
+     - 658
+     -
+   * - bank_step
+     - 1622
+     - 900
+     - seven 111 ns twins and four probes on two workers
+   * - vco
+     - 439
+     - 441
+     -
+   * - bank_carry
+     - 355
+     - 188
+     - eight probes on two workers
+   * - sampler_load
+     - 294
+     - 295
+     -
+   * - tank_hold
+     - 111
+     - 112
+     -
+
+Summed over the three corners these seven benches take about 480 CPU-min,
+so the spec check alone cannot end within 45 minutes on 8 cores whatever
+the order of its benches. The aim of 45 minutes for the whole run is not
+met; the loop and model benches, which both fit the oscillator and the
+blocks at every corner (design review R35), and the oscillator's deck cost
+are where the time is.

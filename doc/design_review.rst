@@ -323,7 +323,10 @@ part stands in ``signoff/pending``.
        once, and the carry run on transistors is not built (CPU time).
      - ``bank_step`` bench: ``carry_excursion`` and ``fine_excursion`` at
        every corner, with ``coarse_settle_ns`` beside them
-       (``doc/bank_steps.rst``, section 6). Still to come: the carry run
+       (``doc/bank_steps.rst``, section 6). In the sign-off run of 061daf4
+       both hold at tt and ff_cold and miss at ss_hot (31.42 and 5.16 ps),
+       where the fine units settle slowly; both stand in
+       ``signoff/pending``. Still to come: the carry run
        and the model's bank settling (``carry_run`` and
        ``model_bank_transient`` in ``signoff/pending``); the whole settle
        at ss_hot has not been rerun on the new bank
@@ -379,7 +382,11 @@ part stands in ``signoff/pending``.
      - Still to come. The model must take the probed gain and the table's
        slope, with Kv(V) fitted through every probe.
      - Still to come: a test on a known Kv(V) curve and the bandwidth rows
-       (``loop_gain`` in ``signoff/pending``).
+       (``loop_gain`` in ``signoff/pending``). With the thermometer bank the
+       straight line gives 22 % less gain than the preset probes at
+       ff_cold's operating point, and ``model_agreement`` reads 27.22 %
+       there; with the probed gain the same step record reads 15.57 %
+       (``doc/failures.rst``, section 6).
    * - R33
      - LOL clears whenever the register address rests on STATUS, so a host
        that polls STATUS can miss a loss of lock.

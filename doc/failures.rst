@@ -488,7 +488,29 @@ the schematic.
        looked into. The whole settle at ss_hot stays in
        ``signoff/pending``. The slow idle plates are the coarse bank's own
        weakness, which the bank-step work takes up (design review R28,
-       ``bank_step`` in ``signoff/pending``).
+       ``doc/bank_steps.rst``); the binary bank and its idle plates are
+       gone, and the whole settle has not been rerun on the thermometer
+       bank.
+   * - In the sign-off run of bfe3c12, the first on the thermometer coarse
+       bank, ``model_agreement`` read 27.22 % at ff_cold (10.67 and
+       9.80 % at tt and ss_hot, and 15.7 % at ff_cold on the binary bank
+       in the run of be16d5c). The transistor twins pulled the 20 ps step
+       back to 3.94 ps by the tenth cycle, the model to 9.28 ps.
+     - The model's gain at the operating point. On the binary bank the
+       same gap came when the held twin started 7.6 ps from the lock
+       point; here its mean error over the hold cycles was -0.64 ps. The
+       model's gain is linear between the window edges (54.2 and
+       46.8 MHz/V at ff_cold) and gives 49.9 MHz/V at the twins' VTUNE of
+       0.944 V, while the preset probes
+       of the same bench read 61.03 MHz/V there, 22 % more (19 % at tt and
+       15 % at ss_hot), so the transistor loop is faster than the model.
+       With the model's gain scaled by that ratio, the same step records
+       read 15.57 % at ff_cold and 4.33 % at tt (``step_agreement`` of
+       ``esspel/loop_model.py`` run by hand on the records and fits of
+       that run).
+     - Not fixed yet: the model is to take its gain at the operating point
+       (``loop_gain`` in ``signoff/pending``, design review R32); the row
+       stands in ``signoff/pending``.
 
 7. Sampling pump clamp and window comparator
 --------------------------------------------
@@ -1114,3 +1136,18 @@ run, on a machine that other runs kept busy.
        0.7 % and fine steps within 0.03 MHz of the old bench. A shorter
        device-voltage run was not kept: at tt its read over 5 to 8 ns gave
        1.618 V against 1.607 V over 12 to 15 ns.
+   * - In the sign-off run of bfe3c12 the ``bank_step`` bench was stopped
+       by its time-out with its last twins unfinished, so
+       ``carry_excursion`` and ``fine_excursion`` gave no value.
+     - The bench stood after the block benches in the configuration and
+       started 27 minutes into the spec check, on a machine with 22 to 36
+       runnable processes, and its 20 minutes (tripled by the run's
+       patience) ran out about an hour after the check began.
+     - The bench stands before the block benches and has 40 minutes.
+   * - The ``bank_step`` twins at 12 trap steps a cycle (16.7 ps) read
+       16.8 ps for the carry down and 4.8 ps for the fine step up at tt,
+       against 7.2 and 1.0 ps at 20 steps a cycle, and took no less CPU.
+     - Both steps start from the state with every fine unit open, whose
+       start wanders at the longer step; the twins' difference does not
+       take all of it out.
+     - The twins stay at 10 ps (``doc/bank_steps.rst``, section 3).

@@ -32,45 +32,49 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit be16d5c (`.ci/run`, 44 min 28 s on 8 cores with nothing else running, spec check 1901 s, faults check 729 s, SIGNOFF OPEN with only the rows of `signoff/pending` open), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4).
+The figures below were printed by the sign-off run of a clean clone of commit 061daf4 (`.ci/run`, 79 min 56 s on 8 cores with nothing else running, spec check 3883 s, faults check 873 s, SIGNOFF FAIL: besides the rows of its `signoff/pending`, `carry_excursion` and `fine_excursion` missed at ss_hot, and both now stand on that list), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4). The run misses the aim of 45 minutes (`doc/bench_times.rst`, section 10).
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.497 | 4.276 | 4.718 | vco bench, schematic, run of be16d5c |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.393 | 5.205 | 5.567 | vco bench, schematic, run of be16d5c |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 117.4 | 84.2 | 82.1 | vco bench, schematic, run of be16d5c |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.64 | 5.25 | 5.18 | model bench, model fitted to schematic block benches, run of be16d5c |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.2 | 60.6 | 58.7 | model bench, model fitted to schematic block benches, run of be16d5c |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.085 | 0.078 | 0.107 | model bench, estimate from schematic noise and ISF, without the reference, run of be16d5c |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic, run of be16d5c |
-| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of be16d5c |
-| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of be16d5c |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.353 | 1.134 | 0.498 | loop bench settling run, schematic with behavioural oscillator and dividers, run of be16d5c |
-| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of be16d5c |
-| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.08 | 0.65 | 0.36 | loop bench held twin, schematic, run of be16d5c |
-| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.5 | 41.2 | 20.6 | loop bench held twin, schematic, run of be16d5c |
-| Step response against the model (max 20 %) | loop.step_error_pct | 9.7 | 9.7 | 15.7 | loop bench twin difference (schematic) against the model, run of be16d5c |
-| Power (max 40 mW) | loop.power_mw | 21.97 | 17.34 | 27.70 | loop bench held twin, schematic, run of be16d5c |
-| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.226 | -0.071 | -0.037 | sampler_load bench, schematic; open at tt, run of be16d5c |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.511 | 4.233 | 4.789 | vco bench, schematic, run of 061daf4 |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.392 | 5.174 | 5.601 | vco bench, schematic, run of 061daf4 |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 121.8 | 85.6 | 168.4 | vco bench, schematic, run of 061daf4 |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.78 | 5.48 | 5.16 | model bench, model fitted to schematic block benches, run of 061daf4 |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to schematic block benches, run of 061daf4 |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.083 | 0.078 | 0.109 | model bench, estimate from schematic noise and ISF, without the reference, run of 061daf4 |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic, run of 061daf4 |
+| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of 061daf4 |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of 061daf4 |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.345 | 0.991 | 0.479 | loop bench settling run, schematic with behavioural oscillator and dividers, run of 061daf4 |
+| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of 061daf4 |
+| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.28 | 1.10 | 0.28 | loop bench held twin, schematic, run of 061daf4 |
+| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.3 | 33.7 | 18.1 | loop bench held twin, schematic, run of 061daf4 |
+| Step response against the model (max 20 %) | loop.step_error_pct | 10.7 | 9.8 | 27.2 | loop bench twin difference (schematic) against the model; open at ff_cold, run of 061daf4 |
+| Power (max 40 mW) | loop.power_mw | 21.99 | 17.46 | 27.74 | loop bench held twin, schematic, run of 061daf4 |
+| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.295 | -0.095 | -0.069 | sampler_load bench, schematic; open at tt, run of 061daf4 |
+| Carry excursion (max 20 ps, own row) | bank_step.carry_excursion_ps | 12.00 | 31.42 | 6.68 | bank_step bench, oscillator alone, schematic; open at ss_hot, run of 061daf4 |
+| Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 1.93 | 5.16 | 0.58 | bank_step bench, oscillator alone, schematic; open at ss_hot, run of 061daf4 |
+| Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.68 | 1.31 | 1.18 | bank_carry bench, oscillator alone, schematic, run of 061daf4 |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at tt and ff_cold, the fast stretch ramp included, reads 0 slips and 0 LOL flags. So do the ramps at ss_hot, since the model decks merge breakpoints closer than 1e-15 s: the ss_hot ramp_up deck had stopped on its time step at 61.17 µs, where two edges of one instant stayed one unit in the last place of the time apart (`doc/failures.rst`, section 11). The model's coarse bank steps evenly, while the schematic's binary bank steps unevenly at its major transitions (design review R27). The step response against the model is divided by the step that the twins measure. In `make lock-corners` on the circuits of commit a83e2ba (the whole transistor deck from the warm start, schematic, all three corners at once) the lock error reads 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which does not settle within 0.8 µs: the coarse bank's idle plates settle from the operating point and pull the tank down by about 4.4 MHz (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags. The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The coarse step settles within 1.75 ns at every corner; the fine steps settle over tens of nanoseconds, and at ss_hot a carry up and a single fine step exceed their excursion rows (31.42 and 5.16 ps), which stand open. The model's banks still step at once (`model_bank_transient` in `signoff/pending`), and the carry run on transistors is not built (`carry_run`). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model, which stands open. `make lock-corners` (the whole transistor deck from the warm start, schematic, all three corners at once) has not been run on the thermometer bank; on the circuits of commit a83e2ba, with the binary bank, the lock error read 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which did not settle within 0.8 µs (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
-Further block figures, all on the schematic and printed by the same sign-off run of be16d5c.
+Further block figures, all on the schematic and printed by the same sign-off run of 061daf4.
 
 | Figure | tt | ss_hot | ff_cold | Bench and view |
 |---|---|---|---|---|
-| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 63.5 and 50.0 | 68.5 and 55.0 | 56.4 and 46.4 | vco, schematic, run of be16d5c |
-| Largest fine step near 5.1 GHz (MHz) | 1.82 | 2.23 | 1.32 | vco, schematic, run of be16d5c |
-| Tank amplitude, differential peak (V) | 1.30 | 1.05 | 1.51 | vco, schematic, run of be16d5c |
-| Largest thin-oxide device voltage on the tank (V) | 1.67 | 1.52 | 1.84 | vco, schematic, run of be16d5c |
-| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of be16d5c |
-| Detector charge table K_loop (µA/rad) | 8.560 | 7.235 | 8.734 | detector inside the model bench, schematic, run of be16d5c |
+| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 62.9 and 48.2 | 67.2 and 52.4 | 56.6 and 46.4 | vco, schematic, run of 061daf4 |
+| Largest fine step near 5.1 GHz (MHz) | 1.77 | 2.16 | 1.32 | vco, schematic, run of 061daf4 |
+| Tank amplitude, differential peak (V) | 1.35 | 1.14 | 1.52 | vco, schematic, run of 061daf4 |
+| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.53 | 1.87 | vco, schematic, run of 061daf4 |
+| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of 061daf4 |
+| Detector charge table K_loop (µA/rad) | 8.539 | 7.627 | 8.750 | detector inside the model bench, schematic, run of 061daf4 |
+| Coarse code at 5.0 GHz and CARRY | 23, 9 | 9, 9 | 42, 9 | bank_carry, schematic, run of 061daf4 |
 
-The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model and jitter benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
+The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model, jitter and bank benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
-The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
+The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the bank steps in `doc/bank_steps.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
-The tuning curves and the lock transient in `doc/figures` are made by `python3 -m esspel.plots` (`make plots`) from the vco bench (schematic) and the loop bench's settling run (schematic with behavioural oscillator and dividers) at tt of the sign-off run of be16d5c, and name their run, bench, corner and view in their titles. The phase-noise plot is the one that `esspel/jitter.py` wrote in the model bench at tt of the same run (model estimate from schematic noise and ISF).
+The tuning curves and the lock transient in `doc/figures` are made by `python3 -m esspel.plots` (`make plots`) from the vco bench (schematic) and the loop bench's settling run (schematic with behavioural oscillator and dividers) at tt of the sign-off run of 061daf4, and name their run, bench, corner and view in their titles. The phase-noise plot is the one that `esspel/jitter.py` wrote in the model bench at tt of the same run (model estimate from schematic noise and ISF).
 
 ## 3. Commands
 
