@@ -10,7 +10,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 from esspel import bank_step
 from esspel.bank_step import FINE_TOP, PROBE_STEP, WORKERS
@@ -53,9 +52,7 @@ def carries(header, netlist, root, folder):
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    found = carries(header, netlist, Path.cwd().resolve(), folder)
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4f}")
+    bank_step.show(carries(header, netlist, Path.cwd().resolve(), folder))
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges, oscillator
-from esspel.deck import F_TARGET, MAX_STEP, REF_EDGE, SimulationError, kit_cell, level_source, run
+from esspel.deck import F_TARGET, MAX_STEP, REF_EDGE, SimulationError, kit_cell, level_source, run, thermometer
 
 UNITS        = 63
 FINE_TOP     = 63
@@ -42,8 +42,8 @@ WORKERS      = 2
 def line_levels(codes):
     """Each code line's level (1 closes its unit) for a (coarse, fine) pair."""
     coarse, fine = codes
-    return {**{("c", unit): int(unit < coarse) for unit in range(UNITS)},
-            **{("f", unit): int(unit < fine) for unit in range(UNITS)}}
+    return {(bank, unit): int(closed) for bank, code in (("c", coarse), ("f", fine))
+            for unit, closed in enumerate(thermometer(code, UNITS))}
 
 
 def drivers(start, ends):
@@ -101,12 +101,7 @@ def step_deck(header, netlist, root, start, ends, step, stop, max_step, wave):
     lines += ["+ " + " ".join(code_nodes[index:index + 16]) for index in range(0, len(code_nodes), 16)]
     lines += ["+ vco", "xcoil tp tn 0 coil"]
 
-    # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
-    lines += ["* tank loads of the IP", *level_source("SCLK"), "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
-              "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
-              "xout tp tn out_p out_n vdd 0 pb cml_buffer",
-              "cout_p out_p 0 150f", "cout_n out_n 0 150f"]
-    lines += ["* tank routes of the top level", *oscillator.tank_routes(root)]
+    lines += oscillator.tank_loads(root, level_source("SCLK"))
 
     lines += ["* tuning voltage", "vtune vtune 0 {vdd/2}"]
 
@@ -179,8 +174,6 @@ def twin_from_files(held_path, stepped_path):
 def step_at_target(inverse_square, frequency=None):
     """A step in 1/f^2 as a frequency step in Hz at `frequency`, F_TARGET by
     default, by the LC law; positive where the tank speeds up."""
-    from esspel.deck import F_TARGET
-
     return -0.5 * (F_TARGET if frequency is None else frequency) ** 3 * inverse_square
 
 
@@ -279,12 +272,16 @@ def bank_steps(header, netlist, root, folder):
     return {"coarse_code": coarse, "carry_units": carry, **figures(steps)}
 
 
+def show(found):
+    """Prints each figure as signoff reads it: codes whole, the rest to four places."""
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4f}")
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    found = bank_steps(header, netlist, Path.cwd().resolve(), folder)
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    show(bank_steps(header, netlist, Path.cwd().resolve(), folder))
     return 0
 
 

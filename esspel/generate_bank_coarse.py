@@ -3,7 +3,7 @@
 # ==============================================================================
 import sys
 
-from esspel.generate_bank_fine import opening
+from esspel.generate_bank_fine import closing, opening
 
 UNITS = 63
 
@@ -56,9 +56,7 @@ def netlist():
               "* XDa, XDb: minimum pull-downs, which only hold the closed plates at ground",
               "* XUa, XUb: minimum PMOS pull-ups, l = 0.5 um so that the open plates'",
               "* swing leaks little through them to the idle rail"]
-    lines += [UNIT.format(k=k) for k in range(UNITS)]
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return closing(lines, UNIT)
 
 
 if __name__ == "__main__":

@@ -27,6 +27,11 @@ def opening(name, line):
     return lines + ["+ " + " ".join(ports[index:index + 16]) for index in range(0, UNITS, 16)]
 
 
+def closing(lines, unit):
+    """`lines`, then the unit template once for each of the 63 units, and the end."""
+    return "\n".join([*lines, *(unit.format(k=k) for k in range(UNITS)), ".ends"]) + "\n"
+
+
 def netlist():
     lines = opening("bank_fine", "F")
     lines += ["+ VDD VSS", "",
@@ -45,9 +50,7 @@ def netlist():
               "XRbottom  PLATE VSS   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=4",
               "XCplate   PLATE VSS         sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
               ""]
-    lines += [UNIT.format(k=k) for k in range(UNITS)]
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return closing(lines, UNIT)
 
 
 if __name__ == "__main__":

@@ -60,12 +60,7 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
     fine_nodes = bank_nodes(fine, FINE_UNITS, "fin", "fout")
     lines += ["* oscillator and coil", *oscillator_instance("vdd", coarse_nodes, fine_nodes), "xcoil tp tn 0 coil"]
 
-    # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
-    lines += ["* tank loads of the IP", "vsclk sclk 0 0", "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
-              "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
-              "xout tp tn out_p out_n vdd 0 pb cml_buffer",
-              "cout_p out_p 0 150f", "cout_n out_n 0 150f"]
-    lines += ["* tank routes of the top level"] + tank_routes(root)
+    lines += tank_loads(root, ["vsclk sclk 0 0"])
 
     lines += ["* tuning voltage and codes", f"vtune vtune 0 {vtunes[0]:.4f}",
               "vfin fin 0 {vdd}", "vfout fout 0 0"]
@@ -86,6 +81,17 @@ def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PR
         control += [f"alter vtune dc = {vtune:.4f}", "run", f"wrdata probe_{first + index}.txt v(tp) v(tn)", "destroy all"]
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tank_loads(root, sclk):
+    """The tank loads of the IP on tp and tn, with the lines `sclk` that
+    hold the sampler's clock low, and the top level's tank routes."""
+    # The sampler holds while SCLK is low, so its dummy tracks and loads the tank.
+    return ["* tank loads of the IP", *sclk, "xsspd tp tn sclk vsp vsn vdd 0 pb sspd",
+            "xdiv4 tp tn div_p div_n vdd 0 pb cml_div4", "cest_div_p div_p 0 10f", "cest_div_n div_n 0 10f",
+            "xout tp tn out_p out_n vdd 0 pb cml_buffer",
+            "cout_p out_p 0 150f", "cout_n out_n 0 150f",
+            "* tank routes of the top level", *tank_routes(root)]
 
 
 def held_start(common=COMMON_FRACTION, split=START_SPLIT):
