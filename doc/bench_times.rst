@@ -1046,6 +1046,15 @@ that holds the oscillator (``doc/bank_steps.rst``, section 5).
      - 112
      -
 
+The CPU total of the sign-off run of 061daf4 was not measured: no timer
+wrapped it, and its ``report.json`` gives wall times only. From the CPU
+times above, the seven benches take about 480 CPU-min over the three
+corners, and the faults' reruns of the model and ``bank_carry`` benches
+about 130 CPU-min more, so the run takes something over 600 CPU-min. No
+earlier run's CPU total was recorded either, but the earlier runs ended in
+44 to 48 minutes on the same 8 cores, so the total rose with the
+thermometer bank; it did not fall.
+
 Summed over the three corners these seven benches take about 480 CPU-min,
 so the spec check alone cannot end within 45 minutes on 8 cores whatever
 the order of its benches. The aim of 45 minutes for the whole run is not

@@ -56,7 +56,7 @@ The figures below were printed by the sign-off run of a clean clone of commit 06
 | Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 1.93 | 5.16 | 0.58 | bank_step bench, oscillator alone, schematic; open at ss_hot, run of 061daf4 |
 | Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.68 | 1.31 | 1.18 | bank_carry bench, oscillator alone, schematic, run of 061daf4 |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags. The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The coarse step settles within 1.75 ns at every corner; the fine steps settle over tens of nanoseconds, and at ss_hot a carry up and a single fine step exceed their excursion rows (31.42 and 5.16 ps), which stand open. The model's banks still step at once (`model_bank_transient` in `signoff/pending`), and the carry run on transistors is not built (`carry_run`). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model, which stands open. `make lock-corners` (the whole transistor deck from the warm start, schematic, all three corners at once) has not been run on the thermometer bank; on the circuits of commit a83e2ba, with the binary bank, the lock error read 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which did not settle within 0.8 µs (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags. The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). In the bank_step bench (oscillator alone, schematic, run of 061daf4) the coarse step settles within 1.75 ns at tt, ss_hot and ff_cold; the fine steps settle over tens of nanoseconds, and at ss_hot a carry up and a single fine step exceed their excursion rows (31.42 and 5.16 ps), which stand open. The model's banks still step at once (`model_bank_transient` in `signoff/pending`), and the carry run on transistors is not built (`carry_run`). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model, which stands open. `make lock-corners` (the whole transistor deck from the warm start, schematic, all three corners at once) has not been run on the thermometer bank; on the circuits of commit a83e2ba, with the binary bank, the lock error read 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which did not settle within 0.8 µs (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
 Further block figures, all on the schematic and printed by the same sign-off run of 061daf4.
 
