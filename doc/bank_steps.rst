@@ -31,8 +31,11 @@ inside the oxide row. The fixed tank capacitor of the binary bank was
 removed, since 63 small units hold more open-state capacitance than six
 binary bits.
 
-The fine bank is unchanged: 63 units of 1 µm MIM pairs whose plates sit at a
-fixed bias through kit resistors in both states.
+The fine bank keeps its units: 63 units of 1 µm MIM pairs whose plates sit
+at a fixed bias, the plate rail at mid-supply, through kit resistors in both
+states. Its plate rail now has a quarter of its former resistance, and its
+plate resistors are P+ poly of 30.8 kΩ in place of 110 kΩ of xhigh_po
+(section 7).
 
 2. Benches
 ----------
@@ -59,8 +62,9 @@ the line through the step instant at the final frequency step, which is
 fitted over 60 to 100 ns after the step. The largest departure over the
 100 ns after the step is the step's open-loop phase excursion, and the last
 edge that lies more than 0.5 ps off the fitted final line gives its settling
-time. The twins run at 20 trap steps a tank cycle (10 ps) and take about
-1600 CPU-s a corner.
+time. The twins run at 20 trap steps a tank cycle (10 ps). They took about
+1600 CPU-s a corner on the fine bank's xhigh_po plate resistors and 469
+CPU-s at ss_hot on its P+ poly ones (section 7).
 
 ``bank_carry`` reads each carry's net frequency step from held probes of the
 same oscillator on either side of it, (c, 63) against (c + 1, 64 - CARRY)
@@ -102,19 +106,41 @@ model as before.
 5. The carry on transistors
 ---------------------------
 
-The loop bench's transistor run through a carry (the whole deck started in
-lock, a carry at the third reference cycle, 20 cycles, against its held
-twin) is not built. It needs a third twin of the whole transistor deck and
-a held twin of 20 cycles in place of 15. The thermometer bank's 252 pull
-devices make every deck that holds the oscillator dearer: a 10 ns run of
-the oscillator alone took 20.1 s with the bank as drawn and 9.1 s with the
-pull devices left out of a copy of it (held start of the bank_step bench at
-tt, run by hand on the working tree before the commit that added this
-page), and in the loop bench at tt the two 15-cycle twins took 1277 s side
-by side (``signoff sim signoff/esspel.toml loop --corner tt`` on the same
-tree, 4551 CPU-s for the whole bench). A carry twin would add about
-1300 CPU-s a corner on the loop bench's critical chain, which CI's
-45 minutes do not hold (``carry_run`` in ``signoff/pending``).
+The loop bench runs a third transistor twin beside the held and the stepped
+one (``esspel/loop.py``): the held twin's deck, started in lock from the same
+state, whose code lines carry up half a reference period before the fourth
+reference edge, so that the three cycles before it show the lock the run
+starts in. The carry is the one that drift tracking takes at the top of the
+fine code, one coarse unit closed and CARRY - 1 fine units opened, taken at
+the twins' own codes: from (23, 31) to (24, 23) at tt, with CARRY at the
+logic's reset value of 9. The lines that move get kit inverters of their
+own, and the held, stepped and carry twins and their opening run share that
+deck, so they differ only in the step each takes. The held twin and the
+carry twin run 20 reference cycles and the stepped twin 15.
+
+The bench prints ``carry_hold_spread_ps`` (the carry twin's spread over its
+three cycles before the carry), ``carry_count_errors`` (its divided edges
+over the 20 cycles, one a reference period with 32 tank cycles between) and
+``carry_peak_ps`` (the largest phase difference from the held twin from the
+carry on), with own rows of at most 2 ps, 0 and 50 ps. At tt (``signoff sim
+signoff/esspel.toml loop --corner tt``, schematic, on the working tree
+before the commit that brought the carry twin in, with the fine bank's
+quartered plate rail and its xhigh_po plate resistors) they read 0.33 ps,
+0 and 22.86 ps. The phase difference was still growing at the end of the
+run, by about 1.4 ps a cycle, while the carry twin's VTUNE rose by about
+1 mV a cycle to 17.9 mV above the held twin's. Taken through the preset
+gain (66.6 MHz/V), the frequency step that the loop still had to correct
+grew from about -1.4 MHz ten cycles after the carry to about -2.3 MHz at
+the end, against the carry's net step of -0.85 fine units (1.34 MHz) on
+the oscillator alone at tt. So the 20 cycles do not hold the peak, and the
+cause of the growing step has not been found (``carry_recovery`` in
+``signoff/pending``).
+
+The carry twin adds about 1000 CPU-s a corner to the loop bench. The run
+above took 4198 CPU-s at tt, and the same bench without the carry twin
+took 3123 CPU-s on the bank as it was before the changes of section 7
+(user and system time of ``/usr/bin/time`` around ``signoff sim``, both on
+the fine bank's xhigh_po plate resistors).
 
 6. Figures
 ----------
@@ -210,3 +236,52 @@ at ss_hot has not been confirmed by a run. Both rows stand in
 ``signoff/pending`` with one attempt, the bank as built. The carries' net
 steps from the twins agree with ``bank_carry``'s held probes to within
 0.2 units at every corner.
+
+7. The fine bank's plate rail and plate resistors
+-------------------------------------------------
+
+In the sign-off run of 061daf4 one fine step down at ss_hot read 5.16 ps of
+open-loop excursion and settled over 40 ns, and the carry up, which opens
+eight fine units, 31.42 ps; the steps that close fine units read 1.35 and
+3.03 ps. Two twins of the ``bank_step`` deck at ss_hot (the step from
+(9, 63) to (9, 62), 70 ns, run by hand with the corner's header and cells
+from that run, with the plate rail, two open plates and two closed plates
+saved) showed the cause. The opening unit's plates fell to 0.64 V on
+average (0.36 V at the bottom of the swing) 0.5 ns after the edge and were
+back at 0.82 V after 2 ns: its switch's channel charge went out through its
+own plate resistors into the shared plate rail. The rail then stood 2.8 mV
+below the held twin's 2 ns after the edge, 1.8 mV after 10 ns and 0.6 mV
+after 40 ns, and it carried the plates of every closed unit with it, so a
+third of the step was missing for tens of nanoseconds: the phase error
+against the final line grew by -0.20 ps/ns just after the step and by
+-0.37 ps/ns 50 ns later.
+
+The phase lost goes as the charge times the rail's resistance, not its
+capacitance. With the rail's two resistors cut from l = 4 to l = 1 µm
+(xhigh_po, 0.35 µm: 29.3 to 7.1 kΩ each at tt, 33.6 to 8.1 kΩ at ss_hot,
+127 µA through the divider at tt), the same twins read 1.37 ps against
+3.25 ps over the 59 ns that they ran, and the step reached its final line
+within about 8 ns. The ``bank_step`` bench on that bank (``signoff sim
+signoff/esspel.toml bank_step``, schematic, run by hand on the working tree
+before the commit that brought it in) then read a worst carry of 8.45,
+8.48 and 7.62 ps and a worst fine step of 0.91, 1.54 and 0.26 ps at tt,
+ss_hot and ff_cold. The worst carry is now the carry down at every corner.
+
+The same bench took 1143 CPU-s at ss_hot. A 12 ns probe of its oscillator
+at tt took 34.7 CPU-s, and 15.9 CPU-s with the fine bank's 126 plate
+resistors replaced by plain SPICE resistors of the same value in a copy of
+the netlist made only for that timing: the kit models xhigh_po's body as a
+resistor whose value is an expression of the voltages across it and to the
+substrate, evaluated at every iteration. The plate resistors are now P+
+poly (``sky130_fd_pr__res_high_po_0p35``, l = 30 µm: 30.8 kΩ at tt, 36.0 at
+ss_hot, 26.4 at ff_cold), whose model is linear. The lower resistance
+loads the tank through the open units' plates: in the same 12 ns probe the
+amplitude fell by 1.6 % at tt and ss_hot (1.187 to 1.169 V and 0.996 to
+0.980 V) and the frequency by 0.7 and 3.5 MHz, and the probe took 14.4 and
+16.2 CPU-s against 34.4 and 32.1 (run by hand on the cells of the sign-off
+run of 061daf4 at tt and ss_hot with the one change). On that bank the vco
+bench read a fine step of at most 2.08 MHz and a top band of 5.171 GHz at
+ss_hot, and the ``bank_step`` bench at ss_hot read a worst carry of
+10.89 ps (the carry down; 6.38 ps up) and a worst fine step of 1.32 ps in
+469 CPU-s (both ``signoff sim``, schematic, run by hand on the working tree
+before the commit that brought the change in).

@@ -98,6 +98,24 @@ the schematic at tt unless a corner is named.
        code 63 at 0.65 V 4504 MHz and code 23 at 0.9 V 4997 MHz, against
        5380, 4491 and 4993 MHz on the binary bank.
 
+   * - At ss_hot one fine step down read 5.16 ps of open-loop phase
+       excursion and settled over 40 ns, and the carry up, which opens
+       eight fine units, 31.42 ps (``bank_step`` bench, sign-off run of
+       061daf4).
+     - A fine unit that opens sends its switch's channel charge through its
+       plate resistors into the shared plate rail, which held it for tens
+       of nanoseconds on 33.6 kΩ a side and pulled the plates of every
+       closed unit down meanwhile, so a third of the step came late.
+     - The rail's resistors cut to a quarter (7.1 kΩ each at tt). The worst
+       fine step then read 1.54 ps and the worst carry 8.48 ps at ss_hot
+       (``doc/bank_steps.rst``, section 7).
+   * - An oscillator probe of 12 ns took 34.7 CPU-s at tt, more than half
+       of it in the fine bank's 126 plate resistors.
+     - The kit models xhigh_po's body as a resistor whose value is an
+       expression of its voltages, evaluated at every iteration.
+     - P+ poly plate resistors of 30.8 kΩ, whose model is linear: 14.4
+       CPU-s for the same probe, with 1.6 % less amplitude.
+
 2. Sampling detector and pump
 -----------------------------
 

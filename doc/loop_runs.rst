@@ -147,6 +147,14 @@ each pair of divided edges in a row must hold exactly 32 tank edges between
 them. The tank windows start half a tank period from the divided edges'
 place on the tank's grid, so no tank edge lies near a boundary.
 
+A third twin, the carry twin, runs the held twin's deck through a drift
+carry up (one coarse unit closed and CARRY - 1 fine units opened) half a
+reference period before the fourth reference edge. It and the held twin run
+20 reference cycles, and the stepped twin still 15; the step figures read
+the held twin's first 15. The carry's code lines have kit inverters of
+their own in all three twins and in their opening run, so the decks differ
+only in the step each takes (``doc/bank_steps.rst``, section 5).
+
 4.1 Divided edge
 ~~~~~~~~~~~~~~~~
 

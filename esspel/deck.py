@@ -121,6 +121,40 @@ def bank_nodes(code, units, high, low):
     return [high if closed else low for closed in thermometer(code, units)]
 
 
+def moved_nodes(code, moved, units, high, low, move):
+    """The node of each code line of a bank that moves from `code` to
+    `moved`: the lines that keep their level share one driver a level, and
+    the lines that change share the driver `move`."""
+    before, after = thermometer(code, units), thermometer(moved, units)
+    return [move if closed != later else (high if closed else low) for closed, later in zip(before, after)]
+
+
+def code_drivers(codes, moved, at):
+    """Driver lines and the code-line nodes of both banks for codes that
+    move to `moved` at `at` (None holds them at `codes` on the same drivers,
+    so that a held twin has the deck of its moving twin). With `moved` None
+    every line shares one driver a level."""
+    (coarse, fine), lines = codes, []
+    lines += level_source("CIN", high=True) + level_source("COUT", high=False)
+    lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
+    if moved is None:
+        return lines, bank_nodes(coarse, COARSE_UNITS, "cin", "cout") + bank_nodes(fine, FINE_UNITS, "fin", "fout")
+    nodes = []
+    for bank, code, later, units in (("c", coarse, moved[0], COARSE_UNITS), ("f", fine, moved[1], FINE_UNITS)):
+        if later == code:
+            nodes += bank_nodes(code, units, f"{bank}in", f"{bank}out")
+            continue
+        # One direction a bank: a rising code closes units, a falling one opens them
+        rising = later > code
+        name = f"{bank.upper()}MOVE"
+        if at is None:
+            lines += level_source(name, high=not rising)
+        else:
+            lines += level_source(name, high_from=at) if rising else level_source(name, high_until=at)
+        nodes += moved_nodes(code, later, units, f"{bank}in", f"{bank}out", name.lower())
+    return lines, nodes
+
+
 def continued(head, nodes, tail, width=16):
     """An instance statement: `head`, then `nodes` on continuation lines of
     `width` each, then `tail` on a line of its own."""
@@ -178,7 +212,8 @@ def carrier_model(carrier):
 
 
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
-         close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None):
+         close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None,
+         moved=None, move_at=None):
     """The whole IP with its coil and loads. VTUNE starts at `vtune`, and the
     filter's C1 at `vtune - rtop` when `rtop` is given; VTUNE is held at VMID
     through the preset switch until `preset`. The reference starts at
@@ -188,8 +223,9 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     is held clear until `clear_until`, by default CLEAR_LENGTH after `close`.
     With `carrier` (the parameters of vco_carrier) the oscillator and
     dividers are behavioural, and the excess phase starts at `theta` cycles.
-    `control` replaces the plain run and write."""
-    coarse, fine = codes
+    `control` replaces the plain run and write. With `moved`, the code
+    lines that differ between `codes` and `moved` get drivers of their own,
+    which change at `move_at` (None holds them)."""
     netlist_text = Path(netlist).read_text()
     lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
              f".include {header}", f".include {netlist}"]
@@ -222,12 +258,13 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
 
     if carrier is None:
-        # The units of each bank share one driver for each level: the codes are static here.
-        lines += level_source("CIN", high=True) + level_source("COUT", high=False)
-        lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
+        # The units of each bank share one driver for each level, and the
+        # units that a code step moves share one more.
+        driven, code_nodes = code_drivers(codes, moved, move_at)
+        lines += driven
         ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
                  "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "hi", "lo", "dzflag", "ref", "div",
-                 *bank_nodes(coarse, COARSE_UNITS, "cin", "cout"), *bank_nodes(fine, FINE_UNITS, "fin", "fout")]
+                 *code_nodes]
         top = "esspel_top"
     else:
         ports, top = CARRIER_PORTS, "esspel_settling"

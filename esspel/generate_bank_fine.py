@@ -9,8 +9,8 @@ UNIT = """\
 XC{k}_p   TP    U{k}A  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XC{k}_n   TN    U{k}B  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XS{k}     U{k}A  F{k}  U{k}B  VSS   sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XRa{k}    U{k}A  PLATE VSS   sky130_fd_pr__res_xhigh_po_0p35 l=15
-XRb{k}    U{k}B  PLATE VSS   sky130_fd_pr__res_xhigh_po_0p35 l=15
+XRa{k}    U{k}A  PLATE VSS   sky130_fd_pr__res_high_po_0p35 l=30
+XRb{k}    U{k}B  PLATE VSS   sky130_fd_pr__res_high_po_0p35 l=30
 """
 
 
@@ -41,13 +41,26 @@ def netlist():
               "* plates were pumped by the forward-biased switch junctions on every swing,",
               "* and the tank drifted for microseconds. At mid-supply an idle switch stays",
               "* reverse biased on the swing and a closed one still has 0.9 V of drive.",
+              "*",
+              "* The plate resistors are P+ poly, 30.8 kOhm at tt (36.0 at ss_hot, 26.4",
+              "* at ff_cold). On 110 kOhm of xhigh_po, whose body the kit models as a",
+              "* voltage-dependent behavioural resistor, the 126 of them took more than",
+              "* half of every oscillator run's CPU time: 34 against 15 CPU-s for a 12 ns",
+              "* probe at tt. The lower resistance loads the tank through the open",
+              "* units' plates: the same probe read 1.6 % less amplitude at tt and",
+              "* ss_hot, and 0.7 and 3.5 MHz lower.",
               "",
-              "* plate bias, 29 kOhm each: the oscillator's start lifts the tank's common",
-              "* mode by about 0.2 V, which kicks every plate, and with about 1 pF on the",
-              "* shared node the kick decays in about 14 ns, where 110 kOhm took 85 ns",
-              "* and moved the tank by several MHz meanwhile",
-              "XRtop     VDD   PLATE VSS   sky130_fd_pr__res_xhigh_po_0p35 l=4",
-              "XRbottom  PLATE VSS   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=4",
+              "* plate bias, 7.1 kOhm each (8.1 kOhm at ss_hot), 127 uA at tt: a unit that",
+              "* opens dumps its switch's channel charge through its plate resistors into",
+              "* this node, which then pulls the plates of every closed unit down with it.",
+              "* On l = 4 resistors the node took that charge back over about 25 ns at ss_hot,",
+              "* and one fine step down left 5.2 ps of open-loop phase error over 100 ns,",
+              "* a third of its step missing for tens of ns. The phase lost goes as the",
+              "* charge times this node's resistance: read over 59 ns, the same twins",
+              "* gave 3.3 ps on 33.6 kOhm and 1.4 ps on 8.1 kOhm (each, at ss_hot).",
+              "* The oscillator's start kicks every plate, and that decays as fast.",
+              "XRtop     VDD   PLATE VSS   sky130_fd_pr__res_xhigh_po_0p35 l=1",
+              "XRbottom  PLATE VSS   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=1",
               "XCplate   PLATE VSS         sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
               ""]
     return closing(lines, UNIT)

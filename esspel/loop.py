@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from esspel import characterise, edges, loop_model, oscillator
-from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError,
+from esspel.deck import (COARSE_UNITS, F_TARGET, FINE_UNITS, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError,
                          chunk_stops, chunked_control, deck, lower_priority, run, settling_control)
 
 START             = 30e-9
@@ -21,6 +21,14 @@ LOCK_CYCLES       = 20
 HOLD_CYCLES       = 5
 STEP_CYCLES       = 10
 CORRECTION_CYCLES = 3
+# Carry twin: the held twin's deck, with a drift carry up (one coarse unit
+# closed, CARRY_UNITS - 1 fine units opened, as drift tracking takes it at
+# the top of the fine code) half a reference period before cycle
+# CARRY_CYCLES; it and the held twin run CARRY_RUN_CYCLES.
+CARRY_CYCLES      = 3
+CARRY_RUN_CYCLES  = 20
+# The CARRY register's value out of reset (rtl/registers.sv)
+CARRY_UNITS       = 9
 # The check of the preset reads the deck's frequency over these cycles
 CHECK_CYCLES      = 5
 # The TSPC counts the first DIV4 edge that comes at least this long after the
@@ -258,13 +266,12 @@ TWIN_COLUMNS = ["time", "v(coil_p)", "v(coil_n)", "v(xtop.vtune)", "v(xtop.xfilt
                 "v(dzflag)", "i(vdd)"]
 
 
-def twin_record(folder, rising, volts, lock_point_ps, clear_until):
-    """One twin's per-cycle phase error against the settling run's lock point
-    (positive when the tank leads), its tank, reference and divided edges,
-    the filter's voltages at each generator edge, its power and its
-    dead-zone flag."""
+def twin_record(folder, rising, volts, lock_point_ps, clear_until, cycles=HOLD_CYCLES + STEP_CYCLES):
+    """One twin's per-cycle phase error over `cycles` reference cycles
+    against the settling run's lock point (positive when the tank leads),
+    its tank, reference and divided edges, the filter's voltages at each
+    generator edge, its power and its dead-zone flag."""
     time, tp, tn, vtune, rtop, ref, div, flag, current = edges.read_table(folder / "waves.txt", TWIN_COLUMNS)
-    cycles = HOLD_CYCLES + STEP_CYCLES
     reference = rising[:cycles + 1]
     if len(reference) < cycles + 1 or reference[-1] > time[-1]:
         raise SimulationError(f"{folder.name}: {len(reference)} reference edges inside the run")
@@ -287,6 +294,9 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
     net charge after the step is what the filter's capacitors (C1 and C2,
     in pF) hold of it, stepped twin less held twin, CORRECTION_CYCLES later."""
     cycles = HOLD_CYCLES + STEP_CYCLES
+    # The held twin may run on past the stepped one for the carry twin
+    held = dict(held, error_ps=held["error_ps"][:cycles], vtune=held["vtune"][:cycles + 1],
+                rtop=held["rtop"][:cycles + 1])
     hold = held["error_ps"][:HOLD_CYCLES]
     after = (stepped["error_ps"] - held["error_ps"])[HOLD_CYCLES:]
 
@@ -324,6 +334,35 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
                "step_first_ps": after[0], "step_last_ps": after[-1],
                "step_end_slope_ps": (after[-1] - after[-CORRECTION_CYCLES - 1]) / CORRECTION_CYCLES}
     return figures, record
+
+
+def carried_codes(codes, carry=CARRY_UNITS):
+    """The codes after a drift carry up from `codes`: one coarse unit more
+    and carry - 1 fine units fewer, as from the top of the fine code."""
+    coarse, fine = codes
+    if not (0 <= coarse < COARSE_UNITS and carry - 1 <= fine <= FINE_UNITS):
+        raise SimulationError(f"no carry up of {carry} fine units from codes {codes}")
+    return coarse + 1, fine + 1 - carry
+
+
+def carry_figures(held, carried, cycles=CARRY_RUN_CYCLES, carry_cycles=CARRY_CYCLES):
+    """The carry twin against the held twin, both of `cycles` reference
+    cycles: divided edges counted over the carry twin's cycles, the
+    largest phase difference from the carry on, the carry twin's own spread
+    over the cycles before the carry (the lock it starts in), and the
+    difference at the last cycle."""
+    lengths = (len(held["error_ps"]), len(carried["error_ps"]))
+    if min(lengths) < cycles:
+        raise SimulationError(f"carry twins: {lengths[0]} and {lengths[1]} cycles, {cycles} needed")
+    difference = carried["error_ps"][:cycles] - held["error_ps"][:cycles]
+    before = carried["error_ps"][:carry_cycles]
+    return {"carry_count_errors": divided_counts(carried["vco"], carried["ref"], carried["div"], carried["ref"][0],
+                                                 carried["ref"][cycles - 1]),
+            "carry_peak_ps": float(np.max(np.abs(difference[carry_cycles:]))),
+            "carry_hold_spread_ps": float(np.max(np.abs(before - before.mean()))),
+            "carry_start_ps": float(np.max(np.abs(difference[:carry_cycles]))),
+            "carry_last_ps": float(difference[-1]),
+            "carry_dead_zone_flag": carried["flag"]}
 
 
 def write_record(record, path):
@@ -397,12 +436,13 @@ def preset_check(header, netlist, root, folder, codes, fit, blocks, opening, vol
 
 
 def twin_opening(header, netlist, root, folder, codes, vtune, rtop, volts):
-    """The twins' deck up to the reference, from the same start: its own tank
+    """The twins' deck, with the carry's code lines on their own drivers, up
+    to the reference, from the same start: its own tank
     line and DIV4 line at START. The CML divider's phase at START follows the
     tank's start-up, which a 10 mV move of VTUNE changed by two tank cycles
     at ss_hot, so it is read from this run rather than moved from another."""
     text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=rtop, ref_start=START, close=1e-9,
-                   clear_until=START - 1e-9)
+                   clear_until=START - 1e-9, moved=carried_codes(codes))
     run(text, folder / "twin_opening", "twin_opening")
     path = folder / "twin_opening" / "waves.txt"
     line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
@@ -410,25 +450,31 @@ def twin_opening(header, netlist, root, folder, codes, vtune, rtop, volts):
 
 
 def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, vtune, volts, runs):
-    """Submits the held and the stepped twin on transistors to `runs`, both
-    from VTUNE `vtune`, the settling run's C1 lower plate and the codes, with
-    the reference at the settling run's lock point on their own opening's
-    tank line; the stepped twin's reference steps by STEP_PS after
-    HOLD_CYCLES. Returns each twin's run and generator edges, the clear time
-    and the divided edge's expected offset."""
+    """Submits the held, the stepped and the carry twin on transistors to
+    `runs`, all from VTUNE `vtune`, the settling run's C1 lower plate and the
+    codes, with the reference at the settling run's lock point on their own
+    opening's tank line; the stepped twin's reference steps by STEP_PS after
+    HOLD_CYCLES, and the carry twin's codes carry up after CARRY_CYCLES. All
+    three share one deck with the carry's code lines on drivers of their
+    own. Returns each twin's run, generator edges and cycle count, the clear
+    time and the divided edge's expected offset."""
     latency = tspc_latency(blocks)
     line, divider = twin_opening(header, netlist, root, folder, codes, vtune, settled["final_rtop_v"], volts)
     ref_start, release, expected = placement(line, opening["ref_delay"], divider, settled["lock_point_ps"] * 1e-12,
                                              latency)
-    stop = ref_start + (HOLD_CYCLES + STEP_CYCLES + RUN_TAIL) * T_REF
+    moved = carried_codes(codes)
     # The flag is cleared through the start-up only, so every compare counts
     clear = ref_start - 1e-9
+    plans = {"held":    (CARRY_RUN_CYCLES, None, None),
+             "stepped": (HOLD_CYCLES + STEP_CYCLES, ref_start + (HOLD_CYCLES - 0.5) * T_REF, None),
+             "carried": (CARRY_RUN_CYCLES, None, ref_start + (CARRY_CYCLES - 0.5) * T_REF)}
     jobs = {}
-    for name, step_at in (("held", None), ("stepped", ref_start + (HOLD_CYCLES - 0.5) * T_REF)):
+    for name, (cycles, step_at, move_at) in plans.items():
+        stop = ref_start + (cycles + RUN_TAIL) * T_REF
         text, rising = deck(header, netlist, root, codes, stop, vtune=vtune,
                             rtop=settled["final_rtop_v"], ref_start=ref_start, release=release, close=1e-9,
-                            clear_until=clear, step_at=step_at)
-        jobs[name] = (runs.submit(run, text, folder / name, name), rising)
+                            clear_until=clear, step_at=step_at, moved=moved, move_at=move_at)
+        jobs[name] = (runs.submit(run, text, folder / name, name), rising, cycles)
     return jobs, clear, expected
 
 
@@ -520,7 +566,7 @@ def main(argv=None):
     # edge. The pool's runs start at background priority, save the placing
     # benches, which the transistor and settling runs wait for.
     with ThreadPoolExecutor(max_workers=characterise.WORKERS, initializer=lower_priority,
-                            initargs=(placing_decks(),)) as pool, ThreadPoolExecutor(max_workers=2) as runs:
+                            initargs=(placing_decks(),)) as pool, ThreadPoolExecutor(max_workers=3) as runs:
         fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
         jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
@@ -566,20 +612,23 @@ def main(argv=None):
         except (OSError, ValueError, RuntimeError) as error:
             parameters, failure = None, error
         narrow_ps = jobs["dead_zone"].result()["narrow_width_ps"]
-        for job, _ in twins.values():
+        for job, _, _ in twins.values():
             job.result()
-        rising = {name: twin_edges for name, (_, twin_edges) in twins.items()}
+        rising = {name: twin_edges for name, (_, twin_edges, _) in twins.items()}
+        lengths = {name: cycles for name, (_, _, cycles) in twins.items()}
         print(f"transistor twins took {clock.monotonic() - began:.0f} s", flush=True)
 
     null, sample_delay = blocks["detector"]["null_offset_ps"], opening["sample_delay"]
     print(f"detector_null_ps = {null:.1f}\nsample_delay_ps = {sample_delay * 1e12:.1f}")
     print(f"narrow_width_ps = {narrow_ps:.1f}\ndiv_offset_expected_ps = {expected * 1e12:.1f}")
-    held = twin_record(folder / "held", rising["held"], volts, settled["lock_point_ps"], clear)
-    stepped = twin_record(folder / "stepped", rising["stepped"], volts, settled["lock_point_ps"], clear)
+    held, stepped, carried = (twin_record(folder / name, rising[name], volts, settled["lock_point_ps"], clear,
+                                          lengths[name]) for name in ("held", "stepped", "carried"))
     network = jobs["loop_filter"].result()
     figures, record = twin_figures(held, stepped, sample_delay, narrow_ps, settled["lock_point_ps"], fit["gain"],
                                    (network["c1_pf"], network["c2_pf"]))
     write_record(record, folder / "step_record.txt")
+    figures.update(carry_figures(held, carried))
+    print("carry_coarse = {}\ncarry_fine = {}".format(*carried_codes(codes)))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -157,6 +157,41 @@ def test_transistor_deck_drives_each_code_line_of_the_top_level(tmp_path, coarse
     assert "xdrive_cin drive_cin 0 0 vddlogic vddlogic cin sky130_fd_sc_hd__inv_1" in text
 
 
+@pytest.mark.parametrize("move_at", [None, 40e-9])
+def test_a_carry_puts_its_moving_code_lines_on_drivers_of_their_own(tmp_path, move_at):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    text, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9, moved=(24, 23), move_at=move_at)
+    wired = dict(zip(subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top"), instance_nodes(text, "xtop")))
+    # Coarse unit 23 closes; fine units 23 to 30 open
+    assert [wired[f"C{unit}"] for unit in range(63)] == ["cin"] * 23 + ["cmove"] + ["cout"] * 39
+    assert [wired[f"F{unit}"] for unit in range(63)] == ["fin"] * 23 + ["fmove"] * 8 + ["fout"] * 32
+    if move_at is None:
+        # Held at the start's levels: the coarse line low, the fine lines high
+        assert "vdrive_cmove drive_cmove 0 dc {vdd*1}" in text
+        assert "vdrive_fmove drive_fmove 0 dc {vdd*0}" in text
+    else:
+        assert "vdrive_cmove drive_cmove 0 pwl(0 {vdd} 4.0000e-08 {vdd} 4.0100e-08 0)" in text
+        assert "vdrive_fmove drive_fmove 0 pwl(0 0 4.0000e-08 0 4.0100e-08 {vdd})" in text
+
+
+def test_a_step_of_one_bank_leaves_the_other_on_its_shared_drivers(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    text, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9, moved=(23, 29), move_at=40e-9)
+    wired = dict(zip(subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top"), instance_nodes(text, "xtop")))
+    assert [wired[f"C{unit}"] for unit in range(63)] == ["cin"] * 23 + ["cout"] * 40
+    assert [wired[f"F{unit}"] for unit in range(63)] == ["fin"] * 29 + ["fmove"] * 2 + ["fout"] * 32
+    assert "cmove" not in text
+
+
+def test_a_deck_without_a_move_is_the_static_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    static, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9)
+    assert "cmove" not in static and "fmove" not in static
+
+
 def test_transistor_deck_refuses_a_coarse_code_past_the_bank(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(INVERTER)

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_loop_runs.py             Settling and transistor run helpers
 # ==============================================================================
+import re
 import types
 from pathlib import Path
 
@@ -63,7 +64,7 @@ def square(time, rising, high=1.8, edge=20e-12, width=1e-9):
 
 
 def twin_file(folder, lead_ps, step=False, div_offset_ps=lambda cycle: -30.0, drop_div=None, extra_div=None,
-              filter=None, flag=None, current=-0.012, start=31e-9, skip_tank=None):
+              filter=None, flag=None, current=-0.012, start=31e-9, skip_tank=None, cycles=CYCLES):
     """One twin: a tank that leads its own reference by lead_ps(cycle), the
     generator edges (delayed by STEP_PS from HOLD_CYCLES on when `step`),
     the buffered reference REF_DELAY later, one divided edge per reference
@@ -71,14 +72,14 @@ def twin_file(folder, lead_ps, step=False, div_offset_ps=lambda cycle: -30.0, dr
     gives them (0.8 and 0 V by default) and the flag, high over the times of
     `flag`."""
     folder.mkdir(parents=True, exist_ok=True)
-    shift = np.where(np.arange(CYCLES + 2) >= loop.HOLD_CYCLES, deck.STEP_PS * 1e-12, 0.0) if step \
-        else np.zeros(CYCLES + 2)
-    rising = start + deck.T_REF * np.arange(CYCLES + 2) + shift
-    time = np.arange(start - 2e-9, start + (CYCLES + 0.5) * deck.T_REF, 2e-12)
+    shift = np.where(np.arange(cycles + 2) >= loop.HOLD_CYCLES, deck.STEP_PS * 1e-12, 0.0) if step \
+        else np.zeros(cycles + 2)
+    rising = start + deck.T_REF * np.arange(cycles + 2) + shift
+    time = np.arange(start - 2e-9, start + (cycles + 0.5) * deck.T_REF, 2e-12)
     # Each cycle's lead takes over at a falling crossing of the one before,
     # so no change of it makes an extra rising edge.
-    leads = np.array([lead_ps(index) for index in range(CYCLES + 2)]) * 1e-12 - shift
-    switches = start + deck.T_REF * np.arange(1, CYCLES + 2) + GRID / 2 - leads[:-1]
+    leads = np.array([lead_ps(index) for index in range(cycles + 2)]) * 1e-12 - shift
+    switches = start + deck.T_REF * np.arange(1, cycles + 2) + GRID / 2 - leads[:-1]
     lead = leads[np.searchsorted(switches, time, side="right")]
     phase = (time + lead - start) / GRID
     if skip_tank is not None:
@@ -687,3 +688,97 @@ def test_moved_preset_outside_the_window_fails():
     with pytest.raises(deck.SimulationError):
         loop.moved_preset(preset_fit(curve), 60e6)
 
+
+
+# ------------------------------------------------------------------------------
+# Carry twin
+# ------------------------------------------------------------------------------
+RUN = loop.CARRY_RUN_CYCLES
+
+
+def carry_twins(tmp_path, carried_lead, **options):
+    """A held twin that drifts and a carry twin that leads by carried_lead,
+    both of the carry run's length, read as the loop bench reads them."""
+    records = {}
+    for name, lead in (("held", drifting), ("carried", carried_lead)):
+        own = {key[len(name) + 1:]: value for key, value in options.items() if key.startswith(name + "_")}
+        rising = twin_file(tmp_path / name, lead, cycles=RUN, **own)
+        records[name] = loop.twin_record(tmp_path / name, rising, 1.8, 0.0, rising[0] - 1e-9, RUN)
+    return loop.carry_figures(records["held"], records["carried"])
+
+
+def bumped(first, second):
+    """The drift, and `first` and `second` ps more in the two cycles after the carry."""
+    def lead(cycle):
+        extra = {loop.CARRY_CYCLES: first, loop.CARRY_CYCLES + 1: second}.get(cycle, 0.0)
+        return drifting(cycle) + extra
+    return lead
+
+
+@pytest.mark.parametrize("first, second", [(5.0, -12.0), (-12.0, 5.0), (12.0, -5.0), (-5.0, 12.0)])
+def test_carry_peak_is_the_largest_difference_either_way(tmp_path, first, second):
+    figures = carry_twins(tmp_path, bumped(first, second))
+    # The synthetic tank takes each cycle's lead half a grid period into the
+    # cycle, so a jump of 17 ps reads about half a ps short in its cycle's mean.
+    assert figures["carry_peak_ps"] == pytest.approx(12.0, abs=0.6)
+    assert figures["carry_start_ps"] == pytest.approx(0.0, abs=0.1)
+    assert figures["carry_last_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_carry_twin_shows_its_lock_before_the_carry(tmp_path):
+    figures = carry_twins(tmp_path, bumped(30.0, 0.0))
+    # 0.3 ps a cycle over the three cycles before the carry departs 0.3 ps from its mean
+    assert figures["carry_hold_spread_ps"] == pytest.approx(0.3, abs=0.05)
+    assert figures["carry_peak_ps"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_a_difference_before_the_carry_is_read(tmp_path):
+    figures = carry_twins(tmp_path, lambda cycle: drifting(cycle) + (4.0 if cycle == 1 else 0.0))
+    assert figures["carry_start_ps"] == pytest.approx(4.0, abs=0.1)
+    assert figures["carry_peak_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_carry_twin_in_lock_counts_cleanly(tmp_path):
+    assert carry_twins(tmp_path, bumped(8.0, -3.0))["carry_count_errors"] == 0
+
+
+@pytest.mark.parametrize("options, errors", [({"carried_drop_div": 12}, 2), ({"carried_skip_tank": 9.5}, 1)])
+def test_a_lost_divided_edge_or_tank_cycle_after_the_carry_is_counted(tmp_path, options, errors):
+    assert carry_twins(tmp_path, bumped(8.0, -3.0), **options)["carry_count_errors"] == errors
+
+
+def test_a_carry_twin_shorter_than_the_run_fails(tmp_path):
+    held_rising = twin_file(tmp_path / "held", drifting, cycles=RUN)
+    short_rising = twin_file(tmp_path / "carried", drifting)
+    held = loop.twin_record(tmp_path / "held", held_rising, 1.8, 0.0, 0.0, RUN)
+    short = loop.twin_record(tmp_path / "carried", short_rising, 1.8, 0.0, 0.0)
+    with pytest.raises(deck.SimulationError):
+        loop.carry_figures(held, short)
+
+
+def test_step_figures_read_the_first_cycles_of_a_longer_held_twin(tmp_path):
+    rising_held = twin_file(tmp_path / "held", drifting, cycles=RUN)
+    rising_stepped = twin_file(tmp_path / "stepped", stepped_response, step=True, filter=pulled_down)
+    held = loop.twin_record(tmp_path / "held", rising_held, 1.8, 0.0, rising_held[0] - 1e-9, RUN)
+    stepped = loop.twin_record(tmp_path / "stepped", rising_stepped, 1.8, 0.0, rising_held[0] - 1e-9)
+    figures, record = loop.twin_figures(held, stepped, SAMPLE, 52.0, 0.0, GAIN, FILTER)
+    assert record["error_ps"] == pytest.approx(20.0 * 0.8 ** np.arange(loop.STEP_CYCLES), abs=0.2)
+    assert figures["step_charge_fc"] == pytest.approx(-30.2, rel=0.01)
+    assert figures["count_errors"] == 0
+
+
+def test_carried_codes_trade_one_coarse_unit_for_the_carry():
+    assert loop.carried_codes((23, 31)) == (24, 31 + 1 - loop.CARRY_UNITS)
+    assert loop.carried_codes((9, 63), carry=9) == (10, 55)
+
+
+@pytest.mark.parametrize("codes", [(63, 31), (23, 7), (-1, 31)])
+def test_a_carry_off_the_banks_is_refused(codes):
+    with pytest.raises(deck.SimulationError):
+        loop.carried_codes(codes)
+
+
+def test_carry_units_is_the_carry_registers_reset_value():
+    text = (ROOT / "rtl" / "registers.sv").read_text()
+    match = re.search(r"CARRY_RESET\s*=\s*\d+'d(\d+)", text)
+    assert match and int(match[1]) == loop.CARRY_UNITS
