@@ -99,9 +99,9 @@ excursions come mostly from the fine bank's part of the step.
 
 The loop model's banks still step at once. Its fit runs at every corner in
 the model bench, and following the measured settling there would repeat the
-twins, about 1600 CPU-s a corner, so this stays open
-(``model_bank_transient`` in ``signoff/pending``). The ramp rows run on the
-model as before.
+twins (469 CPU-s at ss_hot on the present bank, section 7), so this stays
+open (``model_bank_transient`` in ``signoff/pending``). The ramp rows run on
+the model as before.
 
 5. The carry on transistors
 ---------------------------
@@ -123,32 +123,46 @@ three cycles before the carry), ``carry_count_errors`` (its divided edges
 over the 20 cycles, one a reference period with 32 tank cycles between) and
 ``carry_peak_ps`` (the largest phase difference from the held twin from the
 carry on), with own rows of at most 2 ps, 0 and 50 ps. At tt (``signoff sim
-signoff/esspel.toml loop --corner tt``, schematic, on the working tree
-before the commit that brought the carry twin in, with the fine bank's
-quartered plate rail and its xhigh_po plate resistors) they read 0.33 ps,
-0 and 22.86 ps. The phase difference was still growing at the end of the
-run, by about 1.4 ps a cycle, while the carry twin's VTUNE rose by about
-1 mV a cycle to 17.9 mV above the held twin's. Taken through the preset
-gain (66.6 MHz/V), the frequency step that the loop still had to correct
-grew from about -1.4 MHz ten cycles after the carry to about -2.3 MHz at
-the end, against the carry's net step of -0.85 fine units (1.34 MHz) on
-the oscillator alone at tt. So the 20 cycles do not hold the peak, and the
-cause of the growing step has not been found (``carry_recovery`` in
-``signoff/pending``).
+signoff/esspel.toml loop --corner tt``, schematic, run by hand on the
+working tree that became commit fe474e8) they read 0.30 ps, 0 and
+19.88 ps, and the held twin's step figures stood as before (step error
+8.53 %).
 
-The carry twin adds about 1000 CPU-s a corner to the loop bench. The run
-above took 4198 CPU-s at tt, and the same bench without the carry twin
-took 3123 CPU-s on the bank as it was before the changes of section 7
-(user and system time of ``/usr/bin/time`` around ``signoff sim``, both on
-the fine bank's xhigh_po plate resistors).
+The carry twin's phase difference from the held twin was still growing at
+the end of the run, by about 1.2 ps a cycle, so the 20 cycles do not hold
+its peak. Averaged over each reference cycle, the tank ran 1.2 to 1.35 MHz
+slower than the held twin's once VTUNE's move is taken out through the
+preset gain (66.6 MHz/V), steady from the second cycle after the carry
+and close to the carry's net step on the oscillator alone at tt (0.85 fine
+units of 1.58 MHz, 1.34 MHz, in the ``bank_step`` run of section 7 with
+the xhigh_po plate resistors). The loop corrected little of it: the cycle-mean VTUNE
+stood 6 to 8 mV above the held twin's from the fifth cycle on, and the
+voltage across C1 rose by only about 0.2 mV a cycle. The loop model fitted
+to the same run's blocks, given the same step as a frequency step of
+-1.3 MHz (``loop_model.run_loop`` run by hand on that run's parameters),
+peaks at -9.8 ps fifteen cycles after it and recovers. The held twin's own
+phase also drifts by about 0.5 ps a cycle over its 20 cycles. So on
+transistors the filter's integrating path corrects a frequency error more
+slowly than in the model; the cause is not found (``carry_recovery`` in
+``signoff/pending``). In the sign-off run of fe474e8 the carry twin read
+19.88, 34.32 and 14.40 ps at tt, ss_hot and ff_cold, and at each corner its
+last cycle held the largest difference.
+
+The carry twin adds about 1000 CPU-s a corner to the loop bench: on the
+fine bank's xhigh_po plate resistors the bench took 4198 CPU-s at tt with
+it (on the quartered plate rail) and 3123 CPU-s without it (on the bank
+as it was before section 7), user and system time of ``/usr/bin/time``
+around ``signoff sim``. With the P+ poly plate resistors of section 7 the
+bench, carry twin included, took 2103 CPU-s at tt.
 
 6. Figures
 ----------
 
 The figures below come from the sign-off run of a clean clone of commit
-061daf4 (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
-benches). A carry's net step is in fine units, positive where the tank
-speeds up; an ideal carry up reads -1 and an ideal carry down +1.
+fe474e8 (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
+benches), with the fine bank's quartered plate rail and P+ poly plate
+resistors (section 7). A carry's net step is in fine units, positive where
+the tank speeds up; an ideal carry up reads -1 and an ideal carry down +1.
 
 .. list-table::
    :header-rows: 1
@@ -161,81 +175,84 @@ speeds up; an ideal carry up reads -1 and an ideal carry down +1.
      - Row
    * - coarse code at 5.0 GHz, CARRY
      - 23, 9
-     - 9, 9
+     - 8, 9
      - 42, 9
      -
    * - carry up, net step (units)
-     - -0.68
-     - -0.89
-     - -1.14
+     - -0.77
+     - -1.28
+     - -0.84
      -
    * - carry down, net step (units)
-     - +0.68
-     - +1.31
-     - +1.18
+     - +0.63
+     - +1.48
+     - +0.76
      -
    * - ``carry_net_units``
-     - 0.68
-     - 1.31
-     - 1.18
+     - 0.77
+     - 1.48
+     - 0.84
      - at most 2
    * - carry up: excursion (ps), settling (ns)
-     - 12.00, 48.5
-     - 31.42, 58.9
-     - 3.01, 28.9
+     - 2.46, 12.3
+     - 6.38, 18.6
+     - 1.03, 6.3
      -
    * - carry down: excursion (ps), settling (ns)
-     - 7.17, 42.5
-     - 3.03, 51.9
-     - 6.68, 41.8
+     - 9.79, 58.7
+     - 10.89, 54.3
+     - 8.03, 41.2
      -
    * - ``carry_excursion_ps``
-     - 12.00
-     - 31.42
-     - 6.68
-     - at most 20; missed at ss_hot
+     - 9.79
+     - 10.89
+     - 8.03
+     - at most 20
    * - fine step up: excursion (ps), settling (ns)
-     - 0.99, 55.3
-     - 1.35, 40.1
-     - 0.23, 0.0
+     - 3.37, 48.9
+     - 0.19, 0.0
+     - 0.30, 0.0
      -
    * - fine step down: excursion (ps), settling (ns)
-     - 1.93, 22.2
-     - 5.16, 40.1
-     - 0.58, 2.1
+     - 0.63, 1.5
+     - 1.32, 6.2
+     - 0.22, 0.0
      -
    * - ``fine_excursion_ps``
-     - 1.93
-     - 5.16
-     - 0.58
-     - at most 5; missed at ss_hot
+     - 3.37
+     - 1.32
+     - 0.30
+     - at most 5
    * - coarse step: excursion (ps), ``coarse_settle_ns``
-     - 2.03, 0.28
-     - 3.43, 1.75
+     - 2.02, 1.70
+     - 3.46, 0.69
      - 1.35, 0.04
      -
    * - carries' final steps from the twins (units), up and down
-     - -0.88, +0.69
-     - -1.11, +1.14
-     - -1.16, +1.13
+     - -0.78, +0.60
+     - -1.31, +1.28
+     - -0.78, +0.77
      -
    * - fine unit, coarse step from the twins (MHz)
-     - 1.57, -14.04
-     - 1.93, -17.76
-     - 1.21, -11.06
+     - 1.60, -14.01
+     - 1.82, -17.81
+     - 1.26, -11.05
      -
 
-The coarse step settles within 1.75 ns of the edge at every corner, far
-inside band search's 51.2 ns wait. The fine steps and the carries settle
-over tens of nanoseconds, and at ss_hot one fine step down takes 5.16 ps
-and the carry up, which opens eight fine units as it closes one coarse
-unit, 31.42 ps, against 3.43 ps for the coarse step alone. So the carries'
-excursions come mostly from the fine bank, whose units keep their plates
-on kit resistors to a fixed plate rail; why those units settle so slowly
-at ss_hot has not been confirmed by a run. Both rows stand in
-``signoff/pending`` with one attempt, the bank as built. The carries' net
-steps from the twins agree with ``bank_carry``'s held probes to within
-0.2 units at every corner.
+Every bank-step row holds at every corner. The coarse step settles within
+1.70 ns of the edge, far inside band search's 51.2 ns wait. The worst carry
+is now the carry down at every corner (8.0 to 10.9 ps), which closes eight
+fine units as it opens one coarse unit, and it settles over 41 to 59 ns;
+the carry up, which opens the fine units, reads 1.0 to 6.4 ps. At tt one
+fine step up reads 3.37 ps and settles over 49 ns, where the bench read
+0.91 ps with the quartered rail on xhigh_po plate resistors (section 7);
+the lower plate resistance is the only change between the two, and why it
+moves that step at tt alone is not known. The carries' net steps from the
+twins agree with ``bank_carry``'s held probes to within 0.2 units at
+every corner. In the loop bench's carry twin of the same run the carry
+peaks at 19.88, 34.32 and 14.40 ps from the held twin at tt, ss_hot and
+ff_cold, with no count error, and at every corner the largest difference
+is the last (section 5).
 
 7. The fine bank's plate rail and plate resistors
 -------------------------------------------------

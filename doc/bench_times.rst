@@ -1061,3 +1061,122 @@ the order of its benches. The aim of 45 minutes for the whole run is not
 met; the loop and model benches, which both fit the oscillator and the
 blocks at every corner (design review R35), and the oscillator's deck cost
 are where the time is.
+
+11. Sign-off run of commit fe474e8
+----------------------------------
+
+The sign-off run of a clean clone of commit fe474e8 (``.ci/run`` on 8
+cores, with nothing else running on the machine) took 38 min 25 s in all
+and ended SIGNOFF OPEN, with every failure on its ``signoff/pending``. Its
+``report.json`` gives 2103 s for the spec check and 158 s for the faults
+check. ``/usr/bin/time`` around the whole ``.ci/run`` read 17159 s of user
+and 531 s of system CPU time, 295 CPU-min in all (767 % of one core over
+the run), package installation and pytest included. This is the first
+run whose CPU total was measured; the estimate for the run of 061daf4 was
+over 600 CPU-min (section 10).
+
+Three changes cut it. The fine bank's 126 plate resistors are P+ poly in
+place of xhigh_po, whose body the kit models as a voltage-dependent
+behavioural resistor evaluated at every iteration: a 12 ns oscillator
+probe at tt took 14.4 CPU-s against 34.4 CPU-s (``doc/bank_steps.rst``,
+section 7), and every deck that holds the oscillator gains in proportion.
+The ``sscp_half_gm`` fault now fails the detector bench's gain row
+(``detector_gain``) and reruns that bench, 157 s for its three corners,
+where it reran the model bench (872 s in the run of 061daf4). And the
+fine bank's plate rail settles the bank steps sooner. The loop bench gained
+a carry twin of 20 cycles and its held twin 5 cycles (about 1000 CPU-s a
+corner on the old plate resistors).
+
+The table gives each bench's wall time at each corner, from the first and
+the last file written in its run folder. The benches ran side by side with
+26 to 46 runnable processes for most of the first half hour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2099
+     - 2094
+     - 2103
+     - at nice 10; ends last
+   * - loop
+     - 1926
+     - 1833
+     - 1915
+     - probes and offset run 357 to 385 s, then the preset check (526 to
+       565 s) beside the settling run (737 to 820 s), then the opening and
+       the three twins (722 to 792 s)
+   * - bank_step
+     - 935
+     - 932
+     - 774
+     - ff_cold started 273 s in
+   * - vco
+     - 477
+     - 434
+     - 662
+     -
+   * - logic
+     - 273
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 251
+     - 249
+     - 188
+     -
+   * - detector, dead_zone, bank_carry, cml_div4
+     - 172, 170, 133, 124
+     - 158, 167, 158, 79
+     - 204, 151, 180, 158
+     -
+   * - tank_hold (-40 °C), divider (at the corner and -40 °C)
+     - 66, 23 and 28
+     - 63, 24 and 83
+     - 67, 30 and 23
+     -
+   * - every other block bench
+     - 18 or less
+     - 17 or less
+     - 16 or less
+     -
+
+The faults check reran the detector bench under ``sscp_half_gm`` (157 s),
+the logic bench under ``drift_direction`` (148 s) and the ``bank_carry``
+bench under ``coarse_unit_half`` (71 s), side by side.
+
+The CPU time of the two longest benches at tt, from ``/usr/bin/time``
+around ``signoff sim signoff/esspel.toml BENCH --corner tt`` with two or
+three other benches beside it, user and system time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - bank as in 0a72615 (CPU-s)
+     - working tree of fe474e8 (CPU-s)
+     - Note
+   * - loop
+     - 3123
+     - 2103
+     - the later with the carry twin and a 20-cycle held twin
+   * - model
+     - 1538
+     - 1153
+     -
+
+At ss_hot the ``bank_step`` bench took 1143 CPU-s on the xhigh_po plate
+resistors (user and system time of ``signoff sim``), and its ngspice runs
+469 CPU-s on the P+ poly ones (summed from ``/usr/bin/time`` around each
+run). The model bench, at nice
+10, sets the length of the spec check, and the loop bench's chain of
+probes, preset check, settling run, opening and twins ends about three
+minutes before it.

@@ -318,19 +318,23 @@ part stands in ``signoff/pending``.
        pull-downs to ground when closed and minimum PMOS pull-ups to the
        idle rail when open, on the unit's code line, so a carry switches
        one driven unit and CARRY - 1 fine units (``doc/bank_steps.rst``,
-       section 1). Band search's 51.2 ns wait is judged against the
-       coarse step's settling time. The loop model's banks still step at
-       once, and the carry run on transistors is not built (CPU time).
+       section 1). The fine bank's plate rail has a quarter of its
+       former resistance, so a fine unit that opens no longer holds every
+       other unit off its bias for tens of nanoseconds (section 7). Band
+       search's 51.2 ns wait is judged against the coarse step's settling
+       time. The loop bench runs a transistor twin through a carry in lock
+       (section 5). The loop model's banks still step at once.
      - ``bank_step`` bench: ``carry_excursion`` and ``fine_excursion`` at
-       every corner, with ``coarse_settle_ns`` beside them
-       (``doc/bank_steps.rst``, section 6). In the sign-off run of 061daf4
-       both hold at tt and ff_cold and miss at ss_hot (31.42 and 5.16 ps),
-       where the fine units settle slowly; both stand in
-       ``signoff/pending``. Still to come: the carry run
-       and the model's bank settling (``carry_run`` and
-       ``model_bank_transient`` in ``signoff/pending``); the whole settle
-       at ss_hot has not been rerun on the new bank
-       (``lock_whole_ss_hot``).
+       every corner, with ``coarse_settle_ns`` beside them; in the
+       sign-off run of fe474e8 both hold at every corner (at most 10.89
+       and 3.37 ps; 31.42 and 5.16 ps at ss_hot in the run of 061daf4).
+       ``loop`` bench: ``carry_hold``, ``carry_count`` and ``carry_peak``
+       at every corner, all held in the same run (peak 34.32 ps at
+       ss_hot), though the carry's phase difference is largest at the
+       run's last cycle at every corner (``carry_recovery`` in
+       ``signoff/pending``). Still to come: the model's bank settling
+       (``model_bank_transient``); the whole settle at ss_hot has not
+       been rerun on the new bank (``lock_whole_ss_hot``).
    * - R29
      - The dummy sampler's 4 × 4 µm plate loads the tank more than the
        held nodes do, so the tank runs 2.4 MHz slower while REF is high:
@@ -345,7 +349,7 @@ part stands in ``signoff/pending``.
        is left is still there without the sampler and pump, most likely
        the pulser moving PB, which also biases the oscillator's tail.
      - ``sampler_load`` bench: row ``sampler_load_balance`` (±0.1 MHz),
-       open in ``signoff/pending`` at tt and ff_cold. The spur bench is
+       open in ``signoff/pending`` at tt. The spur bench is
        still to come (``spur_bench`` in ``signoff/pending``).
    * - R30
      - The transistor run is not in lock when its step comes, and its
@@ -408,12 +412,15 @@ part stands in ``signoff/pending``.
        16 of the CI minutes.
      - medium
      - The coarse-bank fault moved to the short ``bank_carry`` bench
-       (held probes, about 360 CPU-s a corner) rather than the
-       ``bank_step`` twins (about 1600 CPU-s a corner). The thermometer
-       bank makes every deck with the oscillator dearer, so the whole CI
-       grew instead (``doc/bench_times.rst``, section 10).
-     - Not met: the sign-off run of the thermometer bank took longer than
-       45 minutes on 8 cores (``doc/bench_times.rst``, section 10).
+       (held probes) rather than the ``bank_step`` twins, and the sampling
+       pump's fault to the detector bench's gain row (``detector_gain``)
+       rather than the model bench. The fine bank's plate resistors are
+       P+ poly, which the kit models as linear resistors, in place of
+       xhigh_po, which took more than half of every oscillator run's CPU
+       time (``doc/bench_times.rst``, section 11).
+     - Met: the sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
+       on 8 cores, with the carry twin added, and its faults 158 s
+       (``doc/bench_times.rst``, section 11).
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient

@@ -32,49 +32,54 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit 061daf4 (`.ci/run`, 79 min 56 s on 8 cores with nothing else running, spec check 3883 s, faults check 873 s, SIGNOFF FAIL: besides the rows of its `signoff/pending`, `carry_excursion` and `fine_excursion` missed at ss_hot, and both now stand on that list), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and two transistor twins of 15 reference cycles started in lock from the settling run's final state, one of which takes a 20 ps phase step after 5 held cycles. The step response is the difference of the twins (`doc/loop_runs.rst`, section 4). The run misses the aim of 45 minutes (`doc/bench_times.rst`, section 10).
+The figures below were printed by the sign-off run of a clean clone of commit fe474e8 (`.ci/run`, 38 min 25 s on 8 cores with nothing else running, 295 CPU-min, spec check 2103 s, faults check 158 s, SIGNOFF OPEN: every failure is on its `signoff/pending`), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The run's times are in `doc/bench_times.rst`, section 11.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.511 | 4.233 | 4.789 | vco bench, schematic, run of 061daf4 |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.392 | 5.174 | 5.601 | vco bench, schematic, run of 061daf4 |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 121.8 | 85.6 | 168.4 | vco bench, schematic, run of 061daf4 |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.78 | 5.48 | 5.16 | model bench, model fitted to schematic block benches, run of 061daf4 |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to schematic block benches, run of 061daf4 |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.083 | 0.078 | 0.109 | model bench, estimate from schematic noise and ISF, without the reference, run of 061daf4 |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.6 | 12.2 | model bench, model with the logic, run of 061daf4 |
-| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of 061daf4 |
-| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of 061daf4 |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.345 | 0.991 | 0.479 | loop bench settling run, schematic with behavioural oscillator and dividers, run of 061daf4 |
-| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of 061daf4 |
-| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.28 | 1.10 | 0.28 | loop bench held twin, schematic, run of 061daf4 |
-| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.3 | 33.7 | 18.1 | loop bench held twin, schematic, run of 061daf4 |
-| Step response against the model (max 20 %) | loop.step_error_pct | 10.7 | 9.8 | 27.2 | loop bench twin difference (schematic) against the model; open at ff_cold, run of 061daf4 |
-| Power (max 40 mW) | loop.power_mw | 21.99 | 17.46 | 27.74 | loop bench held twin, schematic, run of 061daf4 |
-| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.295 | -0.095 | -0.069 | sampler_load bench, schematic; open at tt, run of 061daf4 |
-| Carry excursion (max 20 ps, own row) | bank_step.carry_excursion_ps | 12.00 | 31.42 | 6.68 | bank_step bench, oscillator alone, schematic; open at ss_hot, run of 061daf4 |
-| Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 1.93 | 5.16 | 0.58 | bank_step bench, oscillator alone, schematic; open at ss_hot, run of 061daf4 |
-| Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.68 | 1.31 | 1.18 | bank_carry bench, oscillator alone, schematic, run of 061daf4 |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.509 | 4.230 | 4.788 | vco bench, schematic, run of fe474e8 |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.391 | 5.171 | 5.602 | vco bench, schematic, run of fe474e8 |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 122.3 | 86.0 | 168.6 | vco bench, schematic, run of fe474e8 |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.73 | 5.49 | 5.13 | model bench, model fitted to schematic block benches, run of fe474e8 |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to schematic block benches, run of fe474e8 |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.083 | 0.074 | 0.109 | model bench, estimate from schematic noise and ISF, without the reference, run of fe474e8 |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 11.8 | 12.2 | 12.2 | model bench, model with the logic, run of fe474e8 |
+| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic, run of fe474e8 |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic, run of fe474e8 |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.346 | 1.097 | 0.496 | loop bench settling run, schematic with behavioural oscillator and dividers, run of fe474e8 |
+| Count and correction sign | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic, run of fe474e8 |
+| Hold before the step (max 2 ps) | loop.hold_spread_ps | 0.22 | 0.96 | 0.35 | loop bench held twin, schematic, run of fe474e8 |
+| Divided edge inside the narrow dead zone (min 0 ps) | loop.div_offset_margin_ps | 45.9 | 42.8 | 19.1 | loop bench held twin, schematic, run of fe474e8 |
+| Step response against the model (max 20 %) | loop.step_error_pct | 8.5 | 6.3 | 26.0 | loop bench twin difference (schematic) against the model; open at ff_cold, run of fe474e8 |
+| Power (max 40 mW) | loop.power_mw | 22.16 | 17.44 | 27.97 | loop bench held twin, schematic, run of fe474e8 |
+| Hold before the carry (max 2 ps, own row) | loop.carry_hold_spread_ps | 0.30 | 0.62 | 0.20 | loop bench carry twin, schematic, run of fe474e8 |
+| Count through a carry (max 0, own row) | loop.carry_count_errors | 0 | 0 | 0 | loop bench carry twin, schematic, run of fe474e8 |
+| Carry in lock (max 50 ps, own row) | loop.carry_peak_ps | 19.88 | 34.32 | 14.40 | loop bench carry twin less held twin, schematic; largest at the last cycle, run of fe474e8 |
+| Tank frequency, REF-high less REF-low half (±0.1 MHz) | sampler_load.half_period_df_mhz | -0.293 | -0.086 | -0.056 | sampler_load bench, schematic; open at tt, run of fe474e8 |
+| Carry excursion (max 20 ps, own row) | bank_step.carry_excursion_ps | 9.79 | 10.89 | 8.03 | bank_step bench, oscillator alone, schematic, run of fe474e8 |
+| Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 3.37 | 1.32 | 0.30 | bank_step bench, oscillator alone, schematic, run of fe474e8 |
+| Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.77 | 1.48 | 0.84 | bank_carry bench, oscillator alone, schematic, run of fe474e8 |
+| Detector gain (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of fe474e8 |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags. The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). In the bank_step bench (oscillator alone, schematic, run of 061daf4) the coarse step settles within 1.75 ns at tt, ss_hot and ff_cold; the fine steps settle over tens of nanoseconds, and at ss_hot a carry up and a single fine step exceed their excursion rows (31.42 and 5.16 ps), which stand open. The model's banks still step at once (`model_bank_transient` in `signoff/pending`), and the carry run on transistors is not built (`carry_run`). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model, which stands open. `make lock-corners` (the whole transistor deck from the warm start, schematic, all three corners at once) has not been run on the thermometer bank; on the circuits of commit a83e2ba, with the binary bank, the lock error read 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which did not settle within 0.8 µs (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags. The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). In the bank_step bench (oscillator alone, schematic, run of fe474e8) every bank step holds its row at every corner, and the coarse step settles within 1.70 ns. On transistors in lock, the carry twin never loses a divided edge, but its phase difference from the held twin is largest at its last cycle at every corner, and at tt the loop corrects the carry's net step more slowly than the model does (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, section 5). The model's banks still step at once (`model_bank_transient`). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model, which stands open. `make lock-corners` (the whole transistor deck from the warm start, schematic, all three corners at once) has not been run on the thermometer bank; on the circuits of commit a83e2ba, with the binary bank, the lock error read 0.587 ps at tt and 0.220 ps at ff_cold, and 26.72 ps at ss_hot, which did not settle within 0.8 µs (`doc/loop_runs.rst`, section 8.2, `doc/failures.rst`, section 6, case 8). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
-Further block figures, all on the schematic and printed by the same sign-off run of 061daf4.
+Further block figures, all on the schematic and printed by the same sign-off run of fe474e8.
 
 | Figure | tt | ss_hot | ff_cold | Bench and view |
 |---|---|---|---|---|
-| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 62.9 and 48.2 | 67.2 and 52.4 | 56.6 and 46.4 | vco, schematic, run of 061daf4 |
-| Largest fine step near 5.1 GHz (MHz) | 1.77 | 2.16 | 1.32 | vco, schematic, run of 061daf4 |
-| Tank amplitude, differential peak (V) | 1.35 | 1.14 | 1.52 | vco, schematic, run of 061daf4 |
-| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.53 | 1.87 | vco, schematic, run of 061daf4 |
-| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of 061daf4 |
-| Detector charge table K_loop (µA/rad) | 8.539 | 7.627 | 8.750 | detector inside the model bench, schematic, run of 061daf4 |
-| Coarse code at 5.0 GHz and CARRY | 23, 9 | 9, 9 | 42, 9 | bank_carry, schematic, run of 061daf4 |
+| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 62.8 and 48.6 | 67.2 and 52.6 | 56.6 and 46.7 | vco, schematic, run of fe474e8 |
+| Largest fine step near 5.1 GHz (MHz) | 1.76 | 2.08 | 1.34 | vco, schematic, run of fe474e8 |
+| Tank amplitude, differential peak (V) | 1.33 | 1.13 | 1.50 | vco, schematic, run of fe474e8 |
+| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.53 | 1.86 | vco, schematic, run of fe474e8 |
+| Tank amplitude at -40 °C, coarse code 11 (V) | 1.46 | 1.32 | 1.57 | tank_hold, schematic, run of fe474e8 |
+| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of fe474e8 |
+| Detector charge table K_loop (µA/rad) | 8.546 | 7.579 | 8.712 | detector inside the model bench, schematic, run of fe474e8 |
+| Coarse code at 5.0 GHz and CARRY | 23, 9 | 8, 9 | 42, 9 | bank_carry, schematic, run of fe474e8 |
 
 The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model, jitter and bank benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
 The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the bank steps in `doc/bank_steps.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
-The tuning curves and the lock transient in `doc/figures` are made by `python3 -m esspel.plots` (`make plots`) from the vco bench (schematic) and the loop bench's settling run (schematic with behavioural oscillator and dividers) at tt of the sign-off run of 061daf4, and name their run, bench, corner and view in their titles. The phase-noise plot is the one that `esspel/jitter.py` wrote in the model bench at tt of the same run (model estimate from schematic noise and ISF).
+The tuning curves and the lock transient in `doc/figures` are made by `python3 -m esspel.plots` (`make plots`) from the vco bench (schematic) and the loop bench's settling run (schematic with behavioural oscillator and dividers) at tt of the sign-off run of fe474e8, and name their run, bench, corner and view in their titles. The phase-noise plot is the one that `esspel/jitter.py` wrote in the model bench at tt of the same run (model estimate from schematic noise and ISF).
 
 ## 3. Commands
 
