@@ -141,9 +141,17 @@ voltage across C1 rose by only about 0.2 mV a cycle. The loop model fitted
 to the same run's blocks, given the same step as a frequency step of
 -1.3 MHz (``loop_model.run_loop`` run by hand on that run's parameters),
 peaks at -9.8 ps fifteen cycles after it and recovers. The held twin's own
-phase also drifts by about 0.5 ps a cycle over its 20 cycles. So on
-transistors the filter's integrating path corrects a frequency error more
-slowly than in the model; the cause is not found (``carry_recovery`` in
+phase also drifts by about 0.5 ps a cycle over its 20 cycles. The charge
+that the filter takes (C1 and C2, carry twin less held twin, read at each
+generator edge as for the correction's sign, from ``loop.twin_record``
+run by hand on that run's twins) grew by 4.7 fC a cycle at
+-7 ps and by only 2.2 fC a cycle at -20 ps, falling as the phase error
+grew, where the stepped twin's filter took 12 to 14 fC a cycle at 11 to
+19 ps of error. So after a carry the sampling pump acts on far less error
+than the tank's edges show against the reference, as if the detector's
+null moved with the carry by about 1.3 ps a cycle; on transistors the
+loop then corrects the carry's frequency step more slowly than the model
+does. The cause is not found (``carry_recovery`` in
 ``signoff/pending``). In the sign-off run of fe474e8 the carry twin read
 19.88, 34.32 and 14.40 ps at tt, ss_hot and ff_cold, and at each corner its
 last cycle held the largest difference.
