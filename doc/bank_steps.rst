@@ -141,17 +141,22 @@ voltage across C1 rose by only about 0.2 mV a cycle. The loop model fitted
 to the same run's blocks, given the same step as a frequency step of
 -1.3 MHz (``loop_model.run_loop`` run by hand on that run's parameters),
 peaks at -9.8 ps fifteen cycles after it and recovers. The held twin's own
-phase also drifts by about 0.5 ps a cycle over its 20 cycles. The charge
-that the filter takes (C1 and C2, carry twin less held twin, read at each
-generator edge as for the correction's sign, from ``loop.twin_record``
-run by hand on that run's twins) grew by 4.7 fC a cycle at
--7 ps and by only 2.2 fC a cycle at -20 ps, falling as the phase error
-grew, where the stepped twin's filter took 12 to 14 fC a cycle at 11 to
-19 ps of error. So after a carry the sampling pump acts on far less error
-than the tank's edges show against the reference, as if the detector's
-null moved with the carry by about 1.3 ps a cycle; on transistors the
-loop then corrects the carry's frequency step more slowly than the model
-does. The cause is not found (``carry_recovery`` in
+phase also drifts by about 0.5 ps a cycle over its 20 cycles. Read on each
+twin alone (``loop.twin_record`` run by hand on that run's twins, the
+charge that the filter's C1 and C2 take between generator edges), the
+held twin drifted from -0.3 to -9.9 ps from the lock point while its
+filter took 1 to 7.3 fC a cycle, and the carry twin fell to -29.8 ps
+while its filter took 3.5 to 9.5 fC a cycle, still short of the 12.5 fC
+that the detector table gives at its late peak. The twins' difference
+hides that both pumps push the same way. The model, given the held twin's
+own offset as a frequency step of -0.5 MHz from lock, peaks at -2.7 ps and
+recovers; given -1.85 MHz, the two together, at -16.7 ps after about 20
+cycles, and -3.0 MHz at -55.6 ps after about 40 cycles. So the twins start
+about 0.5 MHz off the frequency that the deck holds in lock, which the
+transistor loop corrects more slowly than the model, and the carry adds
+its step to that; even at -29.8 ps the transistor pump gives less charge
+than the peak of the detector table, which the model follows. Why is not
+found (``carry_recovery`` in
 ``signoff/pending``). In the sign-off run of fe474e8 the carry twin read
 19.88, 34.32 and 14.40 ps at tt, ss_hot and ff_cold, and at each corner its
 last cycle held the largest difference.
