@@ -13,15 +13,16 @@ from pathlib import Path
 
 from esspel import bank_step
 from esspel.bank_step import FINE_TOP, PROBE_STEP, WORKERS
+from esspel.deck import carry_down, carry_up
 
 
 def carry_plan(coarse, carry):
     """The codes on either side of a carry up from (coarse, 63) and a carry
     down from (coarse + 1, 0), as drift tracking takes them."""
     return {"top":          (coarse, FINE_TOP),
-            "carried_up":   (coarse + 1, FINE_TOP + 1 - carry),
+            "carried_up":   carry_up((coarse, FINE_TOP), carry),
             "bottom":       (coarse + 1, 0),
-            "carried_down": (coarse, carry - 1)}
+            "carried_down": carry_down((coarse + 1, 0), carry)}
 
 
 def net_units(frequencies, fine_square):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges, oscillator
-from esspel.deck import F_TARGET, MAX_STEP, REF_EDGE, SimulationError, kit_cell, level_source, run, thermometer
+from esspel.deck import (F_TARGET, MAX_STEP, REF_EDGE, SimulationError, carry_down, carry_up, kit_cell, level_source,
+                         run, thermometer)
 
 UNITS        = 63
 FINE_TOP     = 63
@@ -248,10 +249,10 @@ def codes_at_target(header, netlist, root, folder, pool):
 
 def step_plan(coarse, carry):
     """The two held starts, each with the steps taken from it."""
-    return {"held_top":    ((coarse, FINE_TOP), {"carry_up": (coarse + 1, FINE_TOP + 1 - carry),
+    return {"held_top":    ((coarse, FINE_TOP), {"carry_up": carry_up((coarse, FINE_TOP), carry),
                                                  "fine_down": (coarse, FINE_TOP - 1),
                                                  "coarse": (coarse + 1, FINE_TOP)}),
-            "held_bottom": ((coarse + 1, 0), {"carry_down": (coarse, carry - 1),
+            "held_bottom": ((coarse + 1, 0), {"carry_down": carry_down((coarse + 1, 0), carry),
                                               "fine_up": (coarse + 1, 1)})}
 
 

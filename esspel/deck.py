@@ -121,6 +121,26 @@ def bank_nodes(code, units, high, low):
     return [high if closed else low for closed in thermometer(code, units)]
 
 
+def carry_up(codes, carry):
+    """The codes after a drift carry up from `codes`, as drift tracking takes
+    it at the top of the fine code: one coarse unit more and carry - 1 fine
+    units fewer."""
+    coarse, fine = codes
+    if not (0 <= coarse < COARSE_UNITS and 1 <= carry and carry - 1 <= fine <= FINE_UNITS):
+        raise SimulationError(f"no carry up of {carry} fine units from codes {codes}")
+    return coarse + 1, fine + 1 - carry
+
+
+def carry_down(codes, carry):
+    """The codes after a drift carry down from `codes`, as drift tracking
+    takes it at the bottom of the fine code: one coarse unit fewer and
+    carry - 1 fine units more."""
+    coarse, fine = codes
+    if not (0 < coarse <= COARSE_UNITS and 1 <= carry and 0 <= fine <= FINE_UNITS + 1 - carry):
+        raise SimulationError(f"no carry down of {carry} fine units from codes {codes}")
+    return coarse - 1, fine - 1 + carry
+
+
 def moved_nodes(code, moved, units, high, low, move):
     """The node of each code line of a bank that moves from `code` to
     `moved`: the lines that keep their level share one driver a level, and
@@ -134,13 +154,11 @@ def code_drivers(codes, moved, at):
     move to `moved` at `at` (None holds them at `codes` on the same drivers,
     so that a held twin has the deck of its moving twin). With `moved` None
     every line shares one driver a level."""
-    (coarse, fine), lines = codes, []
+    (coarse, fine), lines, nodes = codes, [], []
+    later_coarse, later_fine = codes if moved is None else moved
     lines += level_source("CIN", high=True) + level_source("COUT", high=False)
     lines += level_source("FIN", high=True) + level_source("FOUT", high=False)
-    if moved is None:
-        return lines, bank_nodes(coarse, COARSE_UNITS, "cin", "cout") + bank_nodes(fine, FINE_UNITS, "fin", "fout")
-    nodes = []
-    for bank, code, later, units in (("c", coarse, moved[0], COARSE_UNITS), ("f", fine, moved[1], FINE_UNITS)):
+    for bank, code, later, units in (("c", coarse, later_coarse, COARSE_UNITS), ("f", fine, later_fine, FINE_UNITS)):
         if later == code:
             nodes += bank_nodes(code, units, f"{bank}in", f"{bank}out")
             continue

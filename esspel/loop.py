@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from esspel import characterise, edges, loop_model, oscillator
-from esspel.deck import (COARSE_UNITS, F_TARGET, FINE_UNITS, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError,
+from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, carry_up,
                          chunk_stops, chunked_control, deck, lower_priority, run, settling_control)
 
 START             = 30e-9
@@ -337,12 +337,9 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
 
 
 def carried_codes(codes, carry=CARRY_UNITS):
-    """The codes after a drift carry up from `codes`: one coarse unit more
-    and carry - 1 fine units fewer, as from the top of the fine code."""
-    coarse, fine = codes
-    if not (0 <= coarse < COARSE_UNITS and carry - 1 <= fine <= FINE_UNITS):
-        raise SimulationError(f"no carry up of {carry} fine units from codes {codes}")
-    return coarse + 1, fine + 1 - carry
+    """The codes after the carry twin's drift carry up from `codes`, with the
+    CARRY register's value out of reset."""
+    return carry_up(codes, carry)
 
 
 def carry_figures(held, carried, cycles=CARRY_RUN_CYCLES, carry_cycles=CARRY_CYCLES):
@@ -435,34 +432,33 @@ def preset_check(header, netlist, root, folder, codes, fit, blocks, opening, vol
                            fit["vtune"], fit["gain"])
 
 
-def twin_opening(header, netlist, root, folder, codes, vtune, rtop, volts):
+def twin_opening(header, netlist, root, folder, codes, moved, vtune, rtop, volts):
     """The twins' deck, with the carry's code lines on their own drivers, up
     to the reference, from the same start: its own tank
     line and DIV4 line at START. The CML divider's phase at START follows the
     tank's start-up, which a 10 mV move of VTUNE changed by two tank cycles
     at ss_hot, so it is read from this run rather than moved from another."""
     text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=rtop, ref_start=START, close=1e-9,
-                   clear_until=START - 1e-9, moved=carried_codes(codes))
+                   clear_until=START - 1e-9, moved=moved)
     run(text, folder / "twin_opening", "twin_opening")
     path = folder / "twin_opening" / "waves.txt"
     line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
     return line, divider_line(path, line, line, volts)
 
 
-def twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, vtune, volts, runs):
+def twin_runs(header, netlist, root, folder, codes, moved, blocks, opening, settled, vtune, volts, runs):
     """Submits the held, the stepped and the carry twin on transistors to
     `runs`, all from VTUNE `vtune`, the settling run's C1 lower plate and the
     codes, with the reference at the settling run's lock point on their own
     opening's tank line; the stepped twin's reference steps by STEP_PS after
-    HOLD_CYCLES, and the carry twin's codes carry up after CARRY_CYCLES. All
+    HOLD_CYCLES, and the carry twin's codes move to `moved` after CARRY_CYCLES. All
     three share one deck with the carry's code lines on drivers of their
     own. Returns each twin's run, generator edges and cycle count, the clear
     time and the divided edge's expected offset."""
     latency = tspc_latency(blocks)
-    line, divider = twin_opening(header, netlist, root, folder, codes, vtune, settled["final_rtop_v"], volts)
+    line, divider = twin_opening(header, netlist, root, folder, codes, moved, vtune, settled["final_rtop_v"], volts)
     ref_start, release, expected = placement(line, opening["ref_delay"], divider, settled["lock_point_ps"] * 1e-12,
                                              latency)
-    moved = carried_codes(codes)
     # The flag is cleared through the start-up only, so every compare counts
     clear = ref_start - 1e-9
     plans = {"held":    (CARRY_RUN_CYCLES, None, None),
@@ -600,8 +596,9 @@ def main(argv=None):
         twin_vtune = settled["final_vtune_v"] - preset_error / fit["gain"]
         print(f"preset_frequency_error_mhz = {preset_error / 1e6:.4g}\ntwin_vtune_v = {twin_vtune:.5g}", flush=True)
         began = clock.monotonic()
-        twins, clear, expected = twin_runs(header, netlist, root, folder, codes, blocks, opening, settled, twin_vtune,
-                                           volts, runs)
+        moved = carried_codes(codes)
+        twins, clear, expected = twin_runs(header, netlist, root, folder, codes, moved, blocks, opening, settled,
+                                           twin_vtune, volts, runs)
         # A failed fit leaves the model comparison without a figure; the loop's own figures stand
         try:
             parameters, _, _ = characterise.corner_values(codes, characterise.results(tunings),
@@ -628,7 +625,7 @@ def main(argv=None):
                                    (network["c1_pf"], network["c2_pf"]))
     write_record(record, folder / "step_record.txt")
     figures.update(carry_figures(held, carried))
-    print("carry_coarse = {}\ncarry_fine = {}".format(*carried_codes(codes)))
+    print("carry_coarse = {}\ncarry_fine = {}".format(*moved))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
