@@ -1180,3 +1180,24 @@ run). The model bench, at nice
 10, sets the length of the spec check, and the loop bench's chain of
 probes, preset check, settling run, opening and twins ends about three
 minutes before it.
+
+12. Sign-off run of commit 33659f8
+----------------------------------
+
+The sign-off run of a clean clone of commit 33659f8 (``.ci/run`` on 8
+cores, nothing else running) took 41 min 50 s and ended SIGNOFF OPEN, with
+every failure on its ``signoff/pending``. Its ``report.json`` gives 2313 s
+for the spec check and 134 s for the faults check (3 of 3 caught).
+``/usr/bin/time`` around the whole ``.ci/run`` read 18670 s of user and
+524 s of system CPU time, 320 CPU-min in all (764 %).
+
+Its circuits, benches and decks are those of fe474e8; the commits between
+them change the docs, the open list's wording and the code that writes the
+carry's codes, not the decks it writes. All 69 figures of its
+``report.json`` equal those of the run of fe474e8. Its CPU total is 8 %
+above that run's 295 CPU-min with the same work, and every bench took 10
+to 40 % longer (model 2301 to 2312 s against 2094 to 2103 s, loop 2079 to
+2139 s against 1833 to 1926 s, ``bank_step`` 986 to 1142 s against 774 to
+935 s), so the two runs bound the spread of this machine from one run to
+the next; no change of work stands behind the rise. Both lie well below
+the estimate of over 600 CPU-min for the run of 061daf4 (section 10).

@@ -419,8 +419,9 @@ part stands in ``signoff/pending``.
        xhigh_po, which took more than half of every oscillator run's CPU
        time (``doc/bench_times.rst``, section 11).
      - Met: the sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
-       on 8 cores, with the carry twin added, and its faults 158 s
-       (``doc/bench_times.rst``, section 11).
+       on 8 cores, with the carry twin added, and its faults 158 s; the run
+       of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min
+       (``doc/bench_times.rst``, sections 11 and 12).
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient
