@@ -1201,3 +1201,12 @@ to 40 % longer (model 2301 to 2312 s against 2094 to 2103 s, loop 2079 to
 935 s), so the two runs bound the spread of this machine from one run to
 the next; no change of work stands behind the rise. Both lie well below
 the estimate of over 600 CPU-min for the run of 061daf4 (section 10).
+
+The sign-off run of a clean clone of commit 90b3e75, which adds only the
+paragraphs above to 33659f8, took 33 min 43 s and ended SIGNOFF OPEN, with
+2022 s in all, 1848 s for the spec check and 128 s for the faults check
+(3 of 3 caught). ``/usr/bin/time`` read 14979 s of user and 501 s of system
+CPU time, 258 CPU-min (765 %), and its 69 figures equal those of the two
+runs before it. Over the three runs of the same decks the CPU total thus
+spread from 258 to 320 CPU-min on this machine; the latest, 258 CPU-min,
+is the lowest measured.

@@ -32,7 +32,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit fe474e8 (`.ci/run`, 38 min 25 s on 8 cores with nothing else running, 295 CPU-min, spec check 2103 s, faults check 158 s, SIGNOFF OPEN: every failure is on its `signoff/pending`), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The sign-off run of a clean clone of commit 33659f8, whose decks are those of fe474e8, printed the same figures in 41 min 50 s and 320 CPU-min. The runs' times are in `doc/bench_times.rst`, sections 11 and 12.
+The figures below were printed by the sign-off run of a clean clone of commit fe474e8 (`.ci/run`, 38 min 25 s on 8 cores with nothing else running, 295 CPU-min, spec check 2103 s, faults check 158 s, SIGNOFF OPEN: every failure is on its `signoff/pending`), on the schematic (transistor level with junction areas and wire estimates) or by the loop model fitted at that corner to the schematic block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The sign-off runs of clean clones of commits 33659f8 and 90b3e75, whose decks are those of fe474e8, printed the same figures in 41 min 50 s (320 CPU-min) and 33 min 43 s (258 CPU-min). The runs' times are in `doc/bench_times.rst`, sections 11 and 12.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
