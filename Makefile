@@ -12,7 +12,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
 
-.PHONY: all model lock lock-corners vco banks test pytest signoff pending plots clean
+.PHONY: all model lock lock-corners vco banks settling test pytest signoff pending plots clean
 
 all: model
 
@@ -57,6 +57,18 @@ vco:
 banks:
 	$(PYTHON) -m esspel.generate_bank_coarse > circuits/bank_coarse.spice
 	$(PYTHON) -m esspel.generate_bank_fine > circuits/bank_fine.spice
+
+# The loop model's bank settling, fitted to the bank_step twins at every
+# corner (tests/test_bank_settling.py checks the committed table's form, and
+# the settling_table row its agreement with the banks)
+SETTLING_DIR = build/signoff/esspel.sim.bank_step/spec/bank_step
+# signoff sim fails while the table is stale, so its verdict is not waited
+# on; it empties the run folders first, and the fit refuses a missing twin.
+settling:
+	-$(SIGNOFF) sim -j 3 $(CONFIG) bank_step --corner $(subst $(SPACE),$(COMMA),$(CORNERS))
+	$(PYTHON) -m esspel.bank_settling --run "signoff sim bank_step on $$(git describe --always --dirty)" \
+		$(addprefix $(SETTLING_DIR)/,$(CORNERS)) > build/bank_settling.json
+	mv build/bank_settling.json model/bank_settling.json
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)

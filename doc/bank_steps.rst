@@ -27,7 +27,9 @@ and a minimum PMOS pull-up (l = 0.5 µm) on each plate to the idle rail at
 both states: to ground when the unit is closed, so the switch has its full
 gate drive from the edge, and to the idle rail when it is open, which keeps
 the open switch's junctions reverse biased on the swing and its thin oxide
-inside the oxide row. The fixed tank capacitor of the binary bank was
+inside the oxide row. The idle rail is a divider of two xhigh_po resistors
+(about 1.3 kΩ Thevenin, 276 µA at tt) beside a 3.2 pF MIM capacitor
+(section 8). The fixed tank capacitor of the binary bank was
 removed, since 63 small units hold more open-state capacitance than six
 binary bits.
 
@@ -93,15 +95,82 @@ The twins print each step's settling time, the last edge within 100 ns of
 the step that lies more than 0.5 ps off its fitted final line. Band search
 holds DRST for 4 control cycles (51.2 ns) after each coarse trial before it
 counts, and its trial is the coarse step, so ``coarse_settle_ns`` is judged
-against that wait (section 6). A carry also moves CARRY - 1 fine units, and
-the fine units settle more slowly than the coarse unit, so the carries'
-excursions come mostly from the fine bank's part of the step.
+against that wait (section 6). A carry down, however, opens a coarse unit,
+and that settles over tens of nanoseconds (below).
 
-The loop model's banks still step at once. Its fit runs at every corner in
-the model bench, and following the measured settling there would repeat the
-twins (469 CPU-s at ss_hot on the present bank, section 7), so this stays
-open (``model_bank_transient`` in ``signoff/pending``). The ramp rows run on
-the model as before.
+The loop model's banks settle as the twins show. Each bank's part of a step
+reaches the tank as a share that arrives at once and a share that lags with
+a time constant, and the share and the time constant are set by the bank
+and by whether its units close or open (``model/README.md``, section 1).
+The ``bank_step`` bench fits the four kernels to its five twins together,
+with a carry as the sum of its coarse part and its CARRY - 1 fine units
+(``esspel/bank_settling.py``, ``model/README.md``, section 4.1), and prints
+them beside the fit's largest gap from the measured curves. Fitting them
+in the model bench would repeat the twins, so ``make settling`` writes the
+three corners' fits to ``model/bank_settling.json`` and the model bench
+takes its corner's entry. The bench's ``settling_table`` row holds the
+table to within 0.5 ps of the run's own fit over every step's 100 ns.
+
+The table below comes from ``make settling`` (``signoff sim
+signoff/esspel.toml bank_step`` at the three corners, schematic, then
+``esspel.bank_settling`` on its run folders) on the working tree of the
+commit that brought in the coarse bank's faster idle rail (section 8). A
+share above one belongs to a unit that first moves the tank the other way.
+After a coarse unit closes, the twins show the tank running fast for about
+half a nanosecond before it slows. Its plates were not probed, so the cause
+is not confirmed; most likely it is the pull-downs taking the plates from
+the idle rail to ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Kernel, share and time constant (ns)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - coarse unit closing
+     - 2.26, 0.27
+     - 2.54, 0.36
+     - 2.20, 0.20
+   * - coarse unit opening
+     - 0.35, 12.0
+     - 0.22, 15.9
+     - 0.37, 9.08
+   * - fine unit closing
+     - 0.19, 1.68
+     - 0.20, 0.96
+     - 0.06, 5.17
+   * - fine unit opening
+     - 0.27, 5.95
+     - 0.47, 6.85
+     - 0.14, 5.17
+   * - largest gap of the fit from the twins (ps)
+     - 0.72
+     - 1.18
+     - 0.48
+
+The slow part of a carry down is the opening coarse unit, whose plates
+rise to the idle rail through minimum PMOS devices, and it did not speed up
+with the faster idle rail. The largest gaps are the first nanosecond of the
+coarse step and the carries. On the former idle rail the same fit, made on
+the twins of the sign-off run of 90b3e75, gave the closing fine unit at tt
+a whole lagging share (1.09, 6.85 ns), because one fine step up read
+3.37 ps there; on the faster rail it reads 0.62 ps.
+
+With the tt kernels of the former idle rail the model bench (``signoff sim
+signoff/esspel.toml model --corner tt``, model on the schematic blocks, run
+by hand on the working tree of commit d227d6c) read 0 slips and
+0 flags in every ramp, as with banks that step at once in the sign-off run
+of 90b3e75. The largest phase error from the lock point read 13.13, 12.44
+and 17.56 ps in the ramps up, down and fast, against 13.21, 12.56 and
+17.60 ps. The ramp down takes two carries, and over the 200 ns after each
+the phase moved by at most 9.26 and 9.40 ps from its value before it,
+against 8.63 and 8.68 ps with banks that step at once (records of both runs
+read by hand). In the sign-off run of 20c103b, on the table above, every
+ramp at every corner read 0 slips and 0 LOL flags, with largest phase
+errors of 11.3 to 21.7 ps (the ramp down at ss_hot the largest). The
+kernels are those of the corner's temperature and hold through the ramp.
 
 5. The carry on transistors
 ---------------------------
@@ -128,38 +197,47 @@ working tree that became commit fe474e8) they read 0.30 ps, 0 and
 19.88 ps, and the held twin's step figures stood as before (step error
 8.53 %).
 
-The carry twin's phase difference from the held twin was still growing at
-the end of the run, by about 1.2 ps a cycle, so the 20 cycles do not hold
-its peak. Averaged over each reference cycle, the tank ran 1.2 to 1.35 MHz
-slower than the held twin's once VTUNE's move is taken out through the
-preset gain (66.6 MHz/V), steady from the second cycle after the carry
-and close to the carry's net step on the oscillator alone at tt (0.85 fine
-units of 1.58 MHz, 1.34 MHz, in the ``bank_step`` run of section 7 with
-the xhigh_po plate resistors). The loop corrected little of it: the cycle-mean VTUNE
-stood 6 to 8 mV above the held twin's from the fifth cycle on, and the
-voltage across C1 rose by only about 0.2 mV a cycle. The loop model fitted
-to the same run's blocks, given the same step as a frequency step of
--1.3 MHz (``loop_model.run_loop`` run by hand on that run's parameters),
-peaks at -9.8 ps fifteen cycles after it and recovers. The held twin's own
-phase also drifts by about 0.5 ps a cycle over its 20 cycles. Read on each
-twin alone (``loop.twin_record`` run by hand on that run's twins, the
-charge that the filter's C1 and C2 take between generator edges), the
-held twin drifted from -0.3 to -9.9 ps from the lock point while its
-filter took 1 to 7.3 fC a cycle, and the carry twin fell to -29.8 ps
-while its filter took 3.5 to 9.5 fC a cycle, still short of the 12.5 fC
-that the detector table gives at its late peak. The twins' difference
-hides that both pumps push the same way. The model, given the held twin's
-own offset as a frequency step of -0.5 MHz from lock, peaks at -2.7 ps and
-recovers; given -1.85 MHz, the two together, at -16.7 ps after about 20
-cycles, and -3.0 MHz at -55.6 ps after about 40 cycles. So the twins start
-about 0.5 MHz off the frequency that the deck holds in lock, which the
-transistor loop corrects more slowly than the model, and the carry adds
-its step to that; even at -29.8 ps the transistor pump gives less charge
-than the peak of the detector table, which the model follows. Why is not
-found (``carry_recovery`` in
-``signoff/pending``). In the sign-off run of fe474e8 the carry twin read
-19.88, 34.32 and 14.40 ps at tt, ss_hot and ff_cold, and at each corner its
-last cycle held the largest difference.
+In the sign-off run of fe474e8 the carry twin's phase difference from the
+held twin was still growing at the run's end at every corner, by about
+1.2 ps a cycle at tt, and the held twin's own phase fell from -0.3 to
+-9.9 ps from the lock point over its 20 cycles. The twins start in lock:
+over their first four cycles the deck ran within 0.04 to 0.14 MHz of the
+lock frequency at tt (0.17 to 0.37 MHz at ss_hot, -0.03 to -0.09 MHz at
+ff_cold), once VTUNE's move is taken out through the preset gain. The
+deck's own frequency then fell through the run at a held VTUNE, by
+1.56, 2.09 and 0.58 MHz by the last cycle at tt, ss_hot and ff_cold, still
+falling. The oscillator's start kicked the coarse bank's idle rail to
+1.356 V against its divider's 1.296 V at tt, and the rail relaxed with a
+time constant near 45 ns, not the 17 ns of its divider and capacitor. The
+open units' plates followed it (34 mV against the rail's 24 mV from 43 to
+146 ns), and the tank tracked the plates at about 45 kHz/mV. With that
+drift on its capacitance node the loop model read -9.7 ps at the held
+twin's last cycle against the twin's -9.9 ps, and -26.0 against -29.8 ps
+for the carry twin. The pump adds to it: the deck's saturated charge can
+hold the phase against at most 0.98, 2.01 and 0.47 MHz at tt, ss_hot and
+ff_cold, and the drift had already used about 70 % of it at tt, so the
+carry twin ran into the limit. These figures come from hand-made copies of
+that run's twins at tt and ff_cold with more nodes saved (about 44 CPU-min
+in all), read by scripts; the cause at ss_hot and ff_cold was inferred from
+the drift alone. The idle rail's divider now has a quarter of its
+resistance (section 8).
+
+The transistor pump also gives less charge than the detector table that
+the model follows, 16 to 40 % at its late peak. Two parts of that were
+found in hand-made copies of the detector bench: the deck's tank runs at
+1.07 V common mode against the bench's 0.9 V, which moves the table's null
+from -27.3 to -33.2 ps at tt, and the IP's loop filter on VTUNE, where the
+bench has a stiff source, lowers the late peak from 12.5 to 10.5 fC at tt
+(19.6 to 16.6 fC at ss_hot, 9.05 to 7.75 fC at ff_cold), because VTUNE
+jumps by about 20 mV on C2 during each pulse. At ff_cold the deck still
+saturates near 5.6 fC against the 7.7 fC of the bench with the filter, for
+a reason not found. The model's gain is the line between the window
+edges, below the preset gain at the lock point, which offsets the table's
+surplus at tt and not at the other corners. Both belong to the loop-gain
+item (``loop_gain`` in ``signoff/pending``). Hand-made copies of the
+benches must run with the ``.spiceinit`` that the sign-off tool writes
+under ``build/signoff/<name>/spice`` (``set ngbehavior=hsa``); without it
+the detector bench gave another table.
 
 The carry twin adds about 1000 CPU-s a corner to the loop bench: on the
 fine bank's xhigh_po plate resistors the bench took 4198 CPU-s at tt with
@@ -172,10 +250,11 @@ bench, carry twin included, took 2103 CPU-s at tt.
 ----------
 
 The figures below come from the sign-off run of a clean clone of commit
-fe474e8 (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
+20c103b (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
 benches), with the fine bank's quartered plate rail and P+ poly plate
-resistors (section 7). A carry's net step is in fine units, positive where
-the tank speeds up; an ideal carry up reads -1 and an ideal carry down +1.
+resistors (section 7) and the coarse bank's faster idle rail (section 8).
+A carry's net step is in fine units, positive where the tank speeds up; an
+ideal carry up reads -1 and an ideal carry down +1.
 
 .. list-table::
    :header-rows: 1
@@ -192,80 +271,84 @@ the tank speeds up; an ideal carry up reads -1 and an ideal carry down +1.
      - 42, 9
      -
    * - carry up, net step (units)
-     - -0.77
-     - -1.28
-     - -0.84
+     - -0.75
+     - -1.25
+     - -0.81
      -
    * - carry down, net step (units)
-     - +0.63
+     - +0.78
      - +1.48
-     - +0.76
+     - +0.66
      -
    * - ``carry_net_units``
-     - 0.77
+     - 0.78
      - 1.48
-     - 0.84
+     - 0.81
      - at most 2
    * - carry up: excursion (ps), settling (ns)
-     - 2.46, 12.3
-     - 6.38, 18.6
-     - 1.03, 6.3
+     - 2.41, 12.1
+     - 6.38, 18.2
+     - 1.02, 5.3
      -
    * - carry down: excursion (ps), settling (ns)
-     - 9.79, 58.7
-     - 10.89, 54.3
-     - 8.03, 41.2
+     - 10.74, 56.3
+     - 11.38, 45.6
+     - 6.77, 23.9
      -
    * - ``carry_excursion_ps``
-     - 9.79
-     - 10.89
-     - 8.03
+     - 10.74
+     - 11.38
+     - 6.77
      - at most 20
    * - fine step up: excursion (ps), settling (ns)
-     - 3.37, 48.9
-     - 0.19, 0.0
-     - 0.30, 0.0
+     - 0.62, 26.9
+     - 0.15, 0.0
+     - 0.25, 0.0
      -
    * - fine step down: excursion (ps), settling (ns)
-     - 0.63, 1.5
-     - 1.32, 6.2
-     - 0.22, 0.0
+     - 0.59, 0.9
+     - 1.31, 4.6
+     - 0.26, 0.0
      -
    * - ``fine_excursion_ps``
-     - 3.37
-     - 1.32
-     - 0.30
+     - 0.62
+     - 1.31
+     - 0.26
      - at most 5
    * - coarse step: excursion (ps), ``coarse_settle_ns``
-     - 2.02, 1.70
-     - 3.46, 0.69
-     - 1.35, 0.04
+     - 2.01, 0.28
+     - 3.43, 0.69
+     - 1.34, 0.04
      -
    * - carries' final steps from the twins (units), up and down
-     - -0.78, +0.60
-     - -1.31, +1.28
-     - -0.78, +0.77
+     - -0.76, +0.63
+     - -1.32, +1.56
+     - -0.77, +0.82
      -
    * - fine unit, coarse step from the twins (MHz)
-     - 1.60, -14.01
-     - 1.82, -17.81
-     - 1.26, -11.05
+     - 1.61, -14.01
+     - 1.81, -17.77
+     - 1.26, -11.03
      -
+   * - settling fit's largest gap (ps), ``settling_table_gap_ps``
+     - 0.72, 0.00
+     - 1.18, 0.00
+     - 0.48, 0.00
+     - at most 0.5
 
 Every bank-step row holds at every corner. The coarse step settles within
-1.70 ns of the edge, far inside band search's 51.2 ns wait. The worst carry
-is now the carry down at every corner (8.0 to 10.9 ps), which closes eight
-fine units as it opens one coarse unit, and it settles over 41 to 59 ns;
-the carry up, which opens the fine units, reads 1.0 to 6.4 ps. At tt one
-fine step up reads 3.37 ps and settles over 49 ns, where the bench read
-0.91 ps with the quartered rail on xhigh_po plate resistors (section 7);
-the lower plate resistance is the only change between the two, and why it
-moves that step at tt alone is not known. The carries' net steps from the
-twins agree with ``bank_carry``'s held probes to within 0.2 units at
-every corner. In the loop bench's carry twin of the same run the carry
-peaks at 19.88, 34.32 and 14.40 ps from the held twin at tt, ss_hot and
-ff_cold, with no count error, and at every corner the largest difference
-is the last (section 5).
+0.69 ns of the edge, far inside band search's 51.2 ns wait. The worst carry
+is the carry down at every corner (6.8 to 11.4 ps), which opens one coarse
+unit as it closes eight fine units, and it settles over 24 to 56 ns; the
+carry up reads 1.0 to 6.4 ps. Against the run of fe474e8, on the former
+idle rail, the worst fine step fell from 3.37 to 0.62 ps at tt, and the
+carry down moved from 9.79 to 10.74, 10.89 to 11.38 and 8.03 to 6.77 ps.
+The carries' net steps from the twins agree with ``bank_carry``'s held
+probes to within 0.2 units at every corner. In the loop bench's carry twin
+of the same run the carry peaks at 12.03, 27.41 and 11.99 ps from the held
+twin at tt, ss_hot and ff_cold (19.88, 34.32 and 14.40 ps in the run of
+fe474e8), with no count error, and at every corner the largest difference
+is still the last (section 5).
 
 7. The fine bank's plate rail and plate resistors
 -------------------------------------------------
@@ -315,3 +398,36 @@ ss_hot, and the ``bank_step`` bench at ss_hot read a worst carry of
 10.89 ps (the carry down; 6.38 ps up) and a worst fine step of 1.32 ps in
 469 CPU-s (both ``signoff sim``, schematic, run by hand on the working tree
 before the commit that brought the change in).
+
+8. The coarse bank's idle rail
+------------------------------
+
+The idle rail's divider had 5 kΩ Thevenin (69 µA at tt), which with its
+3.2 pF was meant to settle in about 17 ns. In the loop bench's twins the
+oscillator's start kicked the rail about 60 mV high, and it relaxed over
+about 45 ns, carrying every open unit's plates and the tank's frequency
+with it through the twins' 20 cycles (section 5). The divider's two
+resistors are now a quarter of their length (l = 1.25 and 3.175 µm,
+``esspel/generate_bank_coarse.py``, ``make banks``), which keeps the rail
+at 1.285 V against 1.290 V at tt and draws 276 µA.
+
+The runs below were made by hand on the working tree of commit d227d6c
+with that one change, schematic. The loop bench at tt (``signoff sim
+signoff/esspel.toml loop --corner tt``, 1766 CPU-s) read a carry peak of
+12.03 ps against 19.88 ps in the sign-off run of fe474e8, and the held
+twin stayed within 1.6 ps of the lock point over its 20 cycles, where it
+had fallen to -8.5 ps in the sign-off run of 90b3e75. The carry twin's
+difference from the held twin still grew in the last cycle, but by 0.1 ps
+against 1.2 ps. The step error against the model fell from 8.53 to
+3.22 %, the lock error stayed at 0.345 ps and the power rose from 22.16 to
+22.53 mW. The ``bank_step`` bench at the three corners (``make settling``)
+read a worst carry of 10.74, 11.38 and 6.77 ps at tt, ss_hot and ff_cold
+(9.79, 10.89 and 8.03 ps before) and a worst fine step of 0.62, 1.31 and
+0.26 ps (3.37, 1.32 and 0.30 ps before). The carry down's slow part is the
+opening coarse unit itself, not the rail. The sign-off run of a clean clone
+of commit 20c103b, which brought the change in, read the same ``bank_step``
+figures and carry peaks of 12.03, 27.41 and 11.99 ps at tt, ss_hot and
+ff_cold, a step error against the model of 3.22, 5.19 and 21.02 % (8.53,
+6.30 and 26.02 % in the run of fe474e8) and a power of 22.53, 17.79 and
+28.45 mW.
+

@@ -1210,3 +1210,97 @@ CPU time, 258 CPU-min (765 %), and its 69 figures equal those of the two
 runs before it. Over the three runs of the same decks the CPU total thus
 spread from 258 to 320 CPU-min on this machine; the latest, 258 CPU-min,
 is the lowest measured.
+
+13. Sign-off run of commit 20c103b
+----------------------------------
+
+The sign-off run of a clean clone of commit 20c103b (``.ci/run`` on 8
+cores) took 32 min 25 s and ended SIGNOFF OPEN, with every failure on its
+``signoff/pending``. Its ``report.json`` gives 1773 s for the spec check and
+122 s for the faults check (3 of 3 caught). ``/usr/bin/time`` around the
+whole ``.ci/run`` read 13974 s of user and 492 s of system CPU time,
+241 CPU-min in all (743 %), the lowest measured. The ``make lock`` run of
+``doc/loop_runs.rst``, section 8.4, shared one core with the first 15
+minutes of it.
+
+The commit brings in the loop model's bank settling, which the ``bank_step``
+bench fits in about a second from its twins and the model bench follows
+with two lag nodes (the model bench took 1004 CPU-s at tt by hand with
+them, on the working tree of d227d6c), and the
+coarse bank's idle rail at a quarter of its resistance. The loop bench at
+tt took 1766 CPU-s by hand on the faster rail, against 2103 CPU-s on the
+former one.
+
+The table gives each bench's wall time at each corner, from the first and
+the last file written in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 1766
+     - 1756
+     - 1772
+     - at nice 10; ends last
+   * - loop
+     - 1576
+     - 1518
+     - 1576
+     -
+   * - bank_step
+     - 849
+     - 821
+     - 679
+     - ff_cold started 294 s in
+   * - vco
+     - 459
+     - 429
+     - 625
+     -
+   * - logic
+     - 294
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 188
+     - 162
+     - 152
+     -
+   * - detector, dead_zone, bank_carry, cml_div4
+     - 159, 143, 162, 89
+     - 154, 129, 160, 68
+     - 152, 119, 137, 98
+     -
+   * - tank_hold (-40 °C), divider (at the corner and -40 °C)
+     - 47, 18 and 18
+     - 44, 20 and 51
+     - 54, 21 and 17
+     -
+
+The sign-off run of a clean clone of commit b7c2b79, which adds to 20c103b
+only the records of that run, took 33 min 17 s and ended SIGNOFF OPEN, with
+1805 s for the spec check and 142 s for the faults check (3 of 3 caught).
+``/usr/bin/time`` read 14689 s of user and 513 s of system CPU time,
+253 CPU-min (761 %), and its 70 figures equal those of the run of 20c103b.
+
+The sign-off run of a clean clone of commit e42287e, which adds to b7c2b79
+a refactor of the ``bank_step`` bench's step lists and the tests' model
+fixture, the open list's plainer reasons and one deck comment, took
+36 min 30 s and ended SIGNOFF OPEN, with 1982 s for the spec check and
+154 s for the faults check (3 of 3 caught). ``/usr/bin/time`` read 16105 s
+of user and 553 s of system CPU time, 278 CPU-min (760 %), and its 70
+figures equal those of the runs of 20c103b and b7c2b79. The decks and
+figures are the same as in those runs, and every bench took 7 to 16 %
+longer (model 1965 to 1981 s against 1796 to 1804 s, loop 1700 to 1741 s
+against 1524 to 1588 s), so the rise from 253 to 278 CPU-min is this
+machine's spread from one run to the next, as in section 12, not work
+added. Two earlier attempts are not counted. The first was stopped after
+2 minutes, but part of its test run went on beside the second, which ran
+on a shared machine and took 39 min 34 s with the same figures.

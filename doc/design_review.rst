@@ -323,18 +323,20 @@ part stands in ``signoff/pending``.
        other unit off its bias for tens of nanoseconds (section 7). Band
        search's 51.2 ns wait is judged against the coarse step's settling
        time. The loop bench runs a transistor twin through a carry in lock
-       (section 5). The loop model's banks still step at once.
+       (section 5). The loop model's banks settle by kernels fitted to
+       the ``bank_step`` twins at each corner (section 4).
      - ``bank_step`` bench: ``carry_excursion`` and ``fine_excursion`` at
        every corner, with ``coarse_settle_ns`` beside them; in the
-       sign-off run of fe474e8 both hold at every corner (at most 10.89
-       and 3.37 ps; 31.42 and 5.16 ps at ss_hot in the run of 061daf4).
-       ``loop`` bench: ``carry_hold``, ``carry_count`` and ``carry_peak``
-       at every corner, all held in the same run (peak 34.32 ps at
-       ss_hot), though the carry's phase difference is largest at the
-       run's last cycle at every corner (``carry_recovery`` in
-       ``signoff/pending``). Still to come: the model's bank settling
-       (``model_bank_transient``); the whole settle at ss_hot has not
-       been rerun on the new bank (``lock_whole_ss_hot``).
+       sign-off run of 20c103b both hold at every corner (at most 11.38
+       and 1.31 ps; 31.42 and 5.16 ps at ss_hot in the run of 061daf4),
+       and ``settling_table`` holds the model's settling table to the
+       run's own fit (0.00 ps). ``loop`` bench: ``carry_hold``,
+       ``carry_count`` and ``carry_peak`` at every corner, all held in
+       the same run (peak 27.41 ps at ss_hot), though the carry's phase
+       difference is largest at the run's last cycle at every corner
+       (``carry_recovery`` in ``signoff/pending``). ``make lock`` at
+       ss_hot settles the whole deck (0.49 ps), but its divided edge
+       started two tank cycles late (``lock_whole_ss_hot``).
    * - R29
      - The dummy sampler's 4 × 4 µm plate loads the tank more than the
        held nodes do, so the tank runs 2.4 MHz slower while REF is high:
@@ -420,8 +422,10 @@ part stands in ``signoff/pending``.
        time (``doc/bench_times.rst``, section 11).
      - Met: the sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
        on 8 cores, with the carry twin added, and its faults 158 s; the run
-       of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min
-       (``doc/bench_times.rst``, sections 11 and 12).
+       of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min; the
+       run of 20c103b, with the faster idle rail and the settling fit,
+       32 min 25 s and 241 CPU-min (``doc/bench_times.rst``, sections 11
+       to 13).
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient

@@ -109,6 +109,17 @@ the schematic at tt unless a corner is named.
      - The rail's resistors cut to a quarter (7.1 kΩ each at tt). The worst
        fine step then read 1.54 ps and the worst carry 8.48 ps at ss_hot
        (``doc/bank_steps.rst``, section 7).
+   * - In the loop bench's twins the held twin fell from -0.3 to -9.9 ps
+       from the lock point over 20 cycles at tt, and the carry twin's
+       difference from it was still growing at the end at every corner
+       (sign-off run of fe474e8).
+     - The oscillator's start kicked the coarse bank's idle rail about
+       60 mV high, and its 5 kΩ divider took about 45 ns to take it back,
+       so the open units' plates, and the tank with them, drifted by
+       1.56 MHz at tt through the twins and used most of the pump's hold.
+     - The divider's resistors cut to a quarter (276 µA at tt). At tt the
+       held twin then stayed within 1.6 ps and the carry peak fell from
+       19.88 to 12.03 ps (``doc/bank_steps.rst``, section 8).
    * - An oscillator probe of 12 ns took 34.7 CPU-s at tt, more than half
        of it in the fine bank's 126 plate resistors.
      - The kit models xhigh_po's body as a resistor whose value is an

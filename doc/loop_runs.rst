@@ -770,3 +770,45 @@ point for several hundred ns and pull the tank down meanwhile
 operating point, so they see the start of that settle. The hold row reads
 the five cycles before the step, and the step record is the twins'
 difference, so neither takes the drift.
+
+8.4 Whole settle at ss_hot on the thermometer bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock CORNER=ss_hot`` (the ``lock_whole`` bench, schematic, 0.8 µs,
+one core) ran twice on the thermometer coarse bank, each in a clone of the
+project: on commit d227d6c, with the idle rail's former 5 kΩ divider, and
+on the working tree that became the next commit, with the divider at a
+quarter of that (``doc/bank_steps.rst``, section 8). The table gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - former idle rail
+     - faster idle rail
+   * - whole_lock_error_ps (lock row at most 2)
+     - 0.544
+     - 0.494
+   * - whole_div_offset_ps, first 20 cycles (expected)
+     - -31.69 (-1.42)
+     - 394.8 (-1.76)
+   * - whole_dead_zone_flag
+     - 0
+     - 0
+   * - whole_power_mw, last 20 cycles
+     - 17.50
+     - 17.79
+   * - CPU time (s)
+     - 1845
+     - 1832
+
+The whole deck now settles at ss_hot, where it missed by 26.72 ps on the
+binary bank (section 8.2). With the faster idle rail, however, the divided
+edge stood 358 to 395 ps late of the reference over the first 20 cycles,
+two tank cycles, against -7 to -32 ps with the former rail, so the divider
+lost two tank cycles at the start while the loop locked the tank to the
+right phase. The wide dead zone's flag stayed clear, but the narrow dead
+zone of the handover would pass that offset. Why the divider lost them is
+not probed (``lock_whole_ss_hot`` in ``signoff/pending``). ``make
+lock-corners`` has not been run at tt and ff_cold on the thermometer bank.

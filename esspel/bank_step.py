@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel import edges, oscillator
+from esspel import bank_settling, edges, oscillator
 from esspel.deck import (F_TARGET, MAX_STEP, REF_EDGE, SimulationError, carry_down, carry_up, kit_cell, level_source,
                          run, thermometer)
 
@@ -157,8 +157,9 @@ def twin_step(held, stepped, step_at=STEP_AT, window=WINDOW, fit_from=FIT_FROM):
     # Settling: the last edge after the step that lies off the fitted final line
     away = held[inside][np.abs(delay[inside] - slope * (held[inside] - step_at) - offset) > SETTLED]
     settle = float(away[-1] - step_at) if len(away) else 0.0
+    curve = (held[inside] - step_at, delay[inside] - slope * (held[inside] - step_at))
     return {"inverse_square": float(inverse_square), "frequency": float(frequency), "excursion": excursion,
-            "settle": settle}
+            "settle": settle, "slope": float(slope), "curve": curve}
 
 
 def twin_from_files(held_path, stepped_path):
@@ -195,10 +196,9 @@ def figures(steps):
     fine_unit = np.mean([abs(steps[name]["inverse_square"]) for name in ("fine_up", "fine_down")])
     if not fine_unit > 0:
         raise ValueError("the fine steps moved the tank by nothing")
-    names = ("carry_up", "carry_down", "fine_up", "fine_down", "coarse")
-    found = {f"{name}_excursion_ps": steps[name]["excursion"] * 1e12 for name in names}
+    found = {f"{name}_excursion_ps": steps[name]["excursion"] * 1e12 for name in bank_settling.STEPS}
     # Band search's settling wait is judged against the coarse step's
-    found.update({f"{name}_settle_ns": steps[name]["settle"] * 1e9 for name in names})
+    found.update({f"{name}_settle_ns": steps[name]["settle"] * 1e9 for name in bank_settling.STEPS})
     # The carry's net step from the twins' final slopes, beside the settled
     # probes of the bank_carry bench, which the row reads
     for name in ("carry_up", "carry_down"):
@@ -247,6 +247,11 @@ def codes_at_target(header, netlist, root, folder, pool):
     return coarse, carry_units(coarse_step, step_at_target(fine_square)), fine_square
 
 
+# Each stepped twin and the held twin it starts beside
+TWIN_PAIRS = {"carry_up": "held_top", "fine_down": "held_top", "coarse": "held_top",
+              "carry_down": "held_bottom", "fine_up": "held_bottom"}
+
+
 def step_plan(coarse, carry):
     """The two held starts, each with the steps taken from it."""
     return {"held_top":    ((coarse, FINE_TOP), {"carry_up": carry_up((coarse, FINE_TOP), carry),
@@ -256,21 +261,23 @@ def step_plan(coarse, carry):
                                               "fine_up": (coarse + 1, 1)})}
 
 
-def bank_steps(header, netlist, root, folder):
+def bank_steps(header, netlist, root, folder, table=None, corner=None):
+    """Every figure of the bench. The settling fit is compared with the
+    model's table at `corner` when a table is given."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         coarse, carry, _ = codes_at_target(header, netlist, root, folder / "probes", pool)
 
-        waves, pairs = {}, {}
+        waves = {}
         for held, (start, steps) in step_plan(coarse, carry).items():
             ends = list(steps.values())
             waves[held] = pool.submit(twin, header, netlist, root, folder, held, start, ends, None)
             for index, name in enumerate(steps):
                 waves[name] = pool.submit(twin, header, netlist, root, folder, name, start, ends, index)
-                pairs[name] = held
         waves = {name: job.result() for name, job in waves.items()}
 
-    steps = {name: twin_from_files(waves[held], waves[name]) for name, held in pairs.items()}
-    return {"coarse_code": coarse, "carry_units": carry, **figures(steps)}
+    steps = {name: twin_from_files(waves[held], waves[name]) for name, held in TWIN_PAIRS.items()}
+    _, settling = bank_settling.figures(steps, carry, table, corner)
+    return {"coarse_code": coarse, "carry_units": carry, **figures(steps), **settling}
 
 
 def show(found):
@@ -282,7 +289,15 @@ def show(found):
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    show(bank_steps(header, netlist, Path.cwd().resolve(), folder))
+    # Without the model's table the bench still runs, and its row fails for want of the gap
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        table = bank_settling.read_table()
+        bank_settling.corner_kernels(table, corner)
+    except (OSError, ValueError) as error:
+        print(f"bank_step: no bank settling table ({error})", file=sys.stderr)
+        table = None
+    show(bank_steps(header, netlist, Path.cwd().resolve(), folder, table, corner))
     return 0
 
 

@@ -139,6 +139,14 @@ def check_scenario(scenario):
 # ------------------------------------------------------------------------------
 # Deck files
 # ------------------------------------------------------------------------------
+def settling_values(p):
+    """The banks' settling for the deck, share and tau in ns of each kernel."""
+    missing = [name for name in loop_model.SETTLING if name not in p]
+    if missing:
+        raise ValueError(f"the cosim deck needs the bank settling, and the set lacks {', '.join(missing)}")
+    return {name.replace("_tau_ns", "_ns"): p[name] for name in loop_model.SETTLING}
+
+
 def deck_parameters(parameters, scenario):
     p = loop_model.check_parameters(parameters)
     s = check_scenario(scenario)
@@ -174,6 +182,7 @@ def deck_parameters(parameters, scenario):
         "fine_step":     p["fine_step_ff"],
         "coarse_centre": p["coarse_centre"],
         "fine_centre":   p["fine_centre"],
+        **settling_values(p),
         "offset":        s["offset_ff"],
         "record_step":   s["record_ns"] * 1e-9,
         "stop_time":     s["stop_us"] * 1e-6,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel import characterise, cosim, deck, jitter, loop, loop_model
+from esspel import bank_settling, characterise, cosim, deck, jitter, loop, loop_model
 
 STEP_PS       = 20.0
 STOP_US       = 2.0
@@ -52,6 +52,11 @@ def fitted(folder, pool):
         unramped = str(error)
     else:
         parameters.update(by_temperature)
+    # The banks' settling comes from the bank_step bench's fit at this corner
+    try:
+        parameters.update(bank_settling.corner_kernels(bank_settling.read_table(), os.environ["SIGNOFF_CORNER"]))
+    except (OSError, ValueError) as error:
+        missing = missing or f"no bank settling ({error})"
     characterise.write(parameters, folder / "parameters.json")
     return parameters, codes, vtune, budget, missing, unramped
 
@@ -136,7 +141,7 @@ def main():
         # Without the temperature fit the model holds the corner's temperature,
         # so the warm and cold starts still run and the ramps do not.
         if missing is not None:
-            print(f"model bench: the detector characteristic is missing, so no model run was made ({missing})",
+            print(f"model bench: the parameter set is not whole, so no model run was made ({missing})",
                   file=sys.stderr)
         else:
             if unramped is not None:

@@ -27,8 +27,24 @@ Vref   ref   0  PULSE(0 1 {t_first-t_edge/2} {t_edge} {t_edge} {t_ref/2-t_edge} 
 * coarse and fine thermometers.
 Bcoarse code_coarse 0  V = 32*V(a_c5) + 16*V(a_c4) + 8*V(a_c3) + 4*V(a_c2) + 2*V(a_c1) + V(a_c0)
 Bfine   code_fine   0  V = 32*V(a_f5) + 16*V(a_f4) + 8*V(a_f3) + 4*V(a_f2) + 2*V(a_f1) + V(a_f0)
-Bcap    capacitance 0  V = {coarse_step}*(V(code_coarse)-{coarse_centre})
-+                        + {fine_step}*(V(code_fine)-{fine_centre}) + {offset} + V(drift)
+Bcset   coarse_set  0  V = {coarse_step}*(V(code_coarse)-{coarse_centre})
+Bfset   fine_set    0  V = {fine_step}*(V(code_fine)-{fine_centre})
+
+* Bank settling. Each bank's lag node follows its settled offset with the
+* closing time constant while the offset lies above it, else the opening
+* one, and the lagging share of the difference is taken off the offset.
+* A share above one moves the tank the other way first. The lag nodes start
+* at zero, which costs nothing: with time constants of at most a few tens of
+* ns they have settled long before band search's first move.
+Bclag   0 coarse_lag   I = 1m*(V(coarse_set)-V(coarse_lag))
++                        / (V(coarse_set) > V(coarse_lag) ? {coarse_close_ns} : {coarse_open_ns})
+Cclag   coarse_lag 0   1p
+Bflag   0 fine_lag     I = 1m*(V(fine_set)-V(fine_lag))
++                        / (V(fine_set) > V(fine_lag) ? {fine_close_ns} : {fine_open_ns})
+Cflag   fine_lag 0     1p
+Bcap    capacitance 0  V = V(coarse_set) + V(fine_set) + {offset} + V(drift)
++   - (V(coarse_set) > V(coarse_lag) ? {coarse_close_share} : {coarse_open_share})*(V(coarse_set)-V(coarse_lag))
++   - (V(fine_set) > V(fine_lag) ? {fine_close_share} : {fine_open_share})*(V(fine_set)-V(fine_lag))
 
 * The temperature node holds degrees C as volts
 Nvco   vtune capacitance temperature theta  vco_fit

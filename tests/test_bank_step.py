@@ -211,6 +211,7 @@ def test_failed_run_fails_the_bench(tmp_path, monkeypatch, bench):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     (tmp_path / "cells.spice").write_text("")
     with pytest.raises(SimulationError):
         bench.main()

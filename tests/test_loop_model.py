@@ -62,14 +62,6 @@ def with_table(parameters, offsets, charges):
     return parameters
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    path = tmp_path_factory.mktemp("osdi") / "vco_phase.osdi"
-    subprocess.run([shutil.which("openvaf"), str(PROJECT / "model" / "vco_phase.va"), "-o", str(path)],
-                   check=True, capture_output=True)
-    return path
-
-
 # ------------------------------------------------------------------------------
 # Linear analysis
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 The loop model is a behavioural copy of the sub-sampling loop in ngspice, with no carrier, so it runs microseconds of lock in seconds. The oscillator (vco_phase.va, compiled by OpenVAF) integrates its excess phase theta in VCO radians from a fitted tuning curve. The gain is linear in VTUNE through the two window edges, so the curve is a parabola through the frequency at 0.9 V, and it is held flat outside the pump compliance of 0.35 to 1.45 V.
 
-The oscillator has two more inputs. The `capacitance` node carries the bank offset in fF against the stored codes, (coarse - coarse_centre)·coarse_step_ff + (fine - fine_centre)·fine_step_ff, and the tank follows the LC law f = f_tune/sqrt(1 + C/844 fF). The `temperature` node carries the die temperature in °C as a voltage, so a ramp source can drive it. The centre frequency and the gain follow parabolas in temperature through the fits at -40, 27 and 125 °C, and so do the pulse width and the divider delay.
+The oscillator has two more inputs. The `capacitance` node carries the bank offset in fF against the stored codes, (coarse - coarse_centre)·coarse_step_ff + (fine - fine_centre)·fine_step_ff, and the tank follows the LC law f = f_tune/sqrt(1 + C/844 fF). In the cosim deck each bank's part of that offset settles after a step: a share of the step arrives late, following a lag node with its own time constant, and the share and the time constant depend on the bank and on whether its units close (the offset rises) or open. A share above one moves the tank the other way first. The four kernels come from the bank_step bench (section 4.1). The `temperature` node carries the die temperature in °C as a voltage, so a ramp source can drive it. The centre frequency and the gain follow parabolas in temperature through the fits at -40, 27 and 125 °C, and so do the pulse width and the divider delay.
 
 At each reference edge the detector tracks the measured charge per reference cycle on a hold capacitor while SCLK is high and holds it from the SCLK falling edge, which is the sampling instant. The charge comes from the detector bench's characteristic, a table of charge against the delay of the tank's zero crossing over one whole VCO period, interpolated at the loop's tank amplitude. It therefore carries the saturation and the asymmetry of the real pump. During a pulse PUL of width Tp from the sampling instant the pump delivers that charge into VTUNE at an even rate. The sampling delay is present in the run as it is in the circuit. The phase error is theta at 5 GHz in ps (1 rad is 31.83 ps), and zero is the table's restoring zero crossing.
 
@@ -37,6 +37,8 @@ A run takes one parameter set, a JSON object whose keys are listed below. A miss
 | fine_step_ff        | fF    | 0.85       | tank capacitance of one fine unit |
 | coarse_centre       |       | 32         | coarse code of the tuning fit |
 | fine_centre         |       | 31         | fine code of the tuning fit |
+| coarse_close_share, coarse_open_share, fine_close_share, fine_open_share | | 0 each | share of a bank step that lags, for units closing and opening |
+| coarse_close_tau_ns, coarse_open_tau_ns, fine_close_tau_ns, fine_open_tau_ns | ns | 1 each | time constant of that share |
 | fit_temperatures_c  | °C    | -40, 27, 125 | temperatures of the lists below, increasing |
 | f_centre_by_temperature_ghz     | GHz   | 5.0 each  | f_centre at each fit temperature |
 | kv_by_temperature_mhz_per_v     | MHz/V | 60 each   | gain at 0.9 V at each fit temperature |
@@ -45,7 +47,7 @@ A run takes one parameter set, a JSON object whose keys are listed below. A miss
 | characteristic_offset_ps | ps | -100 to 95 | delay of the tank's rising zero crossing after the sampling edge, increasing, one VCO period |
 | characteristic_charge_fc | fC | sine, 60.75 peak | SSCP charge into VTUNE in one reference cycle, positive raising VTUNE |
 
-The centre gives K_loop = A·gm·Tp/Tref = 9.49 µA/rad.
+The centre gives K_loop = A·gm·Tp/Tref = 9.49 µA/rad. Its banks step at once. The eight settling keys go together, and a set without them is taken only by the loop deck, whose banks never step.
 
 A run also takes the settings below, which stand for the control bits that the logic drives.
 
@@ -77,6 +79,10 @@ The unity-gain frequency sits 4% below the 5.66 MHz budget, which is the asympto
 The model bench fits every value at the corner's process and supply. It finds the stored codes as the loop bench does, and then runs the oscillator's tuning probes at the corner's own temperature at VTUNE 0.65, 0.9 and 1.15 V. Two more tuning runs at 0.9 V, with the coarse code moved by 2 and the fine code by 16, give the bank steps by the LC law at the model's tank capacitance of 844 fF. The block benches (detector, pulser, filter, helper pump, PFD, dead zone, CML divider and TSPC divider) run once at the corner.
 
 The temperature fit adds a tuning run at 0.9 V and the pulser, CML divider and TSPC divider benches at each fit temperature other than the corner's own. Those runs include a copy of the corner's header that ends in a `.temp` card, which overrides the corner's own temperature (checked in ngspice with a kit resistor and `temper`). The detector's characteristic is read from the detector bench's `characteristic.txt`, interpolated linearly between its amplitudes at the tank amplitude of the 0.9 V tuning run, and resampled to 1 ps over one VCO period. A missing or garbled table stops the fit. Without it the model bench still prints the other fitted values and the loop analysis, which needs no table, but it makes no model run, so every row that reads a run's figure fails for want of it.
+
+### 4.1 Bank settling
+
+The banks' settling is not fitted in the model bench, because it would repeat the bank_step twins (about 470 CPU-s a corner). The bank_step bench fits it at each corner from its five twins (esspel/bank_settling.py). A step whose final delay slope is s moves each edge by -s·share·tau·(1 - exp(-t/tau)) against the line at its final frequency, and a carry is the sum of its coarse part and its CARRY - 1 fine units. For given time constants the lag areas share·tau follow by least squares over all five curves, so the carries, which move the tank most, weigh most. The time constants are searched on a grid of 60 from 0.05 to 200 ns, one kernel at a time, for four rounds. `make settling` runs the bench at the three corners and writes the fits to model/bank_settling.json, and the model bench takes the entry of its corner. The bank_step bench compares the table with its own fit (row `settling_table`), so the table cannot fall behind the banks unnoticed. The kernels are those of the corner's temperature and hold through a ramp, and a move of several units, as band search makes, is taken in proportion to the units moved.
 
 The gm figure carries the detector bench's K_loop from its own tank amplitude of 1.35 V to the loop's amplitude, and only the loop analysis uses it. The model run uses the table, whose slope at its lock point is printed as `k_loop_table_ua_per_rad`.
 
