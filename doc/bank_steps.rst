@@ -160,14 +160,15 @@ a whole lagging share (1.09, 6.85 ns), because one fine step up read
 
 With the tt kernels of the former idle rail the model bench (``signoff sim
 signoff/esspel.toml model --corner tt``, model on the schematic blocks, run
-by hand on the working tree of commit d227d6c) read 0 slips and
+by hand on the working tree of an earlier try of this work, not in the
+history) read 0 slips and
 0 flags in every ramp, as with banks that step at once in the sign-off run
 of 90b3e75. The largest phase error from the lock point read 13.13, 12.44
 and 17.56 ps in the ramps up, down and fast, against 13.21, 12.56 and
 17.60 ps. The ramp down takes two carries, and over the 200 ns after each
 the phase moved by at most 9.26 and 9.40 ps from its value before it,
 against 8.63 and 8.68 ps with banks that step at once (records of both runs
-read by hand). In the sign-off run of 20c103b, on the table above, every
+read by hand). In the sign-off run of 19170a3, on the table above, every
 ramp at every corner read 0 slips and 0 LOL flags, with largest phase
 errors of 11.3 to 21.7 ps (the ramp down at ss_hot the largest). The
 kernels are those of the corner's temperature and hold through the ramp.
@@ -250,7 +251,7 @@ bench, carry twin included, took 2103 CPU-s at tt.
 ----------
 
 The figures below come from the sign-off run of a clean clone of commit
-20c103b (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
+19170a3 (schematic, oscillator alone, ``bank_step`` and ``bank_carry``
 benches), with the fine bank's quartered plate rail and P+ poly plate
 resistors (section 7) and the coarse bank's faster idle rail (section 8).
 A carry's net step is in fine units, positive where the tank speeds up; an
@@ -411,8 +412,8 @@ resistors are now a quarter of their length (l = 1.25 and 3.175 µm,
 ``esspel/generate_bank_coarse.py``, ``make banks``), which keeps the rail
 at 1.285 V against 1.290 V at tt and draws 276 µA.
 
-The runs below were made by hand on the working tree of commit d227d6c
-with that one change, schematic. The loop bench at tt (``signoff sim
+The runs below were made by hand on the working tree of an earlier try of
+this work (not in the history) with that one change, schematic. The loop bench at tt (``signoff sim
 signoff/esspel.toml loop --corner tt``, 1766 CPU-s) read a carry peak of
 12.03 ps against 19.88 ps in the sign-off run of fe474e8, and the held
 twin stayed within 1.6 ps of the lock point over its 20 cycles, where it
@@ -425,8 +426,8 @@ read a worst carry of 10.74, 11.38 and 6.77 ps at tt, ss_hot and ff_cold
 (9.79, 10.89 and 8.03 ps before) and a worst fine step of 0.62, 1.31 and
 0.26 ps (3.37, 1.32 and 0.30 ps before). The carry down's slow part is the
 opening coarse unit itself, not the rail. The sign-off run of a clean clone
-of commit 20c103b, which brought the change in, read the same ``bank_step``
-figures and carry peaks of 12.03, 27.41 and 11.99 ps at tt, ss_hot and
+of commit 19170a3, whose parent cc101cc brought the change in, read the
+same ``bank_step`` figures and carry peaks of 12.03, 27.41 and 11.99 ps at tt, ss_hot and
 ff_cold, a step error against the model of 3.22, 5.19 and 21.02 % (8.53,
 6.30 and 26.02 % in the run of fe474e8) and a power of 22.53, 17.79 and
 28.45 mW.

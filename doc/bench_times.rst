@@ -1211,8 +1211,15 @@ runs before it. Over the three runs of the same decks the CPU total thus
 spread from 258 to 320 CPU-min on this machine; the latest, 258 CPU-min,
 is the lowest measured.
 
-13. Sign-off run of commit 20c103b
-----------------------------------
+13. Sign-off runs of an earlier try of the bank settling
+--------------------------------------------------------
+
+The commits named in this section (d227d6c, 20c103b, b7c2b79 and e42287e)
+belong to an earlier try of the bank settling whose work did not land; they
+are not in this history. Their code, decks and open list came back as
+commit cc101cc, whose tree equals that of e42287e but for the records of
+these runs, and commit 19170a3, which regenerates the settling table with
+the same kernels (section 14).
 
 The sign-off run of a clean clone of commit 20c103b (``.ci/run`` on 8
 cores) took 32 min 25 s and ended SIGNOFF OPEN, with every failure on its
@@ -1304,3 +1311,73 @@ machine's spread from one run to the next, as in section 12, not work
 added. Two earlier attempts are not counted. The first was stopped after
 2 minutes, but part of its test run went on beside the second, which ran
 on a shared machine and took 39 min 34 s with the same figures.
+
+14. Sign-off run of commit 19170a3
+----------------------------------
+
+The sign-off run of a clean clone of commit 19170a3 (``.ci/run`` on 8
+cores, nothing else running) took 38 min 54 s and ended SIGNOFF OPEN, with
+every failure on its ``signoff/pending`` and 468 pytest cases passed. Its
+``report.json`` gives 2123 s for the spec check and 154 s for the faults
+check (3 of 3 caught). ``/usr/bin/time`` around the whole ``.ci/run`` read
+17284 s of user and 541 s of system CPU time, 297 CPU-min in all (763 %).
+Its decks are those of the runs of section 13, and every figure of its
+report equals theirs. Against the run of 20c103b the model bench took 20 %
+longer at every corner and the loop bench 20 to 23 %, which sets the end of
+the spec check; the short benches moved by -19 to +59 % (sampler_load and
+detector the most, the bank_carry and vco benches at tt shorter). With the
+same work in both runs this is the spread from one run to the next of
+section 12, which the CPU total, 297 against 241 CPU-min, shares.
+
+The table gives each bench's wall time at each corner, from the first and
+the last file written in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2120
+     - 2115
+     - 2122
+     - at nice 10; ends last
+   * - loop
+     - 1917
+     - 1826
+     - 1936
+     -
+   * - bank_step
+     - 876
+     - 879
+     - 789
+     -
+   * - vco
+     - 419
+     - 466
+     - 678
+     -
+   * - logic
+     - 310
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 264
+     - 242
+     - 241
+     -
+   * - detector, dead_zone, bank_carry, cml_div4
+     - 225, 158, 131, 96
+     - 230, 150, 151, 80
+     - 192, 128, 190, 110
+     -
+   * - tank_hold (-40 °C), divider (at the corner and -40 °C)
+     - 64, 21 and 24
+     - 61, 19 and 58
+     - 62, 22 and 19
+     -

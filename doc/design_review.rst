@@ -327,7 +327,7 @@ part stands in ``signoff/pending``.
        the ``bank_step`` twins at each corner (section 4).
      - ``bank_step`` bench: ``carry_excursion`` and ``fine_excursion`` at
        every corner, with ``coarse_settle_ns`` beside them; in the
-       sign-off run of 20c103b both hold at every corner (at most 11.38
+       sign-off run of 19170a3 both hold at every corner (at most 11.38
        and 1.31 ps; 31.42 and 5.16 ps at ss_hot in the run of 061daf4),
        and ``settling_table`` holds the model's settling table to the
        run's own fit (0.00 ps). ``loop`` bench: ``carry_hold``,
@@ -423,9 +423,10 @@ part stands in ``signoff/pending``.
      - Met: the sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
        on 8 cores, with the carry twin added, and its faults 158 s; the run
        of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min; the
-       run of 20c103b, with the faster idle rail and the settling fit,
-       32 min 25 s and 241 CPU-min (``doc/bench_times.rst``, sections 11
-       to 13).
+       run of an earlier try's commit with the faster idle rail and the
+       settling fit, 32 min 25 s and 241 CPU-min, and the run of 19170a3,
+       with the same decks, 38 min 54 s and 297 CPU-min
+       (``doc/bench_times.rst``, sections 11 to 14).
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient

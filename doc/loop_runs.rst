@@ -776,9 +776,9 @@ difference, so neither takes the drift.
 
 ``make lock CORNER=ss_hot`` (the ``lock_whole`` bench, schematic, 0.8 µs,
 one core) ran twice on the thermometer coarse bank, each in a clone of the
-project: on commit d227d6c, with the idle rail's former 5 kΩ divider, and
-on the working tree that became the next commit, with the divider at a
-quarter of that (``doc/bank_steps.rst``, section 8). The table gives both.
+project: on a commit of an earlier try of this work that is not in the
+history, with the idle rail's former 5 kΩ divider, and on the working tree
+that became commit cc101cc, with the divider at a quarter of that (``doc/bank_steps.rst``, section 8). The table gives both.
 
 .. list-table::
    :header-rows: 1
