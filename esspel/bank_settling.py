@@ -19,6 +19,10 @@ TABLE   = Path(__file__).resolve().parents[1] / "model" / "bank_settling.json"
 TAUS    = np.geomspace(0.05e-9, 200e-9, 60)
 ROUNDS  = 4
 CARRY   = re.compile(r"^carry_units\s*=\s*(\d+)\s*$", re.MULTILINE)
+# The range of each kernel value, as (low, high, low allowed), that both the
+# table and the loop model's parameter set accept
+LIMITS  = {f"{kernel}_{value}": limits for kernel in KERNELS
+           for value, limits in (("share", (-10.0, 10.0, True)), ("tau_ns", (0.0, 1000.0, False)))}
 
 
 # ------------------------------------------------------------------------------
@@ -124,18 +128,21 @@ def figures(steps, carry, table=None, corner=None):
 # Table
 # ------------------------------------------------------------------------------
 def check_kernels(kernels, where):
-    """A copy of one corner's kernels, every value a finite number and every tau positive."""
+    """A copy of one corner's kernels, every value a finite number inside
+    LIMITS (every tau positive)."""
     if not isinstance(kernels, dict):
         raise ValueError(f"{where} is not a table of kernels")
-    expected = {f"{kernel}_{value}" for kernel in KERNELS for value in ("share", "tau_ns")}
-    if set(kernels) != expected:
-        raise ValueError(f"{where} must hold exactly {', '.join(sorted(expected))}")
+    if set(kernels) != set(LIMITS):
+        raise ValueError(f"{where} must hold exactly {', '.join(sorted(LIMITS))}")
     checked = {}
     for name, value in kernels.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise ValueError(f"{where}: {name} is not a finite number")
+        low, high, low_allowed = LIMITS[name]
         if name.endswith("_tau_ns") and not value > 0:
             raise ValueError(f"{where}: {name} must be positive")
+        if value < low or (value == low and not low_allowed) or value > high:
+            raise ValueError(f"{where}: {name} = {value} is outside {low:g} to {high:g}")
         checked[name] = float(value)
     return checked
 

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from esspel.bank_settling import KERNELS
+from esspel.bank_settling import LIMITS as SETTLING_LIMITS, check_kernels
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 DECK = PROJECT / "model" / "loop.sp"
@@ -64,9 +64,8 @@ BY_TEMPERATURE = {
     "divider_delay_by_temperature_ns":    (0.0, 6.4,      True),
 }
 # Bank settling (esspel/bank_settling.py), all or none: the lagging share of
-# a step and its time constant for each bank and direction
-SETTLING = {f"{kernel}_{value}": limits for kernel in KERNELS
-            for value, limits in (("share", (-10.0, 10.0, True)), ("tau_ns", (0.0, 1000.0, False)))}
+# a step and its time constant for each bank and direction, checked there
+SETTLING = tuple(SETTLING_LIMITS)
 CHARACTERISTIC = ("characteristic_offset_ps", "characteristic_charge_fc")
 MINIMUM_POINTS = 16
 
@@ -150,13 +149,15 @@ def check_parameters(parameters, table=True):
     if table or any(name in parameters for name in CHARACTERISTIC):
         expected += CHARACTERISTIC
     # A set without the bank settling steps its banks at once, and only the cosim deck needs it
-    if any(name in parameters for name in SETTLING):
+    settled = any(name in parameters for name in SETTLING)
+    if settled:
         expected += SETTLING
     _check_keys(parameters, expected, "parameter set")
 
     checked = {name: _number(name, parameters[name], *limits) for name, limits in SCALARS.items()}
     checked.update({name: _code(name, parameters[name], highest) for name, highest in CODES.items()})
-    checked.update({name: _number(name, parameters[name], *SETTLING[name]) for name in SETTLING if name in expected})
+    if settled:
+        checked.update(check_kernels({name: parameters[name] for name in SETTLING}, "the bank settling"))
 
     window = _list("window_v", parameters["window_v"], 2)
     gains = _list("kv_mhz_per_v", parameters["kv_mhz_per_v"], 2)
