@@ -810,5 +810,35 @@ two tank cycles, against -7 to -32 ps with the former rail, so the divider
 lost two tank cycles at the start while the loop locked the tank to the
 right phase. The wide dead zone's flag stayed clear, but the narrow dead
 zone of the handover would pass that offset. Why the divider lost them is
-not probed (``lock_whole_ss_hot`` in ``signoff/pending``). ``make
-lock-corners`` has not been run at tt and ff_cold on the thermometer bank.
+not probed (``lock_whole_ss_hot`` in ``signoff/pending``).
+
+``make lock-corners CORNERS="tt ff_cold"`` then ran the same bench at tt
+and ff_cold on a clean clone of commit 3d0c86e (thermometer bank, faster
+idle rail, schematic, 0.8 µs, one core a corner, both at once). Both
+settle, and the divided edge stays near its expected offset, so the two
+lost tank cycles are seen at ss_hot only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - whole_lock_error_ps (lock row at most 2)
+     - 0.246
+     - 0.225
+   * - whole_div_offset_ps, first 20 cycles (expected)
+     - -25.38 (-16.18)
+     - 32.99 (20.18)
+   * - whole_dead_zone_flag
+     - 0
+     - 0
+   * - whole_power_mw, last 20 cycles
+     - 22.54
+     - 28.45
+
+The two runs took 40 min 3 s of wall time and 4806 s of CPU time together
+(``/usr/bin/time`` around ``make lock-corners``, user and system), about
+2400 s each. On the binary bank of commit a83e2ba they had read 0.587 and
+0.220 ps (section 8.2).

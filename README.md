@@ -61,7 +61,7 @@ The figures below were printed by the sign-off run of a clean clone of commit 19
 | Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.78 | 1.48 | 0.81 | bank_carry bench, oscillator alone, schematic, run of 19170a3 |
 | Detector gain (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of 19170a3 |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags (model bench, model with the logic, run of 19170a3). The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). The coarse bank's idle rail has a quarter of its former resistance, so the oscillator's start no longer leaves the open plates, and the tank with them, drifting through the loop bench's twins (`doc/bank_steps.rst`, section 8). In the bank_step bench (oscillator alone, schematic, run of 19170a3) every bank step holds its row at every corner, and the coarse step settles within 0.69 ns (at ss_hot, the slowest). In the loop bench's carry twin (schematic, run of 19170a3) no divided edge is lost, but its phase difference from the held twin is largest at its last cycle at every corner, growing by 0.1, 0.3 and 0.5 ps a cycle at the end at tt, ss_hot and ff_cold, because the sampling pump's saturated charge corrects the carry's net step slowly (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, sections 5 and 8). The model's banks settle by kernels that the bank_step bench fits to its twins at each corner (`model/bank_settling.json`, written by `make settling`), and the ramps above run with them (`doc/bank_steps.rst`, section 4). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model (loop bench, schematic against model, 21.0 %), which stands open. `make lock CORNER=ss_hot` (the whole transistor deck from the warm start, lock_whole bench, schematic, 0.8 µs) settled on the thermometer bank with the faster idle rail to 0.494 ps, where the binary bank missed by 26.72 ps, but its divided edge started two tank cycles late (`lock_whole_ss_hot` in `signoff/pending`, `doc/loop_runs.rst`, section 8.4); it has not been run at tt and ff_cold on the thermometer bank, and on the binary bank of commit a83e2ba it read 0.587 and 0.220 ps there (`doc/loop_runs.rst`, section 8.2). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags (model bench, model with the logic, run of 19170a3). The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). The coarse bank's idle rail has a quarter of its former resistance, so the oscillator's start no longer leaves the open plates, and the tank with them, drifting through the loop bench's twins (`doc/bank_steps.rst`, section 8). In the bank_step bench (oscillator alone, schematic, run of 19170a3) every bank step holds its row at every corner, and the coarse step settles within 0.69 ns (at ss_hot, the slowest). In the loop bench's carry twin (schematic, run of 19170a3) no divided edge is lost, but its phase difference from the held twin is largest at its last cycle at every corner, growing by 0.1, 0.3 and 0.5 ps a cycle at the end at tt, ss_hot and ff_cold, because the sampling pump's saturated charge corrects the carry's net step slowly (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, sections 5 and 8). The model's banks settle by kernels that the bank_step bench fits to its twins at each corner (`model/bank_settling.json`, written by `make settling`), and the ramps above run with them (`doc/bank_steps.rst`, section 4). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model (loop bench, schematic against model, 21.0 %), which stands open. `make lock CORNER=ss_hot` (the whole transistor deck from the warm start, lock_whole bench, schematic, 0.8 µs) settled on the thermometer bank with the faster idle rail to 0.494 ps, where the binary bank missed by 26.72 ps, but its divided edge started two tank cycles late (`lock_whole_ss_hot` in `signoff/pending`, `doc/loop_runs.rst`, section 8.4); `make lock-corners` at tt and ff_cold on commit 3d0c86e (same bench, schematic) settled to 0.246 and 0.225 ps with the divided edge at -25.4 and 33.0 ps of the reference, near the expected -16.2 and 20.2 ps, against 0.587 and 0.220 ps on the binary bank of commit a83e2ba (`doc/loop_runs.rst`, sections 8.2 and 8.4). The TSPC drives DIV through two skewed inverters that centre the divided edge in the narrow dead zone (section 8.3).
 
 Further block figures, all on the schematic and printed by the same sign-off run of 19170a3.
 
