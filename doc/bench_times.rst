@@ -1381,3 +1381,75 @@ the last file written in its run folder.
      - 61, 19 and 58
      - 62, 22 and 19
      -
+
+15. Sign-off run of commit b865ef6
+----------------------------------
+
+The sign-off run of a clean clone of commit b865ef6 (``.ci/run`` on 8
+cores, nothing else running) took 35 min 8 s and ended SIGNOFF OPEN, with
+every failure on its ``signoff/pending`` and 468 pytest cases passed. Its
+``report.json`` gives 1915 s for the spec check and 133 s for the faults
+check (3 of 3 caught). ``/usr/bin/time`` around the whole ``.ci/run`` read
+15552 s of user and 509 s of system CPU time, 268 CPU-min in all (761 %).
+The commit adds to 19170a3 one range check for the bank settling kernels,
+which changes no deck, and docs; its report's figures equal those of
+section 14 to the last digit.
+
+The CPU total is 29 CPU-min below that of section 14, but 10 CPU-min above
+the 258 CPU-min of the run of 90b3e75 (section 12) and 27 above the lowest
+measured, 241 CPU-min (section 13). Every run since section 11 did the same
+work, so these totals differ by this machine's spread from one run to the
+next, not by work taken out: no bench was made cheaper here. The cut that
+would lower the total for a machine with fewer cores is the one that
+design review R35 names, the block and oscillator fits that the loop and
+model benches each make at every corner, and it is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 1915
+     - 1915
+     - 1905
+     - at nice 10; ends last
+   * - loop
+     - 1705
+     - 1679
+     - 1715
+     -
+   * - bank_step
+     - 872
+     - 869
+     - 716
+     -
+   * - vco
+     - 523
+     - 482
+     - 636
+     -
+   * - logic
+     - 317
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 190
+     - 181
+     - 182
+     -
+   * - detector, dead_zone, bank_carry, cml_div4
+     - 176, 134, 134, 89
+     - 186, 131, 132, 72
+     - 162, 113, 138, 115
+     -
+   * - tank_hold (-40 °C), divider (at the corner and -40 °C)
+     - 48, 19 and 21
+     - 49, 18 and 66
+     - 46, 22 and 16
+     -

@@ -424,9 +424,11 @@ part stands in ``signoff/pending``.
        on 8 cores, with the carry twin added, and its faults 158 s; the run
        of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min; the
        run of an earlier try's commit with the faster idle rail and the
-       settling fit, 32 min 25 s and 241 CPU-min, and the run of 19170a3,
-       with the same decks, 38 min 54 s and 297 CPU-min
-       (``doc/bench_times.rst``, sections 11 to 14).
+       settling fit, 32 min 25 s and 241 CPU-min, and the runs of 19170a3
+       and b865ef6, with the same decks, 38 min 54 s and 297 CPU-min and
+       35 min 8 s and 268 CPU-min (``doc/bench_times.rst``, sections 11
+       to 15). The CPU total has not fallen below the 241 to 258 CPU-min
+       of the earlier runs of these decks.
    * - R36
      - ``make lock`` ran its transient twice. The chunk stops repeated the
        end time, and a resume after the end starts ngspice's transient
