@@ -2,8 +2,10 @@
 # Makefile                      Esspel build, lock run and tests
 # ==============================================================================
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG  := signoff/esspel.toml
+DRAWN   := signoff/cml_div4.toml
 CORNER  ?= tt
 # Faults share the cores, so half as many again as the machine has keeps
 # every corner of a fault running at once
@@ -12,7 +14,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
 
-.PHONY: all model lock lock-corners vco banks settling test pytest signoff pending plots clean
+.PHONY: all model layout layout-plot lock lock-corners vco banks settling test pytest signoff pending plots clean
 
 all: model
 
@@ -24,6 +26,22 @@ model: build/model/vco_phase.osdi build/model/vco_carrier.osdi
 build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+# Drawn divider
+# ------------------------------------------------------------------------------
+# Magic writes the GDS and the generated device cells into build/layout,
+# which starts empty so that no earlier cell is read back.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cml_div4.tcl > magic.log 2>&1
+	test -s build/layout/cml_div4.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py build/layout/cml_div4.gds doc/figures/cml_div4_layout.png
 
 # ------------------------------------------------------------------------------
 # Transistor runs
@@ -42,14 +60,14 @@ EMPTY :=
 SPACE := $(EMPTY) $(EMPTY)
 COMMA := ,
 
-lock: model
+lock: model layout
 	@$(call lock_run,$(CORNER))
 
 # One core a corner, all corners at once
-lock-corners: model
+lock-corners: model layout
 	@$(call lock_run,$(subst $(SPACE),$(COMMA),$(CORNERS)))
 
-vco:
+vco: layout
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
 
 # The two banks are written by their generators (tests/test_generated.py
@@ -64,29 +82,31 @@ banks:
 SETTLING_DIR = build/signoff/esspel.sim.bank_step/spec/bank_step
 # signoff sim fails while the table is stale, so its verdict is not waited
 # on; it empties the run folders first, and the fit refuses a missing twin.
-settling:
+settling: layout
 	-$(SIGNOFF) sim -j 3 $(CONFIG) bank_step --corner $(subst $(SPACE),$(COMMA),$(CORNERS))
 	$(PYTHON) -m esspel.bank_settling --run "signoff sim bank_step on $$(git describe --always --dirty)" \
 		$(addprefix $(SETTLING_DIR)/,$(CORNERS)) > build/bank_settling.json
 	mv build/bank_settling.json model/bank_settling.json
 
-bench-%:
+bench-%: layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # Sign-off runs even when pytest fails, and either failure fails the target.
-test: model
+test: model layout
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run -j $(JOBS) $(DRAWN) || status=1; \
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
 	exit $$status
 
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: model
+signoff: model layout
+	$(SIGNOFF) run -j $(JOBS) $(DRAWN)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 pending:

@@ -18,8 +18,10 @@
 XRbias   NBD        VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=9.3
 * ten NB units as the diode, ratio 27 to the 2.7 mA of the four tails
 XMdio    NBD        NBD        VSS        VSS sky130_fd_pr__nfet_01v8     w=20   l=1    nf=4  ad=2.9   as=4.35  pd=22.9  ps=34.35
-* 2 pF beside the 4.6 pF of the tail gates
-XCnb     NBD        VSS                   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 2 pF beside the 4.6 pF of the tail gates, in two units under the kit's
+* 30 um limit
+XCnb0    NBD        VSS                   sky130_fd_pr__cap_mim_m3_1 w=30 l=17
+XCnb1    NBD        VSS                   sky130_fd_pr__cap_mim_m3_1 w=30 l=17
 
 * ------------------------------------------------------------------------------
 * Stage 1, tank to 2.5 GHz
@@ -91,11 +93,4 @@ Xr4p1    OUTP       VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr4n0    OUTN       VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 Xr4n1    OUTN       VDD        VSS        sky130_fd_pr__res_high_po_0p35 l=0.7
 
-* ------------------------------------------------------------------------------
-* Routing
-* ------------------------------------------------------------------------------
-Cw_slave1_p  slave1_p   VSS  2f  $ wire estimate
-Cw_slave1_n  slave1_n   VSS  2f  $ wire estimate
-Cw_OUTP      OUTP       VSS  2f  $ wire estimate
-Cw_OUTN      OUTN       VSS  2f  $ wire estimate
 .ends
