@@ -38,32 +38,20 @@ Xq2_r     quarter   RST       VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 * ------------------------------------------------------------------------------
 * Stage 3, clocked by quarter
 * ------------------------------------------------------------------------------
-Xa3_d     a3_mid    q3        VDD       VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* DIV comes straight from the stage. With the drawn divider's wiring the
+* divided edge lands 35 to 46 ps later than on its schematic, which is the
+* delay that two skewed output inverters used to add to centre it in the
+* narrow dead zone.
+Xa3_d     a3_mid    DIV       VDD       VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 Xa3_c     x3        quarter   a3_mid    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xa3_n     x3        q3        VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xa3_n     x3        DIV       VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xb3_p     y3        quarter   VDD       VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 Xb3_d     y3        x3        b3_mid    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 Xb3_c     b3_mid    quarter   VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-Xc3_p     q3        y3        VDD       VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xc3_c     q3        quarter   c3_mid    VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xc3_p     DIV       y3        VDD       VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xc3_c     DIV       quarter   c3_mid    VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xc3_d     c3_mid    y3        VSS       VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xq3_r     q3        RST       VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-
-* ------------------------------------------------------------------------------
-* Output delay
-* ------------------------------------------------------------------------------
-* Two inverters skewed for the rising DIV edge, which the PFD and the count
-* use. They put the divided edge 41, 55 and 31 ps later at tt, ss_hot and
-* ff_cold, so the sampling lock point leaves it near the middle of the narrow
-* dead zone at every corner, where the helper's own lock put it before the
-* handover (the stage-3 output alone left it 51 to 61 ps early at tt and
-* ss_hot, outside the 50 ps zone at ss_hot).
-* strong pull-down: q3 rising gives a fast falling dly
-Xd1_n     dly       q3        VSS       VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xd1_p     dly       q3        VDD       VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-* strong pull-up drives the PFD clock pin and the DIV route
-Xd2_n     DIV       dly       VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xd2_p     DIV       dly       VDD       VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xq3_r     DIV       RST       VSS       VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * wire estimate
 Cw_DIV    DIV       VSS  2f

@@ -1180,3 +1180,45 @@ run, on a machine that other runs kept busy.
        start wanders at the longer step; the twins' difference does not
        take all of it out.
      - The twins stay at 10 ps (``doc/bank_steps.rst``, section 3).
+
+13. Divider layout
+------------------
+
+The notes below were met while the CML divide-by-4 was drawn
+(``layout/cml_div4.tcl``, ``make layout``) and checked with
+``signoff run signoff/cml_div4.toml`` and ``signoff sim`` of its
+``cml_div4`` bench on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The schematic's 32 x 32 µm MIM capacitor on NBD could not be drawn.
+     - The kit's MIM generator stops at 30 µm a side.
+     - Two units of 30 x 17 µm in the schematic and the layout, 1020 µm²
+       against 1024 µm².
+   * - KLayout and Magic flagged ``capm.2b_a`` and ``capm.11`` where a
+       metal3 strap from the bias ring met the capacitor's bottom plate.
+     - Metal3 that is not the bottom plate must keep 1.2 µm from it, even
+       when it joins the plate.
+     - The bottom plate is reached only through the generator's own metal4
+       strip on its right side, with VSS brought there on metal4 under the
+       capacitor.
+   * - Metal3 minimum area (``m3.6``) at the VSS via stack and at one
+       vertical that joined a gate stub to a track 0.1 µm away.
+     - Both left metal3 islands of about 0.15 µm².
+     - Every vertical is at least 0.7 µm long, and the stack has a metal3
+       pad of its own.
+   * - With the tracks of the first floorplan over the tail rows, the tank
+       saw 35.0 fF a side (``cin_ff``) against 18.1 fF on the schematic,
+       slave1_p carried 36.7 fF of wiring, and the divider counted to
+       8.0 GHz at tt.
+     - Every gate and output reached its track on a metal3 vertical of up
+       to 20 µm across the tail and clock rows.
+     - The tracks run beside the rows that they join. The tank then saw
+       26.6 fF a side, slave1_p 28.5 fF, and the divider counted to 9.5,
+       7.5 and 11.5 GHz at tt, ss_hot and ff_cold (``cml_div4`` bench,
+       extracted, ``signoff sim`` on the tree of commit bb573d9).
