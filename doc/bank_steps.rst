@@ -43,7 +43,7 @@ plate resistors are P+ poly of 30.8 kΩ in place of 110 kΩ of xhigh_po
 ----------
 
 ``bank_step`` runs the oscillator alone with the tank loads of the vco bench
-(sampler, CML divider with its wire estimate, output buffer with 150 fF a
+(sampler, the drawn CML divider's extraction, output buffer with 150 fF a
 side and the tank routes of the top level), VTUNE held at half the supply,
 and every code line driven by a kit inverter whose input steps with a
 100 ps edge. Two coarse probes (codes 16 and 48, fine code 31) place the
@@ -432,3 +432,50 @@ ff_cold, a step error against the model of 3.22, 5.19 and 21.02 % (8.53,
 6.30 and 26.02 % in the run of fe474e8) and a power of 22.53, 17.79 and
 28.45 mW.
 
+9. The bank steps with the drawn divider
+----------------------------------------
+
+With the CML divide-by-4's extraction on the tank, its input capacitance
+rose from about 18 to 27 fF a side (``doc/datasheet.rst``, section 1), and
+the coarse code that tunes to 5.0 GHz at tt fell from 23 to 22. The
+``bank_step`` twins are then taken from coarse codes 22 and 23 instead of
+23 and 24. The table compares the bench at tt on the extracted divider
+(sign-off runs of bb573d9 and c61987d, the same figures) with the same
+bench and cells on the schematic divider (``signoff sim --schematic``,
+tt, on the working tree of bb573d9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at tt
+     - Schematic divider
+     - Extracted divider
+   * - coarse code at 5.0 GHz
+     - 23
+     - 22
+   * - carry up, carry down (ps)
+     - 2.37, 10.74
+     - 2.26, 10.14
+   * - fine up, fine down (ps)
+     - 0.63, 0.58
+     - 6.07, 0.52
+   * - fine up settling (ns)
+     - 26.5
+     - 62.7
+
+The fine step up (fine code 0 to 1 at the upper coarse code) departs from
+its line by less than 0.7 ps for the first 30 ns, then drifts to -6.0 ps
+between 35 and 75 ns after the step, and stays there. The carry down,
+taken from the same held twin, moves back by 1.5 ps over the same time.
+The cause of the late drift is not found, and ``fine_excursion`` stands
+open at tt. At ``ss_hot`` the coarse code stayed at 8 and at ``ff_cold`` it
+fell from 42 to 41. The worst carry and fine step read 10.98 and 1.30 ps at
+``ss_hot`` and 6.80 and 0.23 ps at ``ff_cold`` (run of c61987d), against
+11.38 and 1.31 ps and 6.77 and 0.26 ps in the run of b865ef6 on the
+schematic divider.
+
+The model's settling table (``model/bank_settling.json``) was fitted again
+by ``make settling`` on the extracted divider. Its ``run`` field names
+bb573d9 with a dirty tree, which differed from that commit only in
+``doc/failures.rst``.

@@ -1453,3 +1453,97 @@ model benches each make at every corner, and it is not made yet.
      - 49, 18 and 66
      - 46, 22 and 16
      -
+
+16. Sign-off runs with the drawn divider
+----------------------------------------
+
+``make test`` now signs off two configurations in turn: ``signoff/cml_div4.toml``
+(the drawn divider: DRC, LVS, extraction, the ``cml_div4`` bench at three
+corners and its LVS fault), then ``signoff/esspel.toml``, whose decks hold
+the divider's extraction. The ``cml_div4`` bench and its rows moved from the
+second configuration to the first, so it still runs once a corner.
+
+The sign-off run of a clean clone of commit c61987d (``.ci/run`` on 8
+cores, nothing else running) took 57 min 20 s and exited 0. The drawn
+divider's configuration ended SIGNOFF PASS in about 2 minutes (``cml_div4``
+bench 90, 72 and 110 s at tt, ``ss_hot`` and ``ff_cold``, DRC 6 s, LVS and
+extraction 2 s each, fault 4 s). The second ended SIGNOFF OPEN, with every
+failure on its ``signoff/pending``: 3111 s for the spec check and 162 s for
+the faults check (3 of 3 caught). ``/usr/bin/time`` around the whole
+``.ci/run`` read 25412 s of user and 631 s of system CPU time, 434 CPU-min
+in all. The run of commit bb573d9, with the TSPC's output inverters and the
+earlier settling table, took 52 min 38 s and 397 CPU-min.
+
+The run is over the 45 minutes that CI aims at, and its CPU total rose by
+62 % over that of section 15. Part of the rise is the extracted divider:
+143 device instances (each finger and each half of a matched pair is one)
+against the schematic's 48, with 164 capacitors. Run by hand side by side
+on the tree of bb573d9, with at most one other simulation on the machine,
+the ``vco`` bench at tt took 198 s of CPU on the extraction against 151 s
+on the schematic divider (``signoff sim --schematic``), and 30 ns of the
+loop's held twin deck took 88.5 s against 82.1 s. Neither the 24 shorted
+dummy transistors nor the coupling capacitors account for it: the ``vco``
+deck of that run, three copies side by side, took 188.5 s as extracted,
+188.0 s without the dummies and 244 s with every extracted capacitor
+removed. The benches without the divider also ran 5 to 30 % longer
+than in section 15, which is this machine's spread from one run to the
+next. No bench was made cheaper in this work, and the cut that design
+review R35 names is still the one that would bring the total down.
+
+The table gives each bench's wall time in the run of c61987d, from its run
+folder's creation to its last log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 3087
+     - 3087
+     - 3110
+     - at nice 10; ends last
+   * - loop
+     - 2817
+     - 2748
+     - 2834
+     -
+   * - bank_step
+     - 1502
+     - 1412
+     - 1330
+     -
+   * - vco
+     - 766
+     - 772
+     - 1148
+     -
+   * - logic
+     - 328
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 333
+     - 305
+     - 310
+     -
+   * - bank_carry, detector, dead_zone
+     - 287, 195, 178
+     - 272, 168, 154
+     - 237, 205, 141
+     -
+   * - tank_hold (-40 °C)
+     - 124
+     - 137
+     - 119
+     -
+   * - cml_div4 (drawn divider's configuration)
+     - 90
+     - 72
+     - 110
+     -

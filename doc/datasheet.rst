@@ -62,8 +62,8 @@ schematic.
 1.2 Sign-off
 ~~~~~~~~~~~~
 
-``signoff run signoff/cml_div4.toml`` on a clean clone of commit bb573d9
-(``.ci/run``) ended in SIGNOFF PASS. The layout has no DRC violation in the
+``signoff run signoff/cml_div4.toml`` on clean clones of commits bb573d9
+and c61987d (``.ci/run``) ended in SIGNOFF PASS with the same figures. The layout has no DRC violation in the
 kit's KLayout deck or in Magic's full rules, its 48 devices and 7 ports
 match the schematic after parallel devices are merged and shorted dummies
 dropped, and Magic extracts 412.6 fF of wiring capacitance (capacitance
@@ -106,16 +106,24 @@ current.
      - 3.655 to 3.646
      - 17.7 to 26.4
 
-The highest input frequency falls by a third, because the outputs of the
-first stage now carry 26 to 29 fF of wiring where the schematic estimated
-2 fF. It still holds ``divider_max_input`` (at least 7.0 GHz) at every
+The highest input frequency falls by a third, because the nets between the
+first stage's latches now carry 18 to 29 fF of wiring, where the schematic
+estimated 2 fF on the slave's outputs alone. It still holds ``divider_max_input`` (at least 7.0 GHz) at every
 corner, 0.5 GHz above the limit at ``ss_hot``, and the sweep's steps are
 0.5 GHz. The tank sees about 9 fF more on each side, which lowered the
 oscillator's highest band at ``ss_hot`` from 5.171 to 5.158 GHz (``vco``
 bench). The current does not move, since the tails are set by the bias
 column's resistor.
 
-Inside the loop the divided edge lands 35 to 46 ps later than on the
-schematic, the delay of the two extra latch stages' wiring. The TSPC's two
-skewed output inverters, which added about that delay to centre the edge
-in the narrow dead zone, are taken out (``circuits/tspc_div8.spice``).
+Inside the loop the divided edge landed 35 to 46 ps later than on the
+schematic (``loop`` bench held twin, sign-off run of bb573d9 against that
+of b865ef6), and 1.3 and 14.8 ps outside the narrow dead zone at ``ss_hot``
+and ``ff_cold``. The TSPC's two skewed output inverters, which added about
+that delay to centre the edge in the zone, are taken out
+(``circuits/tspc_div8.spice``). The twins' divided edge then lies at most
+-10.0, -10.5 and +37.4 ps from the reference, 47.4, 39.9 and 14.5 ps inside
+the zone at tt, ``ss_hot`` and ``ff_cold`` (sign-off run of c61987d). The
+loop model's divider-path delay, fitted in the same run, is 0.484, 0.650
+and 0.369 ns at room temperature. It holds the d2s delay above and the
+TSPC latency, but not the latches' own delay from the tank crossing
+(``divider_delay_model`` in ``signoff/pending``).

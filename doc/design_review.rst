@@ -203,7 +203,11 @@ part stands in ``signoff/pending``.
      - Per-route estimates from a floorplan in ``vco.spice`` and
        ``esspel_top.spice`` (about 48 fF on each tank side, and SCLK, PUL,
        PULB, VTUNE, NB and PB). The ``vco`` bench carries the same loads.
-     - ``vco`` bench tuning rows at every corner.
+       The CML divide-by-4 is drawn, and every deck that holds it
+       simulates its extraction in place of its estimates.
+     - ``vco`` bench tuning rows at every corner, with the extracted
+       divider on the tank; ``signoff/cml_div4.toml`` (DRC, LVS and
+       extraction of the divider).
    * - R20
      - Nine block benches were read by no row, so CI never judged them.
      - medium
@@ -211,7 +215,10 @@ part stands in ``signoff/pending``.
        helper pump current and mismatch, filter values, window trip points,
        reference buffer delays, bias current and start-up, divider speed and
        ratio, output swing and duty.
-     - Those rows at every corner.
+     - Those rows at every corner. The CML divider's rows
+       (``divide_by_4_low``, ``divide_by_4_d2s``, and the locked
+       ``divider_max_input`` in place of ``divide_by_4_high``) are judged
+       on its extraction in ``signoff/cml_div4.toml``.
    * - R21
      - The sampler cancels its charge only at an exact 50 % reference duty
        cycle.
@@ -453,11 +460,15 @@ part stands in ``signoff/pending``.
        reference starts on the one whose divided edge lands nearest the
        buffered reference edge, as the handover leaves it. The sampling
        lock point then left the divided edge 51 to 61 ps early at tt and
-       ss_hot, so the TSPC drives DIV through two skewed inverters that
-       add 41, 55 and 31 ps at tt, ss_hot and ff_cold and bring the edge
-       near the middle of the narrow dead zone at every corner.
+       ss_hot, so the TSPC drove DIV through two skewed inverters that
+       added 41, 55 and 31 ps at tt, ss_hot and ff_cold and brought the
+       edge near the middle of the narrow dead zone at every corner. The
+       drawn divider's extraction put the edge 35 to 46 ps later, and the
+       inverters are taken out.
      - ``loop`` bench: ``loop_divided_edge`` (the narrow dead zone's width
        less the held twin's largest offset) and ``loop_dead_zone_flag`` at
        every corner. In the sign-off run of commit be16d5c (schematic) the
        margin reads 45.5, 41.2 and 20.6 ps at tt, ss_hot and ff_cold, and
-       the flag stays clear. ``make lock-corners`` prints the whole deck's offset.
+       the flag stays clear. In the sign-off run of commit c61987d (schematic
+       with the extracted divider) it reads 47.4, 39.9 and 14.5 ps, and the
+       flag stays clear. ``make lock-corners`` prints the whole deck's offset.

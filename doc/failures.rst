@@ -1222,3 +1222,21 @@ The notes below were met while the CML divide-by-4 was drawn
        26.6 fF a side, slave1_p 28.5 fF, and the divider counted to 9.5,
        7.5 and 11.5 GHz at tt, ss_hot and ff_cold (``cml_div4`` bench,
        extracted, ``signoff sim`` on the tree of commit bb573d9).
+   * - With the extracted divider in the ``loop`` bench the twins' divided
+       edge stood 1.3 and 14.8 ps outside the narrow dead zone at ss_hot
+       and ff_cold (sign-off run of bb573d9).
+     - The drawn latches' wiring made the divider 35 to 46 ps slower, on
+       top of the TSPC's two skewed output inverters, which added about
+       that delay to centre the edge on the schematic divider.
+     - DIV comes straight from the TSPC's last stage
+       (``circuits/tspc_div8.spice``). The edge then lies 47.4, 39.9 and
+       14.5 ps inside the zone at tt, ss_hot and ff_cold (sign-off run of
+       c61987d, ``doc/loop_runs.rst``, section 8.5).
+   * - The planted fault ``coarse_unit_half`` was no longer caught
+       (sign-off run of bb573d9).
+     - The extracted divider's input capacitance moved tt's coarse code
+       from 23 to 22, so tt's carries switch unit 22, not the halved
+       unit 23.
+     - The fault halves unit 22. ``carry_net_units`` then reads 4.97 at
+       tt (``signoff sim`` of ``bank_carry`` on a patched copy of the
+       tree that became c61987d), and the run of c61987d catches it.

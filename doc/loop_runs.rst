@@ -842,3 +842,44 @@ The two runs took 40 min 3 s of wall time and 4806 s of CPU time together
 (``/usr/bin/time`` around ``make lock-corners``, user and system), about
 2400 s each. On the binary bank of commit a83e2ba they had read 0.587 and
 0.220 ps (section 8.2).
+
+8.5 The drawn divider in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck that holds the CML divide-by-4 now simulates its extracted
+layout (``doc/datasheet.rst``, section 1), and the twins' divided edge
+moved with it. The table gives the ``loop`` bench's held twin in three
+sign-off runs: b865ef6 on the schematic divider, bb573d9 on the extracted
+divider with the TSPC's skewed output inverters, and c61987d on the
+extracted divider with DIV taken straight from the TSPC's last stage. The
+offset is the divided edge's largest offset from the reference in the
+twins, and the margin is the narrow dead zone's width (57.4, 50.4 and
+52.0 ps) less its size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - b865ef6, offset (margin) in ps
+     - -11.8 (45.6)
+     - +8.4 (42.0)
+     - +31.9 (20.1)
+   * - bb573d9, offset (margin) in ps
+     - +34.5 (22.9)
+     - +51.7 (-1.3)
+     - +66.8 (-14.8)
+   * - c61987d, offset (margin) in ps
+     - -10.0 (47.4)
+     - -10.5 (39.9)
+     - +37.4 (14.5)
+
+The extracted latches put the edge 35 to 46 ps later, about what the two
+inverters of section 8.3 had added. Without them the edge lands where the
+stage-3 output alone had put it, less that shift, and every corner holds
+``loop_divided_edge``. The offsets of b865ef6 are its margins taken from
+the zone's width, with the signs of the run of be16d5c. The wide dead
+zone's flag stayed clear in every twin of the three runs.
