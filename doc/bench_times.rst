@@ -1489,9 +1489,9 @@ removed. The cost is the number of instances: a second pair of copies,
 side by side, took 176.1 s as extracted and 134.2 s with the shorted
 dummies dropped and the fingers and halves of each device merged into one
 instance of the summed width (every capacitor kept, diffusion areas left
-out). Such a merged netlist can stand in for Magic's under signoff's
-``extracted`` key only if it keeps the diffusion areas and at least half
-of Magic's capacitance, and it is not built. The benches without the divider also ran 5 to 30 % longer
+out). signoff's ``extracted`` key takes a project's own netlist that
+matches the schematic and holds at least half of Magic's capacitance. A
+merged netlist of that kind, with the diffusion areas kept, is not built. The benches without the divider also ran 5 to 30 % longer
 than in section 15, which is this machine's spread from one run to the
 next. No bench was made cheaper in this work, and the cut that design
 review R35 names is still the one that would bring the total down.
