@@ -158,7 +158,7 @@ proc matched_row {tag xm yc half ring_l ring_r} {
 # {s y x...} {d y x...} {g y x}.
 proc finger_row {tag xm yc wf nf} {
     set hw [expr {$wf / 2.0}]
-    set p 1.29
+    set p 1.29     ;# the generator's finger pitch at l = 1
     device $tag sky130_fd_pr__nfet_01v8 $xm [expr {$yc + $::gate_shift}] 0 \
         w $wf l 1 nf $nf guard 0 full_metal 1 topc 1 botc 0
     set sources {}
@@ -231,6 +231,14 @@ proc vertical {xv ys} {
     vline m3 $xv $y1 $y2 0.42
 }
 
+# a source line across the column, dropped onto both sides of its ring
+proc to_ring {line x0 x1} {
+    set y [lindex $line 1]
+    hline m2 $x0 $x1 $y 0.26
+    via1 $x0 $y
+    via1 $x1 $y
+}
+
 proc line_of {lines name} {
     foreach line $lines {
         if {[lindex $line 0] eq $name} { return $line }
@@ -264,12 +272,7 @@ proc latch {k x0 sizes nets} {
     set hold  [matched_row L${k}_hold  $xm $::y_hold  $hold_w  $x0 $x1]
     set load  [load_row    L${k}_load  $xm $::y_load  $x0 $x1]
 
-    # tail sources to the ring on both sides
-    set line [line_of $tail s]
-    set y [lindex $line 1]
-    hline m2 $x0 $x1 $y 0.26
-    via1 $x0 $y
-    via1 $x1 $y
+    to_ring [line_of $tail s] $x0 $x1
 
     set plan [list \
         $tail  d tail   $tail  g nbd \
@@ -303,11 +306,7 @@ proc bias {x0} {
     ring $x0 0 $x1 $::height
 
     set diode [finger_row B_diode [expr {$x0 + 4.0}] 8.5 5 4]
-    set line [line_of $diode s]
-    set y [lindex $line 1]
-    hline m2 $x0 $x1 $y 0.26
-    via1 $x0 $y
-    via1 $x1 $y
+    to_ring [line_of $diode s] $x0 $x1
 
     # resistor bars: bottom head on NBD, top head on VDD
     set xr [expr {$x0 + 8.5}]
