@@ -76,6 +76,15 @@ Further block figures, printed by the same sign-off run of c61987d.
 | Detector charge table K_loop (µA/rad) | 8.546 | 7.566 | 8.710 | detector inside the model bench, schematic, run of c61987d |
 | Coarse code at 5.0 GHz and CARRY | 22, 9 | 8, 9 | 41, 9 | bank_carry, schematic with the extracted divider, run of c61987d |
 
+The drawn divider's figures moved from its schematic to its extraction as below (cml_div4 bench with its d2s and TSPC load, schematic with wire estimates by `signoff sim` on commit 1e9acfd, extracted in the sign-off run of c61987d; `doc/datasheet.rst`, section 1).
+
+| Figure, schematic to extracted | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Highest input divided by 4 (GHz) | 14.5 to 9.5 | 11.5 to 7.5 | 18.5 to 11.5 |
+| d2s delay (ps) | 124.9 to 127.1 | 159.6 to 163.8 | 88.4 to 88.7 |
+| Divider supply current (mA) | 2.951 to 2.950 | 2.376 to 2.378 | 3.655 to 3.646 |
+| Tank-input capacitance a side (fF) | 18.1 to 26.6 | 18.7 to 27.0 | 17.7 to 26.4 |
+
 The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model, jitter and bank benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
 The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The logic is described in `doc/logic.rst`, the bank steps in `doc/bank_steps.rst`, the jitter budget in `doc/jitter.rst`, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
