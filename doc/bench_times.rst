@@ -1474,8 +1474,15 @@ the faults check (3 of 3 caught). ``/usr/bin/time`` around the whole
 in all. The run of commit bb573d9, with the TSPC's output inverters and the
 earlier settling table, took 52 min 38 s and 397 CPU-min.
 
-The run is over the 45 minutes that CI aims at, and its CPU total rose by
-62 % over that of section 15. Part of the rise is the extracted divider:
+The sign-off run of a clean clone of commit 585251e, which adds to c61987d
+the records of that run, a layout-script change whose GDS is the same
+shape for shape, and the fault patch taken again against it, took
+52 min 29 s and exited 0 with the same figures: 2847 s for the spec check,
+127 s for the faults check (3 of 3 caught), and 23226 s of user and 545 s
+of system CPU time, 396 CPU-min.
+
+Both runs are over the 45 minutes that CI aims at, and their CPU totals rose by
+48 to 62 % over that of section 15. Part of the rise is the extracted divider:
 143 device instances (each finger and each half of a matched pair is one)
 against the schematic's 48, with 164 capacitors. Run by hand side by side
 on the tree of bb573d9, with at most one other simulation on the machine,

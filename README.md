@@ -32,7 +32,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The figures below were printed by the sign-off run of a clean clone of commit c61987d (`.ci/run`, 57 min 20 s on 8 cores, 434 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 3111 s, faults check 162 s, SIGNOFF OPEN: every failure is on its `signoff/pending`), on the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist in every deck that holds it) or by the loop model fitted at that corner to those block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The run's times are in `doc/bench_times.rst`, section 16. The drawn divider's own figures, and how they moved from its schematic to its extraction, are in `doc/datasheet.rst`, section 1.
+The figures below were printed by the sign-off run of a clean clone of commit c61987d (`.ci/run`, 57 min 20 s on 8 cores, 434 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 3111 s, faults check 162 s, SIGNOFF OPEN: every failure is on its `signoff/pending`; the run of 585251e, 52 min 29 s and 396 CPU-min, printed the same figures), on the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist in every deck that holds it) or by the loop model fitted at that corner to those block benches. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The run's times are in `doc/bench_times.rst`, section 16. The drawn divider's own figures, and how they moved from its schematic to its extraction, are in `doc/datasheet.rst`, section 1.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
