@@ -123,7 +123,8 @@ that delay to centre the edge in the zone, are taken out
 (``circuits/tspc_div8.spice``). The twins' divided edge then lies at most
 -10.0, -10.5 and +37.4 ps from the reference, 47.4, 39.9 and 14.5 ps inside
 the zone at tt, ``ss_hot`` and ``ff_cold`` (sign-off run of c61987d). The
-loop model's divider-path delay, fitted in the same run, is 0.484, 0.650
-and 0.369 ns at room temperature. It holds the d2s delay above and the
+loop model's divider-path delay, fitted by the ``model`` bench of the same
+run to the divider path deck on the extracted divider, is 0.484, 0.650 and
+0.369 ns at room temperature at tt, ``ss_hot`` and ``ff_cold``. It holds the d2s delay above and the
 TSPC latency, but not the latches' own delay from the tank crossing
 (``divider_delay_model`` in ``signoff/pending``).

@@ -389,10 +389,8 @@ lappend xs(OUTP) $x_edge
 lappend xs(OUTN) $x_edge
 lappend xs(NBD) [expr {$x_cap - 0.5}]
 foreach n [array names xs] {
-    set x1 [expr {[tcl::mathfunc::min {*}$xs($n)] - 0.31}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs($n)] + 0.31}]
-    if {$n in {INP INN}} { set x1 0.0 }
-    if {$n in {OUTP OUTN}} { set x2 $x_edge }
+    set x1 [expr {max(0.0, [tcl::mathfunc::min {*}$xs($n)] - 0.31)}]
+    set x2 [expr {min($x_edge, [tcl::mathfunc::max {*}$xs($n)] + 0.31)}]
     hline m4 $x1 $x2 $track($n) 0.62
 }
 
