@@ -14,7 +14,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
 
-.PHONY: all model layout layout-plot lock lock-corners vco banks settling test pytest signoff pending plots clean
+.PHONY: all model layout merged layout-plot lock lock-corners vco banks settling test pytest signoff pending plots results clean
 
 all: model
 
@@ -40,6 +40,16 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cml_div4.tcl > magic.log 2>&1
 	test -s build/layout/cml_div4.gds
 
+# The decks take Magic's extraction with each device's fingers and halves
+# as one instance (56 instances where Magic writes 143), which the
+# simulator runs faster with the same figures
+MERGED = build/merged/cml_div4.spice
+
+merged: layout
+	$(SIGNOFF) extract $(DRAWN) cml_div4
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/cml_div4.spice $(MERGED)
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cml_div4.gds doc/figures/cml_div4_layout.png
 
@@ -60,14 +70,14 @@ EMPTY :=
 SPACE := $(EMPTY) $(EMPTY)
 COMMA := ,
 
-lock: model layout
+lock: model merged
 	@$(call lock_run,$(CORNER))
 
 # One core a corner, all corners at once
-lock-corners: model layout
+lock-corners: model merged
 	@$(call lock_run,$(subst $(SPACE),$(COMMA),$(CORNERS)))
 
-vco: layout
+vco: merged
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
 
 # The two banks are written by their generators (tests/test_generated.py
@@ -82,20 +92,20 @@ banks:
 SETTLING_DIR = build/signoff/esspel.sim.bank_step/spec/bank_step
 # signoff sim fails while the table is stale, so its verdict is not waited
 # on; it empties the run folders first, and the fit refuses a missing twin.
-settling: layout
+settling: merged
 	-$(SIGNOFF) sim -j 3 $(CONFIG) bank_step --corner $(subst $(SPACE),$(COMMA),$(CORNERS))
 	$(PYTHON) -m esspel.bank_settling --run "signoff sim bank_step on $$(git describe --always --dirty)" \
 		$(addprefix $(SETTLING_DIR)/,$(CORNERS)) > build/bank_settling.json
 	mv build/bank_settling.json model/bank_settling.json
 
-bench-%: layout
+bench-%: merged
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # Sign-off runs even when pytest fails, and either failure fails the target.
-test: model layout
+test: model merged
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run -j $(JOBS) $(DRAWN) || status=1; \
@@ -105,7 +115,7 @@ test: model layout
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: model layout
+signoff: model merged
 	$(SIGNOFF) run -j $(JOBS) $(DRAWN)
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
@@ -127,6 +137,15 @@ plots:
 	$(PYTHON) -m esspel.plots --bands $(BANDS) --label "$(BANDS_LABEL)" --out doc/figures
 	$(PYTHON) -m esspel.plots --loop $(LOOP) --label "$(LOOP_LABEL)" --out doc/figures
 
+# The datasheet's results table, from the last signoff run of both
+# configurations (doc/results.rst is generated and committed)
+RUN ?= sign-off run of $(shell git describe --always --dirty)
+
+results:
+	$(PYTHON) -m esspel.datasheet --run "$(RUN)" $(DRAWN):build/signoff/cml_div4 \
+		$(CONFIG):build/signoff/esspel > build/results.rst
+	mv build/results.rst doc/results.rst
+
 clean:
 	rm -rf build
 
@@ -134,4 +153,5 @@ clean:
 # Logic and crossing runs
 # ------------------------------------------------------------------------------
 include rtl/logic.mk
+include flow/flow.mk
 include crossings/crossings.mk

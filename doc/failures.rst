@@ -1240,3 +1240,43 @@ The notes below were met while the CML divide-by-4 was drawn
      - The fault halves unit 22. ``carry_net_units`` then reads 4.97 at
        tt (``signoff sim`` of ``bank_carry`` on a patched copy of the
        tree that became c61987d), and the run of c61987d catches it.
+
+14. Control logic flow
+----------------------
+
+The notes below were met while the control logic was taken through the
+kit's stock OpenROAD flow (``flow/run.sh``, ``make flow``) and timed on the
+routed layout with its extracted parasitics, at ``ss_100C_1v60`` and
+``ff_n40C_1v95`` with a 5 % derate (``signoff sim`` of the ``flow`` bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first routed run had -0.763 ns of setup slack at the slow corner
+       from the sequencer's divider request into the DRST register, and
+       -0.020 ns of recovery slack from the synchronised reset into the
+       same register. The flow's own repair resized 8 cells and left both.
+     - The DRST register takes on the rising REF edge what CTRL_CLK
+       launched on the falling one, half a reference period (3.2 ns)
+       earlier. CTRL_CLK reaches its registers through the REF tree, the
+       divider register (1.14 ns) and a tree of three levels of its own,
+       2.4 ns later than REF reaches the DRST register at the slow corner.
+     - Once the tree is built, three delay cells (``clkdlybuf4s50_1``) are
+       placed in the DRST register's clock (``flow/post_cts.tcl``), which
+       then arrives 3.04 ns after the rising REF edge at the slow corner,
+       level with CTRL_CLK's registers at 2.9 ns after the falling one. The
+       request then has 1.49 ns of setup slack and the reset 1.69 ns of
+       recovery slack, and their hold and removal slacks stay above 3 ns at
+       both corners.
+   * - HI and LO missed their 2 ns bound from the port to the first
+       synchroniser stage by 0.20 ns at the slow corner.
+     - Their input delay named CTRL_CLK, whose edge already carries the
+       1.7 ns from the REF port through the divider register, so the bound
+       counted from there and not from the port.
+     - The asynchronous inputs' delay names REF, whose edge at the port
+       carries no latency. The worst of them then has 1.35 ns of slack at
+       the slow corner.

@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. jitter.rst                    Jitter budget in sampling mode
+.. jitter.rst                    Jitter budgets of both modes
 .. ==============================================================================
 
 Jitter budget
@@ -10,7 +10,8 @@ sampling mode from 10 kHz to 40 MHz. ngspice has no periodic noise analysis
 and its devices are silent in transient, so every figure below is a model
 estimate built from simulated sensitivities and device noise. The
 reference's own noise is left out. The specification's row allows at most
-1.5 ps rms.
+1.5 ps rms. Section 5 gives the budget of fallback mode, whose row allows at
+most 3.0 ps rms.
 
 1. Method
 ---------
@@ -388,9 +389,8 @@ as before, within 0.01 %.
 4. Limits of the estimate
 -------------------------
 
-The budget covers sampling mode only. The fallback row (the helper alone as
-a charge-pump PLL) is not estimated yet. The estimate leaves out the
-following, and each can move it.
+The estimate leaves out the following, and each can move it. Section 5.4
+adds what the fallback budget leaves out.
 
 * The reference's own noise, by the specification's definition of the row.
 * Frequency modulation by slow changes of the tank amplitude (tail-current
@@ -406,3 +406,241 @@ following, and each can move it.
   channel thermal noise there, which ngspice prints as nan in that component
   and subtracts in the device's total. The totals of these five switches are
   under a thousandth of the tank's noise power at the carrier.
+
+5. Fallback mode
+----------------
+
+In fallback mode the helper alone locks the loop as a charge-pump PLL. The
+PFD compares REF with the divided edge, the helper pump drives VTUNE at its
+fallback current of about 200 µA, R1 takes its fallback value of about
+30 kΩ and the dead zone is off. The sampler and the SSCP stay off.
+
+5.1 Loop
+~~~~~~~~
+
+The open-loop gain is
+
+.. math::
+
+   L(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_v}{s} \, \frac{1}{32} \, e^{-s t_d}
+
+where Z is the filter with R1 in its fallback setting, C1 and C2, Kv the
+oscillator gain and t_d the divider path's delay, all from the model's
+parameter set at the corner (Icp is the fll_cp bench's fallback current at
+0.9 V). ``esspel.loop_model.analyse_fallback`` gives the unity-gain
+frequency and the phase margin with Kv at 0.9 V and at the window edges
+(``fallback_bandwidth_mhz``, ``fallback_phase_margin_deg`` and their
+``_low`` and ``_high`` forms). The command ``python3 -m esspel.loop_model
+analyse`` and the model bench print them beside the sampling-mode figures.
+The budget takes Kv at the preset VTUNE, as the sampling budget does.
+
+The PFD's sampling is left out. Each pump charge lands on C2, which R1
+joins to C1 with a time constant of R1·C1·C2/(C1 + C2), 11 to 19 ns over
+the three corners, so the VCO phase that follows a charge starts without a
+step. The sampled loop's gain is then the continuous gain plus its images
+at multiples of the reference. With the parameter sets that the runs of
+section 5.5 wrote, 20 000 images a side summed outside the bench add about
+0.002 to L at crossover and take 0.10° to 0.13° off the margin. The
+divider's delay costs 0.17° to 0.47° there and is kept.
+
+5.2 Sources
+~~~~~~~~~~~
+
+The table below lists each source of the fallback budget, the run that
+gives it and how it is referred to the oscillator's phase. The sources are
+independent and add in power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Source
+     - Run
+     - Referred to phase
+   * - Oscillator
+     - The kick run and tank noise runs of section 1.1, shared with the
+       sampling budget.
+     - The free-running S_φ, shaped by \|1/(1 + L)\|² of the fallback loop.
+   * - Helper pump
+     - .noise of fll_cp with FB high and UPO and DNO both high, as during
+       the PFD's reset pulse, into VTUNE held at the preset VTUNE. The noise
+       current into VTUNE is read (about 1 CPU-s).
+     - Passed through the reset pulse's gate (below), divided by K_loop² with
+       K_loop = Icp/(2π·32), and shaped by \|L/(1 + L)\|².
+   * - Bias
+     - The constant-gm core in the same run and in the oscillator runs.
+     - As the block that it feeds.
+   * - Filter
+     - loop_filter with FB high beside the pump, in the same run.
+     - Not gated, divided by K_loop² and shaped by \|L/(1 + L)\|².
+   * - Divider
+     - Section 5.3 (about 21 CPU-s).
+     - The divided edge's time density times (2π·5 GHz)², which is 32²
+       times the phase at the reference, shaped by \|L/(1 + L)\|².
+
+The pump and the bias behind it reach VTUNE only while the reset pulse of
+width t_r (the pfd bench's reset pulse) holds both pump switches on, a
+duty d = t_r/Tref. Harmonic k of this gate, of power (d·sinc(kd))², moves
+the noise by k·f_ref, so broadband noise comes through at d times its
+density and noise far slower than the reference at d² times. Most of the
+pump's noise below the reference comes from its local bias legs and the
+constant-gm core, whose nodes limit it to about 10 MHz. Taken as white at
+the duty, as section 1.2 does for the sampling pump, the pump share at tt
+read 0.75 ps instead of 0.34 ps (same inputs, run outside the bench).
+
+5.3 Divider path
+~~~~~~~~~~~~~~~~
+
+The divider path runs in one transient as in the IP (divide-by-4 on the
+tank, converter, divide-by-8 and the PFD as its load), driven by a 5 GHz
+sine from 25 Ω a side at the fit's tank amplitude and the kick run's common
+mode, with REF held low. It runs 16 ns at a fixed 1 ps step (about 16 CPU-s
+at tt on an idle core). From the last rising divided edge the chain of edges that carries a
+tank edge to it is traced back, each edge being the last crossing of its
+node before the crossing that it drives. The chain holds ten edges. They
+are the first stage's slave output and the divider's output (both
+differential), the converter's mirror node and output, and the precharged
+node and output of each TSPC stage.
+
+Each edge then gets one .noise run (about 0.6 CPU-s) with the path held at
+its crossing. Every node that carries the divider's state is held by a
+voltage source at its value at that instant, and the edge's own node or
+pair is held at its crossing by a source whose current is sensed. Nodes
+inside stacks, tails and the converter's mirrors are left free. The
+operating point gives the current I that charges the node at the crossing,
+and the noise run gives the density S_i of its noise current.
+
+A node of capacitance C = I/s, with s the slope at the crossing, crosses
+earlier by δt = (C·δv₀ + ∫ i_n dt)/I. Here δv₀ is the kT/C noise that the
+node holds at rest, and the integral runs over the ramp from rest to the
+crossing, τ = ΔV/(2s) for a swing ΔV. The rest noise gives a variance of
+kT/(C·s²), twice that for a pair. The noise current moves the crossing by
+its mean over the ramp times τ/I, which filters S_i by (τ/I)²·sinc²(fτ).
+The divided edge is taken once a reference period, so every multiple of
+the reference folds onto the offset:
+
+.. math::
+
+   S_t(f) = \frac{2\,\sigma_0^2}{f_{ref}} + \left(\frac{\tau}{I}\right)^2
+            \sum_k S_i(|f + k f_{ref}|)\,\mathrm{sinc}^2\big((f + k f_{ref})\tau\big)
+
+For broadband noise this gives a variance of S_i·τ/(2I²) an edge, and noise
+far slower than the reference moves the edge by τ/I for each ampere. The
+edges are independent and add. Each run writes its edges to
+``divider_edges.txt`` (slope, swing, current, capacitance, ramp and rms
+time of each). At tt the ten edges read 39 to 206 fs each and 387 fs
+together. The converter's mirror node (206 fs), the slowest TSPC stage
+(156 fs) and the divider's output pair (146 fs) lead.
+
+5.4 Limits
+~~~~~~~~~~
+
+The fallback budget shares the limits of section 4 that concern the
+oscillator and the reference, and leaves out the following.
+
+* The PFD's flip-flops and reset gate, and the dead zone's gates in bypass.
+  Their edge noise adds to the divider's at the same place.
+* A mismatch of the helper's up and down currents, which lengthens one
+  pulse and so the gate.
+* The quasi-static hold. Each device's noise is taken at its bias at the
+  crossing, and the crossing is taken as equally sensitive to noise charge
+  over the whole ramp and not at all before it.
+* The CML edges' load resistors, whose RC is close to the edges' ramp. The
+  rest noise and the ramp term both count their noise, which reads high
+  there by up to √2 in rms.
+* Correlation between edges. The two CML edges share the divider's tail
+  bias node, whose slow noise moves them together.
+* The divider's drive, a sine from 25 Ω at the fit's amplitude and the
+  kick run's common mode instead of the tank itself.
+
+5.5 Figures
+~~~~~~~~~~~
+
+The figures below come from the ``model`` bench, run one corner at a time
+with ``signoff sim signoff/esspel.toml model --corner CORNER`` on commit
+f425e0b with uncommitted changes. They are model estimates on the schematic
+with the extracted divider. Shares add in power, not in amplitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench, model estimate)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Loop values read (Icp, R1, reset pulse)
+     - 197.8 µA, 29.8 kΩ, 356 ps
+     - 210.4 µA, 34.8 kΩ, 505 ps
+     - 190.1 µA, 25.6 kΩ, 260 ps
+   * - Bandwidth and margin, Kv at 0.9 V (``fallback_bandwidth_mhz``,
+       ``fallback_phase_margin_deg``)
+     - 1.602 MHz, 66.4°
+     - 2.064 MHz, 66.5°
+     - 1.282 MHz, 61.1°
+   * - The same at the low window edge
+     - 1.762 MHz, 66.9°
+     - 2.268 MHz, 66.0°
+     - 1.359 MHz, 62.0°
+   * - The same at the high window edge
+     - 1.442 MHz, 65.7°
+     - 1.857 MHz, 67.0°
+     - 1.204 MHz, 60.1°
+   * - Jitter, fallback mode (``jitter_fallback_ps``, max 3.0 ps)
+     - 0.463 ps
+     - 0.551 ps
+     - 0.489 ps
+   * - Pump share (``jitter_fallback_pump_ps``)
+     - 0.336 ps
+     - 0.459 ps
+     - 0.262 ps
+   * - Bias share (``jitter_fallback_bias_ps``)
+     - 0.214 ps
+     - 0.228 ps
+     - 0.236 ps
+   * - Oscillator share (``jitter_fallback_vco_ps``)
+     - 0.215 ps
+     - 0.146 ps
+     - 0.329 ps
+   * - Divider share (``jitter_fallback_divider_ps``)
+     - 0.090 ps
+     - 0.134 ps
+     - 0.075 ps
+   * - Filter share (``jitter_fallback_filter_ps``)
+     - 0.038 ps
+     - 0.044 ps
+     - 0.033 ps
+   * - Jitter with flicker at \|ISF\| (``jitter_fallback_flicker_bound_ps``)
+     - 0.622 ps
+     - 0.650 ps
+     - 0.704 ps
+   * - Locked L(1 MHz) (``fallback_locked_1mhz_dbc``)
+     - -103.8 dBc/Hz
+     - -103.3 dBc/Hz
+     - -102.1 dBc/Hz
+   * - Divided edge, rms of its ten edges (``divided_edge_jitter_fs``)
+     - 387 fs
+     - 556 fs
+     - 350 fs
+   * - Cold start to LOCK in fallback mode (``fallback_lock_time_us``)
+     - 10.15 µs
+     - 12.21 µs
+     - 12.21 µs
+   * - CPU time of the budget's runs (``fallback_budget_cpu_seconds``)
+     - 22.4 s
+     - 22.8 s
+     - 24.1 s
+
+The row of 3.0 ps is met at every corner, with the flicker bound as well.
+The helper pump leads at tt and ss_hot. At ff_cold, where the fallback loop
+is narrowest, the oscillator leads. The bias share comes about equally from
+the constant-gm core through the pump (0.17 ps at tt) and through the
+oscillator (0.13 ps). The divider share stays under a third of the total.
+
+The cold start runs the loop model through the logic (cosim, 30 µs, about
+40 CPU-s at tt) with the fallback bit written after reset. It reaches LOCK
+at the same count read as the sampling-mode cold start at each corner,
+since both modes pass the same band search and FLL acquisition, and from
+LOCK on EN and DZEN stay low and FB high. The bench starts it beside the
+ramps, so it adds no time to the bench. The fallback budget's runs start
+once the other runs have ended, so they lengthen the bench by about 25 s.

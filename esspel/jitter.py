@@ -1,5 +1,5 @@
 # ==============================================================================
-# jitter.py                     Phase-noise and jitter budget, sampling mode
+# jitter.py                     Phase-noise and jitter budgets of both modes
 # ==============================================================================
 import argparse
 import math
@@ -13,10 +13,11 @@ import numpy as np
 from esspel import deck, edges, loop_model
 from esspel import oscillator as tank
 
-CARRIER        = 5.0e9
-BAND           = (10e3, 40e6)
-GRID_DECADE    = 50
-SHARES         = ("vco", "detector", "pump", "filter", "bias")
+CARRIER         = 5.0e9
+BAND            = (10e3, 40e6)
+GRID_DECADE     = 50
+SHARES          = ("vco", "detector", "pump", "filter", "bias")
+FALLBACK_SHARES = ("vco", "pump", "filter", "bias", "divider")
 
 # Noise decks
 NOISE_SWEEP    = "dec 20 1e3 1e10"
@@ -510,16 +511,34 @@ def pump_noise(header, netlist, root, folder, common, vtune):
     return read_noise(Path(folder) / name / "noise.txt")
 
 
+def helper_pump_noise(header, netlist, root, folder, vtune):
+    """Short-circuit noise current into VTUNE from the helper pump in its
+    fallback setting, with UPO and DNO both high as in the PFD's reset pulse,
+    and from the filter in its fallback setting."""
+    lines = _includes(header, netlist, root, "Esspel helper pump and filter noise, fallback")
+    lines += ["vdd    vdd  0 {vdd}", "vpd    pd   0 0", "xbias  vdd 0 pd nb pb bias_cgm",
+              "* both pulses on, fallback current",
+              "vupo   upo  0 dc {vdd} ac 1", "vdno   dno  0 {vdd}", "vfb    fb   0 {vdd}",
+              "xpump  upo dno fb vtune vdd 0 nb pb fll_cp",
+              "* filter in fallback mode",
+              "vpre   preset 0 0", "vmid   vmid   0 {vdd/2}",
+              "xfilter vtune fb preset vmid vdd 0 loop_filter",
+              "* VTUNE held, its current sensed in ohms",
+              f"vvt    vtune 0 {vtune:.4f}", "hsense sense 0 vvt 1"]
+    name = "helper_pump_noise"
+    deck.run(noise(lines, {"noise": "v(sense)"}, "vupo", NOISE_SWEEP), Path(folder) / name, name)
+    return read_noise(Path(folder) / name / "noise.txt")
+
+
 # ------------------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------------------
-NEEDED = ("amplitude_v", "gm_ua_per_v", "tp_ns", "r1_kohm", "c1_pf", "c2_pf")
+NEEDED          = ("amplitude_v", "gm_ua_per_v", "tp_ns", "r1_kohm", "c1_pf", "c2_pf")
+FALLBACK_NEEDED = ("icp_fallback_ua", "r1_fallback_kohm", "c1_pf", "c2_pf", "pfd_reset_ns", "divider_delay_ns")
 
 
-def loop_values(parameters, vtune):
-    """K_loop in A/rad, Kv in Hz/V, R1, C1, C2 and the loop delay, from the
-    model's parameter set at the corner."""
-    for name in NEEDED:
+def _oscillator_gain(parameters, vtune, needed):
+    for name in needed:
         value = parameters.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise BudgetError(f"parameter {name} is missing or not a positive number")
@@ -529,10 +548,28 @@ def loop_values(parameters, vtune):
     kv = loop_model.kv_at(parameters, vtune)
     if not (math.isfinite(kv) and kv > 0):
         raise BudgetError(f"the oscillator gain at {vtune:.3f} V is {kv:g} Hz/V")
+    return kv
+
+
+def loop_values(parameters, vtune):
+    """K_loop in A/rad, Kv in Hz/V, R1, C1, C2 and the loop delay, from the
+    model's parameter set at the corner."""
+    kv = _oscillator_gain(parameters, vtune, NEEDED)
     p = parameters
     return {"k_loop": loop_model.k_loop(p), "kv": kv, "r1": p["r1_kohm"] * 1e3, "c1": p["c1_pf"] * 1e-12,
             "c2": p["c2_pf"] * 1e-12, "delay": loop_model.REFERENCE_PERIOD / 2 + p["tp_ns"] * 1e-9,
             "duty": p["tp_ns"] * 1e-9 / loop_model.REFERENCE_PERIOD, "amplitude": p["amplitude_v"]}
+
+
+def fallback_loop_values(parameters, vtune):
+    """The same values for the helper alone: K_loop = Icp/(2 pi 32) in A/rad of
+    VCO phase, R1 in its fallback setting, the divider path's delay, and the
+    share of each reference period in which both pump pulses are on."""
+    kv = _oscillator_gain(parameters, vtune, FALLBACK_NEEDED)
+    p = parameters
+    return {"k_loop": loop_model.fallback_k_loop(p), "kv": kv, "r1": p["r1_fallback_kohm"] * 1e3,
+            "c1": p["c1_pf"] * 1e-12, "c2": p["c2_pf"] * 1e-12, "delay": p["divider_delay_ns"] * 1e-9,
+            "duty": p["pfd_reset_ns"] * 1e-9 / loop_model.REFERENCE_PERIOD}
 
 
 def transfers(offsets, loop):
@@ -602,6 +639,48 @@ def in_band_shares(offsets, sampler, pump, loop):
     return shares, variance
 
 
+def gated(offsets, frequency, density, duty, reference=deck.F_REF):
+    """One-sided density at the offsets of a noise current let through a gate
+    of the given duty once a reference period. Harmonic k of the gate, of
+    power (duty sinc(k duty))^2, moves the density by k times the reference,
+    so broadband noise comes through as duty times its density and noise far
+    slower than the reference as duty squared."""
+    offsets, frequency, density = (np.asarray(value, dtype=float) for value in (offsets, frequency, density))
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BudgetError("a gated noise needs matching frequency and density columns")
+    if np.any(density < 0.0) or frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
+        raise BudgetError("a gated noise must be a positive density over increasing frequency")
+    if offsets[0] < frequency[0] or offsets[-1] > frequency[-1]:
+        raise BudgetError("the offsets lie outside the gated noise's sweep")
+    if not 0.0 < duty <= 1.0:
+        raise BudgetError(f"a gate's duty of {duty:g} is outside 0 to 1")
+
+    harmonics = np.arange(-math.floor(frequency[-1] / reference), math.floor(frequency[-1] / reference) + 1)
+    shifted = np.abs(offsets[:, None] - harmonics[None, :] * reference)
+    inside = (shifted >= frequency[0]) & (shifted <= frequency[-1])
+    level = np.exp(np.interp(np.log(np.where(inside, shifted, frequency[0])), np.log(frequency),
+                             np.log(np.maximum(density, 1e-300))))
+    weight = (duty * np.sinc(harmonics * duty)) ** 2
+    return np.sum(np.where(inside, level * weight[None, :], 0.0), axis=1)
+
+
+def helper_shares(offsets, pump, loop):
+    """Input-referred S_phi of the helper pump, the bias behind it and the
+    filter in fallback mode. The pump and its bias reach VTUNE only during
+    the PFD's reset pulse, the filter always."""
+    frequency, vectors = pump
+    shares = {}
+    for share, devices in grouped(device_noise(vectors), {"xpump": "pump", "xbias": "bias",
+                                                          "xfilter": "filter"}).items():
+        total = sum(noise[0] for noise in devices.values())
+        if share == "filter":
+            current = np.interp(np.log10(offsets), np.log10(frequency), total)
+        else:
+            current = gated(offsets, frequency, total, loop["duty"])
+        shares[share] = current / loop["k_loop"] ** 2
+    return shares
+
+
 def _trapezoid(x, y):
     return (x[1:] - x[:-1]) * (y[1:] + y[:-1]) / 2
 
@@ -663,6 +742,63 @@ def combine(folder, runs, parameters, vtune):
     return figures
 
 
+def fallback_runs(header, netlist, root, folder, vtune, amplitude, common):
+    """The fallback budget's own simulations: the helper pump and filter at
+    VTUNE, and the divider path on a tank of the given differential peak and
+    common mode."""
+    # imported here, since divider_noise builds on this module
+    from esspel import divider_noise
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return {"pump":    helper_pump_noise(header, netlist, Path(root), folder, vtune),
+            "divider": divider_noise.divider_runs(header, netlist, Path(root), folder / "divider", amplitude, common)}
+
+
+def fallback_combine(folder, runs, fallback, parameters, vtune):
+    """Jitter over 10 kHz to 40 MHz in fallback mode, by source, in ps rms.
+
+    The oscillator's noise comes from the sampling budget's runs and is
+    high-passed by the fallback loop. The helper pump, the filter, the bias
+    behind the pump and the divided edge's time, taken as phase at the
+    oscillator, are low-passed by it. The reference is left out."""
+    from esspel import divider_noise
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    loop = fallback_loop_values(parameters, vtune)
+    isf, tables = runs["isf"], runs["tables"]
+
+    offsets = tables[0]["differential"][0]
+    offsets = offsets[offsets <= 1e9]
+    free = oscillator_shares(offsets, isf, tables, {"xbias": "bias"})
+    bound = oscillator_shares(offsets, isf, tables, {"xbias": "bias"}, bound=True)
+    low_pass, high_pass = transfers(offsets, loop)
+    inputs = helper_shares(offsets, fallback["pump"], loop)
+    timing, edge = divider_noise.divider_spectrum(offsets, fallback["divider"], parameters["temperature_c"], folder)
+    inputs["divider"] = (2 * math.pi * loop_model.NOMINAL) ** 2 * timing
+
+    shaped = {share: np.zeros(len(offsets)) for share in FALLBACK_SHARES}
+    for share, density in free.items():
+        shaped[share] += density * high_pass
+    for share, density in inputs.items():
+        shaped[share] += density * low_pass
+    total = sum(shaped.values())
+
+    carrier = 1 / isf["period"]
+    figures = {"jitter_fallback_ps": rms_jitter(offsets, _dbc(total), carrier) * 1e12}
+    for share in FALLBACK_SHARES:
+        figures[f"jitter_fallback_{share}_ps"] = rms_jitter(offsets, _dbc(shaped[share]), carrier) * 1e12
+    bounded = sum(bound.values()) * high_pass + sum(inputs.values()) * low_pass
+    figures["jitter_fallback_flicker_bound_ps"] = rms_jitter(offsets, _dbc(bounded), carrier) * 1e12
+    figures["fallback_locked_1mhz_dbc"] = float(np.interp(6.0, np.log10(offsets), _dbc(total)))
+    figures["divided_edge_jitter_fs"] = edge * 1e15
+
+    write_table(folder / "phase_noise_fallback.txt", offsets, free, shaped, total, "fallback")
+    plot(folder / "phase_noise_fallback.png", offsets, shaped, total, sum(free.values()), folder, "fallback")
+    return figures
+
+
 def _dbc(density):
     return 10 * np.log10(np.maximum(density, 1e-300) / 2)
 
@@ -673,22 +809,22 @@ def _dc_ratio(isf):
     return float(abs(np.mean(grid)) / math.sqrt(np.mean(grid ** 2)))
 
 
-def write_table(path, offsets, free, shaped, total):
-    names = ["offset_hz", "total_dbc"] + [f"{share}_dbc" for share in SHARES] + ["free_run_dbc"]
-    columns = [offsets, _dbc(total)] + [_dbc(shaped[share]) for share in SHARES] + [_dbc(sum(free.values()))]
+def write_table(path, offsets, free, shaped, total, mode="sampling"):
+    names = ["offset_hz", "total_dbc"] + [f"{share}_dbc" for share in shaped] + ["free_run_dbc"]
+    columns = [offsets, _dbc(total)] + [_dbc(density) for density in shaped.values()] + [_dbc(sum(free.values()))]
     np.savetxt(path, np.column_stack(columns), fmt="%.6g",
-               header="Model estimate of L(f) in sampling mode, written by esspel/jitter.py\n" + " ".join(names))
+               header=f"Model estimate of L(f) in {mode} mode, written by esspel/jitter.py\n" + " ".join(names))
 
 
-def plot(path, offsets, shaped, total, free, source):
+def plot(path, offsets, shaped, total, free, source, mode="sampling"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     axes.semilogx(offsets, _dbc(total), color="black", linewidth=2, label="total, locked")
-    for share in SHARES:
-        axes.semilogx(offsets, _dbc(shaped[share]), label=share)
+    for share, density in shaped.items():
+        axes.semilogx(offsets, _dbc(density), label=share)
     axes.semilogx(offsets, _dbc(free), color="grey", linestyle="--", label="oscillator, free running")
     axes.axvspan(*BAND, color="0.92", zorder=0)
     axes.set_xlim(offsets[0], offsets[-1])
@@ -696,7 +832,7 @@ def plot(path, offsets, shaped, total, free, source):
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     corner = os.environ.get("SIGNOFF_CORNER")
-    axes.set_title("Phase noise by source, sampling mode" + (f", {corner}" if corner else "") + " (model estimate)")
+    axes.set_title(f"Phase noise by source, {mode} mode" + (f", {corner}" if corner else "") + " (model estimate)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()

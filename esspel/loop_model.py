@@ -250,17 +250,40 @@ def kv_at(parameters, vtune):
     return 1e6 * (kv_low + (kv_high - kv_low) * (vtune - v_low) / (v_high - v_low))
 
 
+def fallback_k_loop(parameters):
+    """K_loop of the helper pump in A/rad of VCO phase, Icp/2pi at the PFD divided by 32."""
+    return parameters["icp_fallback_ua"] * 1e-6 / (2 * math.pi * DIVISION)
+
+
+def _window_figures(p, loop, delay, prefix=""):
+    figures = {}
+    for suffix, vtune in (("", CENTRE_VTUNE), ("_low", p["window_v"][0]), ("_high", p["window_v"][1])):
+        unity, margin = crossover(loop[0], kv_at(p, vtune), *loop[1:], delay)
+        figures[f"{prefix}bandwidth{suffix}_mhz"] = unity / 1e6
+        figures[f"{prefix}phase_margin{suffix}_deg"] = margin
+    return figures
+
+
 def analyse(parameters):
     p = check_parameters(parameters, table=False)
     delay = REFERENCE_PERIOD / 2 + p["tp_ns"] * 1e-9
     loop = (k_loop(p), p["r1_kohm"] * 1e3, p["c1_pf"] * 1e-12, p["c2_pf"] * 1e-12)
+    return _window_figures(p, loop, delay)
 
-    figures = {}
-    for suffix, vtune in (("", CENTRE_VTUNE), ("_low", p["window_v"][0]), ("_high", p["window_v"][1])):
-        unity, margin = crossover(loop[0], kv_at(p, vtune), *loop[1:], delay)
-        figures[f"bandwidth{suffix}_mhz"] = unity / 1e6
-        figures[f"phase_margin{suffix}_deg"] = margin
-    return figures
+
+def analyse_fallback(parameters):
+    """The helper alone as a charge-pump PLL: PFD and helper pump, the filter
+    with R1 in its fallback setting, and the divided edge late by the divider
+    path's delay.
+
+    The PFD's sampling is left out. C2 spreads each pump charge over two to
+    three reference periods, so the sampled loop differs from this one only
+    by its images at multiples of the reference. At tt they add about 0.002
+    to L at crossover and take 0.1 degree off the margin.
+    """
+    p = check_parameters(parameters, table=False)
+    loop = (fallback_k_loop(p), p["r1_fallback_kohm"] * 1e3, p["c1_pf"] * 1e-12, p["c2_pf"] * 1e-12)
+    return _window_figures(p, loop, p["divider_delay_ns"] * 1e-9, "fallback_")
 
 
 # ------------------------------------------------------------------------------
@@ -630,7 +653,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m esspel.loop_model")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("analyse", help="bandwidth and phase margin")
+    command = commands.add_parser("analyse", help="bandwidth and phase margin in both modes")
     command.add_argument("parameters")
 
     command = commands.add_parser("run", help="run the behavioural loop")
@@ -650,7 +673,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         if options.command == "analyse":
-            _print(analyse(read_parameters(options.parameters)))
+            parameters = read_parameters(options.parameters)
+            _print({**analyse(parameters), **analyse_fallback(parameters)})
 
         elif options.command == "run":
             run = {

@@ -2,6 +2,7 @@
 # model_bench.py                Loop model fitted to the corner's blocks
 # ==============================================================================
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -134,8 +135,8 @@ def main():
             show(f"fit_divider_delay_{label}_ns", parameters["divider_delay_by_temperature_ns"][index])
         show("fit_seconds", time.monotonic() - started, 4)
 
-        # Linear analysis
-        for name, value in loop_model.analyse(parameters).items():
+        # Linear analysis, sampling and fallback
+        for name, value in {**loop_model.analyse(parameters), **loop_model.analyse_fallback(parameters)}.items():
             show(name, value, 4)
 
         # Without the temperature fit the model holds the corner's temperature,
@@ -149,16 +150,32 @@ def main():
                       file=sys.stderr)
             model_runs(parameters, folder, ramps=unramped is None)
 
-        # Jitter budget, an estimate without the reference
-        for name, value in jitter.combine(folder / "jitter", budget.result(), parameters, vtune).items():
+        # Jitter budgets, estimates without the reference
+        runs = budget.result()
+        for name, value in jitter.combine(folder / "jitter", runs, parameters, vtune).items():
             show(name, value, 4)
+
+        # The fallback budget's runs start once every other run has ended, so
+        # the children's CPU time over them is theirs alone.
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        try:
+            fallback = jitter.fallback_runs(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                            Path.cwd().resolve(), folder / "jitter_fallback", vtune,
+                                            parameters["amplitude_v"], runs["isf"]["common"])
+            figures = jitter.fallback_combine(folder / "jitter_fallback", runs, fallback, parameters, vtune)
+        except (OSError, ValueError, deck.SimulationError) as error:
+            print(f"model bench: no fallback budget ({error})", file=sys.stderr)
+        else:
+            for name, value in figures.items():
+                show(name, value, 4)
+        show("fallback_budget_cpu_seconds", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - spent, 4)
     show("bench_seconds", time.monotonic() - started, 4)
     return 0
 
 
 def model_runs(parameters, folder, ramps=True):
-    """Warm start, cold start and, with `ramps`, the temperature ramps on the
-    detector characteristic, run side by side."""
+    """Warm start, cold starts in both modes and, with `ramps`, the
+    temperature ramps on the detector characteristic, run side by side."""
     charges = parameters["characteristic_charge_fc"]
     show("k_loop_table_ua_per_rad", loop_model.table_k_loop(parameters) * 1e6, 4)
     show("q_peak_late_fc", max(charges), 4)
@@ -169,6 +186,8 @@ def model_runs(parameters, folder, ramps=True):
     with ThreadPoolExecutor(max_workers=5) as pool:
         warm = pool.submit(warm_lock, parameters, folder / "model")
         cold = pool.submit(cosim.run, parameters, {"stop_us": COLD_START_US}, folder / "cold_start")
+        cold_fallback = pool.submit(cosim.run, parameters, {"stop_us": COLD_START_US, "fallback": True},
+                                    folder / "cold_start_fallback")
         ramps = {name: pool.submit(ramp, parameters, folder / f"ramp_{name}", temperatures, each_way)
                  for name, (temperatures, each_way, _) in runs.items()}
 
@@ -184,6 +203,18 @@ def model_runs(parameters, folder, ramps=True):
             print(f"model bench: no LOCK within {COLD_START_US:g} us of a cold start", file=sys.stderr)
         else:
             show("lock_time_us", locked, 4)
+
+        # Cold start in fallback mode
+        try:
+            locked = first_lock_us(cold_fallback.result())
+        except (RuntimeError, ValueError) as error:
+            print(f"model bench: the fallback cold start gave no record ({error})", file=sys.stderr)
+        else:
+            if locked is None:
+                print(f"model bench: no LOCK within {COLD_START_US:g} us of a cold start in fallback mode",
+                      file=sys.stderr)
+            else:
+                show("fallback_lock_time_us", locked, 4)
 
         # Temperature ramps through the logic
         totals = {}

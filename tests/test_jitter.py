@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from esspel import jitter
+from esspel import divider_noise, jitter
 from esspel import oscillator as tank
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
@@ -427,3 +427,193 @@ def test_nan_in_a_device_total_fails():
     _, vectors = jitter.read_noise(CASES / "jitter_noise_device_nan.txt")
     with pytest.raises(jitter.BudgetError, match="not a number"):
         jitter.device_noise(vectors)
+
+
+# ------------------------------------------------------------------------------
+# Fallback budget
+# ------------------------------------------------------------------------------
+REFERENCE = 156.25e6
+WIDE = np.logspace(3, 12, 91)
+
+
+def test_fallback_loop_values_of_the_design_centre():
+    loop = jitter.fallback_loop_values(centre(), 0.9)
+    assert loop["k_loop"] == pytest.approx(200e-6 / (2 * math.pi * 32), rel=1e-9)
+    assert loop["r1"] == pytest.approx(30e3)
+    assert loop["delay"] == pytest.approx(0.1e-9)
+    assert loop["duty"] == pytest.approx(0.7 / 6.4)
+    low_pass, high_pass = jitter.transfers(np.array([1e3, 1e9]), loop)
+    assert low_pass[0] == pytest.approx(1.0, rel=1e-3)
+    assert high_pass[1] == pytest.approx(1.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("name", ["icp_fallback_ua", "r1_fallback_kohm", "pfd_reset_ns"])
+def test_missing_fallback_parameter_fails(name):
+    parameters = centre()
+    del parameters[name]
+    with pytest.raises(jitter.BudgetError, match=name):
+        jitter.fallback_loop_values(parameters, 0.9)
+
+
+def test_broadband_noise_through_a_gate_keeps_its_duty():
+    found = jitter.gated([1e4, 1e6], WIDE, np.full(len(WIDE), 3e-22), 0.05, REFERENCE)
+    assert found == pytest.approx(np.full(2, 0.05 * 3e-22), rel=1e-3)
+
+
+def test_slow_noise_through_a_gate_keeps_the_duty_squared():
+    density = 1e-20 * (1e3 / WIDE) ** 2
+    found = jitter.gated([1e4, 1e5], WIDE, density, 0.05, REFERENCE)
+    assert found == pytest.approx(0.05 ** 2 * 1e-20 * (1e3 / np.array([1e4, 1e5])) ** 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("duty, offsets", [(0.0, [1e4]), (1.5, [1e4]), (0.05, [10.0]), (0.05, [1e13])])
+def test_bad_gate_fails(duty, offsets):
+    with pytest.raises(jitter.BudgetError):
+        jitter.gated(offsets, WIDE, np.full(len(WIDE), 1e-22), duty, REFERENCE)
+
+
+def test_helper_shares_gate_the_pump_and_not_the_filter():
+    pump = (WIDE, {"onoise_spectrum":              np.full(len(WIDE), 1e-10),
+                   "onoise.m.xpump.m1":            np.full(len(WIDE), 4e-11),
+                   "onoise.m.xpump.m1.1overf":     np.full(len(WIDE), 1e-11),
+                   "onoise.m.xbias.m2":            np.full(len(WIDE), 2e-11),
+                   "onoise_r.xfilter.r1":          np.full(len(WIDE), 3e-11)})
+    loop = {"duty": 0.05, "k_loop": 1e-6}
+    shares = jitter.helper_shares(np.array([1e4, 1e6]), pump, loop)
+    assert shares["pump"] == pytest.approx(np.full(2, 0.05 * 16e-22 / 1e-12), rel=1e-3)
+    assert shares["bias"] == pytest.approx(np.full(2, 0.05 * 4e-22 / 1e-12), rel=1e-3)
+    assert shares["filter"] == pytest.approx(np.full(2, 9e-22 / 1e-12), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Divider path
+# ------------------------------------------------------------------------------
+def test_start_variance_of_a_node_and_a_pair():
+    kt = 1.380649e-23 * 300.15
+    assert divider_noise.start_variance(1e10, 1e-4, False, 27.0) == pytest.approx(kt / (1e-4 * 1e10), rel=1e-9)
+    assert divider_noise.start_variance(-1e10, 1e-4, True, 27.0) == pytest.approx(2 * kt / (1e-4 * 1e10), rel=1e-9)
+    assert divider_noise.ramp_time(-2e10, 1.8) == pytest.approx(45e-12)
+
+
+def test_white_current_gives_its_edge_jitter():
+    # A white current adds S*ramp/2 of charge variance over the ramp, once a period
+    ramp, current, start = 50e-12, 1e-4, 4e-27
+    found = divider_noise.edge_spectrum([1e4, 1e6], WIDE, np.full(len(WIDE), 2e-24), ramp, current, start,
+                                        REFERENCE)
+    expected = 2 * (start + 2e-24 * ramp / (2 * current ** 2)) / REFERENCE
+    assert found == pytest.approx(np.full(2, expected), rel=0.01)
+
+
+def test_slow_current_moves_the_edge_by_ramp_over_current():
+    ramp, current = 50e-12, 1e-4
+    density = 1e-20 * (1e3 / WIDE)
+    found = divider_noise.edge_spectrum([1e4, 1e5], WIDE, density, ramp, current, 0.0, REFERENCE)
+    assert found == pytest.approx((ramp / current) ** 2 * 1e-20 * 1e3 / np.array([1e4, 1e5]), rel=0.01)
+
+
+@pytest.mark.parametrize("change", [{"ramp": 0.0}, {"current": 0.0}, {"density": -1.0}, {"offsets": [10.0]}])
+def test_bad_edge_fails(change):
+    values = {"offsets": [1e4], "density": 1e-24, "ramp": 50e-12, "current": 1e-4}
+    values.update(change)
+    with pytest.raises(jitter.BudgetError):
+        divider_noise.edge_spectrum(values["offsets"], WIDE, np.full(len(WIDE), values["density"]),
+                                    values["ramp"], values["current"], 0.0, REFERENCE)
+
+
+@pytest.mark.parametrize("slope, swing, current", [(0.0, 1.8, 1e-4), (1e10, 0.0, 1e-4), (1e10, 1.8, math.nan)])
+def test_edge_without_a_slope_swing_or_current_fails(slope, swing, current):
+    with pytest.raises(jitter.BudgetError):
+        divider_noise.check_edge(slope, swing, current)
+
+
+def edge_wave(time, at, rising, low, high, width=10e-12):
+    """Rest, an edge 2 ns before `at` and back 1 ns later, the edge at `at`
+    and back 1 ns after it."""
+    steps = [(at - 2e-9, 1), (at - 1e-9, -1), (at, 1), (at + 1e-9, -1)]
+    shape = sum(sign * (np.tanh((time - edge) / width) + 1) / 2 for edge, sign in steps)
+    return (low + (high - low) * shape) if rising else (high - (high - low) * shape)
+
+
+def chain_waves(spacing=40e-12, last=16e-9):
+    time = np.arange(0.0, 20e-9, 1e-12)
+    waves = {name: np.full(len(time), 0.9) for name in divider_noise.HELD}
+    expected = []
+    for index, edge in enumerate(reversed(divider_noise.CHAIN)):
+        at = last - index * spacing
+        rising = index % 2 == 0
+        if len(edge) == 2:
+            waves[edge[0]] = edge_wave(time, at, rising, 1.2, 1.8)
+            waves[edge[1]] = edge_wave(time, at, not rising, 1.2, 1.8)
+        else:
+            waves[edge[0]] = edge_wave(time, at, rising, 0.0, 1.8)
+        expected.append((edge, at, rising))
+    return time, waves, expected[::-1]
+
+
+def test_chain_is_traced_back_from_the_divided_edge():
+    time, waves, expected = chain_waves()
+    found = divider_noise.chain_edges(time, waves)
+    assert [entry["edge"] for entry in found] == [edge for edge, _, _ in expected]
+    for entry, (edge, at, rising) in zip(found, expected):
+        assert entry["time"] == pytest.approx(at, abs=0.2e-12)
+        pair = len(edge) == 2
+        assert entry["swing"] == pytest.approx(1.2 if pair else 1.8, rel=1e-3)
+        assert entry["slope"] == pytest.approx((1 if rising else -1) * (1.2 if pair else 1.8) / 2 / 10e-12,
+                                               rel=0.01)
+
+
+def test_chain_without_a_leading_edge_fails():
+    time, waves, _ = chain_waves()
+    waves["y2"] = np.full(len(time), 1.8)
+    with pytest.raises(jitter.BudgetError, match="y2"):
+        divider_noise.chain_edges(time, waves)
+
+
+def test_divider_spectrum_adds_its_edges(tmp_path):
+    density = np.full(len(WIDE), 2e-24)
+    entry = {"edge": ("div",), "time": 1e-9, "slope": 2e10, "swing": 1.8, "current": 1e-4,
+             "noise": (WIDE, {"onoise_spectrum": np.sqrt(density)})}
+    pair = dict(entry, edge=("div_p", "div_n"), slope=-1e10, current=-2e-4)
+    offsets = np.array([1e4, 1e6])
+    total, rms = divider_noise.divider_spectrum(offsets, [entry, pair], 27.0, tmp_path)
+    expected = np.zeros(2)
+    variance = 0.0
+    for one in (entry, pair):
+        start = divider_noise.start_variance(one["slope"], one["current"], len(one["edge"]) == 2, 27.0)
+        ramp = divider_noise.ramp_time(one["slope"], one["swing"])
+        expected += divider_noise.edge_spectrum(offsets, WIDE, density, ramp, abs(one["current"]), start, REFERENCE)
+        variance += divider_noise.edge_variance(WIDE, density, ramp, abs(one["current"]), start)
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(variance), rel=1e-9)
+    rows = [line.split() for line in (tmp_path / "divider_edges.txt").read_text().splitlines() if line[0] != "#"]
+    assert [row[0] for row in rows] == ["div", "div_p-div_n"]
+
+
+@pytest.mark.parametrize("name", ["divider_waves_garbled.txt", "divider_waves_short.txt", "divider_waves_missing.txt"])
+def test_bad_divider_waves_fail(name):
+    with pytest.raises(jitter.BudgetError):
+        divider_noise.read_waves(CASES / name)
+
+
+@pytest.mark.parametrize("log", ["no current here\n", "edge_current = abc\n", "edge_current = nan\n",
+                                 "edge_current = 1e-4\nedge_current = 2e-4\n"])
+def test_bad_edge_current_fails(log):
+    with pytest.raises(jitter.BudgetError):
+        divider_noise.read_current(log)
+
+
+def test_edge_current_is_read():
+    assert divider_noise.read_current("Note: op\nedge_current = -1.5e-04\n") == pytest.approx(-1.5e-4)
+
+
+def test_edge_deck_holds_all_but_its_own_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE_CELLS)
+    held = {name: 0.5 for name in divider_noise.HELD}
+    single = divider_noise.edge_deck("header.spice", netlist, PROJECT, held, ("quarter",))
+    assert "vhold_quarter" not in single and "vsense   xload.quarter 0 0.500000" in single
+    assert single.count("vhold_") == len(held) - 1
+    assert single.index("echo \"edge_current") < single.index("noise v(sense)")
+    pair = divider_noise.edge_deck("header.spice", netlist, PROJECT, held, ("div_p", "div_n"))
+    assert pair.count("vhold_") == len(held) - 2
+    assert "esense   sense 0 sense_p sense_n 1" in pair

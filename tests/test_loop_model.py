@@ -82,6 +82,36 @@ def test_second_order_loop_in_closed_form():
     assert margin == pytest.approx(math.degrees(math.atan(omega * b) - omega * delay), abs=1e-3)
 
 
+def test_fallback_loop_in_closed_form():
+    # Without C2, L(s) = Icp*Kv*(R1 + 1/(s*C1))/(N*s), so the margin before
+    # the delay is atan(w*R1*C1), here 60 degrees
+    icp, kv, r1, delay = 200e-6, 64e6, 30e3, 2e-9
+    plain = icp * kv * r1 / (2 * math.pi * 32)
+    unity = plain * math.sqrt(4 / 3)
+    c1 = math.sqrt(3) / (2 * math.pi * unity * r1)
+    parameters = centre()
+    parameters.update({"icp_fallback_ua": icp * 1e6, "r1_fallback_kohm": r1 / 1e3, "c1_pf": c1 * 1e12,
+                       "c2_pf": 0.0, "divider_delay_ns": delay * 1e9, "kv_mhz_per_v": [kv / 1e6, kv / 1e6]})
+    figures = loop_model.analyse_fallback(parameters)
+    assert figures["fallback_bandwidth_mhz"] == pytest.approx(unity / 1e6, rel=1e-4)
+    assert figures["fallback_phase_margin_deg"] == pytest.approx(60.0 - 360.0 * unity * delay, abs=1e-3)
+    assert 2.20 < figures["fallback_bandwidth_mhz"] < 2.21
+
+
+def test_fallback_window_edges_in_either_order():
+    ordered = loop_model.analyse_fallback(json.loads((CASES / "model_window_ordered.json").read_text()))
+    swapped = loop_model.analyse_fallback(json.loads((CASES / "model_window_swapped.json").read_text()))
+    assert ordered == pytest.approx(swapped)
+    assert swapped["fallback_bandwidth_low_mhz"] < swapped["fallback_bandwidth_mhz"] \
+        < swapped["fallback_bandwidth_high_mhz"]
+
+
+def test_fallback_design_centre():
+    figures = loop_model.analyse_fallback(centre())
+    assert 1.2 <= figures["fallback_bandwidth_mhz"] <= 2.2
+    assert figures["fallback_phase_margin_deg"] >= 55.0
+
+
 def test_design_centre():
     figures = loop_model.analyse(centre())
     assert loop_model.k_loop(loop_model.check_parameters(centre())) == pytest.approx(9.5e-6, rel=0.01)
