@@ -164,6 +164,8 @@ let fbest       = 0
 let fbest_hi    = 0
 let code_mid    = -1
 let code_hi     = -1
+let vtune_push  = -1
+let f_push      = vector(2)
 echo "* code vtune_v freq_hz" > vco_bands.txt
 
 * ------------------------------------------------------------------------------
@@ -269,6 +271,22 @@ if point[0] > 0 and point[1] > 0 and point[2] > 0 and point[3] > 0 and point[4] 
   let fmid_ghz = point[4]/1e9
   echo "f_mid_ghz $&fmid_ghz" >> vco_bands.txt
   echo "code_mid $&code_mid" >> vco_bands.txt
+end
+
+* VTUNE nearest 5.0 GHz in this band as these runs read it, on the line
+* through the window centre and the gain pair on that side of it
+if point[0] > 0 and point[1] > 0 and point[2] > 0 and point[3] > 0 and point[4] > 0
+  if point[4] < 5.0e9
+    let vtune_push = 0.9 + 0.25*(5.0e9 - point[4])/((point[2] + point[3])/2 - point[4])
+  else
+    let vtune_push = 0.9 - 0.25*(point[4] - 5.0e9)/(point[4] - (point[0] + point[1])/2)
+  end
+  if vtune_push > 1.15
+    let vtune_push = 1.15
+  end
+  if vtune_push < 0.65
+    let vtune_push = 0.65
+  end
 end
 if vd_max > 0 and vd_min < 0
   let amplitude = (vd_max - vd_min)/2
@@ -379,5 +397,66 @@ let stress[19] = vecmax(v(tp) - v(xvco.xcore.tail))
 let stress[20] = vecmax(v(tn) - v(xvco.xcore.tail))
 let device_vmax_v = vecmax(stress)
 echo "device_vmax_v = $&device_vmax_v"
+
+* ------------------------------------------------------------------------------
+* Supply pushing in the band and at the VTUNE nearest 5.0 GHz
+* ------------------------------------------------------------------------------
+* The whole deck's supply steps 50 mV either side of the corner's, so that the
+* bias, the varactor's gate ladder, the code lines and the tank's loads all
+* move with it. The start's hold on TP and TN follows the supply only through
+* alterparam and reset, and reset drops every alter, so the codes and VTUNE
+* are set again after it. Held at the corner's common mode, the start would
+* kick the tank by 31 mV, the opposite way in the two runs.
+
+* The reading waits 20 ns, as the difference of the two runs settles with a
+* time constant of about 13 ns at ss_hot, where it read 12 % under its value
+* at 40 ns after 10 ns and 4 % under after 20 ns. At 25 steps a cycle the
+* readings moved by up to 0.4 MHz with the step, so the runs take 50.
+destroy all
+let supply       = vhigh
+let supply_step  = 0.05
+let push_settle  = 20n
+let push_cycles  = 10
+let push_cross   = 2*push_cycles + 1
+let index = 0
+if code_mid >= 0 and vtune_push > 0
+  foreach side -1 1
+    let supply_push = supply + $side*supply_step
+    alterparam vdd = $&supply_push
+    reset
+    let unit = 0
+    while unit < 63
+      let level = supply_push*(unit lt code_mid)
+      alter vc$&unit dc = $&level
+      let unit = unit + 1
+    end
+    alter vtune dc = $&vtune_push
+    let tstep = 1/(50*1.05*fbest)
+    let tstop = push_settle + (push_cycles + 0.6)/(0.98*fbest)
+    tran $&tstep $&tstop $&push_settle
+    let vd = v(tp) - v(tn)
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when vd=0 cross=1 td=$&push_settle
+    meas tran t2 when vd=0 cross=$&push_cross td=$&push_settle
+    let f_push[index] = 0
+    if t2 > t1 and t1 > 0
+      let f_push[index] = push_cycles/(t2 - t1)/1e9
+    end
+    let index = index + 1
+    destroy
+  end
+end
+let f_low_supply  = f_push[0]
+let f_high_supply = f_push[1]
+if f_low_supply > 0 and f_high_supply > 0
+  let supply_pushing = (f_high_supply - f_low_supply)/(2*supply_step)*1e3
+  let supply_low     = supply - supply_step
+  let supply_high    = supply + supply_step
+  echo "supply pushing at code $&code_mid, VTUNE $&vtune_push V: $&f_low_supply GHz at $&supply_low V, $&f_high_supply GHz at $&supply_high V"
+  echo "supply_pushing_mhz_per_v = $&supply_pushing"
+else
+  echo "supply pushing not read: code $&code_mid, VTUNE $&vtune_push V, $&f_low_supply and $&f_high_supply GHz"
+end
 .endc
 .end
