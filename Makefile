@@ -14,7 +14,7 @@ JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6
 
-.PHONY: all model layout merged layout-plot lock lock-corners vco banks settling test pytest signoff pending plots results clean
+.PHONY: all model layout merged layout-plot lock lock-corners vco banks settling spur test pytest signoff pending plots results clean
 
 all: model
 
@@ -97,6 +97,10 @@ settling: merged
 	$(PYTHON) -m esspel.bank_settling --run "signoff sim bank_step on $$(git describe --always --dirty)" \
 		$(addprefix $(SETTLING_DIR)/,$(CORNERS)) > build/bank_settling.json
 	mv build/bank_settling.json model/bank_settling.json
+
+# The reference spur on transistors, outside the sign-off run
+spur: model merged
+	$(SIGNOFF) sim $(CONFIG) spur_lock --corner $(CORNER)
 
 bench-%: merged
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)

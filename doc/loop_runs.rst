@@ -883,3 +883,343 @@ stage-3 output alone had put it, less that shift, and every corner holds
 ``loop_divided_edge``. The offsets of b865ef6 are its margins taken from
 the zone's width, with the signs of the run of be16d5c. The wide dead
 zone's flag stayed clear in every twin of the three runs.
+
+9. Reference spur bench
+-----------------------
+
+9.1 Design
+~~~~~~~~~~
+
+The spur bench (``esspel.spur``) gives the reference spur of the
+sampling path on transistors in lock. It stands in the sign-off
+configuration as ``spur_lock``, which no row reads, and runs by ``make spur
+CORNER=tt``. The specification's spur rows read a bench named ``spur``,
+which the configuration takes in once this one runs at every corner and
+over the mismatch samples within the sign-off run's time (section 9.4). Its deck holds the oscillator with
+its bias and coil, the tank loads of the IP (the sampler with its dummy,
+the CML divider with 10 fF on each output, the output buffer with 150 fF
+pads and the top level's tank routes), the reference buffer fed from a
+50 Ω generator with 100 ps edges, the pulser, the SSCP, the loop filter in
+its sampling setting, the helper's pump held off and the window comparator
+on VTUNE. The top level's wire estimates on SCLK, PUL, PULB, VTUNE, NB and
+PB are added, and the logic levels come through kit inverters. The d2s,
+the TSPC divider, the PFD and the dead zone are left out.
+
+VDD reaches the IP through the package model below. The IP holds no
+decoupling between VDD and VSS of its own (bias_cgm filters only its NB and
+PB rails), so none is added. VSS and the supply of the logic levels'
+inverters stay ideal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Element
+     - Value
+     - Between
+   * - bond wire inductance
+     - 1 nH
+     - board supply and the VDD pad
+   * - bond wire resistance
+     - 0.1 Ω
+     - in series with the bond wire
+   * - pad capacitance
+     - 0.3 pF
+     - VDD pad to VSS
+
+The spur has two parts, which R8 of the design review adds in amplitude.
+The VTUNE part is the ripple's component at f_ref in the locked run, taken
+over four whole reference periods with a line, a parabola and the first
+eight harmonics fitted beside it, so that the loop's slow drift stays out.
+Through the gain Kv it is a sinusoidal FM of peak deviation dF, whose
+narrow-band sidebands lie at 20·log10(dF/(2·f_ref)). The kickback part is
+the component at f_ref of the tank's rising zero-crossing times in the held
+twin, whose VTUNE is held by a stiff source at the same value, with the
+same fit beside it. ``ref_spur_dbc`` adds the two magnitudes. The parts come
+from two runs whose tank phases agree only as far as their placements do,
+so the magnitude sum, the worst case of two coherent tones, is the figure,
+and the phasor sum is printed beside it.
+
+9.2 Runs
+~~~~~~~~
+
+The bench runs the chain below at each corner and each mismatch sample.
+Every run is one ngspice process on one thread, with trap and a 4 ps step,
+and saves only the nodes that it reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Run
+     - Deck and length
+     - Gives
+   * - coarse_16, coarse_48
+     - oscillator probe deck (``esspel.oscillator``) at VTUNE = VDD/2,
+       8 ns, read over the last 3 ns
+     - the coarse code at 5.0 GHz by the LC law
+   * - tuning_0, tuning_1
+     - the probe deck at that code, VTUNE 0.8 and 1.0 V, 10 ns, read over
+       the last 4 ns
+     - the oscillator alone's VTUNE for 5.0 GHz, and Kv
+   * - walk
+     - the spur deck at that VTUNE with the loop closed, the reference from
+       16 ns with a period 12 ps long, to 1 ns past the third edge
+     - the deck's own frequency (VTUNE's move taken out through Kv), its
+       tank line before the reference, the delay from the generator edge to
+       the sampling edge, and a first null of the sampler
+   * - held
+     - the spur deck with VTUNE held at the lock VTUNE, the reference 4 ps
+       short a period, placed so that its samples sweep across the first
+       null, 5 cycles
+     - the kickback part, and the null from a line through its held samples
+   * - locked
+     - the spur deck at the lock VTUNE with C1 and C2 both charged to it
+       (C1's lower plate at 0 V), the reference placed on the held twin's
+       line at its null, 5 cycles
+     - the VTUNE part and the locked tank's own crossings
+
+The tank starts 0.1 V apart about 0.62 of VDD, as in the probes. The
+varactor's gate ladder settles in about 15 ns, so the reference starts at
+16 ns or later. The lock VTUNE is the oscillator alone's, moved by the
+deck's own offset over Kv. The null is the crossing's offset from the
+sampling edge at which the sampler holds no differential voltage. The
+walking run's three samples fit a sinusoid of that offset at the tank's
+frequency, which gives a first null. The held twin is placed on the walking
+run's tank line moved to 5.0 GHz (section 4.2), so that its samples sweep
+about 20 ps across the first null, and a line through the three of its
+samples that hold least gives the null again. The locked run is placed on
+the held twin's own tank line, which shares its VTUNE and its start, so
+that the tank's rising crossing lies at that null from the sampling edge.
+
+In earlier forms of the bench at tt (``signoff sim``, schematic with the
+extracted divider) the walking run's moved line missed the held twin's
+crossings by about 7 ps, since the walking run's tank ran 17.5 MHz fast,
+while the held and the locked lines agreed within 1.3 ps. The first null
+alone left the locked run holding 140 to 210 mV, about 10 ps of phase, and its VTUNE
+ripple at f_ref was then 3.4 to 4.1 mV, against 1.8 mV at 48 mV held.
+The held voltage flattens away from the null (the held twin's samples
+fell by 121 mV over the first 4.9 ps and by 33 mV over each later 4 ps),
+so only the samples nearest the null are used.
+
+Each twin runs one settling cycle and reads the next four. The pump's first
+pulse differs from the later ones, since its internal nodes start from the
+operating point. In the locked run at tt (section 9.4) VTUNE swung 39 to
+41 mV peak to peak in each cycle. The first cycle's waveform, its mean
+taken out, differed from the second's by 1.21 mV rms, and each later cycle
+from the one before by 0.25 to 0.31 mV rms, while the mean drifted by up to
+1 mV a cycle, which the fit takes out. One settling cycle is therefore
+enough.
+
+A run that stops on a time step at a breakpoint of the reference source
+runs once more on a step 3 % finer, which moves its time grid off that
+breakpoint. At tt and ss_hot the held twin stopped so at its third falling
+reference edge, at tt at the same time in every run, and ran again. Its
+reference period, 4 ps short, also shortens its high time by 2 ps, and a
+form that kept the high time at half the reference period left the held
+twin at tt creeping on small steps past 500 CPU-s, so it was not kept.
+
+9.3 Figures
+~~~~~~~~~~~
+
+The bench prints the figures below, and the CPU seconds of each run
+(``cpu_<run>_s``) and of the chain (``cpu_total_s``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ref_spur_dbc
+     - the two parts added in magnitude, the rows' figure
+   * - spur_vtune_dbc
+     - the VTUNE part
+   * - spur_kickback_dbc
+     - the kickback part
+   * - spur_phasor_dbc
+     - the two parts added as phasors
+   * - spur_lock_edges_dbc, spur_lock_edges_gap_db
+     - the component at f_ref of the locked run's own tank crossings, and
+       its difference from ``ref_spur_dbc``
+   * - vtune_ripple_mv
+     - peak VTUNE ripple at f_ref in the locked run
+   * - kv_mhz_per_v, vtune_alone_v, vtune_lock_v, deck_offset_mhz
+     - the gain, the oscillator alone's VTUNE, the lock VTUNE and the
+       deck's offset from the oscillator alone
+   * - walk_null_ps, sampler_null_ps, lock_held_mv
+     - the first and the final null (crossing after the sampling edge) and
+       the mean held voltage in the locked run
+   * - lock_tank_offset_mhz, held_tank_offset_mhz
+     - the mean tank frequency less 5.0 GHz in each twin over its read
+
+With ``--duty 45 55`` the bench also runs the locked run and the held twin
+at those REF_IN duty cycles, placed as at 50 %, and prints
+``ref_spur_duty45_dbc`` and ``ref_spur_duty55_dbc`` with their parts. The
+sign-off configuration does not pass it.
+
+9.4 Results
+~~~~~~~~~~~
+
+The table below gives the bench at each corner, each run with ``signoff
+sim signoff/esspel.toml spur --corner CORNER`` (the bench's name then) on the schematic with the
+extracted divider, with one pool of two processes on a machine shared
+with other runs. The chain took 6 min 0 s of wall time at tt and 5 min
+31 s at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ref_spur_dbc (at most -42, stretch -45)
+     - -56.42
+     - -55.42
+     -
+   * - spur_vtune_dbc
+     - -81.46
+     - -75.62
+     -
+   * - spur_kickback_dbc
+     - -56.92
+     - -56.31
+     -
+   * - spur_phasor_dbc
+     - -56.57
+     - -55.79
+     -
+   * - spur_lock_edges_dbc
+     - -67.12
+     - -53.34
+     -
+   * - spur_lock_edges_gap_db
+     - -10.69
+     - +2.08
+     -
+   * - vtune_ripple_mv
+     - 0.405
+     - 0.755
+     -
+   * - kv_mhz_per_v
+     - 65.19
+     - 68.53
+     -
+   * - warm_coarse
+     - 22
+     - 8
+     -
+   * - vtune_alone_v, vtune_lock_v
+     - 0.929, 0.661
+     - 0.984, 0.750
+     -
+   * - deck_offset_mhz
+     - 17.50
+     - 16.03
+     -
+   * - walk_null_ps, sampler_null_ps
+     - -29.22, -33.90
+     - -42.85, -47.16
+     -
+   * - lock_held_mv
+     - 22.97
+     - 20.83
+     -
+   * - lock_tank_offset_mhz, held_tank_offset_mhz
+     - -0.289, -0.456
+     - +0.520, +0.585
+     -
+   * - cpu_total_s
+     - 381.4
+     - 348.4
+     -
+
+The ff_cold column is empty because its run did not finish: its held twin
+stopped on a time step and ran again, and its locked run was stopped by
+hand after 6 min 48 s of CPU time on small steps (the same form of the
+bench). Another form, which differed only in the high time of the
+walking references, finished at ff_cold in 300.4 CPU-s with
+``ref_spur_dbc`` = -54.96, ``spur_kickback_dbc`` = -56.50 and
+``spur_lock_edges_dbc`` = -67.81.
+
+The kickback part holds nearly all of the spur at every corner. At tt the
+locked run's own crossings carry 10.7 dB less at f_ref than the sum of the
+parts, and at ss_hot 2.1 dB more, so the sum is not a bound on the locked
+tank's spur at every corner, although both stay more than 10 dB inside the
+specification's limit. Earlier forms of the bench, whose locked runs sat
+further from the null, read the kickback part at tt at -55.9 and
+-59.9 dBc.
+
+The same chain run by hand with ``--duty 45 55`` at tt (same corner files,
+outside ``signoff sim``) repeated every figure above to the printed digit,
+and gave the figures below at 45 and 55 % REF_IN duty. The held twins keep
+their 4 ps short period, and every run is placed as at 50 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - 45 %
+     - 50 %
+     - 55 %
+   * - ref_spur_dbc
+     - -51.34
+     - -56.42
+     - -53.37
+   * - spur_vtune_dbc
+     - -82.53
+     - -81.46
+     - -80.19
+   * - spur_kickback_dbc
+     - -51.59
+     - -56.92
+     - -53.77
+   * - spur_lock_edges_dbc
+     - -68.10
+     - -67.12
+     - -62.89
+
+The duty runs took 97.8 to 109.3 CPU-s each, and the whole chain with them
+870.2 CPU-s in 10 min 38 s of wall time.
+
+The CPU seconds of each run of the tt column are listed below
+(``cpu_<run>_s``, user and system time of the ngspice process).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - CPU (s)
+     - Simulated time
+   * - coarse_16, coarse_48
+     - 12.7, 11.5
+     - 8 ns each
+   * - tuning_0, tuning_1
+     - 20.8, 14.0
+     - 10 ns each
+   * - walk
+     - 69.8
+     - 29.8 ns
+   * - held
+     - 146.6
+     - 49.3 ns, with its rerun on the finer step
+   * - locked
+     - 106.1
+     - 49.3 ns
+   * - the chain
+     - 381.4
+     -
+
+The spur deck costs about 2.2 CPU-s per simulated ns, and the five-cycle
+twins hold most of the chain. The rows run the chain 13 times (three corners and
+ten mismatch samples), about 83 CPU-min at this cost, which the sign-off
+run's 45 minutes on 8 cores cannot hold beside its other benches (about 373
+CPU-min in the .ci/run of d99f74f). The edge check on
+the whole deck that ``esspel.deck`` builds is not run: its tank line and
+divided edge need the loop bench's own opening runs, several hundred CPU
+seconds more at each corner, so the locked run's own crossings stand in
+for it and say so in their name.
