@@ -479,3 +479,27 @@ The model's settling table (``model/bank_settling.json``) was fitted again
 by ``make settling`` on the extracted divider. Its ``run`` field names
 bb573d9 with a dirty tree, which differed from that commit only in
 ``doc/failures.rst``.
+
+10. The bank steps on the merged divider netlist
+------------------------------------------------
+
+With the divider's extraction taken with its parallel fingers merged
+(``make merged``, ``doc/datasheet.rst``, section 8.4), the bank_step bench
+of the sign-off run of a265edb read a worst fine step of 4.25 ps at tt,
+under the row's 5 ps, where Magic's netlist as written gave 6.07 ps. The
+worst carry read 10.16, 11.16 and 6.82 ps and the worst fine step 4.25,
+1.39 and 0.23 ps at tt, ``ss_hot`` and ``ff_cold``, against 10.14, 10.98 and
+6.80 ps and 6.07, 1.30 and 0.23 ps in the run of c61987d. The two netlists
+hold the same devices, junction areas and capacitors, and the divider's own
+figures agree within 0.2 % on them but for one 0.5 GHz step of its
+highest-input sweep at ``ss_hot``. The late drift of section 9 therefore
+moves by about 2 ps with details of the netlist that move the bench's other
+figures by at most 0.18 ps.
+Its cause is still not found, and it stays on ``signoff/pending`` as
+``fine_step_drift`` while the row is met.
+
+The settling table was fitted again by ``make settling`` on the merged
+netlist (``run`` field 1f117fe with a dirty tree, whose changes were in the
+datasheet, the spur bench's new files and ``doc/loop_runs.rst``). The first
+sign-off run on the merged netlist, with the table of section 9, missed the
+``settling_table`` row at tt by 1.42 ps (1.92 ps against 0.5 ps).

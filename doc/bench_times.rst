@@ -1560,3 +1560,102 @@ folder's creation to its last log.
      - 72
      - 110
      -
+
+17. Sign-off run with the merged divider, the flow and the fallback budget
+--------------------------------------------------------------------------
+
+The decks of ``signoff/esspel.toml`` now take the drawn divider's
+extraction with the parallel fingers and halves of each device merged into
+one instance (``make merged``, ``layout/merge_fingers.py``), 56 instances
+where Magic writes 143, with every capacitor kept. Run side by side on the
+same tree at tt, the ``vco`` bench took 133 CPU seconds on the merged
+netlist against 156 on Magic's, with the same figures to four digits, and
+the divider's own ``cml_div4`` bench took 42 CPU seconds against 82 (the
+two at loads of about 8 and 9). The loop bench's twins, where the divider
+is a small part of the deck, moved little.
+
+The same run gained the ``flow`` bench (the stock flow on two cores and a
+derated OpenSTA run at each of two corners, 6 min 46 s of CPU alone), the
+model bench's fallback budget (about 23 CPU seconds a corner) and fallback
+cold start (42 CPU seconds a corner, beside the ramps), and the ``vco``
+bench's supply pushing (about 50 CPU seconds a corner).
+
+The sign-off run of a clean clone of commit d99f74f took 61 min 57 s and
+22401 CPU seconds (373 CPU-min), while two other simulations shared the
+machine for most of it. Its ``flow`` bench was stopped at its 15-minute
+bound beside the other benches, and its ``settling_table`` row failed at tt
+(1.92 ps), because the bank settling had been fitted on Magic's netlist. The
+bound is now 40 minutes, and the table was refitted by ``make settling`` on
+the merged netlist.
+
+The sign-off run of a clean clone of commit a265edb (``.ci/run`` on 8
+cores, with one other simulation of about three processes on the machine
+for its first 30 minutes) took 49 min 2 s and exited 0. The drawn divider's
+configuration ended SIGNOFF PASS, and the second configuration SIGNOFF
+OPEN with every failure on its ``signoff/pending``: 2609 s for the spec
+check and the faults check 3 of 3 caught. ``/usr/bin/time`` around the whole
+``.ci/run`` read 20408 s of user and 619 s of system CPU time, 350 CPU-min in
+all, against 396 CPU-min for the run of 585251e (section 16), although the
+run holds three more benches' work.
+
+The table gives each bench's wall time in that run, from its run folder's
+first file to its last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2599
+     - 2586
+     - 2607
+     - at nice 10; ends last
+   * - loop
+     - 2313
+     - 2251
+     - 2319
+     -
+   * - bank_step
+     - 1123
+     - 957
+     - 756
+     -
+   * - vco
+     - 777
+     - 743
+     - 991
+     -
+   * - flow
+     - 655
+     -
+     -
+     - runs once
+   * - logic
+     - 304
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 238
+     - 229
+     - 242
+     -
+   * - bank_carry, detector, dead_zone
+     - 203, 178, 139
+     - 196, 158, 128
+     - 149, 211, 99
+     -
+   * - tank_hold (-40 °C)
+     - 70
+     - 64
+     - 76
+     -
+
+The reference spur bench (``esspel/spur.py``) is not in this run. It takes
+about 380 CPU seconds a run at tt, and its rows would run it 13 times, about
+83 CPU-min (``doc/loop_runs.rst``, section 9).

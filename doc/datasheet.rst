@@ -5,15 +5,346 @@
 Esspel datasheet
 ================
 
-Esspel is a 5.0 GHz sub-sampling clock generator for SKY130 at 1.8 V ±5 %
-and -40 to 125 °C, which multiplies a 156.25 MHz reference by 32. The
-figures of the whole IP are in the README's results table. The sections
-below hold the parts that are signed off as drawn blocks.
+1. Overview
+-----------
 
-1. CML divide-by-4
+Esspel is a 5.0 GHz clock generator IP for SKY130 at 1.8 V ±5 % and -40 to
+125 °C. It multiplies a 156.25 MHz reference by 32 and drives a
+differential CML clock. In sampling mode a sub-sampling phase detector
+samples the tank at every rising reference edge, and its pump drives the
+loop filter directly, so the locked path holds no divider and the detector
+and pump noise is not multiplied by N². A frequency-locked helper, built
+from a CML divide-by-4, a TSPC divide-by-8, a delayed-reset PFD and a pump
+behind a dead zone, acquires the frequency and stays silent in lock. A
+window comparator on VTUNE asks the control logic to step a fine capacitor
+bank, with a carry into the coarse bank, so that the tank never walks off
+the varactor as the die warms. In fallback mode the helper alone locks the
+IP as a charge-pump PLL with its own filter setting.
+
+The block diagram is shown below. Both pumps drive the one filter node
+VTUNE, and the coil is a pi model outside the IP.
+
+.. code-block:: text
+
+   REF_IN -> ref_buffer -+-> pulser -> sspd <------ tank (COIL_P, COIL_N) <----+
+                         |              |                                     |
+                         |              v                                     |
+                         |            sscp ---+                               |
+                         |                    +-> loop_filter -- VTUNE -> vco +-> cml_buffer -> OUT_P, OUT_N
+                         +-> pfd -> dead_zone -> fll_cp                        |
+                         |    ^                        window_comp -> HI, LO   |
+                         |    +-- tspc_div8 <- d2s <- cml_div4 <---------------+
+                         +-> logic (REF/2), codes, enables, mode
+
+Every analog block is a hand-written SPICE subcircuit in ``circuits/``. The
+CML divide-by-4 is drawn (section 8), and the control logic is taken
+through the kit's stock OpenROAD flow (section 9). Every other block is
+simulated as a schematic with junction areas and wire estimates.
+
+2. Pins
+-------
+
+The IP's pins are listed below. The control logic's own ports toward the
+analog blocks are described in ``doc/logic.rst``, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V ±5 %
+   * - REF_IN
+     - input
+     - 156.25 MHz CMOS reference, 50 % duty cycle
+   * - COIL_P, COIL_N
+     - inout
+     - tank, to the coil (1.2 nH differential, Q of 10, outside the IP)
+   * - OUT_P, OUT_N
+     - output
+     - 5.0 GHz CML clock, into 150 fF a side
+   * - RST_N
+     - input
+     - asynchronous reset, active low, released on CTRL_CLK
+   * - CTRL_CLK
+     - output
+     - 78.125 MHz logic clock (REF/2 on the falling REF edge) for the
+       register port
+   * - REG_ADDR[3:0], REG_WDATA[7:0], REG_WE
+     - input
+     - register port on CTRL_CLK
+   * - REG_RDATA[7:0]
+     - output
+     - read data, one cycle after the address
+   * - LOCK, LOL
+     - output
+     - lock, and sticky loss of lock
+
+3. Registers
+------------
+
+The registers are listed below. A read of STATUS returns LOL and clears
+it, unless a new loss of lock sets it again in the same cycle. Unused
+addresses read 0. The sequence that the registers start and watch is in
+``doc/logic.rst``, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 46 18
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - CONTROL
+     - RW
+     - 0 FALLBACK, 1 WARM, 2 POWER_DOWN
+     - 0
+   * - 1
+     - WARM_COARSE
+     - RW
+     - 5:0 stored coarse code
+     - 0
+   * - 2
+     - WARM_FINE
+     - RW
+     - 5:0 stored fine code
+     - 31
+   * - 3
+     - STATUS
+     - R
+     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 DRIFT_LIMIT, 4 HI, 5 LO
+     - 0
+   * - 4
+     - COARSE
+     - R
+     - 5:0 coarse code in use
+     - 0
+   * - 5
+     - FINE
+     - R
+     - 5:0 fine code in use
+     - 31
+   * - 6
+     - STATE
+     - R
+     - 2:0 sequencer state
+     - 0
+   * - 7
+     - CARRY
+     - RW
+     - 5:0 fine units that one coarse step is worth
+     - 9
+
+4. Operating conditions
+-----------------------
+
+Every row is judged at the three corners below, which the specification's
+limits file sets. Rows marked with a supply or a temperature are run at
+those conditions at each corner as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - Passives
+     - Use
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+     - design centre, ten mismatch samples where a row asks
+   * - ``ss_hot``
+     - slow
+     - 1.71
+     - 125
+     - high
+     - slowest devices, lowest bands
+   * - ``ff_cold``
+     - fast
+     - 1.89
+     - -40
+     - low
+     - fastest devices, highest bands
+
+5. Results
+----------
+
+The table below holds every row of the specification and every own row of
+the two sign-off configurations, with the worst value at each corner and
+the least margin over the corners, in the row's unit (a negative margin is
+a miss). Where a row is run at more than one supply or temperature at a
+corner, or over mismatch samples, the worst of them is shown. The source
+names the bench and the view: schematic (transistor level with junction
+areas and wire estimates, with the drawn divider as its extraction),
+extracted (the drawn divider alone), fitted model (the loop model fitted to
+that corner's block benches) or routed logic. The table is generated by
+``make results`` (``esspel/datasheet.py``) from the run that its first line
+names. Rows marked not measured are listed with their reasons in section 10.
+
+.. include:: results.rst
+
+The ``vco`` bench also prints the oscillator's supply pushing at the band
+and VTUNE nearest 5.0 GHz, from two runs 50 mV either side of the corner's
+supply: -59.6, -73.4 and -61.4 MHz/V at tt, ``ss_hot`` and ``ff_cold`` (schematic,
+sign-off run of a clean clone of commit a265edb). The frequency falls as VDD rises, since the varactor's gate bias
+comes from a ladder on VDD.
+
+6. Sampling and fallback modes
+------------------------------
+
+The two modes are compared below at each corner. Sampling mode is the
+normal one. Fallback mode (CONTROL bit 0) locks the IP with the helper alone
+as a charge-pump PLL, with R1 raised to about 30 kΩ, the helper pump at
+about 200 µA and the dead zone off, and drift tracking stays on. The loop
+figures come from the model bench (fitted model), the jitter figures are
+model estimates from schematic noise and the oscillator's impulse
+sensitivity without the reference's own noise (``doc/jitter.rst``), and
+the power comes from the loop bench's held twin on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - Sampling tt
+     - Sampling ``ss_hot``
+     - Sampling ``ff_cold``
+     - Fallback tt
+     - Fallback ``ss_hot``
+     - Fallback ``ff_cold``
+   * - Bandwidth at VTUNE 0.9 V (MHz)
+     - 5.72
+     - 5.45
+     - 5.12
+     - 1.60
+     - 2.06
+     - 1.28
+   * - Phase margin (°)
+     - 60.1
+     - 60.2
+     - 58.7
+     - 66.4
+     - 66.5
+     - 61.1
+   * - Jitter, 10 kHz to 40 MHz (ps rms)
+     - 0.082
+     - 0.078
+     - 0.109
+     - 0.463
+     - 0.551
+     - 0.489
+   * - of which the oscillator (ps rms)
+     - 0.075
+     - 0.069
+     - 0.101
+     - 0.215
+     - 0.146
+     - 0.329
+   * - of which the pump (ps rms)
+     - 0.011
+     - 0.017
+     - 0.008
+     - 0.336
+     - 0.459
+     - 0.262
+   * - of which the bias (ps rms)
+     - 0.029
+     - 0.025
+     - 0.040
+     - 0.214
+     - 0.228
+     - 0.236
+   * - of which the filter (ps rms)
+     - 0.013
+     - 0.017
+     - 0.010
+     - 0.038
+     - 0.044
+     - 0.033
+   * - of which the detector or divider (ps rms)
+     - 0.004
+     - 0.005
+     - 0.003
+     - 0.090
+     - 0.134
+     - 0.075
+   * - Lock from cold start (µs)
+     - 10.2
+     - 11.8
+     - 12.2
+     - 10.2
+     - 11.8
+     - 12.2
+   * - Reference spur (dBc)
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - Power in lock (mW)
+     - 22.52
+     -
+     -
+     - not measured
+     -
+     -
+
+The figures come from the sign-off run of a clean clone of commit a265edb (``.ci/run``). The
+shares add in power to the total. The lock time reads the same in both modes at
+every corner. The sequencer declares LOCK on the same count reads in both,
+and the cause of the equal times was not examined further. The spur bench outside the sign-off run read -56.42 and -55.42
+dBc in sampling mode at tt and ``ss_hot`` (section 10).
+
+The fallback loop is about a quarter as wide, so the oscillator's own noise
+is cleaned up over a narrower band and the helper pump's noise, which its
+bias legs dominate, reaches the output multiplied by N². Both budgets
+remain well inside their rows. The reference spur has not been measured in
+either mode, and fallback mode has not been run on transistors (section 10).
+
+7. Plots
+--------
+
+The tuning curves show every coarse band's frequency against VTUNE at
+tt (``vco`` bench, schematic, drawn by ``make plots``).
+
+.. figure:: figures/tuning_curves.png
+
+   Tuning curves, vco bench, tt, schematic.
+
+The lock transient shows the settling run's phase error and VTUNE from the
+warm start at tt (``loop`` bench settling run, schematic with behavioural
+oscillator and dividers).
+
+.. figure:: figures/lock_transient.png
+
+   Lock transient, loop bench settling run, tt.
+
+The phase noise by source is the sampling-mode budget at tt (``model``
+bench, model estimate from schematic noise and ISF).
+
+.. figure:: figures/phase_noise.png
+
+   Phase noise by source, sampling mode, model bench, tt.
+
+The drawn divider's layout is shown in section 8.1. Each plot names its run
+in its title.
+
+8. CML divide-by-4
 ------------------
 
-1.1 Layout
+8.1 Layout
 ~~~~~~~~~~
 
 The divider is drawn by ``layout/cml_div4.tcl`` (``make layout``), which
@@ -59,18 +390,19 @@ schematic.
      - metal4
      - kept for the parent's port list, joined to nothing inside
 
-1.2 Sign-off
+8.2 Sign-off
 ~~~~~~~~~~~~
 
-``signoff run signoff/cml_div4.toml`` on clean clones of commits bb573d9
-and c61987d (``.ci/run``) ended in SIGNOFF PASS with the same figures. The layout has no DRC violation in the
+``signoff run signoff/cml_div4.toml`` on clean clones of commits bb573d9,
+c61987d and a265edb (``.ci/run``) ended in SIGNOFF PASS with the same
+figures. The layout has no DRC violation in the
 kit's KLayout deck or in Magic's full rules, its 48 devices and 7 ports
 match the schematic after parallel devices are merged and shorted dummies
 dropped, and Magic extracts 412.6 fF of wiring capacitance (capacitance
 only). The cell measures 5124.7 µm². The planted fault ``divider_via_cut``
 (one via1 left out of a drain stripe) is caught by LVS.
 
-1.3 Schematic against extraction
+8.3 Schematic against extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares the ``cml_div4`` bench (tank driven from 25 Ohm a side,
@@ -128,3 +460,139 @@ run to the divider path deck on the extracted divider, is 0.484, 0.650 and
 0.369 ns at room temperature at tt, ``ss_hot`` and ``ff_cold``. It holds the d2s delay above and the
 TSPC latency, but not the latches' own delay from the tank crossing
 (``divider_delay_model`` in ``signoff/pending``).
+
+8.4 Netlist in the loop decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks of ``signoff/esspel.toml`` do not take Magic's netlist as it is
+written. ``make merged`` runs ``layout/merge_fingers.py`` on it, which
+joins the parallel fingers and the A B B A halves of each device into one
+instance of the summed width, fingers and diffusion areas, leaves out the
+shorted dummies and keeps every extracted capacitor. The divider then has
+56 instances where Magic writes 143, and signoff's ``extracted`` key
+matches the merged netlist against the schematic. The ``cml_div4`` bench
+gave the figures below on the two netlists (``signoff sim`` on commit
+f425e0b with uncommitted changes, merged; sign-off run of c61987d, Magic's
+netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Highest input (GHz)
+     - d2s delay (ps)
+     - Current (mA)
+     - Input capacitance (fF)
+   * - tt
+     - 9.5 and 9.5
+     - 127.1 and 127.1
+     - 2.950 and 2.950
+     - 26.6 and 26.6
+   * - ``ss_hot``
+     - 7.5 and 8.0
+     - 163.8 and 163.8
+     - 2.378 and 2.373
+     - 27.0 and 27.0
+   * - ``ff_cold``
+     - 11.5 and 11.5
+     - 88.7 and 88.8
+     - 3.646 and 3.652
+     - 26.4 and 26.4
+
+The highest input differs by one step of the sweep at ``ss_hot``, where the
+merged netlist still divides at 8.0 GHz, so the row ``divider_max_input``
+stays on Magic's netlist in ``signoff/cml_div4.toml``. The ``vco`` bench at
+tt gave the same band edges, gains and amplitude on both to four digits and
+took 133 CPU seconds on the merged netlist against 156 on Magic's, the two
+run side by side. In the ``loop`` bench at tt every figure in picoseconds moved by at most
+0.21 ps and the step error by 0.04 points (``signoff sim`` on the same
+tree, against the same bench on Magic's netlist on commit 585251e, whose
+layout is the same shape for shape).
+
+9. Control logic
+----------------
+
+The control logic (``rtl/``, top module ``esspel_logic``) is taken through
+the kit's stock OpenROAD flow on sky130hd by ``flow/run.sh``
+(``make flow``), from synthesis of the SystemVerilog to a routed layout.
+CTRL_CLK is timed at 12.8 ns, REF at 6.4 ns and DIV at 5.0 ns
+(``flow/constraint.sdc``). OpenSTA then times the routed netlist with the
+flow's extracted parasitics, one corner at a time, with every cell and net
+delay 5 % later on late paths and 5 % earlier on early ones. The slow corner
+is ``ss_100C_1v60`` and the fast corner ``ff_n40C_1v95``.
+
+The figures below come from the ``flow`` bench of the sign-off run of a
+clean clone of commit a265edb (routed layout with the flow's extracted
+parasitics). Run alone by ``signoff sim`` on commit f425e0b with the flow's
+files added, the bench gave the same figures in 4 min 44 s of wall time and
+6 min 46 s of CPU time on two cores of a shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - Die area
+     - 24018.8 µm²
+   * - Standard-cell area (tap cells included, fill left out)
+     - 12132.9 µm²
+   * - Standard cells (313 tap cells included)
+     - 1542
+   * - Violations after detailed routing
+     - 0
+   * - Setup slack at the slow corner
+     - 0.275 ns
+   * - Hold slack at the slow corner
+     - 0.296 ns
+   * - Setup slack at the fast corner
+     - 1.795 ns
+   * - Hold slack at the fast corner
+     - 0.110 ns
+
+The worst setup path at the slow corner runs from the fine code through the
+thermometer decoder to F[44], which must settle within 4.3 ns of the clock
+at the registers. The worst hold check at the fast corner is the removal of
+the synchronised reset at a sequencer register. Three delay cells in the
+DRST register's clock give the divider request from CTRL_CLK its half
+reference period (``doc/failures.rst``, section 14).
+
+10. Open rows
+-------------
+
+The rows below are not met, or not yet measured, in the run that section 5
+names. Each of them but the stretch row stands in ``signoff/pending`` with
+its reason, and none of them has been shown out of reach, so none carries the out-of-reach mark that a
+release would need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Row
+     - Best figure
+     - Reason
+   * - ``ref_spur``, ``ref_spur_mismatch``, ``ref_spur_stretch``
+     - not measured
+     - The spur bench is not in the sign-off configuration yet. Outside it (``make spur``, ``signoff sim``, schematic) the bench read -56.42 and -55.42 dBc at tt and ``ss_hot``, its locked run did not finish at ``ff_cold``, and a run takes about 380 CPU seconds, 83 CPU-min for the rows' 13 runs (``doc/loop_runs.rst``, section 9).
+   * - ``model_agreement``
+     - 22.59 % at ``ff_cold`` (2.11 and 4.22 % at tt and ``ss_hot``)
+     - At ``ff_cold`` the transistor twins pull a phase step back faster than
+       the model, whose oscillator gain is the line between the window
+       edges, 22 % below the gain probed at the operating point there. The
+       fix is the loop-gain repair (design review R32).
+   * - ``sampler_load_balance``
+     - -0.246 MHz at tt (-0.087 and -0.054 MHz at ``ss_hot`` and ``ff_cold``)
+     - At tt the tank runs slower while REF is high. Most of it is most
+       likely the pulser moving PB, which also sets part of the oscillator's
+       tail current (design review R38). That cause is not confirmed.
+
+The parts below are not built yet and are listed in ``signoff/pending``
+with the work that owns them: the spur bench in the sign-off run, the
+fallback mode on transistors, the power-down bench (R31), the register
+port's read strobe (R33), the pushing share of the jitter budget (R34), the
+loop-gain repair (R32), the model's divider-path delay, the carry's
+recovery within the carry twin, the whole-deck lock at ``ss_hot`` on the
+extracted divider, the corner crossings, the unexplained drift of the fine
+step at tt and the routed CTRL_CLK's latency.

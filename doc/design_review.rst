@@ -223,13 +223,20 @@ part stands in ``signoff/pending``.
      - The sampler cancels its charge only at an exact 50 % reference duty
        cycle.
      - medium
-     - Part of the spur bench, not built yet.
-     - Not built yet (``spur_bench``).
+     - The spur bench runs its locked run and held twin at 45 and 55 %
+       REF_IN duty as well (``--duty 45 55``).
+     - Run once at tt outside CI (``doc/loop_runs.rst``, section 9):
+       -51.34 and -53.37 dBc against -56.42 dBc at 50 %. Not in the
+       sign-off run yet (``spur_bench``).
    * - R22
      - Every deck has ideal supplies, and no supply pushing is measured.
      - medium
-     - Part of the spur bench, not built yet.
-     - Not built yet (``spur_bench``).
+     - The spur bench feeds VDD through a bond wire, its resistance and the
+       pad capacitance. The IP holds no decoupling of its own between VDD
+       and VSS. The ``vco`` bench prints the supply pushing.
+     - ``vco.supply_pushing_mhz_per_v`` at every corner (-59.6, -73.4 and
+       -61.4 MHz/V in the sign-off run of a265edb). The spur bench is not
+       in the sign-off run yet (``spur_bench``).
    * - R23
      - The paired corners hide a 2.6:1 spread of the constant-gm current,
        which breaks the divider path and the tank amplitude at the

@@ -1280,3 +1280,31 @@ routed layout with its extracted parasitics, at ``ss_100C_1v60`` and
      - The asynchronous inputs' delay names REF, whose edge at the port
        carries no latency. The worst of them then has 1.35 ns of slack at
        the slow corner.
+
+15. Sign-off run on the merged divider netlist
+----------------------------------------------
+
+The first sign-off run with the merged divider netlist and the flow bench
+(``.ci/run`` of a clean clone of d99f74f) failed two rows, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ``flow`` bench's five rows were not measured, because the bench
+       had not ended after its 15-minute bound.
+     - The stock flow, which takes under 4 minutes of wall time alone on
+       two cores, shared the machine with about 30 other simulations, and
+       its global placement and routing slowed by as much.
+     - The bench's bound is 40 minutes. The flow ended in about 11 minutes
+       in the next run (a265edb).
+   * - ``settling_table`` read 1.92 ps at tt, against 0.5 ps.
+     - ``model/bank_settling.json`` had been fitted to the bank_step twins
+       on Magic's netlist as written. On the merged netlist the fine step
+       up at tt drifts about 2 ps less late in the run (``doc/bank_steps.rst``,
+       section 10), so the twins no longer matched the table's kernels.
+     - The table was fitted again by ``make settling`` on the merged
+       netlist, and the row read 0.00 ps at every corner in the next run.
