@@ -1659,3 +1659,90 @@ first file to its last.
 The reference spur bench (``esspel/spur.py``) is not in this run. It takes
 about 380 CPU seconds a run at tt, and its rows would run it 13 times, about
 83 CPU-min (``doc/loop_runs.rst``, section 9).
+
+18. Sign-off run of commit 51b5d43
+----------------------------------
+
+The sign-off run of a clean clone of commit 51b5d43 (``.ci/run`` on 8
+cores, nothing else running) took 41 min 48 s and exited 0, with 546
+pytest cases passed. The drawn divider's configuration ended SIGNOFF PASS,
+and the second configuration SIGNOFF OPEN with every failure on its
+``signoff/pending``: 2205 s for the spec check and 139 s for the faults
+check (3 of 3 caught). ``/usr/bin/time`` around the whole ``.ci/run`` read
+17870 s of user and 567 s of system CPU time, 307 CPU-min in all, against
+350 CPU-min for the run of a265edb (section 17), which had another
+simulation on the machine for its first 30 minutes. The two runs hold the
+same benches (the spur bench, which no row reads, is not run), so the
+difference is mostly this machine's spread from one run to the next.
+
+The load stood at 30 to 48 runnable processes on the 8 cores from the 13th
+to the 38th minute. The CPU time of each ngspice process, sampled every
+3 seconds by its run folder from the 9th minute to the end (the first
+minutes' block decks are missing), gave 7184 CPU seconds to the three
+corners of the ``loop`` bench, 3880 to the ``model`` bench, 1664 to
+``bank_step``, 846 to ``vco`` (its first minutes missing) and 777 to the
+three faults. At tt the loop bench's runs took, in CPU seconds: the held,
+stepped and carry twins 400, 413 and 415, the settling run 371, the preset
+check 220, the open run that reads the deck's offset 112, the twins'
+opening 101, and the block decks and tunings that the model bench runs
+too (detector, dead zone, window and step tunings) about 200 more besides
+those of the first minutes. The model bench at tt ran the same block decks,
+preset probes and tunings for about 460 CPU seconds.
+
+The table gives each bench's wall time in that run, from its run folder's
+first file to its last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2202
+     - 2195
+     - 2202
+     - at nice 10; ends last
+   * - loop
+     - 1975
+     - 1878
+     - 1983
+     -
+   * - bank_step
+     - 899
+     - 764
+     - 660
+     -
+   * - vco
+     - 612
+     - 515
+     - 838
+     -
+   * - flow
+     - 571
+     -
+     -
+     - runs once
+   * - logic
+     - 293
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 240
+     - 196
+     - 215
+     -
+   * - detector, bank_carry, dead_zone
+     - 174, 160, 141
+     - 161, 145, 97
+     - 173, 138, 94
+     -
+   * - tank_hold (-40 °C)
+     - 66
+     - 62
+     - 60
+     -

@@ -255,12 +255,26 @@ and ff_cold (section 8.1).
 The bench's length is set by one chain of runs: the coarse probe session,
 the preset probe session, the offset run, the settling run, the twins'
 opening and the twins. The preset check runs beside the settling run. The twins wait for the
-settling run's final state and lock point, and run side by side on two
-cores. A pool of five workers runs the block benches
+settling run's final state and lock point, and run side by side. The
+fallback twins (section 10) run their own opening and then beside the
+sampling twins. A pool of five workers runs the block benches
 and the tuning sessions of the model comparison. The pool's runs start at
 nice 10, so that the chain keeps its cores on a saturated machine. The
 detector, divider and cml_div4 benches keep normal priority, because the
 settling run cannot be placed before their figures are known.
+
+The model bench fits the same block benches, preset probes and tunings at
+the same corner. A deck that both benches of one sign-off run build with
+the same text runs once (``esspel.deck.shared``): it is known by its text
+with each included file's text in place of its path, comment lines left
+out, and the bench that reaches it first runs it under a lock file, while
+the other waits and takes a copy of its run folder and log. The store lies
+in the sign-off run's own folder, beside the benches' folders, which
+signoff empties at each run, so no run takes another run's results, and a
+bench run alone runs every deck itself. A failed run leaves nothing in the
+store. The model bench's runs start at nice 10, save the coarse and preset
+probes and the placing decks, so that a deck that the loop bench waits for
+runs at normal priority whichever bench started it.
 
 The whole deck runs with KLU. The offset run at tt gave the same tank line,
 delays, VTUNE and supply power to the printed digit as with the default

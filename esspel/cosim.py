@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from esspel import loop_model
+from esspel import deck, loop_model
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 DECK    = PROJECT / "model" / "cosim.sp"
@@ -428,8 +428,11 @@ def run(parameters, scenario, folder, osdi=OSDI):
     (folder / "cosim_events.sp").write_text(events_text)
     (folder / "cosim_detector.sp").write_text(detector_text)
 
+    increment = deck.niceness("cosim")
+    prefix = ["nice", "-n", str(increment)] if increment else []
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run([ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run([*prefix, ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "loop_records.txt").is_file():
         raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")
     read_run_end(folder / "run_end.txt", check_scenario(scenario)["stop_us"] * 1e-6)

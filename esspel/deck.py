@@ -1,8 +1,13 @@
 # ==============================================================================
 # deck.py                       The IP as ngspice decks for the loop runs
 # ==============================================================================
+import fcntl
+import fnmatch
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -36,21 +41,31 @@ class SimulationError(RuntimeError):
 # Runs off the loop bench's critical chain yield their cores to it
 BACKGROUND_NICE = 10
 PRIORITY        = threading.local()
+# The setting of a thread that has none of its own
+PROCESS         = {"nice": 0, "keep": frozenset()}
 
 
 def lower_priority(keep=()):
     """Every ngspice run that this thread starts from now on runs at
-    BACKGROUND_NICE, except the runs named in `keep`. Used as a pool's
-    initializer, so the setting holds for each of the pool's threads."""
+    BACKGROUND_NICE, except the runs named in `keep` (names or shell
+    patterns). Used as a pool's initializer, so the setting holds for each of
+    the pool's threads."""
     PRIORITY.nice = BACKGROUND_NICE
     PRIORITY.keep = frozenset(keep)
 
 
+def background(keep=()):
+    """The same for every thread of the process that has no setting of its
+    own, the threads that pools start inside other calls among them."""
+    PROCESS.update(nice=BACKGROUND_NICE, keep=frozenset(keep))
+
+
 def niceness(name):
     """The nice increment of the run `name` started from this thread."""
-    if name in getattr(PRIORITY, "keep", ()):
+    nice, keep = (PRIORITY.nice, PRIORITY.keep) if hasattr(PRIORITY, "nice") else (PROCESS["nice"], PROCESS["keep"])
+    if any(fnmatch.fnmatchcase(name, pattern) for pattern in keep):
         return 0
-    return getattr(PRIORITY, "nice", 0)
+    return nice
 
 
 # ------------------------------------------------------------------------------
@@ -231,7 +246,7 @@ def carrier_model(carrier):
 
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
          close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None,
-         moved=None, move_at=None):
+         moved=None, move_at=None, fallback=False):
     """The whole IP with its coil and loads. VTUNE starts at `vtune`, and the
     filter's C1 at `vtune - rtop` when `rtop` is given; VTUNE is held at VMID
     through the preset switch until `preset`. The reference starts at
@@ -243,7 +258,12 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     dividers are behavioural, and the excess phase starts at `theta` cycles.
     `control` replaces the plain run and write. With `moved`, the code
     lines that differ between `codes` and `moved` get drivers of their own,
-    which change at `move_at` (None holds them)."""
+    which change at `move_at` (None holds them). With `fallback` the mode bit
+    is set (FB high: R1 at its fallback value and the helper's fallback
+    current) and the dead zone is off, as the logic leaves them in fallback
+    mode; the SSCP then stays off (`close` None)."""
+    if fallback and close is not None:
+        raise ValueError("fallback mode leaves the SSCP off, so a fallback deck has no close time")
     netlist_text = Path(netlist).read_text()
     lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
              f".include {header}", f".include {netlist}"]
@@ -268,10 +288,10 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines.append("* logic levels through kit inverters")
     lines += level_source("PD")
     lines += level_source("EN", high_from=close) if close is not None else level_source("EN")
-    lines += level_source("DZEN", high=True)
+    lines += level_source("DZEN", high=not fallback)
     lines += level_source("DZWIDE", high=True)
     lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH if clear_until is None else clear_until)
-    lines += level_source("FB")
+    lines += level_source("FB", high=fallback)
     lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
 
@@ -375,14 +395,19 @@ def run(text, folder, name, progress=None, may_fail=()):
     """Runs a deck in its own folder and fails on any ngspice error. Output
     lines that start with `progress` are passed on as they come. A failed
     measure named in `may_fail` is not counted, as in the bench's own
-    configuration. The run starts at the thread's priority (`niceness`)."""
+    configuration. The run starts at the thread's priority (`niceness`).
+    A deck that another bench of the same sign-off run has run or is running
+    is not run twice (`shared`)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     increment = niceness(name)
     prefix = ["nice", "-n", str(increment)] if increment else []
     if progress is None:
-        done = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log, returncode = done.stdout + done.stderr, done.returncode
+        def simulate():
+            done = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                  text=True)
+            return done.stdout + done.stderr, done.returncode
+        log, returncode = shared(text, folder, simulate)
     else:
         log, returncode = streamed([*prefix, "stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], folder, progress)
     (folder / f"{name}.log").write_text(log)
@@ -397,6 +422,69 @@ def run(text, folder, name, progress=None, may_fail=()):
     if returncode or bad:
         raise SimulationError(f"{name}: ngspice exit {returncode}: {' / '.join(bad[:3])}; see {folder / name}.log")
     return log
+
+
+# ------------------------------------------------------------------------------
+# Runs shared between benches
+# ------------------------------------------------------------------------------
+# The loop and model benches fit the same blocks and tune the same oscillator
+# at a corner. A deck is known by its text with each included file's text in
+# place of its path, comment lines left out, so the same deck from two benches
+# runs once: the first bench runs it under a lock, and the other waits for it
+# and takes a copy of its folder. The store lies in the sign-off run's own
+# folder (SHARED_STORE beside the benches' folders), which signoff empties at
+# each run, so no run takes another run's results.
+SHARED_STORE = "shared_runs"
+INCLUDE      = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+
+
+def deck_key(text):
+    """The digest of a deck with every .include line replaced by its file's
+    text, comment lines left out; a missing file keeps its path."""
+    def content(match):
+        path = Path(match[1])
+        if not path.is_file():
+            return match[0]
+        kept = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
+        return ".include sha256:" + hashlib.sha256(kept.encode()).hexdigest()
+    return hashlib.sha256(INCLUDE.sub(content, text).encode()).hexdigest()
+
+
+def shared_store():
+    """The store of the sign-off run that this bench belongs to, or None
+    outside a sign-off run."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    parents = Path(folder).resolve().parents
+    return parents[1] / SHARED_STORE if len(parents) > 1 else None
+
+
+def shared(text, folder, simulate, store=None):
+    """The log and exit code of a deck run in `folder` by `simulate`, or, if
+    a bench of the same sign-off run has run the same deck, a copy of that
+    run's folder and its log. A run that fails leaves nothing in the store,
+    so the next bench runs the deck itself."""
+    store = shared_store() if store is None else store
+    if store is None:
+        return simulate()
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(text)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = store / f"{key}.json"
+        if record.is_file():
+            found = json.loads(record.read_text())
+            source = Path(found["folder"])
+            if source != Path(folder).resolve():
+                shutil.copytree(source, folder, dirs_exist_ok=True)
+            return found["log"], 0
+        log, returncode = simulate()
+        if returncode == 0:
+            temporary = store / f"{key}.tmp"
+            temporary.write_text(json.dumps({"folder": str(Path(folder).resolve()), "log": log}))
+            temporary.replace(record)
+        return log, returncode
 
 
 def streamed(command, folder, progress):

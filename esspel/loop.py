@@ -29,6 +29,12 @@ CARRY_CYCLES      = 3
 CARRY_RUN_CYCLES  = 20
 # The CARRY register's value out of reset (rtl/registers.sv)
 CARRY_UNITS       = 9
+# Fallback twins: the helper alone keeps the lock as a charge-pump loop, the
+# mode bit set, the dead zone off and the SSCP off. A held twin and a twin
+# whose reference steps by STEP_PS after FALLBACK_HOLD cycles run
+# FALLBACK_HOLD + FALLBACK_STEP cycles each.
+FALLBACK_HOLD     = 3
+FALLBACK_STEP     = 6
 # The check of the preset reads the deck's frequency over these cycles
 CHECK_CYCLES      = 5
 # The TSPC counts the first DIV4 edge that comes at least this long after the
@@ -286,19 +292,21 @@ def twin_record(folder, rising, volts, lock_point_ps, clear_until, cycles=HOLD_C
             "flag": float(np.any(flag[time > clear_until + 2e-9] > volts / 2))}
 
 
-def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, filter_pf):
+def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, filter_pf, hold_cycles=HOLD_CYCLES,
+                 step_cycles=STEP_CYCLES):
     """The hold before the step and the step response as the difference of
     the stepped twin from the held one, so any drift of both cancels: count,
     direction of the correction, the divided edge's offset and the flag,
     and the step record from the first cycle after the step. The pump's
     net charge after the step is what the filter's capacitors (C1 and C2,
-    in pF) hold of it, stepped twin less held twin, CORRECTION_CYCLES later."""
-    cycles = HOLD_CYCLES + STEP_CYCLES
+    in pF) hold of it, stepped twin less held twin, CORRECTION_CYCLES later.
+    The twins hold `hold_cycles` and step for `step_cycles`."""
+    cycles = hold_cycles + step_cycles
     # The held twin may run on past the stepped one for the carry twin
     held = dict(held, error_ps=held["error_ps"][:cycles], vtune=held["vtune"][:cycles + 1],
                 rtop=held["rtop"][:cycles + 1])
-    hold = held["error_ps"][:HOLD_CYCLES]
-    after = (stepped["error_ps"] - held["error_ps"])[HOLD_CYCLES:]
+    hold = held["error_ps"][:hold_cycles]
+    after = (stepped["error_ps"] - held["error_ps"])[hold_cycles:]
 
     counts = sum(divided_counts(twin["vco"], twin["ref"], twin["div"], twin["ref"][0], twin["ref"][cycles - 1])
                  for twin in (held, stepped))
@@ -313,13 +321,13 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
     largest = float(offsets[np.argmax(np.abs(offsets))]) * 1e12
 
     c1, c2 = filter_pf
-    end = HOLD_CYCLES + CORRECTION_CYCLES
+    end = hold_cycles + CORRECTION_CYCLES
     across_c1 = (stepped["vtune"] - stepped["rtop"]) - (held["vtune"] - held["rtop"])
     across_c2 = stepped["vtune"] - held["vtune"]
-    charge = c1 * (across_c1[end] - across_c1[HOLD_CYCLES]) + c2 * (across_c2[end] - across_c2[HOLD_CYCLES])
+    charge = c1 * (across_c1[end] - across_c1[hold_cycles]) + c2 * (across_c2[end] - across_c2[hold_cycles])
     sign = 1 if charge * STEP_PS * gain < 0 else -1
 
-    record = {"cycle_times": (held["cycle_times"][HOLD_CYCLES:cycles] + sample_delay).tolist(),
+    record = {"cycle_times": (held["cycle_times"][hold_cycles:cycles] + sample_delay).tolist(),
               "error_ps": after.tolist(), "lock_point_ps": lock_point_ps, "frequency_offset_mhz": 0.0}
     figures = {"power_mw": held["power_mw"],
                "count_errors": counts,
@@ -474,6 +482,51 @@ def twin_runs(header, netlist, root, folder, codes, moved, blocks, opening, sett
     return jobs, clear, expected
 
 
+def fallback_placement(divider, ref_delay, latency):
+    """The reference start at or after START whose buffered edge meets the
+    first divided edge (the phase-frequency detector's balance, as a
+    charge-pump loop in lock holds it), and the divider's release before
+    that edge's DIV4 clock, from the DIV4 line `divider`."""
+    period, first = divider
+    clock = first + np.ceil((START + ref_delay - latency - first) / period) * period
+    return float(clock + latency - ref_delay), float(clock - RELEASE_LEAD)
+
+
+def fallback_runs(header, netlist, root, folder, codes, blocks, opening, vtune, volts, runs):
+    """Submits the held and the stepped fallback twins to `runs`, from VTUNE
+    `vtune` with C1's lower plate at 0 V (no current in R1, as in lock),
+    placed on their own opening's DIV4 line. Returns each twin's run and
+    generator edges, and the clear time."""
+    text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=0.0, ref_start=START,
+                   fallback=True)
+    run(text, folder / "fallback_opening", "fallback_opening")
+    path = folder / "fallback_opening" / "waves.txt"
+    line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
+    ref_start, release = fallback_placement(divider_line(path, line, line, volts), opening["ref_delay"],
+                                            tspc_latency(blocks))
+    stop = ref_start + (FALLBACK_HOLD + FALLBACK_STEP + RUN_TAIL) * T_REF
+    jobs = {}
+    for name, step_at in (("fallback_held", None), ("fallback_stepped", ref_start + (FALLBACK_HOLD - 0.5) * T_REF)):
+        text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, rtop=0.0, ref_start=ref_start,
+                            release=release, step_at=step_at, fallback=True)
+        jobs[name] = (runs.submit(run, text, folder / name, name), rising)
+    return jobs, ref_start - 1e-9
+
+
+def fallback_figures(folder, jobs, clear, volts, gain, filter_pf):
+    """The fallback twins' figures: their count, the hold before the step,
+    the direction of the helper pump's correction, the divided edge's
+    offset from the reference, the step's first and last cycles, and the
+    held twin's power."""
+    cycles = FALLBACK_HOLD + FALLBACK_STEP
+    held, stepped = (twin_record(folder / name, jobs[name][1], volts, 0.0, clear, cycles)
+                     for name in ("fallback_held", "fallback_stepped"))
+    figures, _ = twin_figures(held, stepped, 0.0, 0.0, 0.0, gain, filter_pf, FALLBACK_HOLD, FALLBACK_STEP)
+    kept = ("count_errors", "correction_sign", "step_charge_fc", "hold_spread_ps", "held_spread_ps",
+            "div_offset_ps", "step_first_ps", "step_last_ps", "power_mw")
+    return {f"fallback_{name}": figures[name] for name in kept}
+
+
 def preset_and_offset(header, netlist, root, folder, volts):
     """The oscillator-alone fit with its preset moved by the whole deck's
     offset. The whole deck runs a few MHz away from the oscillator alone at
@@ -562,7 +615,7 @@ def main(argv=None):
     # edge. The pool's runs start at background priority, save the placing
     # benches, which the transistor and settling runs wait for.
     with ThreadPoolExecutor(max_workers=characterise.WORKERS, initializer=lower_priority,
-                            initargs=(placing_decks(),)) as pool, ThreadPoolExecutor(max_workers=3) as runs:
+                            initargs=(placing_decks(),)) as pool, ThreadPoolExecutor(max_workers=6) as runs:
         fitting = runs.submit(timed, "oscillator probes and offset run", preset_and_offset, header, netlist, root,
                               folder, volts)
         jobs = characterise.start_blocks(pool, header, netlist, root, folder / "model", characterise.BLOCK_BENCHES)
@@ -596,6 +649,8 @@ def main(argv=None):
         twin_vtune = settled["final_vtune_v"] - preset_error / fit["gain"]
         print(f"preset_frequency_error_mhz = {preset_error / 1e6:.4g}\ntwin_vtune_v = {twin_vtune:.5g}", flush=True)
         began = clock.monotonic()
+        fallback = runs.submit(fallback_runs, header, netlist, root, folder, codes, blocks, opening, twin_vtune,
+                               volts, runs)
         moved = carried_codes(codes)
         twins, clear, expected = twin_runs(header, netlist, root, folder, codes, moved, blocks, opening, settled,
                                            twin_vtune, volts, runs)
@@ -611,6 +666,9 @@ def main(argv=None):
         narrow_ps = jobs["dead_zone"].result()["narrow_width_ps"]
         for job, _, _ in twins.values():
             job.result()
+        fallback_jobs, fallback_clear = fallback.result()
+        for job, _ in fallback_jobs.values():
+            job.result()
         rising = {name: twin_edges for name, (_, twin_edges, _) in twins.items()}
         lengths = {name: cycles for name, (_, _, cycles) in twins.items()}
         print(f"transistor twins took {clock.monotonic() - began:.0f} s", flush=True)
@@ -625,6 +683,8 @@ def main(argv=None):
                                    (network["c1_pf"], network["c2_pf"]))
     write_record(record, folder / "step_record.txt")
     figures.update(carry_figures(held, carried))
+    figures.update(fallback_figures(folder, fallback_jobs, fallback_clear, volts, fit["gain"],
+                                    (network["c1_pf"], network["c2_pf"])))
     print("carry_coarse = {}\ncarry_fine = {}".format(*moved))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

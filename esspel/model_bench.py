@@ -116,8 +116,11 @@ def ramp(parameters, folder, temperatures, each_way_us):
 
 
 def main():
-    # The bench lies off the sign-off run's critical chain, so it yields to the loop bench.
-    os.nice(10)
+    # The bench lies off the sign-off run's critical chain, so its runs yield
+    # to the loop bench's, save those that the loop bench waits for when this
+    # bench has started them first (deck.shared): the oscillator's preset
+    # probes and the placing decks.
+    deck.background(keep=("coarse_*", "preset_*", *loop.placing_decks()))
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:

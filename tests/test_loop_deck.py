@@ -3,6 +3,8 @@
 # ==============================================================================
 import os
 import re
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -109,6 +111,106 @@ def test_priority_is_held_by_each_thread():
     assert deck.niceness("job") == 0
 
 
+def test_a_process_setting_covers_threads_without_their_own(monkeypatch):
+    monkeypatch.setattr(deck, "PROCESS", {"nice": 0, "keep": frozenset()})
+    deck.background(keep=("preset_*", "detector"))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert pool.submit(deck.niceness, "window").result() == deck.BACKGROUND_NICE
+        assert pool.submit(deck.niceness, "preset_22_1").result() == 0
+        assert pool.submit(deck.niceness, "detector").result() == 0
+        assert pool.submit(deck.niceness, "detector_2").result() == deck.BACKGROUND_NICE
+    # A pool's own setting stands before the process's
+    with ThreadPoolExecutor(max_workers=1, initializer=deck.lower_priority, initargs=(("window",),)) as pool:
+        assert pool.submit(deck.niceness, "window").result() == 0
+        assert pool.submit(deck.niceness, "preset_22_1").result() == deck.BACKGROUND_NICE
+
+
+# ------------------------------------------------------------------------------
+# Runs shared between benches
+# ------------------------------------------------------------------------------
+def two_headers(tmp_path, second_line="* corner tt"):
+    first, second = tmp_path / "a" / "header.spice", tmp_path / "b" / "header.spice"
+    for path, comment in ((first, "* bench loop"), (second, "* bench model")):
+        path.parent.mkdir()
+        path.write_text(f"{comment}\n.temp 27\n.param vdd=1.8\n")
+    return first, second
+
+
+def test_a_deck_is_known_by_its_included_text_not_its_paths(tmp_path):
+    first, second = two_headers(tmp_path)
+    body = "\nr1 a 0 1k\n.end\n"
+    assert deck.deck_key(f"t\n.include {first}{body}") == deck.deck_key(f"t\n.include {second}{body}")
+    second.write_text("* bench model\n.temp 125\n.param vdd=1.8\n")
+    assert deck.deck_key(f"t\n.include {first}{body}") != deck.deck_key(f"t\n.include {second}{body}")
+    assert deck.deck_key(f"t\n.include {first}{body}") != deck.deck_key(f"t\n.include {first}\nr1 a 0 2k\n.end\n")
+
+
+def test_a_missing_include_keeps_its_path_in_the_key(tmp_path):
+    assert deck.deck_key(f"t\n.include {tmp_path}/x.spice\n") != deck.deck_key(f"t\n.include {tmp_path}/y.spice\n")
+
+
+def test_a_shared_deck_runs_once_and_the_second_bench_gets_its_folder(tmp_path):
+    calls = []
+
+    def simulate(folder):
+        def inner():
+            calls.append(folder)
+            (folder / "waves.txt").write_text("1 2\n")
+            return "log of the run", 0
+        return inner
+
+    store = tmp_path / "store"
+    first, second = tmp_path / "loop" / "detector", tmp_path / "model" / "detector"
+    first.mkdir(parents=True), second.mkdir(parents=True)
+    assert deck.shared("deck", first, simulate(first), store) == ("log of the run", 0)
+    assert deck.shared("deck", second, simulate(second), store) == ("log of the run", 0)
+    assert calls == [first]
+    assert (second / "waves.txt").read_text() == "1 2\n"
+    # Another deck runs
+    deck.shared("other deck", second, simulate(second), store)
+    assert calls == [first, second]
+
+
+def test_a_failed_run_leaves_the_deck_to_the_next_bench(tmp_path):
+    store, folder = tmp_path / "store", tmp_path / "run"
+    folder.mkdir()
+    assert deck.shared("deck", folder, lambda: ("error", 1), store) == ("error", 1)
+    assert deck.shared("deck", folder, lambda: ("second", 0), store) == ("second", 0)
+
+
+def test_a_bench_waits_for_the_run_that_another_has_started(tmp_path):
+    store = tmp_path / "store"
+    started, calls = threading.Event(), []
+
+    def slow():
+        calls.append("slow")
+        started.set()
+        time.sleep(0.5)
+        return "slow log", 0
+
+    def fast():
+        calls.append("fast")
+        return "fast log", 0
+
+    folders = [tmp_path / "a", tmp_path / "b"]
+    for folder in folders:
+        folder.mkdir()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(deck.shared, "deck", folders[0], slow, store)
+        started.wait(5)
+        second = pool.submit(deck.shared, "deck", folders[1], fast, store)
+        assert first.result() == ("slow log", 0)
+        assert second.result() == ("slow log", 0)
+    assert calls == ["slow"]
+
+
+def test_runs_outside_a_sign_off_run_are_not_shared(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert deck.shared_store() is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
+    assert deck.shared_store() == (tmp_path / "spec" / deck.SHARED_STORE).resolve()
+
+
 # ------------------------------------------------------------------------------
 # Bank codes and the top level's ports
 # ------------------------------------------------------------------------------
@@ -155,6 +257,19 @@ def test_transistor_deck_drives_each_code_line_of_the_top_level(tmp_path, coarse
     assert "vdrive_cin drive_cin 0 dc {vdd*0}" in text
     assert "vdrive_cout drive_cout 0 dc {vdd*1}" in text
     assert "xdrive_cin drive_cin 0 0 vddlogic vddlogic cin sky130_fd_sc_hd__inv_1" in text
+
+
+def test_a_fallback_deck_sets_the_mode_bit_and_turns_the_dead_zone_off(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(INVERTER)
+    sampling, _ = deck.deck("header.spice", netlist, ROOT, (22, 32), 100e-9, close=1e-9)
+    fallback, _ = deck.deck("header.spice", netlist, ROOT, (22, 32), 100e-9, fallback=True)
+    # Each level comes through a kit inverter, so a source at 0 drives it high
+    assert "vdrive_fb drive_fb 0 dc {vdd*1}" in sampling and "vdrive_fb drive_fb 0 dc {vdd*0}" in fallback
+    assert "vdrive_dzen drive_dzen 0 dc {vdd*0}" in sampling and "vdrive_dzen drive_dzen 0 dc {vdd*1}" in fallback
+    assert "vdrive_en drive_en 0 dc {vdd*1}" in fallback
+    with pytest.raises(ValueError, match="SSCP off"):
+        deck.deck("header.spice", netlist, ROOT, (22, 32), 100e-9, close=1e-9, fallback=True)
 
 
 @pytest.mark.parametrize("move_at", [None, 40e-9])

@@ -343,6 +343,20 @@ def test_placement_picks_the_start_that_lines_the_divided_edge_up(lock_point, di
         assert offset == pytest.approx(-40.5e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("divider_start, ref_delay, latency", [(29.6565e-9, 0.2e-9, 0.357e-9),
+                                                                (26.01e-9, 0.35e-9, 0.1e-9)])
+def test_fallback_placement_meets_the_reference_with_the_first_divided_edge(divider_start, ref_delay, latency):
+    period = 4 / deck.F_TARGET
+    ref_start, release = loop.fallback_placement((period, divider_start), ref_delay, latency)
+    clock = release + loop.RELEASE_LEAD
+    # The counted DIV4 edge lies on the line, and its divided edge one
+    # latency later meets the buffered reference edge
+    assert (clock - divider_start) / period == pytest.approx(round((clock - divider_start) / period), abs=1e-6)
+    assert clock + latency == pytest.approx(ref_start + ref_delay, abs=1e-15)
+    # The earliest such start at or after START
+    assert loop.START <= ref_start + 1e-15 < loop.START + period
+
+
 def divider_file(path, delay, period, volts=1.8, jitter=0.0):
     """An open run whose DIV4 edges come `delay` after every fourth tank crossing."""
     time = np.arange(loop.START - 6e-9, loop.START + 2e-9, 2e-12)
