@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel import characterise, edges, loop_model, oscillator
-from esspel.deck import (F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, carry_up,
+from esspel import characterise, edges, loop_model, oscillator, spur
+from esspel.deck import (F_REF, F_TARGET, N_DIV, STEP_PS, T_REF, CLEAR_LENGTH, SimulationError, carry_up,
                          chunk_stops, chunked_control, deck, lower_priority, run, settling_control)
 
 START             = 30e-9
@@ -344,6 +344,28 @@ def twin_figures(held, stepped, sample_delay, narrow_ps, lock_point_ps, gain, fi
     return figures, record
 
 
+def tank_spur_dbc(record, rising, cycles):
+    """The reference spur of a twin's own tank crossings in lock, every
+    block of the IP attached: their timing's component at the reference
+    frequency from the generator edge of the second cycle to that of the
+    last (esspel.spur, with a line, a parabola and the harmonics fitted
+    beside it, so that the twin's slow drift stays out of it)."""
+    if len(rising) < cycles + 1:
+        raise SimulationError(f"tank spur: {len(rising)} generator edges for {cycles} cycles")
+    phase, _ = spur.crossing_tone(record["vco"], F_REF, rising[1], cycles - 1)
+    return spur.sideband_dbc(phase)
+
+
+def spur_figure(name, record, rising, cycles):
+    """{name: tank_spur_dbc} of a twin, or nothing, with the reason on
+    stderr, when its record is too short for the fit."""
+    try:
+        return {name: tank_spur_dbc(record, rising, cycles)}
+    except (edges.WaveformError, SimulationError, ValueError) as error:
+        print(f"loop bench: no {name} ({error})", file=sys.stderr)
+        return {}
+
+
 def carried_codes(codes, carry=CARRY_UNITS):
     """The codes after the carry twin's drift carry up from `codes`, with the
     CARRY register's value out of reset."""
@@ -524,7 +546,9 @@ def fallback_figures(folder, jobs, clear, volts, gain, filter_pf):
     figures, _ = twin_figures(held, stepped, 0.0, 0.0, 0.0, gain, filter_pf, FALLBACK_HOLD, FALLBACK_STEP)
     kept = ("count_errors", "correction_sign", "step_charge_fc", "hold_spread_ps", "held_spread_ps",
             "div_offset_ps", "step_first_ps", "step_last_ps", "power_mw")
-    return {f"fallback_{name}": figures[name] for name in kept}
+    found = {f"fallback_{name}": figures[name] for name in kept}
+    found.update(spur_figure("fallback_spur_dbc", held, jobs["fallback_held"][1], cycles))
+    return found
 
 
 def preset_and_offset(header, netlist, root, folder, volts):
@@ -685,6 +709,9 @@ def main(argv=None):
     figures.update(carry_figures(held, carried))
     figures.update(fallback_figures(folder, fallback_jobs, fallback_clear, volts, fit["gain"],
                                     (network["c1_pf"], network["c2_pf"])))
+    # The reference spur of the whole deck in lock; no row reads it, so a
+    # record too short for its fit leaves it out
+    figures.update(spur_figure("held_spur_dbc", held, rising["held"], lengths["held"]))
     print("carry_coarse = {}\ncarry_fine = {}".format(*moved))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -357,6 +357,33 @@ def test_fallback_placement_meets_the_reference_with_the_first_divided_edge(divi
     assert loop.START <= ref_start + 1e-15 < loop.START + period
 
 
+def modulated_record(cycles, peak_s, drift_s=0.0):
+    """A 5.0 GHz tank whose crossings move by peak_s sin(2 pi f_ref t) plus a
+    slow quadratic drift, over `cycles` reference cycles from 30 ns."""
+    start = 30e-9
+    ideal = start - 1e-9 + np.arange(int((cycles + 1.2) * deck.N_DIV)) / deck.F_TARGET
+    span = ideal[-1] - ideal[0]
+    crossings = ideal + peak_s * np.sin(2 * np.pi * deck.F_REF * ideal) + drift_s * ((ideal - ideal[0]) / span) ** 2
+    return {"vco": crossings}, start + deck.T_REF * np.arange(cycles + 1)
+
+
+@pytest.mark.parametrize("peak_ps, drift_ps", [(1.0, 0.0), (0.5, 0.0), (1.0, 8.0)])
+def test_tank_spur_of_a_known_modulation(peak_ps, drift_ps):
+    record, rising = modulated_record(20, peak_ps * 1e-12, drift_ps * 1e-12)
+    # A timing swing of dt peak is a phase swing of 2 pi f dt peak, and each
+    # sideband holds half of it
+    expected = 20 * np.log10(2 * np.pi * deck.F_TARGET * peak_ps * 1e-12 / 2)
+    assert loop.tank_spur_dbc(record, rising, 20) == pytest.approx(expected, abs=0.05)
+
+
+def test_tank_spur_of_a_record_too_short_is_left_out(capsys):
+    record, rising = modulated_record(3, 1e-12)
+    with pytest.raises(deck.SimulationError):
+        loop.tank_spur_dbc(record, rising, 9)
+    assert loop.spur_figure("held_spur_dbc", record, rising, 9) == {}
+    assert "no held_spur_dbc" in capsys.readouterr().err
+
+
 def divider_file(path, delay, period, volts=1.8, jitter=0.0):
     """An open run whose DIV4 edges come `delay` after every fourth tank crossing."""
     time = np.arange(loop.START - 6e-9, loop.START + 2e-9, 2e-12)
