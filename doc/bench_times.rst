@@ -1746,3 +1746,111 @@ first file to its last.
      - 62
      - 60
      -
+
+19. Sign-off run with the fallback twins and the shared decks
+-------------------------------------------------------------
+
+The loop bench now runs two fallback twins and their opening at each
+corner (``doc/loop_runs.rst``, section 10), and the loop and model benches
+of one sign-off run no longer run the same deck twice at a corner: the
+coarse and preset probes, the block benches (detector, dead zone, divider
+path, PFD, loop filter, helper pump, pulser) and the window and step
+tunings run once, in whichever bench reaches them first, and the other
+takes a copy of the run folder (``doc/loop_runs.rst``, section 5). The
+model bench's runs start at nice 10, save the probes and placing decks that
+the loop bench waits for, where the whole bench ran at nice 10 before.
+
+Run by hand side by side at tt with the sign-off run's corner files, the
+model bench printed the same figures as in the sign-off run of 51b5d43,
+every one to the printed digit, in 8 min 52 s and 1028 CPU seconds, and
+the loop bench the same sampling figures in 21 min 22 s and 2700 CPU
+seconds.
+
+The sign-off run of a clean clone of commit 090aa51 (``.ci/run`` on 8
+cores, nothing else running) took 42 min 5 s and exited 0. The drawn
+divider's configuration ended SIGNOFF PASS, and the second configuration
+SIGNOFF OPEN with every failure on its ``signoff/pending``: 2203 s for the
+spec check (74 of 78 items, the three fallback rows among those passed)
+and 151 s for the faults check (3 of 3 caught). ``/usr/bin/time`` around
+the whole ``.ci/run`` read 17922 s of user and 563 s of system CPU time,
+308 CPU-min in all, against 307 CPU-min for the run of 51b5d43 (section
+18), which had neither the fallback twins nor the shared decks.
+
+The CPU time of each ngspice process, sampled every 3 seconds by its run
+folder over the whole run, came to 17545 CPU seconds. By bench and corner
+(tt, ``ss_hot``, ``ff_cold``) it gave: loop 2918, 2962 and 3276; model
+1218, 976 and 936; bank_step 643, 572 and 498; vco 248, 243 and 323;
+logic 255; the three faults 365 (sscp_half_gm), 251 (drift_direction) and
+228 (coarse_unit_half). At tt the loop bench's runs took: held, stepped
+and carry twins 504, 415 and 478; fallback held and stepped twins 288 and
+278 and their opening 108; settling run 347; preset check 202; offset run
+100; twins' opening 102. The model bench at tt ran the shared decks for
+itself (detector 136, dead zone 63, window tunings 94, preset and coarse
+probes 103) and the loop bench took copies of them, and its three
+temperature ramps took 136 to 142 CPU seconds each. The sampler misses
+processes shorter than 3 seconds, so these figures are lower bounds.
+The ``bank_carry`` bench's four oscillator probes turned out to be the
+same decks as the ``bank_step`` bench's at the same corner, so they too run
+once: ``bank_carry`` waited for them and took copies, and its own runs
+took about 40 CPU seconds a corner where they took about 108 in the run of
+51b5d43.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - Note
+   * - model
+     - 2192
+     - 2193
+     - 2201
+     - ends last
+   * - loop
+     - 2002
+     - 1945
+     - 2002
+     - with the fallback twins
+   * - bank_step
+     - 774
+     - 599
+     - 552
+     -
+   * - vco
+     - 547
+     - 522
+     - 706
+     -
+   * - flow
+     - 529
+     -
+     -
+     - runs once
+   * - logic
+     - 297
+     -
+     -
+     - runs once
+   * - sampler_load
+     - 203
+     - 143
+     - 157
+     -
+   * - detector, dead_zone
+     - 157, 125
+     - 176, 117
+     - 201, 92
+     -
+   * - bank_carry
+     - 578
+     - 303
+     - 123
+     - waits for the bank_step bench's four oscillator probes, which are the same decks, and takes copies of them; its own ngspice runs took about 40 CPU seconds a corner
+   * - tank_hold (-40 °C)
+     - 95
+     - 92
+     - 91
+     -

@@ -197,7 +197,7 @@ names. Rows marked not measured are listed with their reasons in section 10.
 The ``vco`` bench also prints the oscillator's supply pushing at the band
 and VTUNE nearest 5.0 GHz, from two runs 50 mV either side of the corner's
 supply: -59.6, -73.4 and -61.4 MHz/V at tt, ``ss_hot`` and ``ff_cold`` (schematic,
-sign-off run of a clean clone of commit a265edb). The frequency falls as VDD rises, since the varactor's gate bias
+sign-off runs of clean clones of commits a265edb and 090aa51). The frequency falls as VDD rises, since the varactor's gate bias
 comes from a ladder on VDD.
 
 6. Sampling and fallback modes
@@ -210,7 +210,12 @@ about 200 µA and the dead zone off, and drift tracking stays on. The loop
 figures come from the model bench (fitted model), the jitter figures are
 model estimates from schematic noise and the oscillator's impulse
 sensitivity without the reference's own noise (``doc/jitter.rst``), and
-the power comes from the loop bench's held twin on transistors.
+the lock, spur and power figures on transistors come from the loop bench's
+held twins in each mode (schematic with the extracted divider): the
+sampling twins started from the settling run's lock point, and the
+fallback twins with the mode bit set, the dead zone and the SSCP off, and
+the divided edge placed on the reference (``doc/loop_runs.rst``,
+section 10).
 
 .. list-table::
    :header-rows: 1
@@ -286,32 +291,74 @@ the power comes from the loop bench's held twin on transistors.
      - 10.2
      - 11.8
      - 12.2
-   * - Reference spur (dBc)
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+   * - Reference spur of the whole deck in lock (dBc)
+     - -62.86
+     - -56.28
+     - -56.02
+     - -46.99
+     - -71.70
+     - -46.07
+   * - Hold before the step on transistors (ps)
+     - 0.37
+     - 0.56
+     - 0.46
+     - 0.45
+     - 0.59
+     - 0.92
+   * - Count errors and correction sign on transistors
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - 0, +1
+   * - Step left after 10 and 6 cycles, of 20 ps (ps)
+     - 4.18
+     - 3.51
+     - 4.80
+     - 17.64
+     - 16.91
+     - 16.67
    * - Power in lock (mW)
      - 22.52
-     -
-     -
-     - not measured
-     -
-     -
+     - 17.88
+     - 28.44
+     - 23.01
+     - 18.38
+     - 28.92
 
-The figures come from the sign-off run of a clean clone of commit a265edb (``.ci/run``). The
+The figures come from the sign-off run of a clean clone of commit 090aa51 (``.ci/run``). The
 shares add in power to the total. The lock time reads the same in both modes at
 every corner. The sequencer declares LOCK on the same count reads in both,
-and the cause of the equal times was not examined further. The spur bench outside the sign-off run read -56.42 and -55.42
-dBc in sampling mode at tt and ``ss_hot`` (section 10).
+and the cause of the equal times was not examined further. The power row of
+the specification is set at tt; the other corners are shown for the
+comparison.
+
+The spur in the table is the component at the reference frequency of the
+held twin's own tank crossings, over its cycles from the second on, with
+every block of the IP attached (``loop.held_spur_dbc`` and
+``loop.fallback_spur_dbc``, which no row reads). The specification's rows
+read the spur bench, which adds the VTUNE ripple and the tank kickback as
+two parts and is not in the sign-off run yet (section 10); outside it, it
+read -56.42 and -55.42 dBc in sampling mode at tt and ``ss_hot``, at or
+above the whole deck's own figure at both corners. The fallback twins hold
+9 cycles, so their spur is fitted over 8 periods beside that drift; at
+tt and ``ff_cold`` it reads -47.0 and -46.1 dBc, inside the
+specification's -42 dBc, and at ``ss_hot`` -71.7 dBc. The cause of
+that difference between corners was not examined.
 
 The fallback loop is about a quarter as wide, so the oscillator's own noise
 is cleaned up over a narrower band and the helper pump's noise, which its
 bias legs dominate, reaches the output multiplied by N². Both budgets
-remain well inside their rows. The reference spur has not been measured in
-either mode, and fallback mode has not been run on transistors (section 10).
+remain well inside their rows. On transistors the fallback loop pulls a
+20 ps step back by 2.3 to 3.4 ps in 6 cycles, where the sampling loop
+pulls it back to 3.5 to 4.8 ps in 10 cycles, as the narrower bandwidth
+leads one to expect; the fallback held twin drifts by up to 5.9 and 7.3 ps
+from its held mean over its 9 cycles at tt and ``ff_cold`` (0.9 ps at
+``ss_hot``), and its divided edge reaches 10 to 13 ps before the
+reference, so the twins do not start at the charge pump's own balance
+point. The helper pump's larger current in fallback raises the
+power by about 0.5 mW.
 
 7. Plots
 --------
@@ -394,7 +441,7 @@ schematic.
 ~~~~~~~~~~~~
 
 ``signoff run signoff/cml_div4.toml`` on clean clones of commits bb573d9,
-c61987d and a265edb (``.ci/run``) ended in SIGNOFF PASS with the same
+c61987d, a265edb, 51b5d43 and 090aa51 (``.ci/run``) ended in SIGNOFF PASS with the same
 figures. The layout has no DRC violation in the
 kit's KLayout deck or in Magic's full rules, its 48 devices and 7 ports
 match the schematic after parallel devices are merged and shorted dummies
@@ -523,7 +570,7 @@ delay 5 % later on late paths and 5 % earlier on early ones. The slow corner
 is ``ss_100C_1v60`` and the fast corner ``ff_n40C_1v95``.
 
 The figures below come from the ``flow`` bench of the sign-off run of a
-clean clone of commit a265edb (routed layout with the flow's extracted
+clean clone of commit a265edb, repeated to the printed digit in that of 090aa51 (routed layout with the flow's extracted
 parasitics). Run alone by ``signoff sim`` on commit f425e0b with the flow's
 files added, the bench gave the same figures in 4 min 44 s of wall time and
 6 min 46 s of CPU time on two cores of a shared machine.
@@ -575,7 +622,7 @@ release would need.
      - Reason
    * - ``ref_spur``, ``ref_spur_mismatch``, ``ref_spur_stretch``
      - not measured
-     - The spur bench is not in the sign-off configuration yet. Outside it (``make spur``, ``signoff sim``, schematic) the bench read -56.42 and -55.42 dBc at tt and ``ss_hot``, its locked run did not finish at ``ff_cold``, and a run takes about 380 CPU seconds, 83 CPU-min for the rows' 13 runs (``doc/loop_runs.rst``, section 9).
+     - The spur bench is not in the sign-off configuration yet. Outside it (``make spur``, ``signoff sim``, schematic) the bench read -56.42 and -55.42 dBc at tt and ``ss_hot``, its locked run did not finish at ``ff_cold``, and a run takes about 380 CPU seconds, 83 CPU-min for the rows' 13 runs, beside the 308 CPU-min of the whole sign-off run (``doc/loop_runs.rst``, section 9). The whole deck's own tank crossings in the loop bench's held twin read -62.86, -56.28 and -56.02 dBc (section 6), a figure that no row reads.
    * - ``model_agreement``
      - 22.59 % at ``ff_cold`` (2.11 and 4.22 % at tt and ``ss_hot``)
      - At ``ff_cold`` the transistor twins pull a phase step back faster than
@@ -590,7 +637,7 @@ release would need.
 
 The parts below are not built yet and are listed in ``signoff/pending``
 with the work that owns them: the spur bench in the sign-off run, the
-fallback mode on transistors, the power-down bench (R31), the register
+power-down bench (R31), the register
 port's read strobe (R33), the pushing share of the jitter budget (R34), the
 loop-gain repair (R32), the model's divider-path delay, the carry's
 recovery within the carry twin, the whole-deck lock at ``ss_hot`` on the

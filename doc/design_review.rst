@@ -433,8 +433,15 @@ part stands in ``signoff/pending``.
        rather than the model bench. The fine bank's plate resistors are
        P+ poly, which the kit models as linear resistors, in place of
        xhigh_po, which took more than half of every oscillator run's CPU
-       time (``doc/bench_times.rst``, section 11).
-     - Met: the sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
+       time (``doc/bench_times.rst``, section 11). A deck that two benches
+       of one sign-off run build with the same text runs once
+       (``esspel.deck.shared``): the loop and model benches' block benches,
+       probes and tunings, and the oscillator probes of ``bank_carry`` and
+       ``bank_step`` (``doc/loop_runs.rst``, section 5).
+     - Met: the sign-off run of 090aa51 took 42 min 5 s and 308 CPU-min
+       with the fallback twins added, against 41 min 48 s and 307 CPU-min
+       for that of 51b5d43 without them or the shared decks
+       (``doc/bench_times.rst``, sections 18 and 19). The sign-off run of fe474e8 took 38 min 25 s and 295 CPU-min
        on 8 cores, with the carry twin added, and its faults 158 s; the run
        of 33659f8, with the same decks, 41 min 50 s and 320 CPU-min; the
        run of an earlier try's commit with the faster idle rail and the

@@ -264,8 +264,9 @@ detector, divider and cml_div4 benches keep normal priority, because the
 settling run cannot be placed before their figures are known.
 
 The model bench fits the same block benches, preset probes and tunings at
-the same corner. A deck that both benches of one sign-off run build with
-the same text runs once (``esspel.deck.shared``): it is known by its text
+the same corner. A deck that two benches of one sign-off run build with
+the same text runs once (``esspel.deck.shared``; the ``bank_carry`` and
+``bank_step`` benches share their oscillator probes the same way): it is known by its text
 with each included file's text in place of its path, comment lines left
 out, and the bench that reaches it first runs it under a lock file, while
 the other waits and takes a copy of its run folder and log. The store lies
@@ -346,6 +347,21 @@ The bench prints the figures below. Each figure belongs to one run.
      - both twins
      - first and last cycle of the step record, and its change a cycle
        over the last three
+   * - fallback_count_errors, fallback_correction_sign, fallback_step_charge_fc
+     - both fallback twins
+     - the same three figures in fallback mode (section 10), the charge
+       being the helper pump's
+   * - fallback_hold_spread_ps, fallback_held_spread_ps
+     - fallback held twin
+     - largest departure of the phase error from its mean over the 3 held
+       cycles, and from the same mean over all 9 cycles
+   * - fallback_div_offset_ps, fallback_power_mw
+     - fallback held twin
+     - largest offset of a divided edge from its buffered reference edge,
+       and the mean supply power over its 9 cycles
+   * - fallback_step_first_ps, fallback_step_last_ps
+     - both fallback twins
+     - first and last cycle of the fallback step record
    * - step_error_pct
      - both twins, model
      - largest per-cycle gap between the model, started from the measured
@@ -1237,3 +1253,125 @@ the whole deck that ``esspel.deck`` builds is not run: its tank line and
 divided edge need the loop bench's own opening runs, several hundred CPU
 seconds more at each corner, so the locked run's own crossings stand in
 for it and say so in their name.
+
+10. Fallback twins
+------------------
+
+10.1 Design
+~~~~~~~~~~~
+
+In fallback mode the helper alone keeps the IP in lock as a charge-pump
+PLL: the mode bit (FB) raises R1 to its fallback value and sets the
+helper pump's fallback current, the dead zone is off (DZEN low), so every
+difference pulse of the phase-frequency detector reaches the pump, and the
+SSCP stays off (EN low). The loop bench runs this mode on transistors in
+the same two-run form as the sampling twins: a held twin and a twin whose
+generator edges from the 4th on are 20 ps late. Both hold 3 cycles and run
+6 more (``FALLBACK_HOLD`` and ``FALLBACK_STEP`` in ``esspel/loop.py``),
+ending 0.15 of a reference cycle after the 9th.
+
+Both start from the sampling twins' VTUNE (section 4), with C1's lower plate
+at 0 V, as a charge-pump loop in lock leaves it with no current in R1, and
+with the warm start's codes. A loop of this kind locks where the divided
+edge meets the buffered reference edge, so the reference is placed on the
+DIV4 line of the fallback deck's own opening run (the same deck up to
+2 ns past START): the first DIV4 edge whose divided edge, one TSPC latency
+later, can meet the buffered reference at or after START sets the start,
+and the divider's release comes RELEASE_LEAD before that DIV4 edge. The
+phase error is read against the generator's grid with no lock point taken
+off, so only its spread and the twin difference are judged.
+
+The own rows read the count over both twins (0), the sign of the helper
+pump's net charge into the filter over the 3 cycles after the step,
+stepped less held (+1 when it opposes the step), and the held twin's spread
+over its 3 held cycles (at most 2 ps), so that the run shows its lock
+before the step. The held twin's spread over all 9 cycles, its divided
+edge's offset and its power are printed beside them.
+
+The fallback deck costs what the sampling twins' deck does: the opening
+and the two twins took about 75, 280 and 285 CPU seconds at each corner
+when the bench was run by hand with the sign-off run's corner files
+(section 10.2). A bench that runs the deck once more in fallback mode
+is the part of this work that the sign-off run pays for; the runs that
+the loop and model benches now share (section 5) save about as much: the
+sign-off run of 090aa51 took 308 CPU-min against 307 for that of 51b5d43
+without either (``doc/bench_times.rst``, sections 18 and 19).
+
+10.2 Results
+~~~~~~~~~~~~
+
+The table gives the fallback twins' figures in the sign-off run of a clean
+clone of commit 090aa51 (``.ci/run``, schematic with the extracted divider).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - fallback_count_errors (row: at most 0)
+     - 0
+     - 0
+     - 0
+   * - fallback_correction_sign (row: at least 1)
+     - +1
+     - +1
+     - +1
+   * - fallback_step_charge_fc
+     - -5.69
+     - -6.90
+     - -7.37
+   * - fallback_hold_spread_ps (row: at most 2)
+     - 0.453
+     - 0.587
+     - 0.917
+   * - fallback_held_spread_ps
+     - 5.92
+     - 0.95
+     - 7.27
+   * - fallback_div_offset_ps
+     - -12.99
+     - -10.24
+     - -11.15
+   * - fallback_step_first_ps, fallback_step_last_ps
+     - 19.98, 17.64
+     - 20.01, 16.91
+     - 20.04, 16.67
+   * - fallback_power_mw
+     - 23.01
+     - 18.38
+     - 28.92
+   * - fallback_spur_dbc
+     - -46.99
+     - -71.70
+     - -46.07
+
+Each row holds at every corner. The held twin holds within a picosecond
+over its three held cycles, but at tt and ``ff_cold`` it moves by about
+6 and 7 ps over the six cycles after them, and its divided edge reaches 10
+to 13 ps before the reference: the twins start off the loop's balance
+point, which is not the placement's zero offset. The cause (most likely
+the helper pump's mismatch during the detector's reset pulse) was not
+probed. The twin difference
+cancels that drift, and the step is pulled back by 2.3 to 3.4 ps in six
+cycles, in line with a loop about a quarter as wide as in sampling mode.
+The charge is about a sixth of the sampling pump's for the same step
+(-33.9 fC at tt).
+
+The same figures, to the printed digit, came from the bench run by hand
+with the sign-off run's corner files before the run, and on those runs the
+fallback opening and twins took 71, 288 and 278 CPU seconds at tt, 78,
+258 and 274 at ``ss_hot`` and 79, 290 and 292 at ``ff_cold``.
+
+The loop bench also prints the reference spur of the whole deck in lock
+in sampling mode, ``held_spur_dbc``, from the held twin's own tank
+crossings over its cycles from the second to the 20th: -62.86, -56.28 and
+-56.02 dBc at tt, ``ss_hot`` and ``ff_cold`` in the same run. The spur
+bench's sum of its two parts (section 9.4, outside the sign-off run, the
+same decks) read -56.42 and -55.42 dBc at tt and ``ss_hot``, at or above
+the whole deck's figure at both. The same fit over 16 and 14 periods from
+the third and the fifth cycle moved the whole deck's figure by at most
+1.5 dB (-62.84 and -62.92 dBc at tt, -57.00 and -57.70 at ``ss_hot``,
+-55.84 at ``ff_cold``), on the hand runs' waves.

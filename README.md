@@ -32,56 +32,59 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The full results table, with every row of the specification and every own row at each corner and its margin, is section 5 of the datasheet `doc/datasheet.rst`, written by `make results` from the sign-off run of a clean clone of commit a265edb (`.ci/run`, 49 min 2 s on 8 cores beside another simulation for its first 30 minutes, 350 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 2609 s, faults check 3 of 3 caught, SIGNOFF OPEN, with every failure on its `signoff/pending`). The table below holds the specification's rows and the main own rows from the same run. A figure comes from the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist, fingers merged, in every deck that holds it), from the loop model fitted at that corner to those block benches, or from the routed logic. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles. The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The run's times are in `doc/bench_times.rst`, section 17.
+The full results table, with every row of the specification and every own row at each corner and its margin, is section 5 of the datasheet `doc/datasheet.rst`, written by `make results` from the sign-off run of a clean clone of commit 090aa51 (`.ci/run`, 42 min 5 s on 8 cores with nothing else running, 308 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 2203 s, faults check 3 of 3 caught, SIGNOFF OPEN, with every failure on its `signoff/pending`). The table below holds the specification's rows and the main own rows from the same run. A figure comes from the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist, fingers merged, in every deck that holds it), from the loop model fitted at that corner to those block benches, or from the routed logic. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles, and two more in fallback mode (the mode bit set, the dead zone and the SSCP off, the helper alone in lock), a held twin and a twin that takes the same 20 ps step after 3 held cycles, both of 9 cycles (`doc/loop_runs.rst`, section 10). The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The run's times are in `doc/bench_times.rst`, section 19.
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.500 | 4.222 | 4.777 | vco bench, schematic with the extracted divider, run of a265edb |
-| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.376 | 5.158 | 5.584 | vco bench, schematic with the extracted divider, run of a265edb |
-| Band overlap (min 10 %) | vco.overlap_min_pct | 122.3 | 86.1 | 168.8 | vco bench, schematic with the extracted divider, run of a265edb |
+| Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.500 | 4.222 | 4.777 | vco bench, schematic with the extracted divider, run of 090aa51 |
+| Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.376 | 5.158 | 5.584 | vco bench, schematic with the extracted divider, run of 090aa51 |
+| Band overlap (min 10 %) | vco.overlap_min_pct | 122.3 | 86.1 | 168.8 | vco bench, schematic with the extracted divider, run of 090aa51 |
 | Reference spur (max -42 dBc) | spur.ref_spur_dbc | -56.42 | -55.42 | not measured | spur bench outside the sign-off run (`make spur`, run by `signoff sim` on the code of commit c411464), schematic with the extracted divider; open |
-| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.72 | 5.45 | 5.12 | model bench, model fitted to the block benches, run of a265edb |
-| Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to the block benches, run of a265edb |
-| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.082 | 0.078 | 0.109 | model bench, estimate from schematic noise and ISF without the reference, run of a265edb |
-| Jitter, fallback mode (max 3.0 ps) | model.jitter_fallback_ps | 0.463 | 0.551 | 0.489 | model bench, estimate from schematic noise and ISF without the reference, run of a265edb |
-| Lock from cold start (max 20 µs) | model.lock_time_us | 10.2 | 11.8 | 12.2 | model bench, model with the logic, run of a265edb |
-| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic and the measured bank settling, run of a265edb |
-| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic and the measured bank settling, run of a265edb |
-| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.345 | 1.010 | 0.497 | loop bench settling run, schematic with behavioural oscillator and dividers, run of a265edb |
-| Step response against the model (max 20 %) | loop.step_error_pct | 2.1 | 4.2 | 22.6 | loop bench twin difference (schematic with the extracted divider) against the model; open at ff_cold, run of a265edb |
-| Power (max 40 mW) | loop.power_mw | 22.52 | | | loop bench held twin, schematic with the extracted divider, run of a265edb |
-| Logic bench and reset test (max 0) | logic.failures, reset_unknowns | 0, 0 | | | logic bench, model with the logic; Icarus, run of a265edb |
-| Routing violations (max 0) | flow.route_violations | 0 | | | flow bench, routed logic, run of a265edb |
-| Setup and hold slack, slow corner, 5 % derate (min 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | 0.275, 0.296 | | | flow bench, routed logic, run of a265edb |
-| Setup and hold slack, fast corner, 5 % derate (min 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | 1.795, 0.110 | | | flow bench, routed logic, run of a265edb |
-| Count and correction sign (own rows) | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic with the extracted divider, run of a265edb |
-| Divided edge inside the narrow dead zone (min 0 ps, own row) | loop.div_offset_margin_ps | 47.6 | 39.8 | 14.2 | loop bench held twin, schematic with the extracted divider, run of a265edb |
-| Carry in lock (max 50 ps, own row) | loop.carry_peak_ps | 11.47 | 33.15 | 12.34 | loop bench carry twin less held twin, schematic with the extracted divider; largest at the last cycle, run of a265edb |
-| Fallback bandwidth (1.2 to 2.2 MHz, own row) | model.fallback_bandwidth_mhz | 1.60 | 2.06 | 1.28 | model bench, model fitted to the block benches, run of a265edb |
-| Fallback phase margin (min 50°, own row) | model.fallback_phase_margin_deg | 66.4 | 66.5 | 61.1 | model bench, model fitted to the block benches, run of a265edb |
-| Fallback lock from cold start (max 20 µs, own row) | model.fallback_lock_time_us | 10.2 | 11.8 | 12.2 | model bench, model with the logic, run of a265edb |
-| Tank frequency, REF-high less REF-low half (±0.1 MHz, own row) | sampler_load.half_period_df_mhz | -0.246 | -0.087 | -0.054 | sampler_load bench, schematic with the extracted divider; open at tt, run of a265edb |
-| Carry excursion (max 20 ps, own row) | bank_step.carry_excursion_ps | 10.16 | 11.16 | 6.82 | bank_step bench, oscillator alone, schematic with the extracted divider, run of a265edb |
-| Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 4.25 | 1.39 | 0.23 | bank_step bench, oscillator alone, schematic with the extracted divider, run of a265edb |
-| Model's settling table (max 0.5 ps, own row) | bank_step.settling_table_gap_ps | 0.00 | 0.00 | 0.00 | bank_step bench against model/bank_settling.json, schematic with the extracted divider, run of a265edb |
-| Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.76 | 1.42 | 0.85 | bank_carry bench, oscillator alone, schematic with the extracted divider, run of a265edb |
-| Detector gain (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of a265edb |
+| Reference spur of the whole deck in lock (no row) | loop.held_spur_dbc | -62.86 | -56.28 | -56.02 | loop bench held twin's own tank crossings, every block attached, schematic with the extracted divider, run of 090aa51 |
+| Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.72 | 5.45 | 5.12 | model bench, model fitted to the block benches, run of 090aa51 |
+| Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to the block benches, run of 090aa51 |
+| Jitter, sampling mode (max 1.5 ps) | model.jitter_sampling_ps | 0.082 | 0.078 | 0.109 | model bench, estimate from schematic noise and ISF without the reference, run of 090aa51 |
+| Jitter, fallback mode (max 3.0 ps) | model.jitter_fallback_ps | 0.463 | 0.551 | 0.489 | model bench, estimate from schematic noise and ISF without the reference, run of 090aa51 |
+| Lock from cold start (max 20 µs) | model.lock_time_us | 10.2 | 11.8 | 12.2 | model bench, model with the logic, run of 090aa51 |
+| Ramp slips (max 0) | model.ramp_slips | 0 | 0 | 0 | model bench, model with the logic and the measured bank settling, run of 090aa51 |
+| Ramp LOL flags (max 0) | model.ramp_lol_flags | 0 | 0 | 0 | model bench, model with the logic and the measured bank settling, run of 090aa51 |
+| Lock at every corner (max 2 ps) | loop.lock_error_ps | 0.345 | 1.010 | 0.497 | loop bench settling run, schematic with behavioural oscillator and dividers, run of 090aa51 |
+| Step response against the model (max 20 %) | loop.step_error_pct | 2.1 | 4.2 | 22.6 | loop bench twin difference (schematic with the extracted divider) against the model; open at ff_cold, run of 090aa51 |
+| Power (max 40 mW) | loop.power_mw | 22.52 | | | loop bench held twin, schematic with the extracted divider, run of 090aa51 |
+| Logic bench and reset test (max 0) | logic.failures, reset_unknowns | 0, 0 | | | logic bench, model with the logic; Icarus, run of 090aa51 |
+| Routing violations (max 0) | flow.route_violations | 0 | | | flow bench, routed logic, run of 090aa51 |
+| Setup and hold slack, slow corner, 5 % derate (min 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | 0.275, 0.296 | | | flow bench, routed logic, run of 090aa51 |
+| Setup and hold slack, fast corner, 5 % derate (min 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | 1.795, 0.110 | | | flow bench, routed logic, run of 090aa51 |
+| Count and correction sign (own rows) | loop.count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench transistor twins, schematic with the extracted divider, run of 090aa51 |
+| Divided edge inside the narrow dead zone (min 0 ps, own row) | loop.div_offset_margin_ps | 47.6 | 39.8 | 14.2 | loop bench held twin, schematic with the extracted divider, run of 090aa51 |
+| Carry in lock (max 50 ps, own row) | loop.carry_peak_ps | 11.47 | 33.15 | 12.34 | loop bench carry twin less held twin, schematic with the extracted divider; largest at the last cycle, run of 090aa51 |
+| Fallback bandwidth (1.2 to 2.2 MHz, own row) | model.fallback_bandwidth_mhz | 1.60 | 2.06 | 1.28 | model bench, model fitted to the block benches, run of 090aa51 |
+| Fallback phase margin (min 50°, own row) | model.fallback_phase_margin_deg | 66.4 | 66.5 | 61.1 | model bench, model fitted to the block benches, run of 090aa51 |
+| Fallback lock from cold start (max 20 µs, own row) | model.fallback_lock_time_us | 10.2 | 11.8 | 12.2 | model bench, model with the logic, run of 090aa51 |
+| Fallback lock on transistors: count and correction sign (own rows) | loop.fallback_count_errors, fallback_correction_sign | 0, +1 | 0, +1 | 0, +1 | loop bench fallback twins, schematic with the extracted divider, run of 090aa51 |
+| Fallback hold before the step (max 2 ps, own row) | loop.fallback_hold_spread_ps | 0.45 | 0.59 | 0.92 | loop bench fallback held twin, schematic with the extracted divider, run of 090aa51 |
+| Tank frequency, REF-high less REF-low half (±0.1 MHz, own row) | sampler_load.half_period_df_mhz | -0.246 | -0.087 | -0.054 | sampler_load bench, schematic with the extracted divider; open at tt, run of 090aa51 |
+| Carry excursion (max 20 ps, own row) | bank_step.carry_excursion_ps | 10.16 | 11.16 | 6.82 | bank_step bench, oscillator alone, schematic with the extracted divider, run of 090aa51 |
+| Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 4.25 | 1.39 | 0.23 | bank_step bench, oscillator alone, schematic with the extracted divider, run of 090aa51 |
+| Model's settling table (max 0.5 ps, own row) | bank_step.settling_table_gap_ps | 0.00 | 0.00 | 0.00 | bank_step bench against model/bank_settling.json, schematic with the extracted divider, run of 090aa51 |
+| Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.76 | 1.42 | 0.85 | bank_carry bench, oscillator alone, schematic with the extracted divider, run of 090aa51 |
+| Detector gain (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of 090aa51 |
 
-Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags (model bench, model with the logic, run of a265edb). The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). The coarse bank's idle rail has a quarter of its former resistance, so the oscillator's start no longer leaves the open plates, and the tank with them, drifting through the loop bench's twins (`doc/bank_steps.rst`, section 8). In the bank_step bench (oscillator alone, schematic with the extracted divider, run of a265edb) every bank step holds its row at every corner. The fine step up at tt reads 4.25 ps against 5 ps on the merged divider netlist, where it read 6.07 ps on Magic's netlist as written (run of c61987d): at tt's coarse code of 22 the stepped twin drifts from its held twin between 35 and 75 ns after the step, for a reason not found, and the drift moves with small details of the netlist, while the bench's other figures moved by at most 0.18 ps (`fine_step_drift` in `signoff/pending`, `doc/bank_steps.rst`, section 9). In the loop bench's carry twin (schematic with the extracted divider, run of a265edb) no divided edge is lost, but its phase difference from the held twin is largest at its last cycle at every corner, as it was in the run of b865ef6 on the schematic divider, where it grew by 0.1, 0.3 and 0.5 ps a cycle at the end at tt, ss_hot and ff_cold, because the sampling pump's saturated charge corrects the carry's net step slowly (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, sections 5 and 8). The model's banks settle by kernels that the bank_step bench fits to its twins at each corner (`model/bank_settling.json`, written by `make settling`), and the ramps above run with them (`doc/bank_steps.rst`, section 4). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model (loop bench, schematic with the extracted divider against model, 22.6 %), which stands open. `make lock CORNER=ss_hot` (the whole transistor deck from the warm start, lock_whole bench, schematic, 0.8 µs) settled on the thermometer bank with the faster idle rail to 0.494 ps, where the binary bank missed by 26.72 ps, but its divided edge started two tank cycles late (`lock_whole_ss_hot` in `signoff/pending`, `doc/loop_runs.rst`, section 8.4); `make lock-corners` at tt and ff_cold on commit 3d0c86e (same bench, schematic) settled to 0.246 and 0.225 ps with the divided edge at -25.4 and 33.0 ps of the reference, near the expected -16.2 and 20.2 ps, against 0.587 and 0.220 ps on the binary bank of commit a83e2ba (`doc/loop_runs.rst`, sections 8.2 and 8.4). The whole-deck runs of `make lock` and `make lock-corners` were made on the schematic divider and are not repeated on the extracted one. The TSPC drove DIV through two skewed inverters that centred the divided edge in the narrow dead zone (`doc/loop_runs.rst`, section 8.3). With the extracted divider the edge came 35 to 46 ps later, so the inverters are taken out and the edge sits 47.6, 39.8 and 14.2 ps inside the zone at tt, ss_hot and ff_cold (run of a265edb; section 8.5).
+Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags (model bench, model with the logic, run of 090aa51). The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). The coarse bank's idle rail has a quarter of its former resistance, so the oscillator's start no longer leaves the open plates, and the tank with them, drifting through the loop bench's twins (`doc/bank_steps.rst`, section 8). In the bank_step bench (oscillator alone, schematic with the extracted divider, run of 090aa51) every bank step holds its row at every corner. The fine step up at tt reads 4.25 ps against 5 ps on the merged divider netlist, where it read 6.07 ps on Magic's netlist as written (run of c61987d): at tt's coarse code of 22 the stepped twin drifts from its held twin between 35 and 75 ns after the step, for a reason not found, and the drift moves with small details of the netlist, while the bench's other figures moved by at most 0.18 ps (`fine_step_drift` in `signoff/pending`, `doc/bank_steps.rst`, section 9). In the loop bench's carry twin (schematic with the extracted divider, run of 090aa51) no divided edge is lost, but its phase difference from the held twin is largest at its last cycle at every corner, as it was in the run of b865ef6 on the schematic divider, where it grew by 0.1, 0.3 and 0.5 ps a cycle at the end at tt, ss_hot and ff_cold, because the sampling pump's saturated charge corrects the carry's net step slowly (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, sections 5 and 8). The model's banks settle by kernels that the bank_step bench fits to its twins at each corner (`model/bank_settling.json`, written by `make settling`), and the ramps above run with them (`doc/bank_steps.rst`, section 4). The step response against the model is divided by the step that the twins measure; at ff_cold the transistor twins pull the step back faster than the model (loop bench, schematic with the extracted divider against model, 22.6 %), which stands open. `make lock CORNER=ss_hot` (the whole transistor deck from the warm start, lock_whole bench, schematic, 0.8 µs) settled on the thermometer bank with the faster idle rail to 0.494 ps, where the binary bank missed by 26.72 ps, but its divided edge started two tank cycles late (`lock_whole_ss_hot` in `signoff/pending`, `doc/loop_runs.rst`, section 8.4); `make lock-corners` at tt and ff_cold on commit 3d0c86e (same bench, schematic) settled to 0.246 and 0.225 ps with the divided edge at -25.4 and 33.0 ps of the reference, near the expected -16.2 and 20.2 ps, against 0.587 and 0.220 ps on the binary bank of commit a83e2ba (`doc/loop_runs.rst`, sections 8.2 and 8.4). The whole-deck runs of `make lock` and `make lock-corners` were made on the schematic divider and are not repeated on the extracted one. The TSPC drove DIV through two skewed inverters that centred the divided edge in the narrow dead zone (`doc/loop_runs.rst`, section 8.3). With the extracted divider the edge came 35 to 46 ps later, so the inverters are taken out and the edge sits 47.6, 39.8 and 14.2 ps inside the zone at tt, ss_hot and ff_cold (run of 090aa51; section 8.5).
 
-Further block figures, printed by the same sign-off run of a265edb.
+Further block figures, printed by the same sign-off run of 090aa51.
 
 | Figure | tt | ss_hot | ff_cold | Bench and view |
 |---|---|---|---|---|
-| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 62.9 and 48.6 | 66.7 and 52.3 | 56.5 and 46.7 | vco, schematic with the extracted divider, run of a265edb |
-| Largest fine step near 5.1 GHz (MHz) | 1.77 | 2.09 | 1.34 | vco, schematic with the extracted divider, run of a265edb |
-| Tank amplitude, differential peak (V) | 1.33 | 1.13 | 1.50 | vco, schematic with the extracted divider, run of a265edb |
-| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.52 | 1.86 | vco, schematic with the extracted divider, run of a265edb |
-| Supply pushing near 5.0 GHz, VDD ±50 mV (MHz/V) | -59.6 | -73.4 | -61.4 | vco, schematic with the extracted divider, run of a265edb |
-| Tank amplitude at -40 °C, coarse code 11 (V) | 1.46 | 1.31 | 1.57 | tank_hold, schematic with the extracted divider, run of a265edb |
-| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of a265edb |
-| Detector charge table K_loop (µA/rad) | 8.546 | 7.566 | 8.709 | detector inside the model bench, schematic, run of a265edb |
-| Coarse code at 5.0 GHz and CARRY | 22, 9 | 8, 9 | 41, 9 | bank_carry, schematic with the extracted divider, run of a265edb |
+| Varactor gain at 0.65 V and 1.15 V (MHz/V) | 62.9 and 48.6 | 66.7 and 52.3 | 56.5 and 46.7 | vco, schematic with the extracted divider, run of 090aa51 |
+| Largest fine step near 5.1 GHz (MHz) | 1.77 | 2.09 | 1.34 | vco, schematic with the extracted divider, run of 090aa51 |
+| Tank amplitude, differential peak (V) | 1.33 | 1.13 | 1.50 | vco, schematic with the extracted divider, run of 090aa51 |
+| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.52 | 1.86 | vco, schematic with the extracted divider, run of 090aa51 |
+| Supply pushing near 5.0 GHz, VDD ±50 mV (MHz/V) | -59.6 | -73.4 | -61.4 | vco, schematic with the extracted divider, run of 090aa51 |
+| Tank amplitude at -40 °C, coarse code 11 (V) | 1.46 | 1.31 | 1.57 | tank_hold, schematic with the extracted divider, run of 090aa51 |
+| Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of 090aa51 |
+| Detector charge table K_loop (µA/rad) | 8.546 | 7.566 | 8.709 | detector inside the model bench, schematic, run of 090aa51 |
+| Coarse code at 5.0 GHz and CARRY | 22, 9 | 8, 9 | 41, 9 | bank_carry, schematic with the extracted divider, run of 090aa51 |
 
 The drawn divider's figures moved from its schematic to its extraction as below (cml_div4 bench with its d2s and TSPC load, schematic with wire estimates by `signoff sim` on commit 1e9acfd, extracted in the sign-off run of c61987d; `doc/datasheet.rst`, section 8, which also compares Magic's netlist with the merged one that the loop decks take).
 
