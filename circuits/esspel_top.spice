@@ -15,7 +15,8 @@
 * Single-bit ports stand before the code lines, as in vco.spice, because
 * ngspice maps a node named like a .param wrongly past the hundredth port.
 
-* bias and reference
+* supply decoupling, bias and reference
+xdecap  VDD VSS                                            decap
 xbias   VDD VSS PD NB PB                                   bias_cgm
 xref    REF_IN REF VDD VSS                                 ref_buffer
 

@@ -193,8 +193,8 @@ def wire_loads(root, names=ROUTED):
 
 
 def package(supply="vdd"):
-    """The VDD pin: the board's supply, the bond wire and the pad. The IP holds
-    no decoupling of its own between VDD and VSS."""
+    """The VDD pin: the board's supply, the bond wire and the pad. The IP's
+    own decoupling (circuits/decap.spice) sits inside the pad, in the deck."""
     return ["* package: bond wire and pad", "vboard board 0 {vdd}",
             f"rbond board bond {BOND_OHM:g}", f"lbond bond {supply} {BOND_HENRY:g}",
             f"cpad_vdd {supply} 0 {PAD_FARAD:g}"]
@@ -235,7 +235,8 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
     lines += ["* reference generator, 50 Ohm", f"vgen gen 0 pwl({reference(ref_start, stop, duty, period)})",
               "rgen gen ref_in 50", "cref ref_in 0 0.3p", "xref ref_in ref vdd 0 ref_buffer"]
 
-    lines += ["* bias, oscillator and coil", "xbias vdd 0 pd nb pb bias_cgm"]
+    lines += ["* the IP's supply decoupling, bias, oscillator and coil", "xdecap vdd 0 decap",
+              "xbias vdd 0 pd nb pb bias_cgm"]
     driven, nodes = code_drivers(codes, None, None)
     lines += driven + oscillator_instance("vdd", nodes[:63], nodes[63:]) + ["xcoil tp tn 0 coil"]
     lines += oscillator.tank_loads(root, [])
@@ -258,7 +259,10 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
     if mode == "held":
         lines.append(f"vhold vtune 0 {vtune:.6f}")
     saved = "v(tp) v(tn) v(vtune) v(sclk) v(vsp) v(vsn)"
-    lines += [f".save {saved}", ".options method=trap klu gminsteps=0",
+    # The operating point keeps ngspice's gmin stepping: with it turned off
+    # (gminsteps=0, as in the oscillator's probe decks) the runs at ff_cold
+    # crept on small steps (doc/failures.rst, section 16).
+    lines += [f".save {saved}", ".options method=trap klu",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "run", f"wrdata waves.txt {saved}", ".endc", ".end"]
