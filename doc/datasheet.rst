@@ -339,9 +339,11 @@ held twin's own tank crossings, over its cycles from the second on, with
 every block of the IP attached (``loop.held_spur_dbc`` and
 ``loop.fallback_spur_dbc``, which no row reads). The specification's rows
 read the spur bench, which adds the VTUNE ripple and the tank kickback as
-two parts and is not in the sign-off run yet (section 10); outside it, it
-read -56.42 and -55.42 dBc in sampling mode at tt and ``ss_hot``, at or
-above the whole deck's own figure at both corners. The fallback twins hold
+two parts and is not in the sign-off run yet (section 10); outside it,
+with the IP's decoupling behind the package, it read -54.64, -55.69 and
+-63.77 dBc in sampling mode at tt, ``ss_hot`` and ``ff_cold``, above the
+whole deck's own figure at tt, within 0.6 dB of it at ``ss_hot`` and
+7.7 dB below it at ``ff_cold`` (``doc/loop_runs.rst``, section 9.4). The fallback twins hold
 9 cycles, so their spur is fitted over 8 periods beside that drift; at
 tt and ``ff_cold`` it reads -47.0 and -46.1 dBc, inside the
 specification's -42 dBc, and at ``ss_hot`` -71.7 dBc. The cause of
@@ -622,7 +624,7 @@ release would need.
      - Reason
    * - ``ref_spur``, ``ref_spur_mismatch``, ``ref_spur_stretch``
      - not measured
-     - The spur bench is not in the sign-off configuration yet. Outside it (``make spur``, ``signoff sim``, schematic) the bench read -56.42 and -55.42 dBc at tt and ``ss_hot``, its locked run did not finish at ``ff_cold``, and a run takes about 380 CPU seconds, 83 CPU-min for the rows' 13 runs, beside the 308 CPU-min of the whole sign-off run (``doc/loop_runs.rst``, section 9). The whole deck's own tank crossings in the loop bench's held twin read -62.86, -56.28 and -56.02 dBc (section 6), a figure that no row reads.
+     - The spur bench is not in the sign-off configuration yet. Outside it (``make spur``, ``signoff sim``, schematic) the bench read -54.64, -55.69 and -63.77 dBc at tt, ``ss_hot`` and ``ff_cold`` with the IP's decoupling behind the package, and a run takes 303 to 333 CPU seconds, about 70 CPU-min for the rows' 13 runs, beside the 308 CPU-min of the whole sign-off run (``doc/loop_runs.rst``, section 9). The whole deck's own tank crossings in the loop bench's held twin read -62.86, -56.28 and -56.02 dBc (section 6), a figure that no row reads.
    * - ``model_agreement``
      - 22.59 % at ``ff_cold`` (2.11 and 4.22 % at tt and ``ss_hot``)
      - At ``ff_cold`` the transistor twins pull a phase step back faster than

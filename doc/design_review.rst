@@ -232,11 +232,16 @@ part stands in ``signoff/pending``.
      - Every deck has ideal supplies, and no supply pushing is measured.
      - medium
      - The spur bench feeds VDD through a bond wire, its resistance and the
-       pad capacitance. The IP holds no decoupling of its own between VDD
-       and VSS. The ``vco`` bench prints the supply pushing.
+       pad capacitance. The IP holds 51.6 pF of its own decoupling between
+       VDD and VSS (``circuits/decap.spice``, in ``esspel_top`` and the spur
+       deck), half of it behind 2.9 Ω to damp the bond wire's resonance.
+       The ``vco`` bench prints the supply pushing.
      - ``vco.supply_pushing_mhz_per_v`` at every corner (-59.6, -73.4 and
-       -61.4 MHz/V in the sign-off run of a265edb). The spur bench is not
-       in the sign-off run yet (``spur_bench``).
+       -61.4 MHz/V in the sign-off runs of a265edb and 090aa51). With the
+       decoupling the spur bench read -54.64, -55.69 and -63.77 dBc at tt,
+       ``ss_hot`` and ``ff_cold`` (``signoff sim``, outside the sign-off
+       run; ``doc/loop_runs.rst``, section 9.4). The spur bench is not in
+       the sign-off run yet (``spur_bench``).
    * - R23
      - The paired corners hide a 2.6:1 spread of the constant-gm current,
        which breaks the divider path and the tank amplitude at the

@@ -1308,3 +1308,38 @@ The first sign-off run with the merged divider netlist and the flow bench
        section 10), so the twins no longer matched the table's kernels.
      - The table was fitted again by ``make settling`` on the merged
        netlist, and the row read 0.00 ps at every corner in the next run.
+
+16. Spur bench at ff_cold
+-------------------------
+
+The spur bench's chain (``esspel.spur``, bench ``spur_lock``) did not finish
+at ``ff_cold`` in any run until this fix: in the first runs its locked run
+crept on small time steps until it was stopped by hand (``doc/loop_runs.rst``,
+section 9.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``signoff sim signoff/esspel.toml spur_lock --corner ff_cold`` on the
+       decks of 090aa51: the held twin stopped on a time step at 32.04 ns
+       (ngspice named a source node inside the SSCP) and passed on the
+       bench's rerun 3 % finer; the locked run then crept past 7 min 11 s
+       of CPU time, where it takes about 106 s at tt, and was stopped. With
+       the IP's new decoupling in the deck, the walking run crept the same
+       way past 4 min 49 s.
+     - The decks turned gmin stepping off in their operating point
+       (``gminsteps=0``, as the oscillator's probe decks do). The walking
+       run's deck at ``ff_cold``, run by hand six ways side by side with
+       a 420 s bound, finished in 51 CPU seconds only without that
+       option; with it, the same deck with an ideal supply, with gear
+       integration, with ``trtol=1`` or with a 2 ps step crept past
+       2 minutes. Why that operating point leads the transient onto small
+       steps was not examined.
+     - The spur deck keeps ngspice's default gmin stepping. The chain then
+       finished at every corner (303 to 333 CPU seconds), its held twin
+       still stopping once at its third reference edge and passing on the
+       finer step.

@@ -935,10 +935,15 @@ on VTUNE. The top level's wire estimates on SCLK, PUL, PULB, VTUNE, NB and
 PB are added, and the logic levels come through kit inverters. The d2s,
 the TSPC divider, the PFD and the dead zone are left out.
 
-VDD reaches the IP through the package model below. The IP holds no
-decoupling between VDD and VSS of its own (bias_cgm filters only its NB and
-PB rails), so none is added. VSS and the supply of the logic levels'
-inverters stay ideal.
+VDD reaches the IP through the package model below, and inside the pad
+the IP's own decoupling (``circuits/decap.spice``, 51.6 pF of MIM in all:
+half directly between VDD and VSS, half behind 2.9 Ω of poly, which damps
+the bond wire's resonance with the store near 700 MHz) holds it. The
+decoupling stands in ``esspel_top`` too, where the loop decks' ideal supply
+makes it inert. VSS and the supply of the logic levels' inverters stay
+ideal. Before the decoupling was added (the runs of section 9.4's first
+table), the IP held none between VDD and VSS of its own, and bias_cgm
+filtered only its NB and PB rails.
 
 .. list-table::
    :header-rows: 1
@@ -1182,6 +1187,88 @@ specification's limit. Earlier forms of the bench, whose locked runs sat
 further from the null, read the kickback part at tt at -55.9 and
 -59.9 dBc.
 
+With the IP's decoupling in the deck (section 9.1) and the operating
+point's gmin stepping kept (``doc/failures.rst``, section 16), the chain
+finished at every corner, by ``signoff sim signoff/esspel.toml spur_lock``
+on the code of commit b81930f, the three corners side by side on a machine
+otherwise idle:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ref_spur_dbc (at most -42, stretch -45)
+     - -54.64
+     - -55.69
+     - -63.77
+   * - spur_vtune_dbc
+     - -74.64
+     - -73.65
+     - -71.79
+   * - spur_kickback_dbc
+     - -55.55
+     - -56.87
+     - -68.16
+   * - spur_phasor_dbc
+     - -55.41
+     - -55.70
+     - -64.98
+   * - spur_lock_edges_dbc
+     - -62.70
+     - -54.39
+     - -59.57
+   * - spur_lock_edges_gap_db
+     - -8.06
+     - +1.30
+     - +4.19
+   * - vtune_ripple_mv
+     - 0.889
+     - 0.947
+     - 1.287
+   * - kv_mhz_per_v
+     - 65.19
+     - 68.53
+     - 62.51
+   * - warm_coarse
+     - 22
+     - 8
+     - 41
+   * - deck_offset_mhz
+     - 4.08
+     - 6.33
+     - 2.36
+   * - walk_null_ps, sampler_null_ps
+     - -25.32, -34.20
+     - 155.7, -47.61
+     - -33.04, -24.99
+   * - lock_held_mv
+     - 17.99
+     - 10.21
+     - 15.59
+   * - cpu_total_s
+     - 319.4
+     - 303.1
+     - 333.1
+
+The two changes together moved the spur at tt and ``ss_hot`` by less than
+2 dB. The VTUNE ripple more than doubled at tt (0.405 to 0.889 mV), but its
+part stays about 19 dB below the kickback; which of the two changes moved
+it was not run apart. At ``ss_hot`` the walking run's first null
+fell a tank period away (155.7 ps), and the held twin's line found the null
+at -47.61 ps as before. The whole deck's own crossings in the loop bench's
+held twin (ideal supply, every block attached, sign-off run of 090aa51)
+read -62.86, -56.28 and -56.02 dBc (section 10.2). The spur bench's sum
+lies above that at tt and within 0.6 dB of it at ``ss_hot``, but 7.7 dB
+below it at ``ff_cold``, so at ``ff_cold`` the blocks that the spur deck
+leaves out (the d2s, the TSPC divider, the PFD and the dead zone, through
+the rails and the divider's load) or the difference of the supplies carry
+more of the spur than its two parts. Which of them does was not examined. Every
+figure stays at least 12 dB inside the specification's -42 dBc.
+
 The same chain run by hand with ``--duty 45 55`` at tt (same corner files,
 outside ``signoff sim``) repeated every figure above to the printed digit,
 and gave the figures below at 45 and 55 % REF_IN duty. The held twins keep
@@ -1369,9 +1456,10 @@ The loop bench also prints the reference spur of the whole deck in lock
 in sampling mode, ``held_spur_dbc``, from the held twin's own tank
 crossings over its cycles from the second to the 20th: -62.86, -56.28 and
 -56.02 dBc at tt, ``ss_hot`` and ``ff_cold`` in the same run. The spur
-bench's sum of its two parts (section 9.4, outside the sign-off run, the
-same decks) read -56.42 and -55.42 dBc at tt and ``ss_hot``, at or above
-the whole deck's figure at both. The same fit over 16 and 14 periods from
+bench's sum of its two parts (section 9.4, outside the sign-off run) read
+-56.42 and -55.42 dBc at tt and ``ss_hot`` before the IP's decoupling, at
+or above the whole deck's figure at both, and with it -54.64, -55.69 and
+-63.77 dBc, 7.7 dB below the whole deck's figure at ``ff_cold``. The same fit over 16 and 14 periods from
 the third and the fifth cycle moved the whole deck's figure by at most
 1.5 dB (-62.84 and -62.92 dBc at tt, -57.00 and -57.70 at ``ss_hot``,
 -55.84 at ``ff_cold``), on the hand runs' waves.

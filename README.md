@@ -27,6 +27,7 @@ REF_IN -> ref_buffer -+-> pulser -> sspd <------ tank (COIL_P, COIL_N) <----+
 | cml_div4, d2s, tspc_div8 | CML divide-by-4 on LVT NMOS, drawn in Magic from the kit's device generators (`layout/cml_div4.tcl`), converter to CMOS, TSPC divide-by-8 with reset |
 | loop_filter, window_comp | R1 in series with C1, shunt C2, preset switch; window comparators with hysteresis and the VMID ladder |
 | cml_buffer, ref_buffer | CML output stage, reference receiver |
+| decap | 51.6 pF of MIM between VDD and VSS, half of it behind 2.9 Ω to damp the bond wire's resonance |
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/esspel_top.spice` joins them. The benches are in `benches/`, and the measurement and model scripts in `esspel/` and `model/`. The CML divide-by-4, the block that runs fastest, is drawn (`make layout`): it is signed off as a drawn block in `signoff/cml_div4.toml`, and every deck that holds it simulates its extracted netlist (capacitance only), with the parallel fingers of each device merged into one instance (`make merged`). The control logic is taken through the kit's stock OpenROAD flow by `flow/run.sh` (`make flow`). The other blocks are simulated as schematics with junction areas and wire estimates. The datasheet is `doc/datasheet.rst`.
 
@@ -39,7 +40,7 @@ The full results table, with every row of the specification and every own row at
 | Tuning low (max 4.90 GHz) | vco.f_low_ghz | 4.500 | 4.222 | 4.777 | vco bench, schematic with the extracted divider, run of 090aa51 |
 | Tuning high (min 5.10 GHz) | vco.f_high_ghz | 5.376 | 5.158 | 5.584 | vco bench, schematic with the extracted divider, run of 090aa51 |
 | Band overlap (min 10 %) | vco.overlap_min_pct | 122.3 | 86.1 | 168.8 | vco bench, schematic with the extracted divider, run of 090aa51 |
-| Reference spur (max -42 dBc) | spur.ref_spur_dbc | -56.42 | -55.42 | not measured | spur bench outside the sign-off run (`make spur`, run by `signoff sim` on the code of commit c411464), schematic with the extracted divider; open |
+| Reference spur (max -42 dBc) | spur.ref_spur_dbc | -54.64 | -55.69 | -63.77 | spur bench outside the sign-off run (`make spur`, run by `signoff sim` on the code of commit b81930f), schematic with the extracted divider and the IP's decoupling behind the package; open |
 | Reference spur of the whole deck in lock (no row) | loop.held_spur_dbc | -62.86 | -56.28 | -56.02 | loop bench held twin's own tank crossings, every block attached, schematic with the extracted divider, run of 090aa51 |
 | Bandwidth (4 to 8 MHz) | model.bandwidth_mhz | 5.72 | 5.45 | 5.12 | model bench, model fitted to the block benches, run of 090aa51 |
 | Phase margin (min 50°) | model.phase_margin_deg | 60.1 | 60.2 | 58.7 | model bench, model fitted to the block benches, run of 090aa51 |
