@@ -1854,3 +1854,25 @@ took about 40 CPU seconds a corner where they took about 108 in the run of
      - 92
      - 91
      -
+
+20. Sign-off run with the IP's decoupling
+-----------------------------------------
+
+Commit b81930f adds the IP's supply decoupling (``circuits/decap.spice``)
+to ``esspel_top`` and to the spur deck, and keeps the spur deck's gmin
+stepping; the spur bench is still outside the sign-off run. The sign-off
+run of a clean clone of commit db3d395, which holds it, (``.ci/run`` on 8
+cores, nothing else running) took 41 min 45 s and exited 0, with 560
+pytest cases passed: the drawn divider's configuration SIGNOFF PASS, and
+the second SIGNOFF OPEN with every failure on its ``signoff/pending``,
+2207 s for the spec check (74 of 78 items) and 131 s for the faults check
+(3 of 3 caught). ``/usr/bin/time`` read 17913 s of user and 549 s of
+system CPU time, 308 CPU-min in all, as in section 19. Every row's figure
+(the datasheet's results table, generated again from this run), every
+figure of the README's results table and the loop bench's fallback, spur
+and power figures are the same to the printed digit as in the run of
+090aa51: across the loop decks' ideal supply the decoupling changed none
+of them. The other printed figures were not compared. The
+benches' wall times were within 40 s of section 19's (model 2201, 2197 and
+2205 s; loop 1995, 1954 and 1986 s; bank_step 810, 616 and 595 s; vco
+545, 531 and 706 s at tt, ``ss_hot`` and ``ff_cold``).

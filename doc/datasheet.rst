@@ -19,7 +19,9 @@ behind a dead zone, acquires the frequency and stays silent in lock. A
 window comparator on VTUNE asks the control logic to step a fine capacitor
 bank, with a carry into the coarse bank, so that the tank never walks off
 the varactor as the die warms. In fallback mode the helper alone locks the
-IP as a charge-pump PLL with its own filter setting.
+IP as a charge-pump PLL with its own filter setting. 51.6 pF of MIM between
+VDD and VSS, half of it behind 2.9 Ω, decouples the supply behind its bond
+wire.
 
 The block diagram is shown below. Both pumps drive the one filter node
 VTUNE, and the coil is a pi model outside the IP.
