@@ -428,10 +428,8 @@ def run(parameters, scenario, folder, osdi=OSDI):
     (folder / "cosim_events.sp").write_text(events_text)
     (folder / "cosim_detector.sp").write_text(detector_text)
 
-    increment = deck.niceness("cosim")
-    prefix = ["nice", "-n", str(increment)] if increment else []
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run([*prefix, ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log,
+        result = subprocess.run([*deck.nice_prefix("cosim"), ngspice, "-b", "cosim.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "loop_records.txt").is_file():
         raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")

@@ -68,6 +68,12 @@ def niceness(name):
     return nice
 
 
+def nice_prefix(name):
+    """The command prefix that starts the run `name` at its niceness."""
+    increment = niceness(name)
+    return ["nice", "-n", str(increment)] if increment else []
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -400,8 +406,7 @@ def run(text, folder, name, progress=None, may_fail=()):
     is not run twice (`shared`)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    increment = niceness(name)
-    prefix = ["nice", "-n", str(increment)] if increment else []
+    prefix = nice_prefix(name)
     if progress is None:
         def simulate():
             done = subprocess.run([*prefix, "ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,

@@ -468,10 +468,16 @@ def twin_opening(header, netlist, root, folder, codes, moved, vtune, rtop, volts
     line and DIV4 line at START. The CML divider's phase at START follows the
     tank's start-up, which a 10 mV move of VTUNE changed by two tank cycles
     at ss_hot, so it is read from this run rather than moved from another."""
-    text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=rtop, ref_start=START, close=1e-9,
-                   clear_until=START - 1e-9, moved=moved)
-    run(text, folder / "twin_opening", "twin_opening")
-    path = folder / "twin_opening" / "waves.txt"
+    return opening_lines(header, netlist, root, folder, "twin_opening", codes, volts, vtune=vtune, rtop=rtop,
+                         close=1e-9, clear_until=START - 1e-9, moved=moved)
+
+
+def opening_lines(header, netlist, root, folder, name, codes, volts, **options):
+    """A twins' deck (`options` as for deck) up to 2 ns past the reference's
+    start at START: its tank line and DIV4 line at START."""
+    text, _ = deck(header, netlist, root, codes, START + 2e-9, ref_start=START, **options)
+    run(text, folder / name, name)
+    path = folder / name / "waves.txt"
     line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
     return line, divider_line(path, line, line, volts)
 
@@ -518,29 +524,26 @@ def fallback_runs(header, netlist, root, folder, codes, blocks, opening, vtune, 
     """Submits the held and the stepped fallback twins to `runs`, from VTUNE
     `vtune` with C1's lower plate at 0 V (no current in R1, as in lock),
     placed on their own opening's DIV4 line. Returns each twin's run and
-    generator edges, and the clear time."""
-    text, _ = deck(header, netlist, root, codes, START + 2e-9, vtune=vtune, rtop=0.0, ref_start=START,
-                   fallback=True)
-    run(text, folder / "fallback_opening", "fallback_opening")
-    path = folder / "fallback_opening" / "waves.txt"
-    line = tank_line(path, *edges.read_table(path, ["time", "v(coil_p)", "v(coil_n)"]))
-    ref_start, release = fallback_placement(divider_line(path, line, line, volts), opening["ref_delay"],
-                                            tspc_latency(blocks))
+    generator edges."""
+    _, divider = opening_lines(header, netlist, root, folder, "fallback_opening", codes, volts, vtune=vtune,
+                               rtop=0.0, fallback=True)
+    ref_start, release = fallback_placement(divider, opening["ref_delay"], tspc_latency(blocks))
     stop = ref_start + (FALLBACK_HOLD + FALLBACK_STEP + RUN_TAIL) * T_REF
     jobs = {}
     for name, step_at in (("fallback_held", None), ("fallback_stepped", ref_start + (FALLBACK_HOLD - 0.5) * T_REF)):
         text, rising = deck(header, netlist, root, codes, stop, vtune=vtune, rtop=0.0, ref_start=ref_start,
                             release=release, step_at=step_at, fallback=True)
         jobs[name] = (runs.submit(run, text, folder / name, name), rising)
-    return jobs, ref_start - 1e-9
+    return jobs
 
 
-def fallback_figures(folder, jobs, clear, volts, gain, filter_pf):
+def fallback_figures(folder, jobs, volts, gain, filter_pf):
     """The fallback twins' figures: their count, the hold before the step,
     the direction of the helper pump's correction, the divided edge's
     offset from the reference, the step's first and last cycles, and the
-    held twin's power."""
+    held twin's power. The flag is read from 1 ns before the reference."""
     cycles = FALLBACK_HOLD + FALLBACK_STEP
+    clear = jobs["fallback_held"][1][0] - 1e-9
     held, stepped = (twin_record(folder / name, jobs[name][1], volts, 0.0, clear, cycles)
                      for name in ("fallback_held", "fallback_stepped"))
     figures, _ = twin_figures(held, stepped, 0.0, 0.0, 0.0, gain, filter_pf, FALLBACK_HOLD, FALLBACK_STEP)
@@ -690,7 +693,7 @@ def main(argv=None):
         narrow_ps = jobs["dead_zone"].result()["narrow_width_ps"]
         for job, _, _ in twins.values():
             job.result()
-        fallback_jobs, fallback_clear = fallback.result()
+        fallback_jobs = fallback.result()
         for job, _ in fallback_jobs.values():
             job.result()
         rising = {name: twin_edges for name, (_, twin_edges, _) in twins.items()}
@@ -707,8 +710,7 @@ def main(argv=None):
                                    (network["c1_pf"], network["c2_pf"]))
     write_record(record, folder / "step_record.txt")
     figures.update(carry_figures(held, carried))
-    figures.update(fallback_figures(folder, fallback_jobs, fallback_clear, volts, fit["gain"],
-                                    (network["c1_pf"], network["c2_pf"])))
+    figures.update(fallback_figures(folder, fallback_jobs, volts, fit["gain"], (network["c1_pf"], network["c2_pf"])))
     # The reference spur of the whole deck in lock; no row reads it, so a
     # record too short for its fit leaves it out
     figures.update(spur_figure("held_spur_dbc", held, rising["held"], lengths["held"]))

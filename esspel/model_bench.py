@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel import bank_settling, characterise, cosim, deck, jitter, loop, loop_model
+from esspel import bank_settling, characterise, cosim, deck, jitter, loop, loop_model, oscillator
 
 STEP_PS       = 20.0
 STOP_US       = 2.0
@@ -120,7 +120,7 @@ def main():
     # to the loop bench's, save those that the loop bench waits for when this
     # bench has started them first (deck.shared): the oscillator's preset
     # probes and the placing decks.
-    deck.background(keep=("coarse_*", "preset_*", *loop.placing_decks()))
+    deck.background(keep=(*oscillator.PRESET_RUNS, *loop.placing_decks()))
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:

@@ -195,6 +195,10 @@ def centre_miss(fit):
     return fit["probes"][len(PRESET_PROBES) // 2]["frequency"] - F_TARGET
 
 
+# The runs that preset() starts, by name pattern
+PRESET_RUNS = ("coarse_*", "preset_*")
+
+
 def preset(header, netlist, root, folder):
     """Stored codes, the preset VTUNE and the oscillator's fit at it, from
     the oscillator alone."""
