@@ -1876,3 +1876,30 @@ of them. The other printed figures were not compared. The
 benches' wall times were within 40 s of section 19's (model 2201, 2197 and
 2205 s; loop 1995, 1954 and 1986 s; bank_step 810, 616 and 595 s; vco
 545, 531 and 706 s at tt, ``ss_hot`` and ``ff_cold``).
+
+21. Sign-off run of commit 47d872b
+----------------------------------
+
+Commit 3fcd036 changes no deck: it joins the two twins' opening runs into one
+helper, the two nice prefixes into one, and takes the fallback twins' clear
+time from their edges. The sign-off run of a clean clone of commit 47d872b
+(``.ci/run`` on 8 cores, nothing else running) took 42 min 52 s and exited
+0, with 560 pytest cases passed: the drawn divider's configuration SIGNOFF
+PASS, and the second SIGNOFF OPEN with every failure on its
+``signoff/pending``, 2271 s for the spec check (74 of 78 items) and 134 s
+for the faults check (3 of 3 caught). Every row's figure is the same as in
+the runs of 090aa51 and db3d395 (the results table generated from it is
+unchanged). ``/usr/bin/time`` read 18396 s of user and 549 s of system CPU
+time, 316 CPU-min in all.
+
+The CPU totals of the last four runs are 307 (51b5d43), 308 (090aa51), 308
+(db3d395) and 316 CPU-min (47d872b). The last two ran the same decks, so
+their 8 CPU-min apart is this machine's spread from one run to the next.
+The total has not fallen: the decks that benches now share (section 19)
+took out about as much as the fallback twins added, and no other bench was
+made cheaper. A machine with fewer cores would take the sign-off run
+longer by the same total; a cut that would lower it is still open (for
+example the loop bench's three opening runs of 32 ns each, at two VTUNEs
+and in two modes, which start the same oscillator from the same state),
+and the spur bench, which the sign-off run does not hold yet, would add
+about 70 CPU-min.
