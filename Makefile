@@ -98,9 +98,9 @@ settling: merged
 		$(addprefix $(SETTLING_DIR)/,$(CORNERS)) > build/bank_settling.json
 	mv build/bank_settling.json model/bank_settling.json
 
-# The reference spur on transistors, outside the sign-off run
+# The reference spur on transistors, at 50 % and at 45 and 55 % duty
 spur: model merged
-	$(SIGNOFF) sim $(CONFIG) spur_lock --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) spur_duty --corner $(CORNER)
 
 bench-%: merged
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)

@@ -10,7 +10,7 @@ import numpy as np
 
 from esspel import bank_settling, edges, oscillator
 from esspel.deck import (F_TARGET, MAX_STEP, REF_EDGE, SimulationError, carry_down, carry_up, kit_cell, level_source,
-                         run, thermometer)
+                         oscillator_lines, run, thermometer)
 
 UNITS        = 63
 FINE_TOP     = 63
@@ -84,20 +84,20 @@ def step_deck(header, netlist, root, start, ends, step, stop, max_step, wave):
     """The oscillator with its bias, coil and the tank loads of the IP, its
     code lines held at `start` and, unless `step` is None, moved to
     ends[step] at STEP_AT. VTUNE is held at half the supply."""
+    driven, nodes = driver_lines(drivers(start, ends), step, STEP_AT)
+    coarse_nodes, fine_nodes = ([nodes[(bank, unit)] for unit in range(UNITS)] for bank in ("c", "f"))
     lines = ["Esspel bank steps",
              f".include {header}", f".include {netlist}",
-             f".include {root}/circuits/vco.spice", f".include {root}/benches/coil.spice",
+             *oscillator_lines(root, netlist, coarse_nodes, fine_nodes), f".include {root}/benches/coil.spice",
              kit_cell("sky130_fd_sc_hd__inv_1", Path(netlist).read_text())]
 
     lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vlogic vddlogic 0 {vdd}",
               *level_source("PD"), "xbias vdd 0 pd nb pb bias_cgm"]
 
-    lines.append("* code lines")
-    driven, nodes = driver_lines(drivers(start, ends), step, STEP_AT)
-    lines += driven
+    lines += ["* code lines", *driven]
 
     # The rails stand before the code lines, which take ports 7 to 132.
-    code_nodes = [nodes[("c", unit)] for unit in range(UNITS)] + [nodes[("f", unit)] for unit in range(UNITS)]
+    code_nodes = coarse_nodes + fine_nodes
     lines += ["* oscillator and coil", "xvco tp tn vtune vdd 0 pb"]
     lines += ["+ " + " ".join(code_nodes[index:index + 16]) for index in range(0, len(code_nodes), 16)]
     lines += ["+ vco", "xcoil tp tn 0 coil"]

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges
+from esspel.merged_banks import oscillator_lines, statements
 
 F_REF          = 156.25e6
 T_REF          = 1 / F_REF
@@ -216,20 +217,6 @@ CARRIER_PORTS  = ["vdd", "0", "ref_in", "coil_p", "coil_n", "pd", "en", "dzen", 
                   "preset", "drst", "hi", "lo", "dzflag", "ref", "div", "theta"]
 
 
-def statements(text):
-    """SPICE lines with their continuations joined, comments and blanks left out."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def settling_top(root):
     """esspel_top with its oscillator, dividers and output stage replaced by
     the behavioural carrier; every other instance is copied unchanged."""
@@ -274,8 +261,9 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
              f".include {header}", f".include {netlist}"]
     if carrier is None:
-        lines += [f".include {root}/circuits/vco.spice", f".include {root}/circuits/esspel_top.spice",
-                  f".include {root}/benches/coil.spice"]
+        driven, code_nodes = code_drivers(codes, moved, move_at)
+        lines += oscillator_lines(root, netlist, code_nodes[:COARSE_UNITS], code_nodes[COARSE_UNITS:])
+        lines += [f".include {root}/circuits/esspel_top.spice", f".include {root}/benches/coil.spice"]
     else:
         if not CARRIER_OSDI.is_file():
             raise SimulationError(f"{CARRIER_OSDI} is missing; build it with make model")
@@ -304,7 +292,6 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     if carrier is None:
         # The units of each bank share one driver for each level, and the
         # units that a code step moves share one more.
-        driven, code_nodes = code_drivers(codes, moved, move_at)
         lines += driven
         ports = ["vdd", "0", "ref_in", "coil_p", "coil_n", "out_p", "out_n",
                  "pd", "en", "dzen", "dzwide", "dzclr", "fb", "preset", "drst", "hi", "lo", "dzflag", "ref", "div",

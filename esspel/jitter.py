@@ -354,15 +354,16 @@ def _includes(header, netlist, root, title, parents=()):
 def oscillator(header, netlist, root, codes, vtune, title):
     """The oscillator with its coil, bias and tank loads, as in the vco bench."""
     coarse, fine = codes
-    lines = _includes(header, netlist, root, title, ["circuits/vco.spice", "benches/coil.spice"])
+    coarse_nodes = deck.bank_nodes(coarse, deck.COARSE_UNITS, "cin", "cout")
+    fine_nodes = deck.bank_nodes(fine, deck.FINE_UNITS, "fin", "fout")
+    lines = _includes(header, netlist, root, title, ["benches/coil.spice"])
+    lines += deck.oscillator_lines(root, netlist, coarse_nodes, fine_nodes)
     lines += ["* supplies and bias",
               "vdd     vdd     0  {vdd}",
               "vdd_vco vdd_vco 0  {vdd}",
               "vpd     pd      0  0",
               "xbias   vdd 0 pd nb pb bias_cgm"]
 
-    coarse_nodes = deck.bank_nodes(coarse, deck.COARSE_UNITS, "cin", "cout")
-    fine_nodes = deck.bank_nodes(fine, deck.FINE_UNITS, "fin", "fout")
     lines.append("* oscillator, coil and tank loads")
     lines += deck.oscillator_instance("vdd_vco", coarse_nodes, fine_nodes)
     lines += ["xcoil   tp tn 0 coil",

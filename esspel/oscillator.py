@@ -10,7 +10,7 @@ import numpy as np
 
 from esspel import edges
 from esspel.deck import (COARSE_UNITS, F_TARGET, FINE_UNITS, MAX_STEP, SimulationError, bank_nodes,
-                         oscillator_instance, run, thermometer)
+                         oscillator_instance, oscillator_lines, run, thermometer)
 
 FINE_MID        = 31
 COARSE_PROBES   = (16, 48)
@@ -50,23 +50,30 @@ def tank_routes(root):
 def probe_deck(header, netlist, root, coarse_codes, fine, vtunes, volts, stop=PROBE_STOP, first=0):
     """The oscillator with its bias, coil and the tank loads of the IP, run
     once for every pair of a coarse code and a VTUNE in one session."""
+    # One source a level when every probe has the same coarse code, else one
+    # source a coarse unit, since the code then changes from probe to probe
+    levels = thermometer(coarse_codes[0], COARSE_UNITS)
+    single = len(set(coarse_codes)) == 1
+    if single:
+        coarse_nodes = bank_nodes(coarse_codes[0], COARSE_UNITS, "cin", "cout")
+        coarse_sources = ["vcin cin 0 {vdd}", "vcout cout 0 0"]
+    else:
+        coarse_nodes = [f"c{unit}" for unit in range(COARSE_UNITS)]
+        coarse_sources = [f"vc{unit} c{unit} 0 {{vdd*{int(high)}}}" for unit, high in enumerate(levels)]
+    fine_nodes = bank_nodes(fine, FINE_UNITS, "fin", "fout")
+
     lines = ["Esspel oscillator tuning probes",
              f".include {header}", f".include {netlist}",
-             f".include {root}/circuits/vco.spice", f".include {root}/benches/coil.spice"]
+             *oscillator_lines(root, netlist, coarse_nodes, fine_nodes), f".include {root}/benches/coil.spice"]
 
     lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vpd pd 0 0", "xbias vdd 0 pd nb pb bias_cgm"]
 
-    coarse_nodes = [f"c{unit}" for unit in range(COARSE_UNITS)]
-    fine_nodes = bank_nodes(fine, FINE_UNITS, "fin", "fout")
     lines += ["* oscillator and coil", *oscillator_instance("vdd", coarse_nodes, fine_nodes), "xcoil tp tn 0 coil"]
 
     lines += tank_loads(root, ["vsclk sclk 0 0"])
 
     lines += ["* tuning voltage and codes", f"vtune vtune 0 {vtunes[0]:.4f}",
-              "vfin fin 0 {vdd}", "vfout fout 0 0"]
-    # one source a coarse unit, since the code may change from probe to probe
-    levels = thermometer(coarse_codes[0], COARSE_UNITS)
-    lines += [f"vc{unit} c{unit} 0 {{vdd*{int(high)}}}" for unit, high in enumerate(levels)]
+              "vfin fin 0 {vdd}", "vfout fout 0 0", *coarse_sources]
 
     lines += ["* tank held about its running common mode",
               held_start(),

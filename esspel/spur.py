@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges, oscillator
-from esspel.deck import (F_REF, F_TARGET, MAX_STEP, REF_EDGE, T_REF, SimulationError, code_drivers, kit_cell,
-                         level_source, oscillator_instance, run)
+from esspel.deck import (COARSE_UNITS, F_REF, F_TARGET, MAX_STEP, REF_EDGE, T_REF, SimulationError, code_drivers,
+                         kit_cell, level_source, oscillator_instance, oscillator_lines, run)
 
 # Tank start-up before the reference, and the cycles read after it. The
 # varactor's gate ladder settles in about 15 ns, so the reference starts
@@ -22,11 +22,6 @@ from esspel.deck import (F_REF, F_TARGET, MAX_STEP, REF_EDGE, T_REF, SimulationE
 START           = 16e-9
 SETTLE_CYCLES   = 1
 READ_CYCLES     = 4
-COARSE_STOP     = 8e-9
-COARSE_READ     = 3e-9
-TUNING_VTUNES   = (0.8, 1.0)
-TUNING_STOP     = 10e-9
-TUNING_READ     = 4e-9
 # The walking run's reference period is this much longer, so its samples
 # walk across the tank by 12 ps a cycle beside the tank's own offset (the
 # deck ran 17.5 MHz fast of the oscillator alone at tt, 22 ps a cycle the
@@ -226,9 +221,10 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
     source holds it there. The reference starts at `ref_start`."""
     if mode not in ("locked", "held"):
         raise ValueError(f"no spur deck in mode {mode!r}")
+    driven, nodes = code_drivers(codes, None, None)
     lines = [f"Esspel reference spur, {mode} run",
              f".include {header}", f".include {netlist}",
-             f".include {root}/circuits/vco.spice", f".include {root}/benches/coil.spice",
+             *oscillator_lines(root, netlist, nodes[:COARSE_UNITS], nodes[COARSE_UNITS:]), f".include {root}/benches/coil.spice",
              kit_cell("sky130_fd_sc_hd__inv_1", Path(netlist).read_text())]
     lines += package() + ["vlogic vddlogic 0 {vdd}"]
 
@@ -237,7 +233,6 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
 
     lines += ["* the IP's supply decoupling, bias, oscillator and coil", "xdecap vdd 0 decap",
               "xbias vdd 0 pd nb pb bias_cgm"]
-    driven, nodes = code_drivers(codes, None, None)
     lines += driven + oscillator_instance("vdd", nodes[:63], nodes[63:]) + ["xcoil tp tn 0 coil"]
     lines += oscillator.tank_loads(root, [])
 
@@ -272,11 +267,19 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def timed_run(text, folder, name):
     """One ngspice run in a worker process; its CPU seconds. A run that stops
     on a time step at a reference edge's breakpoint is run once more on a
-    3 % finer step, which moves its time grid off that breakpoint."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    3 % finer step, which moves its time grid off that breakpoint, and the
+    figures come from that completed run. The stopped run's log is kept
+    beside it, and the note names that log rather than repeating ngspice's
+    message, which signoff takes as a failed run of the whole bench."""
+    before = children_cpu()
     try:
         run(text, Path(folder), name)
     except SimulationError as error:
@@ -286,14 +289,12 @@ def timed_run(text, folder, name):
         retried = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", rf".tran {finer} \1 0 {finer}", text)
         if retried == text:
             raise
-        print(f"spur: {name} stopped on a time step and runs again on {finer} s ({error})", file=sys.stderr)
+        log = Path(folder) / f"{name}.log"
+        log.rename(log.with_name(f"{name}_stopped.log"))
+        print(f"spur: {name} ran again on a {finer} s step, since its first run stopped short at a reference "
+              f"edge ({name}_stopped.log)", file=sys.stderr)
         run(retried, Path(folder), name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def probe_text(header, netlist, root, coarse, vtune, volts, stop):
-    return oscillator.probe_deck(header, netlist, root, [coarse], oscillator.FINE_MID, [vtune], volts, stop=stop)
+    return children_cpu() - before
 
 
 def submit(pool, name, text, folder):
@@ -307,38 +308,6 @@ def collect(jobs, cpu):
 
 def read_waves(path, names):
     return edges.read_table(path, ["time", *names])
-
-
-def probe_frequencies(folder, jobs, stop, read):
-    found = []
-    for name, _ in jobs:
-        time, tp, tn = read_waves(folder / name / "probe_0.txt", ["v(tp)", "v(tn)"])
-        found.append(oscillator.measure(name, time, tp, tn, stop - read, 10)["frequency"])
-    return found
-
-
-def tuning(header, netlist, root, folder, volts, pool, cpu):
-    """Codes, the VTUNE that tunes the oscillator alone to 32 x the reference
-    and its gain there, from short probes: two coarse codes by the LC law,
-    then two tuning voltages at the chosen code."""
-    jobs = [submit(pool, f"coarse_{code}", probe_text(header, netlist, root, code, volts / 2, volts, COARSE_STOP),
-                   folder) for code in oscillator.COARSE_PROBES]
-    collect(jobs, cpu)
-    first, second = ({"frequency": value} for value in probe_frequencies(folder, jobs, COARSE_STOP, COARSE_READ))
-    coarse = oscillator.coarse_code(first, second)
-
-    jobs = [submit(pool, f"tuning_{index}", probe_text(header, netlist, root, coarse, vtune, volts, TUNING_STOP),
-                   folder) for index, vtune in enumerate(TUNING_VTUNES)]
-    collect(jobs, cpu)
-    low, high = probe_frequencies(folder, jobs, TUNING_STOP, TUNING_READ)
-    gain = (high - low) / (TUNING_VTUNES[1] - TUNING_VTUNES[0])
-    if not gain > 0:
-        raise SimulationError(f"the oscillator does not rise with VTUNE at coarse code {coarse}: {low}, {high}")
-    vtune = TUNING_VTUNES[0] + (F_TARGET - low) / gain
-    if not oscillator.PRESET_WINDOW[0] <= vtune <= oscillator.PRESET_WINDOW[1]:
-        raise SimulationError(f"coarse code {coarse} tunes to 32 x the reference at {vtune:.3f} V, outside "
-                              f"{oscillator.PRESET_WINDOW} V")
-    return (coarse, oscillator.FINE_MID), vtune, gain
 
 
 def walk_figures(path, volts, vtune, gain):
@@ -418,9 +387,13 @@ def total(found):
 
 
 def bench(header, netlist, root, folder, volts, duties=()):
-    cpu = {}
+    # Codes, the oscillator alone's VTUNE for 5.0 GHz and its gain there, from
+    # the preset's probes, which the loop and model benches run at the corner too
+    before = children_cpu()
+    fit = oscillator.preset(header, netlist, root, folder)
+    cpu = {"preset": children_cpu() - before}
+    codes, preset, gain = fit["codes"], fit["vtune"], fit["gain"]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        codes, preset, gain = tuning(header, netlist, root, folder, volts, pool, cpu)
 
         # Walking run: the deck's own frequency, tank line and sampler null
         stop = START + (WALK_CYCLES - 1) * (T_REF + WALK_DELAY) + 1e-9

@@ -17,3 +17,12 @@ def osdi(tmp_path_factory):
     subprocess.run([shutil.which("openvaf"), str(PROJECT / "model" / "vco_phase.va"), "-o", str(path)],
                    check=True, capture_output=True)
     return path
+
+
+@pytest.fixture
+def cells(tmp_path):
+    """A cell netlist holding a kit inverter's ports and the two banks of the IP."""
+    path = tmp_path / "cells.spice"
+    banks = "".join((PROJECT / "circuits" / f"{bank}.spice").read_text() for bank in ("bank_coarse", "bank_fine"))
+    path.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n" + banks)
+    return path

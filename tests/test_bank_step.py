@@ -179,9 +179,8 @@ def test_drivers_group_lines_that_switch_together():
     assert sum(len(members) for members in groups) == 2 * bank_step.UNITS
 
 
-def test_twins_share_their_deck_up_to_the_step(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+def test_twins_share_their_deck_up_to_the_step(cells):
+    netlist = cells
     start, steps = bank_step.step_plan(23, 9)["held_bottom"]
     ends = list(steps.values())
     decks = [bank_step.step_deck("header.spice", netlist, ROOT, start, ends, step, 1e-7, 1e-11, "wave.txt")
@@ -202,16 +201,15 @@ def test_twins_share_their_deck_up_to_the_step(tmp_path):
 
 
 @pytest.mark.parametrize("bench", [bank_step, bank_carry])
-def test_failed_run_fails_the_bench(tmp_path, monkeypatch, bench):
+def test_failed_run_fails_the_bench(tmp_path, cells, monkeypatch, bench):
     def fail(*args, **kwargs):
         raise SimulationError("ngspice exit 1")
 
     # bank_carry runs its probes through bank_step's runner
     monkeypatch.setattr(bank_step, "run", fail)
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    (tmp_path / "cells.spice").write_text("")
     with pytest.raises(SimulationError):
         bench.main()

@@ -2,6 +2,7 @@
 # test_characterise.py          Tests of the oscillator probes and block fit
 # ==============================================================================
 import re
+import shutil
 from concurrent.futures import Future
 from pathlib import Path
 
@@ -192,10 +193,16 @@ def probe_file(path, frequency, stop, amplitude=1.2, common=1.12, decay=None):
                header="time v(tp) v(tn)", comments="")
 
 
-def test_probe_deck_starts_about_the_running_common_mode(tmp_path):
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
-    text = oscillator.probe_deck("h", "n", tmp_path, [25, 25], 31, [0.8, 1.0], 1.8, first=3)
+def fake_root(root):
+    """A project root with the oscillator's wrapper and one tank route."""
+    (root / "circuits").mkdir()
+    (root / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
+    shutil.copy(ROOT / "circuits" / "vco.spice", root / "circuits" / "vco.spice")
+
+
+def test_probe_deck_starts_about_the_running_common_mode(tmp_path, cells):
+    fake_root(tmp_path)
+    text = oscillator.probe_deck("h", cells, tmp_path, [25, 25], 31, [0.8, 1.0], 1.8, first=3)
     assert ".ic v(tp)={0.62*vdd+0.05} v(tn)={0.62*vdd-0.05}" in text
     assert f".tran 4.000e-12 {oscillator.PROBE_STOP:.4e} 0 4.000e-12" in text
     assert "wrdata probe_3.txt" in text and "wrdata probe_4.txt" in text and "probe_0" not in text
@@ -209,10 +216,9 @@ def coarse_alters(text):
 
 
 @pytest.mark.parametrize("codes, volts", [((16, 48), 1.8), ((48, 16), 0.0)])
-def test_probe_deck_closes_the_units_of_each_code(tmp_path, codes, volts):
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
-    text = oscillator.probe_deck("h", "n", tmp_path, list(codes), 31, [0.9, 0.9], 1.8)
+def test_probe_deck_closes_the_units_of_each_code(tmp_path, cells, codes, volts):
+    fake_root(tmp_path)
+    text = oscillator.probe_deck("h", cells, tmp_path, list(codes), 31, [0.9, 0.9], 1.8)
     first = {int(unit): level for unit, level in re.findall(r"^vc(\d+) c\d+ 0 \{vdd\*(\d)\}$", text, re.M)}
     assert first == {unit: str(int(unit < codes[0])) for unit in range(63)}
     assert coarse_alters(text) == [{}, {unit: volts for unit in range(16, 48)}]
@@ -220,11 +226,10 @@ def test_probe_deck_closes_the_units_of_each_code(tmp_path, codes, volts):
     assert line.split()[7:70] == [f"c{unit}" for unit in range(63)]
 
 
-def test_probe_deck_refuses_a_coarse_code_past_the_bank(tmp_path):
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "esspel_top.spice").write_text("Cw_a_p COIL_P VSS 5.6f\n")
+def test_probe_deck_refuses_a_coarse_code_past_the_bank(tmp_path, cells):
+    fake_root(tmp_path)
     with pytest.raises(ValueError):
-        oscillator.probe_deck("h", "n", tmp_path, [16, 64], 31, [0.9, 0.9], 1.8)
+        oscillator.probe_deck("h", cells, tmp_path, [16, 64], 31, [0.9, 0.9], 1.8)
 
 
 def test_short_probe_reads_its_last_window(tmp_path):
@@ -258,7 +263,7 @@ def test_probe_stopped_early_fails(tmp_path):
         oscillator.read_probe(tmp_path / "probe_0.txt")
 
 
-def test_concurrent_probes_run_one_session_each(tmp_path, monkeypatch):
+def test_concurrent_probes_run_one_session_each(tmp_path, cells, monkeypatch):
     sessions = []
 
     def run(text, folder, name):
@@ -271,18 +276,18 @@ def test_concurrent_probes_run_one_session_each(tmp_path, monkeypatch):
     monkeypatch.setattr(oscillator, "run", run)
     monkeypatch.setattr(oscillator, "tank_routes", lambda root: [])
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    found = oscillator.probes("h", "n", ROOT, tmp_path, "preset", [25] * 3, 31, [0.8, 0.9, 1.0], concurrent=True)
+    found = oscillator.probes("h", cells, ROOT, tmp_path, "preset", [25] * 3, 31, [0.8, 0.9, 1.0], concurrent=True)
     assert sorted(sessions) == ["preset_0", "preset_1", "preset_2"]
     assert [item["frequency"] for item in found] == pytest.approx([parabola(level) for level in (0.8, 0.9, 1.0)],
                                                                   rel=1e-5)
 
 
-def test_missing_probe_of_a_session_fails(tmp_path, monkeypatch):
+def test_missing_probe_of_a_session_fails(tmp_path, cells, monkeypatch):
     monkeypatch.setattr(oscillator, "run", lambda text, folder, name: folder.mkdir(parents=True, exist_ok=True))
     monkeypatch.setattr(oscillator, "tank_routes", lambda root: [])
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(edges.WaveformError):
-        oscillator.probes("h", "n", ROOT, tmp_path, "coarse", [16, 48], 31, [0.9, 0.9])
+        oscillator.probes("h", cells, ROOT, tmp_path, "coarse", [16, 48], 31, [0.9, 0.9])
 
 
 # ------------------------------------------------------------------------------

@@ -281,7 +281,8 @@ def test_default_kicks_cover_the_cycle_near_the_carrier(period):
     jitter.check_coverage(phases)
 
 
-FAKE_CELLS = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+FAKE_CELLS = (".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+              + "".join((PROJECT / "circuits" / f"{bank}.spice").read_text() for bank in ("bank_coarse", "bank_fine")))
 
 
 def kicked_tank(decks, period, isf, common=1.1, amplitude=1.2):
@@ -316,7 +317,7 @@ def test_impulse_sensitivity_recovers_a_known_isf(tmp_path, monkeypatch):
         return 1e12 * (0.9 * np.sin(2 * math.pi * phase) + 0.2 * np.cos(4 * math.pi * phase) + 0.05)
 
     monkeypatch.setattr(jitter.deck, "run", kicked_tank(decks, period, isf))
-    found = jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+    found = jitter.impulse_sensitivity("header.spice", netlist, PROJECT, tmp_path, (25, 31), 0.83)
     text = decks[0]
     assert f"tran {jitter.STEP:.3e} " in text
     assert ".ic v(tp)={0.62*vdd+0.05} v(tn)={0.62*vdd-0.05}" in text
@@ -338,7 +339,7 @@ def test_impulse_sensitivity_of_a_dead_oscillator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(jitter.deck, "run", kicked_tank([], 200e-12, lambda phase: 0.0 * phase,
                                                         amplitude=0.0))
     with pytest.raises(jitter.BudgetError):
-        jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+        jitter.impulse_sensitivity("header.spice", netlist, PROJECT, tmp_path, (25, 31), 0.83)
 
 
 def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
@@ -351,7 +352,7 @@ def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(jitter.deck, "run", run)
     with pytest.raises(ValueError):
-        jitter.impulse_sensitivity("header.spice", netlist, tmp_path, tmp_path, (25, 31), 0.83)
+        jitter.impulse_sensitivity("header.spice", netlist, PROJECT, tmp_path, (25, 31), 0.83)
 
 
 @pytest.mark.parametrize("codes", [(25, 31), (31, 25)])

@@ -14,7 +14,6 @@ import pytest
 from esspel import characterise, deck
 
 ROOT = Path(__file__).resolve().parents[1]
-INVERTER = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
 
 
 def test_reference_edges_step_late_by_the_step():
@@ -241,9 +240,8 @@ def test_thermometer_refuses_a_code_outside_the_bank(code):
 
 
 @pytest.mark.parametrize("coarse, fine", [(23, 40), (40, 23)])
-def test_transistor_deck_drives_each_code_line_of_the_top_level(tmp_path, coarse, fine):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_transistor_deck_drives_each_code_line_of_the_top_level(cells, coarse, fine):
+    netlist = cells
     text, _ = deck.deck("header.spice", netlist, ROOT, (coarse, fine), 100e-9)
     ports = subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top")
     nodes = instance_nodes(text, "xtop")
@@ -259,9 +257,8 @@ def test_transistor_deck_drives_each_code_line_of_the_top_level(tmp_path, coarse
     assert "xdrive_cin drive_cin 0 0 vddlogic vddlogic cin sky130_fd_sc_hd__inv_1" in text
 
 
-def test_a_fallback_deck_sets_the_mode_bit_and_turns_the_dead_zone_off(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_a_fallback_deck_sets_the_mode_bit_and_turns_the_dead_zone_off(cells):
+    netlist = cells
     sampling, _ = deck.deck("header.spice", netlist, ROOT, (22, 32), 100e-9, close=1e-9)
     fallback, _ = deck.deck("header.spice", netlist, ROOT, (22, 32), 100e-9, fallback=True)
     # Each level comes through a kit inverter, so a source at 0 drives it high
@@ -273,9 +270,8 @@ def test_a_fallback_deck_sets_the_mode_bit_and_turns_the_dead_zone_off(tmp_path)
 
 
 @pytest.mark.parametrize("move_at", [None, 40e-9])
-def test_a_carry_puts_its_moving_code_lines_on_drivers_of_their_own(tmp_path, move_at):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_a_carry_puts_its_moving_code_lines_on_drivers_of_their_own(cells, move_at):
+    netlist = cells
     text, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9, moved=(24, 23), move_at=move_at)
     wired = dict(zip(subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top"), instance_nodes(text, "xtop")))
     # Coarse unit 23 closes; fine units 23 to 30 open
@@ -290,9 +286,8 @@ def test_a_carry_puts_its_moving_code_lines_on_drivers_of_their_own(tmp_path, mo
         assert "vdrive_fmove drive_fmove 0 pwl(0 0 4.0000e-08 0 4.0100e-08 {vdd})" in text
 
 
-def test_a_step_of_one_bank_leaves_the_other_on_its_shared_drivers(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_a_step_of_one_bank_leaves_the_other_on_its_shared_drivers(cells):
+    netlist = cells
     text, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9, moved=(23, 29), move_at=40e-9)
     wired = dict(zip(subckt_ports(ROOT / "circuits" / "esspel_top.spice", "esspel_top"), instance_nodes(text, "xtop")))
     assert [wired[f"C{unit}"] for unit in range(63)] == ["cin"] * 23 + ["cout"] * 40
@@ -300,16 +295,14 @@ def test_a_step_of_one_bank_leaves_the_other_on_its_shared_drivers(tmp_path):
     assert "cmove" not in text
 
 
-def test_a_deck_without_a_move_is_the_static_deck(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_a_deck_without_a_move_is_the_static_deck(cells):
+    netlist = cells
     static, _ = deck.deck("header.spice", netlist, ROOT, (23, 31), 100e-9)
     assert "cmove" not in static and "fmove" not in static
 
 
-def test_transistor_deck_refuses_a_coarse_code_past_the_bank(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(INVERTER)
+def test_transistor_deck_refuses_a_coarse_code_past_the_bank(cells):
+    netlist = cells
     with pytest.raises(ValueError):
         deck.deck("header.spice", netlist, ROOT, (64, 31), 100e-9)
 

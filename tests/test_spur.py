@@ -155,3 +155,37 @@ def test_no_sideband_from_nothing():
         spur.sideband_dbc(0.0)
     with pytest.raises(ValueError):
         spur.sideband_dbc(complex(math.nan, 0.0))
+
+
+def stopping_run(stops):
+    """Stands in for deck.run: writes the deck and its log, and stops on a
+    time step while `stops` holds a count."""
+    decks = []
+
+    def run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(f"run {len(decks)}\n")
+        decks.append(text)
+        if len(decks) <= stops:
+            raise spur.SimulationError(f"{name}: ngspice exit 1: timestep too small")
+        return ""
+
+    return run, decks
+
+
+def test_a_run_stopped_on_a_time_step_runs_again_on_a_finer_step(tmp_path, monkeypatch, capsys):
+    run, decks = stopping_run(1)
+    monkeypatch.setattr(spur, "run", run)
+    spur.timed_run("title\n.tran 4.000e-12 5.0e-08 0 4.000e-12\n.end\n", tmp_path / "held", "held")
+    assert len(decks) == 2 and ".tran 3.880e-12 5.0e-08 0 3.880e-12" in decks[1]
+    assert (tmp_path / "held" / "held_stopped.log").read_text() == "run 0\n"
+    assert (tmp_path / "held" / "held.log").read_text() == "run 1\n"
+    assert "held_stopped.log" in capsys.readouterr().err
+
+
+def test_a_run_that_stops_twice_fails(tmp_path, monkeypatch):
+    run, decks = stopping_run(2)
+    monkeypatch.setattr(spur, "run", run)
+    with pytest.raises(spur.SimulationError):
+        spur.timed_run("title\n.tran 4.000e-12 5.0e-08 0 4.000e-12\n.end\n", tmp_path / "held", "held")
+    assert len(decks) == 2
