@@ -7,9 +7,11 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/esspel.toml
 DRAWN   := signoff/cml_div4.toml
 CORNER  ?= tt
-# Faults share the cores, so half as many again as the machine has keeps
-# every corner of a fault running at once
-JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# With 12 jobs, signoff filled them with the vco and spur benches' runs
+# first, and the loop and model benches, whose serial runs end the sign-off
+# run, started 10 minutes late (doc/bench_times.rst, section 23). Three jobs
+# a core start them at once; the spur chain runs at a lower priority.
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 )))
 
 CORNERS := tt ss_hot ff_cold
 STOP    ?= 0.8e-6

@@ -1903,3 +1903,48 @@ example the loop bench's three opening runs of 32 ns each, at two VTUNEs
 and in two modes, which start the same oscillator from the same state),
 and the spur bench, which the sign-off run does not hold yet, would add
 about 70 CPU-min.
+
+22. Bank units simulated as one
+-------------------------------
+
+Every deck that the project's scripts build around the oscillator (the
+loop bench's transistor twins, openings and preset check, the spur bench,
+the oscillator probes, the ``bank_step`` twins and the jitter budget's
+oscillator runs) now simulates each bank with its units joined by their
+code-line driver (``esspel/merged_banks.py``). The deck drives its code
+lines from a few drivers, one for each level and one more for the lines
+that a step moves, so every unit on one driver sees the same voltages at
+every terminal. Those units are written once, on the first unit's nodes and
+code line, with the count as the instance multiplier ``m`` of each kit
+transistor and MIM capacitor and as the kit's mismatch multiplier ``mult``;
+the kit's poly resistors take no multiplier, so the fine units' plate
+resistors are repeated. A unit whose devices differ from the others (as
+under the ``coarse_unit_half`` fault) stays on its own. The banks of the
+product netlist, ``circuits/bank_coarse.spice`` and
+``circuits/bank_fine.spice``, are unchanged, and the plain deck benches
+(``vco``, ``sampler_load``, ``tank_hold``), which read inner unit nodes or
+take their cells from signoff, still simulate all 126 units.
+
+The joined units give the same currents and charges as the units they
+replace. Checked on kit devices alone (ngspice, tt), an nfet with ``m=3``
+drew the same current as three in parallel, to the printed digit, and gave
+the same output noise at 1 kHz to 1 MHz, and a MIM capacitor with ``m=3``
+three times the admittance; a high-poly resistor with ``m=3`` or
+``mult=3`` drew the current of one, which is why the resistors are
+repeated. The spur bench's locked run at tt (48 ns, code 22, schematic
+with the extracted divider), run alone on this machine once with all
+units and once joined, took 142.2 and 51.4 CPU seconds, and its tank
+crossings agreed within 1.5e-6 ps and VTUNE within 5e-6 mV over the whole
+run. With the joined banks, ``signoff sim`` of the ``bank_step`` bench at tt
+printed every figure as in the sign-off run of 090aa51 to the printed digit
+(carry excursion 10.16 ps, fine excursion 4.255 ps, settling table gap 0),
+and the ``loop`` bench at tt met every row with figures within the
+numerical noise of the twin differences: hold spread 0.3733 against
+0.3712 ps, carry peak 11.46 against 11.47 ps, fallback hold 0.4531 against
+0.4533 ps, step error 2.114 against 2.105 %, and lock error, power and the
+whole deck's spur unchanged (0.3448 ps, 22.52 mW, -62.86 dBc).
+
+Under mismatch, a joined transistor or capacitor draws one sample with the
+spread of the mean of its count, where the units it stands for would each
+draw their own; the sample differs, its spread does not. Only the spur
+bench's mismatch samples run on joined banks.

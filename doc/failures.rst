@@ -1343,3 +1343,63 @@ section 9.4).
        finished at every corner (303 to 333 CPU seconds), its held twin
        still stopping once at its third reference edge and passing on the
        finer step.
+
+17. Spur bench over the mismatch samples
+----------------------------------------
+
+The first sign-off run with the spur bench's rows (``.ci/run`` of a clean
+clone of commit 74978bc) ran its chain at the three corners and ten
+mismatch samples at tt. Three samples gave no figure, so
+``ref_spur_mismatch`` could not be judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Samples 1 and 9: the walking run's three samples spanned 4.4 and
+       4.2 ps, under the 10 ps (a twentieth of a tank period) that the
+       null's sinusoid needs, and the bench stopped.
+     - The walking reference runs 12 ps a cycle long so that the samples
+       walk across the tank. In these samples the whole deck ran 7.7 and
+       7.8 MHz below the oscillator alone at the same VTUNE (3.0 MHz above
+       it in the nominal run), which moves the samples about 10 ps a cycle
+       the other way and cancelled most of the walk.
+     - A walk whose samples span less than a twentieth of a tank period
+       runs once more three times as fast (36 ps a cycle), which no deck
+       offset under about 24 MHz can bring below that span. The nominal chains keep
+       their first walk.
+   * - Sample 6: the locked run's log held ``Error: -6.81079e+156, 2 out
+       of range for ^`` in the body of a varactor gate resistor
+       (``xvco.xvaractor.xrg_ph``), so the run counted as failed, although
+       ngspice finished the operating point by gmin stepping and the whole
+       transient.
+     - The plain Newton iterations of the operating point failed (as in 41
+       of the 42 spur runs of that sign-off run) and on the way drove the
+       high-impedance gate node far enough that the kit's behavioural
+       poly body overflowed. The varactor's gate nodes hang on their bias
+       resistors alone at DC, and ngspice warns of a near-singular matrix
+       there.
+     - The spur deck starts its operating point at gmin stepping
+       (``noopiter``). The same deck, run by hand to 20 ps, then printed no
+       error and reached the same operating point at every one of its 389
+       printed nodes to the printed digit; with ``rshunt=1e12`` or
+       ``gmin=1e-13`` it did so too, and with more gmin or source steps the
+       error stayed.
+   * - Every chain: the held twin at 50 % duty stopped on a time step at
+       its third falling reference edge (31.99 to 32.14 ns) in all 14 such
+       runs of that sign-off run, at every corner and sample, and passed
+       on the bench's rerun on a 3 % finer step. Each stopped run cost
+       about 60 CPU seconds under the sign-off run's load.
+     - Not found. The stop is no coincidence of the time grid: the tt
+       deck, run by hand to the same time, stopped at the same edge with
+       its reference's breakpoints rounded to 1 ps, with a 1 ps print
+       step, and with ``noopiter``. ngspice named a different node each
+       time (VTUNE's holding source, the SSCP's tail and steering latch,
+       the helper pump, the sampler's copy). The twins at 45 and 55 %
+       duty and every locked run passed on the 4 ps step.
+     - The held twin at 50 % duty starts on the finer step (3.88 ps), on
+       which every one of those runs had passed. A run that stops still
+       runs once more 3 % finer than its own step.

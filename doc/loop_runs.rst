@@ -922,10 +922,14 @@ zone's flag stayed clear in every twin of the three runs.
 
 The spur bench (``esspel.spur``) gives the reference spur of the
 sampling path on transistors in lock. It stands in the sign-off
-configuration as ``spur_lock``, which no row reads, and runs by ``make spur
-CORNER=tt``. The specification's spur rows read a bench named ``spur``,
-which the configuration takes in once this one runs at every corner and
-over the mismatch samples within the sign-off run's time (section 9.4). Its deck holds the oscillator with
+configuration twice: as ``spur``, which the specification's rows read at
+every corner and over ten mismatch samples at tt, and as ``spur_duty``
+(``--duty 45 55``), whose own rows ``ref_spur_duty45`` and
+``ref_spur_duty55`` hold the spur at 45 and 55 % REF_IN duty at every
+corner (R21). The two share every run of the 50 % chain at a corner
+through the sign-off run's shared decks (section 5), so the duty bench adds
+only its four duty runs. ``make spur CORNER=tt`` runs the duty bench alone.
+Its deck holds the oscillator with
 its bias and coil, the tank loads of the IP (the sampler with its dummy,
 the CML divider with 10 fF on each output, the output buffer with 150 fF
 pads and the top level's tank routes), the reference buffer fed from a
@@ -980,7 +984,10 @@ and the phasor sum is printed beside it.
 
 The bench runs the chain below at each corner and each mismatch sample.
 Every run is one ngspice process on one thread, with trap and a 4 ps step,
-and saves only the nodes that it reads.
+and saves only the nodes that it reads. The banks' units of one code-line
+driver are simulated as one (``doc/bench_times.rst``, section 22). Earlier
+forms of the bench (the runs of section 9.4) chose the code from two probes
+of their own by the LC law and took Kv from two more at 0.8 and 1.0 V.
 
 .. list-table::
    :header-rows: 1
@@ -989,14 +996,11 @@ and saves only the nodes that it reads.
    * - Run
      - Deck and length
      - Gives
-   * - coarse_16, coarse_48
-     - oscillator probe deck (``esspel.oscillator``) at VTUNE = VDD/2,
-       8 ns, read over the last 3 ns
-     - the coarse code at 5.0 GHz by the LC law
-   * - tuning_0, tuning_1
-     - the probe deck at that code, VTUNE 0.8 and 1.0 V, 10 ns, read over
-       the last 4 ns
-     - the oscillator alone's VTUNE for 5.0 GHz, and Kv
+   * - coarse_16, coarse_48, preset_*
+     - the preset's oscillator probes (``esspel.oscillator.preset``, section
+       2), the same decks as the loop and model benches' at the corner
+     - the stored code, the oscillator alone's VTUNE for 5.0 GHz, and Kv
+       there
    * - walk
      - the spur deck at that VTUNE with the loop closed, the reference from
        16 ns with a period 12 ps long, to 1 ns past the third edge
@@ -1048,7 +1052,11 @@ enough.
 
 A run that stops on a time step at a breakpoint of the reference source
 runs once more on a step 3 % finer, which moves its time grid off that
-breakpoint. At tt and ss_hot the held twin stopped so at its third falling
+breakpoint, and its figures come from that completed run. The stopped run's
+log is kept beside it as ``NAME_stopped.log``, and the bench's note of the
+rerun names that log. An earlier note that repeated ngspice's own message
+made signoff take the whole bench run as failed (``signoff sim`` of
+``spur_duty`` at tt), although its figures came from the completed rerun. At tt and ss_hot the held twin stopped so at its third falling
 reference edge, at tt at the same time in every run, and ran again. Its
 reference period, 4 ps short, also shortens its high time by 2 ps, and a
 form that kept the high time at half the reference period left the held

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from esspel import edges, oscillator
-from esspel.deck import (COARSE_UNITS, F_REF, F_TARGET, MAX_STEP, REF_EDGE, T_REF, SimulationError, code_drivers,
-                         kit_cell, level_source, oscillator_instance, oscillator_lines, run)
+from esspel.deck import (COARSE_UNITS, F_REF, F_TARGET, MAX_STEP, REF_EDGE, T_REF, SimulationError, background,
+                         code_drivers, kit_cell, level_source, oscillator_instance, oscillator_lines, run)
 
 # Tank start-up before the reference, and the cycles read after it. The
 # varactor's gate ladder settles in about 15 ns, so the reference starts
@@ -28,6 +28,12 @@ READ_CYCLES     = 4
 # same way), and span the sampler's null.
 WALK_CYCLES     = 3
 WALK_DELAY      = 12e-12
+# Under mismatch the deck's own offset can cancel the walk (about 7.8 MHz
+# slow, 10 ps a cycle, in two of the ten samples at tt), so a walk whose
+# samples span less than NULL_SPREAD of a tank period runs again this many
+# times as fast.
+WIDE_WALK       = 3
+NULL_SPREAD     = 0.05
 # The held twin's reference period is this much shorter, so its samples
 # sweep about 20 ps across the walking run's null and give the null's slope
 HELD_WALK       = 4e-12
@@ -40,7 +46,13 @@ PAD_FARAD       = 0.3e-12
 # Wire estimates of the top level on the sampling path and the rails
 ROUTED          = ("SCLK", "PUL", "PULB", "VTUNE", "NB", "PB")
 WORKERS         = 2
+# A run that stops on a time step runs again this much finer. The held
+# twin at 50 % duty starts there: on MAX_STEP each of the 14 such runs of
+# one sign-off run stopped at its third falling reference edge and passed on
+# the finer step, where its twins at 45 and 55 % passed on MAX_STEP
+# (doc/failures.rst, section 17).
 FINER           = 0.97
+HELD_STEP       = MAX_STEP * FINER
 
 
 # ------------------------------------------------------------------------------
@@ -141,7 +153,7 @@ def sampler_null(offsets, held, frequency):
     offsets, held = np.asarray(offsets, dtype=float), np.asarray(held, dtype=float)
     if len(offsets) < 3 or len(offsets) != len(held) or not np.all(np.isfinite(held)):
         raise edges.WaveformError(f"{len(offsets)} samples of the sampler")
-    if np.ptp(offsets) * frequency < 0.05:
+    if not spans_null(offsets, frequency):
         raise edges.WaveformError(f"the samples span {np.ptp(offsets) * 1e12:.2f} ps, too little to fit")
     omega = 2 * np.pi * frequency
     (sine, cosine), *_ = np.linalg.lstsq(np.column_stack([np.sin(omega * offsets), np.cos(omega * offsets)]),
@@ -152,6 +164,11 @@ def sampler_null(offsets, held, frequency):
     falling = [zero for zero in zeros if math.cos(omega * zero + angle) < 0]
     centre = float(np.mean(offsets))
     return min(falling, key=lambda zero: abs(zero - centre))
+
+
+def spans_null(offsets, frequency):
+    """Whether sampling offsets spread far enough across a tank period to fit the null."""
+    return bool(np.ptp(np.asarray(offsets, dtype=float)) * frequency >= NULL_SPREAD)
 
 
 def local_null(offsets, held, span=3e-12, points=3):
@@ -251,14 +268,19 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
 
     lines += ["* start: tank about its common mode, filter in its steady state", oscillator.held_start(),
               f".ic v(vtune)={vtune:.6f} v(xfilter.rtop)=0"]
+    step = HELD_STEP if mode == "held" and duty == 0.5 else MAX_STEP
     if mode == "held":
         lines.append(f"vhold vtune 0 {vtune:.6f}")
     saved = "v(tp) v(tn) v(vtune) v(sclk) v(vsp) v(vsn)"
     # The operating point keeps ngspice's gmin stepping: with it turned off
     # (gminsteps=0, as in the oscillator's probe decks) the runs at ff_cold
-    # crept on small steps (doc/failures.rst, section 16).
-    lines += [f".save {saved}", ".options method=trap klu",
-              f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+    # crept on small steps (doc/failures.rst, section 16). It starts there
+    # (noopiter): the plain Newton iterations failed in 41 of the 42 spur
+    # runs of one sign-off run, and in one mismatch sample passed through an
+    # overflow in a poly resistor's body on the way (doc/failures.rst,
+    # section 17).
+    lines += [f".save {saved}", ".options method=trap klu noopiter",
+              f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "run", f"wrdata waves.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -285,10 +307,11 @@ def timed_run(text, folder, name):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        finer = f"{MAX_STEP * FINER:.3e}"
-        retried = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", rf".tran {finer} \1 0 {finer}", text)
-        if retried == text:
+        found = re.search(r"(?m)^\.tran (\S+) \S+ 0 \S+$", text)
+        if not found:
             raise
+        finer = f"{float(found[1]) * FINER:.3e}"
+        retried = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", rf".tran {finer} \1 0 {finer}", text)
         log = Path(folder) / f"{name}.log"
         log.rename(log.with_name(f"{name}_stopped.log"))
         print(f"spur: {name} ran again on a {finer} s step, since its first run stopped short at a reference "
@@ -330,8 +353,9 @@ def walk_figures(path, volts, vtune, gain):
     frequency -= gain * (float(np.mean(vt[window])) - vtune)
 
     offsets, held = samples(time, crossings, holds, vsp - vsn)
+    null = sampler_null(offsets, held, frequency) if spans_null(offsets, frequency) else None
     return {"frequency": frequency, "line": line_at(crossings, START), "sample_delay": holds[0] - START,
-            "offsets": offsets, "held": held, "null": sampler_null(offsets, held, frequency)}
+            "offsets": offsets, "held": held, "null": null}
 
 
 def samples(time, crossings, holds, difference):
@@ -396,11 +420,17 @@ def bench(header, netlist, root, folder, volts, duties=()):
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
 
         # Walking run: the deck's own frequency, tank line and sampler null
-        stop = START + (WALK_CYCLES - 1) * (T_REF + WALK_DELAY) + 1e-9
-        jobs = [submit(pool, "walk", spur_deck(header, netlist, root, codes, preset, stop, START, "locked",
-                                               period=T_REF + WALK_DELAY), folder)]
-        collect(jobs, cpu)
-        walked = walk_figures(folder / "walk" / "waves.txt", volts, preset, gain)
+        for name, delay in (("walk", WALK_DELAY), ("walk_wide", WIDE_WALK * WALK_DELAY)):
+            stop = START + (WALK_CYCLES - 1) * (T_REF + delay) + 1e-9
+            jobs = [submit(pool, name, spur_deck(header, netlist, root, codes, preset, stop, START, "locked",
+                                                 period=T_REF + delay), folder)]
+            collect(jobs, cpu)
+            walked = walk_figures(folder / name / "waves.txt", volts, preset, gain)
+            if walked["null"] is not None:
+                break
+        else:
+            raise SimulationError(f"the walking runs' samples span {np.ptp(walked['offsets']) * 1e12:.2f} ps, "
+                                  "too little to fit the sampler's null")
         vtune = preset + (F_TARGET - walked["frequency"]) / gain
         line = moved_line(walked["line"], F_TARGET)
         cycles = SETTLE_CYCLES + READ_CYCLES
@@ -463,6 +493,9 @@ def main(argv=None):
     if any(not 20 <= duty <= 80 for duty in arguments.duty):
         parser.error(f"duty cycles {arguments.duty} lie outside 20 to 80 %")
 
+    # The chain yields the cores to the loop bench, whose serial runs end the
+    # sign-off run, save for the preset's probes, which the loop bench shares
+    background(keep=oscillator.PRESET_RUNS)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     volts = float(os.environ["SIGNOFF_VDD"])

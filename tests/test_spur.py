@@ -189,3 +189,9 @@ def test_a_run_that_stops_twice_fails(tmp_path, monkeypatch):
     with pytest.raises(spur.SimulationError):
         spur.timed_run("title\n.tran 4.000e-12 5.0e-08 0 4.000e-12\n.end\n", tmp_path / "held", "held")
     assert len(decks) == 2
+
+
+@pytest.mark.parametrize("offsets", [[-5.6e-12, -7.7e-12, -10.0e-12], [-10.0e-12, -7.7e-12, -5.6e-12]])
+def test_samples_that_walk_too_little_span_no_null(offsets):
+    assert not spur.spans_null(offsets, 5e9)
+    assert spur.spans_null(np.array(offsets) * 3, 5e9)
