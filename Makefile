@@ -9,7 +9,7 @@ DRAWN   := signoff/cml_div4.toml
 CORNER  ?= tt
 # With 12 jobs, signoff filled them with the vco and spur benches' runs
 # first, and the loop and model benches, whose serial runs end the sign-off
-# run, started 10 minutes late (doc/bench_times.rst, section 23). Three jobs
+# run, started 10 to 12 minutes late (doc/bench_times.rst, section 23). Three jobs
 # a core start them at once; the spur chain runs at a lower priority.
 JOBS    ?= $(shell echo $$(( $$(nproc) * 3 )))
 
