@@ -484,7 +484,7 @@ bb573d9 with a dirty tree, which differed from that commit only in
 ------------------------------------------------
 
 With the divider's extraction taken with its parallel fingers merged
-(``make merged``, ``doc/datasheet.rst``, section 8.4), the bank_step bench
+(``make merged``, ``doc/datasheet.rst``, section 9.4), the bank_step bench
 of the sign-off run of a265edb read a worst fine step of 4.25 ps at tt,
 under the row's 5 ps, where Magic's netlist as written gave 6.07 ps. The
 worst carry read 10.16, 11.16 and 6.82 ps and the worst fine step 4.25,

@@ -1948,3 +1948,182 @@ Under mismatch, a joined transistor or capacitor draws one sample with the
 spread of the mean of its count, where the units it stands for would each
 draw their own; the sample differs, its spread does not. Only the spur
 bench's mismatch samples run on joined banks.
+
+23. Sign-off run of commit 74978bc
+----------------------------------
+
+Commit 74978bc brings in the joined bank units (section 22) and the spur
+rows: the ``spur`` bench at the three corners and over ten mismatch samples
+at tt, and the ``spur_duty`` bench at the three corners. It ran on another
+machine of the same kind as sections 17 to 21 (8 cores, AMD EPYC), which
+runs the same decks about twice as slow under the sign-off run's load: the
+``vco`` bench, whose deck this commit does not touch, took 534, 529 and
+668 CPU seconds at tt, ``ss_hot`` and ``ff_cold`` against 248, 243 and 323
+in the run of 090aa51 (section 19), and the spur bench's locked run at tt
+took 142.2 CPU seconds alone where it had taken 106.1 on the earlier
+machine.
+
+The sign-off run of a clean clone of commit 74978bc (``.ci/run`` on 8
+cores) took 1 h 11 min 9 s and exited 1. The drawn divider's configuration
+ended SIGNOFF PASS. The second ended SIGNOFF FAIL: 77 of 80 items passed
+in its spec check, which took 3838 s, and its faults check caught 3 of 3
+in 184 s. The failure beside the two open rows was ``ref_spur_mismatch``,
+which three of its ten samples could not judge (``doc/failures.rst``,
+section 17). ``/usr/bin/time`` read 29174 s of user and 529 s of system
+CPU time, 495 CPU-min in all. Three spur chains of those samples, run by
+hand at nice 5 to try the fixes, and eight runs of the held twin's deck
+to find its stop shared the machine with the last 45 minutes of the run,
+about 35 CPU-min that the count above leaves out.
+
+signoff filled its 12 jobs in the order of the rows, so the ``vco`` bench
+and thirteen runs of the ``spur`` bench started first, and the loop and
+model benches, whose serial runs end the spec check, started 10 to 12
+minutes after them (09:43:50 to 09:45:57, against 09:33:23). The ``make
+test`` of the next commit gives signoff three jobs a core, and the spur
+chain runs at nice 10, save the preset's probes that the loop bench shares.
+
+The CPU time of each ngspice process, sampled every 2 seconds by its run
+folder, came to the figures below (CPU seconds at tt, ``ss_hot`` and
+``ff_cold``, with a load average of 16 to 34 over the run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 40
+
+   * - Bench
+     - tt
+     - ``ss_hot``
+     - ``ff_cold``
+     - Note
+   * - loop
+     - 3695
+     - 3445
+     - 3680
+     - 9156 in all in the run of 090aa51 on the earlier machine
+   * - model
+     - 1490
+     - 1432
+     - 1508
+     - 3130 in all in the run of 090aa51
+   * - spur
+     - 408
+     - 400
+     - 409
+     - and 3435 for the ten samples, three of which stopped, and eleven
+       held twins that ran twice
+   * - spur_duty
+     - 479
+     - 430
+     - 484
+     - the four duty runs; the 50 % chain is the spur bench's
+   * - vco
+     - 534
+     - 529
+     - 668
+     - deck unchanged, 814 in all in the run of 090aa51
+   * - bank_step
+     - 331
+     - 350
+     - 396
+     - 1713 in all in the run of 090aa51
+   * - sampler_load
+     - 310
+     - 278
+     - 287
+     - plain deck, all 126 units
+
+The three faults took 491 (``sscp_half_gm``), 309 (``drift_direction``)
+and 109 CPU seconds (``coarse_unit_half``) over their corners, against 365,
+251 and 228 in the run of 090aa51; the last one's bank runs on joined units.
+
+24. Sign-off run of commit 029fe6e, stopped
+-------------------------------------------
+
+Commit 029fe6e adds the spur chain's fixes (``doc/failures.rst``, section
+17), runs the chain at nice 10 save the preset's probes, and gives signoff
+24 jobs. In its sign-off run (``.ci/run`` of a clean clone) the loop and
+model benches started with the first jobs, and the loop bench's settling
+runs took 1017, 1094 and 1081 s of wall time at tt, ``ss_hot`` and
+``ff_cold``. The spur bench's thirteen chains, starved at nice 10 while
+the loop, model and vco benches ran, had reached their held twins when all
+thirteen were gone 30 minutes after they started, with empty logs, the
+bench's limit of 30 minutes. The run was stopped by hand 47 minutes in,
+since its spur rows could no longer be judged, and commit fb41509 gives
+both spur benches 100 minutes.
+
+25. Sign-off run of commit fb41509
+----------------------------------
+
+The sign-off run of a clean clone of commit fb41509 (``.ci/run`` on the 8
+cores of the machine of sections 23 and 24) took 1 h 12 min 48 s and
+exited 0, with 571 pytest cases passed: the drawn divider's configuration
+SIGNOFF PASS, and the second SIGNOFF OPEN with every failure on its
+``signoff/pending``, 3870 s for the spec check (78 of 80 items, every spur
+row among those passed) and 245 s for the faults check (3 of 3 caught).
+``/usr/bin/time`` read 31683 s of user and 591 s of system CPU time, 538
+CPU-min in all. Nothing else ran on the machine. The per-process CPU
+sampler of sections 19 and 23 did not run, so the table below gives each
+bench's wall time at each corner, from the first to the last file written
+in its run folder, with up to 40 processes running at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ``ss_hot`` (s)
+     - ``ff_cold`` (s)
+     - Note
+   * - model
+     - 3819
+     - 3814
+     - 3824
+     - at nice 10 save the shared decks; ends last
+   * - spur_duty
+     - 3866
+     - 3845
+     - 3857
+     - at nice 10, waits for the spur bench's 50 % chain
+   * - loop
+     - 3170
+     - 3242
+     - 3186
+     - probes and offset run 337 to 367 s, preset check 409 to 439 s,
+       settling run 1256 to 1380 s, twins 1330 to 1403 s
+   * - vco
+     - 1049
+     - 1010
+     - 1174
+     - all 126 units
+   * - sampler_load
+     - 456
+     - 367
+     - 796
+     - all 126 units
+   * - bank_step
+     - 272
+     - 232
+     - 241
+     - joined units
+   * - logic, flow
+     - 455, 1009
+     -
+     -
+     - run once
+
+The spur chain printed its own CPU time: 217, 238 and 214 CPU seconds at
+tt, ``ss_hot`` and ``ff_cold`` (the preset's probes were the loop and
+model benches' runs), 357 to 435 for each mismatch sample, 3761 over the
+ten, and 521 to 542 for the four duty runs of each corner.
+
+The total does not compare with the 316 CPU-min of the run of 47d872b
+(section 21), which ran on a machine about twice as fast under this load
+(section 23). On this machine the run took 1 h 13 min, past the 45
+minutes that the project holds the sign-off run to. On the earlier
+machine's scale, with the vco bench's unchanged decks as the measure
+(1731 against 814 CPU seconds in the run of 74978bc), the 538 CPU-min of
+this run correspond to about 250 CPU-min, against 316 for the run of
+47d872b, which had no spur rows; that estimate was not run. The loop
+bench's settling runs, which the joined banks do not touch, and the spur
+bench's ten samples are now the largest shares.

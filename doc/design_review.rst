@@ -95,7 +95,11 @@ part stands in ``signoff/pending``.
        in amplitude to -42.9 dBc.
      - medium
      - Each part is allocated -53 dBc, for -47 dBc together.
-     - Not built yet: the spur bench (``spur_bench``).
+     - ``spur`` bench: row ``ref_spur`` at every corner and over ten
+       mismatch samples, with both parts printed: -55.41, -55.99 and
+       -63.74 dBc, the VTUNE part -79.15 to -74.01 dBc and the kickback
+       part -66.92 to -55.99 dBc (sign-off run of fb41509;
+       ``doc/datasheet.rst``, section 7).
    * - R9
      - The ramp had no tuning data below 125 °C at ss and no divider delay.
      - medium
@@ -224,10 +228,13 @@ part stands in ``signoff/pending``.
        cycle.
      - medium
      - The spur bench runs its locked run and held twin at 45 and 55 %
-       REF_IN duty as well (``--duty 45 55``).
-     - Run once at tt outside CI (``doc/loop_runs.rst``, section 9):
-       -51.34 and -53.37 dBc against -56.42 dBc at 50 %. Not in the
-       sign-off run yet (``spur_bench``).
+       REF_IN duty as well (``--duty 45 55``, bench ``spur_duty``), each
+       placed as at 50 %.
+     - Own rows ``ref_spur_duty45`` and ``ref_spur_duty55`` (at most
+       -42 dBc) at every corner: -51.78, -59.57 and -51.74 dBc at 45 %,
+       -52.98, -56.18 and -50.87 dBc at 55 % at tt, ``ss_hot`` and
+       ``ff_cold`` in the sign-off run of fb41509 (``doc/datasheet.rst``,
+       section 7).
    * - R22
      - Every deck has ideal supplies, and no supply pushing is measured.
      - medium
@@ -237,11 +244,11 @@ part stands in ``signoff/pending``.
        deck), half of it behind 2.9 Ω to damp the bond wire's resonance.
        The ``vco`` bench prints the supply pushing.
      - ``vco.supply_pushing_mhz_per_v`` at every corner (-59.6, -73.4 and
-       -61.4 MHz/V in the sign-off runs of a265edb and 090aa51). With the
-       decoupling the spur bench read -54.64, -55.69 and -63.77 dBc at tt,
-       ``ss_hot`` and ``ff_cold`` (``signoff sim``, outside the sign-off
-       run; ``doc/loop_runs.rst``, section 9.4). The spur bench is not in
-       the sign-off run yet (``spur_bench``).
+       -61.4 MHz/V in the sign-off runs of a265edb and 090aa51). The spur
+       rows, with the package and the decoupling in the spur deck: -55.41,
+       -55.99 and -63.74 dBc, and -64.36 to -53.17 dBc over ten mismatch
+       samples at tt, in the sign-off run of fb41509
+       (``doc/datasheet.rst``, section 7).
    * - R23
      - The paired corners hide a 2.6:1 spread of the constant-gm current,
        which breaks the divider path and the tank amplitude at the
@@ -370,8 +377,8 @@ part stands in ``signoff/pending``.
        is left is still there without the sampler and pump, most likely
        the pulser moving PB, which also biases the oscillator's tail.
      - ``sampler_load`` bench: row ``sampler_load_balance`` (±0.1 MHz),
-       open in ``signoff/pending`` at tt. The spur bench is
-       still to come (``spur_bench`` in ``signoff/pending``).
+       open in ``signoff/pending`` at tt. The spur rows hold at every
+       corner and sample (R8).
    * - R30
      - The transistor run is not in lock when its step comes, and its
        count and sign rows pass on the drift. At ss_hot its record fell

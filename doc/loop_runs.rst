@@ -1349,6 +1349,22 @@ divided edge need the loop bench's own opening runs, several hundred CPU
 seconds more at each corner, so the locked run's own crossings stand in
 for it and say so in their name.
 
+9.5 In the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run of a clean clone of commit fb41509 (``.ci/run``) ran the
+bench at every corner and over the ten mismatch samples at tt, and the
+duty bench at every corner, with the preset's probes for the tuning and
+the banks' units joined. Its figures are given in ``doc/datasheet.rst``,
+section 7: -55.41, -55.99 and -63.74 dBc at tt, ``ss_hot`` and ``ff_cold``,
+-64.36 to -53.17 dBc over the samples, and at most -51.74 and -50.87 dBc
+at 45 and 55 % duty. In samples 1 and 9 the first walk spanned too
+little and the wide walk gave the null. The chains took 217, 238 and 214 CPU seconds
+at the corners (the preset's probes shared with the loop and model
+benches), 357 to 435 a sample, 3761 over the ten samples, and the four
+duty runs of each corner 521 to 542, under the run's load
+(``doc/bench_times.rst``, section 25).
+
 10. Fallback twins
 ------------------
 
@@ -1464,10 +1480,11 @@ The loop bench also prints the reference spur of the whole deck in lock
 in sampling mode, ``held_spur_dbc``, from the held twin's own tank
 crossings over its cycles from the second to the 20th: -62.86, -56.28 and
 -56.02 dBc at tt, ``ss_hot`` and ``ff_cold`` in the same run. The spur
-bench's sum of its two parts (section 9.4, outside the sign-off run) read
+bench's sum of its two parts (section 9.4, outside the sign-off run then) read
 -56.42 and -55.42 dBc at tt and ``ss_hot`` before the IP's decoupling, at
 or above the whole deck's figure at both, and with it -54.64, -55.69 and
--63.77 dBc, 7.7 dB below the whole deck's figure at ``ff_cold``. The same fit over 16 and 14 periods from
+-63.77 dBc, 7.7 dB below the whole deck's figure at ``ff_cold``, as it
+read 7.73 dB below it in the sign-off run of fb41509 (section 9.5). The same fit over 16 and 14 periods from
 the third and the fifth cycle moved the whole deck's figure by at most
 1.5 dB (-62.84 and -62.92 dBc at tt, -57.00 and -57.70 at ``ss_hot``,
 -55.84 at ``ff_cold``), on the hand runs' waves.
