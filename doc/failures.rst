@@ -1389,9 +1389,10 @@ mismatch samples at tt. Three samples gave no figure, so
        ``gmin=1e-13`` it did so too, and with more gmin or source steps the
        error stayed.
    * - Every chain: the held twin at 50 % duty stopped on a time step at
-       its third falling reference edge (31.99 to 32.14 ns) in all 14 such
-       runs of that sign-off run, at every corner and sample, and passed
-       on the bench's rerun on a 3 % finer step. Each stopped run cost
+       its third falling reference edge (31.99 to 32.14 ns) in all 11 such
+       runs of that sign-off run (the three corners and the eight samples
+       that reached it), and passed on the bench's rerun on a 3 % finer
+       step; the duty bench took copies of the corners' runs. Each stopped run cost
        about 60 CPU seconds under the sign-off run's load.
      - Not found. The stop is no coincidence of the time grid: the tt
        deck, run by hand to the same time, stopped at the same edge with

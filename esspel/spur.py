@@ -47,9 +47,10 @@ PAD_FARAD       = 0.3e-12
 ROUTED          = ("SCLK", "PUL", "PULB", "VTUNE", "NB", "PB")
 WORKERS         = 2
 # A run that stops on a time step runs again this much finer. The held
-# twin at 50 % duty starts there: on MAX_STEP each of the 14 such runs of
-# one sign-off run stopped at its third falling reference edge and passed on
-# the finer step, where its twins at 45 and 55 % passed on MAX_STEP
+# twin at 50 % duty starts there: on MAX_STEP each of the 11 such runs of
+# one sign-off run (three corners, eight samples) stopped at its third
+# falling reference edge and passed on the finer step, where its twins at
+# 45 and 55 % passed on MAX_STEP
 # (doc/failures.rst, section 17).
 FINER           = 0.97
 HELD_STEP       = MAX_STEP * FINER
