@@ -281,10 +281,6 @@ def test_default_kicks_cover_the_cycle_near_the_carrier(period):
     jitter.check_coverage(phases)
 
 
-FAKE_CELLS = (".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
-              + "".join((PROJECT / "circuits" / f"{bank}.spice").read_text() for bank in ("bank_coarse", "bank_fine")))
-
-
 def kicked_tank(decks, period, isf, common=1.1, amplitude=1.2):
     """Stands in for ngspice: the tank as a sine on the run's own step whose phase
     jumps by charge x ISF at each kick's centre."""
@@ -308,9 +304,8 @@ def kicked_tank(decks, period, isf, common=1.1, amplitude=1.2):
     return run
 
 
-def test_impulse_sensitivity_recovers_a_known_isf(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FAKE_CELLS)
+def test_impulse_sensitivity_recovers_a_known_isf(tmp_path, cells, monkeypatch):
+    netlist = cells
     period, decks = 198.4e-12, []
 
     def isf(phase):
@@ -333,18 +328,16 @@ def test_impulse_sensitivity_recovers_a_known_isf(tmp_path, monkeypatch):
     assert np.mean(grid) == pytest.approx(0.05e12, abs=0.01e12)
 
 
-def test_impulse_sensitivity_of_a_dead_oscillator_fails(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FAKE_CELLS)
+def test_impulse_sensitivity_of_a_dead_oscillator_fails(tmp_path, cells, monkeypatch):
+    netlist = cells
     monkeypatch.setattr(jitter.deck, "run", kicked_tank([], 200e-12, lambda phase: 0.0 * phase,
                                                         amplitude=0.0))
     with pytest.raises(jitter.BudgetError):
         jitter.impulse_sensitivity("header.spice", netlist, PROJECT, tmp_path, (25, 31), 0.83)
 
 
-def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FAKE_CELLS)
+def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, cells, monkeypatch):
+    netlist = cells
 
     def run(text, where, name):
         where.mkdir(parents=True, exist_ok=True)
@@ -356,9 +349,8 @@ def test_impulse_sensitivity_with_garbled_waves_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("codes", [(25, 31), (31, 25)])
-def test_oscillator_deck_wires_both_banks_by_their_codes(tmp_path, codes):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FAKE_CELLS)
+def test_oscillator_deck_wires_both_banks_by_their_codes(tmp_path, cells, codes):
+    netlist = cells
     lines = jitter.oscillator("header.spice", netlist, PROJECT, codes, 0.83, "oscillator")
     ports = jitter.deck.statements((PROJECT / "circuits" / "vco.spice").read_text())[0].split()[2:]
     nodes = next(line for line in jitter.deck.statements("\n".join(lines)) if line.startswith("xvco")).split()[1:-1]
@@ -607,9 +599,8 @@ def test_edge_current_is_read():
     assert divider_noise.read_current("Note: op\nedge_current = -1.5e-04\n") == pytest.approx(-1.5e-4)
 
 
-def test_edge_deck_holds_all_but_its_own_node(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FAKE_CELLS)
+def test_edge_deck_holds_all_but_its_own_node(tmp_path, cells):
+    netlist = cells
     held = {name: 0.5 for name in divider_noise.HELD}
     single = divider_noise.edge_deck("header.spice", netlist, PROJECT, held, ("quarter",))
     assert "vhold_quarter" not in single and "vsense   xload.quarter 0 0.500000" in single
