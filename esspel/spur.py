@@ -242,7 +242,8 @@ def spur_deck(header, netlist, root, codes, vtune, stop, ref_start, mode, duty=0
     driven, nodes = code_drivers(codes, None, None)
     lines = [f"Esspel reference spur, {mode} run",
              f".include {header}", f".include {netlist}",
-             *oscillator_lines(root, netlist, nodes[:COARSE_UNITS], nodes[COARSE_UNITS:]), f".include {root}/benches/coil.spice",
+             *oscillator_lines(root, netlist, nodes[:COARSE_UNITS], nodes[COARSE_UNITS:]),
+             f".include {root}/benches/coil.spice",
              kit_cell("sky130_fd_sc_hd__inv_1", Path(netlist).read_text())]
     lines += package() + ["vlogic vddlogic 0 {vdd}"]
 
