@@ -239,7 +239,7 @@ def carrier_model(carrier):
 
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
          close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None,
-         moved=None, move_at=None, fallback=False):
+         moved=None, move_at=None, fallback=False, warm=True):
     """The whole IP with its coil and loads. VTUNE starts at `vtune`, and the
     filter's C1 at `vtune - rtop` when `rtop` is given; VTUNE is held at VMID
     through the preset switch until `preset`. The reference starts at
@@ -254,9 +254,13 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     which change at `move_at` (None holds them). With `fallback` the mode bit
     is set (FB high: R1 at its fallback value and the helper's fallback
     current) and the dead zone is off, as the logic leaves them in fallback
-    mode; the SSCP then stays off (`close` None)."""
+    mode; the SSCP then stays off (`close` None). With `warm` False the deck
+    holds no .ic, so the run starts from the DC operating point, and `vtune`
+    is not used."""
     if fallback and close is not None:
         raise ValueError("fallback mode leaves the SSCP off, so a fallback deck has no close time")
+    if not warm and (carrier is not None or rtop is not None):
+        raise ValueError("a deck from the DC operating point has no behavioural oscillator and no filter start")
     netlist_text = Path(netlist).read_text()
     lines = ["Esspel closed loop on transistors" if carrier is None else "Esspel settling run",
              f".include {header}", f".include {netlist}"]
@@ -301,7 +305,9 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
         ports, top = CARRIER_PORTS, "esspel_settling"
     lines += continued("xtop " + " ".join(ports[:15]), ports[15:], top)
 
-    if carrier is None:
+    if not warm:
+        extra = ""
+    elif carrier is None:
         lines += ["* warm start: preset tuning voltage, a small tank imbalance",
                   f".ic v(xtop.vtune)={vtune:.6f} v(coil_p)=0.95 v(coil_n)=0.85",
                   "* the matched CML latches would rest at their balanced point",
