@@ -4,18 +4,21 @@
 .subckt vco_core TP TN VDD VSS PB
 
 * cross-coupled pairs
-* 48 um keeps the tail near 0.35 V at 1.5 mA a side
+* 48 um keeps the tail near 0.28 V at 1.7 mA a side
 XMN_p  TP    TN    TAIL  VSS  sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=8
 + ad=6.96  as=8.7   pd=50.32 ps=62.9
 XMN_n  TN    TP    TAIL  VSS  sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=8
 + ad=6.96  as=8.7   pd=50.32 ps=62.9
-* four times the NMOS, so the swing tops out just under VDD
-XMP_p  TP    TN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=16
-+ ad=27.84 as=31.32 pd=196.6 ps=221.2
-XMP_n  TN    TP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=16
-+ ad=27.84 as=31.32 pd=196.6 ps=221.2
+* Low-Vt PMOS, so that both pairs conduct at rest. With the standard PMOS
+* the two thresholds took the whole supply at ss, 1.71 V, -40 C, the tail sat
+* in triode, and the gm at rest was below the tank's loss, so the core did not
+* start from its DC state. 96 um holds the band edges of the standard pair.
+XMP_p  TP    TN    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16
++ ad=13.92 as=15.66 pd=98.3  ps=110.6
+XMP_n  TN    TP    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16
++ ad=13.92 as=15.66 pd=98.3  ps=110.6
 
-* tail, 240 NB units, 3.0 mA mean while oscillating
+* tail, 240 NB units, 3.4 mA mean while oscillating
 XMtail TAIL  NBV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=480 l=1    nf=32
 + ad=69.6  as=73.95 pd=491.6 ps=522.3
 
@@ -25,7 +28,7 @@ XMtail TAIL  NBV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=480 l=1    nf=32
 * The tank gate moves the tank by about 1.3 MHz for each mV, so the gate is
 * not hung on the shared NB rail, whose 9 kOhm filter lets the switching
 * kicks of the dividers and buffer decay over hundreds of ns. The diode of
-* eight NB units takes about 100 uA and shows the gate about 1.4 kOhm, so a
+* eight NB units takes about 115 uA and shows the gate about 1.3 kOhm, so a
 * kick from the tank's own start decays in about 10 ns.
 *
 * The diode is fed by two sources. The constant-gm rail alone fell to 0.66
@@ -42,8 +45,9 @@ XMPB   NBV   PB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=15  l=1    nf=3
 * Vgs of XMref across XRref, about 11 uA at tt
 XMref  refx  refa  VSS   VSS  sky130_fd_pr__nfet_01v8 w=16  l=1    nf=4
 + ad=2.32  as=3.48  pd=18.32 ps=27.48
-* low-Vt follower and mirror keep the loop in saturation at ss, 1.71 V, -40 C
-XMfol  refp  refx  refa  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2
+* Follower in its own p-well over deep n-well, body on its source. Without
+* body effect the mirror above it stays in saturation at ss, 1.71 V, -40 C.
+XMfol  refp  refx  refa  refa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 + ad=1.16  as=2.32  pd=9.16  ps=18.32
 XRref  refa  VSS   VSS        sky130_fd_pr__res_generic_nd w=1 l=520
 XMrd   refp  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
@@ -53,12 +57,13 @@ XMrc   refx  refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 * Dominant pole of the reference loop. Without it the loop rang up at 70 to
 * 86 MHz at ss, 125 C with high passives (33 mV peak to peak on NBV at 1.71 V,
 * about 40 MHz peak to peak on the tank at 1.3 MHz/mV). With 1 pF here the
-* ringing after a 30 mV supply step falls twenty-fold within 50 ns at ss,
-* 125 C (1.71 and 1.89 V), and the step settles at the six other corners tried
+* tail bias settles within about 50 ns of a 30 mV supply step at ss, 125 C
+* (1.71 and 1.89 V).
 XCref  refx  VSS        sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 6.5 times the reference, about 69 uA at tt
-XMro   NBV   refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=26 l=1 nf=13
-+ ad=3.77  as=4.35  pd=30.58 ps=35.36
+* 8 times the reference, about 85 uA at tt, so that the tank holds 1.0 V at
+* ss, 1.71 V, -40 C with every bank unit closed
+XMro   NBV   refp  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16
++ ad=4.64  as=5.22  pd=36.64 ps=41.22
 
 * Start-up. A tenth of a PB unit into refx, so the loop cannot rest at zero
 * current. The 1 uA raises the reference by about 1 %.

@@ -4,7 +4,8 @@
 CROSSINGS_CONFIG  := crossings/crossings.toml
 CROSSINGS         := ss_cold ff_hot_low ss_low_rc ff_high_rc
 CROSSING_BENCHES  := bias pulser detector pfd dead_zone fll_cp loop_filter \
-                     cml_div4 divider window_comp cml_buffer ref_buffer vco
+                     cml_div4 divider window_comp cml_buffer ref_buffer vco \
+                     tank_start
 CROSSING_LOGS     := $(foreach corner,$(CROSSINGS),\
                        $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
