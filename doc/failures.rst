@@ -126,6 +126,24 @@ the schematic at tt unless a corner is named.
        expression of its voltages, evaluated at every iteration.
      - P+ poly plate resistors of 30.8 kΩ, whose model is linear: 14.4
        CPU-s for the same probe, with 1.6 % less amplitude.
+   * - At ss, 1.71 V, -40 °C the tank did not start from its DC operating
+       point at codes 63/63 with high or typical passives, nor at the reset
+       codes 0/31 with high passives: 0.020, 0.024 and 0.56 mV after 40 ns
+       (``tank_start`` bench, ``signoff sim`` on 70e5340, schematic). Every
+       other bench starts the tank from ``.ic``, which hid this.
+     - The standard PMOS and NMOS thresholds (0.93 and 0.79 V there) took
+       the whole supply at rest. The tail sat in triode at 12 mV, each pair
+       drew about 190 µA in weak inversion, and their gm was below the
+       tank's loss, so the core had a second, dead state.
+     - A low-Vt PMOS pair (96 µm at 0.35 µm), which conducts at rest, and
+       the tail reference's output mirror raised from 6.5 to 8 times, so
+       that the tank holds 1.05 V there with every unit closed, where the
+       warm-started tank had held 0.96 V. The reference's follower became a
+       standard NMOS with its body on its source. Three tries by hand
+       (oscillator with the ``tank_hold`` loads, started from rest at 63/63
+       with high passives): the low-Vt pair at the former tail current held
+       0.93 V, and 16 to 48 µm of low-Vt PMOS beside the standard pair did
+       not start, or started slowly and took 1.7 % off the frequency.
 
 2. Sampling detector and pump
 -----------------------------
@@ -1240,6 +1258,14 @@ The notes below were met while the CML divide-by-4 was drawn
      - The fault halves unit 22. ``carry_net_units`` then reads 4.97 at
        tt (``signoff sim`` of ``bank_carry`` on a patched copy of the
        tree that became c61987d), and the run of c61987d catches it.
+   * - The planted fault ``coarse_unit_half`` was no longer caught
+       (``.ci/run`` of c836a60, the oscillator with its low-Vt PMOS pair).
+     - By the LC law the bench's probes put tt's target at coarse code
+       22.50. The halved unit 22 moved it to 23.01, so the carries crossed
+       unit 23 instead.
+     - The fault halves unit 23. ``carry_net_units`` then reads 4.99 at
+       tt with the bench at code 23 (``signoff sim`` of ``bank_carry`` on a
+       patched copy of c836a60).
 
 14. Control logic flow
 ----------------------
