@@ -113,9 +113,11 @@ table to within 0.5 ps of the run's own fit over every step's 100 ns.
 
 The table below comes from ``make settling`` (``signoff sim
 signoff/esspel.toml bank_step`` at the three corners, schematic, then
-``esspel.bank_settling`` on its run folders) on the working tree of the
-commit that brought in the coarse bank's faster idle rail (section 8). A
-share above one belongs to a unit that first moves the tank the other way.
+``esspel.bank_settling`` on its run folders) on commit cc21265, the
+oscillator with its low-Vt PMOS pair. A share above one belongs to a unit
+that first moves the tank the other way. At tt a closing fine unit left
+almost no lagging share, and the fit put its time constant at the end of its
+grid.
 After a coarse unit closes, the twins show the tank running fast for about
 half a nanosecond before it slows. Its plates were not probed, so the cause
 is not confirmed; most likely it is the pull-downs taking the plates from
@@ -130,25 +132,25 @@ the idle rail to ground.
      - ss_hot
      - ff_cold
    * - coarse unit closing
-     - 2.26, 0.27
-     - 2.54, 0.36
-     - 2.20, 0.20
+     - 2.22, 0.27
+     - 2.35, 0.41
+     - 2.21, 0.20
    * - coarse unit opening
-     - 0.35, 12.0
-     - 0.22, 15.9
-     - 0.37, 9.08
+     - 0.31, 13.8
+     - 0.29, 13.8
+     - 0.49, 7.89
    * - fine unit closing
-     - 0.19, 1.68
-     - 0.20, 0.96
-     - 0.06, 5.17
+     - 0.001, 200
+     - 0.23, 2.23
+     - 0.18, 4.49
    * - fine unit opening
-     - 0.27, 5.95
-     - 0.47, 6.85
-     - 0.14, 5.17
+     - 0.22, 6.85
+     - 0.41, 6.85
+     - 0.10, 6.85
    * - largest gap of the fit from the twins (ps)
-     - 0.72
-     - 1.18
-     - 0.48
+     - 0.49
+     - 1.10
+     - 0.60
 
 The slow part of a carry down is the opening coarse unit, whose plates
 rise to the idle rail through minimum PMOS devices, and it did not speed up
@@ -168,7 +170,7 @@ and 17.56 ps in the ramps up, down and fast, against 13.21, 12.56 and
 17.60 ps. The ramp down takes two carries, and over the 200 ns after each
 the phase moved by at most 9.26 and 9.40 ps from its value before it,
 against 8.63 and 8.68 ps with banks that step at once (records of both runs
-read by hand). In the sign-off run of 19170a3, on the table above, every
+read by hand). In the sign-off run of 19170a3, on that commit's table, every
 ramp at every corner read 0 slips and 0 LOL flags, with largest phase
 errors of 11.3 to 21.7 ps (the ramp down at ss_hot the largest). The
 kernels are those of the corner's temperature and hold through the ramp.
@@ -503,3 +505,15 @@ netlist (``run`` field 1f117fe with a dirty tree, whose changes were in the
 datasheet, the spur bench's new files and ``doc/loop_runs.rst``). The first
 sign-off run on the merged netlist, with the table of section 9, missed the
 ``settling_table`` row at tt by 1.42 ps (1.92 ps against 0.5 ps).
+
+11. The bank steps on the low-Vt PMOS pair
+------------------------------------------
+
+With the oscillator's low-Vt PMOS pair (commit cc21265) the ``bank_step``
+bench of ``make settling`` read a worst carry of 11.39, 12.42 and 6.82 ps
+and a worst fine step of 0.58, 1.33 and 0.47 ps at tt, ``ss_hot`` and
+``ff_cold`` (schematic with the extracted divider). The fine step up at tt
+read 0.11 ps, so the late drift of section 9 does not show there on this
+pair. Its cause was not found. The table of the former pair missed the
+``settling_table`` row at tt by 1.70 ps (2.20 ps against 0.5 ps), so the
+table was fitted again (section 4).

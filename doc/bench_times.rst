@@ -2127,3 +2127,75 @@ this run correspond to about 250 CPU-min, against 316 for the run of
 47d872b, which had no spur rows; that estimate was not run. The loop
 bench's settling runs, which the joined banks do not touch, and the spur
 bench's ten samples are now the largest shares.
+
+26. Sign-off run of commit c836a60
+----------------------------------
+
+The sign-off run of a clean clone of commit c836a60, the oscillator with its
+low-Vt PMOS pair and the ``tank_start`` bench (``.ci/run`` on the 8 cores of
+the machine of section 25), took 51 min 58 s and exited 2, with 588 pytest
+cases passed: the drawn divider's configuration SIGNOFF PASS, and the second
+SIGNOFF FAIL, 2731 s for the spec check (80 of 82 items) and 178 s for the
+faults check (2 of 3 caught). The two failed items were the pending row of
+``model_agreement``, which the run met at every corner, and the fault
+``coarse_unit_half`` (``doc/failures.rst``, section 13). ``/usr/bin/time``
+read 22132 s of user and 636 s of system CPU time, 379 CPU-min in all.
+Nothing else ran on the machine. The table gives each bench's wall time at
+each corner, from the first to the last file written in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Bench
+     - tt (s)
+     - ``ss_hot`` (s)
+     - ``ff_cold`` (s)
+     - Note
+   * - model
+     - 2683
+     - 2680
+     - 2686
+     - at nice 10 save the shared decks; ends last
+   * - spur_duty
+     - 2727
+     - 2707
+     - 2727
+     - at nice 10, waits for the spur bench's 50 % chain
+   * - loop
+     - 2052
+     - 1973
+     - 1985
+     -
+   * - vco
+     - 697
+     - 695
+     - 813
+     - all 126 units
+   * - sampler_load
+     - 672
+     - 639
+     - 342
+     - all 126 units
+   * - tank_start
+     - 147
+     - 222
+     - 227
+     - at 1.71 V and -40 °C; two runs at tt, four elsewhere
+   * - bank_step
+     - 102
+     - 104
+     - 110
+     - joined units
+   * - logic, flow
+     - 328, 621
+     -
+     -
+     - run once
+
+The ``tank_start`` runs printed 1283 CPU seconds in all, 21 CPU-min or
+about 6 % of the run. The total fell from the 538 CPU-min of section 25,
+but the two runs compare only loosely: the vco bench, whose decks changed
+only in the oscillator, took 695 to 813 s of wall time here against 1010 to
+1174 s there, so most of the fall lies in the machine's load, not in the
+decks.

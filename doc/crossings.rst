@@ -70,10 +70,14 @@ the schematic (transistor level with junction areas and wire estimates). Each
 bench ran once at each crossing. A bench judged "yes" holds the rows that
 ``signoff/esspel.toml`` and the locked limits set on its figures, and the
 oscillator is also held to the plan's amplitude of 1.2 to 1.5 V. Benches with
-no row are listed as run, with a few of their figures. The vco bench was run
-in its full form at all four crossings. Its rows at ``ff_hot_low`` and
-``ss_low_rc`` were run with the tail on the constant-gm rail and have not been
-rerun with the oscillator's own tail bias.
+no row are listed as run, with a few of their figures. The ``vco`` and
+``tank_start`` benches were run on the oscillator as it stands, with its
+low-Vt PMOS pair (commit cc21265), and the vco bench in its full form.
+``tank_start`` starts the whole analog top from its DC operating point at
+the reset codes 0/31 and at 63/63, with the crossing's passives and with
+typical ones, and gives the smallest differential peak after 40 ns. Its row
+asks for 1.0 V at -40 °C, so at 125 °C the bench is judged on the start
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -101,20 +105,36 @@ rerun with the oscillator's own tail bias.
      - yes
    * - ``vco``
      - ``ss_cold``
-     - f_low_ghz 4.299, f_high_ghz 5.289, overlap_min_pct 60.51, fine_step_max_mhz 2.492, amplitude_vpk 1.242, device_vmax_v 1.552, kv_low_mhz_per_v 78.58, kv_high_mhz_per_v 36.65 (own tail bias, this change, 379 s)
+     - f_low_ghz 4.312, f_high_ghz 5.322, overlap_min_pct 58.23, fine_step_max_mhz 2.084, amplitude_vpk 1.311, device_vmax_v 1.607, kv_low_mhz_per_v 74.52, kv_high_mhz_per_v 36.31, supply_pushing_mhz_per_v -315.8
      - yes
    * - ``vco``
      - ``ff_hot_low``
-     - f_low_ghz 4.617, f_high_ghz 5.418, overlap_min_pct 100.1, fine_step_max_mhz 1.245, amplitude_vpk 1.329, device_vmax_v 1.62, kv_low_mhz_per_v 56.43, kv_high_mhz_per_v 56.52
+     - f_low_ghz 4.724, f_high_ghz 5.508, overlap_min_pct 175.9, fine_step_max_mhz 1.249, amplitude_vpk 1.139, device_vmax_v 1.541, kv_low_mhz_per_v 62.27, kv_high_mhz_per_v 50.81, supply_pushing_mhz_per_v -93.18
      - yes
    * - ``vco``
      - ``ss_low_rc``
-     - f_low_ghz 4.641, f_high_ghz 5.411, overlap_min_pct 51.57, fine_step_max_mhz 0.9984, amplitude_vpk 1.387, device_vmax_v 1.604, kv_low_mhz_per_v 60.05, kv_high_mhz_per_v 51.8
+     - f_low_ghz 4.775, f_high_ghz 5.513, overlap_min_pct 185.2, fine_step_max_mhz 1.049, amplitude_vpk 1.218, device_vmax_v 1.574, kv_low_mhz_per_v 65.21, kv_high_mhz_per_v 44.25, supply_pushing_mhz_per_v -245.7
      - yes
    * - ``vco``
      - ``ff_high_rc``
-     - f_low_ghz 4.314, f_high_ghz 5.341, overlap_min_pct 67.70, fine_step_max_mhz 2.974, amplitude_vpk 1.248, device_vmax_v 1.754, kv_low_mhz_per_v 60.32, kv_high_mhz_per_v 55.41 (own tail bias, this change, 403 s)
+     - f_low_ghz 4.271, f_high_ghz 5.342, overlap_min_pct 71.26, fine_step_max_mhz 2.896, amplitude_vpk 1.255, device_vmax_v 1.775, kv_low_mhz_per_v 60.81, kv_high_mhz_per_v 54.51, supply_pushing_mhz_per_v -52.20
      - no: fine step over 2.8 MHz
+   * - ``tank_start``
+     - ``ss_cold``
+     - amplitude at 0/31 and 63/63 with the crossing's passives, then with typical ones: 1.359, 1.059, 1.445, 1.257 V; kick 25 to 28 mV
+     - yes
+   * - ``tank_start``
+     - ``ff_hot_low``
+     - amplitude at 0/31 and 63/63 with the crossing's passives, then with typical ones: 1.256, 1.088, 1.083, 0.835 V; kick 25 to 28 mV
+     - yes: starts in every run, no row at 125 °C
+   * - ``tank_start``
+     - ``ss_low_rc``
+     - amplitude at 0/31 and 63/63 with the crossing's passives, then with typical ones: 1.330, 1.183, 1.224, 0.999 V; kick 25 to 28 mV
+     - yes: starts in every run, no row at 125 °C
+   * - ``tank_start``
+     - ``ff_high_rc``
+     - amplitude at 0/31 and 63/63 with the crossing's passives, then with typical ones: 1.324, 1.054, 1.472, 1.261 V; kick 25 to 28 mV
+     - yes
    * - ``cml_div4``
      - ``ss_cold``
      - divides_by_4 1, fmax_ghz 14, fmin_ghz 0.5, d2s_delay_ps 159.3, out_duty_pct 47.57
@@ -349,20 +369,24 @@ met at the three corners.
      - 85.2 to 88.4
      - 18.5 to 18.5
 
-The oscillator's tail also ran from the constant-gm rail, and the tank read
-0.82 and 0.88 V at ``ss_cold`` and ``ff_high_rc`` and died out at ss, 1.71 V
-and -40 °C. Its tail diode is now fed by three PB units and by 6.5 times a
-Vgs/R reference on an n-diffusion resistor (``circuits/vco_core.spice``). The
-vco bench reads 1.242 and 1.248 V at these crossings, and 1.299, 1.047 and
-1.518 V at tt, ss_hot and ff_cold (this change, schematic), against 1.14,
-1.04 and 1.23 V before. The amplitude at tt and ff_cold therefore rose by 14
-and 23 %. No open-loop reference held both, because the tank at
-``ff_high_rc`` needs about 1.25 times the current of ``ff_cold`` for the same
-amplitude while every kit resistor moves the other way. The case is kept as
-the row ``tank_hold_cold``, which runs the oscillator alone for 30 ns at
--40 °C at every corner. At ``ss_hot`` it read 1.221 V over 28 to 30 ns
-(1.6 % below its peak at 6 to 8 ns, 58 s), where the constant-gm tail read
-0.000002 V.
+The oscillator's tail diode is fed by three PB units and by 8 times a Vgs/R
+reference on an n-diffusion resistor, which rises as it gets colder
+(``circuits/vco_core.spice``), because the constant-gm rail alone left the
+tank at 0.82 and 0.88 V at ``ss_cold`` and ``ff_high_rc`` and let it die out
+at ss, 1.71 V and -40 °C. Its PMOS pair is low-Vt. With standard PMOS the
+two pairs' thresholds took the whole supply at rest at ``ss_cold``, the tail
+sat in triode, and the tank died out from its DC operating point at 63/63
+and, with high passives, at the reset codes, while a warm-started tank kept
+running (``doc/failures.rst``, section 1). Both cases are kept as rows that
+run at -40 °C at every corner, and so reach ss at 1.71 V and -40 °C from
+``ss_hot``: ``tank_hold_cold`` (the oscillator alone started warm at coarse
+code 11, 1.309 V at ``ss_hot``) and ``tank_start_cold`` (``tank_start`` at
+1.71 V, 1.055 V at ``ss_hot``), both from ``signoff sim`` on cc21265,
+schematic. The low-Vt pair raised the supply pushing, most at the slow
+crossings, where the tail runs near triode and its current, and with it the
+amplitude, follows VDD: -315.8 MHz/V at ``ss_cold`` (table above), against
+-162 MHz/V for the standard pair at coarse code 13 in a hand run of the
+oscillator with the ``tank_hold`` loads.
 
 The cases below are not mended and stand as listed misses.
 
@@ -374,7 +398,7 @@ The cases below are not mended and stand as listed misses.
      - Miss
      - Reason
    * - vco at ``ff_high_rc``
-     - Largest fine step of 2.98 MHz against 2.8 MHz.
+     - Largest fine step of 2.90 MHz against 2.8 MHz.
      - High capacitance and -40 °C together. The unit is sized for the
        locked corners.
 
@@ -386,9 +410,8 @@ change, both benches with only ``vpeak`` changed, schematic), the divider
 still divides from 0.5 to 14 and 15 GHz. The output buffer then swings
 953 mV at ``ss_cold`` (924 mV before this change), under the 1000 mV of the
 row ``output_swing``, and 1450 mV at ``ff_high_rc``. These drives were the
-tank amplitudes on the constant-gm tail. With the oscillator's own tail bias
-the tank reads 1.24 V at both crossings, and the two benches were not rerun
-at that drive.
+tank amplitudes on the constant-gm tail. The tank now reads 1.31 and 1.26 V
+at these crossings, and the two benches were not rerun at that drive.
 
 4. Other blocks
 ---------------

@@ -198,9 +198,12 @@ names. Rows marked not measured are listed with their reasons in section 11.
 
 The ``vco`` bench also prints the oscillator's supply pushing at the band
 and VTUNE nearest 5.0 GHz, from two runs 50 mV either side of the corner's
-supply: -59.6, -73.4 and -61.4 MHz/V at tt, ``ss_hot`` and ``ff_cold`` (schematic,
-sign-off runs of clean clones of commits a265edb and 090aa51). The frequency falls as VDD rises, since the varactor's gate bias
-comes from a ladder on VDD.
+supply: -85.9, -152.0 and -68.1 MHz/V at tt, ``ss_hot`` and ``ff_cold`` (schematic,
+sign-off run of a clean clone of commit c836a60). The frequency falls as VDD rises, since the varactor's gate bias
+comes from a ladder on VDD, and since the tail current, and with it the
+amplitude, rises with VDD. The second part is largest where the tail runs
+near triode, at ss and most at -40 °C, where the crossing runs read
+-315.8 MHz/V (``doc/crossings.rst``).
 
 6. Sampling and fallback modes
 ------------------------------
@@ -232,81 +235,81 @@ section 10).
      - Fallback ``ff_cold``
    * - Bandwidth at VTUNE 0.9 V (MHz)
      - 5.72
-     - 5.45
-     - 5.12
-     - 1.60
-     - 2.06
-     - 1.28
+     - 5.14
+     - 5.16
+     - 1.61
+     - 2.07
+     - 1.29
    * - Phase margin (°)
      - 60.1
-     - 60.2
+     - 60.7
      - 58.7
-     - 66.4
      - 66.5
-     - 61.1
+     - 66.5
+     - 61.2
    * - Jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.082
-     - 0.078
-     - 0.109
-     - 0.463
-     - 0.551
-     - 0.489
+     - 0.070
+     - 0.064
+     - 0.099
+     - 0.444
+     - 0.541
+     - 0.458
    * - of which the oscillator (ps rms)
-     - 0.075
-     - 0.069
-     - 0.101
-     - 0.215
-     - 0.146
-     - 0.329
+     - 0.064
+     - 0.057
+     - 0.092
+     - 0.179
+     - 0.106
+     - 0.300
    * - of which the pump (ps rms)
      - 0.011
-     - 0.017
+     - 0.018
      - 0.008
-     - 0.336
-     - 0.459
+     - 0.341
+     - 0.462
      - 0.262
    * - of which the bias (ps rms)
-     - 0.029
-     - 0.025
-     - 0.040
-     - 0.214
-     - 0.228
-     - 0.236
+     - 0.022
+     - 0.016
+     - 0.033
+     - 0.197
+     - 0.218
+     - 0.210
    * - of which the filter (ps rms)
      - 0.013
-     - 0.017
+     - 0.018
      - 0.010
-     - 0.038
+     - 0.039
      - 0.044
      - 0.033
    * - of which the detector or divider (ps rms)
      - 0.004
-     - 0.005
+     - 0.006
      - 0.003
-     - 0.090
-     - 0.134
+     - 0.091
+     - 0.136
      - 0.075
    * - Lock from cold start (µs)
-     - 10.2
+     - 11.8
+     - 12.6
      - 12.2
-     - 12.2
-     - 10.2
-     - 12.2
+     - 11.8
+     - 12.6
      - 12.2
    * - Reference spur of the whole deck in lock (dBc)
-     - -62.86
-     - -56.28
-     - -56.01
-     - -46.99
-     - -71.69
-     - -46.07
+     - -67.32
+     - -53.89
+     - -60.00
+     - -44.68
+     - -51.16
+     - -44.12
    * - Hold before the step on transistors (ps)
-     - 0.37
-     - 0.56
-     - 0.46
-     - 0.45
-     - 0.59
-     - 0.92
+     - 0.55
+     - 0.27
+     - 0.39
+     - 1.25
+     - 0.55
+     - 1.23
    * - Count errors and correction sign on transistors
      - 0, +1
      - 0, +1
@@ -315,21 +318,21 @@ section 10).
      - 0, +1
      - 0, +1
    * - Step left after 10 and 6 cycles, of 20 ps (ps)
-     - 4.18
-     - 3.51
-     - 4.79
-     - 17.65
-     - 16.91
-     - 16.67
+     - 6.70
+     - 2.61
+     - 5.23
+     - 16.96
+     - 16.77
+     - 16.74
    * - Power in lock (mW)
-     - 22.52
-     - 17.88
-     - 28.44
-     - 23.01
-     - 18.38
-     - 28.92
+     - 22.98
+     - 17.53
+     - 29.44
+     - 23.47
+     - 18.05
+     - 29.92
 
-The figures come from the sign-off run of a clean clone of commit fb41509 (``.ci/run``). The
+The figures come from the sign-off run of a clean clone of commit c836a60 (``.ci/run``). The
 shares add in power to the total. The lock time reads the same in both modes at
 every corner. The sequencer declares LOCK on the same count reads in both,
 and the cause of the equal times was not examined further. The power row of
@@ -342,19 +345,19 @@ every block of the IP attached and an ideal supply (``loop.held_spur_dbc``
 and ``loop.fallback_spur_dbc``, which no row reads). The specification's
 rows read the spur bench in sampling mode (section 7). The fallback twins hold
 9 cycles, so their spur is fitted over 8 periods beside that drift; at
-tt and ``ff_cold`` it reads -47.0 and -46.1 dBc, inside the
-specification's -42 dBc, and at ``ss_hot`` -71.7 dBc. The cause of
+tt and ``ff_cold`` it reads -44.7 and -44.1 dBc, inside the
+specification's -42 dBc, and at ``ss_hot`` -51.2 dBc. The cause of
 that difference between corners was not examined.
 
 The fallback loop is about a quarter as wide, so the oscillator's own noise
 is cleaned up over a narrower band and the helper pump's noise, which its
 bias legs dominate, reaches the output multiplied by N². Both budgets
 remain well inside their rows. On transistors the fallback loop pulls a
-20 ps step back by 2.3 to 3.4 ps in 6 cycles, where the sampling loop
-pulls it back to 3.5 to 4.8 ps in 10 cycles, as the narrower bandwidth
-leads one to expect; the fallback held twin drifts by up to 5.9 and 7.3 ps
-from its held mean over its 9 cycles at tt and ``ff_cold`` (0.9 ps at
-``ss_hot``), and its divided edge reaches 10 to 13 ps before the
+20 ps step back by 3.0 to 3.3 ps in 6 cycles, where the sampling loop
+pulls it back to 2.6 to 6.7 ps in 10 cycles, as the narrower bandwidth
+leads one to expect; the fallback held twin drifts by up to 11.7 and
+9.3 ps from its held mean over its 9 cycles at tt and ``ff_cold`` (5.7 ps
+at ``ss_hot``), and its divided edge reaches 13.6 to 19.6 ps before the
 reference, so the twins do not start at the charge pump's own balance
 point. The helper pump's larger current in fallback raises the
 power by about 0.5 mW.
@@ -385,51 +388,52 @@ extracted divider), at 50 % REF_IN duty and, on the duty bench, at 45 and
      - ``ss_hot``
      - ``ff_cold``
    * - Spur, sum of the parts (row, at most -42)
-     - -55.41
-     - -55.99
-     - -63.74
+     - -58.68
+     - -54.63
+     - -70.23
    * - VTUNE part
-     - -79.15
-     - -76.17
-     - -74.01
+     - -77.10
+     - -79.54
+     - -74.27
    * - Kickback part
-     - -55.99
-     - -56.88
-     - -66.92
+     - -59.79
+     - -55.13
+     - -78.83
    * - Phasor sum of the parts
-     - -55.79
-     - -56.00
-     - -64.97
+     - -59.13
+     - -54.73
+     - -70.24
    * - Locked run's own tank crossings
-     - -62.82
-     - -54.66
-     - -59.35
+     - -66.90
+     - -53.10
+     - -63.96
    * - Whole deck in lock, every block attached, ideal supply (loop bench)
-     - -62.86
-     - -56.28
-     - -56.01
+     - -67.32
+     - -53.89
+     - -60.00
    * - Spur at 45 % REF_IN duty (own row, at most -42)
-     - -51.78
-     - -59.57
-     - -51.74
+     - -48.38
+     - -56.78
+     - -50.71
    * - Spur at 55 % REF_IN duty (own row, at most -42)
-     - -52.98
-     - -56.18
-     - -50.87
+     - -50.79
+     - -54.62
+     - -51.15
 
-Over the ten mismatch samples at tt the spur read -64.36 to -53.17 dBc
+Over the ten mismatch samples at tt the spur read -60.57 to -52.72 dBc
 (``ref_spur_mismatch``, every sample at most -42 dBc). The kickback part
-holds most of the spur at every corner. The locked run's own crossings
-and the whole deck's figure check the sum. At tt the sum lies above both.
-At ``ss_hot`` it lies 1.33 dB below the locked run's crossings. At
-``ff_cold`` it lies 4.39 dB below the locked run's crossings and 7.73 dB
-below the whole deck's own figure, so there the tank carries more of the
-spur than the two parts account for, through the blocks that the spur
-deck leaves out (the d2s, the TSPC divider, the PFD and the dead zone),
-the difference of the supplies, or a path that neither part isolates.
-Which of them does is not examined (``spur_parts_gap`` in
-``signoff/pending``). Every figure stays at least 8.87 dB inside the row,
-the least at 55 % duty at ``ff_cold``.
+holds most of the spur at tt and ``ss_hot``, and the VTUNE part at
+``ff_cold``. The locked run's own crossings and the whole deck's figure
+check the sum. At tt the sum lies above both. At ``ss_hot`` it lies 1.53 dB
+below the locked run's crossings and 0.74 dB below the whole deck's figure.
+At ``ff_cold`` it lies 6.27 dB below the locked run's crossings and
+10.23 dB below the whole deck's own figure, so there the tank carries more
+of the spur than the two parts account for, through the blocks that the
+spur deck leaves out (the d2s, the TSPC divider, the PFD and the dead
+zone), the difference of the supplies, or a path that neither part
+isolates. Which of them does is not examined (``spur_parts_gap`` in
+``signoff/pending``). Every figure stays at least 6.38 dB inside the row,
+the least at 45 % duty at tt.
 
 8. Plots
 --------
@@ -679,10 +683,10 @@ reference period (``doc/failures.rst``, section 14).
 11. Open rows
 -------------
 
-The rows below are not met, or not yet measured, in the run that section 5
-names. Each of them stands in ``signoff/pending`` with its reason, and
-none of them has been shown out of reach, so none carries the
-out-of-reach mark that a release would need. Both stretch rows are met.
+The row below is not met in the run that section 5 names. It stands in
+``signoff/pending`` with its reason and has not been shown out of reach,
+so it carries no out-of-reach mark, which a release would need. Both
+stretch rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -691,14 +695,8 @@ out-of-reach mark that a release would need. Both stretch rows are met.
    * - Row
      - Best figure
      - Reason
-   * - ``model_agreement``
-     - 22.66 % at ``ff_cold`` (2.11 and 4.18 % at tt and ``ss_hot``)
-     - At ``ff_cold`` the transistor twins pull a phase step back faster than
-       the model, whose oscillator gain is the line between the window
-       edges, 22 % below the gain probed at the operating point there. The
-       fix is the loop-gain repair (design review R32).
    * - ``sampler_load_balance``
-     - -0.246 MHz at tt (-0.087 and -0.054 MHz at ``ss_hot`` and ``ff_cold``)
+     - -0.210 MHz at tt (-0.011 and +0.046 MHz at ``ss_hot`` and ``ff_cold``)
      - At tt the tank runs slower while REF is high. Most of it is most
        likely the pulser moving PB, which also sets part of the oscillator's
        tail current (design review R38). That cause is not confirmed.

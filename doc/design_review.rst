@@ -96,9 +96,9 @@ part stands in ``signoff/pending``.
      - medium
      - Each part is allocated -53 dBc, for -47 dBc together.
      - ``spur`` bench: row ``ref_spur`` at every corner and over ten
-       mismatch samples, with both parts printed: -55.41, -55.99 and
-       -63.74 dBc, the VTUNE part -79.15 to -74.01 dBc and the kickback
-       part -66.92 to -55.99 dBc (sign-off run of fb41509;
+       mismatch samples, with both parts printed: -58.68, -54.63 and
+       -70.23 dBc, the VTUNE part -79.54 to -74.27 dBc and the kickback
+       part -78.83 to -55.13 dBc (sign-off run of c836a60;
        ``doc/datasheet.rst``, section 7).
    * - R9
      - The ramp had no tuning data below 125 °C at ss and no divider delay.
@@ -231,9 +231,9 @@ part stands in ``signoff/pending``.
        REF_IN duty as well (``--duty 45 55``, bench ``spur_duty``), each
        placed as at 50 %.
      - Own rows ``ref_spur_duty45`` and ``ref_spur_duty55`` (at most
-       -42 dBc) at every corner: -51.78, -59.57 and -51.74 dBc at 45 %,
-       -52.98, -56.18 and -50.87 dBc at 55 % at tt, ``ss_hot`` and
-       ``ff_cold`` in the sign-off run of fb41509 (``doc/datasheet.rst``,
+       -42 dBc) at every corner: -48.38, -56.78 and -50.71 dBc at 45 %,
+       -50.79, -54.62 and -51.15 dBc at 55 % at tt, ``ss_hot`` and
+       ``ff_cold`` in the sign-off run of c836a60 (``doc/datasheet.rst``,
        section 7).
    * - R22
      - Every deck has ideal supplies, and no supply pushing is measured.
@@ -243,11 +243,11 @@ part stands in ``signoff/pending``.
        VDD and VSS (``circuits/decap.spice``, in ``esspel_top`` and the spur
        deck), half of it behind 2.9 Ω to damp the bond wire's resonance.
        The ``vco`` bench prints the supply pushing.
-     - ``vco.supply_pushing_mhz_per_v`` at every corner (-59.6, -73.4 and
-       -61.4 MHz/V in the sign-off runs of a265edb and 090aa51). The spur
-       rows, with the package and the decoupling in the spur deck: -55.41,
-       -55.99 and -63.74 dBc, and -64.36 to -53.17 dBc over ten mismatch
-       samples at tt, in the sign-off run of fb41509
+     - ``vco.supply_pushing_mhz_per_v`` at every corner (-85.9, -152.0
+       and -68.1 MHz/V in the sign-off run of c836a60). The spur rows, with
+       the package and the decoupling in the spur deck: -58.68, -54.63 and
+       -70.23 dBc, and -60.57 to -52.72 dBc over ten mismatch samples at
+       tt, in the same run
        (``doc/datasheet.rst``, section 7).
    * - R23
      - The paired corners hide a 2.6:1 spread of the constant-gm current,
@@ -259,7 +259,7 @@ part stands in ``signoff/pending``.
        830 Ohm loads so that its second stage follows its clock at ss,
        125 °C with low passives. The oscillator's tail diode is fed by a
        Vgs/R reference on an n-diffusion resistor and three PB units, so
-       the tank holds 1.24 V at the cold crossings. Only the pumps'
+       the tank holds 1.26 to 1.31 V at the cold crossings. Only the pumps'
        transconductors and the bias core stay on constant gm. The crossing
        runs are recorded in ``doc/crossings.rst``.
      - ``divide_by_8_ratio_cold`` and ``tank_hold_cold`` rows. The
@@ -498,3 +498,9 @@ part stands in ``signoff/pending``.
        the flag stays clear. In the sign-off run of commit c61987d (schematic
        with the extracted divider) it reads 47.4, 39.9 and 14.5 ps, and the
        flag stays clear. ``make lock-corners`` prints the whole deck's offset.
+   * - R52
+     - At ss, 1.71 V, -40 °C both pairs' thresholds take the whole supply
+       at rest, so the tank dies out from its DC state.
+     - high
+     - Low-Vt PMOS pair, tail mirror at 8 times.
+     - ``tank_start_cold``, every corner.
