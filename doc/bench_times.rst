@@ -2199,3 +2199,14 @@ but the two runs compare only loosely: the vco bench, whose decks changed
 only in the oscillator, took 695 to 813 s of wall time here against 1010 to
 1174 s there, so most of the fall lies in the machine's load, not in the
 decks.
+
+The sign-off run of a clean clone of commit 308ba08, which differs from
+c836a60 in the re-aimed fault, the open list and the documents alone, took
+44 min 41 s and exited 0, with 588 pytest cases passed: the drawn divider's
+configuration SIGNOFF PASS, and the second SIGNOFF OPEN with every failure
+on its ``signoff/pending``, 2351 s for the spec check (80 of 81 items, the
+open one ``sampler_load_balance``) and 145 s for the faults check (3 of 3
+caught). Every row's figure at every corner equals that of the run of
+c836a60. ``/usr/bin/time`` read 19110 s of user and 565 s of system CPU
+time, 328 CPU-min in all, and the ``tank_start`` runs printed 991 CPU
+seconds.
