@@ -385,7 +385,7 @@ code 11, 1.309 V at ``ss_hot``) and ``tank_start_cold`` (``tank_start`` at
 schematic. The low-Vt pair raised the supply pushing, most at the slow
 crossings, where the tail runs near triode and its current, and with it the
 amplitude, follows VDD: -315.8 MHz/V at ``ss_cold`` (table above), against
--162 MHz/V for the standard pair at coarse code 13 in a hand run of the
+-162 MHz/V for the standard pair at coarse code 13 in a hand run (schematic) of the
 oscillator with the ``tank_hold`` loads.
 
 The cases below are not mended and stand as listed misses.

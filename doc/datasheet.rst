@@ -202,8 +202,9 @@ supply: -85.9, -152.0 and -68.1 MHz/V at tt, ``ss_hot`` and ``ff_cold`` (schemat
 sign-off run of a clean clone of commit c836a60). The frequency falls as VDD rises, since the varactor's gate bias
 comes from a ladder on VDD, and since the tail current, and with it the
 amplitude, rises with VDD. The second part is largest where the tail runs
-near triode, at ss and most at -40 °C, where the crossing runs read
--315.8 MHz/V (``doc/crossings.rst``).
+near triode, at ss and most at -40 °C: the ``vco`` bench read
+-315.8 MHz/V at ss, 1.71 V, -40 °C with high passives (crossing
+``ss_cold``, schematic, ``signoff sim`` on cc21265, ``doc/crossings.rst``).
 
 6. Sampling and fallback modes
 ------------------------------

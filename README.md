@@ -90,7 +90,7 @@ Further block figures, printed by the sign-off run of c836a60.
 | Detector charge table K_loop (µA/rad) | 8.548 | 7.277 | 8.720 | detector inside the model bench, schematic, run of c836a60 |
 | Coarse code at 5.0 GHz and CARRY | 22, 9 | 9, 9 | 40, 9 | bank_carry, schematic with the extracted divider, run of c836a60 |
 
-The supply pushing rose with the low-Vt PMOS pair, from -59.6, -73.4 and -61.4 MHz/V on the standard pair (run of 090aa51). `doc/datasheet.rst`, section 5, gives the cause.
+The supply pushing rose with the low-Vt PMOS pair, from -59.6, -73.4 and -61.4 MHz/V on the standard pair (vco bench, schematic with the extracted divider, run of 090aa51). `doc/datasheet.rst`, section 5, gives the cause.
 
 The drawn divider's figures moved from its schematic to its extraction as below (cml_div4 bench with its d2s and TSPC load, schematic with wire estimates by `signoff sim` on commit 1e9acfd, extracted in the sign-off run of c61987d; `doc/datasheet.rst`, section 9, which also compares Magic's netlist with the merged one that the loop decks take).
 
@@ -101,7 +101,7 @@ The drawn divider's figures moved from its schematic to its extraction as below 
 | Divider supply current (mA) | 2.951 to 2.950 | 2.376 to 2.378 | 3.655 to 3.646 |
 | Tank-input capacitance a side (fF) | 18.1 to 26.6 | 18.7 to 27.0 | 17.7 to 26.4 |
 
-The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). Its PMOS pair is low-Vt, so both pairs conduct at rest and the tank starts from its DC operating point: the `tank_start` bench runs the whole analog top from rest with a 25 to 60 mV kick, in the sequencer's bias state, at the reset codes and with every bank unit closed, with the corner's and typical passives, and its row `tank_start_cold` holds 1.0 V at 1.71 V and -40 °C at every corner. With the standard PMOS pair the tank died out there from rest (`doc/failures.rst`, section 1). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model, jitter and bank benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
+The oscillator's tail diode is fed by a Vgs/R reference and three PB units, so the tank holds at ss, 1.71 V, -40 °C with high passives, where it died on the constant-gm rail (row `tank_hold_cold`, `doc/crossings.rst`). Its PMOS pair is low-Vt, so both pairs conduct at rest and the tank starts from its DC operating point: the `tank_start` bench runs the whole analog top from rest with a kick of 25 to 64 mV (tank_start bench, schematic, run of c836a60), in the sequencer's bias state, at the reset codes and with every bank unit closed, with the corner's and typical passives, and its row `tank_start_cold` holds 1.0 V at 1.71 V and -40 °C at every corner. With the standard PMOS pair the tank died out there from rest (`doc/failures.rst`, section 1). The vco bench starts each band run with the tank held at its running common mode (`doc/bench_times.rst`, section 3), and the oscillator probes of the loop, model, jitter and bank benches start the same way and read 8 to 12 ns (`doc/bench_times.rst`, section 5).
 
 The logic bench (model with the logic through d_cosim, at the design centre) passes all its cases with `failures = 0` and `reset_unknowns = 0` in the same run. The flow bench routes the logic with no violation and times it with a 5 % derate at the kit's slow and fast Liberty corners (1229 logic cells and 313 taps, 12133 µm² of cells on a 24019 µm² die; `doc/datasheet.rst`, section 10). The logic is described in `doc/logic.rst`, the bank steps in `doc/bank_steps.rst`, the jitter budgets of both modes in `doc/jitter.rst`, the spur bench in `doc/loop_runs.rst`, section 9, the two loop runs in `doc/loop_runs.rst`, the crossing runs in `doc/crossings.rst` and the bench times in `doc/bench_times.rst`.
 
