@@ -239,7 +239,7 @@ def carrier_model(carrier):
 
 def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=None, release=None,
          close=None, step_at=None, carrier=None, control=None, theta=0.0, rtop=None, clear_until=None,
-         moved=None, move_at=None, fallback=False, warm=True):
+         moved=None, move_at=None, fallback=False, warm=True, dzwide=True, clear=True, stimulus=()):
     """The whole IP with its coil and loads. VTUNE starts at `vtune`, and the
     filter's C1 at `vtune - rtop` when `rtop` is given; VTUNE is held at VMID
     through the preset switch until `preset`. The reference starts at
@@ -256,7 +256,9 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     current) and the dead zone is off, as the logic leaves them in fallback
     mode; the SSCP then stays off (`close` None). With `warm` False the deck
     holds no .ic, so the run starts from the DC operating point, and `vtune`
-    is not used."""
+    is not used. `dzwide` False holds the wide dead zone off, `clear` False
+    holds DZCLR low for the whole run, and `stimulus` adds bench sources to
+    the deck."""
     if fallback and close is not None:
         raise ValueError("fallback mode leaves the SSCP off, so a fallback deck has no close time")
     if not warm and (carrier is not None or rtop is not None):
@@ -287,8 +289,11 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
     lines += level_source("PD")
     lines += level_source("EN", high_from=close) if close is not None else level_source("EN")
     lines += level_source("DZEN", high=not fallback)
-    lines += level_source("DZWIDE", high=True)
-    lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH if clear_until is None else clear_until)
+    lines += level_source("DZWIDE", high=dzwide)
+    if clear:
+        lines += level_source("DZCLR", high_until=(close or 0.0) + CLEAR_LENGTH if clear_until is None else clear_until)
+    else:
+        lines += level_source("DZCLR")
     lines += level_source("FB", high=fallback)
     lines += level_source("PRESET", high_until=preset) if preset is not None else level_source("PRESET")
     lines += level_source("DRST", high_until=release) if release is not None else level_source("DRST", high=True)
@@ -328,6 +333,7 @@ def deck(header, netlist, root, codes, stop, vtune=0.9, preset=None, ref_start=N
         control = ["run", f"wrdata waves.txt {saved}"]
     else:
         control = [line.replace("{saved}", saved) for line in control]
+    lines += list(stimulus)
     lines += [f".save {saved}",
               ".options method=trap klu",
               f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",

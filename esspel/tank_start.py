@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esspel.deck import CLEAR_LENGTH, REF_EDGE, SimulationError, deck, level_source, run
+from esspel.deck import REF_EDGE, SimulationError, deck, run
 
 # Run and read window
 RUN_LENGTH   = 40e-9
@@ -87,15 +87,6 @@ def control():
             "wrdata waves.txt {saved}"]
 
 
-def replaced(text, old, new):
-    """`text` with the deck lines `old` replaced by `new`; fails unless
-    `old` stands in it exactly once."""
-    block, found = "\n".join(old) + "\n", text.count("\n".join(old) + "\n")
-    if found != 1:
-        raise SimulationError(f"the deck holds {old[0]!r} {found} times, not once")
-    return text.replace(block, "\n".join(new) + "\n")
-
-
 def start_deck(header, netlist, root, codes):
     """The whole IP from its DC operating point, as the logic leaves the
     analog blocks in the sequencer's BIAS state, with a small kick into the
@@ -107,20 +98,12 @@ def start_deck(header, netlist, root, codes):
     # The reference's first edge starts at REF_EDGE, since an edge at 0 would
     # repeat the generator's first point, which ngspice takes as a
     # non-increasing PWL.
-    text, _ = deck(header, netlist, root, codes, RUN_LENGTH, preset=RUN_LENGTH, ref_start=REF_EDGE, fallback=True,
-                   warm=False, control=control())
-
-    # Dead zone levels of BIAS
-    text = replaced(text, level_source("DZWIDE", high=True), level_source("DZWIDE"))
-    text = replaced(text, level_source("DZCLR", high_until=CLEAR_LENGTH), level_source("DZCLR"))
-
     kick = ["* differential kick into the tank",
             f"ikick coil_n coil_p pulse(0 {KICK_CURRENT:.4e} {KICK_AT:.4e} {KICK_EDGE:.4e} {KICK_EDGE:.4e} "
             f"{KICK_WIDTH:.4e} 1)"]
-    saves = [line for line in text.splitlines() if line.startswith(".save ")]
-    if len(saves) != 1:
-        raise SimulationError(f"the deck holds {len(saves)} .save lines, not one")
-    return replaced(text, saves, kick + saves)
+    text, _ = deck(header, netlist, root, codes, RUN_LENGTH, preset=RUN_LENGTH, ref_start=REF_EDGE, fallback=True,
+                   warm=False, dzwide=False, clear=False, stimulus=kick, control=control())
+    return text
 
 
 # ------------------------------------------------------------------------------
