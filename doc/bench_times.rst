@@ -2210,3 +2210,17 @@ caught). Every row's figure at every corner equals that of the run of
 c836a60. ``/usr/bin/time`` read 19110 s of user and 565 s of system CPU
 time, 328 CPU-min in all, and the ``tank_start`` runs printed 991 CPU
 seconds.
+
+Commit e44cd46 changes ``deck()`` and the ``tank_start`` bench only in how
+the bench's levels and kick reach the deck, and every deck it writes is
+byte-identical to those of 308ba08. The sign-off run of a clean clone of it
+exited 0 after 1 h 2 min 25 s, with 588 pytest cases passed, SIGNOFF PASS
+and SIGNOFF OPEN as above (3365 s for the spec check, 80 of 81 items, and
+191 s for the faults check, 3 of 3 caught), and every row's figure equal to
+those of the two runs before. ``/usr/bin/time`` read 26902 s of user and
+701 s of system CPU time, 460 CPU-min, and the ``tank_start`` runs printed
+1519 CPU seconds. Nothing else ran on the machine. With the same decks the
+run took 40 % more CPU time than that of 308ba08, the loop and model benches
+20 % more wall time and the vco bench 5 %, so on this machine a run's CPU
+total moves by that much from run to run, and the last run did not end
+within 45 minutes.

@@ -33,7 +33,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/ess
 
 ## 2. Results
 
-The full results table, with every row of the specification and every own row at each corner and its margin, is section 5 of the datasheet `doc/datasheet.rst`, written by `make results` from the sign-off run of a clean clone of commit c836a60 (`.ci/run`, 51 min 58 s on 8 cores of this machine, 379 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 80 of 82 items in 2731 s, SIGNOFF FAIL). That run failed on two items that were mended after it with no change to a circuit or bench: the planted fault `coarse_unit_half` was not caught, because the oscillator's new PMOS pair moved the code that the bank_carry bench picks at tt off the halved unit, and `model_agreement`, met at every corner, still stood in `signoff/pending` (`doc/failures.rst`, section 13, and `doc/bench_times.rst`, section 26). The sign-off run of a clean clone of commit 308ba08, with both mended, took 44 min 41 s (328 CPU-min) and ended SIGNOFF PASS and SIGNOFF OPEN, with every failure on its `signoff/pending`, faults check 3 of 3 caught, and every row's figure equal to that of c836a60. The table below holds the specification's rows and the main own rows from the same run. A figure comes from the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist, fingers merged, in every deck that holds it), from the loop model fitted at that corner to those block benches, or from the routed logic. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles, and two more in fallback mode (the mode bit set, the dead zone and the SSCP off, the helper alone in lock), a held twin and a twin that takes the same 20 ps step after 3 held cycles, both of 9 cycles (`doc/loop_runs.rst`, section 10). The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The spur bench runs at every corner and over ten mismatch samples at tt, and again at 45 and 55 % REF_IN duty (`doc/datasheet.rst`, section 7).
+The full results table, with every row of the specification and every own row at each corner and its margin, is section 5 of the datasheet `doc/datasheet.rst`, written by `make results` from the sign-off run of a clean clone of commit c836a60 (`.ci/run`, 51 min 58 s on 8 cores of this machine, 379 CPU-min; `signoff/cml_div4.toml` SIGNOFF PASS; `signoff/esspel.toml` spec check 80 of 82 items in 2731 s, SIGNOFF FAIL). That run failed on two items that were mended after it with no change to a circuit or bench: the planted fault `coarse_unit_half` was not caught, because the oscillator's new PMOS pair moved the code that the bank_carry bench picks at tt off the halved unit, and `model_agreement`, met at every corner, still stood in `signoff/pending` (`doc/failures.rst`, section 13, and `doc/bench_times.rst`, section 26). The sign-off run of a clean clone of commit 308ba08, with both mended, took 44 min 41 s (328 CPU-min) and ended SIGNOFF PASS and SIGNOFF OPEN, with every failure on its `signoff/pending`, faults check 3 of 3 caught, and every row's figure equal to that of c836a60. The run of e44cd46, whose decks are byte-identical, ended the same with the same figures but took 1 h 2 min 25 s (460 CPU-min) on the same machine (`doc/bench_times.rst`, section 26). The table below holds the specification's rows and the main own rows from the same run. A figure comes from the schematic (transistor level with junction areas and wire estimates, with the drawn CML divide-by-4 as its extracted netlist, fingers merged, in every deck that holds it), from the loop model fitted at that corner to those block benches, or from the routed logic. The loop bench makes two kinds of run at each corner: the settling run, with a behavioural oscillator and dividers and every other block on transistors, and three transistor twins started in lock from the settling run's final state: a held twin of 20 reference cycles, a twin of 15 cycles that takes a 20 ps phase step after 5 held cycles, and a twin of 20 cycles that takes a drift carry after 3 held cycles, and two more in fallback mode (the mode bit set, the dead zone and the SSCP off, the helper alone in lock), a held twin and a twin that takes the same 20 ps step after 3 held cycles, both of 9 cycles (`doc/loop_runs.rst`, section 10). The step response is the difference of the stepped and held twins (`doc/loop_runs.rst`, section 4), and the carry's the difference of the carry and held twins (`doc/bank_steps.rst`, section 5). The spur bench runs at every corner and over ten mismatch samples at tt, and again at 45 and 55 % REF_IN duty (`doc/datasheet.rst`, section 7).
 
 | Row (limit) | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
