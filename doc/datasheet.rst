@@ -223,6 +223,24 @@ fallback twins with the mode bit set, the dead zone and the SSCP off, and
 the divided edge placed on the reference (``doc/loop_runs.rst``,
 section 10).
 
+The model takes its detector gain from the detector bench, which drives
+the sampler from a stiff 0.9 V common mode and holds VTUNE with a stiff
+source, where the IP's tank runs at 1.01, 0.97 and 1.07 V common mode at
+tt, ``ss_hot`` and ``ff_cold`` (mean of the loop bench's three preset
+probes, read from their waveforms by ``esspel.oscillator.read_probe``,
+schematic with the extracted divider). Scaled to the tank's amplitude,
+that gain gives the model a K_loop (A·gm·Tp/Tref) of 10.6, 7.6 and 11.8
+µA/rad. The same bench's charge table at the tank's amplitude has a slope
+of 8.5, 7.3 and 8.7 µA/rad about its zero, and on that slope the model's
+bandwidth at VTUNE 0.9 V reads 4.69, 4.93 and 3.96 MHz, with 60.6, 61.0
+and 56.8° of phase margin (the model's analysis called by hand on the
+model bench's parameters). All of these come from the sign-off run of
+e44cd46. In hand-made copies of the detector bench the tank's own common
+mode moved the table's null and the IP's loop filter on VTUNE lowered its
+late peak (``doc/bank_steps.rst``, section 5). The loop's own bandwidth
+therefore most likely lies below the figures in the table, at ``ff_cold``
+perhaps below 4 MHz; it has not been measured (section 11).
+
 .. list-table::
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
@@ -710,3 +728,10 @@ recovery within the carry twin, the whole-deck lock at ``ss_hot`` on the
 extracted divider, the corner crossings, the unexplained drift of the fine
 step at tt, the routed CTRL_CLK's latency, and the spur at ``ff_cold`` that
 the spur bench's two parts do not account for (section 7).
+
+The bandwidth and phase-margin figures of sections 5 and 6 are not on the
+loop's own gain. ``loop_gain`` in ``signoff/pending`` holds the bandwidth
+rows on the gain probed at the operating point and on the detector table's
+slope (R32), and its reason names the detector bench's 0.9 V common mode
+and stiff VTUNE. On the table's slope the bandwidth at ``ff_cold`` reads
+3.96 MHz (model, section 6).

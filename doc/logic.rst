@@ -201,11 +201,12 @@ the coarse code by successive approximation from the top bit. Each trial holds
 DRST for 4 cycles (51.2 ns) while the bank settles, releases it, and reads the
 count of divided rising edges 64 cycles (128 reference cycles) after the
 release. DRST is released on the rising REF edge, half a reference period
-after the count window opens, and a reset divider gives its first rising edge
-half a divided period after release. A count of 128 therefore means the
-oscillator runs at or above 32 times the reference, and the trial bit is kept.
-The search takes 6 trials of 70 cycles (5.4 µs) and ends on the highest code,
-which is the lowest band still at or above 5.0 GHz.
+after the count window opens. A reset divider gives its first rising edge at
+the first DIV4 rise after release, earlier than half a divided period, so a
+count of 128 also keeps a trial bit whose band runs slightly below 32 times
+the reference. The search takes 6 trials of 70 cycles (5.4 µs) and ends on the
+highest code whose count reached 128, whose band at VMID can lie slightly
+below 5.0 GHz.
 
 Acquisition releases PRESET and DRST and leaves the helper alone in the
 fallback setting with the dead zone off. Every 32 cycles (64 reference

@@ -71,7 +71,7 @@ The full results table, with every row of the specification and every own row at
 | Fine-step excursion (max 5 ps, own row) | bank_step.fine_excursion_ps | 0.58 | 1.33 | 0.47 | bank_step bench, oscillator alone, schematic with the extracted divider, run of c836a60 |
 | Model's settling table (max 0.5 ps, own row) | bank_step.settling_table_gap_ps | 0.00 | 0.00 | 0.00 | bank_step bench against model/bank_settling.json, schematic with the extracted divider, run of c836a60 |
 | Net step of a carry (max 2 fine units, own row) | bank_carry.carry_net_units | 0.74 | 1.08 | 1.17 | bank_carry bench, oscillator alone, schematic with the extracted divider, run of c836a60 |
-| Detector gain (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of c836a60 |
+| Detector gain at 0.9 V common mode (8.8 to 12.5 µA/rad, own row) | detector.k_loop_ua_per_rad | 10.82 | 9.90 | 10.54 | detector bench, schematic, run of c836a60 |
 | Tank amplitude from rest at 1.71 V and -40 °C (min 1.0 V, own row) | tank_start.amplitude_v | 1.265 | 1.055 | 1.197 | tank_start bench, whole analog top from its DC operating point, schematic with the extracted divider, run of c836a60 |
 
 Drift tracking carries into the coarse bank when the fine code reaches its end (design review R25), so every ramp at every corner, the fast stretch ramp included, reads 0 slips and 0 LOL flags (model bench, model with the logic, run of c836a60). The coarse bank is 63 equal thermometer units decoded in the logic, each driving both plates in both states, so every drift step and every carry switches one unit (design review R27, R28, `doc/bank_steps.rst`). The fine bank's plate rail has a quarter of its former resistance, so a fine unit that opens no longer holds the rail, and every other unit with it, off its bias for tens of nanoseconds, and its plate resistors are P+ poly, which the kit models as linear resistors (`doc/bank_steps.rst`, section 7). The coarse bank's idle rail has a quarter of its former resistance, so the oscillator's start no longer leaves the open plates, and the tank with them, drifting through the loop bench's twins (`doc/bank_steps.rst`, section 8). In the bank_step bench (oscillator alone, schematic with the extracted divider, run of c836a60) every bank step holds its row at every corner. On the standard PMOS pair the fine step up at tt read 4.25 ps against 5 ps (run of 090aa51), because the stepped twin drifted from its held twin between 35 and 75 ns after the step, for a reason not found. With the low-Vt pair it reads 0.11 ps (`fine_step_drift` in `signoff/pending`, `doc/bank_steps.rst`, sections 9 and 11). In the loop bench's carry twin (schematic with the extracted divider, run of c836a60) no divided edge is lost, but its phase difference from the held twin is largest at its last cycle at ss_hot and ff_cold (25.09 and 14.63 ps), as it was at every corner in the run of b865ef6 on the schematic divider, where it grew by 0.1, 0.3 and 0.5 ps a cycle at the end at tt, ss_hot and ff_cold, because the sampling pump's saturated charge corrects the carry's net step slowly (`carry_recovery` in `signoff/pending`, `doc/bank_steps.rst`, sections 5 and 8). The model's banks settle by kernels that the bank_step bench fits to its twins at each corner (`model/bank_settling.json`, written by `make settling`), and the ramps above run with them (`doc/bank_steps.rst`, section 4). The step response against the model is divided by the step that the twins measure; it agrees within 15.9, 5.5 and 19.5 % at tt, ss_hot and ff_cold (loop bench, schematic with the extracted divider against model, run of c836a60), where on the standard PMOS pair ff_cold read 22.7 % (run of fb41509). The model's oscillator gain is still the line between the window edges (`loop_gain` in `signoff/pending`), so the thin margin at ff_cold rests on that line. `make lock CORNER=ss_hot` (the whole transistor deck from the warm start, lock_whole bench, schematic, 0.8 µs) settled on the thermometer bank with the faster idle rail to 0.494 ps, where the binary bank missed by 26.72 ps, but its divided edge started two tank cycles late (`lock_whole_ss_hot` in `signoff/pending`, `doc/loop_runs.rst`, section 8.4); `make lock-corners` at tt and ff_cold on commit 3d0c86e (same bench, schematic) settled to 0.246 and 0.225 ps with the divided edge at -25.4 and 33.0 ps of the reference, near the expected -16.2 and 20.2 ps, against 0.587 and 0.220 ps on the binary bank of commit a83e2ba (`doc/loop_runs.rst`, sections 8.2 and 8.4). The whole-deck runs of `make lock` and `make lock-corners` were made on the schematic divider and are not repeated on the extracted one. The TSPC drove DIV through two skewed inverters that centred the divided edge in the narrow dead zone (`doc/loop_runs.rst`, section 8.3). With the extracted divider the edge came 35 to 46 ps later, so the inverters are taken out and the edge sits 47.6, 39.8 and 14.2 ps inside the zone at tt, ss_hot and ff_cold (run of 090aa51; section 8.5).
@@ -83,14 +83,14 @@ Further block figures, printed by the sign-off run of c836a60.
 | Varactor gain at 0.65 V and 1.15 V (MHz/V) | 64.8 and 47.8 | 69.3 and 49.8 | 58.1 and 47.0 | vco, schematic with the extracted divider, run of c836a60 |
 | Largest fine step near 5.1 GHz (MHz) | 1.81 | 2.31 | 1.33 | vco, schematic with the extracted divider, run of c836a60 |
 | Tank amplitude, differential peak (V) | 1.32 | 1.05 | 1.50 | vco, schematic with the extracted divider, run of c836a60 |
-| Largest thin-oxide device voltage on the tank (V) | 1.71 | 1.49 | 1.88 | vco, schematic with the extracted divider, run of c836a60 |
+| Largest thin-oxide device voltage on the tank at VTUNE 0.65 V, coarse bits idle (V) | 1.71 | 1.49 | 1.88 | vco, schematic with the extracted divider, run of c836a60 |
 | Supply pushing near 5.0 GHz, VDD ±50 mV (MHz/V) | -85.9 | -152.0 | -68.1 | vco, schematic with the extracted divider, run of c836a60 |
 | Tank amplitude at -40 °C, coarse code 11 (V) | 1.48 | 1.31 | 1.58 | tank_hold, schematic with the extracted divider, run of c836a60 |
 | Pump node offset from VTUNE at the pulse edge (mV) | 15.0 | 16.5 | 16.1 | detector, schematic, run of c836a60 |
-| Detector charge table K_loop (µA/rad) | 8.548 | 7.277 | 8.720 | detector inside the model bench, schematic, run of c836a60 |
+| Detector charge table K_loop at the tank's amplitude and 0.9 V common mode (µA/rad) | 8.548 | 7.277 | 8.720 | detector inside the model bench, schematic, run of c836a60 |
 | Coarse code at 5.0 GHz and CARRY | 22, 9 | 9, 9 | 40, 9 | bank_carry, schematic with the extracted divider, run of c836a60 |
 
-The supply pushing rose with the low-Vt PMOS pair, from -59.6, -73.4 and -61.4 MHz/V on the standard pair (vco bench, schematic with the extracted divider, run of 090aa51). `doc/datasheet.rst`, section 5, gives the cause.
+The varactor's gate-to-channel voltage rises as VTUNE falls below the window, and exceeds 1.95 V with VTUNE at the pump's 0.35 V end (the low end of the pump compliance that the model takes) at tt and ff_cold: it reads 2.00, 1.79 and 2.17 V at tt, ss_hot and ff_cold there. These come from a hand-made copy of the vco bench's oxide run with VTUNE from a stiff source (schematic with the extracted divider, on the vco decks of the sign-off run of e44cd46); at 0.65 V the copy reads the row's figures, and in every run the varactor holds the largest voltage. The supply pushing rose with the low-Vt PMOS pair, from -59.6, -73.4 and -61.4 MHz/V on the standard pair (vco bench, schematic with the extracted divider, run of 090aa51). `doc/datasheet.rst`, section 5, gives the cause.
 
 The drawn divider's figures moved from its schematic to its extraction as below (cml_div4 bench with its d2s and TSPC load, schematic with wire estimates by `signoff sim` on commit 1e9acfd, extracted in the sign-off run of c61987d; `doc/datasheet.rst`, section 9, which also compares Magic's netlist with the merged one that the loop decks take).
 
