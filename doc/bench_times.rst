@@ -2224,3 +2224,14 @@ run took 40 % more CPU time than that of 308ba08, the loop and model benches
 20 % more wall time and the vco bench 5 %, so on this machine a run's CPU
 total moves by that much from run to run, and the last run did not end
 within 45 minutes.
+
+Commit a06cec9 changes documents and the reasons in ``signoff/pending``
+only. The sign-off run of a clean clone of it exited 0 after 54 min 39 s,
+with 588 pytest cases passed, SIGNOFF PASS and SIGNOFF OPEN as above
+(2890 s for the spec check, 80 of 81 items, and 182 s for the faults check,
+3 of 3 caught), and every row's figure equal to those of the run of
+e44cd46. ``/usr/bin/time`` read 23418 s of user and 625 s of system CPU
+time, 401 CPU-min, and the ``tank_start`` runs printed 1098 CPU seconds.
+Nothing else ran on the machine. The same decks have now taken 328, 460
+and 401 CPU-min and 44 min 41 s to 1 h 2 min 25 s, so this run too did not
+end within 45 minutes.
