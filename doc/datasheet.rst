@@ -733,5 +733,4 @@ The bandwidth and phase-margin figures of sections 5 and 6 are not on the
 loop's own gain. ``loop_gain`` in ``signoff/pending`` holds the bandwidth
 rows on the gain probed at the operating point and on the detector table's
 slope (R32), and its reason names the detector bench's 0.9 V common mode
-and stiff VTUNE. On the table's slope the bandwidth at ``ff_cold`` reads
-3.96 MHz (model, section 6).
+and stiff VTUNE (section 6).

@@ -506,7 +506,7 @@ part stands in ``signoff/pending``.
      - ``tank_start_cold``, every corner.
    * - R53
      - The bandwidth rests on the detector bench's gain at 0.9 V common
-       mode; on the table's slope the model reads 3.96 MHz at ff_cold.
+       mode; the table's slope gives the model under 4 MHz at ff_cold.
      - medium
      - Stated in datasheet sections 6 and 11; repair under R32.
      - ``loop_gain`` in ``signoff/pending``.
