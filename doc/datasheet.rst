@@ -230,16 +230,17 @@ tt, ``ss_hot`` and ``ff_cold`` (mean of the loop bench's three preset
 probes, read from their waveforms by ``esspel.oscillator.read_probe``,
 schematic with the extracted divider). Scaled to the tank's amplitude,
 that gain gives the model a K_loop (A·gm·Tp/Tref) of 10.6, 7.6 and 11.8
-µA/rad. The same bench's charge table at the tank's amplitude has a slope
-of 8.5, 7.3 and 8.7 µA/rad about its zero, and on that slope the model's
-bandwidth at VTUNE 0.9 V reads 4.69, 4.93 and 3.96 MHz, with 60.6, 61.0
-and 56.8° of phase margin (the model's analysis called by hand on the
-model bench's parameters). All of these come from the sign-off run of
-e44cd46. In hand-made copies of the detector bench the tank's own common
-mode moved the table's null and the IP's loop filter on VTUNE lowered its
-late peak (``doc/bank_steps.rst``, section 5). The loop's own bandwidth
-therefore most likely lies below the figures in the table, at ``ff_cold``
-perhaps below 4 MHz; it has not been measured (section 11).
+µA/rad. The same bench's charge table at the tank's amplitude (detector
+bench, schematic) has a slope of 8.5, 7.3 and 8.7 µA/rad about its zero,
+and on that slope the model's bandwidth at VTUNE 0.9 V reads 4.69, 4.93
+and 3.96 MHz, with 60.6, 61.0 and 56.8° of phase margin (the model's
+analysis called by hand on the model bench's parameters). All of these
+come from the sign-off run of e44cd46. In hand-made copies of the detector
+bench the tank's own common mode moved the table's null and the IP's loop
+filter on VTUNE lowered its late peak (``doc/bank_steps.rst``, section 5).
+The loop's own bandwidth therefore most likely lies below the figures in
+the table, at ``ff_cold`` perhaps below 4 MHz; it has not been measured
+(section 11).
 
 .. list-table::
    :header-rows: 1
